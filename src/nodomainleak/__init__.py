@@ -1,0 +1,1 @@
+"""nodomainleak: power-domain crossing cells for sky130_fd_sc_hd rows."""

@@ -1,0 +1,55 @@
+"""Build one cell's views under build/: python -m nodomainleak.build NAME.
+
+Reads cells/NAME.toml and writes build/gds/NAME.gds (laygo2 design, gdstk
+export), build/lef/NAME.lef, build/spice/NAME.spice (from the size table,
+never from the layout) and build/verilog/NAME.v.
+"""
+
+import pathlib
+import sys
+
+from . import sizetable
+from .layout import rowcell, lef, export_gds
+from .views import schematic, verilog
+from .topologies import get as get_topology
+
+
+def gate_areas(table):
+    """um2 of gate each input drives (LEF ANTENNAGATEAREA)."""
+    topo = get_topology(table["topology"])
+    area = {}
+    for _, group, _, g, _ in topo.devices:
+        d = table["devices"][group]
+        area[g] = area.get(g, 0.0) + d["w"] * d["l"] * 1e-6
+    return area
+
+
+def build(name, root="."):
+    root = pathlib.Path(root)
+    table = sizetable.load(root / "cells" / f"{name}.toml")
+    cell = rowcell.generate(table)
+    out = root / "build"
+    for sub in ("gds", "lef", "spice", "verilog"):
+        (out / sub).mkdir(parents=True, exist_ok=True)
+    export_gds.write_gds(cell.dsn, out / "gds" / f"{name}.gds")
+    (out / "lef" / f"{name}.lef").write_text(lef.write(cell, table, gate_areas(table)))
+    (out / "spice" / f"{name}.spice").write_text(schematic.write(table))
+    (out / "verilog" / f"{name}.v").write_text(verilog.write(table))
+    return cell
+
+
+def main(argv):
+    if not argv:
+        print("usage: python -m nodomainleak.build NAME [NAME ...]", file=sys.stderr)
+        return 2
+    for name in argv:
+        try:
+            build(name)
+        except (ValueError, KeyError) as e:
+            print(f"nodomainleak.build: {name}: {e}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

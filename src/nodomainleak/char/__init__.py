@@ -1,0 +1,1 @@
+"""Characterisation: ngspice benches and the kit's Liberty figures."""

@@ -1,0 +1,1 @@
+"""Cell generators, the gdstk exporter and the LEF writer."""

@@ -1,0 +1,57 @@
+"""The row template: the physical contract every cell keeps, in nm.
+
+y is measured from the cell's bottom edge, x from its left edge; W is the
+cell width.  Each kit number here is read again from sky130_fd_sc_hd by
+nodomainleak.tech.kit_template, and tests fail where the two disagree.
+"""
+
+SITE_W = 460  # unithd site width (kit)
+CELL_H = 2720  # unithd site height (kit)
+
+# rails: met1 and li1, full width, mcon at x = 230 + 460k (kit)
+VGND_MET1 = (-240, 240)
+VPWR_MET1 = (2480, 2960)
+VGND_LI1 = (-85, 85)
+VPWR_LI1 = (2635, 2805)
+RAIL_MCON_X0 = 230  # first rail mcon centre; pitch SITE_W
+
+# wells and implants (kit): x spans are relative to the cell edges
+NWELL_Y = (1305, 2910)
+NWELL_X_OVERHANG = 190  # x -0.19 .. W + 0.19
+HVTP_Y = (1250, 2720)
+PSDM_Y = (1355, 2910)
+NSDM_Y = (-190, 1015)
+
+# device bands (ours; kit inv_1 uses the same two diffusion edges)
+NDIFF_BOTTOM = 235  # pull-down diffusion starts here, width up to NDIFF_MAX_W
+NDIFF_MAX_W = 650  # nsdm top 1015 - the kit's 130 nsdm enclosure of diffusion
+PDIFF_TOP = 2485  # pull-up diffusion ends here, width up to PDIFF_MAX_W
+PDIFF_MAX_W = 975  # lowest pdiff edge 1510: poly contact top 1275 + 235 (licon.9 + psdm.5a)
+POLY_ENDCAP_N = 105  # lowest poly edge: mirrors to 210 across a flipped row (poly.2)
+
+# the middle band between the diffusions: poly contacts, li1 pads, npc
+PAD_Y = 1190  # poly-contact centre on li1 track y = 170 + 340 * 3
+NPC_Y = (1005, 1375)  # licon 1105..1275 enclosed by 100 (npc enclosure)
+
+# horizontal li1 lanes inside a cell (li1 tracks of the routing grid)
+LANE_N_Y = 850  # over the top of the pull-down diffusion
+LANE_P_Y = 1530  # over the bottom of the pull-up diffusion
+
+# pins
+PIN_TRACK_X0 = 230  # li1 tracks x = 230 + 460k (make_tracks.tcl)
+PIN_TRACK_Y0 = 170  # li1 tracks y = 170 + 340k
+TRACK_PITCH_Y = 340
+
+# LOWVDD island, shifters only (architecture section 2); drawn by the
+# shifter generator of a later issue, listed here so one file holds the
+# template's every edge.
+ISLAND_Y = (-35, 1260)
+ISLAND_EDGE_MIN_X = 1460  # from each cell edge: neighbour well reaches 190 in
+ISLAND_VPWR_WELL_SPACE = 1270  # nwell.2a against any VPWR well
+
+
+def cell_width(sites):
+    """Cell width in nm of a cell of `sites` unithd sites."""
+    if sites < 1 or int(sites) != sites:
+        raise ValueError(f"a cell is a whole number of sites, not {sites}")
+    return int(sites) * SITE_W

@@ -1,0 +1,176 @@
+"""laygo2 templates for SKY130: nmos, pmos (hvt), ntap, poly contact, mcon.
+
+Every template draws in nm on the 5 nm manufacturing grid.  A MOS template's
+local x = 0 is the centre of its left source/drain column; columns follow
+at SITE_W, gates sit half-way between.  y is the cell's own y: the pull-down
+diffusion starts at NDIFF_BOTTOM, the pull-up diffusion ends at PDIFF_TOP.
+"""
+
+import numpy as np
+import laygo2.object.database as ldb
+import laygo2.object.physical as lph
+import laygo2.object.template as ltp
+
+from . import row
+from .rules import rule, on_grid
+
+HALF_LICON = rule("licon_size") // 2  # 85
+END_EXT = HALF_LICON + rule("diff_encl_licon_1dir")  # 145: diffusion past an end column (licon.5c)
+
+
+def _rect(xy, layer, purpose="drawing", netname=None):
+    return lph.Rect(xy=np.array(xy), layer=[layer, purpose], netname=netname)
+
+
+def _check_grid(*values):
+    for v in values:
+        if not on_grid(v):
+            raise ValueError(f"{v} nm is off the 5 nm grid (x.1b)")
+
+
+def mos_elements(kind, w, l, gate_to, contacts, ends=(True, True)):
+    """Rects of one transistor of width w and length l (nm), one finger.
+
+    kind: "nmos" or "pmos"; gate_to: y where the gate poly ends towards the
+    middle band (it meets the poly contact there); contacts: a pair of
+    (netname, [(y0, y1), ...]) for the left and right columns, each window
+    a licon's y span, or None for a column without contact.  ends: whether
+    the left and right columns end the diffusion (licon.5c: 0.06 past the
+    licon); a shared column stops at its centre, so a wider neighbour's
+    diffusion never reaches the narrower one's gate (poly.4).
+    """
+    _check_grid(w, l, gate_to)
+    if w < 420:
+        raise ValueError(f"W {w} nm is under 420 nm, the models' smallest bin")
+    wmax = row.NDIFF_MAX_W if kind == "nmos" else row.PDIFF_MAX_W
+    if w > wmax:
+        raise ValueError(f"{kind} W {w} nm is over the row band's {wmax} nm")
+    if l < rule("poly_width"):
+        raise ValueError(f"L {l} nm is under poly.1a")
+    if kind == "nmos":
+        y0, y1 = row.NDIFF_BOTTOM, row.NDIFF_BOTTOM + w
+        gy0, gy1 = y0 - rule("poly_endcap"), gate_to
+    else:
+        y0, y1 = row.PDIFF_TOP - w, row.PDIFF_TOP
+        gy0, gy1 = gate_to, y1 + rule("poly_endcap")
+    pitch = row.SITE_W
+    # the left poly edge is put on the 5 nm grid and the right one follows
+    # from L, so an odd L stays on the grid (design review R13); the gate is
+    # centred within 2.5 nm.  licon.11 on both sides bounds L at 180.
+    gx0 = (pitch // 2 - l // 2) // 5 * 5
+    if gx0 < HALF_LICON + rule("licon_space_gate") or gx0 + l > pitch - HALF_LICON - rule("licon_space_gate"):
+        raise ValueError(f"L {l} nm leaves no licon.11 room at a {pitch} nm gate pitch")
+    els = {
+        "diff": _rect([[-END_EXT if ends[0] else 0, y0], [pitch + (END_EXT if ends[1] else 0), y1]], "diff"),
+        "gate": _rect([[gx0, gy0], [gx0 + l, gy1]], "poly"),
+    }
+    for side, (col_x, spec) in enumerate(zip((0, pitch), contacts)):
+        if spec is None:
+            continue
+        net, windows = spec
+        for i, (cy0, cy1) in enumerate(windows):
+            if cy0 < y0 + rule("diff_encl_licon") or cy1 > y1 - rule("diff_encl_licon"):
+                raise ValueError(f"licon {cy0}..{cy1} leaves the diffusion {y0}..{y1} (licon.5a)")
+            els[f"licon{side}_{i}"] = _rect(
+                [[col_x - HALF_LICON, cy0], [col_x + HALF_LICON, cy1]], "licon1", netname=net)
+    return els, (y0, y1)
+
+
+def _mos_generate(kind):
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        p = params
+        els, _ = mos_elements(kind, p["w"], p["l"], p["gate_to"], p["contacts"], p.get("ends", (True, True)))
+        return lph.VirtualInstance(
+            name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname=kind,
+            native_elements=els, shape=shape, pitch=pitch, transform=transform,
+            unit_size=np.array([row.SITE_W, row.CELL_H]), pins=None)
+    return generate
+
+
+def _mos_bbox(params):
+    return np.array([[0, 0], [row.SITE_W, row.CELL_H]])
+
+
+def polycon_elements(x, y):
+    """A poly contact centred at (x, y): licon, poly pad (licon.8, licon.8a)."""
+    _check_grid(x, y)
+    h = HALF_LICON
+    ex = rule("poly_encl_licon")
+    ey = rule("poly_encl_licon_1dir")
+    return {
+        "licon": _rect([[x - h, y - h], [x + h, y + h]], "licon1"),
+        "pad": _rect([[x - h - ex, y - h - ey], [x + h + ex, y + h + ey]], "poly"),
+    }
+
+
+def _polycon_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    els = polycon_elements(params.get("x", 0), params.get("y", 0))
+    return lph.VirtualInstance(
+        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="polycon",
+        native_elements=els, shape=shape, pitch=pitch, transform=transform,
+        unit_size=np.array([0, 0]), pins=None)
+
+
+def mcon_elements(x, y, m1_x_ext=None, m1_y_ext=None):
+    """An mcon at (x, y) with its met1 cover: 30 all round, 60 on one pair (m1.4, m1.5)."""
+    h = rule("mcon_size") // 2
+    ex = rule("m1_encl_mcon_2adj") if m1_x_ext is None else m1_x_ext
+    ey = rule("m1_encl_mcon") if m1_y_ext is None else m1_y_ext
+    return {
+        "mcon": _rect([[x - h, y - h], [x + h, y + h]], "mcon"),
+        "m1": _rect([[x - h - ex, y - h - ey], [x + h + ex, y + h + ey]], "met1"),
+    }
+
+
+def _mcon_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    params = params or {}
+    els = mcon_elements(params.get("x", 0), params.get("y", 0))
+    return lph.VirtualInstance(
+        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="mcon",
+        native_elements=els, shape=shape, pitch=pitch, transform=transform,
+        unit_size=np.array([0, 0]), pins=None)
+
+
+def ntap_elements(x0, x1, y0, y1, net):
+    """An n-tap strip with licons at 340 pitch (licon.7), nsdm around it.
+
+    Drawn for the shifters' LOWVDD island (a later issue); the clamps have
+    no tap (the kit's tapvpwrvgnd_1 taps the rows).
+    """
+    _check_grid(x0, x1, y0, y1)
+    els = {"tap": _rect([[x0, y0], [x1, y1]], "tap")}
+    e = rule("sdm_encl_diff")
+    els["nsdm"] = _rect([[x0 - e, y0 - e], [x1 + e, y1 + e]], "nsdm")
+    h = HALF_LICON
+    n = max(1, (x1 - x0 - 2 * rule("diff_encl_licon_1dir") + rule("licon_space")) // 340)
+    cy = (y0 + y1) // 2 // 5 * 5
+    start = (x0 + x1) // 2 - (n - 1) * 170
+    for i in range(n):
+        cx = start + i * 340
+        els[f"licon{i}"] = _rect([[cx - h, cy - h], [cx + h, cy + h]], "licon1", netname=net)
+    return els
+
+
+def _ntap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    els = ntap_elements(params["x0"], params["x1"], params["y0"], params["y1"], params.get("net"))
+    return lph.VirtualInstance(
+        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="ntap",
+        native_elements=els, shape=shape, pitch=pitch, transform=transform,
+        unit_size=np.array([0, 0]), pins=None)
+
+
+def load_templates():
+    """The template library: nmos, pmos, ntap, polycon, mcon."""
+    tlib = ldb.TemplateLibrary(name="sky130_templates")
+    zero = lambda params: np.array([[0, 0], [0, 0]])
+    nopins = lambda params: None
+    for kind in ("nmos", "pmos"):
+        tlib.append(ltp.UserDefinedTemplate(
+            name=kind, bbox_func=_mos_bbox, pins_func=nopins, generate_func=_mos_generate(kind)))
+    tlib.append(ltp.UserDefinedTemplate(
+        name="polycon", bbox_func=zero, pins_func=nopins, generate_func=_polycon_generate))
+    tlib.append(ltp.UserDefinedTemplate(
+        name="mcon", bbox_func=zero, pins_func=nopins, generate_func=_mcon_generate))
+    tlib.append(ltp.UserDefinedTemplate(
+        name="ntap", bbox_func=zero, pins_func=nopins, generate_func=_ntap_generate))
+    return tlib

@@ -1,0 +1,113 @@
+"""Topology templates: the netlist and the column plan of each cell kind.
+
+A topology lists its transistors (name, size-table group, drain, gate,
+source) and a layout plan for the row-cell generator: the gate columns from
+left to right, the net on each source/drain column of the pull-down (n) and
+pull-up (p) rows, the li1 lanes that carry a net across columns, and which
+net runs down the cell's left or right edge track.  The schematic writer and
+the layout generator both read these, and the size table fills in W and L.
+"""
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Gate:
+    net: str
+    n: str  # transistor name in the pull-down row
+    p: str  # transistor name in the pull-up row
+    pad_shift: int = 0  # poly contact offset from the gate, nm: poly.2 between pads, li.3 and li.5 between their li1
+    pad: bool = True  # False: the gate is joined by a poly bar to its left neighbour
+
+
+@dataclass
+class Plan:
+    gates: list
+    ncols: list  # net on each pull-down source/drain column
+    pcols: list  # net on each pull-up source/drain column
+    n_lane: list = field(default_factory=list)  # (net, from, to): columns or "L"/"R" edge tracks, or gate index "gN"
+    p_lane: list = field(default_factory=list)
+    left: str = None  # net on the left edge track
+    right: str = None  # net on the right edge track
+    first_col: int = 1  # site index of column 0: the cell's left edge keeps a site free
+
+
+@dataclass
+class Topology:
+    name: str
+    inputs: list
+    outputs: list
+    devices: list  # (name, group, drain, gate, source)
+    plan: Plan
+    function: str
+
+
+SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
+
+# X = A | SLEEP: NOR2 whose pull-up stack SLEEP cuts (no crowbar when
+# SLEEP = 1 and A floats at mid-rail), then an inverter.
+NOR2_INV = Topology(
+    name="nor2_inv",
+    inputs=["A", "SLEEP"],
+    outputs=["X"],
+    function="A | SLEEP",
+    devices=[
+        ("MN_A", "nor_n", "Z", "A", "VGND"),
+        ("MN_S", "nor_n", "Z", "SLEEP", "VGND"),
+        ("MP_A", "nor_p", "n1", "A", "VPWR"),
+        ("MP_S", "nor_p", "Z", "SLEEP", "n1"),
+        ("MN_X", "inv_n", "X", "Z", "VGND"),
+        ("MP_X", "inv_p", "X", "Z", "VPWR"),
+    ],
+    plan=Plan(
+        gates=[Gate("Z", "MN_X", "MP_X", pad_shift=-20),
+               Gate("A", "MN_A", "MP_A"),
+               Gate("SLEEP", "MN_S", "MP_S", pad_shift=40)],
+        ncols=["X", "VGND", "Z", "VGND"],
+        pcols=["X", "VPWR", "n1", "Z"],
+        n_lane=[("Z", "g0", 2)],
+        p_lane=[("Z", "g0", 3)],
+        left="X",
+    ),
+)
+
+# X = A & !SLEEP: NOR2(A, SLEEP) then NOR2(Z, SLEEP); SLEEP cuts both
+# pull-up stacks, and each edge of X passes one series pull-up stack.
+NOR2_NOR2 = Topology(
+    name="nor2_nor2",
+    inputs=["A", "SLEEP"],
+    outputs=["X"],
+    function="A & !SLEEP",
+    devices=[
+        ("MN1_A", "nor1_n", "Z", "A", "VGND"),
+        ("MN1_S", "nor1_n", "Z", "SLEEP", "VGND"),
+        ("MP1_A", "nor1_p", "Z", "A", "n1"),
+        ("MP1_S", "nor1_p", "n1", "SLEEP", "VPWR"),
+        ("MN2_S", "nor2_n", "X", "SLEEP", "VGND"),
+        ("MN2_Z", "nor2_n", "X", "Z", "VGND"),
+        ("MP2_S", "nor2_p", "n2", "SLEEP", "VPWR"),
+        ("MP2_Z", "nor2_p", "X", "Z", "n2"),
+    ],
+    plan=Plan(
+        gates=[Gate("A", "MN1_A", "MP1_A", pad_shift=-40),
+               Gate("SLEEP", "MN1_S", "MP1_S"),
+               Gate("SLEEP", "MN2_S", "MP2_S", pad=False),
+               Gate("Z", "MN2_Z", "MP2_Z")],
+        ncols=["VGND", "Z", "VGND", "X", "VGND"],
+        pcols=["Z", "n1", "VPWR", "n2", "X"],
+        n_lane=[("Z", "L", 1), ("X", 3, "R")],
+        p_lane=[("Z", "L", "g3")],
+        left="Z",
+        right="X",
+    ),
+)
+
+TOPOLOGIES = {t.name: t for t in (NOR2_INV, NOR2_NOR2)}
+
+
+def get(name):
+    """A topology by name; an unknown one is an error naming the known ones."""
+    try:
+        return TOPOLOGIES[name]
+    except KeyError:
+        raise KeyError(f"no topology '{name}'; known: {', '.join(sorted(TOPOLOGIES))}") from None

@@ -1,0 +1,1 @@
+"""Schematic, Verilog and committed-view writers."""

@@ -1,0 +1,244 @@
+"""The row template and the design rules against the kit's own files.
+
+nodomainleak.tech.kit_template reads sky130_fd_sc_hd (GDS, cell LEF, tech
+LEF), sky130A_mr.drc and sky130A.tech; every constant of
+nodomainleak.tech.row and every rule of nodomainleak.tech.rules must equal
+what it reads.  The reader must fail, never guess, where the kit is missing
+or a rule line is broken.
+"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from nodomainleak.tech import kit_template as kt
+from nodomainleak.tech import layers, row, rules
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def files():
+    return kt.kit_files()  # fails, not skips, without $PDK_ROOT: the kit is required
+
+
+@pytest.fixture(scope="module")
+def readings(files):
+    return kt.read_template(files)
+
+
+@pytest.fixture(scope="module")
+def kit(readings):
+    return {k: r.value for k, r in readings.items()}
+
+
+@pytest.fixture(scope="module")
+def decks(files):
+    return kt.read_decks(files)
+
+
+@pytest.fixture(scope="module")
+def island(readings, decks):
+    space = decks["mr"].value("nwell.2a")[0]
+    return {k: r.value for k, r in kt.derive_island(readings, space).items()}
+
+
+# ------------------------------------------------------------ row template
+
+
+def _span(kit, key):
+    lo, hi = kit[key]
+    return hi - lo
+
+
+# row.py constant -> what the kit gives for it
+ROW_FROM_KIT = {
+    "SITE_W": lambda k: k["site.width"],
+    "CELL_H": lambda k: k["cell.height"],
+    "VGND_MET1": lambda k: k["met1.VGND.y"],
+    "VPWR_MET1": lambda k: k["met1.VPWR.y"],
+    "VGND_LI1": lambda k: k["li1.VGND.y"],
+    "VPWR_LI1": lambda k: k["li1.VPWR.y"],
+    "RAIL_MCON_X0": lambda k: k["mcon.rail.x0"],
+    "NWELL_Y": lambda k: k["nwell.y"],
+    "NWELL_X_OVERHANG": lambda k: k["nwell.x_overhang"],
+    "HVTP_Y": lambda k: k["hvtp.y"],
+    "PSDM_Y": lambda k: k["psdm.y"],
+    "NSDM_Y": lambda k: k["nsdm.y"],
+    "NDIFF_BOTTOM": lambda k: k["ndiff.bottom"],
+    "NDIFF_MAX_W": lambda k: _span(k, "ndiff.y"),
+    "PDIFF_TOP": lambda k: k["pdiff.top"],
+    "POLY_ENDCAP_N": lambda k: k["poly.y"][0],
+    "PAD_Y": lambda k: k["pin.A.y"],
+    "PIN_TRACK_X0": lambda k: k["li1.tracks"][0],
+    "PIN_TRACK_Y0": lambda k: k["li1.tracks"][1],
+    "TRACK_PITCH_Y": lambda k: k["li1.tracks"][3],
+}
+
+ROW_FROM_ISLAND = {
+    "ISLAND_Y": lambda i: (i["island.y_bottom"], i["island.y_top"]),
+    "ISLAND_EDGE_MIN_X": lambda i: i["island.edge_min_x"],
+    "ISLAND_VPWR_WELL_SPACE": lambda i: i["island.vpwr_well_space"],
+}
+
+
+# row.py constants that are ours, each held to its derivation below
+ROW_DERIVED = {"PDIFF_MAX_W", "NPC_Y", "LANE_N_Y", "LANE_P_Y"}
+
+
+def test_every_row_constant_is_held_to_the_kit():
+    names = {n for n in dir(row) if n.isupper()}
+    assert names - set(ROW_FROM_KIT) - set(ROW_FROM_ISLAND) - ROW_DERIVED == set()
+
+
+@pytest.mark.parametrize("name", sorted(ROW_FROM_KIT))
+def test_row_constant_is_the_kits(name, kit):
+    assert getattr(row, name) == ROW_FROM_KIT[name](kit)
+
+
+@pytest.mark.parametrize("name", sorted(ROW_FROM_ISLAND))
+def test_island_edge_follows_from_the_kit(name, island):
+    assert getattr(row, name) == ROW_FROM_ISLAND[name](island)
+
+
+def test_island_keeps_nwell_space_at_the_side_corners(island):
+    assert island["island.side_corner_space"] >= island["island.vpwr_well_space"]
+
+
+def test_site_and_cell_agree(kit):
+    assert kit["site.height"] == kit["cell.height"] == row.CELL_H
+    assert kit["mcon.rail.pitch"] == kit["li1.tracks"][2] == row.SITE_W
+    assert row.cell_width(3) == kit["cell.inv_1.width"]
+
+
+def test_grid_is_the_kits(kit):
+    assert rules.GRID == kit["grid"]
+
+
+def test_pdiff_width_follows_from_the_pad_contact(kit, decks):
+    """PDIFF_MAX_W is ours: the poly contact sits on the pad track, higher than
+    inv_1's, so the p-diffusion starts licon.9 + psdm.5a above it, not at the
+    kit's edge (n-well + diff/tap.8)."""
+    half = decks["magic"].value("licon.1")[0] // 2
+    space = kt.read_rule(decks, rules.RULES["polylicon_space_pdiff"])[0]
+    bottom = max(kit["pdiff.y"][0], row.PAD_Y + half + space)
+    assert row.PDIFF_MAX_W == row.PDIFF_TOP - bottom
+    assert row.PDIFF_MAX_W <= _span(kit, "pdiff.y")
+
+
+def test_npc_band_encloses_the_pad_licon_as_the_kit_does(kit, decks):
+    """NPC_Y is ours (the poly licon sits on the pad track): the kit's enclosure around it."""
+    half = decks["magic"].value("licon.1")[0] // 2
+    encl = kit["npc.encl_polylicon"]
+    assert row.NPC_Y == (row.PAD_Y - half - encl, row.PAD_Y + half + encl)
+
+
+@pytest.mark.parametrize("lane, band", [(row.LANE_N_Y, "ndiff.y"), (row.LANE_P_Y, "pdiff.y")])
+def test_lane_on_an_li1_track_over_its_diffusion(lane, band, kit):
+    _, y0, _, pitch = kit["li1.tracks"]
+    assert (lane - y0) % pitch == 0
+    assert kit[band][0] <= lane <= kit[band][1]
+
+
+# ------------------------------------------------------------ layers
+
+
+LAYER_FROM_KIT = {
+    ("li1", "pin"): "pin.signal.shape",
+    ("li1", "label"): "pin.signal.label",
+    ("met1", "pin"): "pin.power.shape",
+    ("met1", "label"): "pin.power.label",
+    ("nwell", "pin"): "pin.VPB.shape",
+    ("nwell", "label"): "pin.VPB.label",
+    ("pwell", "pin"): "pin.VNB.shape",
+    ("pwell", "label"): "pin.VNB.label",
+    ("boundary", "drawing"): "boundary.layer",
+    ("areaid.standardc", "drawing"): "areaid.standardc.layer",
+}
+
+
+@pytest.mark.parametrize("layer", sorted(LAYER_FROM_KIT))
+def test_pin_and_marker_layers_are_the_kits(layer, kit):
+    number = "/".join(str(n) for n in layers.gds_layer(*layer))
+    assert number == kit[LAYER_FROM_KIT[layer]]
+
+
+# ------------------------------------------------------------ rules
+
+
+FILE_RULES = sorted(k for k, r in rules.RULES.items() if r.source in ("mr", "magic"))
+
+
+@pytest.mark.parametrize("key", FILE_RULES)
+def test_rule_is_the_rule_files(key, decks):
+    value, _ = kt.read_rule(decks, rules.RULES[key])
+    assert rules.RULES[key].value == value
+
+
+def test_sdm_enclosure_is_inv_1s(kit):
+    drawn = min(kit["nsdm.encl_ndiff"], kit["psdm.encl_pdiff"])
+    assert rules.rule("sdm_encl_diff") == drawn
+
+
+def test_npc_enclosure_is_inv_1s(kit):
+    assert rules.rule("npc_encl_polylicon") == kit["npc.encl_polylicon"]
+
+
+def test_script_drops_no_rule(capsys):
+    """Every file rule is either printed or named as an error; the exit status says which."""
+    status = kt.main(["--json"])
+    out = json.loads(capsys.readouterr().out)
+    named = {line.split(" ", 1)[0] for line in out["errors"]}
+    assert set(FILE_RULES) == set(out["rules"]) - {k for k in out["rules"] if k.endswith(".stdcell")} | named
+    assert status == (1 if out["errors"] else 0)
+
+
+# ------------------------------------------------------------ failures
+
+
+def test_missing_gds_fails(files, tmp_path):
+    with pytest.raises(kt.KitError, match="missing"):
+        kt.read_template(files._replace(gds=tmp_path / "nokit.gds"))
+
+
+def test_missing_cell_fails(files):
+    with pytest.raises(kt.KitError, match="sky130_fd_sc_hd__nocell_1"):
+        kt.read_cells(files.gds, [kt.INV, "sky130_fd_sc_hd__nocell_1"])
+
+
+def test_missing_layer_fails(files):
+    tap = kt.read_cells(files.gds, [kt.TAP])[kt.TAP]
+    with pytest.raises(kt.KitError, match="npc"):
+        kt.polygons(tap, "npc")  # the tap cell draws no npc
+
+
+def test_script_without_kit_exits_nonzero_and_prints_nothing(tmp_path, capsys):
+    assert kt.main(["--pdk-root", str(tmp_path / "nokit")]) != 0
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "missing" in out.err
+
+
+def test_garbled_mr_rule_fails():
+    deck = kt.MrDeck(CASES / "garbled_mr.drc")
+    assert deck.value("hvtp.1")[0] == 380
+    with pytest.raises(kt.KitError, match="0.48"):
+        deck.value("nwell.1")
+    with pytest.raises(kt.KitError, match="no number"):
+        deck.value("nwell.2a")
+
+
+def test_garbled_magic_rule_fails():
+    tech = kt.MagicTech(CASES / "garbled_magic.tech")
+    assert tech.value("poly.8")[0] == 130
+    with pytest.raises(kt.KitError, match="no number"):
+        tech.value("licon.11")
+    with pytest.raises(kt.KitError, match="several values"):
+        tech.value("licon.1")
+
+
+@pytest.mark.parametrize("source, name", [("mr", "nwell.99"), ("magic", "licon.99")])
+def test_absent_rule_fails(source, name, decks):
+    with pytest.raises(kt.KitError, match="not in"):
+        kt.read_rule(decks, rules.Rule(0, name, source, "absent"))
