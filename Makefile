@@ -10,7 +10,7 @@ CONFIG := signoff/nodomainleak.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv cells views extract signoff test unit clean
+.PHONY: all venv cells views extract signoff reports test unit clean
 
 all: signoff
 
@@ -23,10 +23,10 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 # one file rule per cell and view, so make -j draws cells in parallel
-build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.toml $(VENV)/.installed $(shell find src -name '*.py')
+build/gds/%.gds build/lef/%.lef build/spice/%.spice build/verilog/%.v: cells/%.toml $(VENV)/.installed $(shell find src -name '*.py')
 	$(PY) -m nodomainleak.build $*
 
-cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice)
+cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice build/verilog/$(c).v)
 
 # committed copies of the built views (design review R5)
 views: cells
@@ -37,9 +37,14 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 
 extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 
+# only a last line SIGNOFF PASS is signed off; OPEN (every failure on
+# signoff/pending) lets the build go on, anything else stops it
 signoff: cells
 	signoff run $(CONFIG) | tee build/signoff.txt
-	@tail -n 1 build/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)$$'
+	@tail -n 1 build/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) '
+
+reports: signoff
+	$(PY) -m nodomainleak.report.area
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

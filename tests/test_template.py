@@ -242,3 +242,15 @@ def test_garbled_magic_rule_fails():
 def test_absent_rule_fails(source, name, decks):
     with pytest.raises(kt.KitError, match="not in"):
         kt.read_rule(decks, rules.Rule(0, name, source, "absent"))
+
+
+def test_island_bottom_over_a_flipped_kit_cell(readings, decks):
+    """Second review, case 1, by hand: a flipped inv_1 below puts n+ at
+    y = -0.235, so diff/tap.9 (0.34) lifts the island's bottom to 0.105, above
+    the plan's -0.035; two flipped islands then stand 0.21 apart, under
+    nwell.2a (1.27).  The shifter generator must keep this bound."""
+    space = decks["mr"].value("nwell.2a")[0]
+    derived = kt.derive_island(readings, space, 340)
+    assert derived["island.y_bottom_kit_below"].value == -235 + 340
+    assert derived["island.mirror_gap_kit_below"].value == 210
+    assert derived["island.y_bottom_kit_below"].value > derived["island.y_bottom"].value

@@ -675,8 +675,14 @@ def read_rules(decks):
 # ---------------------------------------------------------------- LOWVDD island
 
 
-def derive_island(kit, nwell_space):
-    """Edges of the LOWVDD island (architecture section 2), nm, with formulas."""
+def derive_island(kit, nwell_space, ndiff_space=None):
+    """Edges of the LOWVDD island (architecture section 2), nm, with formulas.
+
+    With ndiff_space (diff/tap.9), also the bottom edge that a flipped kit
+    cell in the row below allows: its n+ diffusion reaches y = -ndiff.bottom.
+    That bound lies above the nwell.2a bound, so an island drawn at the
+    plan's y_bottom breaks diff/tap.9 over a kit cell (second review, case 1).
+    """
     h = kit["cell.height"].value
     well_lo, well_hi = kit["nwell.y"].value
     overhang = kit["nwell.x_overhang"].value
@@ -685,7 +691,7 @@ def derive_island(kit, nwell_space):
     bottom, top = below + nwell_space, above - nwell_space
     edge = overhang + nwell_space
     corner = math.hypot(edge - overhang, well_lo - top)
-    return {
+    out = {
         "island.above_well_bottom": Reading(above, "2 * cell.height - nwell.y top"),
         "island.below_well_top": Reading(below, "- nwell.y bottom"),
         "island.y_bottom": Reading(bottom, "island.below_well_top + nwell.2a"),
@@ -697,6 +703,13 @@ def derive_island(kit, nwell_space):
                                        "so no VPWR well over island x +- nwell.2a"),
         "island.vpwr_well_space": Reading(nwell_space, "nwell.2a"),
     }
+    if ndiff_space is not None:
+        kit_below = -kit["ndiff.bottom"].value + ndiff_space
+        out["island.y_bottom_kit_below"] = Reading(
+            kit_below, "- ndiff.bottom + diff/tap.9: a flipped kit cell's n+ in the row below")
+        out["island.mirror_gap_kit_below"] = Reading(
+            2 * kit_below, "2 * island.y_bottom_kit_below: two flipped islands, under nwell.2a unless merged")
+    return out
 
 
 # ---------------------------------------------------------------- output
@@ -721,7 +734,7 @@ def report(files):
     read, errors = read_rules(decks)
     try:
         space = decks["mr"].value("nwell.2a")[0]
-        derived = derive_island(kit, space)
+        derived = derive_island(kit, space, read["ndiff_space_nwell"][1] if "ndiff_space_nwell" in read else None)
     except KitError as exc:
         derived, errors = {}, errors + [f"island: {exc}"]
     return kit, derived, read, errors

@@ -1,0 +1,1 @@
+"""Report writers: short markdown tables of measured figures."""

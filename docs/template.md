@@ -62,6 +62,8 @@ a command is given, `kt` stands for `python -m nodomainleak.tech.kit_template`.
 | LOWVDD island: own VPWR well | 0.045 above the island, so no VPWR well within 1.270 of the island's x range | nwell.2a | `kt \| grep island.own` |
 | LOWVDD island: width | >= 0.840 | nwell.1 | `kt \| grep nwell_width` |
 | LOWVDD island: n+ diffusion | >= 0.340 from the island | diff/tap.9 | `kt \| grep ndiff_space_nwell` |
+| LOWVDD island: bottom over a flipped kit cell | y >= 0.105 = -0.235 (its n+) + 0.340; above the -0.035 of nwell.2a | diff/tap.9 | `kt \| grep island.y_bottom_kit_below` |
+| LOWVDD island: two flipped islands | 0.210 apart when each sits at 0.105: under nwell.2a's 1.270, so shifters cannot stand in both rows of a VGND pair at one x (second review, case 1; open in the pending list) | nwell.2a | `kt \| grep island.mirror_gap` |
 
 ## Design rules
 
@@ -82,7 +84,7 @@ inside areaid.standardc) have their own line, it is listed too.
 | `hvtp_space` | min. hvtp spacing | 0.380 | hvtp.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `sdm_width` | min. nsdm/psdm width in periphery | 0.380 | nsdm.2/psdm.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `sdm_space` | min. nsdm/psdm spacing in periphery | 0.380 | nsdm.1/psdm.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `sdm_encl_diff` | implant enclosure of diffusion, as the kit's cells draw it | 0.130 (nodomainleak.tech.rules holds 0.125) | nsdm/psdm enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
+| `sdm_encl_diff` | implant enclosure of diffusion, as the kit's cells draw it | 0.130 | nsdm/psdm enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
 | `npc_width` | min. npc width | 0.270 | npc.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `npc_space` | min. npc spacing | 0.270 | npc.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `diff_width` | min. diff width | 0.150 | difftap.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -108,11 +110,11 @@ inside areaid.standardc) have their own line, it is listed too.
 | `li_space` | min. li spacing | 0.170 | li.3 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `li_encl_licon_2adj` | min. li enclosure of licon on one of 2 adjacent edges | 0.080 | li.5 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `li_area` | min. li area (nm2) | 0.0561 um2 | li.6 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `mcon_size` | mcon width (exact) | 0.170 under the name mcon.1; no ct.1 in this file (the KLayout deck's ct.1_a/ct.1_b also say 0.170) | ct.1 | the kit's Magic technology file (sky130A.tech) |
+| `mcon_size` | mcon width (exact) | 0.170 (the KLayout deck's ct.1_a/ct.1_b also say 0.170) | mcon.1 | the kit's Magic technology file (sky130A.tech) |
 | `mcon_space` | min. mcon spacing | 0.190 | ct.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_width` | min. m1 width | 0.140 | m1.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_space` | min. m1 spacing | 0.140 | m1.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `m1_encl_mcon` | m1 enclosure of mcon | 0.030 under the name met1.4; no m1.4 in this file (the KLayout deck's m1.4 has no number) | m1.4 | the kit's Magic technology file (sky130A.tech) |
+| `m1_encl_mcon` | m1 enclosure of mcon | 0.030 (the KLayout deck's m1.4 has no number) | met1.4 | the kit's Magic technology file (sky130A.tech) |
 | `m1_encl_mcon_2adj` | min. m1 enclosure of mcon on one of 2 adjacent edges | 0.060 | m1.5 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_area` | min. m1 area (nm2) | 0.0830 um2 | m1.6 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `via_size` | via width (exact) | 0.150 | via.1a | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -124,4 +126,20 @@ inside areaid.standardc) have their own line, it is listed too.
 
 ## Cell band choices
 
-drawn by nodomainleak.layout; see the generator
+Drawn by `nodomainleak.layout.rowcell` from the constants of
+`nodomainleak.tech.row`; each is held by a rule that a choice would break.
+
+| item | value (um) | why |
+|---|---|---|
+| gate columns | x = 0.230 + 0.460 k, on li1 tracks | an input's poly contact lands on a pin track |
+| source/drain columns | x = 0.460 k | half-way between gates: licon.11 leaves 0.070 each side at L 0.15, 0.055 at L 0.18 (the largest L drawn) |
+| first column | x = 0.460, diffusion from 0.315 | the cell's side keeps 0.135 (half of difftap.3) and more |
+| poly contacts | licon y 1.105 .. 1.275 (li1 track y 1.19) | licon.14 (0.19) to the n-diffusion top 0.885 |
+| p-diffusion | y 1.510 .. 2.485, W <= 0.975 | licon.9 + psdm.5a (0.235) from the poly contact |
+| n-diffusion | y 0.235 .. 0.885, W <= 0.650 | the kit's band, nsdm top 1.015 - 0.130 |
+| one width a row | transistors sharing a column have one W | a step needs 0.25 of the wider diffusion past its gate (poly.7) and 0.075 from the next gate (poly.4): 0.325 between gate edges, over the 0.310 of a 0.46 pitch |
+| n lane | li1 y 0.765 .. 0.935 (track 0.85) | 0.17 (li.3) below the poly contacts' li1 |
+| p lane | li1 y 1.445 .. 1.615 (track 1.53) | 0.17 (li.3) above the poly contacts' li1 |
+| contacts under a lane of another net | n: li1 y 0.255 .. 0.585; p: li1 y 1.785 .. 2.465 | li.3 to the lane, to the rail li1, li.5 at the strip's ends |
+| input pad li1 | >= 0.33 long, 0.08 past the licon on both x sides | li.6 (0.0561 um2 at 0.17 wide); li.5 with the lanes 0.17 above and below |
+| adjacent poly pads | offset 0.02 to 0.04 from their gates | poly.2 (0.21) between 0.27-wide pads at a 0.46 pitch; li.3 between their li1 |

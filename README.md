@@ -1,0 +1,68 @@
+# nodomainleak
+
+Power-domain crossing cells for SKY130 that `sky130_fd_sc_hd` rows take
+directly: isolation clamps, a sleep-forced NAND2 and low-to-high level
+shifters, with leakage-tuned variants by the multiple-channel-length method
+and a routed block that proves them.  Every cell is single height (2.72 um),
+tapless, on site `unithd`, with pins on li1 tracks.
+
+A Python package (`src/nodomainleak`) draws every cell with laygo2 on SKY130
+grids of its own, writes its views from one size table per cell
+(`cells/NAME.toml`), and hands them to the sign-off.
+
+## Cells
+
+| cell | function | sites | area um2 | kit's nearest (area um2) | state |
+|---|---|---|---|---|---|
+| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn, DRC/LVS/abutment clean; no Liberty yet |
+| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn, DRC/LVS/abutment clean; no Liberty yet |
+
+Areas from `make reports` (reports/area.md names the run).  Everything not
+built yet is listed in `signoff/pending`.
+
+## Commands
+
+    make          # builds every cell and view under build/, then runs the sign-off
+    make test     # unit tests, then the sign-off
+    make views    # copies the views just built to their committed homes (cells/*.spice, lef/, verilog/)
+    make reports  # reports/area.md from the sign-off's figures
+
+`make` makes `.venv/` itself and installs what the package imports (laygo2,
+gdstk, numpy, and PyYAML and matplotlib, which laygo2 imports without
+declaring them).  Writers write only under `build/`; `make views` is the only
+command that refreshes the committed views, so the sign-off's `rebuilt` check
+compares each committed view with a fresh build.
+
+## Tools it needs
+
+- `signoff`, the project's sign-off command: `signoff run signoff/nodomainleak.toml`
+  runs every check (DRC in KLayout and Magic, abutment, LVS, extraction, LEF,
+  originality, logic, Liberty, arcs, the routed block, rebuilt views).  Only a
+  last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing
+  item stands in `signoff/pending` with its reason.
+- The SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, Netgen, KLayout and
+  ngspice 45 (on PATH), Python 3.11 with venv, GNU make.
+
+## laygo2's GDS exporter is replaced
+
+laygo2 0.6.9's own GDS exporter does not work here: it imports gdspy, which
+it does not declare, never applies its scale, writes labels on layer 0 and
+drops instance transforms.  The project exports laygo2's objects with its own
+short gdstk exporter (`nodomainleak.layout.export_gds`): unit 1e-6,
+precision 1e-9, li1 pin shapes on 67/16 and labels on 67/5, templates and
+vias flattened.  laygo2 still holds the templates, grids, placement and the
+design; only the writing of GDS is the project's.
+
+## Layout
+
+    src/nodomainleak/tech/     layers, rules with their names, row template, laygo2 templates and grids
+    src/nodomainleak/layout/   row-cell generator, gdstk exporter, LEF writer
+    src/nodomainleak/views/    schematic and Verilog writers, committed-view refresh
+    src/nodomainleak/char/     ngspice runner, kit Liberty reader
+    src/nodomainleak/report/   report writers
+    cells/    size tables and generated schematics
+    lef/ verilog/   committed views
+    signoff/  sign-off configuration, the locked limits, pending list
+    docs/     row template, review table
+    reports/  short reports
+    tests/    unit tests, cases/, fixtures/, faults/

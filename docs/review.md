@@ -1,0 +1,25 @@
+# Review table
+
+One row for each finding of the design review of the architecture (R1 to
+R16), naming the test or run that covers it now, or the issue that will.
+"Covered" rows name a test in `tests/` or a check of
+`signoff run signoff/nodomainleak.toml` that ran on this commit's cells.
+
+| # | finding | covered by | state |
+|---|---|---|---|
+| R1 | LOWVDD island only in the pull-down band, 1.46 from each side | `tests/test_template.py` derives the island's edges from the kit's numbers (`island.*` rows); the second review's case 1 adds the bound over a flipped kit cell (y >= 0.105, `test_island_bottom_over_a_flipped_kit_cell`) | edges derived; the shifters that draw the island are a later issue |
+| R2 | laygo2's GDS exporter does not work here | `nodomainleak.layout.export_gds` (gdstk); `tests/test_export.py`: box exactly W x 2.72, port labels on li1 67/5 over 67/16 pin shapes, unit and precision, a mirrored instance exported with its transform | covered |
+| R3 | ngspice's default gmin swamps leakage | `tests/test_leakage_reference.py`: an off nfet_01v8 W 0.65 at gmin 1e-15 within 30% of the kit's inv_1 `!A` leakage (2.25e-13 W against 1.96e-13 W), and 17.7x at gmin 1e-12; `[spice] options` in the locked limits | covered |
+| R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` and `en_a_swapped_static` come with `ndl__lsbuflhen_1` | later issue (shifters); listed in `signoff/pending` |
+| R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered for schematics, LEF and Verilog; Liberty with the characterisation issue |
+| R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.ngspice` runs one process per deck; characterisation split into simulation and writing | next issue (characterisation) |
+| R7 | characterisation under-budgeted | 5 x 5 tables, `reports/ci_time.md` per-cell cost | next issue |
+| R8 | rise/fall band over whole tables can't be met | `ratio` row judged at the reference point | next issue (needs Liberty) |
+| R9 | 25% leakage target may be out of reach | the optimiser's one-device L sweep | later issue (leakage study) |
+| R10 | a transient is no independent leakage check | the `.op` second path and its two-device stack case | later issue (leakage study) |
+| R11 | unity-gain margins defined for inverting curves only | noise-margin tests on inverting, non-inverting and no-unity-point curves | later issue (leakage study) |
+| R12 | widths under 0.42 um; failed candidates | the MOS template refuses W under 0.42 um (`tests/test_rowcell.py`); infeasible candidates with the optimiser | template covered; optimiser later |
+| R13 | odd L off the 0.005 grid | the MOS template puts the left poly edge on the grid and the right one at +L (`nodomainleak.tech.templates`); `tests/test_rowcell.py` builds L 0.18 | covered |
+| R14 | `lowvdd_min` also at VPWR 1.95 V | shifter benches; the second review's case 2 makes it a gating row | later issue (shifters); listed |
+| R15 | shifter column clear of met4 via stacks | the proof block | later issue (block) |
+| R16 | `dont_touch` our cells in the block | the proof block | later issue (block) |
