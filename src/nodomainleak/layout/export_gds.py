@@ -40,12 +40,17 @@ def flatten(dsn):
         out.append((r.layer[0], r.layer[1], _rect_xy(r), r.netname))
     for vi in dsn.virtual_instances.values():
         m = Mt(vi.transform)
+        shape = (1, 1) if vi.shape is None else tuple(int(v) for v in vi.shape)
+        pitch = np.zeros(2) if vi.pitch is None else np.asarray(vi.pitch)
         for e in vi.native_elements.values():
             if not isinstance(e, lph.Rect):
                 continue
             xy = _rect_xy(e)
-            pts = np.array([m @ p for p in xy]) + vi.xy
-            out.append((e.layer[0], e.layer[1], pts, e.netname))
+            for ix in range(shape[0]):
+                for iy in range(shape[1]):
+                    # an instance array repeats its elements at its pitch
+                    pts = np.array([m @ p for p in xy]) + vi.xy + pitch * [ix, iy]
+                    out.append((e.layer[0], e.layer[1], pts, e.netname))
     return out
 
 

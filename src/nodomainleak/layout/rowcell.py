@@ -96,7 +96,7 @@ def _contact_windows(side, role, diff, lane_crosses):
             y -= LICON_PITCH
         ys.reverse()
     if not ys:
-        raise LayoutError(f"no room for a licon on the {side} side in diffusion {diff} ({role})")
+        raise LayoutError(f"no room for a licon on the {side} side in diffusion {diff} nm ({role})")
     return ys
 
 
@@ -223,9 +223,12 @@ class RowCellGenerator:
                         contacts.append(None)  # the next transistor draws this column
                         continue
                     contacts.append(self._column(side, j, cols[j], lanes, col_li))
-                inst = self.templates[tmpl].generate(
-                    name=f"{dev}", params=dict(w=size["w"], l=size["l"], gate_to=row.PAD_Y,
-                                               contacts=contacts, ends=(i == 0, i == ngate - 1)))
+                try:
+                    inst = self.templates[tmpl].generate(
+                        name=f"{dev}", params=dict(w=size["w"], l=size["l"], gate_to=row.PAD_Y,
+                                                   contacts=contacts, ends=(i == 0, i == ngate - 1)))
+                except ValueError as e:
+                    raise LayoutError(f"{c.name}: {dev} (group {self.dev[dev][1]}): {e}") from None
                 c.dsn.place(inst=inst, grid=self.place_grid, mn=[p.first_col + i, 0])
         self._poly_contacts(pads)
         self._li_wiring(pads, lanes, col_li)

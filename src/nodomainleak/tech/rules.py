@@ -44,6 +44,7 @@ RULES = {
     "licon_space": _r(170, "licon.2", "mr", "min. licon spacing"),
     "diff_encl_licon": _r(40, "licon.5a", "magic", "diffusion overlap of a diffusion contact"),
     "diff_encl_licon_1dir": _r(60, "licon.5c", "magic", "diffusion overlap of a diffusion contact in one direction"),
+    "tap_encl_licon_1dir": _r(120, "licon.7", "magic", "tap overlap of a tap contact in one direction"),
     "poly_encl_licon": _r(50, "licon.8", "magic", "poly overlap of a poly contact"),
     "poly_encl_licon_1dir": _r(80, "licon.8a", "magic", "poly overlap of a poly contact in one direction"),
     "licon_space_gate": _r(55, "licon.11", "magic", "diffusion contact to gate"),
@@ -65,9 +66,11 @@ RULES = {
     "m1_area": _r(83000, "m1.6", "mr", "min. m1 area (nm2)"),
     "via_size": _r(150, "via.1a", "mr", "via width (exact)"),
     "via_space": _r(170, "via.2", "mr", "min. via spacing"),
+    "m1_encl_via": _r(55, "via.4a", "mr", "min. m1 enclosure of 0.15um via"),
     "m1_encl_via_2adj": _r(85, "via.5a", "mr", "min. m1 enclosure of via on one of 2 adjacent edges"),
     "m2_width": _r(140, "m2.1", "mr", "min. m2 width"),
     "m2_space": _r(140, "m2.2", "mr", "min. m2 spacing"),
+    "m2_encl_via": _r(55, "m2.4", "mr", "min. m2 enclosure of via"),
     "m2_encl_via_2adj": _r(85, "m2.5", "mr", "min. m2 enclosure of via on one of 2 adjacent edges"),
 }
 

@@ -1,4 +1,5 @@
-"""laygo2 templates for SKY130: nmos, pmos (hvt), ntap, poly contact, mcon.
+"""laygo2 templates for SKY130: nmos, pmos (hvt), ntap, and the contacts
+licon (poly), mcon and via1.
 
 Every template draws in nm on the 5 nm manufacturing grid.  A MOS template's
 local x = 0 is the centre of its left source/drain column; columns follow
@@ -14,7 +15,8 @@ import laygo2.object.template as ltp
 from . import row
 from .rules import rule, on_grid
 
-HALF_LICON = rule("licon_size") // 2  # 85
+LICON = rule("licon_size")
+HALF_LICON = LICON // 2  # 85
 END_EXT = HALF_LICON + rule("diff_encl_licon_1dir")  # 145: diffusion past an end column (licon.5c)
 
 
@@ -131,22 +133,49 @@ def _mcon_generate(name=None, shape=None, pitch=None, transform="R0", params=Non
         unit_size=np.array([0, 0]), pins=None)
 
 
-def ntap_elements(x0, x1, y0, y1, net):
-    """An n-tap strip with licons at 340 pitch (licon.7), nsdm around it.
+def via1_elements(x, y):
+    """A via (met1 to met2) at (x, y): 0.055 of met1 and met2 all round, 0.085
+    on the x sides (via.4a, via.5a, m2.4, m2.5)."""
+    _check_grid(x, y)
+    h = rule("via_size") // 2
+    out = {"via": _rect([[x - h, y - h], [x + h, y + h]], "via")}
+    for layer, e, e2 in (("met1", rule("m1_encl_via"), rule("m1_encl_via_2adj")),
+                         ("met2", rule("m2_encl_via"), rule("m2_encl_via_2adj"))):
+        out[layer] = _rect([[x - h - e2, y - h - e], [x + h + e2, y + h + e]], layer)
+    return out
 
-    Drawn for the shifters' LOWVDD island (a later issue); the clamps have
-    no tap (the kit's tapvpwrvgnd_1 taps the rows).
+
+def _via1_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    params = params or {}
+    els = via1_elements(params.get("x", 0), params.get("y", 0))
+    return lph.VirtualInstance(
+        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="via1",
+        native_elements=els, shape=shape, pitch=pitch, transform=transform,
+        unit_size=np.array([0, 0]), pins=None)
+
+
+def ntap_elements(x0, x1, y0, y1, net):
+    """An n-tap strip from (x0, y0) to (x1, y1) with a row of licons, nsdm around it.
+
+    licons at licon pitch, 0.12 inside the tap's ends (licon.7) and 0.04
+    inside its long sides (licon.5a).  Drawn for the shifters' LOWVDD island
+    (a later issue); the clamps have no tap (the kit's tapvpwrvgnd_1 taps
+    the rows).
     """
     _check_grid(x0, x1, y0, y1)
+    ex, ey = rule("tap_encl_licon_1dir"), rule("diff_encl_licon")
+    span = x1 - x0 - 2 * ex
+    if span < LICON or y1 - y0 < LICON + 2 * ey:
+        raise ValueError(f"tap {x0}..{x1} x {y0}..{y1} nm holds no licon (licon.7, licon.5a)")
+    n = 1 + (span - LICON) // (LICON + rule("licon_space"))
     els = {"tap": _rect([[x0, y0], [x1, y1]], "tap")}
     e = rule("sdm_encl_diff")
     els["nsdm"] = _rect([[x0 - e, y0 - e], [x1 + e, y1 + e]], "nsdm")
     h = HALF_LICON
-    n = max(1, (x1 - x0 - 2 * rule("diff_encl_licon_1dir") + rule("licon_space")) // 340)
     cy = (y0 + y1) // 2 // 5 * 5
-    start = (x0 + x1) // 2 - (n - 1) * 170
+    start = x0 + ex + h + (span - LICON - (n - 1) * (LICON + rule("licon_space"))) // 2 // 5 * 5
     for i in range(n):
-        cx = start + i * 340
+        cx = start + i * (LICON + rule("licon_space"))
         els[f"licon{i}"] = _rect([[cx - h, cy - h], [cx + h, cy + h]], "licon1", netname=net)
     return els
 
@@ -160,7 +189,7 @@ def _ntap_generate(name=None, shape=None, pitch=None, transform="R0", params=Non
 
 
 def load_templates():
-    """The template library: nmos, pmos, ntap, polycon, mcon."""
+    """The template library: nmos, pmos, ntap, polycon (licon on poly), mcon, via1."""
     tlib = ldb.TemplateLibrary(name="sky130_templates")
     zero = lambda params: np.array([[0, 0], [0, 0]])
     nopins = lambda params: None
@@ -171,6 +200,8 @@ def load_templates():
         name="polycon", bbox_func=zero, pins_func=nopins, generate_func=_polycon_generate))
     tlib.append(ltp.UserDefinedTemplate(
         name="mcon", bbox_func=zero, pins_func=nopins, generate_func=_mcon_generate))
+    tlib.append(ltp.UserDefinedTemplate(
+        name="via1", bbox_func=zero, pins_func=nopins, generate_func=_via1_generate))
     tlib.append(ltp.UserDefinedTemplate(
         name="ntap", bbox_func=zero, pins_func=nopins, generate_func=_ntap_generate))
     return tlib

@@ -9,8 +9,8 @@ import re
 
 def to_verilog_expr(function):
     """The size table's function (A & !SLEEP) as a Verilog expression."""
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*(\s*[&|^]\s*!?\s*[A-Za-z_][A-Za-z0-9_]*)*|!?[A-Za-z_]\w*",
-                        function.replace("!", "! ").replace("! ", "!").strip()):
+    term = r"!?\s*[A-Za-z_]\w*"
+    if not re.fullmatch(rf"\s*{term}(\s*[&|^]\s*{term})*\s*", function):
         raise ValueError(f"function '{function}' is not a plain and/or/xor of pins")
     return function.replace("!", "~")
 

@@ -98,6 +98,7 @@ inside areaid.standardc) have their own line, it is listed too.
 | `licon_space` | min. licon spacing | 0.170 | licon.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `diff_encl_licon` | diffusion overlap of a diffusion contact | 0.040 | licon.5a | the kit's Magic technology file (sky130A.tech) |
 | `diff_encl_licon_1dir` | diffusion overlap of a diffusion contact in one direction | 0.060 | licon.5c | the kit's Magic technology file (sky130A.tech) |
+| `tap_encl_licon_1dir` | tap overlap of a tap contact in one direction | 0.120 | licon.7 | the kit's Magic technology file (sky130A.tech) |
 | `poly_encl_licon` | poly overlap of a poly contact | 0.050 | licon.8 | the kit's Magic technology file (sky130A.tech) |
 | `poly_encl_licon_1dir` | poly overlap of a poly contact in one direction | 0.080 | licon.8a | the kit's Magic technology file (sky130A.tech) |
 | `licon_space_gate` | diffusion contact to gate | 0.055 | licon.11 | the kit's Magic technology file (sky130A.tech) |
@@ -119,9 +120,11 @@ inside areaid.standardc) have their own line, it is listed too.
 | `m1_area` | min. m1 area (nm2) | 0.0830 um2 | m1.6 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `via_size` | via width (exact) | 0.150 | via.1a | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `via_space` | min. via spacing | 0.170 | via.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `m1_encl_via` | min. m1 enclosure of 0.15um via | 0.055 | via.4a | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_encl_via_2adj` | min. m1 enclosure of via on one of 2 adjacent edges | 0.085 | via.5a | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m2_width` | min. m2 width | 0.140 | m2.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m2_space` | min. m2 spacing | 0.140 | m2.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `m2_encl_via` | min. m2 enclosure of via | 0.055 | m2.4 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m2_encl_via_2adj` | min. m2 enclosure of via on one of 2 adjacent edges | 0.085 | m2.5 | the kit's KLayout rule deck (sky130A_mr.drc) |
 
 ## Cell band choices
