@@ -45,6 +45,7 @@ signoff: cells
 
 reports: signoff
 	$(PY) -m nodomainleak.report.area
+	$(PY) -m nodomainleak.report.refpoint
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -45,7 +45,9 @@ class Topology:
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
 
 # X = A | SLEEP: NOR2 whose pull-up stack SLEEP cuts (no crowbar when
-# SLEEP = 1 and A floats at mid-rail), then an inverter.
+# SLEEP = 1 and A floats at mid-rail), then an inverter.  SLEEP's pull-up
+# sits at VPWR and A's at Z: in use SLEEP = 0 holds n1 at VPWR, so A's
+# edge charges Z without first charging n1.
 NOR2_INV = Topology(
     name="nor2_inv",
     inputs=["A", "SLEEP"],
@@ -54,15 +56,15 @@ NOR2_INV = Topology(
     devices=[
         ("MN_A", "nor_n", "Z", "A", "VGND"),
         ("MN_S", "nor_n", "Z", "SLEEP", "VGND"),
-        ("MP_A", "nor_p", "n1", "A", "VPWR"),
-        ("MP_S", "nor_p", "Z", "SLEEP", "n1"),
+        ("MP_S", "nor_p", "n1", "SLEEP", "VPWR"),
+        ("MP_A", "nor_p", "Z", "A", "n1"),
         ("MN_X", "inv_n", "X", "Z", "VGND"),
         ("MP_X", "inv_p", "X", "Z", "VPWR"),
     ],
     plan=Plan(
         gates=[Gate("Z", "MN_X", "MP_X", pad_shift=-20),
-               Gate("A", "MN_A", "MP_A"),
-               Gate("SLEEP", "MN_S", "MP_S", pad_shift=40)],
+               Gate("SLEEP", "MN_S", "MP_S"),
+               Gate("A", "MN_A", "MP_A", pad_shift=40)],
         ncols=["X", "VGND", "Z", "VGND"],
         pcols=["X", "VPWR", "n1", "Z"],
         n_lane=[("Z", "g0", 2)],
