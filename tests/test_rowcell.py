@@ -69,7 +69,7 @@ def test_generator_refuses(tmp_path, text, error, match):
 
 def test_step_message_names_both_devices(tmp_path):
     t = table(tmp_path, with_size(HI, "nor_n", "w", 0.42))
-    with pytest.raises(rowcell.LayoutError, match=r"MN_X \(W 650 nm\) and MN_A \(W 420 nm\)"):
+    with pytest.raises(rowcell.LayoutError, match=r"MN_X \(W 650 nm\) and MN_S \(W 420 nm\)"):
         rowcell.generate(t)
 
 

@@ -153,16 +153,19 @@ def test_devices_not_a_table(tmp_path):
 
 # -- the real tables ----------------------------------------------------------
 
-@pytest.mark.parametrize("name, sites, widths", [
-    ("ndl__clamphi_1", 5, {"nor_n": 650, "nor_p": 975, "inv_n": 650, "inv_p": 975}),
-    ("ndl__clamplo_1", 6, {"nor1_n": 420, "nor1_p": 975, "nor2_n": 420, "nor2_p": 975}),
+@pytest.mark.parametrize("name, sites, widths, lengths", [
+    ("ndl__clamphi_1", 5, {"nor_n": 650, "nor_p": 975, "inv_n": 650, "inv_p": 975},
+     {"nor_n": 180, "nor_p": 150, "inv_n": 150, "inv_p": 180}),
+    ("ndl__clamplo_1", 6, {"nor1_n": 420, "nor1_p": 975, "nor2_n": 420, "nor2_p": 975},
+     {"nor1_n": 150, "nor1_p": 150, "nor2_n": 180, "nor2_p": 150}),
 ])
-def test_real_tables_load_in_nm(name, sites, widths):
+def test_real_tables_load_in_nm(name, sites, widths, lengths):
     t = load(ROOT / "cells" / f"{name}.toml")
     assert t["name"] == name and t["sites"] == sites
     assert {g: d["w"] for g, d in t["devices"].items()} == widths
+    assert {g: d["l"] for g, d in t["devices"].items()} == lengths
     for d in t["devices"].values():
-        assert d["l"] == 150 and d["fingers"] == 1
+        assert d["fingers"] == 1
         assert isinstance(d["w"], int) and isinstance(d["l"], int)
         assert d["model"] == {"nfet": "sky130_fd_pr__nfet_01v8",
                               "pfet": "sky130_fd_pr__pfet_01v8_hvt"}[d["type"]]

@@ -17,15 +17,16 @@ grids of its own, writes its views from one size table per cell
 | `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn, DRC/LVS/abutment clean; no Liberty yet |
 | `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn, DRC/LVS/abutment clean; no Liberty yet |
 
-Areas from `make reports` (reports/area.md names the run).  Everything not
-built yet is listed in `signoff/pending`.
+Areas from `make reports` (reports/area.md names the run); rise/fall delay
+ratios at the kit's middle table point in reports/refpoint.md.  Everything
+not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
     make          # builds every cell and view under build/, then runs the sign-off
     make test     # unit tests, then the sign-off
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, verilog/)
-    make reports  # reports/area.md from the sign-off's figures
+    make reports  # reports/area.md and reports/refpoint.md from the sign-off's figures
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
 gdstk, numpy, and PyYAML and matplotlib, which laygo2 imports without

@@ -14,7 +14,7 @@ R16), naming the test or run that covers it now, or the issue that will.
 | R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered for schematics, LEF and Verilog; Liberty with the characterisation issue |
 | R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.ngspice` runs one process per deck; characterisation split into simulation and writing | next issue (characterisation) |
 | R7 | characterisation under-budgeted | 5 x 5 tables, `reports/ci_time.md` per-cell cost | next issue |
-| R8 | rise/fall band over whole tables can't be met | `ratio` row judged at the reference point | next issue (needs Liberty) |
+| R8 | rise/fall band over whole tables can't be met | `benches/refpoint.sp` (stretch rows in the sign-off configuration) measures every clamp arc at the kit's middle point on the extracted netlists, both corners; `tests/test_refpoint.py` holds it to a second measurement; the Liberty-based `ratio` row and its whole-table share come with the Liberty | reference point measured (reports/refpoint.md); clamplo's SLEEP arc out of band, listed |
 | R9 | 25% leakage target may be out of reach | the optimiser's one-device L sweep | later issue (leakage study) |
 | R10 | a transient is no independent leakage check | the `.op` second path and its two-device stack case | later issue (leakage study) |
 | R11 | unity-gain margins defined for inverting curves only | noise-margin tests on inverting, non-inverting and no-unity-point curves | later issue (leakage study) |
