@@ -15,7 +15,7 @@ import pytest
 
 from nodomainleak.char import ngspice
 from nodomainleak.report import refpoint
-from nodomainleak.report.area import ReportError
+from nodomainleak.report.cli import ReportError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests/fixtures"  # refpoint_values.csv: spec/values.csv of a signoff run

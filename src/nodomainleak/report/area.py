@@ -5,18 +5,18 @@ drawn boundary); the kit's come from the SIZE of its LEF macro.  Device
 count and total width come from our size table and the kit's SPICE netlist.
 A missing report, figure, kit cell or garbled number is an error.
 
-    python -m nodomainleak.report.area [--report PATH] [--out reports/area.md]
+    python -m nodomainleak.report.area [--input report.json] [--out reports/area.md]
 """
 
-import argparse
 import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 from .. import sizetable
+from . import cli
+from .cli import ReportError
 from ..topologies import get as get_topology
 
 KIT_CELL = {  # architecture section 9
@@ -24,10 +24,6 @@ KIT_CELL = {  # architecture section 9
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
 }
 REPORT = "build/signoff/nodomainleak/report.json"
-
-
-class ReportError(ValueError):
-    """An input the report can't be made from."""
 
 
 def kit_dir():
@@ -100,14 +96,6 @@ def rows(report_path, cells_dir="cells"):
     return out
 
 
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
-
 def render(table_rows, rev):
     lines = [
         "# Cell area beside the kit",
@@ -127,19 +115,8 @@ def render(table_rows, rev):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--report", default=REPORT)
-    ap.add_argument("--out", default="reports/area.md")
-    a = ap.parse_args(argv)
-    try:
-        text = render(rows(a.report), commit())
-    except (ReportError, sizetable.SizeTableError, OSError) as e:
-        print(f"nodomainleak.report.area: {e}", file=sys.stderr)
-        return 1
-    pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(a.out).write_text(text)
-    print(text, end="")
-    return 0
+    return cli.main(argv, "nodomainleak.report.area", __doc__, REPORT, "reports/area.md",
+                    lambda path, rev: render(rows(path), rev), (sizetable.SizeTableError,))
 
 
 if __name__ == "__main__":

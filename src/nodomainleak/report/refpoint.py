@@ -5,16 +5,15 @@ Reads build/signoff/nodomainleak/spec/values.csv (written by `signoff run`
 or `signoff sim ... refpoint`).  A missing file, row or corner, or a value
 that is no number, is an error.
 
-    python -m nodomainleak.report.refpoint [--values PATH] [--out reports/refpoint.md]
+    python -m nodomainleak.report.refpoint [--input values.csv] [--out reports/refpoint.md]
 """
 
-import argparse
 import csv
 import math
-import pathlib
 import sys
 
-from .area import commit, ReportError
+from . import cli
+from .cli import ReportError
 
 VALUES = "build/signoff/nodomainleak/spec/values.csv"
 ROWS = {  # spec row: (cell, arc)
@@ -75,18 +74,8 @@ def render(values, rev):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--values", default=VALUES)
-    ap.add_argument("--out", default="reports/refpoint.md")
-    a = ap.parse_args(argv)
-    try:
-        text = render(read(a.values), commit())
-    except ReportError as e:
-        print(f"nodomainleak.report.refpoint: {e}", file=sys.stderr)
-        return 1
-    pathlib.Path(a.out).write_text(text)
-    print(text, end="")
-    return 0
+    return cli.main(argv, "nodomainleak.report.refpoint", __doc__, VALUES, "reports/refpoint.md",
+                    lambda path, rev: render(read(path), rev))
 
 
 if __name__ == "__main__":

@@ -78,15 +78,20 @@ def mos_elements(kind, w, l, gate_to, contacts, ends=(True, True)):
     return els, (y0, y1)
 
 
-def _mos_generate(kind):
+def _generator(cellname, elements, unit_size=(0, 0)):
+    """A laygo2 generate function: a virtual instance of elements(params)."""
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        p = params
-        els, _ = mos_elements(kind, p["w"], p["l"], p["gate_to"], p["contacts"], p.get("ends", (True, True)))
         return lph.VirtualInstance(
-            name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname=kind,
-            native_elements=els, shape=shape, pitch=pitch, transform=transform,
-            unit_size=np.array([row.SITE_W, row.CELL_H]), pins=None)
+            name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname=cellname,
+            native_elements=elements(params or {}), shape=shape, pitch=pitch, transform=transform,
+            unit_size=np.array(unit_size), pins=None)
     return generate
+
+
+def _mos_generate(kind):
+    return _generator(kind, lambda p: mos_elements(kind, p["w"], p["l"], p["gate_to"], p["contacts"],
+                                                   p.get("ends", (True, True)))[0],
+                      (row.SITE_W, row.CELL_H))
 
 
 def _mos_bbox(params):
@@ -105,12 +110,8 @@ def polycon_elements(x, y):
     }
 
 
-def _polycon_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    els = polycon_elements(params.get("x", 0), params.get("y", 0))
-    return lph.VirtualInstance(
-        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="polycon",
-        native_elements=els, shape=shape, pitch=pitch, transform=transform,
-        unit_size=np.array([0, 0]), pins=None)
+_polycon_generate = _generator("polycon", lambda p: polycon_elements(p.get("x", 0), p.get("y", 0)))
+
 
 
 def mcon_elements(x, y, m1_x_ext=None, m1_y_ext=None):
@@ -124,13 +125,8 @@ def mcon_elements(x, y, m1_x_ext=None, m1_y_ext=None):
     }
 
 
-def _mcon_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    params = params or {}
-    els = mcon_elements(params.get("x", 0), params.get("y", 0))
-    return lph.VirtualInstance(
-        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="mcon",
-        native_elements=els, shape=shape, pitch=pitch, transform=transform,
-        unit_size=np.array([0, 0]), pins=None)
+_mcon_generate = _generator("mcon", lambda p: mcon_elements(p.get("x", 0), p.get("y", 0)))
+
 
 
 def via1_elements(x, y):
@@ -145,13 +141,8 @@ def via1_elements(x, y):
     return out
 
 
-def _via1_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    params = params or {}
-    els = via1_elements(params.get("x", 0), params.get("y", 0))
-    return lph.VirtualInstance(
-        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="via1",
-        native_elements=els, shape=shape, pitch=pitch, transform=transform,
-        unit_size=np.array([0, 0]), pins=None)
+_via1_generate = _generator("via1", lambda p: via1_elements(p.get("x", 0), p.get("y", 0)))
+
 
 
 def ntap_elements(x0, x1, y0, y1, net):
@@ -180,12 +171,8 @@ def ntap_elements(x0, x1, y0, y1, net):
     return els
 
 
-def _ntap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    els = ntap_elements(params["x0"], params["x1"], params["y0"], params["y1"], params.get("net"))
-    return lph.VirtualInstance(
-        name=name, xy=np.array([0, 0]), libname="nodomainleak", cellname="ntap",
-        native_elements=els, shape=shape, pitch=pitch, transform=transform,
-        unit_size=np.array([0, 0]), pins=None)
+_ntap_generate = _generator("ntap", lambda p: ntap_elements(p["x0"], p["x1"], p["y0"], p["y1"], p.get("net")))
+
 
 
 def load_templates():
