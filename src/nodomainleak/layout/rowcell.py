@@ -239,7 +239,6 @@ class RowCellGenerator:
     def _column(self, side, j, net, lanes, col_li):
         """Contacts of column j on one side; also records and draws its li1 strip."""
         p = self.plan
-        cols = p.ncols if side == "n" else p.pcols
         role = self._role(side, j, net, lanes)
         if role is None:
             return None
@@ -389,7 +388,7 @@ class RowCellGenerator:
         c.rect("boundary", [[0, 0], [W, row.CELL_H]])
 
     def _pins(self, pads):
-        c, p = self.cell, self.plan
+        c = self.cell
         W = self.width
         c.pin("met1", [[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]], "VGND")
         c.pin("met1", [[0, row.VPWR_MET1[0]], [W, row.VPWR_MET1[1]]], "VPWR")
