@@ -1,4 +1,4 @@
-"""Row-cell generator: what it refuses, what it just allows, and its LEF.
+"""Row-cell generator: what it refuses and what it just allows.
 
 The refused and allowed tables are edits of a copy of cells/ndl__clamphi_1.toml
 in tmp_path.
@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from nodomainleak import build, sizetable
-from nodomainleak.layout import export_gds, lef, rowcell
+from nodomainleak import sizetable
+from nodomainleak.layout import export_gds, rowcell
 
 ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
@@ -101,29 +101,3 @@ def test_li1_on_every_port_net(real):
     for net in t["pins"]["inputs"] + t["pins"]["outputs"] + ["VGND", "VPWR"]:
         assert cell.li.get(net), net
 
-
-def lef_pins(text):
-    """PIN name -> (layer, [rects in nm]) of a LEF text; a minimal reader."""
-    pins = {}
-    for m in re.finditer(r"(?ms)^  PIN (\S+)$(.*?)^  END \1$", text):
-        body = m.group(2)
-        layer = re.search(r"LAYER (\S+) ;", body).group(1)
-        rects = [tuple(round(float(v) * 1000) for v in r.split())
-                 for r in re.findall(r"RECT ([-\d. ]+?) ;", body)]
-        pins[m.group(1)] = (layer, rects)
-    return pins
-
-
-def test_lef_matches_the_design(real):
-    t, cell = real
-    text = lef.write(cell, t, build.gate_areas(t))
-    W = t["sites"] * 460
-    assert re.search(rf"(?m)^\s*SIZE {W / 1000:.3f} BY 2\.720 ;$", text)
-    assert re.search(r"(?m)^\s*SITE unithd ;$", text)
-    pins = lef_pins(text)
-    assert set(pins) == {"A", "SLEEP", "X", "VGND", "VNB", "VPB", "VPWR"}
-    for net in t["pins"]["inputs"] + t["pins"]["outputs"]:
-        layer, rects = pins[net]
-        assert layer == "li1"
-        drawn = [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in cell.li[net]]
-        assert sorted(rects) == sorted(drawn), net

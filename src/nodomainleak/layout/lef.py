@@ -1,16 +1,26 @@
 """LEF writer: the abstract of a drawn cell, from its drawn shapes.
 
 Pins carry every li1 shape of their net, the rails their met1, VPB the
-n-well and VNB the pwell pin square; every other li1 shape is OBS.
+n-well and VNB the pwell pin square; every other li1 shape is OBS.  Each
+input pin gives ANTENNAGATEAREA (the gate area it drives, from the size
+table) and each output pin ANTENNADIFFAREA (the diffusion its licons
+contact, from the drawn shapes), as the kit's sky130_fd_sc_hd LEF does.
 """
 
+import gdstk
+
 from ..tech import row
+from .export_gds import flatten
 
 HEADER = """VERSION 5.7 ;
 NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 """
+
+
+class LefError(ValueError):
+    """A cell whose abstract can't be written: a figure of a pin is missing."""
 
 
 def _um(v):
@@ -20,6 +30,20 @@ def _um(v):
 def _rect(xy):
     (x0, y0), (x1, y1) = xy
     return f"        RECT {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)} ;"
+
+
+def diff_area(cell, net):
+    """um2 of the source/drain diffusion (diff NOT poly) under a licon of net."""
+    shapes = [(layer, xy.min(axis=0), xy.max(axis=0), n)
+              for layer, purpose, xy, n in flatten(cell.dsn) if purpose == "drawing"]
+    boxes = lambda name: [gdstk.rectangle(tuple(lo), tuple(hi)) for layer, lo, hi, _ in shapes if layer == name]
+    regions = gdstk.boolean(boxes("diff"), boxes("poly"), "not")
+    centres = [tuple((lo + hi) / 2) for layer, lo, hi, n in shapes if layer == "licon1" and n == net]
+    area = sum(r.area() for r in regions if any(r.contain(c) for c in centres))
+    if area <= 0:
+        raise LefError(f"{cell.name}: no licon of {net} sits on source/drain diffusion, "
+                       f"so its ANTENNADIFFAREA is unknown")
+    return area / 1e6  # nm2 -> um2
 
 
 def write(cell, table, gate_area):
@@ -34,10 +58,14 @@ def write(cell, table, gate_area):
     for net in sorted(ins + outs + ["VGND", "VNB", "VPB", "VPWR"]):
         out.append(f"  PIN {net}")
         if net in ins:
+            if not gate_area.get(net, 0) > 0:
+                raise LefError(f"{name}: input {net} drives no gate in the size table, "
+                               f"so its ANTENNAGATEAREA is unknown")
             out += ["    DIRECTION INPUT ;", "    USE SIGNAL ;",
-                    f"    ANTENNAGATEAREA {gate_area.get(net, 0.0):.6f} ;"]
+                    f"    ANTENNAGATEAREA {gate_area[net]:.6f} ;"]
         elif net in outs:
-            out += ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;"]
+            out += ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;",
+                    f"    ANTENNADIFFAREA {diff_area(cell, net):.6f} ;"]
         else:
             use = "GROUND" if net in ("VGND", "VNB") else "POWER"
             out += ["    DIRECTION INOUT ;", f"    USE {use} ;"]

@@ -1,0 +1,242 @@
+"""LEF abstracts of both real cells: the figures signoff's lef check leaves unjudged.
+
+signoff's lef check ('signoff help checks': "Each LEF abstract is true of its
+layout: size and site, pins on their own nets, all metal covered") judges
+the LEF's pin rectangles against the layout.  Its help names no antenna
+figure and no well pin, so those are the project's to check.
+No rectangle is compared here; these tests each fail on one break of the rest:
+
+- ANTENNAGATEAREA of each input is the sum of W x L of the devices whose gate
+  it is, read from the schematic the build writes, and one hand calculation;
+- ANTENNADIFFAREA of each output is the diffusion its li1 contacts, found in
+  the exported GDS (li1 under the output's label, the licons under that li1,
+  the diff NOT poly regions holding them), and one hand calculation;
+- OBS holds li1, and every li1 shape of an inner net (no pin) lies under it;
+- VPB's port is on nwell, VNB's on pwell, VPWR's and VGND's on met1, with
+  USE POWER or GROUND.
+
+Both cells are built into tmp_path by nodomainleak.build, as `make cells` does.
+"""
+
+import re
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from nodomainleak import build, sizetable
+from nodomainleak.layout import lef
+from nodomainleak.layout.export_gds import flatten
+
+ROOT = Path(__file__).parents[1]
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+
+DIFF, POLY, LICON = (65, 20), (66, 20), (66, 44)
+LI1, LI1_LABEL = (67, 20), (67, 5)
+TOL = 1e-6  # um2: the LEF prints six decimals
+
+
+# -- readers --------------------------------------------------------------
+
+def read_lef(text):
+    """(pins, obs) of one MACRO: pins maps PIN name -> (fields, layers), obs
+    maps layer -> rects; fields are DIRECTION, USE, ANTENNA... values, layers
+    map a layer to its RECTs in um.  A minimal reader of what the writer prints."""
+    def layers(body):
+        out, layer = {}, None
+        for line in body.splitlines():
+            if m := re.fullmatch(r"\s*LAYER (\S+) ;", line):
+                layer = m.group(1)
+                out.setdefault(layer, [])
+            elif m := re.fullmatch(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", line):
+                assert layer, f"RECT before any LAYER: {line!r}"
+                out[layer].append(tuple(float(v) for v in m.groups()))
+        return out
+
+    pins = {}
+    for m in re.finditer(r"(?ms)^  PIN (\S+)\n(.*?)^  END \1$", text):
+        fields = dict(re.findall(r"(?m)^\s*(DIRECTION|USE|SHAPE|ANTENNAGATEAREA|ANTENNADIFFAREA) (\S+) ;$",
+                                 m.group(2)))
+        pins[m.group(1)] = (fields, layers(m.group(2)))
+    obs = re.search(r"(?ms)^  OBS\n(.*?)^  END$", text)
+    return pins, (layers(obs.group(1)) if obs else None)
+
+
+def subckt(spice):
+    """(ports, device lines) of the one .subckt of a schematic text."""
+    m = re.search(r"(?ms)^\.subckt \S+ (.*?)$(.*?)^\.ends", spice)
+    assert m, "no .subckt ... .ends in the schematic"
+    devices = []
+    for line in m.group(2).strip().splitlines():
+        d = re.fullmatch(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+) l=([\d.]+)", line)
+        assert d, f"unread device line {line!r}"
+        name, drain, gate, source, bulk, model, w, l = d.groups()
+        devices.append((name, (drain, gate, source, bulk), float(w), float(l)))
+    return m.group(1).split(), devices
+
+
+def gate_area_from_schematic(spice, net):
+    """um2: sum of W x L of the devices whose gate is net."""
+    return sum(w * l for _, nets, w, l in subckt(spice)[1] if nets[1] == net)
+
+
+def centre(poly):
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def diff_area_from_gds(path, net):
+    """um2 of diffusion that net's li1 contacts, from the GDS alone: the merged
+    li1 under net's li1 label, the licons under it, and the diff NOT poly
+    regions that hold those licons."""
+    (cell,) = gdstk.read_gds(str(path)).top_level()
+    on = lambda layer: [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+    labels = [l for l in cell.labels if (l.layer, l.texttype) == LI1_LABEL and l.text == net]
+    assert len(labels) == 1, f"{path.name}: {len(labels)} li1 labels {net}"
+    wires = [p for p in gdstk.boolean(on(LI1), [], "or") if p.contain(labels[0].origin)]
+    assert len(wires) == 1, f"{path.name}: label {net} lies on {len(wires)} li1 polygons"
+    cuts = [centre(c) for c in on(LICON) if wires[0].contain(centre(c))]
+    regions = gdstk.boolean(on(DIFF), on(POLY), "not")
+    return sum(r.area() for r in regions if any(r.contain(c) for c in cuts))
+
+
+# -- the built cells ------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("lef")
+    (root / "cells").mkdir()
+    drawn = {}
+    for name in CELLS:
+        shutil.copy(ROOT / "cells" / f"{name}.toml", root / "cells")
+        drawn[name] = build.build(name, root=root)
+    return root, drawn
+
+
+class View:
+    def __init__(self, root, name, cell):
+        self.name, self.cell = name, cell
+        self.table = sizetable.load(root / "cells" / f"{name}.toml")
+        self.gds = root / "build" / "gds" / f"{name}.gds"
+        self.spice = (root / "build" / "spice" / f"{name}.spice").read_text()
+        self.pins, self.obs = read_lef((root / "build" / "lef" / f"{name}.lef").read_text())
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def view(request, built):
+    root, drawn = built
+    return View(root, request.param, drawn[request.param])
+
+
+@pytest.fixture(scope="module")
+def views(built):
+    root, drawn = built
+    return {name: View(root, name, drawn[name]) for name in CELLS}
+
+
+def lef_figure(v, pin, key):
+    fields, _ = v.pins[pin]
+    assert key in fields, f"{v.name}: PIN {pin} has no {key}"
+    return float(fields[key])
+
+
+# -- ANTENNAGATEAREA --------------------------------------------------------
+
+def test_antenna_gate_area_is_the_schematic_gates(view):
+    for pin in view.table["pins"]["inputs"]:
+        got = lef_figure(view, pin, "ANTENNAGATEAREA")
+        want = gate_area_from_schematic(view.spice, pin)
+        assert want > 0, f"{view.name}: no device of the schematic has {pin} as its gate"
+        assert abs(got - want) < TOL, (f"{view.name}: PIN {pin} has ANTENNAGATEAREA {got:.6f}, "
+                                       f"but its gates in the schematic sum to {want:.6f} um2")
+
+
+def test_antenna_gate_area_hand_calculation(views):
+    v = views["ndl__clamphi_1"]
+    # MN_A (nor_n) and MP_A (nor_p) have A as their gate
+    d = v.table["devices"]
+    assert (d["nor_n"]["w"], d["nor_n"]["l"], d["nor_p"]["w"], d["nor_p"]["l"]) == (650, 180, 975, 150), \
+        "cells/ndl__clamphi_1.toml changed nor_n or nor_p: redo the hand calculation"
+    want = 0.65 * 0.18 + 0.975 * 0.15  # 0.117 + 0.14625 = 0.26325
+    got = lef_figure(v, "A", "ANTENNAGATEAREA")
+    assert abs(got - want) < TOL, f"ndl__clamphi_1: PIN A has ANTENNAGATEAREA {got:.6f}, by hand {want:.6f} um2"
+
+
+# -- ANTENNADIFFAREA --------------------------------------------------------
+
+def test_antenna_diff_area_is_the_drawn_drain_diffusion(view):
+    for pin in view.table["pins"]["outputs"]:
+        got = lef_figure(view, pin, "ANTENNADIFFAREA")
+        want = diff_area_from_gds(view.gds, pin)
+        assert want > 0, f"{view.name}: no licon under {pin}'s li1 sits on source/drain diffusion"
+        assert abs(got - want) < TOL, (f"{view.name}: PIN {pin} has ANTENNADIFFAREA {got:.6f}, but the "
+                                       f"diffusion under its li1 in the GDS is {want:.6f} um2")
+
+
+def test_antenna_diff_area_hand_calculation(views):
+    v = views["ndl__clamphi_1"]
+    d = v.table["devices"]
+    assert (d["inv_n"]["w"], d["inv_n"]["l"], d["inv_p"]["w"], d["inv_p"]["l"]) == (650, 150, 975, 180), \
+        "cells/ndl__clamphi_1.toml changed inv_n or inv_p: redo the hand calculation"
+    # X is the left end column (x 0.460, diffusion from 0.460 - 0.145 = 0.315);
+    # gate 0 (MN_X, MP_X) is centred at 0.690 with its left edge on the 5 nm
+    # grid: n side L 0.15 -> 0.615, p side L 0.18 -> 0.600.
+    want = (0.615 - 0.315) * 0.65 + (0.600 - 0.315) * 0.975  # 0.195 + 0.277875 = 0.472875
+    got = lef_figure(v, "X", "ANTENNADIFFAREA")
+    assert abs(got - want) < TOL, f"ndl__clamphi_1: PIN X has ANTENNADIFFAREA {got:.6f}, by hand {want:.6f} um2"
+
+
+# -- OBS --------------------------------------------------------------------
+
+def test_obs_holds_every_inner_li1(view):
+    assert view.obs is not None, f"{view.name}: the LEF has no OBS"
+    obs = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in view.obs.get("li1", [])]
+    assert obs, f"{view.name}: OBS holds no li1 RECT"
+    ports, devices = subckt(view.spice)
+    inner = {n for _, nets, _, _ in devices for n in nets} - set(ports)
+    shapes = [(net, xy / 1000) for layer, purpose, xy, net in flatten(view.cell.dsn)
+              if layer == "li1" and purpose == "drawing" and net in inner]
+    assert shapes, f"{view.name}: no li1 of the inner nets {sorted(inner)} was drawn"
+    for net, xy in shapes:
+        (x0, y0), (x1, y1) = xy.min(axis=0), xy.max(axis=0)
+        bare = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), obs, "not")
+        assert not bare, f"{view.name}: li1 of inner net {net} at {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} lies outside OBS"
+
+
+# -- supply and signal pins -------------------------------------------------
+
+@pytest.mark.parametrize("pin, layer, use", [
+    ("VPB", "nwell", "POWER"), ("VNB", "pwell", "GROUND"),
+    ("VPWR", "met1", "POWER"), ("VGND", "met1", "GROUND")])
+def test_supply_pin_layer_and_use(view, pin, layer, use):
+    assert pin in view.pins, f"{view.name}: no PIN {pin}"
+    fields, layers = view.pins[pin]
+    assert list(layers) == [layer], f"{view.name}: PIN {pin} is on {' '.join(layers) or 'no layer'}, not {layer}"
+    assert layers[layer], f"{view.name}: PIN {pin} has no RECT on {layer}"
+    assert fields.get("USE") == use, f"{view.name}: PIN {pin} has USE {fields.get('USE')}, not {use}"
+
+
+def test_signal_pin_direction(view):
+    for kind, direction in (("inputs", "INPUT"), ("outputs", "OUTPUT")):
+        for pin in view.table["pins"][kind]:
+            fields, _ = view.pins[pin]
+            assert (fields.get("DIRECTION"), fields.get("USE")) == (direction, "SIGNAL"), \
+                f"{view.name}: PIN {pin} is {fields.get('DIRECTION')} {fields.get('USE')}, not {direction} SIGNAL"
+
+
+# -- what the writer refuses ------------------------------------------------
+
+def test_writer_refuses_an_input_without_gate_area(views):
+    v = views["ndl__clamphi_1"]
+    areas = build.gate_areas(v.table)
+    with pytest.raises(lef.LefError, match=r"ndl__clamphi_1: input A drives no gate"):
+        lef.write(v.cell, v.table, {k: a for k, a in areas.items() if k != "A"})
+    with pytest.raises(lef.LefError, match=r"input SLEEP drives no gate"):
+        lef.write(v.cell, v.table, {**areas, "SLEEP": 0.0})
+
+
+def test_diff_area_refuses_a_net_on_no_diffusion(views):
+    # n1 joins MP_S and MP_A in series: an inner node with no licon
+    with pytest.raises(lef.LefError, match=r"no licon of n1 sits on source/drain diffusion"):
+        lef.diff_area(views["ndl__clamphi_1"].cell, "n1")
