@@ -1,8 +1,10 @@
 """GDS export (design review R2): units, layers, labels and grid of the built cells.
 
-Both real cells are built into tmp_path and read back with gdstk; one
-hand-made laygo2 design checks that instance transforms reach the GDS,
-which laygo2 0.6.9's own exporter drops.
+Both real cells are built into tmp_path and read back with gdstk; hand-made
+laygo2 designs check that instance transforms and array pitches reach the
+GDS (laygo2 0.6.9's own exporter drops transforms), that pins and labels
+inside an instance are placed as its rects are, and that an element kind
+the exporter does not write stops the export.
 """
 
 import shutil
@@ -178,3 +180,65 @@ def test_instance_array_repeated_at_its_pitch(tmp_path):
     export_gds.write_gds(dsn, path)
     (cell,) = gdstk.read_gds(str(path)).cells
     assert sorted(rects_on(cell, LI1)) == [(1010, 2020, 1110, 2070), (1470, 2020, 1570, 2070)]
+
+
+# -- pins and labels inside an instance ---------------------------------------
+
+# One instance at (1000, 2000), mirrored about x (MX) and arrayed 2 x 1 at a
+# 460 pitch, holding a rect (10, 20)-(110, 70), a pin (20, 30)-(60, 60) and a
+# label at (40, 45).  MX maps (x, y) to (x, -y); the second copy is 460 to
+# the right.  Places in nm, by a hand calculation.
+INSTANCE_RECTS = [(1010, 1930, 1110, 1980), (1470, 1930, 1570, 1980)]
+INSTANCE_PINS = [(1020, 1940, 1060, 1970), (1480, 1940, 1520, 1970)]
+INSTANCE_LABELS = [("A", LI1_LABEL, (1040, 1955)), ("A", LI1_LABEL, (1500, 1955))]
+
+
+def instance_design(elements, transform="MX"):
+    dsn = ldb.Design(name="pin_case", libname="nodomainleak_tests")
+    dsn.append(lph.VirtualInstance(
+        name="I0", xy=np.array([1000, 2000]), libname="nodomainleak_tests", cellname="box",
+        native_elements=elements, shape=np.array([2, 1]), pitch=np.array([460, 0]),
+        transform=transform, unit_size=np.array([0, 0]), pins=None))
+    return dsn
+
+
+def rect_pin_text():
+    return {
+        "r": lph.Rect(xy=np.array([[10, 20], [110, 70]]), layer=["li1", "drawing"], netname="A"),
+        "p": lph.Pin(xy=np.array([[20, 30], [60, 60]]), layer=["li1", "pin"], name="p", netname="A"),
+        "t": lph.Text(xy=np.array([40, 45]), layer=["li1", "label"], text="A", name="t"),
+    }
+
+
+def test_instance_pins_and_labels_exported(tmp_path):
+    path = tmp_path / "pin_case.gds"
+    export_gds.write_gds(instance_design(rect_pin_text()), path)
+    (cell,) = gdstk.read_gds(str(path)).cells
+    assert sorted(rects_on(cell, LI1)) == INSTANCE_RECTS
+    pins = sorted(rects_on(cell, LI1_PIN))
+    assert pins == INSTANCE_PINS, f"instance pin rects on li1/pin 67/16: {pins}, expected {INSTANCE_PINS}"
+    found = sorted((l.text, (l.layer, l.texttype), (nm(l.origin[0]), nm(l.origin[1]))) for l in cell.labels)
+    assert found == INSTANCE_LABELS, f"instance labels on li1/label 67/5: {found}, expected {INSTANCE_LABELS}"
+
+
+def test_unknown_element_in_an_instance_is_an_error(tmp_path):
+    els = rect_pin_text()
+    els["w"] = lph.Path(xy=np.array([[0, 0], [100, 0]]), layer=["li1", "drawing"], width=170, name="w")
+    with pytest.raises(export_gds.ExportError, match=r"pin_case: instance I0: element w is a Path"):
+        export_gds.write_gds(instance_design(els), tmp_path / "path_case.gds")
+    assert not (tmp_path / "path_case.gds").exists()
+
+
+def test_unknown_element_at_the_top_is_an_error(tmp_path):
+    dsn = ldb.Design(name="top_path_case", libname="nodomainleak_tests")
+    dsn.append(lph.Path(xy=np.array([[0, 0], [100, 0]]), layer=["li1", "drawing"], width=170, name="w"))
+    with pytest.raises(export_gds.ExportError, match=r"top_path_case: element w is a Path"):
+        export_gds.write_gds(dsn, tmp_path / "top_path_case.gds")
+
+
+def test_text_with_a_box_is_an_error(tmp_path):
+    els = rect_pin_text()
+    els["t"] = lph.Text(xy=np.array([[40, 45], [60, 65]]), layer=["li1", "label"], text="A", name="t")
+    with pytest.raises(export_gds.ExportError, match=r"instance I0: text 'A' has xy .* not one point"):
+        export_gds.write_gds(instance_design(els), tmp_path / "box_text_case.gds")
+

@@ -2,9 +2,11 @@
 
 Each bad table is one edit of tests/cases/sizetable/ndl__case_1.toml, written
 into tmp_path under the cell name it declares (the loader checks name ==
-file stem).
+file stem).  The real tables in cells/*.toml are compared with what tomllib
+reads from them, so their sizes are not repeated here.
 """
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -153,19 +155,32 @@ def test_devices_not_a_table(tmp_path):
 
 # -- the real tables ----------------------------------------------------------
 
-@pytest.mark.parametrize("name, sites, widths, lengths", [
-    ("ndl__clamphi_1", 5, {"nor_n": 650, "nor_p": 975, "inv_n": 650, "inv_p": 975},
-     {"nor_n": 180, "nor_p": 150, "inv_n": 150, "inv_p": 180}),
-    ("ndl__clamplo_1", 6, {"nor1_n": 420, "nor1_p": 975, "nor2_n": 420, "nor2_p": 975},
-     {"nor1_n": 150, "nor1_p": 150, "nor2_n": 180, "nor2_p": 150}),
-])
-def test_real_tables_load_in_nm(name, sites, widths, lengths):
-    t = load(ROOT / "cells" / f"{name}.toml")
-    assert t["name"] == name and t["sites"] == sites
-    assert {g: d["w"] for g, d in t["devices"].items()} == widths
-    assert {g: d["l"] for g, d in t["devices"].items()} == lengths
-    for d in t["devices"].values():
-        assert d["fingers"] == 1
-        assert isinstance(d["w"], int) and isinstance(d["l"], int)
-        assert d["model"] == {"nfet": "sky130_fd_pr__nfet_01v8",
-                              "pfet": "sky130_fd_pr__pfet_01v8_hvt"}[d["type"]]
+# The kit's device names, written here rather than read from the loader, so
+# a wrong name in the loader fails this test.
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"}
+
+
+def raw_nm(um):
+    return round(um * 1000)
+
+
+def test_real_tables_load_as_their_toml():
+    """Every cells/*.toml loads to what tomllib reads from it, lengths in nm:
+    the expected values come from the tables themselves, so a resize keeps
+    this test passing and a loader bug fails it."""
+    paths = sorted((ROOT / "cells").glob("*.toml"))
+    assert paths, "no size table under cells/"
+    for path in paths:
+        raw = tomllib.loads(path.read_text())
+        t = load(path)
+        for f in ("name", "kit", "topology", "function", "sites", "pins"):
+            assert t[f] == raw[f], f"{path.name}: loader's {f} {t[f]!r} differs from the TOML's {raw[f]!r}"
+        assert sorted(t["devices"]) == sorted(raw["devices"]), \
+            f"{path.name}: loader's device groups {sorted(t['devices'])} differ from the TOML's"
+        for group, d in raw["devices"].items():
+            want = {"type": d["type"], "model": MODELS[d["type"]], "w": raw_nm(d["w"]),
+                    "l": raw_nm(d["l"]), "fingers": d["fingers"]}
+            got = t["devices"][group]
+            assert got == want, f"{path.name}: loader's devices.{group} {got} differ from the TOML's {want}"
+            for f in ("w", "l", "fingers"):
+                assert type(got[f]) is int, f"{path.name}: devices.{group}.{f} is {got[f]!r}, not an int"

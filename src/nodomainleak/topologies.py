@@ -8,7 +8,10 @@ net runs down the cell's left or right edge track.  The schematic writer and
 the layout generator both read these, and the size table fills in W and L.
 """
 
+import itertools
 from dataclasses import dataclass, field
+
+from .views.verilog import truth_table
 
 
 @dataclass
@@ -113,3 +116,23 @@ def get(name):
         return TOPOLOGIES[name]
     except KeyError:
         raise KeyError(f"no topology '{name}'; known: {', '.join(sorted(TOPOLOGIES))}") from None
+
+
+class FunctionError(ValueError):
+    """A size table whose function is not its topology's."""
+
+
+def check_function(cell, function, topo):
+    """A size table's function must be the boolean function its topology
+    draws: the truth tables over the topology's inputs are compared, so any
+    spelling of the same function passes (SLEEP | A for A | SLEEP)."""
+    try:
+        got = truth_table(function, topo.inputs)
+    except ValueError as e:
+        raise FunctionError(f"{cell}: {e}") from None
+    want = truth_table(topo.function, topo.inputs)
+    for bits, g, w in zip(itertools.product((0, 1), repeat=len(topo.inputs)), got, want):
+        if g != w:
+            at = ", ".join(f"{p}={b}" for p, b in zip(topo.inputs, bits))
+            raise FunctionError(f"{cell}: function '{function}' is not topology {topo.name}'s "
+                                f"'{topo.function}': at {at} it gives {g}, the topology {w}")

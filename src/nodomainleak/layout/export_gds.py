@@ -2,10 +2,13 @@
 
 laygo2 0.6.9's own GDS exporter fails here: it imports gdspy, which it does
 not declare; it never applies its scale, writes labels on layer 0 and drops
-instance transforms (design review R2).  This exporter writes rects, pins
-(on the pin purpose of their layer: li1 67/16), texts (labels: li1 67/5) of a
-laygo2 Design, with every virtual instance (templates, vias) flattened,
-in unit 1e-6 and precision 1e-9.  laygo2 coordinates are integer nm.
+instance transforms (design review R2).  This exporter writes the rects,
+pins (on the pin purpose of their layer: li1 67/16) and texts (on their
+layer and purpose: li1/label 67/5) of a laygo2 Design, at the top level and
+inside every virtual instance (templates, vias), each instance flattened
+with its transform and array pitch, in unit 1e-6 and precision 1e-9.  Any
+other element kind (a laygo2 Path, Instance or Via) is an error
+naming it.  laygo2 coordinates are integer nm.
 """
 
 import numpy as np
@@ -16,6 +19,10 @@ from laygo2.util.transform import Mt
 from ..tech.layers import gds_layer
 
 NM = 1e-3  # laygo2 unit (nm) in user units (um)
+
+
+class ExportError(ValueError):
+    """A design element the exporter can't write."""
 
 
 def _box(xy):
@@ -33,41 +40,74 @@ def _rect_xy(r):
     return np.array([lo, hi])
 
 
-def flatten(dsn):
-    """Every rect of a design as (layer, purpose, xy, netname), instances flattened."""
+def _text_xy(t, where):
+    """A text's origin: one point, as the rowcell generator's labels have."""
+    xy = np.asarray(t.xy, dtype=float)
+    if xy.shape != (2,):
+        raise ExportError(f"{where}: text '{t.text}' has xy {xy.tolist()}, not one point")
+    return xy
+
+
+def _same(pts):
+    return np.asarray(pts, dtype=float)
+
+
+def _copies(vi):
+    """One map per copy of an instance: its local nm points -> the design's."""
+    m = Mt(vi.transform)  # laygo2's Instance refuses an unknown transform when it is made
+    shape = (1, 1) if vi.shape is None else tuple(int(v) for v in vi.shape)
+    pitch = np.zeros(2) if vi.pitch is None else np.asarray(vi.pitch, dtype=float)
+    for ix in range(shape[0]):
+        for iy in range(shape[1]):
+            # an instance array repeats its elements at its pitch
+            offset = np.asarray(vi.xy, dtype=float) + pitch * [ix, iy]
+            yield lambda pts, offset=offset: _same(pts) @ m.T + offset
+
+
+def _shape(e, place, where):
+    """One element as (kind, layer, purpose, xy, netname or text), placed."""
+    # Pin and VirtualInstance are no Rect subclasses in laygo2 0.6.9, so the
+    # order of these tests does not matter
+    if isinstance(e, lph.Rect):
+        return "rect", e.layer[0], e.layer[1], place(_rect_xy(e)), e.netname
+    if isinstance(e, lph.Pin):
+        return "pin", e.layer[0], "pin", place(e.xy), e.netname
+    if isinstance(e, lph.Text):
+        return "text", e.layer[0], e.layer[1], place(_text_xy(e, where)), e.text
+    raise ExportError(f"{where}: element {e.name} is a {type(e).__name__}; "
+                      f"the exporter writes rects, pins and texts only")
+
+
+def shapes(dsn):
+    """Every shape of a design as (kind, layer, purpose, xy, netname or text),
+    kind "rect", "pin" or "text", virtual instances flattened; xy in nm."""
     out = []
-    for r in dsn.rects.values():
-        out.append((r.layer[0], r.layer[1], _rect_xy(r), r.netname))
-    for vi in dsn.virtual_instances.values():
-        m = Mt(vi.transform)
-        shape = (1, 1) if vi.shape is None else tuple(int(v) for v in vi.shape)
-        pitch = np.zeros(2) if vi.pitch is None else np.asarray(vi.pitch)
-        for e in vi.native_elements.values():
-            if not isinstance(e, lph.Rect):
-                continue
-            xy = _rect_xy(e)
-            for ix in range(shape[0]):
-                for iy in range(shape[1]):
-                    # an instance array repeats its elements at its pitch
-                    pts = np.array([m @ p for p in xy]) + vi.xy + pitch * [ix, iy]
-                    out.append((e.layer[0], e.layer[1], pts, e.netname))
+    for e in dsn.elements.values():
+        if isinstance(e, lph.VirtualInstance):
+            for place in _copies(e):
+                for ne in e.native_elements.values():
+                    out.append(_shape(ne, place, f"{dsn.cellname}: instance {e.name}"))
+        else:
+            out.append(_shape(e, _same, dsn.cellname))
     return out
+
+
+def flatten(dsn):
+    """Every rect of a design as (layer, purpose, xy, netname), instances
+    flattened (the LEF writer's diffusion areas read these)."""
+    return [(layer, purpose, xy, net) for kind, layer, purpose, xy, net in shapes(dsn) if kind == "rect"]
 
 
 def to_library(dsn):
     """A gdstk library with one top cell holding the flattened design."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(dsn.cellname)
-    for layer, purpose, xy, _ in flatten(dsn):
+    for kind, layer, purpose, xy, what in shapes(dsn):
         l, d = gds_layer(layer, purpose)
-        cell.add(gdstk.rectangle(*_box(xy), layer=l, datatype=d))
-    for p in dsn.pins.values():
-        name, _ = p.layer
-        l, d = gds_layer(name, "pin")
-        cell.add(gdstk.rectangle(*_box(p.xy), layer=l, datatype=d))
-    for t in dsn.texts.values():
-        l, d = gds_layer(*t.layer)
-        cell.add(gdstk.Label(t.text, tuple(np.asarray(t.xy) * NM), layer=l, texttype=d))
+        if kind == "text":
+            cell.add(gdstk.Label(what, tuple(xy * NM), layer=l, texttype=d))
+        else:
+            cell.add(gdstk.rectangle(*_box(xy), layer=l, datatype=d))
     return lib
 
 

@@ -20,7 +20,7 @@ import laygo2.object.physical as lph
 from ..tech import row, grids
 from ..tech.rules import rule
 from ..tech.templates import load_templates, HALF_LICON
-from ..topologies import get as get_topology, SUPPLIES
+from ..topologies import get as get_topology, check_function, SUPPLIES
 
 LI_W = rule("li_width")
 LI_S = rule("li_space")
@@ -123,6 +123,7 @@ class RowCellGenerator:
                               f"{topo.inputs} -> {topo.outputs}")
         if sorted(t["pins"]["supplies"]) != sorted(SUPPLIES):
             raise LayoutError(f"{name}: supplies must be {SUPPLIES}")
+        check_function(name, t["function"], topo)
         groups = {d[1] for d in topo.devices}
         if set(t["devices"]) != groups:
             raise LayoutError(f"{name}: device groups {sorted(t['devices'])} differ from "

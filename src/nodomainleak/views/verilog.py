@@ -1,18 +1,57 @@
 """Functional Verilog model of a cell, from its size table's function.
 
 Power pins are ports under USE_POWER_PINS, as in the kit's models.  The
-characterisation issue adds specify delays from the tt Liberty.
+characterisation issue adds specify delays from the tt Liberty.  truth_table
+evaluates the same expressions, with Verilog's precedence, for the build's
+comparison of a size table's function with its topology's
+(nodomainleak.topologies.check_function).
 """
 
+import itertools
 import re
+
+TERM = r"!?\s*[A-Za-z_]\w*"
+
+
+def _check_syntax(function):
+    if not isinstance(function, str) or not re.fullmatch(rf"\s*{TERM}(\s*[&|^]\s*{TERM})*\s*", function):
+        raise ValueError(f"function '{function}' is not a plain and/or/xor of pins")
 
 
 def to_verilog_expr(function):
     """The size table's function (A & !SLEEP) as a Verilog expression."""
-    term = r"!?\s*[A-Za-z_]\w*"
-    if not re.fullmatch(rf"\s*{term}(\s*[&|^]\s*{term})*\s*", function):
-        raise ValueError(f"function '{function}' is not a plain and/or/xor of pins")
+    _check_syntax(function)
     return function.replace("!", "~")
+
+
+def _value(function, pins):
+    """The function's value for one assignment of pins (name -> 0/1), with
+    Verilog's precedence, as the model computes it: ! then & then ^ then |."""
+    def literal(text):
+        text = text.strip()
+        if text.startswith("!"):
+            return 1 - literal(text[1:])
+        return pins[text]
+
+    def xor(term):
+        v = 0
+        for part in term.split("^"):
+            v ^= min(literal(x) for x in part.split("&"))
+        return v
+
+    return max(xor(term) for term in function.split("|"))
+
+
+def truth_table(function, inputs):
+    """The function's output for each assignment of inputs (0/1, the first
+    input the most significant bit); a name that is not an input is an error."""
+    _check_syntax(function)
+    names = set(re.findall(r"[A-Za-z_]\w*", function))
+    unknown = sorted(names - set(inputs))
+    if unknown:
+        raise ValueError(f"function '{function}' names {', '.join(unknown)}, not among the inputs {inputs}")
+    return tuple(_value(function, dict(zip(inputs, bits)))
+                 for bits in itertools.product((0, 1), repeat=len(inputs)))
 
 
 def write(table):
