@@ -10,13 +10,16 @@ GIDL).  So the off nfet's drain current (channel
 plus drain junction) is the cell's whole leakage; the deck checks this by
 also simulating the whole inverter.
 
-Figures of the last run (1nW Liberty unit; W = I * 1.8 V):
-    ours, gmin 1e-15  p_off_nfet        2.2498e-13 W  (1.15x kit)
-    ours, whole inv_1 p_inv             2.2498e-13 W
+Figures at commit 398b29c (1nW Liberty unit; W = I * 1.8 V), from the
+run's printed lines and, for p_inv, the same deck run through
+nodomainleak.char.ngspice.run:
+    ours, gmin 1e-15  p_off_nfet        2.2498e-13 W  (1.149x kit)
+    ours, whole inv_1 p_inv             2.2503e-13 W
     ours, gmin 1e-12  p_off_nfet_gmin12 3.4617e-12 W  (17.7x kit)
     kit, inv_1 "!A"   sky130_fd_sc_hd__tt_025C_1v80   1.958e-13 W
-Command: /work/main/.venv/bin/python -m pytest -q -s tests/test_leakage_reference.py
-(ngspice-45, PDK_ROOT=/opt/pdk; one ngspice run, about 7 s of model loading).
+Command, from the project folder:
+    .venv/bin/python -m pytest -q -s tests/test_leakage_reference.py
+(ngspice-45, PDK_ROOT=/opt/pdk; one ngspice run, 7.3 s for the file).
 """
 
 import os

@@ -1,4 +1,4 @@
-# A KLayout rule deck with broken rule lines, read by tests/test_template.py.
+# A KLayout rule deck with broken rule lines, read by tests/test_kit_template.py.
 # nwell.1: the check says 0.84, its message 0.48.
 nwell.width(0.84, euclidian).output("nwell.1", "nwell.1 : min. nwell width : 0.48um")
 # nwell.2a: no number anywhere.

@@ -12,13 +12,14 @@ pin drawn on them lies where the router looks for it:
 import laygo2.object.grid as lgr
 
 from . import row
+from .rules import rule
 
 TRACKS = {  # layer: (x offset, x pitch, y offset, y pitch), nm
     "li1": (230, 460, 170, 340),
     "met1": (170, 340, 170, 340),
     "met2": (230, 460, 230, 460),
 }
-WIDTH = {"li1": 170, "met1": 140, "met2": 140}
+WIDTH = {"li1": rule("li_width"), "met1": rule("m1_width"), "met2": rule("m2_width")}  # li.1, m1.1, m2.1
 
 
 def placement_grid():

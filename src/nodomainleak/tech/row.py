@@ -1,8 +1,9 @@
 """The row template: the physical contract every cell keeps, in nm.
 
 y is measured from the cell's bottom edge, x from its left edge; W is the
-cell width.  Each kit number here is read again from sky130_fd_sc_hd by
-nodomainleak.tech.kit_template, and tests fail where the two disagree.
+cell width.  The template study tools/kit_template.py reads each kit number
+here again from sky130_fd_sc_hd, and tests/test_kit_template.py fails where
+the two disagree.
 """
 
 SITE_W = 460  # unithd site width (kit)

@@ -1,13 +1,16 @@
 """Read the row template and the design rules from the kit's own files.
 
-    python -m nodomainleak.tech.kit_template [--json]
+    .venv/bin/python tools/kit_template.py [--json]
 
-prints every number of the row template as the kit draws it (from the
-sky130_fd_sc_hd GDS, cell LEF and tech LEF), the LOWVDD island edges that
-follow from them, and the value of every "mr" and "magic" rule of
-nodomainleak.tech.rules as the rule files state it.  Lengths are printed in
-um (nm in --json).  Nothing has a default: a missing file, cell, layer or
-rule, or a rule line that cannot be parsed, exits non-zero with its reason.
+(from the project folder; the venv's python has the nodomainleak package
+installed, which `make venv` does) prints every number of the row template
+as the kit draws it (from the sky130_fd_sc_hd GDS, cell LEF and tech LEF),
+the LOWVDD island edges that follow from them, and the value of every "mr"
+and "magic" rule as the rule files state it: those of
+nodomainleak.tech.rules, which the generators use, and those of STUDY_RULES
+below, which only this study reads.  Lengths are printed in um (nm in
+--json).  Nothing has a default: a missing file, cell, layer or rule, or a
+rule line that cannot be parsed, exits non-zero with its reason.
 
 Rule files:
   mr     $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc: every
@@ -49,6 +52,42 @@ ISO = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 LOGIC_CELLS = (INV, ISO)  # cells with devices: implants, diffusion, pins
 ALL_CELLS = (INV, ISO, TAP)  # cells every row edge is read from
+
+# Rules that only this study reads, in nm, as nodomainleak.tech.rules holds
+# the generators' (same fields, same sources).  The island rules (nwell.1,
+# nwell.2a, diff/tap.9) go back to nodomainleak.tech.rules with the shifter
+# generator that draws the island; tests/test_kit_template.py holds every
+# entry to its rule file or to inv_1.
+Rule = rules.Rule
+STUDY_RULES = {
+    # wells and implants
+    "nwell_width": Rule(840, "nwell.1", "mr", "min. nwell width"),
+    "nwell_space": Rule(1270, "nwell.2a", "mr", "min. nwell spacing (merged if less)"),
+    "nwell_encl_pdiff": Rule(180, "diff/tap.8", "magic", "N-well overlap of P-diffusion"),
+    "ndiff_space_nwell": Rule(340, "diff/tap.9", "magic", "N-diffusion spacing to N-well"),
+    "hvtp_width": Rule(380, "hvtp.1", "mr", "min. hvtp width"),
+    "hvtp_space": Rule(380, "hvtp.2", "mr", "min. hvtp spacing"),
+    "sdm_width": Rule(380, "nsdm.2/psdm.2", "mr", "min. nsdm/psdm width in periphery"),
+    "sdm_space": Rule(380, "nsdm.1/psdm.1", "mr", "min. nsdm/psdm spacing in periphery"),
+    "npc_width": Rule(270, "npc.1", "mr", "min. npc width"),
+    "npc_space": Rule(270, "npc.2", "mr", "min. npc spacing"),
+    "npc_encl_polylicon": Rule(100, "npc enclosure", "kit", "npc overlap of a poly contact, as the kit's inv_1 draws it"),
+    "licon_diff_space_npc": Rule(90, "licon.4", "mr", "licon on diff spacing to npc"),
+    # diffusion and poly
+    "diff_width": Rule(150, "difftap.1", "mr", "min. diff width"),
+    "diff_space": Rule(270, "difftap.3", "mr", "min. difftap spacing"),
+    "poly_space": Rule(210, "poly.2", "mr", "min. poly spacing"),
+    "poly_space_diff": Rule(75, "poly.4", "magic", "poly spacing to diffusion"),
+    "diff_ext_gate": Rule(250, "poly.7", "magic", "diffusion overhang of a transistor"),
+    "polylicon_space_diff": Rule(190, "licon.14", "magic", "poly contact spacing to diffusion"),
+    "polylicon_space_pdiff": Rule(235, "licon.9 + psdm.5a", "magic", "poly contact spacing to P-diffusion"),
+    # metal 1, via and metal 2
+    "mcon_space": Rule(190, "ct.2", "mr", "min. mcon spacing"),
+    "m1_space": Rule(140, "m1.2", "mr", "min. m1 spacing"),
+    "m1_area": Rule(83000, "m1.6", "mr", "min. m1 area (nm2)"),
+    "via_space": Rule(170, "via.2", "mr", "min. via spacing"),
+    "m2_space": Rule(140, "m2.2", "mr", "min. m2 spacing"),
+}
 
 KitFiles = namedtuple("KitFiles", "gds lef techlef mr magic")
 
@@ -627,7 +666,7 @@ class MagicTech:
 
 
 def _parts(name):
-    """A rules.py name such as 'nsdm.2/psdm.2' names two rules; 'diff/tap.8' one."""
+    """A rule name such as 'nsdm.2/psdm.2' names two rules; 'diff/tap.8' one."""
     parts = name.split("/")
     if len(parts) > 1 and all(re.fullmatch(r"[a-z0-9]+\.\w+", p) for p in parts):
         return parts
@@ -650,10 +689,22 @@ def read_decks(files):
     return {"mr": MrDeck(files.mr), "magic": MagicTech(files.magic)}
 
 
+def all_rules(generator_rules=None, study_rules=None):
+    """{key: (rule, table)} over nodomainleak.tech.rules ("generators") and
+    STUDY_RULES ("study"); a key in both tables is an error."""
+    gen = rules.RULES if generator_rules is None else generator_rules
+    study = STUDY_RULES if study_rules is None else study_rules
+    both = sorted(set(gen) & set(study))
+    if both:
+        raise KitError(f"rule key(s) both in nodomainleak.tech.rules and in STUDY_RULES: {', '.join(both)}")
+    return {**{k: (r, "generators") for k, r in gen.items()},
+            **{k: (r, "study") for k, r in study.items()}}
+
+
 def read_rules(decks):
-    """{key: (rule, value, where)} for every mr and magic rule, and the errors."""
+    """{key: (rule, value, where, table)} for every mr and magic rule, and the errors."""
     out, errors = {}, []
-    for key, rule in rules.RULES.items():
+    for key, (rule, used_by) in all_rules().items():
         if rule.source not in ("mr", "magic"):
             continue
         try:
@@ -661,14 +712,15 @@ def read_rules(decks):
         except KitError as exc:
             errors.append(f"{key} ({rule.name}, {rule.source}): {exc}")
             continue
-        out[key] = (rule, value, where)
+        out[key] = (rule, value, where, used_by)
         if rule.source == "magic":
             try:
                 std = [decks["magic"].value(p, MAGIC_STDCELL) for p in _parts(rule.name)]
             except KitError:
                 continue  # no line for the standard-cell types: the value above holds
             if std[0][0] != value:
-                out[key + ".stdcell"] = (rule, std[0][0], std[0][1] + " (scnfet/scpfethvt, inside areaid.standardc)")
+                out[key + ".stdcell"] = (rule, std[0][0], std[0][1] + " (scnfet/scpfethvt, inside areaid.standardc)",
+                                         used_by)
     return out, errors
 
 
@@ -733,7 +785,7 @@ def report(files):
     decks = read_decks(files)
     read, errors = read_rules(decks)
     try:
-        space = decks["mr"].value("nwell.2a")[0]
+        space = read_rule(decks, STUDY_RULES["nwell_space"])[0]
         derived = derive_island(kit, space, read["ndiff_space_nwell"][1] if "ndiff_space_nwell" in read else None)
     except KitError as exc:
         derived, errors = {}, errors + [f"island: {exc}"]
@@ -756,8 +808,8 @@ def main(argv=None):
             "files": {k: str(v) for k, v in files._asdict().items()},
             "kit": {k: {"value": r.value, "from": r.where} for k, r in kit.items()},
             "derived": {k: {"value": r.value, "formula": r.where} for k, r in derived.items()},
-            "rules": {k: {"name": r.name, "source": r.source, "value": v, "from": w}
-                      for k, (r, v, w) in read.items()},
+            "rules": {k: {"name": r.name, "source": r.source, "value": v, "from": w, "used_by": t}
+                      for k, (r, v, w, t) in read.items()},
             "errors": errors,
         }, indent=1))
     else:
@@ -767,9 +819,9 @@ def main(argv=None):
         print("\n| derived | value (um) | formula |\n|---|---|---|")
         for key, r in derived.items():
             print(f"| {key} | {_um_text(r.value)} | {r.where} |")
-        print("\n| rule | name | source | value (um) | line |\n|---|---|---|---|---|")
-        for key, (r, v, w) in read.items():
-            print(f"| rule.{key} | {r.name} | {r.source} | {_rule_text(r, v)} | {w} |")
+        print("\n| rule | name | source | value (um) | line | used by |\n|---|---|---|---|---|---|")
+        for key, (r, v, w, t) in read.items():
+            print(f"| rule.{key} | {r.name} | {r.source} | {_rule_text(r, v)} | {w} | {t} |")
     for line in errors:
         print(f"kit_template: {line}", file=sys.stderr)
     return 1 if errors else 0

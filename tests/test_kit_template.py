@@ -1,21 +1,25 @@
 """The row template and the design rules against the kit's own files.
 
-nodomainleak.tech.kit_template reads sky130_fd_sc_hd (GDS, cell LEF, tech
-LEF), sky130A_mr.drc and sky130A.tech; every constant of
-nodomainleak.tech.row and every rule of nodomainleak.tech.rules must equal
-what it reads.  The reader must fail, never guess, where the kit is missing
-or a rule line is broken.
+The template study tools/kit_template.py reads sky130_fd_sc_hd (GDS, cell
+LEF, tech LEF), sky130A_mr.drc and sky130A.tech; every constant of
+nodomainleak.tech.row, every rule of nodomainleak.tech.rules (the rules the
+generators use) and every rule of the study's own STUDY_RULES must equal
+what it reads.  Every key of nodomainleak.tech.rules must be named in a
+rule("KEY") call under src/nodomainleak.  The reader must fail, never guess,
+where the kit is missing or a rule line is broken.
 """
 
+import ast
 import json
 from pathlib import Path
 
 import pytest
 
-from nodomainleak.tech import kit_template as kt
+import kit_template as kt
 from nodomainleak.tech import layers, row, rules
 
 CASES = Path(__file__).parent / "cases"
+SRC = Path(__file__).parent.parent / "src" / "nodomainleak"
 
 
 @pytest.fixture(scope="module")
@@ -121,7 +125,7 @@ def test_pdiff_width_follows_from_the_pad_contact(kit, decks):
     inv_1's, so the p-diffusion starts licon.9 + psdm.5a above it, not at the
     kit's edge (n-well + diff/tap.8)."""
     half = decks["magic"].value("licon.1")[0] // 2
-    space = kt.read_rule(decks, rules.RULES["polylicon_space_pdiff"])[0]
+    space = kt.read_rule(decks, kt.STUDY_RULES["polylicon_space_pdiff"])[0]
     bottom = max(kit["pdiff.y"][0], row.PAD_Y + half + space)
     assert row.PDIFF_MAX_W == row.PDIFF_TOP - bottom
     assert row.PDIFF_MAX_W <= _span(kit, "pdiff.y")
@@ -167,13 +171,15 @@ def test_pin_and_marker_layers_are_the_kits(layer, kit):
 # ------------------------------------------------------------ rules
 
 
-FILE_RULES = sorted(k for k, r in rules.RULES.items() if r.source in ("mr", "magic"))
+ALL_RULES = kt.all_rules()
+FILE_RULES = sorted(k for k, (r, _) in ALL_RULES.items() if r.source in ("mr", "magic"))
 
 
 @pytest.mark.parametrize("key", FILE_RULES)
 def test_rule_is_the_rule_files(key, decks):
-    value, _ = kt.read_rule(decks, rules.RULES[key])
-    assert rules.RULES[key].value == value
+    rule = ALL_RULES[key][0]
+    value, _ = kt.read_rule(decks, rule)
+    assert rule.value == value
 
 
 def test_sdm_enclosure_is_inv_1s(kit):
@@ -182,7 +188,13 @@ def test_sdm_enclosure_is_inv_1s(kit):
 
 
 def test_npc_enclosure_is_inv_1s(kit):
-    assert rules.rule("npc_encl_polylicon") == kit["npc.encl_polylicon"]
+    assert kt.STUDY_RULES["npc_encl_polylicon"].value == kit["npc.encl_polylicon"]
+
+
+def test_every_kit_rule_is_held_to_inv_1():
+    """The two "kit" rules are the two held to inv_1 just above."""
+    kit_rules = {k for k, (r, _) in ALL_RULES.items() if r.source == "kit"}
+    assert kit_rules == {"sdm_encl_diff", "npc_encl_polylicon"}
 
 
 def test_script_drops_no_rule(capsys):
@@ -192,6 +204,76 @@ def test_script_drops_no_rule(capsys):
     named = {line.split(" ", 1)[0] for line in out["errors"]}
     assert set(FILE_RULES) == set(out["rules"]) - {k for k in out["rules"] if k.endswith(".stdcell")} | named
     assert status == (1 if out["errors"] else 0)
+    for key, entry in out["rules"].items():
+        base = key.removesuffix(".stdcell")
+        assert entry["used_by"] == ("generators" if base in rules.RULES else "study"), key
+
+
+def test_a_key_in_both_tables_fails():
+    rule = kt.STUDY_RULES["nwell_space"]
+    with pytest.raises(kt.KitError, match="both .*: nwell_space"):
+        kt.all_rules({"nwell_space": rule, "li_width": rule}, {"nwell_space": rule})
+
+
+# ------------------------------------------------------------ rules.py: used by a generator
+
+
+def rule_call_keys(src):
+    """Keys named by a rule("KEY") call in the Python files under src.
+
+    Read with ast, so a key in a comment or docstring is no call; rules.py,
+    which defines rule(), is left out.  A folder with no Python file or a file
+    that does not parse fails with its path.
+    """
+    files = sorted(p for p in Path(src).rglob("*.py") if p.name != "rules.py")
+    if not files:
+        raise ValueError(f"no Python file under {src}")
+    keys = set()
+    for path in files:
+        try:
+            tree = ast.parse(path.read_text(), filename=str(path))
+        except SyntaxError as exc:
+            raise ValueError(f"{path}: does not parse ({exc.msg}, line {exc.lineno})") from None
+        for node in ast.walk(tree):
+            func = getattr(node, "func", None)
+            name = getattr(func, "id", None) or getattr(func, "attr", None)
+            if (isinstance(node, ast.Call) and name == "rule" and len(node.args) == 1
+                    and isinstance(node.args[0], ast.Constant) and isinstance(node.args[0].value, str)):
+                keys.add(node.args[0].value)
+    return keys
+
+
+def unused_rules(table, src):
+    """Keys of a rule table that no generator names, sorted."""
+    return sorted(set(table) - rule_call_keys(src))
+
+
+def test_every_rule_of_rules_py_is_used_by_a_generator():
+    assert unused_rules(rules.RULES, SRC) == []
+
+
+def test_an_unused_key_fails_the_used_check():
+    """Just past the limit: one key more than the generators name."""
+    table = dict(rules.RULES, nokey_unused=rules.RULES["li_width"])
+    assert unused_rules(table, SRC) == ["nokey_unused"]
+
+
+def test_a_key_named_only_in_a_comment_or_docstring_is_unused(tmp_path):
+    (tmp_path / "gen.py").write_text('"""rule("b")"""\n'
+                                     'A = rule("a")  # rule("c")\n'
+                                     'B = rules.rule("d")\n')
+    assert unused_rules({"a": 1, "b": 2, "c": 3, "d": 4}, tmp_path) == ["b", "c"]
+
+
+def test_used_check_without_source_fails(tmp_path):
+    with pytest.raises(ValueError, match="no Python file"):
+        rule_call_keys(tmp_path)
+
+
+def test_used_check_on_garbled_source_fails(tmp_path):
+    (tmp_path / "gen.py").write_text('A = rule("a"\n')
+    with pytest.raises(ValueError, match=r"gen\.py: does not parse"):
+        rule_call_keys(tmp_path)
 
 
 # ------------------------------------------------------------ failures
@@ -245,7 +327,7 @@ def test_absent_rule_fails(source, name, decks):
 
 
 def test_island_bottom_over_a_flipped_kit_cell(readings, decks):
-    """Second review, case 1, by hand: a flipped inv_1 below puts n+ at
+    """Second review, case 1, as a hand calculation: a flipped inv_1 below puts n+ at
     y = -0.235, so diff/tap.9 (0.34) lifts the island's bottom to 0.105, above
     the plan's -0.035; two flipped islands then stand 0.21 apart, under
     nwell.2a (1.27).  The shifter generator must keep this bound."""

@@ -56,7 +56,7 @@ design; only the writing of GDS is the project's.
 
 ## Layout
 
-    src/nodomainleak/tech/     layers, rules with their names, row template, laygo2 templates and grids
+    src/nodomainleak/tech/     layers, the rules the generators use with their names, row template, laygo2 templates and grids
     src/nodomainleak/layout/   row-cell generator, gdstk exporter, LEF writer
     src/nodomainleak/views/    schematic and Verilog writers, committed-view refresh
     src/nodomainleak/char/     ngspice runner, kit Liberty reader
@@ -64,6 +64,7 @@ design; only the writing of GDS is the project's.
     cells/    size tables and generated schematics
     lef/ verilog/   committed views
     signoff/  sign-off configuration, the locked limits, pending list
-    docs/     row template, review table
+    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py)
+    docs/     row template, review table, second review
     reports/  short reports
     tests/    unit tests, cases/, fixtures/, faults/

@@ -1,13 +1,14 @@
 # Review table
 
 One row for each finding of the design review of the architecture (R1 to
-R16), naming the test or run that covers it now, or the issue that will.
+R16) and for each case of its second review (S1 to S3), naming the test or
+run that covers it now, or the issue that will.
 "Covered" rows name a test in `tests/` or a check of
 `signoff run signoff/nodomainleak.toml` that ran on this commit's cells.
 
 | # | finding | covered by | state |
 |---|---|---|---|
-| R1 | LOWVDD island only in the pull-down band, 1.46 from each side | `tests/test_template.py` derives the island's edges from the kit's numbers (`island.*` rows); the second review's case 1 adds the bound over a flipped kit cell (y >= 0.105, `test_island_bottom_over_a_flipped_kit_cell`) | edges derived; the shifters that draw the island are a later issue |
+| R1 | LOWVDD island only in the pull-down band, 1.46 from each side | `tests/test_kit_template.py` derives the island's edges from the kit's numbers (`island.*` rows); the second review's case 1 adds the bound over a flipped kit cell (y >= 0.105, `test_island_bottom_over_a_flipped_kit_cell`) | edges derived; the shifters that draw the island are a later issue |
 | R2 | laygo2's GDS exporter does not work here | `nodomainleak.layout.export_gds` (gdstk); `tests/test_export.py`: box exactly W x 2.72, port labels on li1 67/5 over 67/16 pin shapes, unit and precision, a mirrored instance exported with its transform | covered |
 | R3 | ngspice's default gmin swamps leakage | `tests/test_leakage_reference.py`: an off nfet_01v8 W 0.65 at gmin 1e-15 within 30% of the kit's inv_1 `!A` leakage (2.25e-13 W against 1.96e-13 W), and 17.7x at gmin 1e-12; `[spice] options` in the locked limits | covered |
 | R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` and `en_a_swapped_static` come with `ndl__lsbuflhen_1` | later issue (shifters); listed in `signoff/pending` |
@@ -23,3 +24,6 @@ R16), naming the test or run that covers it now, or the issue that will.
 | R14 | `lowvdd_min` also at VPWR 1.95 V | shifter benches; the second review's case 2 makes it a gating row | later issue (shifters); listed |
 | R15 | shifter column clear of met4 via stacks | the proof block | later issue (block) |
 | R16 | `dont_touch` our cells in the block | the proof block | later issue (block) |
+| S1 | no LOWVDD island fits over both a flipped kit cell and a flipped shifter in the row below | [Second review of the plan, case 1](second-review.md#1-shifters-in-both-rows-of-a-vgnd-pair-at-one-x): the island's bottom over a flipped kit cell (y >= 0.105) and the 0.210 gap to a flipped island, `test_island_bottom_over_a_flipped_kit_cell` | later issue (shifters); pending rows `unbuilt:cell:ndl__lsbuflh_1`, `unbuilt:row:shifter_abutment` |
+| S2 | no gating row for low LOWVDD under high VPWR | [Second review of the plan, case 2](second-review.md#2-no-gating-row-for-low-lowvdd-under-high-vpwr) | later issue (shifters); pending row `unbuilt:row:lowvdd_min_gating` |
+| S3 | the static-current limit scales with the fault it should catch | [Second review of the plan, case 3](second-review.md#3-the-static-current-limit-scales-with-the-fault-it-should-catch) | later issue (shifters); pending row `unbuilt:row:static` |
