@@ -44,8 +44,8 @@ signoff: cells
 	@tail -n 1 build/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) '
 
 reports: signoff
-	$(PY) -m nodomainleak.report.area
-	$(PY) -m nodomainleak.report.refpoint
+	$(PY) -m nodomainleak.report.area --run build/signoff/nodomainleak
+	$(PY) -m nodomainleak.report.refpoint --run build/signoff/nodomainleak
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -1,21 +1,27 @@
 """reports/refpoint.md: rise/fall delay ratio of every clamp arc at the kit's
 middle table point, at each corner, from signoff's run of benches/refpoint.sp.
 
-Reads build/signoff/nodomainleak/spec/values.csv (written by `signoff run`
-or `signoff sim ... refpoint`).  A missing file, row or corner, or a value
-that is no number, is an error.
+Reads spec/values.csv and report.json of signoff's run folder
+(build/signoff/nodomainleak/).  `signoff sim` writes spec/values.csv too;
+its netlist column says which netlist a row was simulated on: `layout`
+for those of `signoff extract`, `schematic` under --schematic.  A missing
+file, row, corner or netlist column, a row of any netlist but `layout`, a
+value that is no number, or an input of the run that changed since
+(report.run), is an error.
 
-    python -m nodomainleak.report.refpoint [--input values.csv] [--out reports/refpoint.md]
+    python -m nodomainleak.report.refpoint [--run build/signoff/nodomainleak] [--out reports/refpoint.md]
 """
 
 import csv
 import math
+import pathlib
 import sys
 
-from . import cli
+from . import cli, run
 from .cli import ReportError
 
-VALUES = "build/signoff/nodomainleak/spec/values.csv"
+VALUES = "spec/values.csv"  # in the run folder
+EXTRACTED = "layout"  # signoff's netlist column for the netlists of `signoff extract`
 ROWS = {  # spec row: (cell, arc)
     "clamplo_a_ratio": ("ndl__clamplo_1", "A -> X"),
     "clamplo_sleep_ratio": ("ndl__clamplo_1", "SLEEP -> X"),
@@ -30,12 +36,21 @@ def read(values_path):
     """{(row, corner): ratio} for every refpoint row at every corner."""
     try:
         with open(values_path, newline="") as f:
-            records = list(csv.DictReader(f))
+            reader = csv.DictReader(f)
+            records = list(reader)
+            columns = reader.fieldnames or []
     except FileNotFoundError:
         raise ReportError(f"{values_path}: no spec values; run signoff first") from None
+    if "netlist" not in columns:
+        raise ReportError(f"{values_path}: no netlist column, so the rows can't be told to be "
+                          f"of the extracted netlists ({EXTRACTED}); run signoff again")
     out = {}
     for r in records:
         if r.get("row") in ROWS:
+            if r["netlist"] != EXTRACTED:
+                raise ReportError(f"{values_path}: {r['row']} at {r.get('where')} was simulated on the "
+                                  f"netlist '{r['netlist']}', not the extracted one ({EXTRACTED}); "
+                                  "run signoff again")
             try:
                 v = float(r["value"])
             except (TypeError, ValueError):
@@ -43,6 +58,8 @@ def read(values_path):
                                   f"'{r.get('value')}' is not a number") from None
             if not math.isfinite(v) or v <= 0:
                 raise ReportError(f"{values_path}: {r['row']} at {r['where']}: {v} is not a ratio")
+            if (r["row"], r["where"]) in out:
+                raise ReportError(f"{values_path}: {r['row']} at {r['where']} stands twice")
             out[(r["row"], r["where"])] = v
     for row in ROWS:
         for corner in CORNERS:
@@ -58,8 +75,9 @@ def render(values, rev):
         "Delay at 50% of X's rise over X's fall, input slew 0.1225 ns (20-80%,",
         "straight ramp), load 9.08 fF: the middle table point of the kit's",
         "lpflow_inputiso1p_1.  Simulated by `benches/refpoint.sp` on the netlists",
-        "of `signoff extract`, in `signoff run signoff/nodomainleak.toml` at commit",
-        f"{rev}; table by `python -m nodomainleak.report.refpoint`.  Band "
+        "of `signoff extract` (spec/values.csv rows of netlist layout), in",
+        f"`signoff run signoff/nodomainleak.toml` at commit {rev};",
+        "table by `python -m nodomainleak.report.refpoint`.  Band "
         f"{BAND[0]}..{BAND[1]} (architecture section 7, ratio row).",
         "",
         "| cell | arc | " + " | ".join(CORNERS) + " | in band |",
@@ -73,9 +91,14 @@ def render(values, rev):
     return "\n".join(lines) + "\n"
 
 
+def text(run_dir, rev):
+    """The report of a run folder whose inputs are still the files on disk."""
+    run.checked_report(run_dir)
+    return render(read(pathlib.Path(run_dir) / VALUES), rev)
+
+
 def main(argv=None):
-    return cli.main(argv, "nodomainleak.report.refpoint", __doc__, VALUES, "reports/refpoint.md",
-                    lambda path, rev: render(read(path), rev))
+    return cli.main(argv, "nodomainleak.report.refpoint", __doc__, "reports/refpoint.md", text)
 
 
 if __name__ == "__main__":
