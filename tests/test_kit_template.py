@@ -249,7 +249,8 @@ def unused_rules(table, src):
 
 
 def test_every_rule_of_rules_py_is_used_by_a_generator():
-    assert unused_rules(rules.RULES, SRC) == []
+    unused = unused_rules(rules.RULES, SRC)
+    assert unused == [], f"rules.py keys that no generator reads: {unused}"
 
 
 def test_an_unused_key_fails_the_used_check():

@@ -38,6 +38,7 @@ def locked_corners():
 
 
 CORNERS = locked_corners()
+NAMES = tuple(c[0] for c in CORNERS)
 
 # (cell, switching pin, other pin held high, X edge when the pin rises, figure)
 SECOND = [
@@ -105,26 +106,50 @@ def test_locked_corners_are_read():
     assert len({c[3] for c in CORNERS}) == 2
 
 
+def test_report_corners_are_the_locked_ones():
+    assert refpoint.locked_corners(LIMITS) == NAMES
+
+
+def test_a_third_locked_corner_needs_its_values():
+    """A corner added to the limits and absent from the run is an error, not a dropped column."""
+    with pytest.raises(ReportError, match="no value of clamplo_a_ratio at ff_n40C_1v95"):
+        refpoint.read(FIXTURES / "refpoint_values.csv", NAMES + ("ff_n40C_1v95",))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no locked limits file"),
+    ("[[corner]\nname = 1", "not TOML"),
+    ('kind = "cells"\n', r"no \[\[corner\]\] with a name"),
+    ('[[corner]]\nprocess = "tt"\n', r"no \[\[corner\]\] with a name"),
+], ids=["missing", "garbled", "no-corner", "corner-without-name"])
+def test_bad_limits_file_fails(tmp_path, text, message):
+    p = tmp_path / "limits.toml"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        refpoint.locked_corners(p)
+
+
 def test_report_reads_every_row_and_corner():
-    values = refpoint.read(FIXTURES / "refpoint_values.csv")
+    values = refpoint.read(FIXTURES / "refpoint_values.csv", NAMES)
     assert values[("clamplo_sleep_ratio", "ss_100C_1v60")] == 1.99091
-    text = refpoint.render(values, "abc1234")
+    text = refpoint.render(values, "abc1234", NAMES)
     assert "| ndl__clamplo_1 | SLEEP -> X | 2.097 | 1.991 | no |" in text
     assert "| ndl__clamphi_1 | A -> X | 0.816 | 0.845 | yes |" in text
 
 
 def test_report_band_edges():
     """Just outside 0.8 is out of band, 0.8 itself is in."""
-    values = refpoint.read(FIXTURES / "refpoint_values.csv")
+    values = refpoint.read(FIXTURES / "refpoint_values.csv", NAMES)
     values[("clamphi_a_ratio", "tt_025C_1v80")] = 0.8
-    assert "| ndl__clamphi_1 | A -> X | 0.800 | 0.845 | yes |" in refpoint.render(values, "x")
+    assert "| ndl__clamphi_1 | A -> X | 0.800 | 0.845 | yes |" in refpoint.render(values, "x", NAMES)
     values[("clamphi_a_ratio", "tt_025C_1v80")] = 0.7999
-    assert "| ndl__clamphi_1 | A -> X | 0.800 | 0.845 | no |" in refpoint.render(values, "x")
+    assert "| ndl__clamphi_1 | A -> X | 0.800 | 0.845 | no |" in refpoint.render(values, "x", NAMES)
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(ReportError, match="no spec values"):
-        refpoint.read(tmp_path / "none.csv")
+        refpoint.read(tmp_path / "none.csv", NAMES)
 
 
 def test_missing_corner_fails(tmp_path):
@@ -132,7 +157,7 @@ def test_missing_corner_fails(tmp_path):
     p = tmp_path / "v.csv"
     p.write_text("\n".join(l for l in text.splitlines() if not l.startswith("clamphi_a_ratio,ss")) + "\n")
     with pytest.raises(ReportError, match="no value of clamphi_a_ratio at ss_100C_1v60"):
-        refpoint.read(p)
+        refpoint.read(p, NAMES)
 
 
 def test_garbled_value_fails(tmp_path):
@@ -140,7 +165,7 @@ def test_garbled_value_fails(tmp_path):
     p = tmp_path / "v.csv"
     p.write_text(re.sub(r"clamplo_a_ratio,tt_025C_1v80,[0-9.]+", "clamplo_a_ratio,tt_025C_1v80,nan?", text))
     with pytest.raises(ReportError, match="is not a number"):
-        refpoint.read(p)
+        refpoint.read(p, NAMES)
 
 
 def test_rows_of_the_schematic_fail(tmp_path):
@@ -149,7 +174,7 @@ def test_rows_of_the_schematic_fail(tmp_path):
     p.write_text((FIXTURES / "refpoint_values.csv").read_text().replace(",layout\n", ",schematic\n"))
     assert p.read_text().count(",schematic\n") == 8
     with pytest.raises(ReportError, match="netlist 'schematic', not the extracted one"):
-        values = refpoint.read(p)
+        values = refpoint.read(p, NAMES)
         pytest.fail(f"rows of netlist=schematic were read as the extracted netlists' ({len(values)} values)")
 
 
@@ -159,7 +184,7 @@ def test_one_row_of_another_netlist_fails(tmp_path):
     p.write_text(text.replace("clamphi_sleep_ratio,ss_100C_1v60,0.811746,,layout",
                               "clamphi_sleep_ratio,ss_100C_1v60,0.811746,,"))
     with pytest.raises(ReportError, match="clamphi_sleep_ratio at ss_100C_1v60 .* netlist '', not the extracted"):
-        refpoint.read(p)
+        refpoint.read(p, NAMES)
 
 
 def test_values_without_netlist_column_fail(tmp_path):
@@ -167,7 +192,7 @@ def test_values_without_netlist_column_fail(tmp_path):
     p = tmp_path / "v.csv"
     p.write_text(re.sub(r",netlist$|,layout$", "", text, flags=re.M))
     with pytest.raises(ReportError, match="v.csv: no netlist column"):
-        refpoint.read(p)
+        refpoint.read(p, NAMES)
 
 
 def test_row_standing_twice_fails(tmp_path):
@@ -175,4 +200,4 @@ def test_row_standing_twice_fails(tmp_path):
     p = tmp_path / "v.csv"
     p.write_text(text + "clamplo_a_ratio,tt_025C_1v80,1.0,,layout\n")
     with pytest.raises(ReportError, match="clamplo_a_ratio at tt_025C_1v80 stands twice"):
-        refpoint.read(p)
+        refpoint.read(p, NAMES)

@@ -48,7 +48,10 @@ def write_run(root, edit=None):
     for rel in report["inputs"]:
         f = root / rel
         f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text(f"made-up contents of {rel}\n")
+        if rel.startswith("cells/") and rel.endswith(".spice"):
+            shutil.copy(ROOT / rel, f)  # the area writer holds the size tables to these
+        else:
+            f.write_text(f"made-up contents of {rel}\n")
         report["inputs"][rel] = hashlib.sha256(f.read_bytes()).hexdigest()
     if edit:
         edit(report)
@@ -177,10 +180,13 @@ def test_git_exiting_non_zero_fails(repo, tmp_path, monkeypatch):
 
 @pytest.fixture
 def project(repo, monkeypatch):
-    """repo with the real size tables and a run folder, committed but for build/; cwd is its root."""
+    """repo with the real size tables, the locked limits and a run folder, committed but for
+    build/; cwd is its root."""
     (repo / "cells").mkdir()
     for t in (ROOT / "cells").glob("*.toml"):
         shutil.copy(t, repo / "cells" / t.name)
+    (repo / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/nodomainleak.limits.toml", repo / "signoff")
     write_run(repo)
     git(repo, "add", ".")
     git(repo, "commit", "-q", "-m", "inputs")
@@ -205,6 +211,23 @@ def test_edited_tree_is_named_dirty_in_the_report(project):
     assert refpoint.main(["--run", RUN, "--out", "reports/refpoint.md"]) == 0
     rev = git(project, "rev-parse", "--short", "HEAD")
     assert f"at commit {rev}-dirty;" in (project / "reports/refpoint.md").read_text()
+
+
+def test_size_table_changed_since_the_run_fails(project, capsys):
+    """The device columns come from cells/*.toml, which signoff does not hash: a
+    resize after the run gives another schematic than the one the run read."""
+    toml = project / "cells/ndl__clamphi_1.toml"
+    toml.write_text(toml.read_text().replace("w = 0.975", "w = 0.9", 1))
+    assert area.main(["--run", RUN, "--out", "reports/area.md"]) == 1
+    assert "its schematic is not cells/ndl__clamphi_1.spice, which the run read" in capsys.readouterr().err
+
+
+def test_run_without_the_schematic_fails(project, capsys):
+    report = json.loads((project / RUN / "report.json").read_text())
+    del report["inputs"]["cells/ndl__clamplo_1.spice"]
+    (project / RUN / "report.json").write_text(json.dumps(report))
+    assert area.main(["--run", RUN, "--out", "reports/area.md"]) == 1
+    assert "the run read no cells/ndl__clamplo_1.spice" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("writer", [area, refpoint], ids=["area", "refpoint"])

@@ -3,7 +3,8 @@
 Our areas are signoff's figures (CELL.area_um2 in the report.json of its
 run folder, from the drawn boundary); the kit's come from the SIZE of its
 LEF macro.  Device count and total width come from our size table and the
-kit's SPICE netlist.  A missing report, figure, kit cell or garbled number,
+kit's SPICE netlist; each size table must still give the schematic the run
+read.  A missing report, figure, kit cell or garbled number,
 or an input of the run that changed since (report.run), is an error.
 
     python -m nodomainleak.report.area [--run build/signoff/nodomainleak] [--out reports/area.md]
@@ -18,6 +19,7 @@ from .. import sizetable
 from . import cli, run
 from .cli import ReportError
 from ..topologies import get as get_topology
+from ..views import schematic
 
 KIT_CELL = {  # architecture section 9
     "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
@@ -116,9 +118,23 @@ def render(table_rows, rev):
     return "\n".join(lines) + "\n"
 
 
+def check_tables(report, cells_dir="cells"):
+    """The size tables the device columns come from are the ones the run
+    simulated: signoff's inputs hold the schematics (cells/NAME.spice), not
+    the tables, so each table's schematic is written again and compared."""
+    for cell in KIT_CELL:
+        spice = pathlib.Path(cells_dir) / f"{cell}.spice"
+        if spice.as_posix() not in report.get("inputs", {}):
+            raise ReportError(f"the run read no {spice}, so {cell}'s size table can't be tied to it")
+        table = sizetable.load(pathlib.Path(cells_dir) / f"{cell}.toml")
+        if schematic.write(table) != spice.read_text():
+            raise ReportError(f"{table['path']}: its schematic is not {spice}, which the run read; "
+                              "run make views and signoff again")
+
+
 def text(run_dir, rev):
     """The report of a run folder whose inputs are still the files on disk."""
-    run.checked_report(run_dir)
+    check_tables(run.checked_report(run_dir))
     return render(rows(pathlib.Path(run_dir) / run.REPORT), rev)
 
 

@@ -4,7 +4,8 @@ middle table point, at each corner, from signoff's run of benches/refpoint.sp.
 Reads spec/values.csv and report.json of signoff's run folder
 (build/signoff/nodomainleak/).  `signoff sim` writes spec/values.csv too;
 its netlist column says which netlist a row was simulated on: `layout`
-for those of `signoff extract`, `schematic` under --schematic.  A missing
+for those of `signoff extract`, `schematic` under --schematic.  Every corner of the
+locked limits (signoff/nodomainleak.limits.toml) is reported.  A missing
 file, row, corner or netlist column, a row of any netlist but `layout`, a
 value that is no number, or an input of the run that changed since
 (report.run), is an error.
@@ -16,6 +17,7 @@ import csv
 import math
 import pathlib
 import sys
+import tomllib
 
 from . import cli, run
 from .cli import ReportError
@@ -28,11 +30,26 @@ ROWS = {  # spec row: (cell, arc)
     "clamphi_a_ratio": ("ndl__clamphi_1", "A -> X"),
     "clamphi_sleep_ratio": ("ndl__clamphi_1", "SLEEP -> X"),
 }
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+LIMITS = "signoff/nodomainleak.limits.toml"  # the locked corners: every one is reported
 BAND = (0.8, 1.25)
 
 
-def read(values_path):
+def locked_corners(limits_path=LIMITS):
+    """Names of the [[corner]]s of the locked limits, in their order."""
+    try:
+        data = tomllib.loads(pathlib.Path(limits_path).read_text())
+    except FileNotFoundError:
+        raise ReportError(f"{limits_path}: no locked limits file") from None
+    except tomllib.TOMLDecodeError as e:
+        raise ReportError(f"{limits_path}: not TOML: {e}") from None
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners or \
+            not all(isinstance(c, dict) and isinstance(c.get("name"), str) and c["name"] for c in corners):
+        raise ReportError(f"{limits_path}: no [[corner]] with a name")
+    return tuple(c["name"] for c in corners)
+
+
+def read(values_path, corners):
     """{(row, corner): ratio} for every refpoint row at every corner."""
     try:
         with open(values_path, newline="") as f:
@@ -62,13 +79,13 @@ def read(values_path):
                 raise ReportError(f"{values_path}: {r['row']} at {r['where']} stands twice")
             out[(r["row"], r["where"])] = v
     for row in ROWS:
-        for corner in CORNERS:
+        for corner in corners:
             if (row, corner) not in out:
                 raise ReportError(f"{values_path}: no value of {row} at {corner}")
     return out
 
 
-def render(values, rev):
+def render(values, rev, corners):
     lines = [
         "# Rise/fall delay ratio at the reference point",
         "",
@@ -80,11 +97,11 @@ def render(values, rev):
         "table by `python -m nodomainleak.report.refpoint`.  Band "
         f"{BAND[0]}..{BAND[1]} (architecture section 7, ratio row).",
         "",
-        "| cell | arc | " + " | ".join(CORNERS) + " | in band |",
-        "|---|---|" + "---|" * len(CORNERS) + "---|",
+        "| cell | arc | " + " | ".join(corners) + " | in band |",
+        "|---|---|" + "---|" * len(corners) + "---|",
     ]
     for row, (cell, arc) in ROWS.items():
-        vals = [values[(row, c)] for c in CORNERS]
+        vals = [values[(row, c)] for c in corners]
         ok = all(BAND[0] <= v <= BAND[1] for v in vals)
         lines.append(f"| {cell} | {arc} | " + " | ".join(f"{v:.3f}" for v in vals) +
                      f" | {'yes' if ok else 'no'} |")
@@ -94,7 +111,8 @@ def render(values, rev):
 def text(run_dir, rev):
     """The report of a run folder whose inputs are still the files on disk."""
     run.checked_report(run_dir)
-    return render(read(pathlib.Path(run_dir) / VALUES), rev)
+    corners = locked_corners()
+    return render(read(pathlib.Path(run_dir) / VALUES, corners), rev, corners)
 
 
 def main(argv=None):
