@@ -11,7 +11,9 @@ swapped edge (clamplo's SLEEP arc reads 2.1 one way, 0.48 the other), a
 factor of 2, or a threshold that is 50% at one corner's vdd only
 (tests/faults/refpoint_threshold_0v9.patch).
 
-tests/fixtures/refpoint_values.csv is the spec/values.csv of a signoff run.
+tests/fixtures/refpoint_values.csv is the spec/values.csv of the signoff run
+whose report.json tests/fixtures/signoff_report.json was trimmed from (run at
+commit 169b802).
 """
 
 import pathlib
@@ -132,9 +134,9 @@ def test_bad_limits_file_fails(tmp_path, text, message):
 
 def test_report_reads_every_row_and_corner():
     values = refpoint.read(FIXTURES / "refpoint_values.csv", NAMES)
-    assert values[("clamplo_sleep_ratio", "ss_100C_1v60")] == 1.99091
+    assert values[("clamplo_sleep_ratio", "ss_100C_1v60")] == 1.87659
     text = refpoint.render(values, "abc1234", NAMES)
-    assert "| ndl__clamplo_1 | SLEEP -> X | 2.097 | 1.991 | no |" in text
+    assert "| ndl__clamplo_1 | SLEEP -> X | 1.939 | 1.877 | no |" in text
     assert "| ndl__clamphi_1 | A -> X | 0.816 | 0.845 | yes |" in text
 
 
@@ -201,3 +203,36 @@ def test_row_standing_twice_fails(tmp_path):
     p.write_text(text + "clamplo_a_ratio,tt_025C_1v80,1.0,,layout\n")
     with pytest.raises(ReportError, match="clamplo_a_ratio at tt_025C_1v80 stands twice"):
         refpoint.read(p, NAMES)
+
+
+# -- values.csv and report.json of one run ------------------------------------
+
+def _report_figures():
+    import json
+    return json.loads((FIXTURES / "signoff_report.json").read_text())
+
+
+def test_values_of_the_reports_run_pass():
+    values = refpoint.read(FIXTURES / "refpoint_values.csv", NAMES)
+    refpoint.same_run(_report_figures(), values, NAMES)
+
+
+@pytest.mark.parametrize("figure, message", [
+    (None, "no figure spec.clamplo_sleep_ratio"),
+    ("1.93897", "no figure spec.clamplo_sleep_ratio"),
+    (1.93897 * (1 + 1e-6), "is not of the run of report.json: its spec.clamplo_sleep_ratio"),
+    (1.99091, "is not of the run of report.json: its spec.clamplo_sleep_ratio"),
+], ids=["missing", "a-string", "just-past", "another-run"])
+def test_values_of_another_run_fail(figure, message):
+    """A values.csv rewritten by a later `signoff sim` holds other numbers than
+    the figure report.json kept of its run (1.99091: the clamplo SLEEP ratio of
+    an earlier run at ss_100C_1v60)."""
+    report = _report_figures()
+    if figure is None:
+        del report["figures"]["spec.clamplo_sleep_ratio"]
+    else:
+        report["figures"]["spec.clamplo_sleep_ratio"] = figure
+    values = refpoint.read(FIXTURES / "refpoint_values.csv", NAMES)
+    with pytest.raises(ReportError, match=message):
+        refpoint.same_run(report, values, NAMES)
+        pytest.fail("values of another run were taken as the report's")

@@ -213,12 +213,24 @@ def test_edited_tree_is_named_dirty_in_the_report(project):
     assert f"at commit {rev}-dirty;" in (project / "reports/refpoint.md").read_text()
 
 
+def test_values_of_another_run_fail(project, capsys):
+    """`signoff sim` rewrites spec/values.csv alone: a values file whose numbers
+    are not the report's figures is refused (1.99091 stands for a later run)."""
+    values = project / RUN / "spec/values.csv"
+    values.write_text(values.read_text().replace("1.93897", "1.99091"))
+    rc = refpoint.main(["--run", RUN, "--out", "reports/refpoint.md"])
+    err = capsys.readouterr().err
+    assert rc == 1, f"values of another run were written into the report (exit {rc})"
+    assert "is not of the run of report.json" in err
+
+
 def test_size_table_changed_since_the_run_fails(project, capsys):
     """The device columns come from cells/*.toml, which signoff does not hash: a
     resize after the run gives another schematic than the one the run read."""
     toml = project / "cells/ndl__clamphi_1.toml"
     toml.write_text(toml.read_text().replace("w = 0.975", "w = 0.9", 1))
-    assert area.main(["--run", RUN, "--out", "reports/area.md"]) == 1
+    rc = area.main(["--run", RUN, "--out", "reports/area.md"])
+    assert rc == 1, f"a size table resized after the run went into the report (exit {rc})"
     assert "its schematic is not cells/ndl__clamphi_1.spice, which the run read" in capsys.readouterr().err
 
 

@@ -7,8 +7,9 @@ its netlist column says which netlist a row was simulated on: `layout`
 for those of `signoff extract`, `schematic` under --schematic.  Every corner of the
 locked limits (signoff/nodomainleak.limits.toml) is reported.  A missing
 file, row, corner or netlist column, a row of any netlist but `layout`, a
-value that is no number, or an input of the run that changed since
-(report.run), is an error.
+value that is no number, an input of the run that changed since
+(report.run), or a values file that is not of the run (`same_run`), is an
+error.
 
     python -m nodomainleak.report.refpoint [--run build/signoff/nodomainleak] [--out reports/refpoint.md]
 """
@@ -85,6 +86,20 @@ def read(values_path, corners):
     return out
 
 
+def same_run(report, values, corners):
+    """spec/values.csv is of the run whose report.json names the inputs:
+    signoff does not hash values.csv, and `signoff sim` rewrites it alone, so
+    each row's figure in report.json (spec.ROW) must be one of its values."""
+    figures = report.get("figures")
+    for row in ROWS:
+        fig = figures.get(f"spec.{row}") if isinstance(figures, dict) else None
+        if isinstance(fig, bool) or not isinstance(fig, (int, float)):
+            raise ReportError(f"report.json has no figure spec.{row}, so {VALUES} can't be tied to its run")
+        if not any(math.isclose(fig, values[(row, c)], rel_tol=1e-9) for c in corners):
+            raise ReportError(f"{VALUES} is not of the run of report.json: its spec.{row} = {fig} is none "
+                              f"of the values' {[values[(row, c)] for c in corners]}; run signoff again")
+
+
 def render(values, rev, corners):
     lines = [
         "# Rise/fall delay ratio at the reference point",
@@ -110,9 +125,11 @@ def render(values, rev, corners):
 
 def text(run_dir, rev):
     """The report of a run folder whose inputs are still the files on disk."""
-    run.checked_report(run_dir)
+    report = run.checked_report(run_dir)
     corners = locked_corners()
-    return render(read(pathlib.Path(run_dir) / VALUES, corners), rev, corners)
+    values = read(pathlib.Path(run_dir) / VALUES, corners)
+    same_run(report, values, corners)
+    return render(values, rev, corners)
 
 
 def main(argv=None):
