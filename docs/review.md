@@ -27,3 +27,36 @@ run that covers it now, or the issue that will.
 | S1 | no LOWVDD island fits over both a flipped kit cell and a flipped shifter in the row below | [Second review of the plan, case 1](second-review.md#1-shifters-in-both-rows-of-a-vgnd-pair-at-one-x): the island's bottom over a flipped kit cell (y >= 0.105) and the 0.210 gap to a flipped island, `test_island_bottom_over_a_flipped_kit_cell` | later issue (shifters); pending rows `unbuilt:cell:ndl__lsbuflh_1`, `unbuilt:row:shifter_abutment` |
 | S2 | no gating row for low LOWVDD under high VPWR | [Second review of the plan, case 2](second-review.md#2-no-gating-row-for-low-lowvdd-under-high-vpwr) | later issue (shifters); pending row `unbuilt:row:lowvdd_min_gating` |
 | S3 | the static-current limit scales with the fault it should catch | [Second review of the plan, case 3](second-review.md#3-the-static-current-limit-scales-with-the-fault-it-should-catch) | later issue (shifters); pending row `unbuilt:row:static` |
+
+## Breaks of the first landing's review
+
+A review of commit 169b802 applied breaks to a copy and re-ran the tests;
+these stayed green then.  Each break, or one like it, is now a patch under
+`tests/faults/` that says in its first lines that it is a deliberate test
+bug.  `signoff run signoff/nodomainleak.toml` plants every one of them as a
+`[[fault]]` in a copy of the project: the named test must pass on the clean
+copy, then fail with the patch applied, printing the text named in the
+configuration.  The same check runs in CI (`faults`, 18 items).
+
+| # | break | patch (tests/faults/) | test that fails |
+|---|---|---|---|
+| 1 | ANTENNAGATEAREA doubled in `build.gate_areas` | `lef_antenna_gate_doubled.patch` | `tests/test_lef.py::test_antenna_gate_area_is_the_schematic_gates` (W x L summed from the built schematic, and a hand calculation) |
+| 1 | OBS written empty | `lef_obs_emptied.patch` | `tests/test_lef.py::test_obs_holds_every_inner_li1` |
+| 1 | VPB pin on met1 | `lef_vpb_on_met1.patch` | `tests/test_lef.py::test_supply_pin_layer_and_use` |
+| 1 | ANTENNADIFFAREA (new) counting the n side only | `lef_antenna_diff_one_side.patch` | `tests/test_lef.py::test_antenna_diff_area_is_the_drawn_drain_diffusion` (diffusion under the output's li1 in the GDS, and a hand calculation) |
+| 2 | W conversion `/ 100` in the area report | `report_area_w_per_100.patch` | `tests/test_report_area.py::test_our_devices_hand_sum_on_case_table` |
+| 2 | every second device dropped from the area report | `report_area_every_second_device.patch` | `tests/test_report_area.py::test_device_columns_equal_the_schematic` |
+| 3 | the eight `val='vdd/2'` of `benches/refpoint.sp` typed as `val=0.9` | `refpoint_threshold_0v9.patch` | `tests/test_refpoint.py::test_bench_ratio_equals_a_second_measurement[ss_100C_1v60-lo_sleep_ratio]` (the second measurement now runs at both locked corners) |
+| 4 | the refpoint report reads rows of any netlist | `report_netlist_ignored.patch` | `tests/test_refpoint.py::test_rows_of_the_schematic_fail` |
+| 4 | the report's inputs not compared with report.json's hashes | `report_hash_unchecked.patch` | `tests/test_report_cli.py::test_changed_input_fails` |
+| 4 | an edited work tree stamped as a clean commit | `report_dirty_unmarked.patch` | `tests/test_report_cli.py::test_edited_tree_is_dirty` |
+| 4 | `unknown` stamped when git fails | `report_git_unknown.patch` | `tests/test_report_cli.py::test_not_a_repository_fails` |
+| 4 | spec/values.csv of another run taken (signoff does not hash it) | `report_values_of_another_run.patch` | `tests/test_report_cli.py::test_values_of_another_run_fail` |
+| 4 | device columns from a size table resized after the run | `report_area_tables_untied.patch` | `tests/test_report_cli.py::test_size_table_changed_since_the_run_fails` |
+| 5 | a loader bug (W and L swapped) | `sizetable_w_l_swapped.patch` | `tests/test_sizetable.py::test_real_tables_load_as_their_toml` (the loader against the TOML read apart; a resize leaves it passing) |
+| 6 | the exporter skips pins and texts inside an instance | `export_instance_pins_skipped.patch` | `tests/test_export.py::test_instance_pins_and_labels_exported` |
+| 7 | clamphi's function set to `A & !SLEEP` | `function_clamphi_swapped.patch` | `tests/test_topologies.py::test_real_tables_function_is_their_topologys` (truth tables; the build refuses the table too) |
+| 7 | the build's function check removed | `function_unchecked.patch` | `tests/test_topologies.py::test_build_refuses_a_function_not_its_topologys` |
+| 8 | area report on a report.json of `[1]` | none: a case file, `tests/cases/area_report_list.json` | `tests/test_report_area.py::test_report_that_is_not_an_object_fails` (a ReportError naming the file, not a traceback) |
+| 9 | `tech/rules.py` holds a rule no generator reads | `rules_unused_key.patch` | `tests/test_kit_template.py::test_every_rule_of_rules_py_is_used_by_a_generator` (the template study is `tools/kit_template.py`) |
+| 10 | two document folders; Python 3.9 declared with `tomllib` imported; prBoundary unexplained; a machine path as run command | none (text) | `docs/` is the one folder (second review in `docs/second-review.md`); `pyproject.toml` says 3.11; `docs/template.md`, section prBoundary 235/4; `tests/test_leakage_reference.py` names its command and commit |
