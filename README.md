@@ -26,19 +26,24 @@ not built or not met yet is listed in `signoff/pending`.
     make          # builds every cell and view under build/, then runs the sign-off
     make test     # unit tests, then the sign-off
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, verilog/)
-    make reports  # reports/area.md and reports/refpoint.md from the sign-off's figures
+    make reports  # reports/area.md and reports/refpoint.md from the sign-off's run folder
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
 gdstk, numpy, and PyYAML and matplotlib, which laygo2 imports without
 declaring them).  Writers write only under `build/`; `make views` is the only
 command that refreshes the committed views, so the sign-off's `rebuilt` check
-compares each committed view with a fresh build.
+compares each committed view with a fresh build.  A report refuses a run
+whose input files changed since (the hashes in its report.json) and names
+the commit it was made at, with `-dirty` where the work tree differed.
 
 ## Tools it needs
 
 - `signoff`, the project's sign-off command: `signoff run signoff/nodomainleak.toml`
   runs every check (DRC in KLayout and Magic, abutment, LVS, extraction, LEF,
-  originality, logic, Liberty, arcs, the routed block, rebuilt views).  Only a
+  originality, logic, Liberty, arcs, the routed block, rebuilt views, and the
+  planted faults: each patch under `tests/faults/` is a deliberate test bug
+  that, applied to a copy of the project, must make its named test fail;
+  `docs/review.md` lists them).  Only a
   last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing
   item stands in `signoff/pending` with its reason.
 - The SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, Netgen, KLayout and
