@@ -7,7 +7,8 @@ figure and no well pin, so those are the project's to check.
 No rectangle is compared here; these tests each fail on one break of the rest:
 
 - ANTENNAGATEAREA of each input is the sum of W x L of the devices whose gate
-  it is, read from the schematic the build writes, and one hand calculation;
+  it is, read from the schematic the build writes, and one hand calculation on
+  a fixed case table (tests/cases/lef/);
 - ANTENNADIFFAREA of each output is the diffusion its li1 contacts, found in
   the exported GDS (li1 under the output's label, the licons under that li1,
   the diff NOT poly regions holding them), and one hand calculation;
@@ -31,6 +32,7 @@ from nodomainleak.layout.export_gds import flatten
 
 ROOT = Path(__file__).parents[1]
 CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+CASES = Path(__file__).parent / "cases" / "lef"
 
 DIFF, POLY, LICON = (65, 20), (66, 20), (66, 44)
 LI1, LI1_LABEL = (67, 20), (67, 5)
@@ -114,6 +116,15 @@ def built(tmp_path_factory):
     return root, drawn
 
 
+@pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    """The fixed case cell of the hand calculations, built as make cells does."""
+    root = tmp_path_factory.mktemp("lefcase")
+    (root / "cells").mkdir()
+    shutil.copy(CASES / "ndl__lefcase_1.toml", root / "cells")
+    return View(root, "ndl__lefcase_1", build.build("ndl__lefcase_1", root=root))
+
+
 class View:
     def __init__(self, root, name, cell):
         self.name, self.cell = name, cell
@@ -152,15 +163,13 @@ def test_antenna_gate_area_is_the_schematic_gates(view):
                                        f"but its gates in the schematic sum to {want:.6f} um2")
 
 
-def test_antenna_gate_area_hand_calculation(views):
-    v = views["ndl__clamphi_1"]
-    # MN_A (nor_n) and MP_A (nor_p) have A as their gate
-    d = v.table["devices"]
-    assert (d["nor_n"]["w"], d["nor_n"]["l"], d["nor_p"]["w"], d["nor_p"]["l"]) == (650, 180, 975, 150), \
-        "cells/ndl__clamphi_1.toml changed nor_n or nor_p: redo the hand calculation"
+def test_antenna_gate_area_hand_calculation(case):
+    # tests/cases/lef/ndl__lefcase_1.toml: MN_A (nor_n, W 0.65, L 0.18) and
+    # MP_A (nor_p, W 0.975, L 0.15) have A as their gate
     want = 0.65 * 0.18 + 0.975 * 0.15  # 0.117 + 0.14625 = 0.26325
-    got = lef_figure(v, "A", "ANTENNAGATEAREA")
-    assert abs(got - want) < TOL, f"ndl__clamphi_1: PIN A has ANTENNAGATEAREA {got:.6f}, by hand {want:.6f} um2"
+    got = lef_figure(case, "A", "ANTENNAGATEAREA")
+    assert abs(got - want) < TOL, (f"{case.name}: PIN A has ANTENNAGATEAREA {got:.6f}, "
+                                   f"the hand calculation {want:.6f} um2")
 
 
 # -- ANTENNADIFFAREA --------------------------------------------------------
@@ -174,17 +183,15 @@ def test_antenna_diff_area_is_the_drawn_drain_diffusion(view):
                                        f"diffusion under its li1 in the GDS is {want:.6f} um2")
 
 
-def test_antenna_diff_area_hand_calculation(views):
-    v = views["ndl__clamphi_1"]
-    d = v.table["devices"]
-    assert (d["inv_n"]["w"], d["inv_n"]["l"], d["inv_p"]["w"], d["inv_p"]["l"]) == (650, 150, 975, 180), \
-        "cells/ndl__clamphi_1.toml changed inv_n or inv_p: redo the hand calculation"
-    # X is the left end column (x 0.460, diffusion from 0.460 - 0.145 = 0.315);
-    # gate 0 (MN_X, MP_X) is centred at 0.690 with its left edge on the 5 nm
-    # grid: n side L 0.15 -> 0.615, p side L 0.18 -> 0.600.
+def test_antenna_diff_area_hand_calculation(case):
+    # tests/cases/lef/ndl__lefcase_1.toml: X is the left end column (x 0.460,
+    # diffusion from 0.460 - 0.145 = 0.315); gate 0 (MN_X: inv_n W 0.65, L
+    # 0.15; MP_X: inv_p W 0.975, L 0.18) is centred at 0.690 with its left
+    # edge on the 5 nm grid: n side 0.615, p side 0.600.
     want = (0.615 - 0.315) * 0.65 + (0.600 - 0.315) * 0.975  # 0.195 + 0.277875 = 0.472875
-    got = lef_figure(v, "X", "ANTENNADIFFAREA")
-    assert abs(got - want) < TOL, f"ndl__clamphi_1: PIN X has ANTENNADIFFAREA {got:.6f}, by hand {want:.6f} um2"
+    got = lef_figure(case, "X", "ANTENNADIFFAREA")
+    assert abs(got - want) < TOL, (f"{case.name}: PIN X has ANTENNADIFFAREA {got:.6f}, "
+                                   f"the hand calculation {want:.6f} um2")
 
 
 # -- OBS --------------------------------------------------------------------
