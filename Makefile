@@ -7,10 +7,15 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 CONFIG := signoff/nodomainleak.toml
+# the locked corners, by name (signoff/nodomainleak.limits.toml)
+CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/nodomainleak.limits.toml", "rb"))["corner"]))')
+TT := tt_025C_1v80
+CHAR := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/char/$(k)/$(c).json))
+LIBS := $(foreach k,$(CORNERS),build/lib/nodomainleak__$(k).lib)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv cells views extract signoff reports test unit clean
+.PHONY: all venv cells views extract char lib verilog signoff reports test unit clean
 
 all: signoff
 
@@ -23,23 +28,43 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 # one file rule per cell and view, so make -j draws cells in parallel
-build/gds/%.gds build/lef/%.lef build/spice/%.spice build/verilog/%.v: cells/%.toml $(VENV)/.installed $(shell find src -name '*.py')
+build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.toml $(VENV)/.installed $(shell find src/nodomainleak -name '*.py' -not -path '*/char/*' -not -name liberty.py)
 	$(PY) -m nodomainleak.build $*
 
-cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice build/verilog/$(c).v)
+cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice)
 
-# committed copies of the built views (design review R5)
-views: cells
-	$(PY) -m nodomainleak.views.refresh $(CELLS)
-
+# the netlist signoff's arcs check simulates, and the one characterised
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract $(CONFIG) $*
 
 extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 
+# every cell at every corner in one pool of ngspice runs, one process per
+# cell and corner (design review R6); the Liberty writer is apart, so a
+# change to it reruns no simulation
+$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(wildcard src/nodomainleak/char/*.py)
+	$(PY) -m nodomainleak.char.simulate $(CELLS)
+
+char: $(CHAR)
+
+build/lib/nodomainleak__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).json cells/$(c).toml) src/nodomainleak/views/liberty.py
+	$(PY) -m nodomainleak.views.liberty --corner $* $(CELLS)
+
+lib: $(LIBS)
+
+# specify delays from the tt Liberty at its middle grid point
+build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainleak/views/verilog.py
+	$(PY) -m nodomainleak.views.verilog --lib build/lib/nodomainleak__$(TT).lib $*
+
+verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)
+
+# committed copies of the built views (design review R5)
+views: cells lib verilog
+	$(PY) -m nodomainleak.views.refresh --corners $(CORNERS) -- $(CELLS)
+
 # only a last line SIGNOFF PASS is signed off; OPEN (every failure on
 # signoff/pending) lets the build go on, anything else stops it
-signoff: cells
+signoff: cells lib verilog
 	signoff run $(CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) '
 

@@ -113,7 +113,9 @@ def test_build_refuses_a_function_not_its_topologys(tmp_path, cell, function):
 def test_build_accepts_an_equivalent_spelling(tmp_path):
     root = copy_with_function(tmp_path, "ndl__clamphi_1", "SLEEP | A")
     build.build("ndl__clamphi_1", root=root)
-    assert "assign X = SLEEP | A;" in (root / "build" / "verilog" / "ndl__clamphi_1.v").read_text()
+    assert (root / "build" / "spice" / "ndl__clamphi_1.spice").is_file()
+    table = sizetable.load(root / "cells" / "ndl__clamphi_1.toml")
+    assert "assign X = SLEEP | A;" in verilog.write(table)
 
 
 def test_build_main_reports_the_refusal(tmp_path, monkeypatch, capsys):

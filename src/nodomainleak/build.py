@@ -2,7 +2,8 @@
 
 Reads cells/NAME.toml and writes build/gds/NAME.gds (laygo2 design, gdstk
 export), build/lef/NAME.lef, build/spice/NAME.spice (from the size table,
-never from the layout) and build/verilog/NAME.v.
+never from the layout).  The Verilog model waits for the tt Liberty
+(python -m nodomainleak.views.verilog, make verilog).
 """
 
 import pathlib
@@ -10,7 +11,7 @@ import sys
 
 from . import sizetable
 from .layout import rowcell, lef, export_gds
-from .views import schematic, verilog
+from .views import schematic
 from .topologies import get as get_topology
 
 
@@ -29,12 +30,11 @@ def build(name, root="."):
     table = sizetable.load(root / "cells" / f"{name}.toml")
     cell = rowcell.generate(table)
     out = root / "build"
-    for sub in ("gds", "lef", "spice", "verilog"):
+    for sub in ("gds", "lef", "spice"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     export_gds.write_gds(cell.dsn, out / "gds" / f"{name}.gds")
     (out / "lef" / f"{name}.lef").write_text(lef.write(cell, table, gate_areas(table)))
     (out / "spice" / f"{name}.spice").write_text(schematic.write(table))
-    (out / "verilog" / f"{name}.v").write_text(verilog.write(table))
     return cell
 
 

@@ -27,8 +27,11 @@ GMIN = 1e-15
 
 # The kit's combined/spinit, which ngspice reads as .spiceinit from the
 # working directory (before the one in $HOME): BSIM "nf vs W" compatibility
-# and no model check, which speeds up loading.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# and no model check, which speeds up loading.  num_threads=1: ngspice 45
+# otherwise runs a second thread whatever OMP_NUM_THREADS says (seen: two
+# threads per process, 57 s of CPU in 34 s); one thread a run, as signoff's
+# own runs (design review, second review's notes).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 DEFAULT_TIMEOUT_S = 300
 

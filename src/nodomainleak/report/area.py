@@ -18,13 +18,11 @@ import sys
 from .. import sizetable
 from . import cli, run
 from .cli import ReportError
+from ..char.grid import NEAREST_KIT_CELL
 from ..topologies import get as get_topology
 from ..views import schematic
 
-KIT_CELL = {  # architecture section 9
-    "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
-    "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
-}
+KIT_CELL = NEAREST_KIT_CELL  # architecture section 9: each cell beside the kit's nearest
 
 
 def kit_dir():

@@ -1,41 +1,50 @@
 """make views: copy the views just built under build/ to their committed homes.
 
+    python -m nodomainleak.views.refresh --corners CORNER ... -- CELL ...
+
 Only this command writes the committed copies, so signoff's [[rebuilt]]
 compares each committed view with a fresh build, never with itself (design
 review R5).  A view missing from build/ is an error, never a skip.
 """
 
+import argparse
 import pathlib
 import shutil
 import sys
 
-VIEWS = (  # built, committed
+VIEWS = (  # built, committed: one per cell
     ("build/spice/{cell}.spice", "cells/{cell}.spice"),
     ("build/lef/{cell}.lef", "lef/{cell}.lef"),
     ("build/verilog/{cell}.v", "verilog/{cell}.v"),
 )
+LIBRARY_VIEWS = (  # one per corner
+    ("build/lib/nodomainleak__{corner}.lib", "lib/nodomainleak__{corner}.lib"),
+)
 
 
-def refresh(cells, root="."):
+def refresh(cells, corners=(), root="."):
     root = pathlib.Path(root)
+    pairs = [(b.format(cell=c), k.format(cell=c)) for c in cells for b, k in VIEWS]
+    pairs += [(b.format(corner=c), k.format(corner=c)) for c in corners for b, k in LIBRARY_VIEWS]
+    missing = [b for b, _ in pairs if not (root / b).is_file()]
+    if missing:
+        raise FileNotFoundError(f"{', '.join(missing)} not built; run make cells lib verilog first")
     copied = []
-    for cell in cells:
-        for built, committed in VIEWS:
-            src, dst = root / built.format(cell=cell), root / committed.format(cell=cell)
-            if not src.is_file():
-                raise FileNotFoundError(f"{src} is not built; run make cells first")
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(src, dst)
-            copied.append(str(dst))
+    for built, committed in pairs:
+        dst = root / committed
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(root / built, dst)
+        copied.append(str(dst))
     return copied
 
 
-def main(argv):
-    if not argv:
-        print("usage: python -m nodomainleak.views.refresh CELL [CELL ...]", file=sys.stderr)
-        return 2
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nodomainleak.views.refresh")
+    parser.add_argument("--corners", nargs="*", default=[])
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
     try:
-        for path in refresh(argv):
+        for path in refresh(args.cells, args.corners):
             print(path)
     except FileNotFoundError as e:
         print(f"nodomainleak.views.refresh: {e}", file=sys.stderr)

@@ -1,0 +1,138 @@
+* iso_hold: each isolation clamp holding X with its clamp on (SLEEP = vdd)
+* Architecture, section 7 (Benches), row iso_hold: with SLEEP = vdd and A at
+* 0, vdd/2 and vdd, X must stay within 10% of its clamp rail, and the static
+* supply current of each state is printed beside the kit's nearest cell's in
+* the same state (the goal: ours draws no more).  DC only (.op): a held clamp
+* is a static state, and an operating point keeps the bench's CI time small.
+*
+* Cells and prefixes: lo = ndl__clamplo_1 (X = A & !SLEEP, clamp rail VGND),
+* hi = ndl__clamphi_1 (X = A | SLEEP, clamp rail VPWR), kit0 =
+* sky130_fd_sc_hd__lpflow_inputiso0p_1 (X = A & !SLEEP), kit1 =
+* sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A | SLEEP).  States: a0 (A = 0),
+* amid (A = vdd/2: an input left floating by a domain powering down passes
+* mid-rail, where both of a gate's devices conduct), ahi (A = vdd).
+*
+* Printed, for each cell PREFIX and state S:
+*   PREFIX_S_offrail   distance of X from the clamp rail as a share of vdd:
+*                      V(X)/vdd for lo and kit0, (vdd - V(X))/vdd for hi and kit1
+*   PREFIX_S_ivdd_pa   static current drawn from VPWR and VPB together, in pA
+*   lo|hi_S_ivdd_vs_kit  ours over the kit cell's in the same state
+*
+* One instance per cell and state, each with its own VPWR and VPB sources, so
+* a source's current is that one instance's.  VPB's current is counted with
+* VPWR's: the pfets' drain and source junctions to the n-well, and their
+* gate-induced drain leakage, are fed from VPB, and in a row VPB is tied to
+* VPWR by the tap cells, so the supply delivers it.  VGND and VNB are shared:
+* what flows into them is the sum of what the supplies give.  A and SLEEP are
+* shared ideal sources: the kit's nfet_01v8 and pfet_01v8_hvt models have no
+* gate tunnelling (igcmod = igbmod = 0), so no input draws a static current
+* and no instance can feed another through them.  X is unloaded: a static
+* load would add its own current and hide the cell's.
+
+VSLEEP sleep 0 {vdd}
+VA0 a0 0 0
+VAMID amid 0 {vdd/2}
+VAHI ahi 0 {vdd}
+VGND VGND 0 0
+VVNB VNB 0 0
+
+* ndl__clamplo_1
+VPWR_LO_A0 pwr_lo_a0 0 {vdd}
+VPB_LO_A0 pb_lo_a0 0 {vdd}
+XLO_A0 a0 sleep VGND VNB pb_lo_a0 pwr_lo_a0 x_lo_a0 ndl__clamplo_1
+VPWR_LO_AMID pwr_lo_amid 0 {vdd}
+VPB_LO_AMID pb_lo_amid 0 {vdd}
+XLO_AMID amid sleep VGND VNB pb_lo_amid pwr_lo_amid x_lo_amid ndl__clamplo_1
+VPWR_LO_AHI pwr_lo_ahi 0 {vdd}
+VPB_LO_AHI pb_lo_ahi 0 {vdd}
+XLO_AHI ahi sleep VGND VNB pb_lo_ahi pwr_lo_ahi x_lo_ahi ndl__clamplo_1
+
+* ndl__clamphi_1
+VPWR_HI_A0 pwr_hi_a0 0 {vdd}
+VPB_HI_A0 pb_hi_a0 0 {vdd}
+XHI_A0 a0 sleep VGND VNB pb_hi_a0 pwr_hi_a0 x_hi_a0 ndl__clamphi_1
+VPWR_HI_AMID pwr_hi_amid 0 {vdd}
+VPB_HI_AMID pb_hi_amid 0 {vdd}
+XHI_AMID amid sleep VGND VNB pb_hi_amid pwr_hi_amid x_hi_amid ndl__clamphi_1
+VPWR_HI_AHI pwr_hi_ahi 0 {vdd}
+VPB_HI_AHI pb_hi_ahi 0 {vdd}
+XHI_AHI ahi sleep VGND VNB pb_hi_ahi pwr_hi_ahi x_hi_ahi ndl__clamphi_1
+
+* sky130_fd_sc_hd__lpflow_inputiso0p_1
+VPWR_KIT0_A0 pwr_kit0_a0 0 {vdd}
+VPB_KIT0_A0 pb_kit0_a0 0 {vdd}
+XKIT0_A0 a0 sleep VGND VNB pb_kit0_a0 pwr_kit0_a0 x_kit0_a0 sky130_fd_sc_hd__lpflow_inputiso0p_1
+VPWR_KIT0_AMID pwr_kit0_amid 0 {vdd}
+VPB_KIT0_AMID pb_kit0_amid 0 {vdd}
+XKIT0_AMID amid sleep VGND VNB pb_kit0_amid pwr_kit0_amid x_kit0_amid sky130_fd_sc_hd__lpflow_inputiso0p_1
+VPWR_KIT0_AHI pwr_kit0_ahi 0 {vdd}
+VPB_KIT0_AHI pb_kit0_ahi 0 {vdd}
+XKIT0_AHI ahi sleep VGND VNB pb_kit0_ahi pwr_kit0_ahi x_kit0_ahi sky130_fd_sc_hd__lpflow_inputiso0p_1
+
+* sky130_fd_sc_hd__lpflow_inputiso1p_1
+VPWR_KIT1_A0 pwr_kit1_a0 0 {vdd}
+VPB_KIT1_A0 pb_kit1_a0 0 {vdd}
+XKIT1_A0 a0 sleep VGND VNB pb_kit1_a0 pwr_kit1_a0 x_kit1_a0 sky130_fd_sc_hd__lpflow_inputiso1p_1
+VPWR_KIT1_AMID pwr_kit1_amid 0 {vdd}
+VPB_KIT1_AMID pb_kit1_amid 0 {vdd}
+XKIT1_AMID amid sleep VGND VNB pb_kit1_amid pwr_kit1_amid x_kit1_amid sky130_fd_sc_hd__lpflow_inputiso1p_1
+VPWR_KIT1_AHI pwr_kit1_ahi 0 {vdd}
+VPB_KIT1_AHI pb_kit1_ahi 0 {vdd}
+XKIT1_AHI ahi sleep VGND VNB pb_kit1_ahi pwr_kit1_ahi x_kit1_ahi sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+.control
+op
+* the supply level of this corner, read from the operating point (the
+* .param vdd that signoff supplies is not a vector in .control)
+let vsup = v(sleep)
+
+* distance from the clamp rail: VGND for lo and kit0, VPWR for hi and kit1
+let lo_a0_offrail = v(x_lo_a0) / vsup
+let lo_amid_offrail = v(x_lo_amid) / vsup
+let lo_ahi_offrail = v(x_lo_ahi) / vsup
+let kit0_a0_offrail = v(x_kit0_a0) / vsup
+let kit0_amid_offrail = v(x_kit0_amid) / vsup
+let kit0_ahi_offrail = v(x_kit0_ahi) / vsup
+let hi_a0_offrail = (vsup - v(x_hi_a0)) / vsup
+let hi_amid_offrail = (vsup - v(x_hi_amid)) / vsup
+let hi_ahi_offrail = (vsup - v(x_hi_ahi)) / vsup
+let kit1_a0_offrail = (vsup - v(x_kit1_a0)) / vsup
+let kit1_amid_offrail = (vsup - v(x_kit1_amid)) / vsup
+let kit1_ahi_offrail = (vsup - v(x_kit1_ahi)) / vsup
+
+* current drawn from VPWR and VPB (a source's current is positive into its
+* + node, so the current it delivers is minus that), in pA
+let lo_a0_ivdd_pa = -(i(vpwr_lo_a0) + i(vpb_lo_a0)) * 1e12
+let lo_amid_ivdd_pa = -(i(vpwr_lo_amid) + i(vpb_lo_amid)) * 1e12
+let lo_ahi_ivdd_pa = -(i(vpwr_lo_ahi) + i(vpb_lo_ahi)) * 1e12
+let hi_a0_ivdd_pa = -(i(vpwr_hi_a0) + i(vpb_hi_a0)) * 1e12
+let hi_amid_ivdd_pa = -(i(vpwr_hi_amid) + i(vpb_hi_amid)) * 1e12
+let hi_ahi_ivdd_pa = -(i(vpwr_hi_ahi) + i(vpb_hi_ahi)) * 1e12
+let kit0_a0_ivdd_pa = -(i(vpwr_kit0_a0) + i(vpb_kit0_a0)) * 1e12
+let kit0_amid_ivdd_pa = -(i(vpwr_kit0_amid) + i(vpb_kit0_amid)) * 1e12
+let kit0_ahi_ivdd_pa = -(i(vpwr_kit0_ahi) + i(vpb_kit0_ahi)) * 1e12
+let kit1_a0_ivdd_pa = -(i(vpwr_kit1_a0) + i(vpb_kit1_a0)) * 1e12
+let kit1_amid_ivdd_pa = -(i(vpwr_kit1_amid) + i(vpb_kit1_amid)) * 1e12
+let kit1_ahi_ivdd_pa = -(i(vpwr_kit1_ahi) + i(vpb_kit1_ahi)) * 1e12
+
+* ours over the kit's nearest cell in the same state: lo against kit0, hi
+* against kit1
+let lo_a0_ivdd_vs_kit = lo_a0_ivdd_pa / kit0_a0_ivdd_pa
+let lo_amid_ivdd_vs_kit = lo_amid_ivdd_pa / kit0_amid_ivdd_pa
+let lo_ahi_ivdd_vs_kit = lo_ahi_ivdd_pa / kit0_ahi_ivdd_pa
+let hi_a0_ivdd_vs_kit = hi_a0_ivdd_pa / kit1_a0_ivdd_pa
+let hi_amid_ivdd_vs_kit = hi_amid_ivdd_pa / kit1_amid_ivdd_pa
+let hi_ahi_ivdd_vs_kit = hi_ahi_ivdd_pa / kit1_ahi_ivdd_pa
+
+print lo_a0_offrail lo_amid_offrail lo_ahi_offrail
+print hi_a0_offrail hi_amid_offrail hi_ahi_offrail
+print kit0_a0_offrail kit0_amid_offrail kit0_ahi_offrail
+print kit1_a0_offrail kit1_amid_offrail kit1_ahi_offrail
+print lo_a0_ivdd_pa lo_amid_ivdd_pa lo_ahi_ivdd_pa
+print hi_a0_ivdd_pa hi_amid_ivdd_pa hi_ahi_ivdd_pa
+print kit0_a0_ivdd_pa kit0_amid_ivdd_pa kit0_ahi_ivdd_pa
+print kit1_a0_ivdd_pa kit1_amid_ivdd_pa kit1_ahi_ivdd_pa
+print lo_a0_ivdd_vs_kit lo_amid_ivdd_vs_kit lo_ahi_ivdd_vs_kit
+print hi_a0_ivdd_vs_kit hi_amid_ivdd_vs_kit hi_ahi_ivdd_vs_kit
+.endc
+.end

@@ -1,0 +1,580 @@
+"""Liberty view of the library at one corner, from the measurement files.
+
+    python -m nodomainleak.views.liberty --corner CORNER [--char build/char] [--out build/lib] CELL...
+
+reads build/char/CORNER/CELL.json (nodomainleak.char.measurements) and
+cells/CELL.toml, and writes build/lib/nodomainleak__CORNER.lib.  No
+simulation: the characteriser's numbers go in as they are, in its units
+(ns, pF, pJ, nW), which are the library's; tables keep the measurement
+file's orientation, a row per input slew (index_1), a column per load
+(index_2).
+
+Rules of the mapping:
+- the corner is a [[corner]] of the locked limits file, and each file's
+  corner block (name, process, temp, vdd) is that corner's;
+- nom_process is 1 at every corner, as in every one of the kit's Liberty files;
+- cell_leakage_power is the mean of the states' leakage_power;
+- an input pin's internal_power holds input_energy, with a `when` of the
+  side states in which that input's edge leaves the output where it is;
+- an output arc's internal_power holds rise_energy and fall_energy as the
+  characteriser defines them (pJ = pF x V^2, the library's unit), unsplit;
+- max_capacitance is the least load at which any output transition (either
+  edge, any arc, any slew) reaches 1.5 ns, linear in load between grid
+  points, or the last grid load if none exceeds 1.5 ns there;
+- a cell whose inputs include SLEEP is an isolation cell: SLEEP is its
+  enable pin, every other input a data pin.
+
+`read` parses a Liberty file (this one's or the kit's) into groups, and
+`middle_delays` gives one arc's cell_rise and cell_fall at the middle grid
+point for the Verilog model's specify block.
+"""
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import sizetable
+from ..char import arcs as arcs_mod
+from ..char import measurements
+from ..char.kitlib import LibertyError
+from ..tech.row import CELL_H, SITE_W
+from . import verilog
+
+LIMITS = "signoff/nodomainleak.limits.toml"
+MAX_TRANSITION = 1.5  # ns, the kit's default_max_transition
+DELAY_TEMPLATE = "del_1_5_5"
+POWER_OUT_TEMPLATE = "power_outputs_1"
+POWER_IN_TEMPLATE = "power_inputs_1"
+# pg_type and bias of each supply, as the kit's cells
+PG_PINS = {
+    "VPWR": ('pg_type : "primary_power";', 'related_bias_pin : "VPB";'),
+    "VGND": ('pg_type : "primary_ground";', 'related_bias_pin : "VNB";'),
+    "VPB": ('pg_type : "nwell";', 'physical_connection : "device_layer";'),
+    "VNB": ('pg_type : "pwell";', 'physical_connection : "device_layer";'),
+}
+ENABLE_PIN = "SLEEP"  # an input of this name makes the cell an isolation cell
+
+
+class LibraryError(ValueError):
+    """Measurements, size tables or a corner that can't make the library."""
+
+
+def num(value):
+    """A number as the library prints it: 7 significant digits."""
+    return f"{value:.7g}"
+
+
+def _row(values):
+    return '"' + ", ".join(num(v) for v in values) + '"'
+
+
+# -- inputs -------------------------------------------------------------------
+
+def corner_of(name, limits=LIMITS):
+    """The [[corner]] named `name` of the limits file."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except FileNotFoundError:
+        raise LibraryError(f"{limits}: no such limits file") from None
+    except tomllib.TOMLDecodeError as e:
+        raise LibraryError(f"{limits}: not TOML: {e}") from None
+    corners = data.get("corner")
+    if not isinstance(corners, list):
+        raise LibraryError(f"{limits}: no [[corner]]")
+    for corner in corners:
+        if isinstance(corner, dict) and corner.get("name") == name:
+            return corner
+    known = [c.get("name") for c in corners if isinstance(c, dict)]
+    raise LibraryError(f"corner {name} is no [[corner]] of {limits} (it has {known})")
+
+
+def _check_corner(data, corner, path, cell):
+    got = data["corner"]
+    for key in ("name", "process", "temp", "vdd"):
+        want = corner.get(key)
+        if want is None:
+            raise LibraryError(f"corner {corner.get('name')} of the limits file has no {key}")
+        same = got[key] == want if key in ("name", "process") else float(got[key]) == float(want)
+        if not same:
+            raise LibraryError(f"{cell} at corner {corner['name']}: {path}: corner.{key} is "
+                               f"{got[key]!r}, the limits file's corner has {want!r}")
+
+
+def _check_cell(data, table, path, corner):
+    """The file measured the cell the size table describes."""
+    cell = table["name"]
+
+    def refuse(what):
+        raise LibraryError(f"{cell} at corner {corner}: {path}: {what}")
+
+    if data["cell"] != cell:
+        refuse(f"cell is {data['cell']!r}, not {cell!r}")
+    pins = table["pins"]
+    if data["inputs"] != pins["inputs"]:
+        refuse(f"inputs {data['inputs']} are not the size table's {pins['inputs']}")
+    if len(pins["outputs"]) != 1 or data["output"] != pins["outputs"][0]:
+        refuse(f"output {data['output']!r} is not the size table's {pins['outputs']}")
+    if verilog.truth_table(data["function"], data["inputs"]) \
+            != verilog.truth_table(table["function"], pins["inputs"]):
+        refuse(f"function {data['function']!r} is not the size table's {table['function']!r}")
+    if sorted(data["supplies"]) != sorted(pins["supplies"]):
+        refuse(f"supplies {sorted(data['supplies'])} are not the size table's {sorted(pins['supplies'])}")
+    unknown = sorted(set(pins["supplies"]) - set(PG_PINS))
+    if unknown:
+        refuse(f"no pg_type is known for the supplies {unknown}")
+
+
+def load_cell(cell, corner, char_dir="build/char", cells_dir="cells"):
+    """The cell's size table and its measurement file at `corner` (a limits
+    [[corner]] table), both checked."""
+    name = corner["name"]
+    try:
+        table = sizetable.load(Path(cells_dir) / f"{cell}.toml")
+    except sizetable.SizeTableError as e:
+        raise LibraryError(f"{cell} at corner {name}: {e}") from None
+    path = Path(char_dir) / name / f"{cell}.json"
+    try:
+        data = measurements.load(path)
+    except measurements.MeasurementError as e:
+        raise LibraryError(f"{cell} at corner {name}: {e}") from None
+    _check_corner(data, corner, path, cell)
+    _check_cell(data, table, path, name)
+    return table, data
+
+
+# -- figures ------------------------------------------------------------------
+
+def max_capacitance(data, limit=MAX_TRANSITION):
+    """The least load at which an output transition reaches `limit` (see the
+    module's rules); an output past it at the first load is an error."""
+    loads = data["load_pf"]
+    best = loads[-1]
+    for key, arc in data["arcs"].items():
+        for name in ("rise_transition", "fall_transition"):
+            for i, row in enumerate(arc[name]):
+                if row[0] > limit:
+                    raise LibraryError(
+                        f"{data['cell']} at corner {data['corner']['name']}: {key} {name} at slew "
+                        f"{num(data['slew_ns'][i])} ns is {num(row[0])} ns, over {num(limit)} ns "
+                        f"already at the first load {num(loads[0])} pF")
+                for j in range(1, len(row)):
+                    if row[j] > limit:
+                        at = loads[j - 1] + (limit - row[j - 1]) * (loads[j] - loads[j - 1]) / (row[j] - row[j - 1])
+                        best = min(best, at)
+                        break
+    return best
+
+
+def leakage_by_state(data):
+    """[(when, nW)] in the order of arcs.states, and their mean."""
+    inputs = data["inputs"]
+    values = {tuple(e["state"][p] for p in inputs): e["value"] for e in data["leakage"]}
+    rows = []
+    for state in arcs_mod.states(inputs):
+        rows.append((arcs_mod.when(state), values[tuple(state[p] for p in inputs)]))
+    return rows, sum(v for _, v in rows) / len(rows)
+
+
+def held_when(function, inputs, pin):
+    """Liberty `when` of the side states in which an edge on pin leaves the
+    output where it is; None if there is none."""
+    held = arcs_mod.held_states(function, inputs, pin)
+    whens = [arcs_mod.when(dict(side)) for side in held]
+    if not whens:
+        return None
+    return whens[0] if len(whens) == 1 else "|".join(f"({w})" for w in whens)
+
+
+def liberty_function(function):
+    """The size table's function in Liberty syntax, bracketed so Liberty's
+    precedence (! ^ & |) reads it as Verilog's (! & ^ |) does."""
+    verilog.to_verilog_expr(function)  # refuses anything but a plain and/or/xor of pins
+    terms = []
+    for term in re.sub(r"\s+", "", function).split("|"):
+        parts = term.split("^")
+        if len(parts) > 1:
+            parts = [f"({p})" if "&" in p else p for p in parts]
+        terms.append("^".join(parts))
+    return "(" + "|".join(terms) + ")"
+
+
+def area(table):
+    return table["sites"] * SITE_W * CELL_H * 1e-6
+
+
+# -- writing ------------------------------------------------------------------
+
+def _table(kind, template, index_1, index_2, rows, pad):
+    """A 2-D table, a row per index_1 (slew), a column per index_2 (load)."""
+    out = [f"{pad}{kind} (\"{template}\") {{",
+           f"{pad}    index_1({_row(index_1)});",
+           f"{pad}    index_2({_row(index_2)});"]
+    body = [_row(r) for r in rows]
+    out.append(f"{pad}    values(" + f", \\\n{pad}        ".join(body) + ");")
+    out.append(f"{pad}}}")
+    return out
+
+
+def _table_1d(kind, template, index_1, values, pad):
+    return [f"{pad}{kind} (\"{template}\") {{",
+            f"{pad}    index_1({_row(index_1)});",
+            f"{pad}    values({_row(values)});",
+            f"{pad}}}"]
+
+
+def cell_lines(table, data):
+    name = table["name"]
+    inputs, output = data["inputs"], data["output"]
+    slews, loads = data["slew_ns"], data["load_pf"]
+    isolation = ENABLE_PIN in inputs
+    leak, mean = leakage_by_state(data)
+    out = [f'    cell ("{name}") {{']
+    for when, value in leak:
+        out += ["        leakage_power () {", f'            when : "{when}";',
+                f"            value : {num(value)};", "        }"]
+    out += [f"        area : {num(area(table))};", f"        cell_leakage_power : {num(mean)};"]
+    if isolation:
+        out.append("        is_isolation_cell : true;")
+    for pg in table["pins"]["supplies"]:
+        kind, extra = PG_PINS[pg]
+        out += [f'        pg_pin ("{pg}") {{', f"            {kind}", f"            {extra}",
+                f'            voltage_name : "{pg}";', "        }"]
+    for pin in inputs:
+        caps = data["pin_capacitance"][pin]
+        out += [f'        pin ("{pin}") {{', '            direction : "input";',
+                f"            capacitance : {num((caps['rise'] + caps['fall']) / 2)};",
+                f"            rise_capacitance : {num(caps['rise'])};",
+                f"            fall_capacitance : {num(caps['fall'])};",
+                '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+                f"            max_transition : {num(MAX_TRANSITION)};"]
+        if isolation:
+            role = "enable" if pin == ENABLE_PIN else "data"
+            out.append(f"            isolation_cell_{role}_pin : true;")
+        if pin in data["input_energy"]:
+            when = held_when(data["function"], inputs, pin)
+            if when is None:
+                raise LibraryError(f"{name} at corner {data['corner']['name']}: input_energy.{pin} is given, "
+                                   f"but no state of the other inputs holds {output} when {pin} switches")
+            energy = data["input_energy"][pin]
+            out += ["            internal_power () {", f'                when : "{when}";']
+            out += _table_1d("rise_power", POWER_IN_TEMPLATE, slews, energy["rise"], " " * 16)
+            out += _table_1d("fall_power", POWER_IN_TEMPLATE, slews, energy["fall"], " " * 16)
+            out.append("            }")
+        out.append("        }")
+    out += [f'        pin ("{output}") {{', '            direction : "output";',
+            f'            function : "{liberty_function(table["function"])}";',
+            '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+            '            power_down_function : "(!VPWR+VGND)";',
+            f"            max_transition : {num(MAX_TRANSITION)};",
+            f"            max_capacitance : {num(max_capacitance(data))};"]
+    arcs = arcs_mod.arcs(data["function"], inputs, output)
+    for arc in arcs:
+        entry = data["arcs"][arc.key()]
+        out += ["            timing () {", f'                related_pin : "{arc.related_pin}";',
+                f'                timing_sense : "{arc.sense}";', '                timing_type : "combinational";']
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            out += _table(kind, DELAY_TEMPLATE, slews, loads, entry[kind], " " * 16)
+        out.append("            }")
+    for arc in arcs:
+        entry = data["arcs"][arc.key()]
+        out += ["            internal_power () {", f'                related_pin : "{arc.related_pin}";']
+        out += _table("rise_power", POWER_OUT_TEMPLATE, slews, loads, entry["rise_energy"], " " * 16)
+        out += _table("fall_power", POWER_OUT_TEMPLATE, slews, loads, entry["fall_energy"], " " * 16)
+        out.append("            }")
+    out += ["        }", "    }"]
+    return out
+
+
+def _supplies(cells, corner):
+    volts = {}
+    for table, data in cells:
+        if data["supplies"].get("VPWR") != float(corner["vdd"]):
+            raise LibraryError(f"{table['name']} at corner {corner['name']}: VPWR is "
+                               f"{data['supplies'].get('VPWR')} V, the corner's vdd {corner['vdd']} V")
+        for name, v in data["supplies"].items():
+            if name in volts and volts[name] != v:
+                raise LibraryError(f"{table['name']} at corner {corner['name']}: supply {name} is "
+                                   f"{num(v)} V, another cell's file has {num(volts[name])} V")
+            volts[name] = v
+    return volts
+
+
+def library_text(corner, cells, char_dir="build/char"):
+    """The whole library: corner a limits [[corner]], cells [(table, data)]."""
+    name = corner["name"]
+    volts = _supplies(cells, corner)
+    head = ["/*", f" * nodomainleak__{name}: generated by nodomainleak.views.liberty",
+            f" * from {Path(char_dir) / name}/*.json, measured on the netlists (sha256):"]
+    head += [f" *   {table['name']}: {data['netlist']['path']}  {data['netlist']['sha256']}"
+             for table, data in cells]
+    head += [" */"]
+    points = ", ".join(str(i) for i in range(1, measurements.GRID_POINTS + 1))
+    lines = head + [
+        f'library ("nodomainleak__{name}") {{',
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    current_unit : "1mA";',
+        '    leakage_power_unit : "1nW";',
+        '    pulling_resistance_unit : "1kohm";',
+        "    capacitive_load_unit (1, pf);",
+        "    nom_process : 1;",
+        f"    nom_voltage : {num(float(corner['vdd']))};",
+        f"    nom_temperature : {num(float(corner['temp']))};",
+        f"    operating_conditions (\"{name}\") {{",
+        "        process : 1;",
+        f"        voltage : {num(float(corner['vdd']))};",
+        f"        temperature : {num(float(corner['temp']))};",
+        '        tree_type : "balanced_tree";',
+        "    }",
+        f'    default_operating_conditions : "{name}";',
+        f"    default_max_transition : {num(MAX_TRANSITION)};",
+        "    default_fanout_load : 1;",
+        "    default_inout_pin_cap : 0;",
+        "    default_input_pin_cap : 0;",
+        "    default_output_pin_cap : 0;",
+        "    default_cell_leakage_power : 0;",
+        "    default_leakage_power_density : 0;",
+        "    input_threshold_pct_rise : 50;",
+        "    input_threshold_pct_fall : 50;",
+        "    output_threshold_pct_rise : 50;",
+        "    output_threshold_pct_fall : 50;",
+        "    slew_lower_threshold_pct_rise : 20;",
+        "    slew_lower_threshold_pct_fall : 20;",
+        "    slew_upper_threshold_pct_rise : 80;",
+        "    slew_upper_threshold_pct_fall : 80;",
+        "    slew_derate_from_library : 1;",
+    ]
+    lines += [f'    voltage_map ("{s}", {num(v)});' for s, v in volts.items()]
+    lines += [
+        f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f'        index_1("{points}");', f'        index_2("{points}");', "    }",
+        f'    power_lut_template ("{POWER_OUT_TEMPLATE}") {{',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f'        index_1("{points}");', f'        index_2("{points}");', "    }",
+        f'    power_lut_template ("{POWER_IN_TEMPLATE}") {{',
+        '        variable_1 : "input_transition_time";',
+        f'        index_1("{points}");', "    }",
+    ]
+    for table, data in cells:
+        lines += cell_lines(table, data)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def _check_thresholds(cells, corner):
+    for table, data in cells:
+        t = data["thresholds_pct"]
+        if (t["delay"], t["slew_low"], t["slew_high"]) != (50, 20, 80):
+            raise LibraryError(f"{table['name']} at corner {corner['name']}: thresholds {t} "
+                               "are not the library's 50% delay and 20-80% slew")
+
+
+def write_library(corner_name, cells, char_dir="build/char", out_dir="build/lib",
+                  cells_dir="cells", limits=LIMITS):
+    """Write out_dir/nodomainleak__CORNER.lib; on any error no file is left."""
+    if not cells:
+        raise LibraryError("no cell named")
+    if len(set(cells)) != len(cells):
+        raise LibraryError(f"a cell is named twice: {cells}")
+    corner = corner_of(corner_name, limits)
+    loaded = [load_cell(c, corner, char_dir, cells_dir) for c in cells]
+    _check_thresholds(loaded, corner)
+    text = library_text(corner, loaded, char_dir)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"nodomainleak__{corner_name}.lib"
+    fd, tmp = tempfile.mkstemp(dir=out, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.chmod(tmp, 0o644)  # mkstemp makes it 0600; a library is read by all
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+# -- reading ------------------------------------------------------------------
+
+_TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)     # simple attributes: name -> value
+    complex: dict = field(default_factory=dict)   # name(args); -> [args, ...]
+    groups: list = field(default_factory=list)
+
+    def children(self, kind, *args):
+        return [g for g in self.groups if g.kind == kind and (not args or g.args == list(args))]
+
+
+def _tokens(text, path):
+    pos = 0
+    out = []
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if m is None:
+            raise LibertyError(f"{path}: unreadable text at offset {pos}: {text[pos:pos + 30]!r}")
+        tok = m.group(0)
+        pos = m.end()
+        if tok.isspace() or tok.startswith("/*") or tok == "\\\n":
+            continue
+        out.append(tok.strip('"') if tok.startswith('"') else tok)
+    return out
+
+
+def parse(text, path="<liberty>"):
+    """The top group of a Liberty text."""
+    toks = _tokens(text, path)
+    i = 0
+
+    def expect(tok):
+        nonlocal i
+        if i >= len(toks) or toks[i] != tok:
+            raise LibertyError(f"{path}: expected {tok!r} at token {i}, found "
+                               f"{toks[i] if i < len(toks) else 'the end'!r}")
+        i += 1
+
+    def statement(parent):
+        nonlocal i
+        name = toks[i]
+        i += 1
+        if i < len(toks) and toks[i] == ":":
+            i += 1
+            value = []
+            while i < len(toks) and toks[i] != ";":
+                value.append(toks[i])
+                i += 1
+            expect(";")
+            parent.attrs[name] = " ".join(value)
+            return
+        expect("(")
+        args = []
+        while i < len(toks) and toks[i] != ")":
+            if toks[i] != ",":
+                args.append(toks[i])
+            i += 1
+        expect(")")
+        if i < len(toks) and toks[i] == "{":
+            i += 1
+            group = Group(name, args)
+            while i < len(toks) and toks[i] != "}":
+                statement(group)
+            expect("}")
+            parent.groups.append(group)
+        else:
+            if i < len(toks) and toks[i] == ";":
+                i += 1
+            parent.complex.setdefault(name, []).append(args)
+
+    top = Group("", [])
+    while i < len(toks):
+        statement(top)
+    libs = top.children("library")
+    if len(libs) != 1:
+        raise LibertyError(f"{path}: {len(libs)} library groups, not one")
+    return libs[0]
+
+
+def read(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such Liberty file") from None
+    return parse(text, path)
+
+
+def _numbers(path, where, text):
+    try:
+        return [float(v) for v in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"{path}: {where}: {text!r} is not a list of numbers") from None
+
+
+def table_of(lib, path, cell, related_pin, pin, kind, group="timing"):
+    """(index_1, index_2, rows) of one 2-D table of the arc related_pin -> pin,
+    in its timing group (or internal_power)."""
+    cells = lib.children("cell", cell)
+    if len(cells) != 1:
+        raise LibertyError(f"{path}: no cell {cell}" if not cells else f"{path}: cell {cell} given twice")
+    pins = cells[0].children("pin", pin)
+    if len(pins) != 1:
+        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
+    timings = [t for t in pins[0].children(group) if t.attrs.get("related_pin") == related_pin]
+    if len(timings) != 1:
+        raise LibertyError(f"{path}: cell {cell} has {len(timings)} {group} groups of the arc "
+                           f"{related_pin}->{pin}, not one")
+    tables = timings[0].children(kind)
+    if len(tables) != 1:
+        raise LibertyError(f"{path}: cell {cell} arc {related_pin}->{pin} has no {kind} table")
+    where = f"cell {cell} arc {related_pin}->{pin} {kind}"
+    t = tables[0]
+    for name in ("index_1", "index_2", "values"):
+        if name not in t.complex:
+            raise LibertyError(f"{path}: {where} has no {name}")
+    index_1 = _numbers(path, f"{where} index_1", t.complex["index_1"][0][0])
+    index_2 = _numbers(path, f"{where} index_2", t.complex["index_2"][0][0])
+    rows = [_numbers(path, f"{where} values", r) for r in t.complex["values"][0]]
+    if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
+        raise LibertyError(f"{path}: {where}: values are not {len(index_1)} rows of {len(index_2)}")
+    return index_1, index_2, rows
+
+
+MIDDLE = measurements.GRID_POINTS // 2  # index_1[2], index_2[2]: the kit comparison point
+
+
+def middle_delays(lib, path, cell, related_pin, pin):
+    """cell_rise and cell_fall of an arc at index_1[2], index_2[2]:
+    {"rise", "fall", "slew", "load"}."""
+    got = {}
+    for edge in ("rise", "fall"):
+        index_1, index_2, rows = table_of(lib, path, cell, related_pin, pin, f"cell_{edge}")
+        if len(index_1) <= MIDDLE or len(index_2) <= MIDDLE:
+            raise LibertyError(f"{path}: cell {cell} arc {related_pin}->{pin} cell_{edge} "
+                               f"has no index_1[{MIDDLE}] and index_2[{MIDDLE}]")
+        point = (index_1[MIDDLE], index_2[MIDDLE])
+        if got.setdefault("point", point) != point:
+            raise LibertyError(f"{path}: cell {cell} arc {related_pin}->{pin}: cell_rise and cell_fall "
+                               "have different middle points")
+        got[edge] = rows[MIDDLE][MIDDLE]
+    slew, load = got.pop("point")
+    return {**got, "slew": slew, "load": load}
+
+
+# -- command line -------------------------------------------------------------
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m nodomainleak.views.liberty",
+                                 description="Liberty of one corner from build/char/CORNER/CELL.json")
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--char", default="build/char")
+    ap.add_argument("--out", default="build/lib")
+    ap.add_argument("--cells", default="cells", help="folder of the size tables")
+    ap.add_argument("--limits", default=LIMITS)
+    ap.add_argument("cell", nargs="+")
+    args = ap.parse_args(argv)
+    try:
+        path = write_library(args.corner, args.cell, args.char, args.out, args.cells, args.limits)
+    except (LibraryError, LibertyError, ValueError) as e:
+        print(f"nodomainleak.views.liberty: {e}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+"""Writes the hand-made measurement files of tests/cases/char (no simulation).
+
+    .venv/bin/python tests/cases/char/make_cases.py
+
+Every number follows from the formulas below, so a test can name it by
+hand: a table's value at slew index i and load index j is
+BASE + ARC_STEP * k + CELL_STEP * c + SLEW_STEP * i + LOAD_STEP * j, with k
+the arc (0 for A, 1 for SLEEP) and c the cell (0 charlo, 1 charhi).  Each
+table, edge, arc, cell and axis has its own step, so a swapped edge, arc or
+capacitance and a transposed table show as other numbers.
+"""
+
+import json
+from pathlib import Path
+
+HERE = Path(__file__).parent
+CORNER = {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": 1.8}
+SLEWS = [0.01, 0.05, 0.1225, 0.5, 1.5]
+LOADS = [0.0005, 0.002, 0.00908, 0.03, 0.1]
+# table: (BASE, ARC_STEP, CELL_STEP, SLEW_STEP, LOAD_STEP)
+TABLES = {
+    "cell_rise": (0.1, 0.2, 0.05, 0.011, 0.101),
+    "cell_fall": (0.15, 0.2, 0.05, 0.013, 0.103),
+    "rise_transition": (0.02, 0.2, 0.05, 0.007, 0.251),
+    "fall_transition": (0.03, 0.2, 0.05, 0.005, 0.203),
+    "rise_energy": (0.004, 0.001, 0.0005, 0.0001, 0.0021),
+    "fall_energy": (0.003, 0.001, 0.0005, 0.0002, -0.0011),
+}
+CELLS = {
+    "ndl__charlo_1": {
+        "function": "A & !SLEEP",
+        "senses": {"A": "positive_unate", "SLEEP": "negative_unate"},
+        # pin: rise energy base, fall energy base; step 0.0001 per slew index
+        "input_energy": {"A": (0.0011, 0.0031), "SLEEP": (0.0051, 0.0071)},
+        "pin_capacitance": {"A": (0.00171, 0.00157), "SLEEP": (0.00162, 0.00149)},
+        # (A, SLEEP): nW; mean 4
+        "leakage": {(1, 1): 11.0, (0, 0): 0.25, (1, 0): 3.25, (0, 1): 1.5},
+    },
+    "ndl__charhi_1": {
+        "function": "A | SLEEP",
+        "senses": {"A": "positive_unate", "SLEEP": "positive_unate"},
+        "input_energy": {"A": (0.0013, 0.0033), "SLEEP": (0.0053, 0.0073)},
+        "pin_capacitance": {"A": (0.00181, 0.00167), "SLEEP": (0.00172, 0.00139)},
+        # mean 5
+        "leakage": {(0, 1): 3.0, (1, 1): 10.0, (0, 0): 2.0, (1, 0): 5.0},
+    },
+}
+
+
+def r(x):
+    return round(x, 9)
+
+
+def case(c, name, spec):
+    arcs = {}
+    for k, pin in enumerate(("A", "SLEEP")):
+        entry = {"related_pin": pin, "pin": "X", "sense": spec["senses"][pin]}
+        for table, (base, arc, cell, slew, load) in TABLES.items():
+            entry[table] = [[r(base + arc * k + cell * c + slew * i + load * j) for j in range(5)]
+                            for i in range(5)]
+        arcs[f"{pin}->X"] = entry
+    return {
+        "format": "nodomainleak-char-1",
+        "cell": name,
+        "corner": CORNER,
+        "netlist": {"path": "none: hand-made test case written by tests/cases/char/make_cases.py",
+                    "sha256": "none (hand-made test case)"},
+        "inputs": ["A", "SLEEP"], "output": "X", "function": spec["function"],
+        "supplies": {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0},
+        "thresholds_pct": {"delay": 50, "slew_low": 20, "slew_high": 80},
+        "slew_ns": SLEWS, "load_pf": LOADS,
+        "arcs": arcs,
+        "input_energy": {pin: {"rise": [r(rise + 0.0001 * i) for i in range(5)],
+                               "fall": [r(fall + 0.0001 * i) for i in range(5)]}
+                         for pin, (rise, fall) in spec["input_energy"].items()},
+        "pin_capacitance": {pin: {"rise": rise, "fall": fall}
+                            for pin, (rise, fall) in spec["pin_capacitance"].items()},
+        "leakage": [{"state": {"A": a, "SLEEP": s}, "value": v} for (a, s), v in spec["leakage"].items()],
+    }
+
+
+if __name__ == "__main__":
+    for c, (name, spec) in enumerate(CELLS.items()):
+        path = HERE / CORNER["name"] / f"{name}.json"
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(json.dumps(case(c, name, spec), indent=1) + "\n")
+        print(path)

@@ -1,0 +1,277 @@
+"""The characteriser's own logic, without ngspice: arcs from a function,
+the measurement file's checks, the grids, and the mapping of one deck's
+figures into tables (nodomainleak.char.simulate.assemble).
+
+assemble is fed figures made here from formulas of the run's point and
+edge, with unequal values for rise and fall and along both axes, so a
+swapped edge, a swapped axis or a wrong sign of a charge shows as a wrong
+number in a named table cell.
+"""
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from nodomainleak import sizetable
+from nodomainleak.char import arcs, deck, grid, measurements, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+SLEWS = [0.01, 0.03, 0.1, 0.4, 1.5]
+LOADS = [0.0005, 0.002, 0.009, 0.04, 0.17]
+VDD = 1.8
+CORNER = {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": VDD}
+
+
+# -- arcs ----------------------------------------------------------------------
+
+def test_clamp_arcs_and_senses():
+    lo = {a.key(): a for a in arcs.arcs("A & !SLEEP", ["A", "SLEEP"], "X")}
+    assert lo["A->X"].sense == "positive_unate" and lo["A->X"].sides == ((("SLEEP", 0),),)
+    assert lo["SLEEP->X"].sense == "negative_unate" and lo["SLEEP->X"].sides == ((("A", 1),),)
+    hi = {a.key(): a for a in arcs.arcs("A | SLEEP", ["A", "SLEEP"], "X")}
+    assert hi["SLEEP->X"].sense == "positive_unate" and hi["SLEEP->X"].sides == ((("A", 0),),)
+
+
+def test_xor_is_non_unate_with_both_side_states():
+    (a, b) = arcs.arcs("A ^ B", ["A", "B"], "X")
+    assert a.sense == b.sense == "non_unate" and len(a.sides) == 2
+    with pytest.raises(ValueError, match="non_unate"):
+        arcs.output_edge(a, a.sides[0], "rise")
+
+
+def test_nand3_arc_has_one_side_state_and_output_edges():
+    found = {x.key(): x for x in arcs.arcs("!A | !B | !C", ["A", "B", "C"], "Y")}
+    assert found["A->Y"].sides == ((("B", 1), ("C", 1)),)
+    edge = arcs.output_edge(found["A->Y"], found["A->Y"].sides[0], "rise")
+    assert edge == "fall", f"A's rise moves a NAND3's Y to '{edge}', not 'fall'"
+
+
+def test_held_states_and_when():
+    assert arcs.held_states("A & !SLEEP", ["A", "SLEEP"], "A") == [(("SLEEP", 1),)]
+    assert arcs.held_states("A | SLEEP", ["A", "SLEEP"], "SLEEP") == [(("A", 1),)]
+    assert arcs.when({"A": 0, "SLEEP": 1}) == "!A&SLEEP"
+    with pytest.raises(ValueError):
+        arcs.when({})
+
+
+def test_a_function_of_no_input_fails():
+    with pytest.raises(ValueError, match="depends on none"):
+        arcs.arcs("A | !A", ["A"], "X")
+
+
+# -- grids ---------------------------------------------------------------------
+
+def test_five_keeps_the_kit_middle_and_ends():
+    kit = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+    got = grid.five(kit)
+    assert got[0] == 0.01 and got[2] == 0.122474 and got[4] == 1.5
+    assert got[1] == pytest.approx(math.sqrt(0.01 * 0.122474))
+
+
+def test_five_refuses_an_index_with_no_middle():
+    with pytest.raises(grid.GridError, match="no middle"):
+        grid.five([0.01, 0.1, 1.0, 1.5])
+
+
+def test_unknown_cell_has_no_grid():
+    with pytest.raises(grid.GridError, match="nearest kit cell"):
+        grid.grid("ndl__nokit_1", "tt_025C_1v80")
+
+
+def test_grid_of_a_corner_the_kit_lacks_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    with pytest.raises(grid.GridError, match="no Liberty for corner"):
+        grid.kit_lib("nokit_025C_1v80")
+
+
+# -- assemble: figures of a made-up deck -------------------------------------
+
+def table(name="ndl__clamplo_1"):
+    return sizetable.load(ROOT / "cells" / f"{name}.toml")
+
+
+def made_figures(runs, states, leak_a=1e-12):
+    """Figures of every run: delays and transitions distinct per point and
+    edge (ns-scale, in s), supply charges giving 5 fJ on a rise window and
+    3 fJ on a fall window above the load's C V^2, input charges of 2 fF x vdd
+    (rise) and 1.5 fF x vdd (fall), and a settled output."""
+    figs = {}
+    for run in runs:
+        base = 1e-10 * (1 + run.slew_ns) * (1 + 10 * run.load_pf)
+        r = run.name
+        if run.out_first is not None:
+            edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
+            for k, edge in edges.items():
+                figs[f"{r}_d{k}"] = base * (2.0 if edge == "rise" else 1.0)
+                figs[f"{r}_t{k}"] = base * (3.0 if edge == "rise" else 0.5)
+                load_e = run.load_pf * 1e-12 * VDD ** 2 if edge == "rise" else 0.0
+                own = 5e-15 if edge == "rise" else 3e-15
+                figs[f"{r}_q{k}_vpwr"] = -(own + load_e) / VDD
+                figs[f"{r}_v{k}"] = VDD if edge == "rise" else 0.0
+        else:
+            for k in (1, 2):
+                figs[f"{r}_q{k}_vpwr"] = -(1e-15 if k == 1 else 4e-15) / VDD
+                figs[f"{r}_v{k}"] = 0.0  # clamplo holds X at 0 in A's and SLEEP's held states
+        for k in (1, 2):
+            figs[f"{r}_q{k}_vpb"] = 0.0
+        figs[f"{r}_qin1"] = -2e-15 * VDD
+        figs[f"{r}_qin2"] = 1.5e-15 * VDD
+    for k, state in enumerate(states):
+        figs[f"s{k}_i_vpwr"] = -(leak_a * (1 + k))
+        figs[f"s{k}_i_vpb"] = 0.0
+        figs[f"s{k}_v"] = VDD if (state["A"] and not state["SLEEP"]) else 0.0
+    return figs
+
+
+@pytest.fixture
+def clamplo():
+    t = table()
+    runs = simulate.plan(t, SLEWS, LOADS)
+    states = arcs.states(t["pins"]["inputs"])
+    vdd_text = deck.write(t["name"], ROOT / "cells/ndl__clamplo_1.spice",
+                          {"inputs": t["pins"]["inputs"], "output": "X"},
+                          simulate.supplies(t, VDD), ("tt", 25), runs, states, VDD)
+    return t, runs, states, vdd_text
+
+
+def assemble(t, runs, states, figs):
+    return simulate.assemble(t, CORNER, ROOT / "cells/ndl__clamplo_1.spice", SLEWS, LOADS, runs, states, figs)
+
+
+def test_tables_take_each_edge_and_axis(clamplo):
+    t, runs, states, _ = clamplo
+    data = assemble(t, runs, states, made_figures(runs, states))
+    for key in ("A->X", "SLEEP->X"):
+        arc = data["arcs"][key]
+        i, j = 4, 1  # slew 1.5, load 0.002: unequal along the two axes
+        base = 0.1 * (1 + SLEWS[i]) * (1 + 10 * LOADS[j])
+        assert arc["cell_rise"][i][j] == pytest.approx(2 * base), key
+        assert arc["cell_fall"][i][j] == pytest.approx(base), key
+        assert arc["rise_transition"][i][j] == pytest.approx(3 * base), key
+        assert arc["fall_transition"][i][j] == pytest.approx(0.5 * base), key
+        assert arc["cell_rise"][1][4] != pytest.approx(arc["cell_rise"][4][1])
+    # SLEEP->X of clamplo is negative unate: SLEEP's rise is X's fall
+    assert data["arcs"]["SLEEP->X"]["sense"] == "negative_unate"
+
+
+def test_energy_less_leakage_and_load(clamplo):
+    t, runs, states, _ = clamplo
+    data = assemble(t, runs, states, made_figures(runs, states, leak_a=0.0))
+    arc = data["arcs"]["A->X"]
+    rise, fall = arc["rise_energy"][2][3], arc["fall_energy"][2][3]
+    assert rise == pytest.approx(5e-3), f"rise energy {rise:.4g} pJ, not 5 fJ: the load's C V^2 is not taken off"
+    assert fall == pytest.approx(3e-3), f"fall energy {fall:.4g} pJ, not 3 fJ"
+    held = data["input_energy"]["A"]
+    assert held["rise"][0] == pytest.approx(1e-3) and held["fall"][0] == pytest.approx(4e-3)
+
+
+def test_leakage_is_vdd_times_the_supplies_current(clamplo):
+    t, runs, states, _ = clamplo
+    data = assemble(t, runs, states, made_figures(runs, states, leak_a=1e-12))
+    got = {arcs.when(e["state"]): e["value"] for e in data["leakage"]}
+    # state k draws (k + 1) pA: 1.8 pW = 0.0018 nW for the first
+    assert got["!A&!SLEEP"] == pytest.approx(1.8e-3)
+    assert got["A&SLEEP"] == pytest.approx(4 * 1.8e-3)
+
+
+def test_pin_capacitance_signs_and_edges(clamplo):
+    t, runs, states, _ = clamplo
+    data = assemble(t, runs, states, made_figures(runs, states))
+    assert data["pin_capacitance"]["A"] == {"rise": pytest.approx(2e-3), "fall": pytest.approx(1.5e-3)}
+
+
+def test_greatest_side_state_wins_in_both_orders():
+    for order in (0, 1):
+        t = {"a": [[None] * 5 for _ in range(5)]}
+        values = (0.2, 0.3) if order == 0 else (0.3, 0.2)
+        for v in values:
+            simulate._keep_greatest(t["a"], 1, 2, v)
+        assert t["a"][1][2] == 0.3
+
+
+def test_unsettled_window_fails_just_past_the_limit(clamplo):
+    t, runs, states, _ = clamplo
+    figs = made_figures(runs, states)
+    rising = next(r for r in runs if r.out_first == "rise")
+    figs[f"{rising.name}_v1"] = VDD * (1 - simulate.SETTLED) - 1e-6
+    with pytest.raises(simulate.CharError, match="too short"):
+        assemble(t, runs, states, figs)
+    figs[f"{rising.name}_v1"] = VDD * (1 - simulate.SETTLED) + 1e-6
+    assemble(t, runs, states, figs)
+
+
+def test_missing_figure_fails(clamplo):
+    t, runs, states, _ = clamplo
+    figs = made_figures(runs, states)
+    del figs["s2_i_vpwr"]
+    with pytest.raises(KeyError):
+        assemble(t, runs, states, figs)
+
+
+def test_deck_names_every_expected_figure(clamplo):
+    t, runs, states, text = clamplo
+    for name in simulate._expected(runs, states, simulate.supplies(t, VDD)):
+        assert f" {name} " in text or f"print {name}" in text, name
+
+
+def test_deck_ports_must_be_the_size_tables(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text(".subckt ndl__clamplo_1 A SLEEP VGND VNB VPB VPWR Y\n.ends\n")
+    t = table()
+    with pytest.raises(ValueError, match="has ports"):
+        deck.write(t["name"], netlist, {"inputs": ["A", "SLEEP"], "output": "X"},
+                   simulate.supplies(t, VDD), ("tt", 25), [], [], VDD)
+
+
+def test_window_grows_with_load():
+    small = deck.Run(0, "A", {}, 0.1, 0.001)
+    big = deck.Run(1, "A", {}, 0.1, 0.1)
+    assert deck.timing(big)[1] - deck.timing(small)[1] == pytest.approx(deck.SETTLE_OHM * 0.099e-12)
+
+
+# -- the measurement file's checks --------------------------------------------
+
+@pytest.fixture
+def good(clamplo):
+    t, runs, states, _ = clamplo
+    return json.loads(json.dumps(assemble(t, runs, states, made_figures(runs, states))))
+
+
+def test_good_file_passes(good):
+    measurements.validate(copy.deepcopy(good))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda d: d["arcs"].pop("SLEEP->X"), r"arcs\.SLEEP->X: missing"),
+    (lambda d: d["arcs"]["A->X"]["cell_rise"][1].__setitem__(2, "0.3"), r"cell_rise\[1\]\[2\]: '0.3' is not a finite number"),
+    (lambda d: d["arcs"]["A->X"]["fall_energy"][0].__setitem__(0, float("nan")), r"fall_energy\[0\]\[0\]"),
+    (lambda d: d["leakage"].pop(), r"no value for the states \['A&SLEEP'\]"),
+    (lambda d: d["leakage"].append(copy.deepcopy(d["leakage"][0])), "twice"),
+    (lambda d: d.__setitem__("load_pf", d["load_pf"][::-1]), "does not rise"),
+    (lambda d: d["arcs"]["SLEEP->X"].__setitem__("sense", "positive_unate"), "the function gives 'negative_unate'"),
+    (lambda d: d["input_energy"].pop("A"), r"input_energy\.A: missing"),
+    (lambda d: d["pin_capacitance"]["SLEEP"].__setitem__("fall", 0), "not positive"),
+    (lambda d: d.__setitem__("format", "nokit-char-0"), "format"),
+], ids=["missing-arc", "string-number", "nan", "missing-state", "state-twice", "falling-axis",
+        "wrong-sense", "missing-input-energy", "zero-cap", "format"])
+def test_damaged_file_fails(good, damage, message):
+    damage(good)
+    with pytest.raises(measurements.MeasurementError, match=message):
+        measurements.validate(good)
+
+
+def test_input_energy_of_a_pin_with_no_held_state_fails(good):
+    good["input_energy"]["B"] = copy.deepcopy(good["input_energy"]["A"])
+    with pytest.raises(measurements.MeasurementError, match=r"input_energy: \['B'\] have no held state"):
+        measurements.validate(good)
+
+
+def test_load_of_no_file_or_no_json(tmp_path):
+    with pytest.raises(measurements.MeasurementError, match="no such measurement file"):
+        measurements.load(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(measurements.MeasurementError, match="not JSON"):
+        measurements.load(tmp_path / "bad.json")

@@ -1,0 +1,21 @@
+# Hand-made test cases of the Liberty and Verilog writers
+
+These measurement files are hand-made test cases, not characterisation: no
+netlist was simulated for them.  `tt_025C_1v80/NAME.json` follow the format of
+nodomainleak.char.measurements; their numbers come from the formulas of
+`make_cases.py` beside this file, written by
+
+    .venv/bin/python tests/cases/char/make_cases.py
+
+Each table, edge, arc, cell and axis has its own step, so a swapped edge,
+arc or capacitance and a transposed table give other numbers.  `cells/` holds
+two size tables of cells that are drawn nowhere: `ndl__charlo_1`
+(X = A & !SLEEP, 6 sites) and `ndl__charhi_1` (X = A | SLEEP, 5 sites).
+There is no `ss_100C_1v60/` on purpose: a corner without files.
+
+| case | leakage by state (A, SLEEP) nW | mean | middle point A->X rise, fall ns | SLEEP->X rise, fall ns |
+|---|---|---|---|---|
+| ndl__charlo_1 | 00: 0.25, 01: 1.5, 10: 3.25, 11: 11 | 4 | 0.324, 0.382 | 0.524, 0.582 |
+| ndl__charhi_1 | 00: 2, 01: 3, 10: 5, 11: 10 | 5 | 0.374, 0.432 | 0.574, 0.632 |
+
+Used by tests/test_liberty.py and tests/test_verilog_specify.py.
