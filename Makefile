@@ -71,6 +71,7 @@ signoff: cells lib verilog
 reports: signoff
 	$(PY) -m nodomainleak.report.area --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.refpoint --run build/signoff/nodomainleak
+	$(PY) -m nodomainleak.report.kitcompare --run build/signoff/nodomainleak
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -14,19 +14,26 @@ grids of its own, writes its views from one size table per cell
 
 | cell | function | sites | area um2 | kit's nearest (area um2) | state |
 |---|---|---|---|---|---|
-| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn, DRC/LVS/abutment clean; no Liberty yet |
-| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn, DRC/LVS/abutment clean; no Liberty yet |
+| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn, DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60 |
+| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn, DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60 |
 
 Areas from `make reports` (reports/area.md names the run); rise/fall delay
-ratios at the kit's middle table point in reports/refpoint.md.  Everything
-not built or not met yet is listed in `signoff/pending`.
+ratios at the kit's middle table point in reports/refpoint.md; delay,
+transition, energy and leakage per state beside the kit's cells, by one
+bench, in reports/kit_comparison.md.  Liberty in `lib/`
+(`nodomainleak__tt_025C_1v80.lib`, `nodomainleak__ss_100C_1v60.lib`),
+Verilog in `verilog/`, LEF in `lef/`.  Everything not built or not met yet
+is listed in `signoff/pending`.
 
 ## Commands
 
     make          # builds every cell and view under build/, then runs the sign-off
     make test     # unit tests, then the sign-off
-    make views    # copies the views just built to their committed homes (cells/*.spice, lef/, verilog/)
-    make reports  # reports/area.md and reports/refpoint.md from the sign-off's run folder
+    make char     # characterises every cell at every locked corner (build/char/CORNER/CELL.json)
+    make lib      # Liberty from those measurements alone (build/lib/), in seconds
+    make verilog  # Verilog models with specify delays from the tt Liberty (build/verilog/)
+    make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
+    make reports  # reports/area.md, refpoint.md and kit_comparison.md from the sign-off's run folder
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
 gdstk, numpy, and PyYAML and matplotlib, which laygo2 imports without
@@ -59,17 +66,32 @@ precision 1e-9, li1 pin shapes on 67/16 and labels on 67/5, templates and
 vias flattened.  laygo2 still holds the templates, grids, placement and the
 design; only the writing of GDS is the project's.
 
+## Characterisation
+
+`make char` simulates each cell at each locked corner on the netlist that
+`signoff extract` writes (the one signoff's `arcs` check simulates again),
+one ngspice process per cell and corner; `make lib` turns the measurements
+into Liberty in seconds, so a change to the writer reruns no simulation.
+Tables are 5 x 5 over the kit's nearest cell's slew and load range at that
+corner, with the kit's middle point at the middle.  Delays at 50%, slews
+20-80%, internal energy from the supplies less leakage and the load's
+C V^2, pin capacitance as charge over swing, leakage per input state by
+`op` at gmin 1e-15.  Grids, definitions and what the sign-off was seen to
+judge: the document "Characterisation" in `docs/`, sections Grids,
+Definitions and "What signoff's arcs check judged".
+
 ## Layout
 
     src/nodomainleak/tech/     layers, the rules the generators use with their names, row template, laygo2 templates and grids
     src/nodomainleak/layout/   row-cell generator, gdstk exporter, LEF writer
-    src/nodomainleak/views/    schematic and Verilog writers, committed-view refresh
-    src/nodomainleak/char/     ngspice runner, kit Liberty reader
+    src/nodomainleak/views/    schematic, Verilog and Liberty writers, committed-view refresh
+    src/nodomainleak/char/     ngspice runner, characteriser (arcs, grids, deck, measurements), kit Liberty reader
     src/nodomainleak/report/   report writers
     cells/    size tables and generated schematics
-    lef/ verilog/   committed views
+    lef/ lib/ verilog/   committed views
+    benches/  plain ngspice decks that signoff runs: refpoint, iso_hold, kit_comparison
     signoff/  sign-off configuration, the locked limits, pending list
     tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py)
-    docs/     row template, review table, second review
+    docs/     row template, review table, second review, characterisation
     reports/  short reports
     tests/    unit tests, cases/, fixtures/, faults/

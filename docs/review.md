@@ -12,9 +12,9 @@ run that covers it now, or the issue that will.
 | R2 | laygo2's GDS exporter does not work here | `nodomainleak.layout.export_gds` (gdstk); `tests/test_export.py`: box exactly W x 2.72, port labels on li1 67/5 over 67/16 pin shapes, unit and precision, a mirrored instance exported with its transform | covered |
 | R3 | ngspice's default gmin swamps leakage | `tests/test_leakage_reference.py`: an off nfet_01v8 W 0.65 at gmin 1e-15 within 30% of the kit's inv_1 `!A` leakage (2.25e-13 W against 1.96e-13 W), and 17.7x at gmin 1e-12; `[spice] options` in the locked limits | covered |
 | R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` and `en_a_swapped_static` come with `ndl__lsbuflhen_1` | later issue (shifters); listed in `signoff/pending` |
-| R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered for schematics, LEF and Verilog; Liberty with the characterisation issue |
-| R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.ngspice` runs one process per deck; characterisation split into simulation and writing | next issue (characterisation) |
-| R7 | characterisation under-budgeted | 5 x 5 tables, `reports/ci_time.md` per-cell cost | next issue |
+| R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered: schematics, LEF, Verilog and Liberty (`[[rebuilt]]` `lib/*.lib` against `build/lib/*.lib`; signoff `rebuilt`, 8 items at commit aadb1af) |
+| R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.simulate` runs one ngspice process per cell and corner, every sweep in one `.control` block; `make char` (simulation) and `make lib` (writing, from `build/char/` alone) are apart; the writer's planted faults run the writer's tests on hand-made measurement files (`tests/cases/char/`), no simulation | covered for the clamps; the leakage fault comes with the leakage study |
+| R7 | characterisation under-budgeted | 5 x 5 tables (`nodomainleak.char.grid`), transient windows sized per point (`nodomainleak.char.deck`), two Liberty corners; cost per cell and corner in `reports/ci_time.md` and [Characterisation, Cost](characterisation.md#cost) | covered for the clamps |
 | R8 | rise/fall band over whole tables can't be met | `benches/refpoint.sp` (stretch rows in the sign-off configuration) measures every clamp arc at the kit's middle point on the extracted netlists, both corners; `tests/test_refpoint.py` holds it to a second measurement; the Liberty-based `ratio` row and its whole-table share come with the Liberty | reference point measured (reports/refpoint.md); clamplo's SLEEP arc out of band, listed |
 | R9 | 25% leakage target may be out of reach | the optimiser's one-device L sweep | later issue (leakage study) |
 | R10 | a transient is no independent leakage check | the `.op` second path and its two-device stack case | later issue (leakage study) |
@@ -60,3 +60,18 @@ configuration.  The same check runs in CI (`faults`, 18 items).
 | 8 | area report on a report.json of `[1]` | none: a case file, `tests/cases/area_report_list.json` | `tests/test_report_area.py::test_report_that_is_not_an_object_fails` (a ReportError naming the file, not a traceback) |
 | 9 | `tech/rules.py` holds a rule no generator reads | `rules_unused_key.patch` | `tests/test_kit_template.py::test_every_rule_of_rules_py_is_used_by_a_generator` (the template study is `tools/kit_template.py`) |
 | 10 | two document folders; Python 3.9 declared with `tomllib` imported; prBoundary unexplained; a machine path as run command | none (text) | `docs/` is the one folder (second review in `docs/second-review.md`); `pyproject.toml` says 3.11; `docs/template.md`, section prBoundary 235/4; `tests/test_leakage_reference.py` names its command and commit |
+
+## Faults planted with the characterisation
+
+Each patch's first lines say it is a deliberate test bug; `signoff run`
+plants each in a copy of the project (`faults`, 24 of 24 at commit
+aadb1af, before the kit comparison bench's fault was added).
+
+| part | patch (tests/faults/) | test that fails, or row |
+|---|---|---|
+| Liberty writer: cell_rise written from cell_fall | `lib_cell_rise_fall_swapped.patch` | `tests/test_liberty.py::test_arc_tables_are_the_measurements` |
+| Liberty writer: a table transposed | `lib_table_transposed.patch` | `tests/test_liberty.py::test_arc_tables_are_the_measurements` |
+| Verilog specify: rise and fall swapped | `verilog_specify_rise_fall_swapped.patch` | `tests/test_verilog_specify.py::test_specify_delays_are_the_middle_points` |
+| characteriser: the load's C V^2 kept in the rise energy | `char_energy_load_kept.patch` | `tests/test_char.py::test_energy_less_leakage_and_load` |
+| arcs: a negative unate output follows its input's edge | `arcs_negative_unate_edge_kept.patch` | `tests/test_char.py::test_nand3_arc_has_one_side_state_and_output_edges` |
+| iso_hold bench: clamphi's distance taken from VGND | `iso_hold_offrail_of_vpwr.patch` | signoff spec row `clamphi_a0_offrail` (`fails = "spec:clamphi_a0_offrail"`) |
