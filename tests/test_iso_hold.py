@@ -51,12 +51,12 @@ import os
 import pathlib
 import re
 import stat
-import tomllib
 
 import pytest
 
 from nodomainleak.char import ngspice
 from nodomainleak.char.ngspice import NgspiceError
+from benchtools import locked_corners, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/nodomainleak.limits.toml"
@@ -75,22 +75,7 @@ HAND_CORNER = "tt_025C_1v80"
 FACTOR = 2.0
 
 
-def locked_corners():
-    """[(name, process, temp, vdd)] of the [[corner]] tables of the locked limits file."""
-    corners = tomllib.loads(LIMITS.read_text()).get("corner")
-    assert corners, f"{LIMITS}: no [[corner]] table"
-    return [(c["name"], c["process"], c["temp"], c["vdd"]) for c in corners]
-
-
 CORNERS = locked_corners()
-
-
-def subckt(text, cell, source):
-    """The `.subckt cell ... .ends` block of a netlist text."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
-                      flags=re.M | re.S | re.I)
-    assert match, f"{source}: no .subckt {cell}"
-    return match.group(0)
 
 
 def device(cell, name):

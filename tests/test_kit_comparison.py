@@ -60,6 +60,7 @@ from nodomainleak.char import ngspice
 from nodomainleak.report import kitcompare
 from nodomainleak.report.cli import ReportError
 from nodomainleak.views import liberty
+from benchtools import locked_corners, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests/fixtures"
@@ -84,23 +85,8 @@ ENERGY_TOLERANCE = 0.02
 LEAKAGE_TOLERANCE = 0.10
 
 
-def locked_corners():
-    """[(name, process, temp, vdd)] of the [[corner]] tables of the locked limits file."""
-    corners = tomllib.loads(LIMITS.read_text()).get("corner")
-    assert corners, f"{LIMITS}: no [[corner]] table"
-    return [(c["name"], c["process"], c["temp"], c["vdd"]) for c in corners]
-
-
 CORNERS = locked_corners()
 NAMES = tuple(c[0] for c in CORNERS)
-
-
-def subckt(text, cell, source):
-    """The `.subckt cell ... .ends` block of a netlist text."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
-                      flags=re.M | re.S | re.I)
-    assert match, f"{source}: no .subckt {cell}"
-    return match.group(0)
 
 
 def cells():

@@ -18,25 +18,18 @@ commit 169b802).
 
 import pathlib
 import re
-import tomllib
 
 import pytest
 
 from nodomainleak.char import ngspice
 from nodomainleak.report import refpoint
 from nodomainleak.report.cli import ReportError
+from benchtools import locked_corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests/fixtures"
 LIMITS = ROOT / "signoff/nodomainleak.limits.toml"
 TR = 0.1224740e-9 / 0.6  # 20-80% slew of 0.1225 ns as a 0-100% straight ramp
-
-
-def locked_corners():
-    """[(name, process, temp, vdd)] of the [[corner]] tables of the locked limits file."""
-    corners = tomllib.loads(LIMITS.read_text()).get("corner")
-    assert corners, f"{LIMITS}: no [[corner]] table"
-    return [(c["name"], c["process"], c["temp"], c["vdd"]) for c in corners]
 
 
 CORNERS = locked_corners()

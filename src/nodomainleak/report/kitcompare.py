@@ -20,16 +20,15 @@ run that changed since (report.run), or a values file that is not of the run
     python -m nodomainleak.report.kitcompare [--run build/signoff/nodomainleak] [--out reports/kit_comparison.md]
 """
 
-import csv
 import math
 import pathlib
 import sys
 
 from . import area, cli, refpoint, run
+from . import values as spec_values
 from .cli import ReportError
 
-VALUES = refpoint.VALUES  # spec/values.csv in the run folder
-EXTRACTED = refpoint.EXTRACTED  # the netlist column of the rows of `signoff extract`'s netlists
+VALUES = spec_values.VALUES  # spec/values.csv in the run folder
 ROW_PREFIX = "kitcmp_"  # [[spec]] row kitcmp_FIGURE holds kit_comparison.FIGURE
 # (our cell, our bench prefix, the kit cell's bench prefix); kit cells as report.area
 PAIRS = (
@@ -68,55 +67,12 @@ ROWS = {row_of(f): f for _, ours, kit in PAIRS for p in (ours, kit) for f, _, _ 
 
 def read(values_path, corners, rows=ROWS):
     """{(figure, corner): value} for every row at every corner."""
-    try:
-        with open(values_path, newline="") as f:
-            reader = csv.DictReader(f)
-            records = list(reader)
-            columns = reader.fieldnames or []
-    except FileNotFoundError:
-        raise ReportError(f"{values_path}: no spec values; run signoff first") from None
-    if "netlist" not in columns:
-        raise ReportError(f"{values_path}: no netlist column, so the rows can't be told to be "
-                          f"of the extracted netlists ({EXTRACTED}); run signoff again")
-    out = {}
-    for r in records:
-        row = r.get("row")
-        if row not in rows:
-            continue
-        where = r.get("where")
-        if r["netlist"] != EXTRACTED:
-            raise ReportError(f"{values_path}: {row} at {where} was simulated on the netlist "
-                              f"'{r['netlist']}', not the extracted one ({EXTRACTED}); run signoff again")
-        try:
-            v = float(r["value"])
-        except (TypeError, ValueError):
-            raise ReportError(f"{values_path}: {row} at {where}: '{r.get('value')}' is not a number") from None
-        # delays, transitions, leakage and the switching energy are all positive
-        if not math.isfinite(v) or v <= 0:
-            raise ReportError(f"{values_path}: {row} at {where}: {v} is not a positive figure")
-        key = (rows[row], where)
-        if key in out:
-            raise ReportError(f"{values_path}: {row} at {where} stands twice")
-        out[key] = v
-    for row, figure in rows.items():
-        for corner in corners:
-            if (figure, corner) not in out:
-                raise ReportError(f"{values_path}: no value of {row} at {corner}")
-    return out
+    return {(rows[row], corner): v for (row, corner), v in spec_values.read(values_path, corners, rows).items()}
 
 
-def same_run(report, values, corners, rows=ROWS):
-    """spec/values.csv is of the run whose report.json names the inputs: each
-    row's figure in report.json (spec.ROW) must be one of its values (as
-    report.refpoint.same_run: `signoff sim` rewrites values.csv alone)."""
-    figures = report.get("figures")
-    for row, figure in rows.items():
-        fig = figures.get(f"spec.{row}") if isinstance(figures, dict) else None
-        if isinstance(fig, bool) or not isinstance(fig, (int, float)):
-            raise ReportError(f"report.json has no figure spec.{row}, so {VALUES} can't be tied to its run")
-        if not any(math.isclose(fig, values[(figure, c)], rel_tol=1e-9) for c in corners):
-            raise ReportError(f"{VALUES} is not of the run of report.json: its spec.{row} = {fig} is none "
-                              f"of the values' {[values[(figure, c)] for c in corners]}; run signoff again")
+def same_run(report, vals, corners, rows=ROWS):
+    """spec/values.csv is of the run of report.json (report.values.same_run)."""
+    spec_values.same_run(report, {(row, c): vals[(f, c)] for row, f in rows.items() for c in corners}, corners, rows)
 
 
 def areas(report, report_path="report.json"):

@@ -14,17 +14,15 @@ error.
     python -m nodomainleak.report.refpoint [--run build/signoff/nodomainleak] [--out reports/refpoint.md]
 """
 
-import csv
-import math
 import pathlib
 import sys
 import tomllib
 
 from . import cli, run
+from . import values as spec_values
 from .cli import ReportError
 
-VALUES = "spec/values.csv"  # in the run folder
-EXTRACTED = "layout"  # signoff's netlist column for the netlists of `signoff extract`
+VALUES = spec_values.VALUES
 ROWS = {  # spec row: (cell, arc)
     "clamplo_a_ratio": ("ndl__clamplo_1", "A -> X"),
     "clamplo_sleep_ratio": ("ndl__clamplo_1", "SLEEP -> X"),
@@ -52,52 +50,12 @@ def locked_corners(limits_path=LIMITS):
 
 def read(values_path, corners):
     """{(row, corner): ratio} for every refpoint row at every corner."""
-    try:
-        with open(values_path, newline="") as f:
-            reader = csv.DictReader(f)
-            records = list(reader)
-            columns = reader.fieldnames or []
-    except FileNotFoundError:
-        raise ReportError(f"{values_path}: no spec values; run signoff first") from None
-    if "netlist" not in columns:
-        raise ReportError(f"{values_path}: no netlist column, so the rows can't be told to be "
-                          f"of the extracted netlists ({EXTRACTED}); run signoff again")
-    out = {}
-    for r in records:
-        if r.get("row") in ROWS:
-            if r["netlist"] != EXTRACTED:
-                raise ReportError(f"{values_path}: {r['row']} at {r.get('where')} was simulated on the "
-                                  f"netlist '{r['netlist']}', not the extracted one ({EXTRACTED}); "
-                                  "run signoff again")
-            try:
-                v = float(r["value"])
-            except (TypeError, ValueError):
-                raise ReportError(f"{values_path}: {r.get('row')} at {r.get('where')}: "
-                                  f"'{r.get('value')}' is not a number") from None
-            if not math.isfinite(v) or v <= 0:
-                raise ReportError(f"{values_path}: {r['row']} at {r['where']}: {v} is not a ratio")
-            if (r["row"], r["where"]) in out:
-                raise ReportError(f"{values_path}: {r['row']} at {r['where']} stands twice")
-            out[(r["row"], r["where"])] = v
-    for row in ROWS:
-        for corner in corners:
-            if (row, corner) not in out:
-                raise ReportError(f"{values_path}: no value of {row} at {corner}")
-    return out
+    return spec_values.read(values_path, corners, ROWS, kind="ratio")
 
 
-def same_run(report, values, corners):
-    """spec/values.csv is of the run whose report.json names the inputs:
-    signoff does not hash values.csv, and `signoff sim` rewrites it alone, so
-    each row's figure in report.json (spec.ROW) must be one of its values."""
-    figures = report.get("figures")
-    for row in ROWS:
-        fig = figures.get(f"spec.{row}") if isinstance(figures, dict) else None
-        if isinstance(fig, bool) or not isinstance(fig, (int, float)):
-            raise ReportError(f"report.json has no figure spec.{row}, so {VALUES} can't be tied to its run")
-        if not any(math.isclose(fig, values[(row, c)], rel_tol=1e-9) for c in corners):
-            raise ReportError(f"{VALUES} is not of the run of report.json: its spec.{row} = {fig} is none "
-                              f"of the values' {[values[(row, c)] for c in corners]}; run signoff again")
+def same_run(report, vals, corners):
+    """spec/values.csv is of the run whose report.json names the inputs."""
+    spec_values.same_run(report, vals, corners, ROWS)
 
 
 def render(values, rev, corners):

@@ -1,0 +1,31 @@
+"""What the bench tests share: the locked corners and a netlist's subckt.
+
+The tests run the benches themselves through nodomainleak.char.ngspice on
+the generated schematics and the kit's spice, beside signoff's runs on
+extracted netlists.
+"""
+
+import os
+import pathlib
+import re
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/nodomainleak.limits.toml"
+KIT_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+             / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def locked_corners():
+    """[(name, process, temp, vdd)] of the [[corner]] tables of the locked limits file."""
+    corners = tomllib.loads(LIMITS.read_text()).get("corner")
+    assert corners, f"{LIMITS}: no [[corner]] table"
+    return [(c["name"], c["process"], c["temp"], c["vdd"]) for c in corners]
+
+
+def subckt(text, cell, source):
+    """The `.subckt cell ... .ends` block of a netlist text."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
+                      flags=re.M | re.S | re.I)
+    assert match, f"{source}: no .subckt {cell}"
+    return match.group(0)
