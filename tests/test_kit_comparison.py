@@ -192,6 +192,60 @@ def test_kit_cell_a_arc_against_the_kits_liberty(runs):
     assert not misses, "; ".join(misses)
 
 
+def test_kit_cell_a_arc_on_extracted_netlists_against_the_kits_liberty():
+    """The delays as signoff printed them on the kit's extracted netlist (the
+    fixture, from `signoff sim signoff/nodomainleak.toml kit_comparison`)
+    against the kit's Liberty point, within the same 15%."""
+    values = kitcompare.read(VALUES, NAMES)
+    misses = []
+    for edge in ("rise", "fall"):
+        bench, lib = values[(f"kit1_a_{edge}_ps", TT)], kit_liberty_point(f"cell_{edge}")
+        if not abs(bench / lib - 1) <= LIBERTY_TOLERANCE:
+            misses.append(f"cell_{edge}: {bench:.1f} ps against the Liberty's {lib:.1f} ps")
+    assert not misses, "; ".join(misses)
+
+
+TRANSITION_MISS = ("listed miss (signoff/pending, kit_comparison:transition_vs_kit_liberty): the "
+                   "bench's transitions of the kit's inputiso1p_1 A->X part from the kit's Liberty by more "
+                   "than 15% on one edge: fall 65.5 against 78.4 ps (-16.5%) on the kit's spice netlist, "
+                   "rise 113.1 against 96.7 ps (+17%) on signoff's extracted netlist")
+
+
+def transition_misses(figures):
+    """The bench's kit1 A->X transitions against the kit's Liberty point."""
+    lib = {edge: kit_liberty_point(f"{edge}_transition") for edge in ("rise", "fall")}
+    # the two edges part by only 23% here: a swap must still miss, as paired
+    swapped = [abs(figures[f"kit1_a_{a}_tr_ps"] / lib[b] - 1) for a, b in (("rise", "fall"), ("fall", "rise"))]
+    assert max(swapped) > LIBERTY_TOLERANCE, f"swapped edges would pass too: {swapped}, {lib}"
+    misses = []
+    for edge in ("rise", "fall"):
+        bench = figures[f"kit1_a_{edge}_tr_ps"]
+        print(f"\n{TT} {KIT_CELLS[1]} A->X {edge}_transition: bench {bench:.1f} ps, kit Liberty {lib[edge]:.1f} ps")
+        if not abs(bench / lib[edge] - 1) <= LIBERTY_TOLERANCE:
+            misses.append(f"{KIT_CELLS[1]} A->X {edge}_transition: bench kit1_a_{edge}_tr_ps {bench:.1f} ps, "
+                          f"kit Liberty {lib[edge]:.1f} ps: not within {LIBERTY_TOLERANCE:.0%}")
+    return misses
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TRANSITION_MISS)
+def test_kit_cell_a_transition_against_the_kits_liberty(runs):
+    """The transitions, a figure kind signoff does not simulate again for the
+    bench, held to the same second source as the delays, on the kit's spice."""
+    _, figures, _ = runs(TT)
+    misses = transition_misses(figures)
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TRANSITION_MISS)
+def test_kit_cell_a_transition_on_extracted_netlists_against_the_kits_liberty():
+    """The same on signoff's figures of the extracted netlist (the fixture,
+    from `signoff sim signoff/nodomainleak.toml kit_comparison`)."""
+    values = kitcompare.read(VALUES, NAMES)
+    figures = {f"kit1_a_{e}_tr_ps": values[(f"kit1_a_{e}_tr_ps", TT)] for e in ("rise", "fall")}
+    misses = transition_misses(figures)
+    assert not misses, "; ".join(misses)
+
+
 # -- energy per cycle: by hand, from a separate measurement ---------------------
 
 def read_supplies(path):
