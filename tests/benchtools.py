@@ -29,3 +29,16 @@ def subckt(text, cell, source):
                       flags=re.M | re.S | re.I)
     assert match, f"{source}: no .subckt {cell}"
     return match.group(0)
+
+
+def once_per_corner(tmp_path_factory, label, simulate):
+    """run(corner): simulate(process, temp, vdd, workdir) at a locked corner,
+    once per corner however many tests ask, in a folder of its own."""
+    done = {}
+
+    def run(corner):
+        if corner not in done:
+            name, process, temp, vdd = next(c for c in locked_corners() if c[0] == corner)
+            done[corner] = simulate(process, temp, vdd, tmp_path_factory.mktemp(f"{label}_{name}"))
+        return done[corner]
+    return run

@@ -56,7 +56,7 @@ import pytest
 
 from nodomainleak.char import ngspice
 from nodomainleak.char.ngspice import NgspiceError
-from benchtools import locked_corners, subckt
+from benchtools import locked_corners, once_per_corner, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/nodomainleak.limits.toml"
@@ -116,17 +116,11 @@ def bench_deck(process, temp, vdd):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """run(corner) -> (vdd, figures, workdir): one ngspice run of the bench per corner, kept."""
-    done = {}
-
-    def run(corner):
-        if corner not in done:
-            name, process, temp, vdd = next(c for c in CORNERS if c[0] == corner)
-            workdir = tmp_path_factory.mktemp(f"iso_hold_{name}")
-            figures = ngspice.run(bench_deck(process, temp, vdd), workdir,
-                                  expect=EXPECT + ["hi_ahi_n1"], name="iso_hold")
-            done[corner] = vdd, figures, workdir
-        return done[corner]
-    return run
+    def simulate(process, temp, vdd, workdir):
+        figures = ngspice.run(bench_deck(process, temp, vdd), workdir,
+                              expect=EXPECT + ["hi_ahi_n1"], name="iso_hold")
+        return vdd, figures, workdir
+    return once_per_corner(tmp_path_factory, "iso_hold", simulate)
 
 
 @pytest.fixture(params=[c[0] for c in CORNERS])

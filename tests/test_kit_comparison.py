@@ -60,7 +60,7 @@ from nodomainleak.char import ngspice
 from nodomainleak.report import kitcompare
 from nodomainleak.report.cli import ReportError
 from nodomainleak.views import liberty
-from benchtools import locked_corners, subckt
+from benchtools import locked_corners, once_per_corner, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests/fixtures"
@@ -130,32 +130,20 @@ def second_measurement(vdd):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """run(corner) -> (vdd, figures, workdir): one ngspice run of the bench per corner, kept."""
-    done = {}
-
-    def run(corner):
-        if corner not in done:
-            name, process, temp, vdd = next(c for c in CORNERS if c[0] == corner)
-            deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells() + body(BENCH)
-                             + second_measurement(vdd) + [".end", ""])
-            workdir = tmp_path_factory.mktemp(f"kit_comparison_{name}")
-            done[corner] = vdd, ngspice.run(deck, workdir, expect=EXPECT, name="kit_comparison"), workdir
-        return done[corner]
-    return run
+    def simulate(process, temp, vdd, workdir):
+        deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells() + body(BENCH)
+                         + second_measurement(vdd) + [".end", ""])
+        return vdd, ngspice.run(deck, workdir, expect=EXPECT, name="kit_comparison"), workdir
+    return once_per_corner(tmp_path_factory, "kit_comparison", simulate)
 
 
 @pytest.fixture(scope="module")
 def iso_hold_runs(tmp_path_factory):
     """run(corner) -> figures of the iso_hold bench on the same netlists."""
-    done = {}
-
-    def run(corner):
-        if corner not in done:
-            name, process, temp, vdd = next(c for c in CORNERS if c[0] == corner)
-            deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells() + body(ISO_HOLD) + [".end", ""])
-            done[corner] = ngspice.run(deck, tmp_path_factory.mktemp(f"iso_hold_{name}"),
-                                       expect=[f"{p}_a0_ivdd_pa" for p in PREFIXES], name="iso_hold")
-        return done[corner]
-    return run
+    def simulate(process, temp, vdd, workdir):
+        deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells() + body(ISO_HOLD) + [".end", ""])
+        return ngspice.run(deck, workdir, expect=[f"{p}_a0_ivdd_pa" for p in PREFIXES], name="iso_hold")
+    return once_per_corner(tmp_path_factory, "iso_hold", simulate)
 
 
 def test_locked_corners_are_read():

@@ -1,6 +1,6 @@
 """The Verilog models' specify delays: each arc's cell_rise and cell_fall at
 the Liberty's middle grid point (index_1[2], index_2[2]), on the Liberty the
-writer makes of the hand-made cases in tests/cases/char.  iverilog compiling
+writer makes of the made-up cases in tests/cases/char.  iverilog compiling
 the models and OpenSTA reading the Liberty are signoff's checks, not these."""
 
 import re

@@ -7,11 +7,13 @@ ends and the middle are the kit's, the two points between are geometric
 means (the kit's own index is geometric, so they fall near its points).
 """
 
+import functools
 import math
 import os
 from pathlib import Path
 
 from . import kitlib
+from ..views import liberty
 
 # architecture section 9: each cell beside the kit's nearest cell
 NEAREST_KIT_CELL = {
@@ -45,12 +47,19 @@ def five(index):
     return [first, math.sqrt(first * mid), mid, math.sqrt(mid * last), last]
 
 
+@functools.lru_cache(maxsize=None)
+def _kit_library(path):
+    return liberty.read(path)
+
+
 def grid(cell, corner):
-    """(slews in ns, loads in pF) of cell at corner."""
+    """(slews in ns, loads in pF) of cell at corner, from the index of the
+    kit cell's A -> X cell_rise table (the library's ns and pF)."""
     if cell not in NEAREST_KIT_CELL:
         raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL")
+    path = kit_lib(corner)
     try:
-        slews, loads = kitlib.delay_index(kit_lib(corner), NEAREST_KIT_CELL[cell])
+        slews, loads, _ = liberty.table_of(_kit_library(path), path, NEAREST_KIT_CELL[cell], "A", "X", "cell_rise")
     except kitlib.LibertyError as e:
         raise GridError(str(e)) from None
     return five(slews), five(loads)

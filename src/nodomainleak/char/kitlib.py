@@ -102,27 +102,3 @@ def unit_in_watts(unit):
         raise LibertyError(f"power unit {unit!r} is not understood")
     return float(match.group(1)) * _UNIT_PREFIX[match.group(2)]
 
-
-def _index(body, name, lib_path, cell):
-    match = re.search(r"\b" + name + r'\s*\(\s*"([^"]*)"\s*\)', body)
-    if match is None:
-        raise LibertyError(f"{lib_path}: cell {cell}: its first cell_rise table has no {name}")
-    try:
-        values = [float(v) for v in match.group(1).split(",")]
-    except ValueError:
-        raise LibertyError(f"{lib_path}: cell {cell}: {name} {match.group(1)!r} is not a list of numbers") from None
-    if len(values) < 2 or any(not math.isfinite(v) or v <= 0 for v in values) \
-            or any(b <= a for a, b in zip(values, values[1:])):
-        raise LibertyError(f"{lib_path}: cell {cell}: {name} {values} is not a rising list of positive numbers")
-    return values
-
-
-def delay_index(lib_path, cell):
-    """(index_1, index_2) of the cell's first cell_rise table: the input
-    slews in the library's time unit and the loads in its capacitance unit."""
-    text = Path(lib_path).read_text()
-    for pin in _child_groups(_cell_body(text, lib_path, cell), "pin"):
-        for timing in _child_groups(pin, "timing"):
-            for table in _child_groups(timing, "cell_rise"):
-                return (_index(table, "index_1", lib_path, cell), _index(table, "index_2", lib_path, cell))
-    raise LibertyError(f"{lib_path}: cell {cell} has no cell_rise table")

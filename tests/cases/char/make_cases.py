@@ -1,4 +1,4 @@
-"""Writes the hand-made measurement files of tests/cases/char (no simulation).
+"""Writes the made-up measurement files of tests/cases/char (no simulation).
 
     .venv/bin/python tests/cases/char/make_cases.py
 
@@ -63,8 +63,8 @@ def case(c, name, spec):
         "format": "nodomainleak-char-1",
         "cell": name,
         "corner": CORNER,
-        "netlist": {"path": "none: hand-made test case written by tests/cases/char/make_cases.py",
-                    "sha256": "none (hand-made test case)"},
+        "netlist": {"path": "none: made-up test case written by tests/cases/char/make_cases.py",
+                    "sha256": "none (made-up test case)"},
         "inputs": ["A", "SLEEP"], "output": "X", "function": spec["function"],
         "supplies": {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0},
         "thresholds_pct": {"delay": 50, "slew_low": 20, "slew_high": 80},

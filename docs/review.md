@@ -13,7 +13,7 @@ run that covers it now, or the issue that will.
 | R3 | ngspice's default gmin swamps leakage | `tests/test_leakage_reference.py`: an off nfet_01v8 W 0.65 at gmin 1e-15 within 30% of the kit's inv_1 `!A` leakage (2.25e-13 W against 1.96e-13 W), and 17.7x at gmin 1e-12; `[spice] options` in the locked limits | covered |
 | R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` and `en_a_swapped_static` come with `ndl__lsbuflhen_1` | later issue (shifters); listed in `signoff/pending` |
 | R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered: schematics, LEF, Verilog and Liberty (`[[rebuilt]]` `lib/*.lib` against `build/lib/*.lib`; signoff `rebuilt`, 8 items at commit aadb1af) |
-| R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.simulate` runs one ngspice process per cell and corner, every sweep in one `.control` block; `make char` (simulation) and `make lib` (writing, from `build/char/` alone) are apart; the writer's planted faults run the writer's tests on hand-made measurement files (`tests/cases/char/`), no simulation | covered for the clamps; the leakage fault comes with the leakage study |
+| R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.simulate` runs one ngspice process per cell and corner, every sweep in one `.control` block; `make char` (simulation) and `make lib` (writing, from `build/char/` alone) are apart; the writer's planted faults run the writer's tests on made-up measurement files (`tests/cases/char/`), no simulation | covered for the clamps; the leakage fault comes with the leakage study |
 | R7 | characterisation under-budgeted | 5 x 5 tables (`nodomainleak.char.grid`), transient windows sized per point (`nodomainleak.char.deck`), two Liberty corners; cost per cell and corner in `reports/ci_time.md` and [Characterisation, Cost](characterisation.md#cost) | covered for the clamps |
 | R8 | rise/fall band over whole tables can't be met | `benches/refpoint.sp` (stretch rows in the sign-off configuration) measures every clamp arc at the kit's middle point on the extracted netlists, both corners; `tests/test_refpoint.py` holds it to a second measurement; the Liberty-based `ratio` row and its whole-table share come with the Liberty | reference point measured (reports/refpoint.md); clamplo's SLEEP arc out of band, listed |
 | R9 | 25% leakage target may be out of reach | the optimiser's one-device L sweep | later issue (leakage study) |

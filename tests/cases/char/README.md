@@ -1,6 +1,6 @@
 # Hand-made test cases of the Liberty and Verilog writers
 
-These measurement files are hand-made test cases, not characterisation: no
+These measurement files are made-up test cases, not characterisation: no
 netlist was simulated for them.  `tt_025C_1v80/NAME.json` follow the format of
 nodomainleak.char.measurements; their numbers come from the formulas of
 `make_cases.py` beside this file, written by
