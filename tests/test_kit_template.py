@@ -74,7 +74,6 @@ ROW_FROM_KIT = {
     "NDIFF_MAX_W": lambda k: _span(k, "ndiff.y"),
     "PDIFF_TOP": lambda k: k["pdiff.top"],
     "POLY_ENDCAP_N": lambda k: k["poly.y"][0],
-    "PAD_Y": lambda k: k["pin.A.y"],
     "PIN_TRACK_X0": lambda k: k["li1.tracks"][0],
     "PIN_TRACK_Y0": lambda k: k["li1.tracks"][1],
     "TRACK_PITCH_Y": lambda k: k["li1.tracks"][3],
@@ -88,7 +87,7 @@ ROW_FROM_ISLAND = {
 
 
 # row.py constants that are ours, each held to its derivation below
-ROW_DERIVED = {"PDIFF_MAX_W", "NPC_Y", "LANE_N_Y", "LANE_P_Y"}
+ROW_DERIVED = {"PDIFF_MAX_W"}
 
 
 def test_every_row_constant_is_held_to_the_kit():
@@ -120,29 +119,11 @@ def test_grid_is_the_kits(kit):
     assert rules.GRID == kit["grid"]
 
 
-def test_pdiff_width_follows_from_the_pad_contact(kit, decks):
-    """PDIFF_MAX_W is ours: the poly contact sits on the pad track, higher than
-    inv_1's, so the p-diffusion starts licon.9 + psdm.5a above it, not at the
-    kit's edge (n-well + diff/tap.8)."""
-    half = decks["magic"].value("licon.1")[0] // 2
-    space = kt.read_rule(decks, kt.STUDY_RULES["polylicon_space_pdiff"])[0]
-    bottom = max(kit["pdiff.y"][0], row.PAD_Y + half + space)
-    assert row.PDIFF_MAX_W == row.PDIFF_TOP - bottom
-    assert row.PDIFF_MAX_W <= _span(kit, "pdiff.y")
-
-
-def test_npc_band_encloses_the_pad_licon_as_the_kit_does(kit, decks):
-    """NPC_Y is ours (the poly licon sits on the pad track): the kit's enclosure around it."""
-    half = decks["magic"].value("licon.1")[0] // 2
-    encl = kit["npc.encl_polylicon"]
-    assert row.NPC_Y == (row.PAD_Y - half - encl, row.PAD_Y + half + encl)
-
-
-@pytest.mark.parametrize("lane, band", [(row.LANE_N_Y, "ndiff.y"), (row.LANE_P_Y, "pdiff.y")])
-def test_lane_on_an_li1_track_over_its_diffusion(lane, band, kit):
-    _, y0, _, pitch = kit["li1.tracks"]
-    assert (lane - y0) % pitch == 0
-    assert kit[band][0] <= lane <= kit[band][1]
+def test_pdiff_width_is_the_psdm_band_less_the_kits_enclosure(kit):
+    """PDIFF_MAX_W is ours: from the kit's psdm bottom edge, its implant
+    enclosure of diffusion, up to the kit's p-diffusion top."""
+    assert row.PDIFF_MAX_W == row.PDIFF_TOP - (row.PSDM_Y[0] + rules.rule("sdm_encl_diff"))
+    assert row.PDIFF_MAX_W == _span(kit, "pdiff.y")
 
 
 # ------------------------------------------------------------ layers
@@ -172,7 +153,7 @@ def test_pin_and_marker_layers_are_the_kits(layer, kit):
 
 
 ALL_RULES = kt.all_rules()
-FILE_RULES = sorted(k for k, (r, _) in ALL_RULES.items() if r.source in ("mr", "magic"))
+FILE_RULES = sorted(k for k, (r, _) in ALL_RULES.items() if r.source in kt.FILE_SOURCES)
 
 
 @pytest.mark.parametrize("key", FILE_RULES)
@@ -188,7 +169,7 @@ def test_sdm_enclosure_is_inv_1s(kit):
 
 
 def test_npc_enclosure_is_inv_1s(kit):
-    assert kt.STUDY_RULES["npc_encl_polylicon"].value == kit["npc.encl_polylicon"]
+    assert rules.rule("npc_encl_polylicon") == kit["npc.encl_polylicon"]
 
 
 def test_every_kit_rule_is_held_to_inv_1():

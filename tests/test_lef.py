@@ -164,9 +164,9 @@ def test_antenna_gate_area_is_the_schematic_gates(view):
 
 
 def test_antenna_gate_area_hand_calculation(case):
-    # tests/cases/lef/ndl__lefcase_1.toml: MN_A (nor_n, W 0.65, L 0.18) and
-    # MP_A (nor_p, W 0.975, L 0.15) have A as their gate
-    want = 0.65 * 0.18 + 0.975 * 0.15  # 0.117 + 0.14625 = 0.26325
+    # tests/cases/lef/ndl__lefcase_1.toml: MN_A (nor_n, W 0.5, L 0.15) and
+    # MP_A (nor_p, W 0.6, L 0.15) have A as their gate
+    want = 0.5 * 0.15 + 0.6 * 0.15  # 0.075 + 0.09 = 0.165
     got = lef_figure(case, "A", "ANTENNAGATEAREA")
     assert abs(got - want) < TOL, (f"{case.name}: PIN A has ANTENNAGATEAREA {got:.6f}, "
                                    f"the hand calculation {want:.6f} um2")
@@ -184,11 +184,11 @@ def test_antenna_diff_area_is_the_drawn_drain_diffusion(view):
 
 
 def test_antenna_diff_area_hand_calculation(case):
-    # tests/cases/lef/ndl__lefcase_1.toml: X is the left end column (x 0.460,
-    # diffusion from 0.460 - 0.145 = 0.315); gate 0 (MN_X: inv_n W 0.65, L
-    # 0.15; MP_X: inv_p W 0.975, L 0.18) is centred at 0.690 with its left
-    # edge on the 5 nm grid: n side 0.615, p side 0.600.
-    want = (0.615 - 0.315) * 0.65 + (0.600 - 0.315) * 0.975  # 0.195 + 0.277875 = 0.472875
+    # tests/cases/lef/ndl__lefcase_1.toml on topology nor2_inv's floorplan: X
+    # is the right end column (licon 1.955..2.125, diffusion to 2.125 + 0.04
+    # = 2.165, licon.5a); the output gate (MN_X: inv_n W 0.65; MP_X: inv_p W
+    # 0.9; L 0.15) ends at 1.755 + 0.15 = 1.905 on both rows.
+    want = (2.165 - 1.905) * 0.65 + (2.165 - 1.905) * 0.9  # 0.169 + 0.234 = 0.403
     got = lef_figure(case, "X", "ANTENNADIFFAREA")
     assert abs(got - want) < TOL, (f"{case.name}: PIN X has ANTENNADIFFAREA {got:.6f}, "
                                    f"the hand calculation {want:.6f} um2")

@@ -53,7 +53,8 @@ def test_device_columns_equal_the_schematic(cell):
 
 
 def test_our_devices_hand_sum_on_case_table():
-    """nor2_nor2, two devices a group: 8 devices, 2 x (0.5 + 1.0 + 0.42 + 0.65) = 5.14 um."""
+    """inv_nand2_inv: 8 devices, one each of inv_s_n 0.5, inv_s_p 1.0, out_n 0.6 and out_p 0.9,
+    two each of nand_n 0.42 and nand_p 0.65: 0.5 + 1.0 + 0.6 + 0.9 + 2 x (0.42 + 0.65) = 5.14 um."""
     n, w = area.our_devices(sizetable.load(CASES / "area_report_sizetable/ndl__case_1.toml"))
     assert (n, w) == (8, pytest.approx(5.14, abs=1e-9)), \
         f"case table: devices, total W = {n}, {w}; the hand sum is 8, 5.14"
@@ -67,9 +68,9 @@ def test_render_prints_the_columns_and_the_run():
 
 def test_table_without_a_topology_group_fails(tmp_path):
     text = (CASES / "area_report_sizetable/ndl__case_1.toml").read_text()
-    cut = text[:text.index("[devices.nor2_p]")]
+    cut = text[:text.index("[devices.out_p]")]
     (tmp_path / "ndl__case_1.toml").write_text(cut)
-    with pytest.raises(area.ReportError, match="no device group nor2_p"):
+    with pytest.raises(area.ReportError, match="no device group out_p"):
         area.our_devices(sizetable.load(tmp_path / "ndl__case_1.toml"))
 
 

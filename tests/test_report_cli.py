@@ -228,7 +228,7 @@ def test_size_table_changed_since_the_run_fails(project, capsys):
     """The device columns come from cells/*.toml, which signoff does not hash: a
     resize after the run gives another schematic than the one the run read."""
     toml = project / "cells/ndl__clamphi_1.toml"
-    toml.write_text(toml.read_text().replace("w = 0.975", "w = 0.9", 1))
+    toml.write_text(toml.read_text().replace("w = 1.0", "w = 0.9", 1))
     rc = area.main(["--run", RUN, "--out", "reports/area.md"])
     assert rc == 1, f"a size table resized after the run went into the report (exit {rc})"
     assert "its schematic is not cells/ndl__clamphi_1.spice, which the run read" in capsys.readouterr().err

@@ -1,19 +1,24 @@
 """Row-cell generator: what it refuses and what it just allows.
 
-The refused and allowed tables are edits of a copy of cells/ndl__clamphi_1.toml
-in tmp_path.
+Size-table cases are edits of a copy of cells/ndl__clamphi_1.toml in
+tmp_path; floorplan cases are copies of a topology's plan with one number
+moved, put in place of the real topology for the one test (monkeypatch).
+Each limit is tried at the rule's value and one 5 nm grid step past it.
 """
 
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
-from nodomainleak import sizetable
+from nodomainleak import sizetable, topologies
 from nodomainleak.layout import export_gds, rowcell
+from nodomainleak.topologies import Break, Col, Pad
 
 ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
+LO = (ROOT / "cells" / "ndl__clamplo_1.toml").read_text()
 CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
 
 
@@ -31,55 +36,55 @@ def with_size(text, group, field, value):
     return text.replace(block, new)
 
 
-def with_all(text, groups, field, value):
-    for g in groups:
-        text = with_size(text, g, field, value)
-    return text
-
-
 def table(tmp_path, text, name="ndl__clamphi_1"):
     path = tmp_path / f"{name}.toml"
     path.write_text(text)
     return sizetable.load(path)
 
 
-N_GROUPS, P_GROUPS = ("nor_n", "inv_n"), ("nor_p", "inv_p")
-ALL_GROUPS = N_GROUPS + P_GROUPS
+def real_table(name):
+    return sizetable.load(ROOT / "cells" / f"{name}.toml")
 
 
-# -- refused ------------------------------------------------------------------
+def with_plan(monkeypatch, topo, **changes):
+    """Put a copy of topo whose plan has `changes` in place of topo."""
+    plan = dataclasses.replace(topo.plan, **changes)
+    monkeypatch.setitem(topologies.TOPOLOGIES, topo.name, dataclasses.replace(topo, plan=plan))
+
+
+def replaced(items, index, **changes):
+    items = list(items)
+    items[index] = dataclasses.replace(items[index], **changes)
+    return items
+
+
+HI_PLAN, LO_PLAN = topologies.NOR2_INV.plan, topologies.INV_NAND2_INV.plan
+
+
+# -- the size table -----------------------------------------------------------
 
 @pytest.mark.parametrize("text, error, match", [
-    (with_size(HI, "nor_n", "w", 0.42), rowcell.LayoutError, r"poly\.7"),
-    (with_all(HI, N_GROUPS, "w", 0.415), ValueError, r"415 nm is under 420"),
-    (with_all(HI, N_GROUPS, "w", 0.655), ValueError, r"nmos W 655 nm is over the row band's 650"),
-    (with_all(HI, P_GROUPS, "w", 0.98), ValueError, r"pmos W 980 nm is over the row band's 975"),
-    (with_all(HI, ALL_GROUPS, "l", 0.185), ValueError, r"licon\.11"),
+    (with_size(HI, "nor_n", "w", 0.415), rowcell.LayoutError, r"415 nm is under 420"),
+    (with_size(HI, "inv_n", "w", 0.655), rowcell.LayoutError, r"W 655 nm is over the n row band's 650"),
+    (with_size(HI, "inv_p", "w", 1.005), rowcell.LayoutError, r"W 1005 nm is over the p row band's 1000"),
+    (with_size(HI, "nor_n", "l", 0.155), rowcell.LayoutError, r"licon\.11"),
     (with_size(HI, "nor_n", "fingers", 2), rowcell.LayoutError, r"nor_n asks 2 fingers"),
     (HI.replace('inputs = ["A", "SLEEP"]', 'inputs = ["SLEEP", "A"]'), rowcell.LayoutError, r"differ from topology"),
     (HI.replace('outputs = ["X"]', 'outputs = ["Y"]'), rowcell.LayoutError, r"differ from topology"),
     (HI.replace('topology = "nor2_inv"', 'topology = "nor3_inv"'), KeyError, r"no topology 'nor3_inv'"),
-], ids=["step-in-shared-column", "w-under-bin", "nmos-w-over-band", "pmos-w-over-band",
-        "l-over-licon11", "two-fingers", "pins-reordered", "pins-renamed", "unknown-topology"])
+], ids=["w-under-bin", "nmos-w-over-band", "pmos-w-over-band", "l-past-licon11", "two-fingers",
+        "pins-reordered", "pins-renamed", "unknown-topology"])
 def test_generator_refuses(tmp_path, text, error, match):
     t = table(tmp_path, text)
     with pytest.raises(error, match=match):
         rowcell.generate(t)
 
 
-def test_step_message_names_both_devices(tmp_path):
-    t = table(tmp_path, with_size(HI, "nor_n", "w", 0.42))
-    with pytest.raises(rowcell.LayoutError, match=r"MN_X \(W 650 nm\) and MN_S \(W 420 nm\)"):
-        rowcell.generate(t)
-
-
-# -- just inside each limit ---------------------------------------------------
-
 @pytest.mark.parametrize("text", [
-    with_all(HI, N_GROUPS, "w", 0.42),
-    with_all(HI, P_GROUPS, "w", 0.975),
-    with_all(HI, ALL_GROUPS, "l", 0.18),
-], ids=["w-0.42", "pmos-w-0.975", "l-0.18"])
+    with_size(HI, "nor_n", "w", 0.42),
+    with_size(HI, "inv_n", "w", 0.65),
+    with_size(HI, "inv_p", "w", 1.0),
+], ids=["w-0.42", "nmos-w-0.65", "pmos-w-1.0"])
 def test_generator_builds_at_the_limit(tmp_path, text):
     t = table(tmp_path, text)
     cell = rowcell.generate(t)
@@ -88,11 +93,126 @@ def test_generator_builds_at_the_limit(tmp_path, text):
     assert set(cell.li) >= {"A", "SLEEP", "X"}
 
 
+def test_a_step_between_equal_widths_is_refused(monkeypatch):
+    """The plan places a step where the two devices have one width."""
+    with_plan(monkeypatch, topologies.NOR2_INV, steps={("p", 0): 900})
+    with pytest.raises(rowcell.LayoutError, match="a step is placed between MP_A and MP_S of one width"):
+        rowcell.generate(real_table("ndl__clamphi_1"))
+
+
+# -- the floorplan: each spacing at its rule and 5 nm past it -------------------
+
+def _hi_ncol(x):
+    return dict(ncols=replaced(HI_PLAN.ncols, 1, x=x))
+
+
+def _lo_break_right(x):
+    cols = list(LO_PLAN.ncols)
+    cols[1] = Break(cols[1].left, dataclasses.replace(cols[1].right, x=x))
+    return dict(ncols=cols)
+
+
+FLOORPLAN_LIMITS = [
+    # (id, topology, cell, the changes at the limit, just past it, the refusal)
+    ("licon.11", topologies.NOR2_INV, "ndl__clamphi_1", _hi_ncol(895), _hi_ncol(890), r"licon\.11's 50"),
+    ("poly.7", topologies.NOR2_INV, "ndl__clamphi_1", dict(steps={("p", 1): 1505}),
+     dict(steps={("p", 1): 1510}), r"poly\.7's 250 .* poly\.4's 75"),
+    ("poly.4", topologies.NOR2_INV, "ndl__clamphi_1", dict(steps={("p", 1): 1365}),
+     dict(steps={("p", 1): 1360}), r"poly\.7's 250 .* poly\.4's 75"),
+    ("difftap.3", topologies.INV_NAND2_INV, "ndl__clamplo_1", _lo_break_right(1115), _lo_break_right(1110),
+     r"leaves 265 nm of diffusion space, under difftap\.3's 270"),
+    ("poly.2", topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 2, xn=1695)),
+     dict(gates=replaced(LO_PLAN.gates, 2, xn=1690)), r"MN_B and MN_A are 205 nm apart, under poly\.2's 210"),
+    ("edge", topologies.NOR2_INV, "ndl__clamphi_1", dict(ncols=replaced(HI_PLAN.ncols, 0, x=175)),
+     dict(ncols=replaced(HI_PLAN.ncols, 0, x=170)), r"within difftap\.3/2 = 135 nm"),
+    ("jog-poly.4", topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 1, jog_y=730)),
+     dict(gates=replaced(LO_PLAN.gates, 1, jog_y=725)), r"jog bar .* under poly\.4's 75"),
+    ("licon.14", topologies.NOR2_INV, "ndl__clamphi_1", dict(pads=replaced(HI_PLAN.pads, 2, y=1075)),
+     dict(pads=replaced(HI_PLAN.pads, 2, y=1070)), r"185 nm from the n diffusion .* under licon\.14's 190"),
+    ("licon.9", topologies.NOR2_INV, "ndl__clamphi_1", dict(pads=replaced(HI_PLAN.pads, 2, y=1080)),
+     dict(pads=replaced(HI_PLAN.pads, 2, y=1085)), r"230 nm from the p diffusion .* under licon\.9 \+ psdm\.5a's 235"),
+    ("pin-access", topologies.NOR2_INV, "ndl__clamphi_1", dict(li=[("A", ((85, 765), (425, 1325)))] + HI_PLAN.li[1:]),
+     dict(li=[("A", ((85, 770), (425, 1325)))] + HI_PLAN.li[1:]), r"input A reaches 1 met1 track"),
+]
+
+
+@pytest.mark.parametrize("topo, cell, at, past, match", [c[1:] for c in FLOORPLAN_LIMITS],
+                         ids=[c[0] for c in FLOORPLAN_LIMITS])
+def test_floorplan_limit(monkeypatch, topo, cell, at, past, match):
+    with_plan(monkeypatch, topo, **at)
+    rowcell.generate(real_table(cell))
+    with_plan(monkeypatch, topo, **past)
+    with pytest.raises(rowcell.LayoutError, match=match):
+        rowcell.generate(real_table(cell))
+
+
+def test_a_jog_without_its_bar_is_refused(monkeypatch):
+    with_plan(monkeypatch, topologies.INV_NAND2_INV, gates=replaced(LO_PLAN.gates, 1, jog_y=None))
+    with pytest.raises(rowcell.LayoutError, match="gate SB jogs from x 1335 to 815 but has no jog_y"):
+        rowcell.generate(real_table("ndl__clamplo_1"))
+
+
+def test_an_output_in_two_short_pieces_is_refused(monkeypatch):
+    """X's li1 cut between its two contacts: the taller piece, 0.255..1.2,
+    is far under 0.7 of the cell height."""
+    li = [(n, xy) for n, xy in HI_PLAN.li if n != "X"] + [("X", ((1955, 255), (2125, 1200)))]
+    with_plan(monkeypatch, topologies.NOR2_INV, li=li)
+    with pytest.raises(rowcell.LayoutError, match="output X's li1 spans 945 nm in one piece, under 70%"):
+        rowcell.generate(real_table("ndl__clamphi_1"))
+
+
+def test_output_span_limit():
+    """0.7 of 2.72 um is 1904 nm: a piece that tall meets it, 5 nm less does not."""
+    limit = rowcell.OUTPUT_SPAN * 2720
+    assert rowcell.tallest_piece([((0, 0), (170, 1905))]) >= limit
+    assert rowcell.tallest_piece([((0, 0), (170, 1900))]) < limit
+
+
+def test_tallest_piece_of_pieces_in_either_order():
+    """Two pieces apart, 300 and 900 tall, listed either way; two that touch count as one."""
+    a, b = ((0, 0), (170, 300)), ((0, 500), (170, 1400))
+    assert rowcell.tallest_piece([a, b]) == rowcell.tallest_piece([b, a]) == 900
+    assert rowcell.tallest_piece([((0, 0), (170, 500)), b]) == 1400
+
+
+def test_a_row_ending_in_an_inner_node_is_refused(monkeypatch):
+    with_plan(monkeypatch, topologies.NOR2_INV, pcols=HI_PLAN.pcols[:-1] + [topologies.Node("X")])
+    with pytest.raises(rowcell.LayoutError, match="must start and end on a contact"):
+        rowcell.generate(real_table("ndl__clamphi_1"))
+
+
+def test_a_device_between_the_wrong_nets_is_refused(monkeypatch):
+    with_plan(monkeypatch, topologies.NOR2_INV, ncols=replaced(HI_PLAN.ncols, 1, net="X"))
+    with pytest.raises(rowcell.LayoutError, match=r"MN_A \(Z, A, VGND\) does not fit gate 0"):
+        rowcell.generate(real_table("ndl__clamphi_1"))
+
+
+# -- pieces ---------------------------------------------------------------------
+
+def test_access_points_need_the_whole_mcon_on_li1():
+    """An mcon (0.17) centred on the met1 crossing (0.17, 0.85) fits a li1 rect
+    just around it, and not one 5 nm short on any side."""
+    exact = [((85, 765), (255, 935))]
+    assert rowcell.access_points(exact) == [(170, 850)]
+    for short in (((90, 765), (255, 935)), ((85, 770), (255, 935)), ((85, 765), (250, 935)),
+                  ((85, 765), (255, 930))):
+        assert rowcell.access_points([short]) == [], short
+
+
+def test_access_points_on_two_rects_that_meet():
+    """Two rects that together cover the mcon: the union counts."""
+    assert rowcell.access_points([((85, 765), (170, 935)), ((170, 765), (255, 935))]) == [(170, 850)]
+
+
+def test_no_li1_has_no_access_point():
+    assert rowcell.access_points([]) == []
+
+
 # -- the real cells -----------------------------------------------------------
 
 @pytest.fixture(scope="module", params=CELLS)
 def real(request):
-    t = sizetable.load(ROOT / "cells" / f"{request.param}.toml")
+    t = real_table(request.param)
     return t, rowcell.generate(t)
 
 
@@ -101,3 +221,9 @@ def test_li1_on_every_port_net(real):
     for net in t["pins"]["inputs"] + t["pins"]["outputs"] + ["VGND", "VPWR"]:
         assert cell.li.get(net), net
 
+
+def test_every_input_reaches_two_met1_tracks(real):
+    t, cell = real
+    for net in t["pins"]["inputs"]:
+        tracks = {y for _, y in rowcell.access_points(cell.li[net])}
+        assert len(tracks) >= 2, (net, tracks)

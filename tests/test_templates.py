@@ -56,4 +56,4 @@ def test_via1_enclosures():
 
 
 def test_template_library_names():
-    assert sorted(templates.load_templates().keys()) == ["mcon", "nmos", "ntap", "pmos", "polycon", "via1"]
+    assert sorted(templates.load_templates().keys()) == ["mcon", "ntap", "polycon", "via1"]

@@ -59,7 +59,7 @@ def test_truth_table_names_an_unknown_pin():
     (topologies.NOR2_INV, "SLEEP | A"),
     (topologies.NOR2_INV, "A|SLEEP"),
     (topologies.NOR2_INV, "A | SLEEP | A & SLEEP"),
-    (topologies.NOR2_NOR2, "!SLEEP & A"),
+    (topologies.INV_NAND2_INV, "!SLEEP & A"),
 ], ids=["or-swapped", "or-no-spaces", "or-redundant-term", "and-not-swapped"])
 def test_equivalent_spelling_accepted(topo, function):
     topologies.check_function("ndl__case_1", function, topo)
@@ -69,7 +69,7 @@ def test_equivalent_spelling_accepted(topo, function):
 # or on the and-not topology
 @pytest.mark.parametrize("topo, function", [
     (topologies.NOR2_INV, "A & !SLEEP"),
-    (topologies.NOR2_NOR2, "A | SLEEP"),
+    (topologies.INV_NAND2_INV, "A | SLEEP"),
     (topologies.NOR2_INV, "A"),
 ], ids=["and-not-for-or", "or-for-and-not", "one-input-missing"])
 def test_different_function_refused(topo, function):

@@ -69,18 +69,8 @@ STUDY_RULES = {
     "hvtp_space": Rule(380, "hvtp.2", "mr", "min. hvtp spacing"),
     "sdm_width": Rule(380, "nsdm.2/psdm.2", "mr", "min. nsdm/psdm width in periphery"),
     "sdm_space": Rule(380, "nsdm.1/psdm.1", "mr", "min. nsdm/psdm spacing in periphery"),
-    "npc_width": Rule(270, "npc.1", "mr", "min. npc width"),
-    "npc_space": Rule(270, "npc.2", "mr", "min. npc spacing"),
-    "npc_encl_polylicon": Rule(100, "npc enclosure", "kit", "npc overlap of a poly contact, as the kit's inv_1 draws it"),
-    "licon_diff_space_npc": Rule(90, "licon.4", "mr", "licon on diff spacing to npc"),
     # diffusion and poly
     "diff_width": Rule(150, "difftap.1", "mr", "min. diff width"),
-    "diff_space": Rule(270, "difftap.3", "mr", "min. difftap spacing"),
-    "poly_space": Rule(210, "poly.2", "mr", "min. poly spacing"),
-    "poly_space_diff": Rule(75, "poly.4", "magic", "poly spacing to diffusion"),
-    "diff_ext_gate": Rule(250, "poly.7", "magic", "diffusion overhang of a transistor"),
-    "polylicon_space_diff": Rule(190, "licon.14", "magic", "poly contact spacing to diffusion"),
-    "polylicon_space_pdiff": Rule(235, "licon.9 + psdm.5a", "magic", "poly contact spacing to P-diffusion"),
     # metal 1, via and metal 2
     "mcon_space": Rule(190, "ct.2", "mr", "min. mcon spacing"),
     "m1_space": Rule(140, "m1.2", "mr", "min. m1 spacing"),
@@ -552,6 +542,7 @@ class MrDeck:
 MAGIC_STANDARD = {"nfet", "pfethvt", "ndiff", "pdiff", "nsd", "psd", "ndc", "pdc", "nsc", "psc",
                   "pc", "poly", "nwell", "pwell", "locali", "mcon", "metal1", "via1", "metal2"}
 MAGIC_STDCELL = (MAGIC_STANDARD - {"nfet", "pfethvt"}) | {"scnfet", "scpfethvt"}
+FILE_SOURCES = ("mr", "magic", "magic-sc")  # a rule read from a rule file (magic-sc: MAGIC_STDCELL's line)
 
 
 class MagicTech:
@@ -675,10 +666,12 @@ def _parts(name):
 
 def read_rule(decks, rule):
     """(value, where) of one rules.Rule from its source file."""
-    if rule.source not in ("mr", "magic"):
+    if rule.source not in FILE_SOURCES:
         raise KitError(f"rule {rule.name} has source {rule.source!r}, not a rule file")
-    deck = decks[rule.source]
-    read = [deck.value(part) for part in _parts(rule.name)]
+    if rule.source == "magic-sc":  # the standard-cell device types' line
+        read = [decks["magic"].value(part, MAGIC_STDCELL) for part in _parts(rule.name)]
+    else:
+        read = [decks[rule.source].value(part) for part in _parts(rule.name)]
     values = {v for v, _ in read}
     if len(values) != 1:
         raise KitError(f"{rule.name}: its parts differ {sorted(values)}")
@@ -705,7 +698,7 @@ def read_rules(decks):
     """{key: (rule, value, where, table)} for every mr and magic rule, and the errors."""
     out, errors = {}, []
     for key, (rule, used_by) in all_rules().items():
-        if rule.source not in ("mr", "magic"):
+        if rule.source not in FILE_SOURCES:
             continue
         try:
             value, where = read_rule(decks, rule)

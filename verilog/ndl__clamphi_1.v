@@ -18,8 +18,8 @@ module ndl__clamphi_1 (
 );
     assign X = A | SLEEP;
     specify
-        (A => X) = (0.1665303, 0.2040625);
-        (SLEEP => X) = (0.1755933, 0.2186404);
+        (A => X) = (0.1611309, 0.2942749);
+        (SLEEP => X) = (0.1664006, 0.3080078);
     endspecify
 endmodule
 `default_nettype wire

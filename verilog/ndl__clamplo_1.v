@@ -18,8 +18,8 @@ module ndl__clamplo_1 (
 );
     assign X = A & ~SLEEP;
     specify
-        (A => X) = (0.2569962, 0.230325);
-        (SLEEP => X) = (0.240348, 0.1239777);
+        (A => X) = (0.1879774, 0.2181567);
+        (SLEEP => X) = (0.2837747, 0.212713);
     endspecify
 endmodule
 `default_nettype wire

@@ -1,11 +1,24 @@
-"""Topology templates: the netlist and the column plan of each cell kind.
+"""Topology templates: the netlist and the floorplan of each cell kind.
 
 A topology lists its transistors (name, size-table group, drain, gate,
-source) and a layout plan for the row-cell generator: the gate columns from
-left to right, the net on each source/drain column of the pull-down (n) and
-pull-up (p) rows, the li1 lanes that carry a net across columns, and which
-net runs down the cell's left or right edge track.  The schematic writer and
-the layout generator both read these, and the size table fills in W and L.
+source) and a floorplan for the row-cell generator (nodomainleak.layout.
+rowcell), in nm from the cell's lower left corner:
+
+- gates, left to right: each gate's left poly edge over the pull-down (xn)
+  and pull-up (xp) diffusion; where they differ the poly jogs in the middle
+  band on a bar whose bottom edge is jog_y;
+- the pull-down and pull-up rows: the column between two gates is a
+  contact (Col: net, licon left edge, most licons), an inner node without
+  contact (Node), or a diffusion break (Break: the two islands' end
+  contacts); a width step between two gates of unequal width is drawn
+  poly.7 from the wider gate unless `steps` places it;
+- pads: the poly contacts (licon lower left corner, and the directions in
+  which poly (licon.8a) and li1 (li.5) reach 0.08 past the licon);
+- the poly and li1 rectangles that join pads to gates and nets to pins.
+
+The schematic writer and the generator both read these; the size table
+fills in W and L.  The generator checks every spacing that the floorplan
+fixes against the rules by name, and signoff's DRC checks the drawn cell.
 """
 
 import itertools
@@ -17,22 +30,49 @@ from .views.verilog import truth_table
 @dataclass
 class Gate:
     net: str
-    n: str  # transistor name in the pull-down row
-    p: str  # transistor name in the pull-up row
-    pad_shift: int = 0  # poly contact offset from the gate, nm: poly.2 between pads, li.3 and li.5 between their li1
-    pad: bool = True  # False: the gate is joined by a poly bar to its left neighbour
+    n: str  # transistor over the pull-down diffusion
+    p: str  # transistor over the pull-up diffusion
+    xn: int  # left poly edge over the pull-down diffusion
+    xp: int = None  # ... over the pull-up diffusion (default xn: a straight gate)
+    jog_y: int = None  # bottom edge of the jog bar, where xp != xn
+
+
+@dataclass
+class Col:
+    net: str
+    x: int  # licon left edge
+    most: int = 4  # licons stacked from the rail side, at most
+
+
+@dataclass
+class Node:
+    net: str  # an inner node of a series stack: shared diffusion, no contact
+
+
+@dataclass
+class Break:
+    left: Col  # end contact of the island on the left
+    right: Col  # first contact of the island on the right
+
+
+@dataclass
+class Pad:
+    gate: int
+    x: int  # licon lower left corner
+    y: int
+    poly: str = "y"  # licon.8a: poly 0.08 past the licon in x or y, 0.05 the other way
+    li: str = "y"  # li.5: li1 0.08 past the licon in x or y
 
 
 @dataclass
 class Plan:
     gates: list
-    ncols: list  # net on each pull-down source/drain column
-    pcols: list  # net on each pull-up source/drain column
-    n_lane: list = field(default_factory=list)  # (net, from, to): columns or "L"/"R" edge tracks, or gate index "gN"
-    p_lane: list = field(default_factory=list)
-    left: str = None  # net on the left edge track
-    right: str = None  # net on the right edge track
-    first_col: int = 1  # site index of column 0: the cell's left edge keeps a site free
+    ncols: list
+    pcols: list
+    pads: list
+    li: list = field(default_factory=list)  # (net, ((x0, y0), (x1, y1)))
+    poly: list = field(default_factory=list)  # (gate index, ((x0, y0), (x1, y1)))
+    steps: dict = field(default_factory=dict)  # ("n" | "p", gap index) -> step x
 
 
 @dataclass
@@ -50,7 +90,10 @@ SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
 # X = A | SLEEP: NOR2 whose pull-up stack SLEEP cuts (no crowbar when
 # SLEEP = 1 and A floats at mid-rail), then an inverter.  SLEEP's pull-up
 # sits at VPWR and A's at Z: in use SLEEP = 0 holds n1 at VPWR, so A's
-# edge charges Z without first charging n1.
+# edge charges Z without first charging n1.  Five sites, as the kit's
+# lpflow_inputiso1p_1: A's pad left of its gate, the pins A and SLEEP on
+# two met1 tracks each (y 0.85, 1.19), Z on a trunk at y 1.495..1.665 over
+# the pad row, X down the right edge.
 NOR2_INV = Topology(
     name="nor2_inv",
     inputs=["A", "SLEEP"],
@@ -65,49 +108,83 @@ NOR2_INV = Topology(
         ("MP_X", "inv_p", "X", "Z", "VPWR"),
     ],
     plan=Plan(
-        gates=[Gate("Z", "MN_X", "MP_X", pad_shift=-20),
-               Gate("SLEEP", "MN_S", "MP_S"),
-               Gate("A", "MN_A", "MP_A", pad_shift=40)],
-        ncols=["X", "VGND", "Z", "VGND"],
-        pcols=["X", "VPWR", "n1", "Z"],
-        n_lane=[("Z", "g0", 2)],
-        p_lane=[("Z", "g0", 3)],
-        left="X",
+        # SLEEP's pull-up sits poly.2 from A's, its pull-down a contacted gap
+        # away: the gate jogs inside its pad, and n1's diffusion, which leaks
+        # to the n-well when SLEEP = 1, is no larger than it must be
+        gates=[Gate("A", "MN_A", "MP_A", 695),
+               Gate("SLEEP", "MN_S", "MP_S", 1140, 1055, jog_y=1075),
+               Gate("Z", "MN_X", "MP_X", 1755)],
+        # VGND's left licon 0.195 from A's gate: Z's li1 rises over A's gate,
+        # 0.17 from VGND's; Z's pull-up licon licon.11 from it, as Z's
+        # diffusion leaks to the n-well when Z is low
+        ncols=[Col("VGND", 330, 1), Col("Z", 895, 1), Col("VGND", 1535, 1), Col("X", 1955, 2)],
+        pcols=[Col("Z", 475, 1), Node("n1"), Col("VPWR", 1535, 2), Col("X", 1955, 3)],
+        # the pull-up step 0.06 short of poly.7: VPWR's second licon keeps licon.5a from it
+        steps={("p", 1): 1445},
+        pads=[Pad(0, 255, 1075), Pad(1, 1105, 1075), Pad(2, 1585, 1075)],
+        poly=[(0, ((470, 1075), (700, 1245)))],  # A's pad to its gate under Z's li1
+        li=[("A", ((85, 765), (425, 1325))),
+            ("SLEEP", ((1105, 765), (1275, 1325))),
+            ("Z", ((670, 415), (1065, 585))),  # the pull-down contact to the rise over A's gate
+            ("Z", ((670, 415), (840, 1665))),
+            ("Z", ((475, 1495), (1755, 1665))),  # the trunk
+            ("Z", ((475, 1495), (645, 2465))),  # down from the pull-up contact
+            ("Z", ((1585, 995), (1755, 1665))),  # up from the output gate's pad
+            ("X", ((1955, 255), (2125, 2465)))],
     ),
 )
 
-# X = A & !SLEEP: NOR2(A, SLEEP) then NOR2(Z, SLEEP); SLEEP cuts both
-# pull-up stacks, and each edge of X passes one series pull-up stack.
-NOR2_NOR2 = Topology(
-    name="nor2_nor2",
+# X = A & !SLEEP, the kit's form: SB = !SLEEP, Z = NAND2(A, SB), X = !Z.
+# SLEEP = 1 cuts the NAND2's pull-down stack, so A at mid-rail leaves no
+# path from VPWR to VGND; the output stage is one pfet and one nfet.  Six
+# sites, as the kit's lpflow_inputiso0p_1: the pull-down row breaks after
+# SLEEP's inverter (difftap.3) and the NAND2's two gates jog, so that over
+# the pull-down row they keep the break's room and over the pull-up row
+# they sit at contacted pitch.
+INV_NAND2_INV = Topology(
+    name="inv_nand2_inv",
     inputs=["A", "SLEEP"],
     outputs=["X"],
     function="A & !SLEEP",
     devices=[
-        ("MN1_A", "nor1_n", "Z", "A", "VGND"),
-        ("MN1_S", "nor1_n", "Z", "SLEEP", "VGND"),
-        ("MP1_A", "nor1_p", "Z", "A", "n1"),
-        ("MP1_S", "nor1_p", "n1", "SLEEP", "VPWR"),
-        ("MN2_S", "nor2_n", "X", "SLEEP", "VGND"),
-        ("MN2_Z", "nor2_n", "X", "Z", "VGND"),
-        ("MP2_S", "nor2_p", "n2", "SLEEP", "VPWR"),
-        ("MP2_Z", "nor2_p", "X", "Z", "n2"),
+        ("MN_S", "inv_s_n", "SB", "SLEEP", "VGND"),
+        ("MP_S", "inv_s_p", "SB", "SLEEP", "VPWR"),
+        ("MN_B", "nand_n", "Z", "SB", "m"),
+        ("MN_A", "nand_n", "m", "A", "VGND"),
+        ("MP_B", "nand_p", "Z", "SB", "VPWR"),
+        ("MP_A", "nand_p", "Z", "A", "VPWR"),
+        ("MN_X", "out_n", "X", "Z", "VGND"),
+        ("MP_X", "out_p", "X", "Z", "VPWR"),
     ],
     plan=Plan(
-        gates=[Gate("A", "MN1_A", "MP1_A", pad_shift=-40),
-               Gate("SLEEP", "MN1_S", "MP1_S"),
-               Gate("SLEEP", "MN2_S", "MP2_S", pad=False),
-               Gate("Z", "MN2_Z", "MP2_Z")],
-        ncols=["VGND", "Z", "VGND", "X", "VGND"],
-        pcols=["Z", "n1", "VPWR", "n2", "X"],
-        n_lane=[("Z", "L", 1), ("X", 3, "R")],
-        p_lane=[("Z", "L", "g3")],
-        left="Z",
-        right="X",
+        gates=[Gate("SLEEP", "MN_S", "MP_S", 395),
+               Gate("SB", "MN_B", "MP_B", 1335, 815, jog_y=805),
+               Gate("A", "MN_A", "MP_A", 1695, 1235, jog_y=1235),
+               Gate("Z", "MN_X", "MP_X", 2170)],
+        ncols=[Col("VGND", 175, 1), Break(Col("SB", 595, 1), Col("Z", 1115, 1)), Node("m"),
+               Col("VGND", 1895, 1), Col("X", 2370, 1)],
+        pcols=[Col("SB", 175, 1), Col("VPWR", 595, 1), Col("Z", 1015, 1), Col("VPWR", 1950, 2),
+               Col("X", 2370, 2)],
+        # the pull-up step 0.235 from A's pad licon (licon.9 + psdm.5a)
+        steps={("p", 2): 1885},
+        pads=[Pad(0, 275, 1075), Pad(1, 850, 845, li="x"), Pad(2, 1475, 1615, li="x"), Pad(3, 2120, 1075)],
+        # A's pad to its gate's pull-up part, filled down to the jog bar: no poly.2 notch
+        poly=[(2, ((1235, 1235), (1695, 1865)))],
+        li=[("SLEEP", ((85, 765), (445, 1615))),
+            ("SB", ((615, 255), (785, 1955))),  # up from the pull-down contact
+            ("SB", ((175, 1785), (785, 1955))),  # over SLEEP's pin to the pull-up contact
+            ("SB", ((175, 1785), (345, 2465))),
+            ("SB", ((615, 845), (1020, 1015))),  # to its pad
+            ("Z", ((1115, 415), (1490, 585))),
+            ("Z", ((1320, 415), (1490, 1445))),  # up from the pull-down contact
+            ("Z", ((1015, 1265), (2290, 1445))),  # the trunk to the output gate's pad
+            ("Z", ((1015, 1265), (1185, 2465))),  # down from the pull-up contact
+            ("A", ((1395, 1615), (1780, 2295))),
+            ("X", ((2460, 255), (2640, 2465)))],
     ),
 )
 
-TOPOLOGIES = {t.name: t for t in (NOR2_INV, NOR2_NOR2)}
+TOPOLOGIES = {t.name: t for t in (NOR2_INV, INV_NAND2_INV)}
 
 
 def get(name):

@@ -1,40 +1,47 @@
-"""Row-cell generator: one row of gate columns between the kit's rails.
+"""Row-cell generator: one pull-down and one pull-up row between the kit's rails.
 
-Steps, in laygo2's order: load templates and grids; create the design;
-create the transistor and contact instances from the size table; place them
-on the placement grid; wire them in li1 on the routing tracks; draw the row
-template (rails, wells, implants, boundary); make pins; export.
+Steps, in laygo2's order: load templates and grids; create the design; lay
+out each diffusion row from the topology's floorplan (gate places, width
+steps, breaks) and the size table's W and L, checking every spacing the
+floorplan fixes against its rule; draw the gates, with their jogs; the
+diffusion contacts and their li1; the poly contacts (template polycon); the
+floorplan's poly and li1; npc; the row template (rails, wells, implants,
+boundary); pins, whose access the generator measures on the met1 tracks.
 
-Column j's source/drain contacts sit at x = 460 * (first_col + j), gate i
-half-way between columns i and i + 1, on li1 track x = 230 + 460k, so every
-input's poly contact lands on a pin track.  Horizontal li1 runs on three
-tracks: the n lane (y 0.85), the poly-contact track (y 1.19) and the p lane
-(y 1.53); contacts of other nets stay 0.17 (li.3) clear of a lane that
-crosses their column.
+All lengths are integer nm on the 5 nm grid, from the cell's lower left
+corner.
 """
 
+from dataclasses import dataclass
+
+import gdstk
 import numpy as np
 import laygo2.object.database as ldb
 import laygo2.object.physical as lph
 
 from ..tech import row, grids
-from ..tech.rules import rule
-from ..tech.templates import load_templates, HALF_LICON
-from ..topologies import get as get_topology, check_function, SUPPLIES
+from ..tech.rules import rule, RULES
+from ..tech.templates import load_templates, LICON, HALF_LICON
+from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Node, Break
 
-LI_W = rule("li_width")
 LI_S = rule("li_space")
 LI_E = rule("li_encl_licon_2adj")
-LICON = rule("licon_size")
 LICON_PITCH = LICON + rule("licon_space")
-PAD_LI = (row.PAD_Y - HALF_LICON, row.PAD_Y + HALF_LICON)
-LANE_N = (row.LANE_N_Y - LI_W // 2, row.LANE_N_Y + LI_W // 2)
-LANE_P = (row.LANE_P_Y - LI_W // 2, row.LANE_P_Y + LI_W // 2)
-MIN_LI_LEN = -(-rule("li_area") // LI_W)  # 330 nm: li.6 for a 0.17 wide pad
+GATE_LICON = rule("licon_space_sc_gate")  # licon.11, standard-cell gate
+DIFF_LICON = rule("diff_encl_licon")  # licon.5a
+DIFF_LICON_1DIR = rule("diff_encl_licon_1dir")  # licon.5c
+EDGE_DIFF = rule("diff_space") // 2  # a neighbour's diffusion is as far from the shared edge
+POLY_W = rule("poly_width")
+NPC_ENCL = rule("npc_encl_polylicon")
+MCON = rule("mcon_size")
+# the lowest licon of a pull-down contact off the rail keeps its li1 li.3 clear of VGND's
+N_LICON_LOW = row.VGND_LI1[1] + LI_S + LI_E
+P_LICON_HIGH = row.VPWR_LI1[0] - LI_S - LI_E
+OUTPUT_SPAN = 0.7  # an output's li1 covers this share of the cell height at least, as the kit's
 
 
 class LayoutError(ValueError):
-    """A plan that the generator can't draw within the rules."""
+    """A floorplan that the generator can't draw within the rules."""
 
 
 class Cell:
@@ -68,40 +75,56 @@ class Cell:
         self.dsn.append(lph.Text(xy=np.array(xy), layer=[layer, purpose], text=text, name=f"T{self._n}"))
 
 
-def _contact_windows(side, role, diff, lane_crosses):
-    """licon y spans of one column: from the rail side, stacked at licon pitch."""
-    d0, d1 = diff
-    enc = rule("diff_encl_licon")
-    if side == "n":
-        # a rail contact starts 0.06 into the diffusion; any other keeps its
-        # li1 0.17 clear of the VGND rail's li1 (li.3)
-        lo = d0 + 60 if role == "rail" else max(d0 + enc, row.VGND_LI1[1] + LI_S + LI_E)
-        top = d1 - enc
-        if lane_crosses and role != "lane":
-            top = min(top, LANE_N[0] - LI_S - LI_E)
-        ys = []
-        y = lo
-        while y + LICON <= top:
-            ys.append((y, y + LICON))
-            y += LICON_PITCH
-    else:
-        hi = d1 - 60 if role == "rail" else min(d1 - enc, row.VPWR_LI1[0] - LI_S - LI_E)
-        bottom = d0 + enc
-        if lane_crosses and role != "lane":
-            bottom = max(bottom, LANE_P[1] + LI_S + LI_E)
-        ys = []
-        y = hi
-        while y - LICON >= bottom:
-            ys.append((y - LICON, y))
-            y -= LICON_PITCH
-        ys.reverse()
-    if not ys:
-        raise LayoutError(f"no room for a licon on the {side} side in diffusion {diff} nm ({role})")
-    return ys
+@dataclass
+class Device:
+    name: str
+    x0: int  # left poly edge over this row
+    l: int
+    w: int
+    y: tuple  # diffusion y span
+
+
+def _gap(a, b):
+    """Distance between two rects ((x0, y0), (x1, y1)); 0 where they touch or overlap."""
+    (ax0, ay0), (ax1, ay1) = a
+    (bx0, by0), (bx1, by1) = b
+    dx = max(bx0 - ax1, ax0 - bx1, 0)
+    dy = max(by0 - ay1, ay0 - by1, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _poly(rects):
+    return [gdstk.rectangle(*r) for r in rects]
+
+
+def inside(rect, region):
+    """True when rect lies wholly within the union of the region's rects."""
+    return not gdstk.boolean(_poly([rect]), _poly(region), "not")
+
+
+def access_points(rects):
+    """Met1 track crossings (x, y) where an mcon centred there lies inside the
+    union of li1 rects: the places a router can drop onto the pin."""
+    if not rects:
+        return []
+    x0 = min(r[0][0] for r in rects)
+    x1 = max(r[1][0] for r in rects)
+    y0 = min(r[0][1] for r in rects)
+    y1 = max(r[1][1] for r in rects)
+    ox, px, oy, py = grids.TRACKS["met1"]
+    h = MCON // 2
+    xs = [ox + k * px for k in range(-(-(x0 - ox) // px), (x1 - ox) // px + 1)]
+    ys = [oy + k * py for k in range(-(-(y0 - oy) // py), (y1 - oy) // py + 1)]
+    return [(x, y) for y in ys for x in xs if inside(((x - h, y - h), (x + h, y + h)), rects)]
+
+
+def tallest_piece(rects):
+    """Height in nm of the tallest connected piece of a net's li1 rects."""
+    return max(b[1][1] - b[0][1] for b in (q.bounding_box() for q in gdstk.boolean(_poly(rects), [], "or")))
 
 
 class RowCellGenerator:
-    """Draws a cell from its size table and its topology's plan."""
+    """Draws a cell from its size table and its topology's floorplan."""
 
     def __init__(self, table):
         self.t = table
@@ -109,10 +132,11 @@ class RowCellGenerator:
         self._check_table()
         self.plan = self.topo.plan
         self.templates = load_templates()
-        self.place_grid = grids.placement_grid()
         self.width = row.cell_width(table["sites"])
         self.cell = Cell(table["name"], self.width)
         self.dev = {d[0]: d for d in self.topo.devices}
+        self.diff = {"n": [], "p": []}  # drawn diffusion rects per row
+        self.licons = []  # drawn diffusion licons
 
     # -- checks -----------------------------------------------------------
     def _check_table(self):
@@ -133,247 +157,262 @@ class RowCellGenerator:
                 raise LayoutError(f"{name}: group {g} asks {d['fingers']} fingers; "
                                   f"topology {topo.name} draws one finger per device")
 
-    def _col_x(self, j):
-        return row.SITE_W * (self.plan.first_col + j)
-
-    def _gate_x(self, i):
-        return self._col_x(i) + row.SITE_W // 2
+    def _fail(self, text):
+        raise LayoutError(f"{self.cell.name}: {text}")
 
     def _size(self, dev_name):
         return self.t["devices"][self.dev[dev_name][1]]
 
-    def _check_columns(self):
-        """Each transistor's drain and source are the nets of its two columns,
-        and transistors that share a column have one width: a step would need
-        0.25 of the wider diffusion past its gate (poly.7) and 0.075 from the
-        next gate (poly.4), which a 0.46 gate pitch does not hold."""
-        p = self.plan
-        for i in range(len(p.gates) - 1):
-            for side in ("n", "p"):
-                a, b = (getattr(p.gates[k], side) for k in (i, i + 1))
-                wa, wb = self._size(a)["w"], self._size(b)["w"]
-                if wa != wb:
-                    raise LayoutError(f"{self.cell.name}: {a} (W {wa} nm) and {b} (W {wb} nm) share a "
-                                      f"diffusion column and must have one width (poly.7, poly.4)")
-        if len(p.ncols) != len(p.gates) + 1 or len(p.pcols) != len(p.gates) + 1:
-            raise LayoutError(f"{self.cell.name}: a row of {len(p.gates)} gates has {len(p.gates) + 1} columns")
-        last = self._col_x(len(p.gates)) + 145 + row.SITE_W // 2 - 85
-        if last > self.width - 145:
-            raise LayoutError(f"{self.cell.name}: {len(p.gates)} gates do not fit in {self.t['sites']} sites")
-        for i, g in enumerate(p.gates):
-            for dev, cols in ((g.n, p.ncols), (g.p, p.pcols)):
-                _, _, d, gate, s = self.dev[dev]
-                if gate != g.net or {d, s} != {cols[i], cols[i + 1]}:
-                    raise LayoutError(f"{self.cell.name}: {dev} ({d}, {gate}, {s}) does not fit "
-                                      f"gate {i} ({g.net}) between {cols[i]} and {cols[i + 1]}")
-
-    # -- geometry helpers -------------------------------------------------
-    def _lane_x(self, end, pads):
-        if end == "L":
-            return grids.track_x("li1", 0) - LI_W // 2, grids.track_x("li1", 0) + LI_W // 2
-        if end == "R":
-            x = self.width - row.SITE_W // 2
-            return x - LI_W // 2, x + LI_W // 2
-        if isinstance(end, str) and end.startswith("g"):
-            x = pads[int(end[1:])]
-            return x - HALF_LICON, x + HALF_LICON
-        x = self._col_x(end)
-        return x - HALF_LICON, x + HALF_LICON
-
-    def _lanes(self, pads):
+    def _devices(self, side):
+        """The row's transistors, left to right, with their places and sizes."""
         out = []
-        for side, lanes, ys in (("n", self.plan.n_lane, LANE_N), ("p", self.plan.p_lane, LANE_P)):
-            for net, a, b in lanes:
-                xa, xb = self._lane_x(a, pads), self._lane_x(b, pads)
-                out.append((side, net, min(xa[0], xb[0]), max(xa[1], xb[1]), ys, (a, b)))
+        for g in self.plan.gates:
+            name = g.n if side == "n" else g.p
+            size = self._size(name)
+            w, l = size["w"], size["l"]
+            if w < 420:
+                self._fail(f"{name}: W {w} nm is under 420 nm, the models' smallest bin")
+            wmax = row.NDIFF_MAX_W if side == "n" else row.PDIFF_MAX_W
+            if w > wmax:
+                self._fail(f"{name}: W {w} nm is over the {side} row band's {wmax} nm")
+            if l < POLY_W:
+                self._fail(f"{name}: L {l} nm is under poly.1a")
+            x0 = g.xn if side == "n" or g.xp is None else g.xp
+            y = (row.NDIFF_BOTTOM, row.NDIFF_BOTTOM + w) if side == "n" else (row.PDIFF_TOP - w, row.PDIFF_TOP)
+            out.append(Device(name, x0, l, w, y))
         return out
 
-    def _role(self, side, j, net, lanes):
-        p = self.plan
-        if net == ("VGND" if side == "n" else "VPWR"):
-            return "rail"
-        if any(l[0] == side and l[1] == net and l[2] <= self._col_x(j) - 85 and self._col_x(j) + 85 <= l[3]
-               for l in lanes):
-            return "lane"
-        if (j == 0 and net == p.left) or (j == len(p.gates) and net == p.right):
-            return "edge"
-        uses = p.ncols.count(net) + p.pcols.count(net)
-        if uses == 1 and net not in self.topo.inputs + self.topo.outputs and \
-                net not in [g.net for g in p.gates]:
-            return None  # an inner node of a series stack needs no contact
-        raise LayoutError(f"{self.cell.name}: {side} column {j} ({net}) reaches no rail, lane or edge track")
-
-    # -- drawing ----------------------------------------------------------
-    def draw(self):
-        c, p = self.cell, self.plan
-        self._check_columns()
-        pads = {}
-        for i, g in enumerate(p.gates):
-            if g.pad:
-                pads[i] = self._gate_x(i) + g.pad_shift
-        lanes = self._lanes(pads)
-        col_li = {}  # (side, j) -> strip y span, for edge jogs
-        ngate = len(p.gates)
-        # transistors and their contacts
-        for i, g in enumerate(p.gates):
-            for side, dev, cols, tmpl in (("n", g.n, p.ncols, "nmos"), ("p", g.p, p.pcols, "pmos")):
-                size = self._size(dev)
-                contacts = []
-                for j in (i, i + 1):
-                    if j == i + 1 and i != ngate - 1:
-                        contacts.append(None)  # the next transistor draws this column
-                        continue
-                    contacts.append(self._column(side, j, cols[j], lanes, col_li))
-                try:
-                    inst = self.templates[tmpl].generate(
-                        name=f"{dev}", params=dict(w=size["w"], l=size["l"], gate_to=row.PAD_Y,
-                                                   contacts=contacts, ends=(i == 0, i == ngate - 1)))
-                except ValueError as e:
-                    raise LayoutError(f"{c.name}: {dev} (group {self.dev[dev][1]}): {e}") from None
-                c.dsn.place(inst=inst, grid=self.place_grid, mn=[p.first_col + i, 0])
-        self._poly_contacts(pads)
-        self._li_wiring(pads, lanes, col_li)
-        self._template_layers()
-        self._pins(pads)
-        return c
-
-    def _column(self, side, j, net, lanes, col_li):
-        """Contacts of column j on one side; also records and draws its li1 strip."""
-        p = self.plan
-        role = self._role(side, j, net, lanes)
-        if role is None:
-            return None
-        # the narrower of the two transistors that share the column bounds it
-        widths = []
-        for i in (j - 1, j):
-            if 0 <= i < len(p.gates):
-                g = p.gates[i]
-                widths.append(self._size(g.n if side == "n" else g.p)["w"])
-        w = min(widths)
-        diff = (row.NDIFF_BOTTOM, row.NDIFF_BOTTOM + w) if side == "n" else (row.PDIFF_TOP - w, row.PDIFF_TOP)
-        x = self._col_x(j)
-        crosses = any(l[0] == side and l[2] < x + 85 + LI_S and x - 85 - LI_S < l[3] and l[1] != net
-                      for l in lanes)
-        wins = _contact_windows(side, role, diff, crosses)
-        y0, y1 = wins[0][0] - LI_E, wins[-1][1] + LI_E
-        if role == "rail":
-            if side == "n":
-                y0 = row.VGND_LI1[0]
+    def _check_nets(self, side, devs, cols):
+        """Each transistor's drain and source are the nets on its two sides."""
+        nets = []
+        for c in cols:
+            if isinstance(c, Break):
+                nets.append((c.left.net, c.right.net))
             else:
-                y1 = row.VPWR_LI1[1]
-        elif role == "lane":
-            if side == "n":
-                y1 = max(y1, LANE_N[1])
-            else:
-                y0 = min(y0, LANE_P[0])
-        self.cell.rect("li1", [[x - HALF_LICON, y0], [x + HALF_LICON, y1]], net)
-        col_li[(side, j)] = (net, y0, y1)
-        return (net, wins)
+                nets.append((c.net, c.net))
+        for i, (g, d) in enumerate(zip(self.plan.gates, devs)):
+            _, _, drain, gate, source = self.dev[d.name]
+            if gate != g.net or {drain, source} != {nets[i][1], nets[i + 1][0]}:
+                self._fail(f"{d.name} ({drain}, {gate}, {source}) does not fit gate {i} ({g.net}) "
+                           f"between {nets[i][1]} and {nets[i + 1][0]} of the {side} row")
 
-    def _poly_contacts(self, pads):
-        c, p = self.cell, self.plan
-        for i, x in pads.items():
-            inst = self.templates["polycon"].generate(name=f"PC{i}", params=dict(x=x, y=row.PAD_Y))
-            c.dsn.append(inst)
-        for i, g in enumerate(p.gates):
-            if g.pad:
-                continue
-            if i == 0:
-                raise LayoutError(f"{c.name}: gate 0 has no left neighbour to join")
-            # a poly bar over the middle band joins this gate to its left neighbour
-            l = self._size(g.n)["l"]
-            x0 = (self._gate_x(i - 1) - l // 2) // 5 * 5
-            x1 = (self._gate_x(i) - l // 2) // 5 * 5 + l
-            ey = rule("poly_encl_licon_1dir")
-            c.rect("poly", [[x0, PAD_LI[0] - ey], [x1, PAD_LI[1] + ey]], p.gates[i].net)
+    def _licon_between(self, side, col, left, right):
+        """licon.11 between a contact column and its gates."""
+        if left is not None and col.x < left.x0 + left.l + GATE_LICON:
+            self._fail(f"{side} contact {col.net} at x {col.x} is {col.x - left.x0 - left.l} nm from "
+                       f"{left.name}'s gate, under licon.11's {GATE_LICON}")
+        if right is not None and col.x + LICON > right.x0 - GATE_LICON:
+            self._fail(f"{side} contact {col.net} at x {col.x} is {right.x0 - col.x - LICON} nm from "
+                       f"{right.name}'s gate, under licon.11's {GATE_LICON}")
 
-    def _li_wiring(self, pads, lanes, col_li):
-        c, p = self.cell, self.plan
-        # lanes
-        for side, net, x0, x1, ys, _ in lanes:
-            c.rect("li1", [[x0, ys[0]], [x1, ys[1]]], net)
-        # pads joined to lanes run vertically from lane to lane
-        joined = {}
-        for side, net, x0, x1, ys, ends in lanes:
-            for e in ends:
-                if isinstance(e, str) and e.startswith("g"):
-                    joined.setdefault(int(e[1:]), []).append(ys)
-        band = []  # (x0, x1) of li1 crossing the poly-contact track
-        for i, spans in joined.items():
-            x = pads[i]
-            y0 = min([PAD_LI[0]] + [s[0] for s in spans])
-            y1 = max([PAD_LI[1]] + [s[1] for s in spans])
-            c.rect("li1", [[x - HALF_LICON, y0], [x + HALF_LICON, y1]], p.gates[i].net)
-            if y0 < PAD_LI[0] - LI_E or y1 > PAD_LI[1] + LI_E:
-                band.append((x - HALF_LICON, x + HALF_LICON, p.gates[i].net))
-            if not (y0 <= PAD_LI[0] - LI_E and y1 >= PAD_LI[1] + LI_E):
-                # joined on one side only: li.5 wants 0.08 past the licon on
-                # two adjacent edges, so the pad widens by 0.08 left and right
-                c.rect("li1", [[x - HALF_LICON - LI_E, PAD_LI[0]], [x + HALF_LICON + LI_E, PAD_LI[1]]],
-                       p.gates[i].net)
-                band.append((x - HALF_LICON - LI_E, x + HALF_LICON + LI_E, p.gates[i].net))
-        # edge tracks
-        for edge, net, j in (("L", p.left, 0), ("R", p.right, len(p.gates))):
-            if net is None:
+    # -- the diffusion rows -------------------------------------------------
+    def _row(self, side):
+        """Diffusion rects of one row, after checking the floorplan's spacings."""
+        p = self.plan
+        cols = p.ncols if side == "n" else p.pcols
+        devs = self._devices(side)
+        if len(cols) != len(devs) + 1:
+            self._fail(f"a row of {len(devs)} gates has {len(devs) + 1} columns, not {len(cols)}")
+        for end in (cols[0], cols[-1]):
+            if not isinstance(end, Col):
+                self._fail(f"the {side} row must start and end on a contact, not {end}")
+        self._check_nets(side, devs, cols)
+        # the row's two ends: licon.11, licon.5a, and half of difftap.3 to the cell edge
+        self._licon_between(side, cols[0], None, devs[0])
+        self._licon_between(side, cols[-1], devs[-1], None)
+        lo, hi = cols[0].x - DIFF_LICON, cols[-1].x + LICON + DIFF_LICON
+        if lo < EDGE_DIFF or hi > self.width - EDGE_DIFF:
+            self._fail(f"the {side} diffusion {lo}..{hi} comes within difftap.3/2 = {EDGE_DIFF} nm "
+                       f"of the cell's edges 0..{self.width}")
+        bounds = [lo]  # diffusion boundary left of each device, then the row's right end
+        ends = []  # per device: (left, right) diffusion x
+        for k in range(len(devs) - 1):
+            a, b, c = devs[k], devs[k + 1], cols[k + 1]
+            gap = b.x0 - (a.x0 + a.l)
+            if isinstance(c, Break):
+                self._licon_between(side, c.left, a, None)
+                self._licon_between(side, c.right, None, b)
+                end, start = c.left.x + LICON + DIFF_LICON, c.right.x - DIFF_LICON
+                if start - end < rule("diff_space"):
+                    self._fail(f"the {side} break between {a.name} and {b.name} leaves {start - end} nm "
+                               f"of diffusion space, under difftap.3's {rule('diff_space')}")
+                ends.append((bounds[-1], end))
+                bounds.append(start)
                 continue
-            tx = self._lane_x(edge, pads)
-            spans = []
+            if isinstance(c, Col):
+                self._licon_between(side, c, a, b)
+            elif gap < rule("poly_space"):
+                self._fail(f"{a.name} and {b.name} are {gap} nm apart, under poly.2's {rule('poly_space')}")
+            step = self._step(side, k, a, b)
+            ends.append((bounds[-1], step))
+            bounds.append(step)
+        ends.append((bounds[-1], hi))
+        rects = []
+        for d, (x0, x1) in zip(devs, ends):
+            r = ((x0, d.y[0]), (x1, d.y[1]))
+            rects.append(r)
+            self.cell.rect("diff", r)
+        self.diff[side] = rects
+        return devs
+
+    def _step(self, side, k, a, b):
+        """x where the diffusion of a ends and b's starts: a width step is
+        poly.7 past the wider gate and poly.4 from the narrower one."""
+        placed = self.plan.steps.get((side, k))
+        if a.w == b.w:
+            if placed is not None:
+                self._fail(f"a step is placed between {a.name} and {b.name} of one width")
+            return (a.x0 + a.l + b.x0) // 2 // 5 * 5
+        ext, space = rule("diff_ext_gate"), rule("poly_space_diff")
+        if b.w > a.w:
+            x = b.x0 - ext if placed is None else placed
+            ok = a.x0 + a.l + space <= x <= b.x0 - ext
+        else:
+            x = a.x0 + a.l + ext if placed is None else placed
+            ok = a.x0 + a.l + ext <= x <= b.x0 - space
+        if not ok:
+            self._fail(f"{a.name} (W {a.w} nm) and {b.name} (W {b.w} nm) are {b.x0 - a.x0 - a.l} nm apart: "
+                       f"a width step at x {x} needs poly.7's {ext} nm of the wider diffusion past its "
+                       f"gate and poly.4's {space} nm to the narrower gate")
+        return x
+
+    # -- gates ---------------------------------------------------------------
+    def _gates(self, ndevs, pdevs):
+        c = self.cell
+        top = row.PDIFF_TOP + rule("poly_endcap")
+        for g, n, p in zip(self.plan.gates, ndevs, pdevs):
+            if n.l != p.l:
+                self._fail(f"gate {g.net}: {n.name} and {p.name} differ in L ({n.l}, {p.l} nm)")
+            if n.x0 == p.x0:
+                c.rect("poly", [[n.x0, row.POLY_ENDCAP_N], [n.x0 + n.l, top]], g.net)
+                continue
+            if g.jog_y is None:
+                self._fail(f"gate {g.net} jogs from x {n.x0} to {p.x0} but has no jog_y")
+            y0, y1 = g.jog_y, g.jog_y + POLY_W
+            x0, x1 = min(n.x0, p.x0), max(n.x0, p.x0) + n.l
+            # poly.8 straight past each transistor, and poly.4 from every diffusion
+            if y1 - n.y[1] < rule("poly_endcap") or p.y[0] - y0 < rule("poly_endcap"):
+                self._fail(f"gate {g.net}'s jog at y {y0}..{y1} leaves less than poly.8's "
+                           f"{rule('poly_endcap')} nm of straight poly past its transistors")
+            bar = ((x0, y0), (x1, y1))
             for side in ("n", "p"):
-                info = col_li.get((side, j))
-                if info and info[0] == net and self._role(side, j, net, lanes) == "edge":
-                    # the strip and the edge track are one li1 block over the
-                    # strip's height: no notch narrower than li.3 between them
-                    _, y0, y1 = info
-                    jy = (y0, y1)
-                    cx = self._col_x(j)
-                    c.rect("li1", [[min(tx[0], cx - 85), jy[0]], [max(tx[1], cx + 85), jy[1]]], net)
-                    spans.append(jy)
-            for side, lnet, x0, x1, ys, ends in lanes:
-                if lnet == net and edge in ends:
-                    spans.append(ys)
-            if not spans:
-                raise LayoutError(f"{c.name}: edge track {edge} ({net}) joins nothing")
-            y0, y1 = min(s[0] for s in spans), max(s[1] for s in spans)
-            c.rect("li1", [[tx[0], y0], [tx[1], y1]], net)
-            if y0 < PAD_LI[1] and y1 > PAD_LI[0]:
-                band.append((tx[0], tx[1], net))
-        # free input pads: li1 long enough for li.6, clear of their neighbours
-        self._free_pads(pads, joined, band)
+                for r in self.diff[side]:
+                    if _gap(bar, r) < rule("poly_space_diff"):
+                        self._fail(f"gate {g.net}'s jog bar {bar} is under poly.4's "
+                                   f"{rule('poly_space_diff')} nm from the {side} diffusion {r}")
+            c.rect("poly", [[n.x0, row.POLY_ENDCAP_N], [n.x0 + n.l, y1]], g.net)
+            c.rect("poly", [[x0, y0], [x1, y1]], g.net)
+            c.rect("poly", [[p.x0, y0], [p.x0 + p.l, top]], g.net)
 
-    def _free_pads(self, pads, joined, band):
-        """li1 of each input pad: covers its licon and pin track, li.6 long, li.3 clear."""
+    # -- diffusion contacts --------------------------------------------------
+    def _contacts(self, side):
+        cols = self.plan.ncols if side == "n" else self.plan.pcols
+        for col in cols:
+            if isinstance(col, Break):
+                self._contact(side, col.left)
+                self._contact(side, col.right)
+            elif isinstance(col, Col):
+                self._contact(side, col)
+
+    def _contact(self, side, col):
+        """licons stacked from the rail side inside the diffusion, and their li1."""
+        rail = col.net == ("VGND" if side == "n" else "VPWR")
+        region = self.diff[side]
+        wins = []
+        if side == "n":
+            y = row.NDIFF_BOTTOM + DIFF_LICON_1DIR if rail else max(row.NDIFF_BOTTOM + DIFF_LICON_1DIR, N_LICON_LOW)
+            step = LICON_PITCH
+        else:
+            y = (row.PDIFF_TOP - DIFF_LICON_1DIR if rail else min(row.PDIFF_TOP - DIFF_LICON_1DIR, P_LICON_HIGH)) - LICON
+            step = -LICON_PITCH
+        def fits(y, ex, ey):
+            return inside(((col.x - ex, y - ey), (col.x + LICON + ex, y + LICON + ey)), region)
+        # licon.5a all round, and licon.5c on both sides along x or along y
+        while len(wins) < col.most and fits(y, DIFF_LICON, DIFF_LICON) and \
+                (fits(y, DIFF_LICON_1DIR, DIFF_LICON) or fits(y, DIFF_LICON, DIFF_LICON_1DIR)):
+            wins.append(y)
+            y += step
+        if not wins:
+            self._fail(f"no licon of {side} contact {col.net} at x {col.x} fits its diffusion (licon.5a, licon.5c)")
+        for y in wins:
+            self.cell.rect("licon1", [[col.x, y], [col.x + LICON, y + LICON]], col.net)
+            self.licons.append(((col.x, y), (col.x + LICON, y + LICON)))
+        y0, y1 = min(wins) - LI_E, max(wins) + LICON + LI_E
+        if rail:
+            y0, y1 = (row.VGND_LI1[0], y1) if side == "n" else (y0, row.VPWR_LI1[1])
+        self.cell.rect("li1", [[col.x, y0], [col.x + LICON, y1]], col.net)
+
+    # -- poly contacts -------------------------------------------------------
+    def _pads(self):
         c, p = self.cell, self.plan
-        for x, i in sorted((x, i) for i, x in pads.items() if i not in joined):
-            track = self._gate_x(i)
-            # li.5: 0.08 past the licon on both x sides, as the lanes leave
-            # no room above or below it
-            base = (min(x - LI_E, track) - HALF_LICON, max(x + LI_E, track) + HALF_LICON)
-            left = max([b[1] + LI_S for b in band if b[1] <= base[0]] + [LI_S // 2])
-            right = min([b[0] - LI_S for b in band if b[0] >= base[1]] + [self.width - LI_S // 2])
-            grow = max(0, MIN_LI_LEN - (base[1] - base[0]))
-            lo = base[0] - (grow // 2) // 5 * 5
-            hi = lo + max(MIN_LI_LEN, base[1] - base[0])
-            if lo < left:
-                lo, hi = left, left + (hi - lo)
-            if hi > right:
-                lo, hi = lo - (hi - right), right
-            if lo < left or lo > base[0] or hi < base[1]:
-                raise LayoutError(f"{c.name}: no room for gate {i}'s li1 pad between {left} and {right}")
-            c.rect("li1", [[lo, PAD_LI[0]], [hi, PAD_LI[1]]], p.gates[i].net)
-            band.append((lo, hi, p.gates[i].net))
-        band.sort()
-        for a, b in zip(band, band[1:]):
-            if a[2] != b[2] and b[0] - a[1] < LI_S:
-                raise LayoutError(f"{c.name}: li1 on the poly-contact track {a} and {b} closer than li.3")
+        pads = []
+        for k, pad in enumerate(p.pads):
+            if not 0 <= pad.gate < len(p.gates):
+                self._fail(f"pad {k} names gate {pad.gate}, which the floorplan has not")
+            net = p.gates[pad.gate].net
+            licon = ((pad.x, pad.y), (pad.x + LICON, pad.y + LICON))
+            spaces = {"n": ("polylicon_space_diff", rule("polylicon_space_diff")),  # licon.14
+                      "p": ("polylicon_space_pdiff", rule("polylicon_space_pdiff"))}  # licon.9 + psdm.5a
+            for side, (key, space) in spaces.items():
+                for r in self.diff[side]:
+                    if _gap(licon, r) < space:
+                        self._fail(f"{net}'s poly contact at {licon[0]} is {_gap(licon, r):.0f} nm from the "
+                                   f"{side} diffusion {r}, under {RULES[key].name}'s {space}")
+            inst = self.templates["polycon"].generate(
+                name=f"PC{k}", params=dict(x=pad.x + HALF_LICON, y=pad.y + HALF_LICON, along=pad.poly))
+            c.dsn.append(inst)
+            ex, ey = (LI_E, 0) if pad.li == "x" else (0, LI_E)
+            c.rect("li1", [[pad.x - ex, pad.y - ey], [pad.x + LICON + ex, pad.y + LICON + ey]], net)
+            pads.append(licon)
+        return pads
+
+    def _floorplan_wires(self):
+        p = self.plan
+        for gate, xy in p.poly:
+            self.cell.rect("poly", [list(xy[0]), list(xy[1])], p.gates[gate].net)
+        for net, xy in p.li:
+            self.cell.rect("li1", [list(xy[0]), list(xy[1])], net)
+
+    def _npc(self, pads):
+        """npc over the poly contacts, the kit's enclosure round each; two closer
+        than npc.2 become one; none comes within licon.4 of a diffusion licon."""
+        e = NPC_ENCL
+        boxes = [((x0 - e, y0 - e), (x1 + e, y1 + e)) for (x0, y0), (x1, y1) in pads]
+        merged = True
+        while merged:
+            merged = False
+            for i in range(len(boxes)):
+                for j in range(i + 1, len(boxes)):
+                    if _gap(boxes[i], boxes[j]) < rule("npc_space"):
+                        a, b = boxes[i], boxes[j]
+                        boxes[i] = ((min(a[0][0], b[0][0]), min(a[0][1], b[0][1])),
+                                    (max(a[1][0], b[1][0]), max(a[1][1], b[1][1])))
+                        del boxes[j]
+                        merged = True
+                        break
+                if merged:
+                    break
+        # one that comes within npc.2 of a side edge runs to it, as the kit's
+        # cells' npc does: a neighbour's npc then meets it instead of facing it
+        space, W = rule("npc_space"), self.width
+        boxes = [((0 if x0 < space else x0, y0), (W if W - x1 < space else x1, y1)) for (x0, y0), (x1, y1) in boxes]
+        for b in boxes:
+            if min(b[1][0] - b[0][0], b[1][1] - b[0][1]) < rule("npc_width"):
+                self._fail(f"npc {b} is narrower than npc.1's {rule('npc_width')} nm")
+            for licon in self.licons:
+                if _gap(b, licon) < rule("licon_diff_space_npc"):
+                    self._fail(f"npc {b} is under licon.4's {rule('licon_diff_space_npc')} nm from the "
+                               f"diffusion licon {licon}")
+            self.cell.rect("npc", [list(b[0]), list(b[1])])
 
     def _template_layers(self):
-        """Rails, wells, implants, npc, boundary and marker of the row template."""
+        """Rails, wells, implants, boundary and marker of the row template."""
         c, W = self.cell, self.width
         c.rect("met1", [[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]], "VGND")
         c.rect("met1", [[0, row.VPWR_MET1[0]], [W, row.VPWR_MET1[1]]], "VPWR")
         c.rect("li1", [[0, row.VGND_LI1[0]], [W, row.VGND_LI1[1]]], "VGND")
         c.rect("li1", [[0, row.VPWR_LI1[0]], [W, row.VPWR_LI1[1]]], "VPWR")
-        h = rule("mcon_size") // 2
+        h = MCON // 2
         for k in range(W // row.SITE_W):
             x = row.RAIL_MCON_X0 + k * row.SITE_W
             for y in (0, row.CELL_H):
@@ -383,40 +422,65 @@ class RowCellGenerator:
         c.rect("hvtp", [[0, row.HVTP_Y[0]], [W, row.HVTP_Y[1]]])
         c.rect("psdm", [[0, row.PSDM_Y[0]], [W, row.PSDM_Y[1]]])
         c.rect("nsdm", [[0, row.NSDM_Y[0]], [W, row.NSDM_Y[1]]])
-        c.rect("npc", [[0, row.NPC_Y[0]], [W, row.NPC_Y[1]]])
         c.rect("areaid.standardc", [[0, 0], [W, row.CELL_H]])
         c.rect("prBoundary", [[0, 0], [W, row.CELL_H]], purpose="boundary")
         c.rect("boundary", [[0, 0], [W, row.CELL_H]])
 
-    def _pins(self, pads):
-        c = self.cell
-        W = self.width
+    def _pins(self):
+        """Pins on every li1 rect of a signal net; each input reaches two met1
+        tracks through an mcon place on a track crossing, each output spans
+        most of the cell height."""
+        c, W = self.cell, self.width
         c.pin("met1", [[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]], "VGND")
         c.pin("met1", [[0, row.VPWR_MET1[0]], [W, row.VPWR_MET1[1]]], "VPWR")
         x = row.PIN_TRACK_X0
         c.label("met1", [x, 0], "VGND")
         c.label("met1", [x, row.CELL_H], "VPWR")
-        h = LI_W // 2
+        h = rule("li_width") // 2
         c.pin("nwell", [[x - h, row.VPWR_LI1[0]], [x + h, row.VPWR_LI1[1]]], "VPB")
         c.label("nwell", [x, row.CELL_H], "VPB")
         c.pin("pwell", [[x - h, row.VGND_LI1[0]], [x + h, row.VGND_LI1[1]]], "VNB")
         c.label("pwell", [x, 0], "VNB")
         for net in self.topo.inputs + self.topo.outputs:
-            for xy in c.li.get(net, []):
+            rects = c.li.get(net, [])
+            if not rects:
+                self._fail(f"pin {net} has no li1")
+            for xy in rects:
                 c.pin("li1", xy, net)
-            c.label("li1", [self._pin_track(net, pads), row.PAD_Y], net)
+            points = access_points(rects)
+            tracks = sorted({y for _, y in points})
+            if net in self.topo.inputs and len(tracks) < 2:
+                self._fail(f"input {net} reaches {len(tracks)} met1 track(s) through an mcon place on a "
+                           f"track crossing ({points}), not two")
+            span = tallest_piece(rects)
+            if net in self.topo.outputs and span < OUTPUT_SPAN * row.CELL_H:
+                self._fail(f"output {net}'s li1 spans {span:.0f} nm in one piece, under {OUTPUT_SPAN:.0%} "
+                           f"of the cell height")
+            c.label("li1", list(self._label_point(net, rects)), net)
 
-    def _pin_track(self, net, pads):
-        """x of a li1 track where the router can land on the pin at y 1.19."""
-        p = self.plan
-        if net == p.left:
-            return grids.track_x("li1", 0)
-        if net == p.right:
-            return self.width - row.SITE_W // 2
-        for i, g in enumerate(p.gates):
-            if g.net == net and g.pad:
-                return self._gate_x(i)
-        raise LayoutError(f"{self.cell.name}: pin {net} reaches no li1 track")
+    def _label_point(self, net, rects):
+        """The lowest, then leftmost, li1 track crossing on the pin."""
+        ox, px, oy, py = grids.TRACKS["li1"]
+        on = lambda x, y: any(r[0][0] <= x <= r[1][0] and r[0][1] <= y <= r[1][1] for r in rects)
+        for y in range(oy, row.CELL_H, py):
+            for x in range(ox, self.width, px):
+                if on(x, y):
+                    return x, y
+        self._fail(f"pin {net} covers no li1 track crossing for its label")
+
+    # -- drawing ----------------------------------------------------------
+    def draw(self):
+        ndevs = self._row("n")
+        pdevs = self._row("p")
+        self._gates(ndevs, pdevs)
+        self._contacts("n")
+        self._contacts("p")
+        pads = self._pads()
+        self._floorplan_wires()
+        self._npc(pads)
+        self._template_layers()
+        self._pins()
+        return self.cell
 
 
 def generate(table):

@@ -27,16 +27,8 @@ NSDM_Y = (-190, 1015)
 NDIFF_BOTTOM = 235  # pull-down diffusion starts here, width up to NDIFF_MAX_W
 NDIFF_MAX_W = 650  # nsdm top 1015 - the kit's 130 nsdm enclosure of diffusion
 PDIFF_TOP = 2485  # pull-up diffusion ends here, width up to PDIFF_MAX_W
-PDIFF_MAX_W = 975  # lowest pdiff edge 1510: poly contact top 1275 + 235 (licon.9 + psdm.5a)
+PDIFF_MAX_W = 1000  # psdm bottom 1355 + the kit's 130 psdm enclosure of diffusion
 POLY_ENDCAP_N = 105  # lowest poly edge: mirrors to 210 across a flipped row (poly.2)
-
-# the middle band between the diffusions: poly contacts, li1 pads, npc
-PAD_Y = 1190  # poly-contact centre on li1 track y = 170 + 340 * 3
-NPC_Y = (1005, 1375)  # licon 1105..1275 enclosed by 100 (npc enclosure)
-
-# horizontal li1 lanes inside a cell (li1 tracks of the routing grid)
-LANE_N_Y = 850  # over the top of the pull-down diffusion
-LANE_P_Y = 1530  # over the bottom of the pull-up diffusion
 
 # pins
 PIN_TRACK_X0 = 230  # li1 tracks x = 230 + 460k (make_tracks.tcl)

@@ -9,8 +9,10 @@ own table, STUDY_RULES.
 
 Values and names are those of the kit's KLayout deck sky130A_mr.drc where it
 has the rule ("mr"), else of the kit's Magic technology file sky130A.tech
-("magic"); the implant enclosure, which neither file checks, is the kit
-cells' own practice ("kit"), read from sky130_fd_sc_hd__inv_1.
+("magic"; "magic-sc" for the line of the standard-cell device types that
+Magic takes inside areaid.standardc); the implant and npc enclosures, which
+neither file checks, are the kit cells' own practice ("kit"), read from
+sky130_fd_sc_hd__inv_1.
 tests/test_kit_template.py reads both files and the kit's cells, and fails
 on a number that differs from theirs.
 """
@@ -29,8 +31,16 @@ def _r(value, name, source, text):
 RULES = {
     # implants
     "sdm_encl_diff": _r(130, "nsdm/psdm enclosure", "kit", "implant enclosure of diffusion, as the kit's cells draw it"),
+    "npc_width": _r(270, "npc.1", "mr", "min. npc width"),
+    "npc_space": _r(270, "npc.2", "mr", "min. npc spacing"),
+    "npc_encl_polylicon": _r(100, "npc enclosure", "kit", "npc overlap of a poly contact, as the kit's inv_1 draws it"),
+    "licon_diff_space_npc": _r(90, "licon.4", "mr", "licon on diff spacing to npc"),
     # diffusion and poly
+    "diff_space": _r(270, "difftap.3", "mr", "min. difftap spacing"),
     "poly_width": _r(150, "poly.1a", "mr", "min. poly width"),
+    "poly_space": _r(210, "poly.2", "mr", "min. poly spacing"),
+    "poly_space_diff": _r(75, "poly.4", "magic", "poly spacing to diffusion"),
+    "diff_ext_gate": _r(250, "poly.7", "magic", "diffusion overhang of a transistor"),
     "poly_endcap": _r(130, "poly.8", "magic", "poly overhang of a transistor"),
     # contacts
     "licon_size": _r(170, "licon.1", "magic", "licon width (exact)"),
@@ -40,12 +50,13 @@ RULES = {
     "tap_encl_licon_1dir": _r(120, "licon.7", "magic", "tap overlap of a tap contact in one direction"),
     "poly_encl_licon": _r(50, "licon.8", "magic", "poly overlap of a poly contact"),
     "poly_encl_licon_1dir": _r(80, "licon.8a", "magic", "poly overlap of a poly contact in one direction"),
-    "licon_space_gate": _r(55, "licon.11", "magic", "diffusion contact to gate"),
+    "licon_space_sc_gate": _r(50, "licon.11", "magic-sc", "diffusion contact to standard cell gate (inside areaid.standardc)"),
+    "polylicon_space_diff": _r(190, "licon.14", "magic", "poly contact spacing to diffusion"),
+    "polylicon_space_pdiff": _r(235, "licon.9 + psdm.5a", "magic", "poly contact spacing to P-diffusion"),
     # local interconnect, metal 1, via and metal 2
     "li_width": _r(170, "li.1", "mr", "min. li width"),
     "li_space": _r(170, "li.3", "mr", "min. li spacing"),
     "li_encl_licon_2adj": _r(80, "li.5", "mr", "min. li enclosure of licon on one of 2 adjacent edges"),
-    "li_area": _r(56100, "li.6", "mr", "min. li area (nm2)"),
     "mcon_size": _r(170, "mcon.1", "magic", "mcon width (exact)"),
     "m1_width": _r(140, "m1.1", "mr", "min. m1 width"),
     "m1_encl_mcon": _r(30, "met1.4", "magic", "m1 enclosure of mcon"),

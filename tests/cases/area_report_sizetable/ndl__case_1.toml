@@ -3,7 +3,7 @@
 # changes.  nor2_nor2 has two devices in each of its four groups.
 name = "ndl__case_1"
 kit = "sky130"
-topology = "nor2_nor2"
+topology = "inv_nand2_inv"
 function = "A & !SLEEP"
 sites = 6
 
@@ -12,26 +12,38 @@ inputs = ["A", "SLEEP"]
 outputs = ["X"]
 supplies = ["VPWR", "VGND", "VPB", "VNB"]
 
-[devices.nor1_n]
+[devices.inv_s_n]
 type = "nfet"
 w = 0.5
 l = 0.15
 fingers = 1
 
-[devices.nor1_p]
+[devices.inv_s_p]
 type = "pfet"
 w = 1.0
 l = 0.15
 fingers = 1
 
-[devices.nor2_n]
+[devices.nand_n]
 type = "nfet"
 w = 0.42
 l = 0.15
 fingers = 1
 
-[devices.nor2_p]
+[devices.nand_p]
 type = "pfet"
 w = 0.65
+l = 0.15
+fingers = 1
+
+[devices.out_n]
+type = "nfet"
+w = 0.6
+l = 0.15
+fingers = 1
+
+[devices.out_p]
+type = "pfet"
+w = 0.9
 l = 0.15
 fingers = 1

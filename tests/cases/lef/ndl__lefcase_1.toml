@@ -13,13 +13,13 @@ supplies = ["VPWR", "VGND", "VPB", "VNB"]
 
 [devices.nor_n]
 type = "nfet"
-w = 0.65
-l = 0.18
+w = 0.5
+l = 0.15
 fingers = 1
 
 [devices.nor_p]
 type = "pfet"
-w = 0.975
+w = 0.6
 l = 0.15
 fingers = 1
 
@@ -31,6 +31,6 @@ fingers = 1
 
 [devices.inv_p]
 type = "pfet"
-w = 0.975
-l = 0.18
+w = 0.9
+l = 0.15
 fingers = 1

@@ -42,11 +42,11 @@ a command is given, `kt` stands for `.venv/bin/python tools/kit_template.py`.
 | nsdm | y -0.190 .. 1.015, x 0 .. W | kit | `kt \| grep nsdm.y` |
 | n-diffusion (pull-down band) | y 0.235 .. 0.885, at most 0.650 wide | kit (inv_1); top = nsdm top - 0.130 | `kt \| grep ndiff` |
 | p-diffusion (pull-up band), kit's inv_1 | y 1.485 .. 2.485, 1.000 wide | bottom = n-well 1.305 + 0.180, diff/tap.8 | `kt \| grep pdiff` |
-| p-diffusion (pull-up band), this library | y 1.510 .. 2.485, at most 0.975 wide | bottom = pad licon top 1.275 + 0.235, licon.9 + psdm.5a | `kt \| grep -E 'pdiff\|pin.A\|licon.9'` |
+| p-diffusion (pull-up band), this library | y 1.485 .. 2.485, at most 1.000 wide, as the kit's | bottom = psdm bottom 1.355 + 0.130 | `kt \| grep -E 'pdiff\|psdm'` |
 | lowest poly edge | y 0.105 (0.210 to the flipped row's poly) | kit; poly.2 | `kt \| grep poly.y` |
 | gate-contact pad | y 1.190 (pin A of inv_1) | kit | `kt \| grep pin.A` |
 | npc, kit's inv_1 | y 0.975 .. 1.345 around its poly licon 1.075 .. 1.245 | kit (enclosure 0.100) | `kt \| grep -E 'npc\|licon.poly'` |
-| npc, this library | y 1.005 .. 1.375 = pad 1.190 +- 0.085 +- 0.100 | licon.1; kit npc enclosure | `kt \| grep -E 'npc.encl\|pin.A'` |
+| npc, this library | 0.100 round each poly licon; two closer than 0.270 joined, one within 0.270 of a side run to it | kit npc enclosure; npc.2 | `kt \| grep -E 'npc'` |
 | li1 tracks | x 0.230 + 0.460 k, y 0.170 + 0.340 k | kit tech LEF (li1 PITCH, OFFSET) | `kt \| grep li1.tracks` |
 | met1 tracks | x, y 0.170 + 0.340 k | kit tech LEF | `kt \| grep met1.tracks` |
 | met2 tracks | x, y 0.230 + 0.460 k | kit tech LEF | `kt \| grep met2.tracks` |
@@ -87,7 +87,15 @@ no such call names.
 | key | rule text | value (um) | rule | source |
 |---|---|---|---|---|
 | `sdm_encl_diff` | implant enclosure of diffusion, as the kit's cells draw it | 0.130 | nsdm/psdm enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
+| `npc_width` | min. npc width | 0.270 | npc.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `npc_space` | min. npc spacing | 0.270 | npc.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `npc_encl_polylicon` | npc overlap of a poly contact, as the kit's inv_1 draws it | 0.100 | npc enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
+| `licon_diff_space_npc` | licon on diff spacing to npc | 0.090 | licon.4 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `diff_space` | min. difftap spacing | 0.270 | difftap.3 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `poly_width` | min. poly width | 0.150 | poly.1a | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `poly_space` | min. poly spacing | 0.210 | poly.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `poly_space_diff` | poly spacing to diffusion | 0.075 | poly.4 | the kit's Magic technology file (sky130A.tech) |
+| `diff_ext_gate` | diffusion overhang of a transistor | 0.250 | poly.7 | the kit's Magic technology file (sky130A.tech) |
 | `poly_endcap` | poly overhang of a transistor | 0.130 | poly.8 | the kit's Magic technology file (sky130A.tech) |
 | `licon_size` | licon width (exact) | 0.170 | licon.1 | the kit's Magic technology file (sky130A.tech) |
 | `licon_space` | min. licon spacing | 0.170 | licon.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -96,12 +104,12 @@ no such call names.
 | `tap_encl_licon_1dir` | tap overlap of a tap contact in one direction | 0.120 | licon.7 | the kit's Magic technology file (sky130A.tech) |
 | `poly_encl_licon` | poly overlap of a poly contact | 0.050 | licon.8 | the kit's Magic technology file (sky130A.tech) |
 | `poly_encl_licon_1dir` | poly overlap of a poly contact in one direction | 0.080 | licon.8a | the kit's Magic technology file (sky130A.tech) |
-| `licon_space_gate` | diffusion contact to gate | 0.055 | licon.11 | the kit's Magic technology file (sky130A.tech) |
-| `licon_space_gate` inside areaid.standardc | diffusion contact to gate, scnfet/scpfethvt | 0.050 | licon.11 | the kit's Magic technology file (sky130A.tech) |
+| `licon_space_sc_gate` | diffusion contact to standard cell gate (inside areaid.standardc) | 0.050 | licon.11 | the kit's Magic technology file (sky130A.tech), the standard-cell device types' line |
+| `polylicon_space_diff` | poly contact spacing to diffusion | 0.190 | licon.14 | the kit's Magic technology file (sky130A.tech) |
+| `polylicon_space_pdiff` | poly contact spacing to P-diffusion | 0.235 | licon.9 + psdm.5a | the kit's Magic technology file (sky130A.tech) |
 | `li_width` | min. li width | 0.170 | li.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `li_space` | min. li spacing | 0.170 | li.3 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `li_encl_licon_2adj` | min. li enclosure of licon on one of 2 adjacent edges | 0.080 | li.5 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `li_area` | min. li area (nm2) | 0.0561 um2 | li.6 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `mcon_size` | mcon width (exact) | 0.170 (the KLayout deck's ct.1_a/ct.1_b also say 0.170) | mcon.1 | the kit's Magic technology file (sky130A.tech) |
 | `m1_width` | min. m1 width | 0.140 | m1.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_encl_mcon` | m1 enclosure of mcon | 0.030 (the KLayout deck's m1.4 has no number) | met1.4 | the kit's Magic technology file (sky130A.tech) |
@@ -131,17 +139,7 @@ generator that draws the island.
 | `hvtp_space` | min. hvtp spacing | 0.380 | hvtp.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `sdm_width` | min. nsdm/psdm width in periphery | 0.380 | nsdm.2/psdm.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `sdm_space` | min. nsdm/psdm spacing in periphery | 0.380 | nsdm.1/psdm.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `npc_width` | min. npc width | 0.270 | npc.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `npc_space` | min. npc spacing | 0.270 | npc.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `diff_width` | min. diff width | 0.150 | difftap.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `diff_space` | min. difftap spacing | 0.270 | difftap.3 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `poly_space` | min. poly spacing | 0.210 | poly.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `poly_space_diff` | poly spacing to diffusion | 0.075 | poly.4 | the kit's Magic technology file (sky130A.tech) |
-| `diff_ext_gate` | diffusion overhang of a transistor | 0.250 | poly.7 | the kit's Magic technology file (sky130A.tech) |
-| `polylicon_space_diff` | poly contact spacing to diffusion | 0.190 | licon.14 | the kit's Magic technology file (sky130A.tech) |
-| `polylicon_space_pdiff` | poly contact spacing to P-diffusion | 0.235 | licon.9 + psdm.5a | the kit's Magic technology file (sky130A.tech) |
-| `npc_encl_polylicon` | npc overlap of a poly contact, as the kit's inv_1 draws it | 0.100 | npc enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
-| `licon_diff_space_npc` | licon on diff spacing to npc | 0.090 | licon.4 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `mcon_space` | min. mcon spacing | 0.190 | ct.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_space` | min. m1 spacing | 0.140 | m1.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_area` | min. m1 area (nm2) | 0.0830 um2 | m1.6 | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -224,22 +222,62 @@ for pair in ((235, 4), (81, 4), (236, 0)):
     print("WRITTEN", pair, [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == pair])'
 ```
 
-## Cell band choices
+## Floorplans
 
-Drawn by `nodomainleak.layout.rowcell` from the constants of
-`nodomainleak.tech.row`; each is held by a rule that a choice would break.
+Each topology of `nodomainleak.topologies` carries a floorplan: the left
+poly edge of each gate over the pull-down and the pull-up row, the
+diffusion contacts (licon left edge, how many at most), the inner nodes
+and diffusion breaks, the poly contacts and the poly and li1 that join
+them. `nodomainleak.layout.rowcell` draws it with the size table's W and
+L and refuses a floorplan that breaks one of the rules below, naming the
+rule; signoff's DRC (the kit's KLayout deck and Magic's full rules) then
+checks the drawn cell. `tests/test_rowcell.py` tries each refusal at the
+rule's value and 5 nm past it.
 
-| item | value (um) | why |
+| what the generator checks | least (um) | rule |
 |---|---|---|
-| gate columns | x = 0.230 + 0.460 k, on li1 tracks | an input's poly contact lands on a pin track |
-| source/drain columns | x = 0.460 k | half-way between gates: licon.11 leaves 0.070 each side at L 0.15, 0.055 at L 0.18 (the largest L drawn) |
-| first column | x = 0.460, diffusion from 0.315 | the cell's side keeps 0.135 (half of difftap.3) and more |
-| poly contacts | licon y 1.105 .. 1.275 (li1 track y 1.19) | licon.14 (0.19) to the n-diffusion top 0.885 |
-| p-diffusion | y 1.510 .. 2.485, W <= 0.975 | licon.9 + psdm.5a (0.235) from the poly contact |
-| n-diffusion | y 0.235 .. 0.885, W <= 0.650 | the kit's band, nsdm top 1.015 - 0.130 |
-| one width a row | transistors sharing a column have one W | a step needs 0.25 of the wider diffusion past its gate (poly.7) and 0.075 from the next gate (poly.4): 0.325 between gate edges, over the 0.310 of a 0.46 pitch |
-| n lane | li1 y 0.765 .. 0.935 (track 0.85) | 0.17 (li.3) below the poly contacts' li1 |
-| p lane | li1 y 1.445 .. 1.615 (track 1.53) | 0.17 (li.3) above the poly contacts' li1 |
-| contacts under a lane of another net | n: li1 y 0.255 .. 0.585; p: li1 y 1.785 .. 2.465 | li.3 to the lane, to the rail li1, li.5 at the strip's ends |
-| input pad li1 | >= 0.33 long, 0.08 past the licon on both x sides | li.6 (0.0561 um2 at 0.17 wide); li.5 with the lanes 0.17 above and below |
-| adjacent poly pads | offset 0.02 to 0.04 from their gates | poly.2 (0.21) between 0.27-wide pads at a 0.46 pitch; li.3 between their li1 |
+| diffusion licon to gate, either side | 0.050 | licon.11 (Magic's standard-cell line) |
+| two gates over one diffusion without contact between | 0.210 apart | poly.2 |
+| a width step between two gates | 0.250 of the wider diffusion past its gate, 0.075 from the narrower gate: 0.325 between them | poly.7, poly.4 |
+| a diffusion break | 0.270 between the islands, each ending 0.040 past its licon | difftap.3, licon.5a |
+| the row's ends | diffusion 0.135 from each side edge | half of difftap.3 |
+| diffusion licons | 0.040 inside the diffusion, and 0.060 on both sides along x or along y | licon.5a, licon.5c |
+| a jogging gate | its bar 0.075 from every diffusion; 0.130 of straight poly past each transistor | poly.4, poly.8 |
+| poly contact to diffusion | 0.190, to p-diffusion 0.235 | licon.14, licon.9 + psdm.5a |
+| npc | 0.270 wide; 0.090 from any diffusion licon | npc.1, licon.4 |
+| each input pin | an mcon place on two met1 tracks (a track crossing where a 0.17 square lies on the pin's li1) | ours: a router reaches it from two tracks |
+| each output pin | one piece of li1 over 0.7 of the cell height | ours, as the kit's outputs |
+
+The two floorplans, both at the kit's sizes (output stage nfet W 0.65 and
+hvt pfet W 1.0, every other device W 0.42, L 0.15):
+
+| | ndl__clamphi_1 (nor2_inv) | ndl__clamplo_1 (inv_nand2_inv) |
+|---|---|---|
+| sites | 5, as lpflow_inputiso1p_1 | 6, as lpflow_inputiso0p_1 |
+| gates, left edge over pull-down / pull-up | A 0.695; SLEEP 1.140 / 1.055; Z 1.755 | SLEEP 0.395; SB 1.335 / 0.815; A 1.695 / 1.235; Z 2.170 |
+| pull-down row | VGND, Z, VGND, X: one diffusion; step at 1.505 | VGND, SB, break, Z, m, VGND, X: the break (0.805 to 1.075) after SLEEP's inverter; step at 1.920 |
+| pull-up row | Z, n1 (0.210 wide), VPWR, X; step at 1.445 | SB, VPWR, Z, VPWR, X: one diffusion at contacted pitch; step at 1.885 |
+| jogs | SLEEP inside its pad (bar y 1.075) | SB (bar y 0.805), A (bar y 1.235) |
+| poly contacts (licon lower left) | A 0.255 1.075 (left of its gate); SLEEP 1.105 1.075; Z 1.585 1.075 | SLEEP 0.275 1.075; SB 0.850 0.845; A 1.475 1.615; Z 2.120 1.075 |
+| input pins on met1 tracks | A at x 0.17, y 0.85 and 1.19; SLEEP at x 1.19, y 0.85 and 1.19 | SLEEP at x 0.17, y 0.85, 1.19 and 1.53; A at x 1.53, y 1.87 and 2.21 |
+| output X | li1 x 1.955 .. 2.125, y 0.255 .. 2.465 | li1 x 2.460 .. 2.640, y 0.255 .. 2.465 |
+
+Why jogs in ndl__clamplo_1: the kit's form (SLEEP's inverter, a NAND2,
+an inverter) needs two pull-down islands, because three of its
+transistors have a source on VGND and the NAND2's stack ends on Z. With
+straight gates each gap takes the larger of its two rows' needs: 0.470
+(edge) + 0.940 (break) + 0.420 (contacted pull-up pitch over the NAND2's
+inner node) + 0.475 (step) + 0.470 (edge) = 2.775 um, over the six sites'
+2.760. The NAND2's two gates jog, so that over the pull-down row they sit
+past the break and over the pull-up row at contacted pitch (the kit's cell
+does the same).
+
+### One site narrower (issue 10, item 6): tried on paper, not drawn
+
+| cell | sites tried | least width of the rows by the rules above | what does not fit |
+|---|---|---|---|
+| ndl__clamplo_1 | 5 (2.300) | 0.470 + 0.940 + 0.360 + 0.475 + 0.470 = 2.715 over the pull-down row alone | the break after SLEEP's inverter; any eight-transistor form whose output stage is one nfet and one pfet needs it (above), and the form without it (two NOR2s) has two pull-ups in series at the output, the drive miss this issue mends |
+| ndl__clamphi_1 | 4 (1.840) | 0.470 + 0.420 + 0.475 + 0.470 = 1.835 | the middle band: Z's pull-down contact sits between A's and SLEEP's gates (0.270 apart), so Z's li1 must rise there between A's pin li1 and SLEEP's pad li1, which need 0.17 + 0.17 + 0.17 + li1 on each side; the three poly contacts, each 0.27 wide, 0.21 apart (poly.2), fit one row of the middle band only with SLEEP's above or below it, where licon.14 (to the wide output diffusions) and Z's trunk leave no room |
+
+Both drawings stay at the kit's width; the figures were worked from the
+rule values above, and neither narrower floorplan was drawn or simulated.
