@@ -117,8 +117,8 @@ FLOORPLAN_LIMITS = [
     ("licon.11", topologies.NOR2_INV, "ndl__clamphi_1", _hi_ncol(895), _hi_ncol(890), r"licon\.11's 50"),
     ("poly.7", topologies.NOR2_INV, "ndl__clamphi_1", dict(steps={("p", 1): 1505}),
      dict(steps={("p", 1): 1510}), r"poly\.7's 250 .* poly\.4's 75"),
-    ("poly.4", topologies.NOR2_INV, "ndl__clamphi_1", dict(steps={("p", 1): 1365}),
-     dict(steps={("p", 1): 1360}), r"poly\.7's 250 .* poly\.4's 75"),
+    ("poly.4", topologies.NOR2_INV, "ndl__clamphi_1", dict(steps={("p", 1): 1280}),
+     dict(steps={("p", 1): 1275}), r"poly\.7's 250 .* poly\.4's 75"),
     ("difftap.3", topologies.INV_NAND2_INV, "ndl__clamplo_1", _lo_break_right(1115), _lo_break_right(1110),
      r"leaves 265 nm of diffusion space, under difftap\.3's 270"),
     ("poly.2", topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 2, xn=1695)),
@@ -144,6 +144,19 @@ def test_floorplan_limit(monkeypatch, topo, cell, at, past, match):
     with_plan(monkeypatch, topo, **past)
     with pytest.raises(rowcell.LayoutError, match=match):
         rowcell.generate(real_table(cell))
+
+
+@pytest.mark.parametrize("changes", [
+    dict(gates=replaced(LO_PLAN.gates, 1, jog_y=807)),
+    dict(ncols=replaced(HI_PLAN.ncols, 1, x=896)),
+    dict(pads=replaced(HI_PLAN.pads, 0, x=257)),
+    dict(li=[("A", ((85, 765), (425, 1326)))] + HI_PLAN.li[1:]),
+], ids=["jog", "contact", "pad", "li1"])
+def test_a_floorplan_number_off_the_grid_is_refused(monkeypatch, changes):
+    topo = topologies.INV_NAND2_INV if "gates" in changes else topologies.NOR2_INV
+    with_plan(monkeypatch, topo, **changes)
+    with pytest.raises(rowcell.LayoutError, match=r"off the 5 nm grid \(x\.1b\)"):
+        rowcell.generate(real_table(topo is topologies.NOR2_INV and "ndl__clamphi_1" or "ndl__clamplo_1"))
 
 
 def test_a_jog_without_its_bar_is_refused(monkeypatch):

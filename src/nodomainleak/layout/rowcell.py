@@ -20,7 +20,7 @@ import laygo2.object.database as ldb
 import laygo2.object.physical as lph
 
 from ..tech import row, grids
-from ..tech.rules import rule, RULES
+from ..tech.rules import rule, RULES, on_grid
 from ..tech.templates import load_templates, LICON, HALF_LICON
 from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Node, Break
 
@@ -156,6 +156,23 @@ class RowCellGenerator:
             if d["fingers"] != 1:
                 raise LayoutError(f"{name}: group {g} asks {d['fingers']} fingers; "
                                   f"topology {topo.name} draws one finger per device")
+
+    def _check_grid(self):
+        """Every number of the floorplan on the 5 nm manufacturing grid (x.1b)."""
+        p = self.plan
+        nums = [("gate", g.net, v) for g in p.gates for v in (g.xn, g.xp, g.jog_y) if v is not None]
+        for side, cols in (("n", p.ncols), ("p", p.pcols)):
+            for c in cols:
+                for col in ((c.left, c.right) if isinstance(c, Break) else (c,)):
+                    if isinstance(col, Col):
+                        nums.append((f"{side} contact", col.net, col.x))
+        nums += [("step", str(k), v) for k, v in p.steps.items()]
+        nums += [("pad", p.gates[pad.gate].net, v) for pad in p.pads for v in (pad.x, pad.y)]
+        nums += [(layer, str(who), v) for layer, items in (("li1", p.li), ("poly", p.poly))
+                 for who, xy in items for pt in xy for v in pt]
+        for what, who, v in nums:
+            if not on_grid(v):
+                self._fail(f"the floorplan's {what} {who} at {v} nm is off the 5 nm grid (x.1b)")
 
     def _fail(self, text):
         raise LayoutError(f"{self.cell.name}: {text}")
@@ -470,6 +487,7 @@ class RowCellGenerator:
 
     # -- drawing ----------------------------------------------------------
     def draw(self):
+        self._check_grid()
         ndevs = self._row("n")
         pdevs = self._row("p")
         self._gates(ndevs, pdevs)

@@ -64,6 +64,11 @@ tables passes 1.5 ns (linear between grid loads).
 
 ## What signoff's arcs check judged (first run)
 
+The figures of this section are those of the first drawing of the clamps
+(clamplo as two NOR2s, wider first-stage pull-ups); both were redrawn at
+the kit's sizes since (issue 10), and the redrawn cells' run is named in
+reports/kit_comparison.md.
+
 `signoff run signoff/nodomainleak.toml` at commit aadb1af (SIGNOFF OPEN,
 open: routed): `liberty` 30 of 30, `logic` 9 of 9, `arcs` 139 of 139,
 `rebuilt` 8 of 8.  The arcs items quoted below are its report.json's; the

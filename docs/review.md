@@ -19,8 +19,8 @@ run that covers it now, or the issue that will.
 | R9 | 25% leakage target may be out of reach | the optimiser's one-device L sweep | later issue (leakage study) |
 | R10 | a transient is no independent leakage check | the `.op` second path and its two-device stack case | later issue (leakage study) |
 | R11 | unity-gain margins defined for inverting curves only | noise-margin tests on inverting, non-inverting and no-unity-point curves | later issue (leakage study) |
-| R12 | widths under 0.42 um; failed candidates | the MOS template refuses W under 0.42 um (`tests/test_rowcell.py`); infeasible candidates with the optimiser | template covered; optimiser later |
-| R13 | odd L off the 0.005 grid | the MOS template puts the left poly edge on the grid and the right one at +L (`nodomainleak.tech.templates`); `tests/test_rowcell.py` builds L 0.18 | covered |
+| R12 | widths under 0.42 um; failed candidates | the row-cell generator refuses W under 0.42 um (`nodomainleak.layout.rowcell`, `tests/test_rowcell.py::test_generator_refuses[w-under-bin]`, 0.42 builds); infeasible candidates with the optimiser | generator covered; optimiser later |
+| R13 | odd L off the 0.005 grid | the size table refuses a length off the 0.005 grid (`nodomainleak.sizetable`); the floorplan gives each gate's left poly edge, the generator refuses any floorplan number off the grid and draws the right edge at +L (`tests/test_rowcell.py::test_a_floorplan_number_off_the_grid_is_refused`) | covered |
 | R14 | `lowvdd_min` also at VPWR 1.95 V | shifter benches; the second review's case 2 makes it a gating row | later issue (shifters); listed |
 | R15 | shifter column clear of met4 via stacks | the proof block | later issue (block) |
 | R16 | `dont_touch` our cells in the block | the proof block | later issue (block) |
