@@ -1,5 +1,6 @@
 """reports/kit_comparison.md: each clamp beside its nearest kit cell, at
-every locked corner, from signoff's run of benches/kit_comparison.sp.
+every locked corner and three loads, with the targets; and the [[spec]]
+rows that make signoff keep the bench's figures.
 
 Reads spec/values.csv and report.json of signoff's run folder
 (build/signoff/nodomainleak/), as report.refpoint does: the bench's figures
@@ -8,18 +9,26 @@ writes a figure to spec/values.csv only under a row), of netlist `layout`
 (the netlists of `signoff extract`, ours and the kit's), at every corner of
 the locked limits.  Our area is the run's CELL.area_um2, the kit cell's the
 SIZE of its LEF macro (report.area).  Per cell and corner the table gives
-ours, the kit's and ours/kit's for: area, leakage in each input state and
-their mean, each arc's rise and fall delay and transition, and each arc's
-energy per cycle.
+ours, the kit's, ours/kit's and the target (TARGETS, issue 10) with met or
+miss for: area, leakage in each input state and their mean, each arc's rise
+and fall delay and transition at each load, the pin capacitance of A and
+SLEEP; and each arc's energy per cycle, printed without a target.  A list
+of every miss follows.
 
-A missing file, row, corner, netlist column or area, a row of any netlist
-but `layout`, a value that is no positive finite number, an input of the
-run that changed since (report.run), or a values file that is not of the run
-(`same_run`), is an error.
+A missing file, row, corner, figure, netlist column or area, a row of any
+netlist but `layout`, a value that is no positive finite number, an input
+of the run that changed since (report.run), or a values file that is not of
+the run (`same_run`), is an error.
 
     python -m nodomainleak.report.kitcompare [--run build/signoff/nodomainleak] [--out reports/kit_comparison.md]
+    python -m nodomainleak.report.kitcompare --rows [--out signoff/kit_comparison.toml]
+
+--rows writes the bench's [[spec]] rows (ROWS_FILE, included by
+signoff/nodomainleak.toml), one for each figure the deck prints.
 """
 
+import argparse
+import collections
 import math
 import pathlib
 import sys
@@ -29,32 +38,65 @@ from . import values as spec_values
 from .cli import ReportError
 
 VALUES = spec_values.VALUES  # spec/values.csv in the run folder
+ROWS_FILE = "signoff/kit_comparison.toml"
+ROWS_COMMAND = "python -m nodomainleak.report.kitcompare --rows"
+BENCH = "kit_comparison"  # the [[bench]] name in signoff/nodomainleak.toml
 ROW_PREFIX = "kitcmp_"  # [[spec]] row kitcmp_FIGURE holds kit_comparison.FIGURE
-# (our cell, our bench prefix, the kit cell's bench prefix); kit cells as report.area
+# (our cell, our bench prefix, the kit cell's bench prefix, the pair's middle
+# load in fF: the kit cell's middle index_2 at tt_025C_1v80); kit cells as report.area
 PAIRS = (
-    ("ndl__clamplo_1", "lo", "kit0"),
-    ("ndl__clamphi_1", "hi", "kit1"),
+    ("ndl__clamplo_1", "lo", "kit0", 9.2028),
+    ("ndl__clamphi_1", "hi", "kit1", 9.0776),
 )
+MIDDLE_FF = {p: mid for _, ours, kit, mid in PAIRS for p in (ours, kit)}
 STATES = (  # the bench's state name, and its words
     ("a0s0", "A = 0, SLEEP = 0"),
     ("a0s1", "A = 0, SLEEP = 1"),
     ("a1s0", "A = 1, SLEEP = 0"),
     ("a1s1", "A = 1, SLEEP = 1"),
 )
-ARCS = (("a", "A -> X"), ("sleep", "SLEEP -> X"))
+ARCS = (("a", "A -> X", "A"), ("sleep", "SLEEP -> X", "SLEEP"))  # name, words, input pin
 EDGES = ("rise", "fall")
+LOADS = ("c2", "c9", "c30")  # the bench's loads: 2 fF, the middle load, 30 fF
+
+# The most ours/kit's may be, by kind of figure (issue 10); None: printed, no target.
+TARGETS = {
+    "area": 1.0,
+    "leakage": 1.5,  # each input state
+    "leakage_mean": 1.0,  # the mean of the four states
+    "timing": 1.1,  # each delay and transition, arc, edge and load
+    "pin": 1.2,  # pin capacitance of A and of SLEEP
+    "energy": None,
+}
+
+Figure = collections.namedtuple("Figure", "name words unit kind")
+
+
+def load_ff(prefix, load):
+    """A bench load name's capacitance in fF beside a cell prefix."""
+    return {"c2": 2.0, "c9": MIDDLE_FF[prefix], "c30": 30.0}[load]
+
+
+def load_words(prefix, load):
+    return f"{load_ff(prefix, load):g} fF"
 
 
 def figures_of(prefix):
-    """[(bench figure, words, unit)] of one cell prefix, in the table's order."""
-    out = [(f"{prefix}_leak_{s}_pw", f"leakage, {words}", "pW") for s, words in STATES]
-    for arc, words in ARCS:
-        for edge in EDGES:
-            out.append((f"{prefix}_{arc}_{edge}_ps", f"{words} delay, X {edge}", "ps"))
-        for edge in EDGES:
-            out.append((f"{prefix}_{arc}_{edge}_tr_ps", f"{words} transition, X {edge}", "ps"))
-    for arc, words in ARCS:
-        out.append((f"{prefix}_{arc}_cycle_fj", f"{words} energy per cycle", "fJ"))
+    """[Figure] the bench prints for one cell prefix, in the table's order."""
+    out = [Figure(f"{prefix}_leak_{s}_pw", f"leakage, {words}", "pW", "leakage") for s, words in STATES]
+    for arc, words, _ in ARCS:
+        for load in LOADS:
+            at = load_words(prefix, load)
+            for edge in EDGES:
+                out.append(Figure(f"{prefix}_{arc}_{edge}_{load}_ps", f"{words} delay, X {edge}, {at}", "ps", "timing"))
+            for edge in EDGES:
+                out.append(Figure(f"{prefix}_{arc}_{edge}_tr_{load}_ps", f"{words} transition, X {edge}, {at}",
+                                  "ps", "timing"))
+    for arc, _, pin in ARCS:
+        out.append(Figure(f"{prefix}_{arc}_pin_ff", f"{pin} pin capacitance", "fF", "pin"))
+    for arc, words, _ in ARCS:
+        out.append(Figure(f"{prefix}_{arc}_cycle_c9_fj", f"{words} energy per cycle, {load_words(prefix, 'c9')}",
+                          "fJ", "energy"))
     return out
 
 
@@ -62,8 +104,35 @@ def row_of(figure):
     return ROW_PREFIX + figure
 
 
-ROWS = {row_of(f): f for _, ours, kit in PAIRS for p in (ours, kit) for f, _, _ in figures_of(p)}
+PREFIXES = tuple(p for _, ours, kit, _ in PAIRS for p in (ours, kit))
+ROWS = {row_of(f.name): f.name for p in PREFIXES for f in figures_of(p)}
 
+
+# -- the [[spec]] rows ---------------------------------------------------------
+
+def rows_text():
+    """The TOML of ROWS_FILE: one limitless stretch [[spec]] row per bench figure."""
+    lines = [
+        f"# Generated by `{ROWS_COMMAND}`: do not edit, run it again.",
+        f"# The [[spec]] rows of the {BENCH} bench (benches/kit_comparison.sp), one",
+        "# for each figure it prints, included by signoff/nodomainleak.toml.  No",
+        "# limit: they gate nothing; signoff writes a bench's figure to",
+        "# spec/values.csv only under a row, and the report",
+        "# (python -m nodomainleak.report.kitcompare) reads them there and judges",
+        "# them against the targets.",
+    ]
+    names = {}
+    for cell, ours, kit, _ in PAIRS:
+        names[ours] = cell
+        names[kit] = area.KIT_CELL[cell].replace("sky130_fd_sc_hd__", "")
+    for prefix in PREFIXES:
+        for f in figures_of(prefix):
+            lines += ["", "[[spec]]", f'name = "{row_of(f.name)}"', f'figure = "{BENCH}.{f.name}"',
+                      f'unit = "{f.unit}"', "stretch = true", f'about = "{names[prefix]} {f.words}"']
+    return "\n".join(lines) + "\n"
+
+
+# -- reading the run -----------------------------------------------------------
 
 def read(values_path, corners, rows=ROWS):
     """{(figure, corner): value} for every row at every corner."""
@@ -82,7 +151,7 @@ def areas(report, report_path="report.json"):
         raise ReportError(f"{report_path}: no figures section (an object of name: number)")
     lef = area.kit_dir() / "lef/sky130_fd_sc_hd.lef"
     out = {}
-    for cell, _, _ in PAIRS:
+    for cell, _, _, _ in PAIRS:
         key = f"{cell}.area_um2"
         a = figures.get(key)
         if isinstance(a, bool) or not isinstance(a, (int, float)) or not math.isfinite(a) or a <= 0:
@@ -91,6 +160,16 @@ def areas(report, report_path="report.json"):
         out[cell] = (float(a), w * h)
     return out
 
+
+def value(values, figure, corner):
+    """One figure at one corner; a missing one is an error."""
+    try:
+        return values[(figure, corner)]
+    except KeyError:
+        raise ReportError(f"no figure {figure} at {corner}") from None
+
+
+# -- judging -------------------------------------------------------------------
 
 def ratio(ours, kit):
     """Ours over the kit's."""
@@ -104,33 +183,125 @@ def mean(values):
     return sum(values) / len(values)
 
 
-_FORMAT = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.3f}", "um2": "{:.3f}"}
+def meets(r, target):
+    """ours/kit's within the target: at most it (a NaN never meets)."""
+    return r <= target
 
 
-def _line(words, unit, ours, kit):
-    f = _FORMAT[unit]
-    return f"| {words} | {unit} | {f.format(ours)} | {f.format(kit)} | {ratio(ours, kit):#.3g} |"
+Judged = collections.namedtuple("Judged", "words unit ours kit ratio kind target met")
 
 
-def cell_table(cell, ours, kit, corner, values, cell_areas):
-    kit_cell = area.KIT_CELL[cell]
-    lines = [f"### {cell} beside {kit_cell.replace('sky130_fd_sc_hd__', '')}, {corner}", "",
-             "| figure | unit | ours | kit's | ours/kit's |", "|---|---|---|---|---|",
-             _line("area", "um2", *cell_areas[cell])]
-    pairs = list(zip(figures_of(ours), figures_of(kit)))
-    leak = [(o, k) for (o, _, _), (k, _, _) in pairs if o.startswith(f"{ours}_leak_")]
-    for (o, words, unit), (k, _, _) in pairs:
-        lines.append(_line(words, unit, values[(o, corner)], values[(k, corner)]))
-        if (o, k) == leak[-1]:  # the states' mean follows the last state
-            lines.append(_line("leakage, mean of the states", "pW",
-                               mean(values[(o, corner)] for o, _ in leak),
-                               mean(values[(k, corner)] for _, k in leak)))
+def judge(words, unit, ours, kit, kind):
+    """One figure beside the kit's, against the target of its kind (met is None: no target)."""
+    target = TARGETS[kind]
+    r = ratio(ours, kit)
+    return Judged(words, unit, ours, kit, r, kind, target, None if target is None else meets(r, target))
+
+
+def worst(judged):
+    """The judged figure with the greatest ours/kit's (the first of equals)."""
+    judged = list(judged)
+    if not judged:
+        raise ReportError("the worst of no figures")
+    out = judged[0]
+    for j in judged[1:]:
+        if j.ratio > out.ratio:
+            out = j
+    return out
+
+
+def judged_of(cell, ours, kit, corner, values, cell_areas):
+    """[Judged] of one cell beside its kit cell at one corner, in the table's order."""
+    out = [judge("area", "um2", *cell_areas[cell], "area")]
+    leak = []
+    for o, k in zip(figures_of(ours), figures_of(kit)):
+        j = judge(o.words, o.unit, value(values, o.name, corner), value(values, k.name, corner), o.kind)
+        out.append(j)
+        if o.kind == "leakage":
+            leak.append(j)
+            if len(leak) == len(STATES):  # the states' mean follows the last state
+                out.append(judge("leakage, mean of the states", "pW", mean(j.ours for j in leak),
+                                 mean(j.kit for j in leak), "leakage_mean"))
+    return out
+
+
+def all_judged(values, cell_areas, corners):
+    """{(corner, cell): [Judged]} of every pair at every corner."""
+    return {(corner, cell): judged_of(cell, ours, kit, corner, values, cell_areas)
+            for corner in corners for cell, ours, kit, _ in PAIRS}
+
+
+# -- the report ----------------------------------------------------------------
+
+_FORMAT = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.3f}", "um2": "{:.3f}", "fF": "{:.3f}"}
+
+
+def ratio_text(j):
+    """ours/kit's to 3 decimals, with more where 3 would hide a miss or a meet."""
+    for digits in range(3, 10):
+        text = f"{j.ratio:.{digits}f}"
+        if j.met is None or meets(float(text), j.target) == j.met:
+            return text
+    return repr(j.ratio)
+
+
+def target_text(j):
+    return "none" if j.target is None else f"≤ {j.target:g}"
+
+
+def met_text(j):
+    return "printed" if j.met is None else ("met" if j.met else "**miss**")
+
+
+def _line(j):
+    f = _FORMAT[j.unit]
+    return (f"| {j.words} | {j.unit} | {f.format(j.ours)} | {f.format(j.kit)} | {ratio_text(j)} "
+            f"| {target_text(j)} | {met_text(j)} |")
+
+
+def kit_name(cell):
+    return area.KIT_CELL[cell].replace("sky130_fd_sc_hd__", "")
+
+
+def cell_table(cell, corner, judged):
+    return [f"### {cell} beside {kit_name(cell)}, {corner}", "",
+            "| figure | unit | ours | kit's | ours/kit's | target | |", "|---|---|---|---|---|---|---|"] \
+        + [_line(j) for j in judged]
+
+
+def _worst_text(judged, kinds):
+    w = worst(j for j in judged if j.kind in kinds)
+    return f"{w.words}: {ratio_text(w)} ({met_text(w)})"
+
+
+def summary(judged):
+    lines = ["| cell | corner | met | worst leakage state | worst delay or transition | worst pin |",
+             "|---|---|---|---|---|---|"]
+    for (corner, cell), js in judged.items():
+        targeted = [j for j in js if j.met is not None]
+        met = sum(j.met for j in targeted)
+        lines.append(f"| {cell} | {corner} | {met} of {len(targeted)} | {_worst_text(js, ('leakage',))} "
+                     f"| {_worst_text(js, ('timing',))} | {_worst_text(js, ('pin',))} |")
     return lines
 
 
+def misses(judged):
+    """Lines of every figure that misses its target."""
+    f = _FORMAT
+    out = []
+    for (corner, cell), js in judged.items():
+        for j in js:
+            if j.met is False:
+                out.append(f"- {corner}, {cell} beside {kit_name(cell)}: {j.words}: "
+                           f"{f[j.unit].format(j.ours)} against {f[j.unit].format(j.kit)} {j.unit}, "
+                           f"{ratio_text(j)}x (target ≤ {j.target:g}x)")
+    return out
+
+
 def render(values, cell_areas, rev, corners):
+    judged = all_judged(values, cell_areas, corners)
     lines = [
-        "# The clamps beside the kit's cells at the reference point",
+        "# The clamps beside the kit's cells at three loads",
         "",
         f"Generated by `python -m nodomainleak.report.kitcompare` from spec/values.csv (rows of",
         "netlist layout) and report.json of",
@@ -139,17 +310,29 @@ def render(values, cell_areas, rev, corners):
         "`signoff extract` of our cells and of the kit's, in one deck at each corner;",
         "kit areas from the SIZE of the kit's LEF macros.",
         "",
-        "Input slew 0.1224745 ns (20-80%, straight ramp); load 9.2028 fF beside",
-        "lpflow_inputiso0p_1 and 9.0776 fF beside lpflow_inputiso1p_1 (each kit",
-        "cell's middle table point at tt_025C_1v80), the same at every corner.",
-        "Delays 50% to 50%, transitions 20-80%.  Energy per cycle: what VPWR and VPB",
-        "give over one input cycle, less the load's C vdd^2 and the leakage.  Leakage",
-        "by .op: vdd times the current from VPWR and VPB.",
-    ]
+        "Input slew 0.1224745 ns (20-80%, straight ramp); loads 2 fF, the middle load",
+        "(9.2028 fF beside lpflow_inputiso0p_1 and 9.0776 fF beside",
+        "lpflow_inputiso1p_1: each kit cell's middle table point at tt_025C_1v80)",
+        "and 30 fF, the same at every corner.  Delays 50% to 50%, transitions 20-80%.",
+        "Pin capacitance: the charge the input's source gives over its full rising",
+        "swing and takes back over its falling one, each over vdd, the mean of the",
+        "two, with the other input at the level that lets X follow and X at the",
+        "middle load.  Energy per cycle at the middle load: what VPWR and VPB give",
+        "over one input cycle, less the load's C vdd^2 and the leakage.  Leakage by",
+        ".op: vdd times the current from VPWR and VPB.",
+        "",
+        "Targets, ours/kit's at most: area 1.0, leakage 1.5 in each state and 1.0",
+        "for the mean of the states, each delay and transition 1.1, pin capacitance",
+        "1.2; energy per cycle is printed without a target.",
+        "",
+        "## Summary",
+        "",
+    ] + summary(judged)
     for corner in corners:
         lines += ["", f"## {corner}"]
-        for cell, ours, kit in PAIRS:
-            lines += [""] + cell_table(cell, ours, kit, corner, values, cell_areas)
+        for cell, _, _, _ in PAIRS:
+            lines += [""] + cell_table(cell, corner, judged[(corner, cell)])
+    lines += ["", "## Misses", ""] + (misses(judged) or ["None."])
     return "\n".join(lines) + "\n"
 
 
@@ -162,7 +345,21 @@ def text(run_dir, rev):
     return render(values, areas(report, pathlib.Path(run_dir) / run.REPORT), rev, corners)
 
 
+def write_rows(argv):
+    ap = argparse.ArgumentParser(prog=ROWS_COMMAND.removeprefix("python -m "),
+                                 description="write the kit_comparison bench's [[spec]] rows")
+    ap.add_argument("--rows", action="store_true", required=True)
+    ap.add_argument("--out", default=ROWS_FILE)
+    a = ap.parse_args(argv)
+    pathlib.Path(a.out).write_text(rows_text())
+    print(f"{a.out}: {len(ROWS)} rows")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if "--rows" in argv:
+        return write_rows(argv)
     return cli.main(argv, "nodomainleak.report.kitcompare", __doc__, "reports/kit_comparison.md", text)
 
 
