@@ -14,13 +14,16 @@ grids of its own, writes its views from one size table per cell
 
 | cell | function | sites | area um2 | kit's nearest (area um2) | state |
 |---|---|---|---|---|---|
-| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn, DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60 |
-| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn, DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60 |
+| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 8edf306) |
+| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 8edf306) |
 
 Areas from `make reports` (reports/area.md names the run); rise/fall delay
-ratios at the kit's middle table point in reports/refpoint.md; delay,
-transition, energy and leakage per state beside the kit's cells, by one
-bench, in reports/kit_comparison.md.  Liberty in `lib/`
+ratios at the kit's middle table point in reports/refpoint.md; delay and
+transition at 2 fF, the kit's middle load and 30 fF, input pin capacitance,
+energy per cycle and leakage per state beside the kit's cells, by one
+bench, each against its target, in reports/kit_comparison.md.  How the
+generator draws a cell from its topology's floorplan, and why the clamps
+are not one site narrower: docs/template.md, Floorplans.  Liberty in `lib/`
 (`nodomainleak__tt_025C_1v80.lib`, `nodomainleak__ss_100C_1v60.lib`),
 Verilog in `verilog/`, LEF in `lef/`.  Everything not built or not met yet
 is listed in `signoff/pending`.
