@@ -14,7 +14,7 @@ import pytest
 
 from nodomainleak import sizetable, topologies
 from nodomainleak.layout import export_gds, rowcell
-from nodomainleak.topologies import Break, Col, Pad
+from nodomainleak.topologies import Break
 
 ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
@@ -146,17 +146,16 @@ def test_floorplan_limit(monkeypatch, topo, cell, at, past, match):
         rowcell.generate(real_table(cell))
 
 
-@pytest.mark.parametrize("changes", [
-    dict(gates=replaced(LO_PLAN.gates, 1, jog_y=807)),
-    dict(ncols=replaced(HI_PLAN.ncols, 1, x=896)),
-    dict(pads=replaced(HI_PLAN.pads, 0, x=257)),
-    dict(li=[("A", ((85, 765), (425, 1326)))] + HI_PLAN.li[1:]),
+@pytest.mark.parametrize("topo, cell, changes", [
+    (topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 1, jog_y=807))),
+    (topologies.NOR2_INV, "ndl__clamphi_1", dict(ncols=replaced(HI_PLAN.ncols, 1, x=896))),
+    (topologies.NOR2_INV, "ndl__clamphi_1", dict(pads=replaced(HI_PLAN.pads, 0, x=257))),
+    (topologies.NOR2_INV, "ndl__clamphi_1", dict(li=[("A", ((85, 765), (425, 1326)))] + HI_PLAN.li[1:])),
 ], ids=["jog", "contact", "pad", "li1"])
-def test_a_floorplan_number_off_the_grid_is_refused(monkeypatch, changes):
-    topo = topologies.INV_NAND2_INV if "gates" in changes else topologies.NOR2_INV
+def test_a_floorplan_number_off_the_grid_is_refused(monkeypatch, topo, cell, changes):
     with_plan(monkeypatch, topo, **changes)
     with pytest.raises(rowcell.LayoutError, match=r"off the 5 nm grid \(x\.1b\)"):
-        rowcell.generate(real_table(topo is topologies.NOR2_INV and "ndl__clamphi_1" or "ndl__clamplo_1"))
+        rowcell.generate(real_table(cell))
 
 
 def test_a_jog_without_its_bar_is_refused(monkeypatch):

@@ -22,7 +22,7 @@ import laygo2.object.physical as lph
 from ..tech import row, grids
 from ..tech.rules import rule, RULES, on_grid
 from ..tech.templates import load_templates, LICON, HALF_LICON
-from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Node, Break
+from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Break
 
 LI_S = rule("li_space")
 LI_E = rule("li_encl_licon_2adj")
