@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 # one file rule per cell and view, so make -j draws cells in parallel
-build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.toml $(VENV)/.installed $(shell find src/nodomainleak -name '*.py' -not -path '*/char/*' -not -name liberty.py)
+build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.toml $(VENV)/.installed $(shell find src/nodomainleak -name '*.py' -not -path '*/char/*' -not -name liberty.py -not -name libertyfile.py)
 	$(PY) -m nodomainleak.build $*
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice)
@@ -42,18 +42,18 @@ extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 # every cell at every corner in one pool of ngspice runs, one process per
 # cell and corner (design review R6); the Liberty writer is apart, so a
 # change to it reruns no simulation
-$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(wildcard src/nodomainleak/char/*.py)
+$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(wildcard src/nodomainleak/char/*.py) src/nodomainleak/logic.py src/nodomainleak/libertyfile.py
 	$(PY) -m nodomainleak.char.simulate $(CELLS)
 
 char: $(CHAR)
 
-build/lib/nodomainleak__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).json cells/$(c).toml) src/nodomainleak/views/liberty.py
+build/lib/nodomainleak__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).json cells/$(c).toml) src/nodomainleak/views/liberty.py src/nodomainleak/libertyfile.py
 	$(PY) -m nodomainleak.views.liberty --corner $* $(CELLS)
 
 lib: $(LIBS)
 
 # specify delays from the tt Liberty at its middle grid point
-build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainleak/views/verilog.py
+build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainleak/views/verilog.py src/nodomainleak/libertyfile.py
 	$(PY) -m nodomainleak.views.verilog --lib build/lib/nodomainleak__$(TT).lib $*
 
 verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)

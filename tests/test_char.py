@@ -83,8 +83,8 @@ def test_unknown_cell_has_no_grid():
 
 def test_grid_of_a_corner_the_kit_lacks_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    with pytest.raises(grid.GridError, match="no Liberty for corner"):
-        grid.kit_lib("nokit_025C_1v80")
+    with pytest.raises(grid.GridError, match="no Liberty for corner nokit_025C_1v80"):
+        grid.grid("ndl__clamplo_1", "nokit_025C_1v80")
 
 
 # -- assemble: figures of a made-up deck -------------------------------------

@@ -57,7 +57,6 @@ value, the area figures those of tests/fixtures/signoff_report.json.
 """
 
 import csv
-import functools
 import hashlib
 import json
 import math
@@ -73,7 +72,7 @@ import pytest
 from nodomainleak.char import ngspice
 from nodomainleak.report import kitcompare
 from nodomainleak.report.cli import ReportError
-from nodomainleak.views import liberty
+from nodomainleak import libertyfile
 from benchtools import locked_corners, once_per_corner, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -202,17 +201,18 @@ def test_interpolation_of_a_case():
         interpolate(index_1, index_2, rows, 0.05, 0.03)
 
 
-@functools.lru_cache(maxsize=1)
 def kit_lib():
-    """The kit's tt Liberty, read once (about 12 s a read)."""
-    return liberty.read(KIT_LIB_TT)
+    """The kit's tt Liberty, the two kit cells of the bench only (libertyfile
+    parses each file and cell set once per process)."""
+    return libertyfile.read(KIT_LIB_TT, KIT_CELLS)
 
 
 def kit_liberty_at(kind, load_pf, cell=KIT_CELLS[1], related_pin="A"):
     """The kit cell's related_pin -> X `kind` table at slew 0.1224745 ns and load_pf, in ps."""
     lib = kit_lib()
-    assert lib.attrs.get("time_unit") == "1ns", f"{KIT_LIB_TT}: time_unit {lib.attrs.get('time_unit')!r}"
-    index_1, index_2, rows = liberty.table_of(lib, KIT_LIB_TT, cell, related_pin, "X", kind)
+    unit = libertyfile.text_of(libertyfile.attribute(lib, "time_unit", KIT_LIB_TT, "the library"))
+    assert unit == "1ns", f"{KIT_LIB_TT}: time_unit {unit!r}"
+    index_1, index_2, rows = libertyfile.table(lib, KIT_LIB_TT, cell, related_pin, "X", kind)
     i = [k for k, s in enumerate(index_1) if math.isclose(s, SLEW * 1e9, rel_tol=1e-4)]
     assert len(i) == 1, f"{KIT_LIB_TT}: {kind} has no index_1 point at {SLEW * 1e9} ns: {index_1}"
     return interpolate(index_1, index_2, rows, index_1[i[0]], load_pf) * 1e3
@@ -221,7 +221,7 @@ def kit_liberty_at(kind, load_pf, cell=KIT_CELLS[1], related_pin="A"):
 def kit_liberty_point(kind):
     """The kit's inputiso1p_1 A -> X `kind` table at its own point 0.1224745 ns, 0.0090776 pF, in ps."""
     lib = kit_lib()
-    _, index_2, _ = liberty.table_of(lib, KIT_LIB_TT, KIT_CELLS[1], "A", "X", kind)
+    _, index_2, _ = libertyfile.table(lib, KIT_LIB_TT, KIT_CELLS[1], "A", "X", kind)
     assert sum(math.isclose(c, KIT1_LOAD_PF, rel_tol=1e-4) for c in index_2) == 1, \
         f"{KIT_LIB_TT}: {kind} has no index_2 point at {KIT1_LOAD_PF} pF: {index_2}"
     return kit_liberty_at(kind, KIT1_LOAD_PF)
@@ -385,13 +385,12 @@ def test_a_missing_pin_line_fails():
 
 def kit_pin_capacitance_pf(cell, pin):
     lib = kit_lib()
-    unit = lib.complex.get("capacitive_load_unit")
+    unit = [[libertyfile.text_of(v) for v in u] for u in lib.get_attributes("capacitive_load_unit")]
     assert unit and [float(unit[0][0]), unit[0][1]] == [1.0, "pf"], f"{KIT_LIB_TT}: capacitive_load_unit {unit}"
-    cells_found = lib.children("cell", cell)
-    assert len(cells_found) == 1, f"{KIT_LIB_TT}: no cell {cell}"
-    pins = cells_found[0].children("pin", pin)
+    pins = libertyfile.cell(lib, KIT_LIB_TT, cell).get_groups("pin", pin)
     assert len(pins) == 1, f"{KIT_LIB_TT}: {cell} has no pin {pin}"
-    return float(pins[0].attrs["capacitance"])
+    capacitance = libertyfile.attribute(pins[0], "capacitance", KIT_LIB_TT, f"{cell} pin {pin}")
+    return libertyfile.number(KIT_LIB_TT, f"{cell} pin {pin} capacitance", capacitance)
 
 
 @pytest.mark.parametrize("prefix, cell", [("kit0", KIT_CELLS[0]), ("kit1", KIT_CELLS[1])])

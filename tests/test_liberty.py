@@ -12,8 +12,9 @@ from pathlib import Path
 
 import pytest
 
+from nodomainleak import libertyfile
 from nodomainleak.char import measurements
-from nodomainleak.char.kitlib import LibertyError
+from nodomainleak.libertyfile import LibertyError
 from nodomainleak.views import liberty
 
 ROOT = Path(__file__).parents[1]
@@ -54,16 +55,26 @@ def case(cell):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     path = write(tmp_path_factory.mktemp("lib"))
-    return path, liberty.read(path), path.read_text()
+    return path, libertyfile.read(path), path.read_text()
 
 
 def cell_group(lib, cell):
-    (group,) = lib.children("cell", cell)
+    (group,) = lib.get_groups("cell", cell)
     return group
 
 
-def numbers(text):
-    return [float(v) for v in text.split(",")]
+def attrs(group):
+    """A group's simple attributes as the file spells them (quotes gone)."""
+    return {a.name: libertyfile.text_of(a.value) for a in group.attributes if not isinstance(a.value, list)}
+
+
+def complex_attr(group, name):
+    """Every complex attribute `name (a, b);` of a group, as lists of text."""
+    return [[libertyfile.text_of(v) for v in value] for value in group.get_attributes(name)]
+
+
+def numbers(value):
+    return libertyfile.numbers("test", "values", value)
 
 
 # -- missing and garbled input ------------------------------------------------
@@ -175,7 +186,7 @@ def test_arc_tables_are_the_measurements(written):
         data = case(cell)
         for key, entry in data["arcs"].items():
             for kind, (group, name) in TABLES.items():
-                index_1, index_2, rows = liberty.table_of(lib, path, cell, entry["related_pin"], "X", kind, group)
+                index_1, index_2, rows = libertyfile.table(lib, path, cell, entry["related_pin"], "X", kind, group)
                 if index_1 != data["slew_ns"] or index_2 != data["load_pf"]:
                     wrong.append(f"{cell} {key} {kind}: index_1 {index_1}, index_2 {index_2}; "
                                  f"the slews are {data['slew_ns']}, the loads {data['load_pf']}")
@@ -196,7 +207,7 @@ def test_a_hand_number_of_each_table(written):
             "rise_power": 0.004 + 0.001 + 0.0001 * 3 + 0.0021 * 1,     # 0.0074
             "fall_power": 0.003 + 0.001 + 0.0002 * 3 - 0.0011 * 1}     # 0.0035
     for kind, value in hand.items():
-        _, _, rows = liberty.table_of(lib, path, "ndl__charlo_1", "SLEEP", "X", kind, TABLES[kind][0])
+        _, _, rows = libertyfile.table(lib, path, "ndl__charlo_1", "SLEEP", "X", kind, TABLES[kind][0])
         assert rows[3][1] == pytest.approx(value, abs=1e-9), f"{kind}[3][1] is {rows[3][1]}, by hand {value}"
 
 
@@ -204,9 +215,10 @@ def test_timing_senses_are_the_arcs(written):
     _, lib, _ = written
     senses = {}
     for cell in CELLS:
-        (x,) = cell_group(lib, cell).children("pin", "X")
-        for t in x.children("timing"):
-            senses[(cell, t.attrs["related_pin"])] = (t.attrs["timing_sense"], t.attrs["timing_type"])
+        (x,) = cell_group(lib, cell).get_groups("pin", "X")
+        for t in x.get_groups("timing"):
+            a = attrs(t)
+            senses[(cell, a["related_pin"])] = (a["timing_sense"], a["timing_type"])
     assert senses == {
         ("ndl__charlo_1", "A"): ("positive_unate", "combinational"),
         ("ndl__charlo_1", "SLEEP"): ("negative_unate", "combinational"),
@@ -225,24 +237,24 @@ def test_input_pins_capacitance_and_power(written):
     }
     wrong = []
     for (cell, pin), (cap, rise, fall, when, e_rise, e_fall) in hand.items():
-        (p,) = cell_group(lib, cell).children("pin", pin)
-        got = tuple(float(p.attrs[a]) for a in ("capacitance", "rise_capacitance", "fall_capacitance"))
+        (p,) = cell_group(lib, cell).get_groups("pin", pin)
+        got = tuple(float(attrs(p)[a]) for a in ("capacitance", "rise_capacitance", "fall_capacitance"))
         if got != pytest.approx((cap, rise, fall), abs=1e-12):
             wrong.append(f"{cell} {pin}: capacitance, rise, fall {got}, by hand {(cap, rise, fall)}")
-        (power,) = p.children("internal_power")
-        if power.attrs.get("when") != when:
-            wrong.append(f"{cell} {pin}: internal_power when {power.attrs.get('when')!r}, not {when!r}")
+        (power,) = p.get_groups("internal_power")
+        if attrs(power).get("when") != when:
+            wrong.append(f"{cell} {pin}: internal_power when {attrs(power).get('when')!r}, not {when!r}")
         data = case(cell)
         for kind, edge, first in (("rise_power", "rise", e_rise), ("fall_power", "fall", e_fall)):
-            (t,) = power.children(kind)
-            values = numbers(t.complex["values"][0][0])
+            (t,) = power.get_groups(kind)
+            (values,) = [numbers(v) for v in t.get_attributes("values")[0]]
             if values != data["input_energy"][pin][edge] or values[0] != pytest.approx(first):
                 wrong.append(f"{cell} {pin} {kind}: {values}, the input_energy {edge} is "
                              f"{data['input_energy'][pin][edge]}")
-            if numbers(t.complex["index_1"][0][0]) != data["slew_ns"]:
+            if numbers(t.get_attributes("index_1")[0][0]) != data["slew_ns"]:
                 wrong.append(f"{cell} {pin} {kind}: index_1 is not the slews")
-        if p.attrs["direction"] != "input" or p.attrs["max_transition"] != "1.5":
-            wrong.append(f"{cell} {pin}: direction {p.attrs['direction']}, max_transition {p.attrs['max_transition']}")
+        if attrs(p)["direction"] != "input" or attrs(p)["max_transition"] != "1.5":
+            wrong.append(f"{cell} {pin}: direction {attrs(p)['direction']}, max_transition {attrs(p)['max_transition']}")
     assert not wrong, "\n".join(wrong)
 
 
@@ -250,11 +262,11 @@ def test_isolation_cell_pins(written):
     _, lib, _ = written
     for cell in CELLS:
         group = cell_group(lib, cell)
-        assert group.attrs.get("is_isolation_cell") == "true", cell
-        (a,) = group.children("pin", "A")
-        (sleep,) = group.children("pin", "SLEEP")
-        assert a.attrs.get("isolation_cell_data_pin") == "true" and "isolation_cell_enable_pin" not in a.attrs
-        assert sleep.attrs.get("isolation_cell_enable_pin") == "true" and "isolation_cell_data_pin" not in sleep.attrs
+        assert attrs(group).get("is_isolation_cell") == "true", cell
+        (a,) = [attrs(g) for g in group.get_groups("pin", "A")]
+        (sleep,) = [attrs(g) for g in group.get_groups("pin", "SLEEP")]
+        assert a.get("isolation_cell_data_pin") == "true" and "isolation_cell_enable_pin" not in a
+        assert sleep.get("isolation_cell_enable_pin") == "true" and "isolation_cell_data_pin" not in sleep
 
 
 def test_leakage_is_each_state_and_their_mean(written):
@@ -265,11 +277,11 @@ def test_leakage_is_each_state_and_their_mean(written):
     }
     for cell, (states, mean) in hand.items():
         group = cell_group(lib, cell)
-        got = {g.attrs["when"]: float(g.attrs["value"]) for g in group.children("leakage_power")}
-        assert len(group.children("leakage_power")) == 4
+        got = {attrs(g)["when"]: float(attrs(g)["value"]) for g in group.get_groups("leakage_power")}
+        assert len(group.get_groups("leakage_power")) == 4
         assert got == states, f"{cell}: leakage by state {got}, by hand {states}"
-        assert float(group.attrs["cell_leakage_power"]) == mean, \
-            f"{cell}: cell_leakage_power {group.attrs['cell_leakage_power']}, the states' mean is {mean}"
+        assert float(attrs(group)["cell_leakage_power"]) == mean, \
+            f"{cell}: cell_leakage_power {attrs(group)['cell_leakage_power']}, the states' mean is {mean}"
 
 
 def test_area_function_and_output_pin(written):
@@ -278,15 +290,15 @@ def test_area_function_and_output_pin(written):
             "ndl__charhi_1": (6.256, "(A|SLEEP)")}     # 5 sites
     for cell, (area, function) in hand.items():
         group = cell_group(lib, cell)
-        assert float(group.attrs["area"]) == pytest.approx(area, abs=1e-9)
-        (x,) = group.children("pin", "X")
-        assert x.attrs["function"] == function
-        assert x.attrs["direction"] == "output"
-        assert x.attrs["power_down_function"] == "(!VPWR+VGND)"
-        assert (x.attrs["related_power_pin"], x.attrs["related_ground_pin"]) == ("VPWR", "VGND")
-        assert x.attrs["max_transition"] == "1.5"
-        assert float(x.attrs["max_capacitance"]) == 0.1  # no case transition reaches 1.5 ns
-        pg = {g.args[0]: g.attrs for g in group.children("pg_pin")}
+        assert float(attrs(group)["area"]) == pytest.approx(area, abs=1e-9)
+        (x,) = [attrs(g) for g in group.get_groups("pin", "X")]
+        assert x["function"] == function
+        assert x["direction"] == "output"
+        assert x["power_down_function"] == "(!VPWR+VGND)"
+        assert (x["related_power_pin"], x["related_ground_pin"]) == ("VPWR", "VGND")
+        assert x["max_transition"] == "1.5"
+        assert float(x["max_capacitance"]) == 0.1  # no case transition reaches 1.5 ns
+        pg = {libertyfile.text_of(g.args[0]): attrs(g) for g in group.get_groups("pg_pin")}
         assert pg == {
             "VPWR": {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"},
             "VGND": {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"},
@@ -308,13 +320,13 @@ def test_library_header(written):
         "slew_lower_threshold_pct_rise": "20", "slew_lower_threshold_pct_fall": "20",
         "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
     }
-    assert {k: lib.attrs.get(k) for k in want} == want
-    assert lib.args == [f"nodomainleak__{TT}"]
-    assert lib.complex["capacitive_load_unit"] == [["1", "pf"]]
-    assert sorted(map(tuple, lib.complex["voltage_map"])) == \
+    assert {k: attrs(lib).get(k) for k in want} == want
+    assert [libertyfile.text_of(a) for a in lib.args] == [f"nodomainleak__{TT}"]
+    assert complex_attr(lib, "capacitive_load_unit") == [["1", "pf"]]
+    assert sorted(map(tuple, complex_attr(lib, "voltage_map"))) == \
         [("VGND", "0"), ("VNB", "0"), ("VPB", "1.8"), ("VPWR", "1.8")]
-    (oc,) = lib.children("operating_conditions", TT)
-    assert (oc.attrs["voltage"], oc.attrs["temperature"], oc.attrs["process"]) == ("1.8", "25", "1")
+    (oc,) = [attrs(g) for g in lib.get_groups("operating_conditions", TT)]
+    assert (oc["voltage"], oc["temperature"], oc["process"]) == ("1.8", "25", "1")
     head = text.split("*/")[0]
     assert "generated by nodomainleak.views.liberty" in head
     assert f"from {CASES / TT}/*.json" in head
@@ -383,39 +395,79 @@ def test_max_capacitance_written(tmp_path):
     def edit(d):
         d["arcs"]["SLEEP->X"]["fall_transition"][1] = NEAR
     path = write(tmp_path, char_dir=edited_cases(tmp_path, "ndl__charhi_1", edit))
-    lib = liberty.read(path)
-    (x,) = cell_group(lib, "ndl__charhi_1").children("pin", "X")
-    assert x.attrs["max_capacitance"] == "0.01954"
-    (x,) = cell_group(lib, "ndl__charlo_1").children("pin", "X")
-    assert x.attrs["max_capacitance"] == "0.1"
+    lib = libertyfile.read(path)
+    (x,) = cell_group(lib, "ndl__charhi_1").get_groups("pin", "X")
+    assert attrs(x)["max_capacitance"] == "0.01954"
+    (x,) = cell_group(lib, "ndl__charlo_1").get_groups("pin", "X")
+    assert attrs(x)["max_capacitance"] == "0.1"
 
 
-# -- the reader ---------------------------------------------------------------
+# -- reading back (make lib) ----------------------------------------------------
 
-KIT_LIB = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
-
-
-def test_reader_on_the_kits_isolation_cell():
-    """Middle points of sky130_fd_sc_hd__lpflow_inputiso0p_1, as printed in
-    the kit's tt Liberty (7 x 7 tables: index_1[2] 0.0531329 ns,
-    index_2[2] 0.0034855 pF)."""
-    if not KIT_LIB.is_file():
-        pytest.fail(f"{KIT_LIB}: the kit's Liberty is missing")
-    text = KIT_LIB.read_text()
-    start = text.index('cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1")')
-    end = text.index("    cell (", start + 10)
-    lib = liberty.parse('library ("kit") {\n' + text[start:end] + "}\n", "kit cell")
-    a = liberty.middle_delays(lib, "kit", "sky130_fd_sc_hd__lpflow_inputiso0p_1", "A", "X")
-    sleep = liberty.middle_delays(lib, "kit", "sky130_fd_sc_hd__lpflow_inputiso0p_1", "SLEEP", "X")
-    assert a == {"rise": 0.1201182, "fall": 0.1580019, "slew": 0.0531329, "load": 0.00348554}
-    assert (sleep["rise"], sleep["fall"]) == (0.1899007, 0.1746691)
+def loaded_cases(char_dir=CASES):
+    corner = liberty.corner_of(TT, LIMITS)
+    return [liberty.load_cell(c, corner, char_dir, CELLS_DIR) for c in CELLS]
 
 
-@pytest.mark.parametrize("text, match", [
-    ('library ("x") { cell ("c") { area : 1 }', r"expected ';'"),
-    ('library ("x") { cell ("c") { area : 1; }', r"expected '\}'"),
-    ('cell ("c") { }', "0 library groups"),
-])
-def test_reader_refuses_garbled_text(text, match):
-    with pytest.raises(LibertyError, match=match):
-        liberty.parse(text)
+def test_read_back_of_the_written_library_passes(written):
+    path, _, _ = written
+    liberty.read_back(path, loaded_cases())
+
+
+def edited_copy(path, tmp_path, old, new):
+    text = path.read_text()
+    assert text.count(old) >= 1, f"{old!r} is not in the written Liberty"
+    copy = tmp_path / "edited.lib"
+    copy.write_text(text.replace(old, new, 1))
+    return copy
+
+
+def test_read_back_finds_a_changed_table_value(written, tmp_path):
+    """The first cell_rise row of ndl__charlo_1 A->X, its first value 0.1 ns
+    (make_cases.py) written as 0.1000001."""
+    path, lib, _ = written
+    _, _, rows = libertyfile.table(lib, path, "ndl__charlo_1", "A", "X", "cell_rise")
+    first = liberty.num(rows[0][0])
+    copy = edited_copy(path, tmp_path, f'values("{first}, ', f'values("{first}0001, ')
+    with pytest.raises(liberty.LibraryError, match=r"ndl__charlo_1 A->X cell_rise: .* not the measured cell_rise"):
+        liberty.read_back(copy, loaded_cases())
+
+
+def test_read_back_finds_a_changed_leakage_state(written, tmp_path):
+    path, _, _ = written
+    copy = edited_copy(path, tmp_path, 'when : "!A&SLEEP";\n            value : 1.5;',
+                       'when : "!A&SLEEP";\n            value : 1.51;')
+    with pytest.raises(liberty.LibraryError, match=r'ndl__charlo_1 leakage_power when "!A&SLEEP": 1.51, '
+                                                   r"not the measured 1.5"):
+        liberty.read_back(copy, loaded_cases())
+
+
+def test_read_back_finds_a_changed_mean(written, tmp_path):
+    path, _, _ = written
+    copy = edited_copy(path, tmp_path, "cell_leakage_power : 4;", "cell_leakage_power : 4.5;")
+    with pytest.raises(liberty.LibraryError, match=r"ndl__charlo_1 cell_leakage_power: 4.5, not the states' mean 4"):
+        liberty.read_back(copy, loaded_cases())
+
+
+def test_read_back_of_garbled_or_missing_text_fails(written, tmp_path):
+    path, _, _ = written
+    cut = tmp_path / "cut.lib"
+    cut.write_text(path.read_text()[:-200])
+    with pytest.raises(LibertyError, match="not Liberty"):
+        liberty.read_back(cut, loaded_cases())
+    with pytest.raises(LibertyError, match="no such Liberty file"):
+        liberty.read_back(tmp_path / "none.lib", loaded_cases())
+
+
+def test_cli_fails_when_the_read_back_differs(tmp_path, capsys, monkeypatch):
+    """A writer that transposes every 2-D table (monkeypatched here, in this
+    test only) passes write_library; the command line's read-back refuses it."""
+    argv = ["--corner", TT, "--char", str(CASES), "--out", str(tmp_path / "lib"),
+            "--cells", str(CELLS_DIR), "--limits", str(LIMITS), *CELLS]
+    table = liberty._table
+    monkeypatch.setattr(liberty, "_table", lambda kind, template, i1, i2, rows, pad:
+                        table(kind, template, i1, i2, [list(c) for c in zip(*rows)], pad))
+    assert liberty.main(argv) == 1
+    err = capsys.readouterr().err
+    assert "read back by liberty-parser, it is not the measurements" in err, err
+    assert "ndl__charlo_1 A->X cell_rise" in err, err

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from nodomainleak import build, sizetable, topologies
+from nodomainleak import logic
 from nodomainleak.views import verilog
 
 ROOT = Path(__file__).parents[1]
@@ -45,12 +46,12 @@ def views_written(root, cell):
     ("A ^ B | C", ["A", "B", "C"], (0, 1, 1, 1, 1, 1, 0, 1)),  # ^ before |
 ], ids=["or", "and-not", "not", "xor", "and-before-or", "and-before-xor", "xor-before-or"])
 def test_truth_table(function, inputs, table):
-    assert verilog.truth_table(function, inputs) == table
+    assert logic.truth_table(function, inputs) == table
 
 
 def test_truth_table_names_an_unknown_pin():
     with pytest.raises(ValueError, match=r"names SLEPE, not among the inputs \['A', 'SLEEP'\]"):
-        verilog.truth_table("A | SLEPE", ["A", "SLEEP"])
+        logic.truth_table("A | SLEPE", ["A", "SLEEP"])
 
 
 # -- the comparison -----------------------------------------------------------
@@ -133,8 +134,8 @@ def test_real_tables_function_is_their_topologys():
     for path in REAL_TABLES:
         t = sizetable.load(path)
         topo = topologies.get(t["topology"])
-        got = verilog.truth_table(t["function"], topo.inputs)
-        want = verilog.truth_table(topo.function, topo.inputs)
+        got = logic.truth_table(t["function"], topo.inputs)
+        want = logic.truth_table(topo.function, topo.inputs)
         if got != want:
             rows = list(itertools.product((0, 1), repeat=len(topo.inputs)))
             diff = [r for r, g, w in zip(rows, got, want) if g != w]

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from nodomainleak import sizetable
-from nodomainleak.char.kitlib import LibertyError
+from nodomainleak.libertyfile import LibertyError
 from nodomainleak.views import liberty, verilog
 
 ROOT = Path(__file__).parents[1]

@@ -24,7 +24,7 @@ fixes against the rules by name, and signoff's DRC checks the drawn cell.
 import itertools
 from dataclasses import dataclass, field
 
-from .views.verilog import truth_table
+from .logic import truth_table
 
 
 @dataclass

@@ -13,7 +13,7 @@ slowest side state that its when allows").
 import itertools
 from dataclasses import dataclass
 
-from ..views.verilog import truth_table
+from ..logic import truth_table
 
 
 @dataclass(frozen=True)

@@ -7,13 +7,9 @@ ends and the middle are the kit's, the two points between are geometric
 means (the kit's own index is geometric, so they fall near its points).
 """
 
-import functools
 import math
-import os
-from pathlib import Path
 
 from . import kitlib
-from ..views import liberty
 
 # architecture section 9: each cell beside the kit's nearest cell
 NEAREST_KIT_CELL = {
@@ -28,16 +24,6 @@ class GridError(ValueError):
     """No grid can be made for a cell at a corner."""
 
 
-def kit_lib(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise GridError("PDK_ROOT is not set; the kit's Liberty gives the grids")
-    path = Path(root) / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-    if not path.is_file():
-        raise GridError(f"the kit has no Liberty for corner {corner} ({path})")
-    return path
-
-
 def five(index):
     """First, geometric mean, middle, geometric mean, last of a kit index of
     an odd number of points (its middle stays exact)."""
@@ -47,19 +33,13 @@ def five(index):
     return [first, math.sqrt(first * mid), mid, math.sqrt(mid * last), last]
 
 
-@functools.lru_cache(maxsize=None)
-def _kit_library(path):
-    return liberty.read(path)
-
-
 def grid(cell, corner):
     """(slews in ns, loads in pF) of cell at corner, from the index of the
     kit cell's A -> X cell_rise table (the library's ns and pF)."""
     if cell not in NEAREST_KIT_CELL:
         raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL")
-    path = kit_lib(corner)
     try:
-        slews, loads, _ = liberty.table_of(_kit_library(path), path, NEAREST_KIT_CELL[cell], "A", "X", "cell_rise")
+        slews, loads, _ = kitlib.table(kitlib.path(corner), NEAREST_KIT_CELL[cell], "A", "X", "cell_rise")
     except kitlib.LibertyError as e:
         raise GridError(str(e)) from None
     return five(slews), five(loads)

@@ -24,26 +24,22 @@ Rules of the mapping:
 - a cell whose inputs include SLEEP is an isolation cell: SLEEP is its
   enable pin, every other input a data pin.
 
-`read` parses a Liberty file (this one's or the kit's) into groups, and
-`middle_delays` gives one arc's cell_rise and cell_fall at the middle grid
-point for the Verilog model's specify block.
+The command line then reads the written file back with liberty-parser
+(nodomainleak.libertyfile) and holds every arc table and leakage figure to
+the measurements (`read_back`); a difference fails `make lib`.
 """
 
 import argparse
 import os
-import re
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import sizetable
+from .. import libertyfile, logic, sizetable
 from ..char import arcs as arcs_mod
 from ..char import measurements
-from ..char.kitlib import LibertyError
 from ..tech.row import CELL_H, SITE_W
-from . import verilog
 
 LIMITS = "signoff/nodomainleak.limits.toml"
 MAX_TRANSITION = 1.5  # ns, the kit's default_max_transition
@@ -119,8 +115,8 @@ def _check_cell(data, table, path, corner):
         refuse(f"inputs {data['inputs']} are not the size table's {pins['inputs']}")
     if len(pins["outputs"]) != 1 or data["output"] != pins["outputs"][0]:
         refuse(f"output {data['output']!r} is not the size table's {pins['outputs']}")
-    if verilog.truth_table(data["function"], data["inputs"]) \
-            != verilog.truth_table(table["function"], pins["inputs"]):
+    if logic.truth_table(data["function"], data["inputs"]) \
+            != logic.truth_table(table["function"], pins["inputs"]):
         refuse(f"function {data['function']!r} is not the size table's {table['function']!r}")
     if sorted(data["supplies"]) != sorted(pins["supplies"]):
         refuse(f"supplies {sorted(data['supplies'])} are not the size table's {sorted(pins['supplies'])}")
@@ -190,19 +186,6 @@ def held_when(function, inputs, pin):
     return whens[0] if len(whens) == 1 else "|".join(f"({w})" for w in whens)
 
 
-def liberty_function(function):
-    """The size table's function in Liberty syntax, bracketed so Liberty's
-    precedence (! ^ & |) reads it as Verilog's (! & ^ |) does."""
-    verilog.to_verilog_expr(function)  # refuses anything but a plain and/or/xor of pins
-    terms = []
-    for term in re.sub(r"\s+", "", function).split("|"):
-        parts = term.split("^")
-        if len(parts) > 1:
-            parts = [f"({p})" if "&" in p else p for p in parts]
-        terms.append("^".join(parts))
-    return "(" + "|".join(terms) + ")"
-
-
 def area(table):
     return table["sites"] * SITE_W * CELL_H * 1e-6
 
@@ -267,7 +250,7 @@ def cell_lines(table, data):
             out.append("            }")
         out.append("        }")
     out += [f'        pin ("{output}") {{', '            direction : "output";',
-            f'            function : "{liberty_function(table["function"])}";',
+            f'            function : "{logic.liberty_expr(table["function"])}";',
             '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
             '            power_down_function : "(!VPWR+VGND)";',
             f"            max_transition : {num(MAX_TRANSITION)};",
@@ -405,154 +388,54 @@ def write_library(corner_name, cells, char_dir="build/char", out_dir="build/lib"
     return path
 
 
-# -- reading ------------------------------------------------------------------
+# -- reading back -------------------------------------------------------------
 
-_TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
-
-
-@dataclass
-class Group:
-    kind: str
-    args: list
-    attrs: dict = field(default_factory=dict)     # simple attributes: name -> value
-    complex: dict = field(default_factory=dict)   # name(args); -> [args, ...]
-    groups: list = field(default_factory=list)
-
-    def children(self, kind, *args):
-        return [g for g in self.groups if g.kind == kind and (not args or g.args == list(args))]
+# Liberty table, its group, and the measurement table it holds
+READ_BACK = (("cell_rise", "timing", "cell_rise"), ("cell_fall", "timing", "cell_fall"),
+             ("rise_transition", "timing", "rise_transition"), ("fall_transition", "timing", "fall_transition"),
+             ("rise_power", "internal_power", "rise_energy"), ("fall_power", "internal_power", "fall_energy"))
 
 
-def _tokens(text, path):
-    pos = 0
-    out = []
-    while pos < len(text):
-        m = _TOKEN.match(text, pos)
-        if m is None:
-            raise LibertyError(f"{path}: unreadable text at offset {pos}: {text[pos:pos + 30]!r}")
-        tok = m.group(0)
-        pos = m.end()
-        if tok.isspace() or tok.startswith("/*") or tok == "\\\n":
-            continue
-        out.append(tok.strip('"') if tok.startswith('"') else tok)
-    return out
+def _printed(values):
+    """The numbers as the library prints them and a reader gets them back."""
+    return [float(num(v)) for v in values]
 
 
-def parse(text, path="<liberty>"):
-    """The top group of a Liberty text."""
-    toks = _tokens(text, path)
-    i = 0
-
-    def expect(tok):
-        nonlocal i
-        if i >= len(toks) or toks[i] != tok:
-            raise LibertyError(f"{path}: expected {tok!r} at token {i}, found "
-                               f"{toks[i] if i < len(toks) else 'the end'!r}")
-        i += 1
-
-    def statement(parent):
-        nonlocal i
-        name = toks[i]
-        i += 1
-        if i < len(toks) and toks[i] == ":":
-            i += 1
-            value = []
-            while i < len(toks) and toks[i] != ";":
-                value.append(toks[i])
-                i += 1
-            expect(";")
-            parent.attrs[name] = " ".join(value)
-            return
-        expect("(")
-        args = []
-        while i < len(toks) and toks[i] != ")":
-            if toks[i] != ",":
-                args.append(toks[i])
-            i += 1
-        expect(")")
-        if i < len(toks) and toks[i] == "{":
-            i += 1
-            group = Group(name, args)
-            while i < len(toks) and toks[i] != "}":
-                statement(group)
-            expect("}")
-            parent.groups.append(group)
-        else:
-            if i < len(toks) and toks[i] == ";":
-                i += 1
-            parent.complex.setdefault(name, []).append(args)
-
-    top = Group("", [])
-    while i < len(toks):
-        statement(top)
-    libs = top.children("library")
-    if len(libs) != 1:
-        raise LibertyError(f"{path}: {len(libs)} library groups, not one")
-    return libs[0]
+def read_back(path, cells):
+    """Read a written library with liberty-parser and hold every arc table,
+    each state's leakage and the cell's mean leakage to the measurements
+    (cells: [(size table, measurement data)]); a difference is an error."""
+    lib = libertyfile.read(path)
+    wrong = []
+    for table, data in cells:
+        name = table["name"]
+        for arc in arcs_mod.arcs(data["function"], data["inputs"], data["output"]):
+            entry = data["arcs"][arc.key()]
+            for kind, group, source in READ_BACK:
+                index_1, index_2, rows = libertyfile.table(lib, path, name, arc.related_pin, arc.pin, kind, group)
+                if index_1 != _printed(data["slew_ns"]) or index_2 != _printed(data["load_pf"]):
+                    wrong.append(f"{name} {arc.key()} {kind}: index {index_1} x {index_2}, "
+                                 f"not the slews {data['slew_ns']} x the loads {data['load_pf']}")
+                elif rows != [_printed(r) for r in entry[source]]:
+                    wrong.append(f"{name} {arc.key()} {kind}: {rows}, not the measured {source} {entry[source]}")
+        leak, mean = leakage_by_state(data)
+        for when, value in leak:
+            got = libertyfile.leakage_when(lib, path, name, when)
+            if got != float(num(value)):
+                wrong.append(f'{name} leakage_power when "{when}": {got}, not the measured {value}')
+        cell = libertyfile.cell(lib, path, name)
+        got = libertyfile.number(path, f"cell {name} cell_leakage_power",
+                                 libertyfile.attribute(cell, "cell_leakage_power", path, f"cell {name}"))
+        if got != float(num(mean)):
+            wrong.append(f"{name} cell_leakage_power: {got}, not the states' mean {mean}")
+    if wrong:
+        raise LibraryError(f"{path}: read back by liberty-parser, it is not the measurements: " + "; ".join(wrong))
 
 
-def read(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such Liberty file") from None
-    return parse(text, path)
-
-
-def _numbers(path, where, text):
-    try:
-        return [float(v) for v in text.split(",")]
-    except ValueError:
-        raise LibertyError(f"{path}: {where}: {text!r} is not a list of numbers") from None
-
-
-def table_of(lib, path, cell, related_pin, pin, kind, group="timing"):
-    """(index_1, index_2, rows) of one 2-D table of the arc related_pin -> pin,
-    in its timing group (or internal_power)."""
-    cells = lib.children("cell", cell)
-    if len(cells) != 1:
-        raise LibertyError(f"{path}: no cell {cell}" if not cells else f"{path}: cell {cell} given twice")
-    pins = cells[0].children("pin", pin)
-    if len(pins) != 1:
-        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
-    timings = [t for t in pins[0].children(group) if t.attrs.get("related_pin") == related_pin]
-    if len(timings) != 1:
-        raise LibertyError(f"{path}: cell {cell} has {len(timings)} {group} groups of the arc "
-                           f"{related_pin}->{pin}, not one")
-    tables = timings[0].children(kind)
-    if len(tables) != 1:
-        raise LibertyError(f"{path}: cell {cell} arc {related_pin}->{pin} has no {kind} table")
-    where = f"cell {cell} arc {related_pin}->{pin} {kind}"
-    t = tables[0]
-    for name in ("index_1", "index_2", "values"):
-        if name not in t.complex:
-            raise LibertyError(f"{path}: {where} has no {name}")
-    index_1 = _numbers(path, f"{where} index_1", t.complex["index_1"][0][0])
-    index_2 = _numbers(path, f"{where} index_2", t.complex["index_2"][0][0])
-    rows = [_numbers(path, f"{where} values", r) for r in t.complex["values"][0]]
-    if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
-        raise LibertyError(f"{path}: {where}: values are not {len(index_1)} rows of {len(index_2)}")
-    return index_1, index_2, rows
-
-
-MIDDLE = measurements.GRID_POINTS // 2  # index_1[2], index_2[2]: the kit comparison point
-
-
-def middle_delays(lib, path, cell, related_pin, pin):
-    """cell_rise and cell_fall of an arc at index_1[2], index_2[2]:
-    {"rise", "fall", "slew", "load"}."""
-    got = {}
-    for edge in ("rise", "fall"):
-        index_1, index_2, rows = table_of(lib, path, cell, related_pin, pin, f"cell_{edge}")
-        if len(index_1) <= MIDDLE or len(index_2) <= MIDDLE:
-            raise LibertyError(f"{path}: cell {cell} arc {related_pin}->{pin} cell_{edge} "
-                               f"has no index_1[{MIDDLE}] and index_2[{MIDDLE}]")
-        point = (index_1[MIDDLE], index_2[MIDDLE])
-        if got.setdefault("point", point) != point:
-            raise LibertyError(f"{path}: cell {cell} arc {related_pin}->{pin}: cell_rise and cell_fall "
-                               "have different middle points")
-        got[edge] = rows[MIDDLE][MIDDLE]
-    slew, load = got.pop("point")
-    return {**got, "slew": slew, "load": load}
+def check_library(path, corner_name, cells, char_dir="build/char", cells_dir="cells", limits=LIMITS):
+    """read_back of a library written by write_library with the same inputs."""
+    corner = corner_of(corner_name, limits)
+    read_back(path, [load_cell(c, corner, char_dir, cells_dir) for c in cells])
 
 
 # -- command line -------------------------------------------------------------
@@ -569,7 +452,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         path = write_library(args.corner, args.cell, args.char, args.out, args.cells, args.limits)
-    except (LibraryError, LibertyError, ValueError) as e:
+        check_library(path, args.corner, args.cell, args.char, args.cells, args.limits)
+    except ValueError as e:  # LibraryError, LibertyError, SizeTableError, MeasurementError
         print(f"nodomainleak.views.liberty: {e}", file=sys.stderr)
         return 1
     print(path)

@@ -8,75 +8,29 @@ Liberty file (`write(table, lib=PATH)`), a specify block gives each arc
 Liberty's middle grid point (index_1[2], index_2[2], the kit comparison
 point), read from the file; a missing cell, arc or table is an error.
 Without one, the model is functional only (nodomainleak.build's copy).
-truth_table evaluates the same expressions, with Verilog's precedence, for
-the build's comparison of a size table's function with its topology's
-(nodomainleak.topologies.check_function).
+The assign is the size table's function as nodomainleak.logic spells it
+for Verilog.
 """
 
 import argparse
-import itertools
-import re
 import sys
 from pathlib import Path
 
-TERM = r"!?\s*[A-Za-z_]\w*"
-
-
-def _check_syntax(function):
-    if not isinstance(function, str) or not re.fullmatch(rf"\s*{TERM}(\s*[&|^]\s*{TERM})*\s*", function):
-        raise ValueError(f"function '{function}' is not a plain and/or/xor of pins")
-
-
-def to_verilog_expr(function):
-    """The size table's function (A & !SLEEP) as a Verilog expression."""
-    _check_syntax(function)
-    return function.replace("!", "~")
-
-
-def _value(function, pins):
-    """The function's value for one assignment of pins (name -> 0/1), with
-    Verilog's precedence, as the model computes it: ! then & then ^ then |."""
-    def literal(text):
-        text = text.strip()
-        if text.startswith("!"):
-            return 1 - literal(text[1:])
-        return pins[text]
-
-    def xor(term):
-        v = 0
-        for part in term.split("^"):
-            v ^= min(literal(x) for x in part.split("&"))
-        return v
-
-    return max(xor(term) for term in function.split("|"))
-
-
-def truth_table(function, inputs):
-    """The function's output for each assignment of inputs (0/1, the first
-    input the most significant bit); a name that is not an input is an error."""
-    _check_syntax(function)
-    names = set(re.findall(r"[A-Za-z_]\w*", function))
-    unknown = sorted(names - set(inputs))
-    if unknown:
-        raise ValueError(f"function '{function}' names {', '.join(unknown)}, not among the inputs {inputs}")
-    return tuple(_value(function, dict(zip(inputs, bits)))
-                 for bits in itertools.product((0, 1), repeat=len(inputs)))
+from .. import libertyfile, logic
+from ..char import arcs as arcs_mod
+from . import liberty
 
 
 def specify(table, lib):
     """Header lines and specify lines of the arcs' middle-point delays in lib."""
-    # imported here: views.liberty and char.arcs import this module
-    from ..char import arcs as arcs_mod
-    from . import liberty
-
     name = table["name"]
     ins, out = table["pins"]["inputs"], table["pins"]["outputs"][0]
-    parsed = liberty.read(lib)
-    delays = [(arc, liberty.middle_delays(parsed, lib, name, arc.related_pin, arc.pin))
+    parsed = libertyfile.read(lib, [name])
+    delays = [(arc, libertyfile.middle_delays(parsed, lib, name, arc.related_pin, arc.pin))
               for arc in arcs_mod.arcs(table["function"], ins, out)]
     points = sorted({(d["slew"], d["load"]) for _, d in delays})
     head = [f"// Specify delays: cell_rise and cell_fall of {lib}",
-            f"// at its middle grid point (index_1[{liberty.MIDDLE}], index_2[{liberty.MIDDLE}]):"]
+            f"// at its middle grid point (index_1[{libertyfile.MIDDLE}], index_2[{libertyfile.MIDDLE}]):"]
     if len(points) == 1:
         head.append(f"// input slew {liberty.num(points[0][0])} ns and load {liberty.num(points[0][1])} pF.")
     else:
@@ -113,7 +67,7 @@ def write(table, lib=None):
         "".join(f"    input  wire {p},\n" for p in ins).rstrip("\n"),
         f"    output wire {outs[0]}",
         ");",
-        f"    assign {outs[0]} = {to_verilog_expr(table['function'])};",
+        f"    assign {outs[0]} = {logic.verilog_expr(table['function'])};",
         *body,
         "endmodule",
         "`default_nettype wire",
