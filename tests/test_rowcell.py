@@ -10,6 +10,7 @@ import dataclasses
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from nodomainleak import sizetable, topologies
@@ -220,12 +221,69 @@ def test_no_li1_has_no_access_point():
     assert rowcell.access_points([]) == []
 
 
+def li1_pieces(rects):
+    """The connected pieces of a net's li1 rects ((x0, y0), (x1, y1)) in nm, as
+    gdstk polygons: rects that overlap or share a length of edge merge; two
+    that meet at a corner only stay apart (li1 there is narrower than li.1)."""
+    return gdstk.boolean([gdstk.rectangle(*r) for r in rects], [], "or")
+
+
+def assert_one_piece(what, rects):
+    pieces = li1_pieces(rects)
+    boxes = sorted(tuple(map(tuple, p.bounding_box())) for p in pieces)
+    assert len(pieces) == 1, f"{what}'s li1 is in {len(pieces)} pieces: {boxes}"
+
+
+@pytest.mark.parametrize("rects", [
+    [((0, 0), (170, 500)), ((170, 0), (340, 500))],
+    [((0, 0), (170, 500)), ((0, 500), (170, 900))],
+    [((0, 0), (170, 500)), ((100, 300), (270, 900))],
+    [((0, 0), (170, 500)), ((170, 400), (340, 900)), ((340, 0), (510, 500))],
+], ids=["abut-in-x", "abut-in-y", "overlap", "three-in-a-chain"])
+def test_pieces_that_touch_are_one(rects):
+    assert_one_piece("net", rects)
+    assert_one_piece("net", rects[::-1])
+
+
+@pytest.mark.parametrize("rects", [
+    [((0, 0), (170, 500)), ((175, 0), (345, 500))],
+    [((0, 0), (170, 500)), ((0, 505), (170, 900))],
+    [((0, 0), (170, 500)), ((170, 500), (340, 900))],
+    [((0, -85), (2300, 85)), ((330, 215), (500, 545))],  # clamphi's VGND contact at x 330 as drawn without its reach to the rail
+], ids=["5nm-apart-in-x", "5nm-apart-in-y", "corner-only", "contact-short-of-the-rail"])
+def test_pieces_apart_are_not_one(rects):
+    for order in (rects, rects[::-1]):
+        with pytest.raises(AssertionError, match="net's li1 is in 2 pieces"):
+            assert_one_piece("net", order)
+
+
+def test_no_li1_is_no_piece():
+    with pytest.raises(AssertionError, match="net's li1 is in 0 pieces"):
+        assert_one_piece("net", [])
+
+
 # -- the real cells -----------------------------------------------------------
 
 @pytest.fixture(scope="module", params=CELLS)
 def real(request):
     t = real_table(request.param)
     return t, rowcell.generate(t)
+
+
+def test_the_real_cells_are_every_size_table():
+    assert sorted(CELLS) == sorted(p.stem for p in (ROOT / "cells").glob("*.toml"))
+
+
+@pytest.mark.parametrize("net", ["VGND", "VPWR"])
+def test_rail_li1_is_one_piece(real, net):
+    """A rail's li1 in the drawn layout, instances flattened: the rail and every
+    contact of the net's row (drawn down to VGND's rail, up to VPWR's) are one
+    piece, so no contact hangs off its rail."""
+    t, cell = real
+    rects = [xy.tolist() for layer, purpose, xy, n in export_gds.flatten(cell.dsn)
+             if layer == "li1" and purpose == "drawing" and n == net]
+    assert len(rects) >= 2, f"{t['name']} {net}: {rects}"  # the rail and one contact at least
+    assert_one_piece(f"{t['name']} {net}", rects)
 
 
 def test_li1_on_every_port_net(real):
