@@ -669,6 +669,84 @@ def test_worst_leakage_state_in_the_summary(order):
     assert f"| leakage, {worst_state}: 2.000 (**miss**) |" in line, line
 
 
+# targeted figures per cell and corner, counted by hand: area, four leakage
+# states and their mean, 2 arcs x 2 edges x (delay, transition) x 3 loads, 2 pins
+TARGETED = 1 + 4 + 1 + 24 + 2
+
+
+def like_the_kit(values):
+    """values with each of our figures equal to its kit cell's at every corner: every target met."""
+    out = dict(values)
+    for _, ours, kit, _ in kitcompare.PAIRS:
+        for o, k in zip(kitcompare.figures_of(ours), kitcompare.figures_of(kit)):
+            for corner in NAMES:
+                out[(o.name, corner)] = values[(k.name, corner)]
+    return out
+
+
+def summary_rows(text):
+    """{(cell, corner): {column heading: text}} of the summary table."""
+    lines = text.split("## Summary\n", 1)[1].split("\n## ", 1)[0].strip().splitlines()
+    cols = lambda line: [c.strip() for c in line.strip().strip("|").split("|")]
+    head = cols(lines[0])
+    assert head == ["cell", "corner", "met", "worst leakage state", "worst delay or transition", "worst pin"], head
+    return {tuple(r[:2]): dict(zip(head, r)) for r in map(cols, lines[2:])}
+
+
+def test_summary_of_figures_like_the_kits():
+    rows = summary_rows(kitcompare.render(like_the_kit(fixture_values()), AREAS, "x", NAMES))
+    assert len(rows) == 2 * len(NAMES)
+    for key, row in rows.items():
+        assert row["met"] == f"{TARGETED} of {TARGETED}", (key, row)
+
+
+ONE_MISS = [
+    # (cell, corner, {figure without its prefix: ours/kit's}, the table line that misses)
+    ("ndl__clamphi_1", TT, {"a_rise_c30_ps": 1.1001}, "A -> X delay, X rise, 30 fF"),
+    ("ndl__clamplo_1", SS, {"sleep_fall_tr_c2_ps": 1.1001}, "SLEEP -> X transition, X fall, 2 fF"),
+    ("ndl__clamphi_1", SS, {"sleep_pin_ff": 1.2001}, "SLEEP pin capacitance"),
+    # the other three states at half the kit's keep the mean of the states met
+    ("ndl__clamphi_1", TT, {"leak_a1s0_pw": 1.5001, "leak_a0s0_pw": 0.5, "leak_a0s1_pw": 0.5,
+                            "leak_a1s1_pw": 0.5}, "leakage, A = 1, SLEEP = 0"),
+    ("ndl__clamplo_1", TT, {"leak_a0s0_pw": 1.0004}, "leakage, mean of the states"),
+    ("ndl__clamplo_1", TT, {}, "area"),
+]
+
+
+@pytest.mark.parametrize("cell, corner, factors, words", ONE_MISS,
+                         ids=["delay", "transition", "pin", "leakage-state", "leakage-mean", "area"])
+def test_summary_counts_one_miss(cell, corner, factors, words):
+    """Every figure like the kit's but one, scaled just past its target: that
+    cell and corner meet one target fewer than they have; the others all."""
+    prefix, kit = next((o, k) for c, o, k, _ in kitcompare.PAIRS if c == cell)
+    values = like_the_kit(fixture_values())
+    for name, factor in factors.items():
+        values = scaled(values, prefix, kit, [name], factor, corner)
+    areas = dict(AREAS, ndl__clamplo_1=(1.0001 * 7.5072, 7.5072)) if words == "area" else AREAS
+    text = kitcompare.render(values, areas, "x", NAMES)
+    corners = NAMES if words == "area" else (corner,)  # the area is the same at every corner
+    for c in corners:
+        assert table_line(text, cell, c, words).endswith("| **miss** |"), table_line(text, cell, c, words)
+    for key, row in summary_rows(text).items():
+        want = TARGETED - 1 if key in {(cell, c) for c in corners} else TARGETED
+        assert row["met"] == f"{want} of {TARGETED}", \
+            f"{key[0]}, {key[1]}: the summary says {row['met']!r} met with {TARGETED - want} figure(s) " \
+            f"past their target, not '{want} of {TARGETED}'"
+
+
+@pytest.mark.parametrize("a, sleep", [(1.3, 1.1), (1.1, 1.3)], ids=["A-worse", "SLEEP-worse"])
+def test_worst_pin_in_the_summary(a, sleep):
+    """The worst pin column names the pin capacitance with the greater ratio,
+    with a delay and a leakage state worse than either pin in the same row."""
+    values = like_the_kit(fixture_values())
+    for name, factor in (("a_pin_ff", a), ("sleep_pin_ff", sleep), ("a_rise_c2_ps", 2.0), ("leak_a0s0_pw", 1.9)):
+        values = scaled(values, "hi", "kit1", [name], factor)
+    want = f"{'A' if a > sleep else 'SLEEP'} pin capacitance: 1.300 (**miss**)"
+    row = summary_rows(kitcompare.render(values, AREAS, "x", NAMES))[("ndl__clamphi_1", TT)]
+    assert row["worst delay or transition"].startswith("A -> X delay, X rise, 2 fF: 2.000"), row
+    assert row["worst pin"] == want, f"{TT} ndl__clamphi_1: the worst pin column reads {row['worst pin']!r}, not {want!r}"
+
+
 def test_a_missing_figure_fails():
     values = fixture_values()
     del values[("kit1_sleep_pin_ff", SS)]
