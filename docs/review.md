@@ -75,3 +75,16 @@ aadb1af, before the kit comparison bench's fault was added).
 | characteriser: the load's C V^2 kept in the rise energy | `char_energy_load_kept.patch` | `tests/test_char.py::test_energy_less_leakage_and_load` |
 | arcs: a negative unate output follows its input's edge | `arcs_negative_unate_edge_kept.patch` | `tests/test_char.py::test_nand3_arc_has_one_side_state_and_output_edges` |
 | iso_hold bench: clamphi's distance taken from VGND | `iso_hold_offrail_of_vpwr.patch` | signoff spec row `clamphi_a0_offrail` (`fails = "spec:clamphi_a0_offrail"`) |
+
+## Breaks of the characterisation and redraw review
+
+A review applied these breaks to a copy and every unit test stayed green.
+Each is now a patch under `tests/faults/` whose first lines say it is a
+deliberate test bug, and a `[[fault]]` of `signoff/nodomainleak.toml`: the
+named test passes on a clean copy and fails with the patch applied.
+
+| # | break | patch (tests/faults/) | test that fails |
+|---|---|---|---|
+| 1 | the n row's VGND contacts' li1 stops short of VGND's rail (`if rail and side == 'p':`): VGND's li1 in three pieces | `rowcell_n_rail_contacts_off_the_rail.patch` | `tests/test_rowcell.py::test_rail_li1_is_one_piece` (each real cell, VGND and VPWR; the helper: rects 5 nm apart are two pieces, abutting ones one) |
+| 2 | the kit comparison's summary counts every targeted figure as met | `kit_summary_every_target_met.patch` | `tests/test_kit_comparison.py::test_summary_counts_one_miss` (one figure of each kind just past its target: 31 of 32) |
+| 3 | the summary's worst pin column names the worst delay or transition | `kit_summary_pin_column_timing.patch` | `tests/test_kit_comparison.py::test_worst_pin_in_the_summary` (the worse of A and SLEEP, in either order) |
