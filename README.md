@@ -33,14 +33,14 @@ is listed in `signoff/pending`.
     make          # builds every cell and view under build/, then runs the sign-off
     make test     # unit tests, then the sign-off
     make char     # characterises every cell at every locked corner (build/char/CORNER/CELL.json)
-    make lib      # Liberty from those measurements alone (build/lib/), in seconds
+    make lib      # Liberty from those measurements alone (build/lib/), in seconds, read back and held to them
     make verilog  # Verilog models with specify delays from the tt Liberty (build/verilog/)
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
     make reports  # reports/area.md, refpoint.md and kit_comparison.md from the sign-off's run folder
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
-gdstk, numpy, and PyYAML and matplotlib, which laygo2 imports without
-declaring them).  Writers write only under `build/`; `make views` is the only
+gdstk, numpy, liberty-parser, and PyYAML and matplotlib, which laygo2
+imports without declaring them).  Writers write only under `build/`; `make views` is the only
 command that refreshes the committed views, so the sign-off's `rebuilt` check
 compares each committed view with a fresh build.  A report refuses a run
 whose input files changed since (the hashes in its report.json) and names
@@ -74,7 +74,9 @@ design; only the writing of GDS is the project's.
 `make char` simulates each cell at each locked corner on the netlist that
 `signoff extract` writes (the one signoff's `arcs` check simulates again),
 one ngspice process per cell and corner; `make lib` turns the measurements
-into Liberty in seconds, so a change to the writer reruns no simulation.
+into Liberty in seconds, so a change to the writer reruns no simulation,
+then reads the file back with liberty-parser and refuses it unless every
+arc table and leakage figure is the measurement's.
 Tables are 5 x 5 over the kit's nearest cell's slew and load range at that
 corner, with the kit's middle point at the middle.  Delays at 50%, slews
 20-80%, internal energy from the supplies less leakage and the load's
@@ -87,8 +89,10 @@ Definitions and "What signoff's arcs check judged".
 
     src/nodomainleak/tech/     layers, the rules the generators use with their names, row template, laygo2 templates and grids
     src/nodomainleak/layout/   row-cell generator, gdstk exporter, LEF writer
+    src/nodomainleak/logic.py  cell functions: expressions, truth tables, their Verilog and Liberty spellings
+    src/nodomainleak/libertyfile.py  every Liberty read, with liberty-parser (the kit's: only the cells needed)
     src/nodomainleak/views/    schematic, Verilog and Liberty writers, committed-view refresh
-    src/nodomainleak/char/     ngspice runner, characteriser (arcs, grids, deck, measurements), kit Liberty reader
+    src/nodomainleak/char/     ngspice runner, characteriser (arcs, grids, deck, measurements), the kit's Liberty files
     src/nodomainleak/report/   report writers
     cells/    size tables and generated schematics
     lef/ lib/ verilog/   committed views

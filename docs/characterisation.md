@@ -10,7 +10,7 @@ architecture section 6; the design review's rows R3, R5, R6 and R7 shaped it.
 |---|---|---|---|
 | extraction | `make extract` (`signoff extract signoff/nodomainleak.toml CELL`) | `build/extracted/CELL.spice` | the GDS and schematic |
 | simulation | `make char` (`python -m nodomainleak.char.simulate CELL ...`) | `build/char/CORNER/CELL.json`, the deck and log in `build/char/CORNER/CELL.run/` | the extracted netlist, the size table, the kit's Liberty (for the grid) |
-| Liberty | `make lib` (`python -m nodomainleak.views.liberty --corner CORNER CELL ...`) | `build/lib/nodomainleak__CORNER.lib` | the measurement files and size tables only |
+| Liberty | `make lib` (`python -m nodomainleak.views.liberty --corner CORNER CELL ...`), then the file read back with liberty-parser: every arc table, leakage state and mean must be the measurement's | `build/lib/nodomainleak__CORNER.lib` | the measurement files and size tables only |
 | Verilog | `make verilog` (`python -m nodomainleak.views.verilog --lib build/lib/nodomainleak__tt_025C_1v80.lib CELL`) | `build/verilog/CELL.v` | the tt Liberty |
 | committed views | `make views` | `lib/`, `verilog/` (and `cells/*.spice`, `lef/`) | `build/` |
 
@@ -32,8 +32,9 @@ written for that cell and corner.
 kit's nearest cell's delay table at the same corner (the corners are named
 as the kit's Liberty files) and keeps that table's middle point, the kit
 comparison point, at its own middle; the two points between are geometric
-means.  `nodomainleak.char.grid`; the values, as written by `make char` at
-commit aadb1af:
+means.  `nodomainleak.char.grid`, which reads the kit cell's table with
+liberty-parser (`nodomainleak.libertyfile`, only that cell's group cut from
+the kit's file); the values, as written by `make char` at commit aadb1af:
 
 | cell | corner | slews, ns (20-80%) | loads, pF |
 |---|---|---|---|

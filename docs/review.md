@@ -36,7 +36,7 @@ these stayed green then.  Each break, or one like it, is now a patch under
 bug.  `signoff run signoff/nodomainleak.toml` plants every one of them as a
 `[[fault]]` in a copy of the project: the named test must pass on the clean
 copy, then fail with the patch applied, printing the text named in the
-configuration.  The same check runs in CI (`faults`, 18 items).
+configuration.  The same check runs in CI (`faults`, one item for each `[[fault]]`).
 
 | # | break | patch (tests/faults/) | test that fails |
 |---|---|---|---|
@@ -88,3 +88,5 @@ named test passes on a clean copy and fails with the patch applied.
 | 1 | the n row's VGND contacts' li1 stops short of VGND's rail (`if rail and side == 'p':`): VGND's li1 in three pieces | `rowcell_n_rail_contacts_off_the_rail.patch` | `tests/test_rowcell.py::test_rail_li1_is_one_piece` (each real cell, VGND and VPWR; the helper: rects 5 nm apart are two pieces, abutting ones one) |
 | 2 | the kit comparison's summary counts every targeted figure as met | `kit_summary_every_target_met.patch` | `tests/test_kit_comparison.py::test_summary_counts_one_miss` (one figure of each kind just past its target: 31 of 32) |
 | 3 | the summary's worst pin column names the worst delay or transition | `kit_summary_pin_column_timing.patch` | `tests/test_kit_comparison.py::test_worst_pin_in_the_summary` (the worse of A and SLEEP, in either order) |
+| 4 | (new guard) a module of char/ imports views/ again: the circle char/arcs, views/verilog, views/liberty is back | `char_imports_views.patch` | `tests/test_imports.py::test_char_imports_nothing_from_views` (the import graph from the sources' import statements; `test_no_import_cycle` and a made-up cycle found in either order) |
+| 5 | (new guard) `make lib`'s read-back compares the indexes but not the values | `lib_read_back_values_unchecked.patch` | `tests/test_liberty.py::test_read_back_finds_a_changed_table_value` (one value of a written library changed in its seventh digit) |
