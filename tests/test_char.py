@@ -11,6 +11,7 @@ number in a named table cell.
 import copy
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -275,3 +276,98 @@ def test_load_of_no_file_or_no_json(tmp_path):
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(measurements.MeasurementError, match="not JSON"):
         measurements.load(tmp_path / "bad.json")
+
+
+# -- VPB in the leakage --------------------------------------------------------
+
+# per state (A, SLEEP) in the order of arcs.states: VPWR and VPB currents, pA
+# (unequal, and VPB's share unlike at each state, as at ss_100C_1v60 where
+# VPB carries 25-70% of a state's leakage)
+SUPPLY_PA = {"!A&!SLEEP": (1.0, 0.5), "!A&SLEEP": (2.0, 3.0), "A&!SLEEP": (3.0, 0.25), "A&SLEEP": (4.0, 6.0)}
+LEAK_NW = {  # vdd x (I_vpwr + I_vpb), by hand: 1.8 V x pA = 1e-3 nW
+    "!A&!SLEEP": 1.8 * 1.5e-3,    # 0.0027
+    "!A&SLEEP": 1.8 * 5.0e-3,     # 0.009
+    "A&!SLEEP": 1.8 * 3.25e-3,    # 0.00585
+    "A&SLEEP": 1.8 * 10.0e-3,     # 0.018
+}
+
+
+def test_leakage_sums_vpwr_and_vpb(clamplo):
+    t, runs, states, _ = clamplo
+    figs = made_figures(runs, states)
+    for k, state in enumerate(states):
+        vpwr, vpb = SUPPLY_PA[arcs.when(state)]
+        figs[f"s{k}_i_vpwr"], figs[f"s{k}_i_vpb"] = -vpwr * 1e-12, -vpb * 1e-12
+    data = assemble(t, runs, states, figs)
+    got = {arcs.when(e["state"]): e["value"] for e in data["leakage"]}
+    wrong = [f"{w}: {got[w]:.6g} nW, vdd x (I_vpwr + I_vpb) is {LEAK_NW[w]:.6g} nW "
+             f"(vdd x I_vpwr alone {VDD * SUPPLY_PA[w][0] * 1e-3:.6g})"
+             for w in LEAK_NW if got[w] != pytest.approx(LEAK_NW[w], rel=1e-9)]
+    assert not wrong, "leakage is not the sum over VPWR and VPB:\n" + "\n".join(wrong)
+
+
+# -- garbled fields and limits of the measurement file -------------------------
+
+def loaded(tmp_path, data):
+    """measurements.load of data written to a file; the file's path."""
+    path = tmp_path / "ndl__clamplo_1.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def _set(data, field, value):
+    *parents, last = field.split(".")
+    for name in parents:
+        data = data[int(name)] if name.isdigit() else data[name]
+    data[int(last) if last.isdigit() else last] = value
+
+
+FIELDS = ["corner.temp", "corner.vdd", "thresholds_pct.delay", "thresholds_pct.slew_low",
+          "thresholds_pct.slew_high", "pin_capacitance.A.rise", "pin_capacitance.SLEEP.fall",
+          "leakage.2.value"]
+
+
+@pytest.mark.parametrize("value", [None, "1.8"], ids=["null", "string"])
+@pytest.mark.parametrize("field", FIELDS)
+def test_garbled_field_names_file_and_field(tmp_path, good, field, value):
+    _set(good, field, value)
+    path = loaded(tmp_path, good)
+    with pytest.raises(measurements.MeasurementError) as e:
+        measurements.load(path)
+    msg, named = str(e.value), re.sub(r"\.(\d+)\.", r"[\1].", field)  # leakage.2.value -> leakage[2].value
+    assert str(path) in msg and f": {named}: " in msg, f"{field} = {value!r}: the error does not name the file and field: {msg}"
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_negative_delay_or_transition_fails(tmp_path, good, table):
+    good["arcs"]["A->X"][table][4][0] = 0.0
+    measurements.load(loaded(tmp_path, good))
+    good["arcs"]["A->X"][table][4][0] = -1e-6
+    with pytest.raises(measurements.MeasurementError, match=rf"arcs\.A->X\.{table}\[4\]\[0\]: -1e-06 is negative"):
+        measurements.load(loaded(tmp_path, good))
+
+
+def test_negative_energy_is_kept(tmp_path, good):
+    for table in ("rise_energy", "fall_energy"):
+        good["arcs"]["SLEEP->X"][table][0][0] = -1e-6
+    good["input_energy"]["A"]["fall"][0] = -1e-6
+    data = measurements.load(loaded(tmp_path, good))
+    assert data["arcs"]["SLEEP->X"]["rise_energy"][0][0] == -1e-6
+
+
+def test_negative_leakage_fails(tmp_path, good):
+    good["leakage"][1]["value"] = 0
+    measurements.load(loaded(tmp_path, good))
+    good["leakage"][1]["value"] = -1e-9
+    path = loaded(tmp_path, good)
+    with pytest.raises(measurements.MeasurementError, match=r"leakage\[1\]\.value: -1e-09 is negative"):
+        measurements.load(path)
+
+
+@pytest.mark.parametrize("supply", ["VPWR", "VPB"])
+def test_powered_supply_at_0v_fails(tmp_path, good, supply):
+    good["supplies"][supply] = 0
+    path = loaded(tmp_path, good)
+    with pytest.raises(measurements.MeasurementError) as e:
+        measurements.load(path)
+    assert str(path) in str(e.value) and f"supplies.{supply}: 0 is not positive" in str(e.value), str(e.value)

@@ -4,7 +4,9 @@
 nothing else, so a change to the Liberty writer reruns no simulation
 (design review R6).  `load` checks every field and fails with the file and
 the field named: a missing arc, table, state or corner and a value that is
-not a finite number are errors, never a zero.
+not a finite number are errors, never a zero.  So are a negative delay,
+transition or leakage and a VPWR or VPB at 0 V (the characteriser leaves a
+supply at 0 V out of the leakage and energy sums); energies may be negative.
 
 Units: ns, pF, pJ (energy of one edge), nW.  A table is a list of rows, one
 row per input slew (slew_ns, Liberty's index_1), one column per output load
@@ -45,6 +47,9 @@ from . import arcs as arcs_mod
 FORMAT = "nodomainleak-char-1"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 GRID_POINTS = 5
+NONNEGATIVE = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")  # tables; energies may be < 0
+POWERED = ("VPWR", "VPB")  # supplies that must be above 0 V
+_KINDS = {(int, float): "number", dict: "JSON object", list: "list", str: "string"}
 
 
 class MeasurementError(ValueError):
@@ -55,11 +60,13 @@ def _err(path, where, what):
     raise MeasurementError(f"{path}: {where}: {what}")
 
 
-def _number(path, where, value, positive=False):
+def _number(path, where, value, positive=False, nonnegative=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         _err(path, where, f"{value!r} is not a finite number")
     if positive and value <= 0:
         _err(path, where, f"{value!r} is not positive")
+    if nonnegative and value < 0:
+        _err(path, where, f"{value!r} is negative")
     return float(value)
 
 
@@ -68,7 +75,7 @@ def _field(path, data, name, kind, where=""):
         _err(path, f"{where}{name}", "missing")
     value = data[name]
     if not isinstance(value, kind):
-        _err(path, f"{where}{name}", f"{value!r} is not a {kind.__name__}")
+        _err(path, f"{where}{name}", f"{value!r} is not a {_KINDS.get(kind) or kind.__name__}")
     return value
 
 
@@ -82,14 +89,14 @@ def _axis(path, data, name):
     return values
 
 
-def _table(path, where, table):
+def _table(path, where, table, nonnegative=False):
     if not isinstance(table, list) or len(table) != GRID_POINTS:
         _err(path, where, f"not {GRID_POINTS} rows")
     rows = []
     for i, row in enumerate(table):
         if not isinstance(row, list) or len(row) != GRID_POINTS:
             _err(path, f"{where}[{i}]", f"not {GRID_POINTS} values")
-        rows.append([_number(path, f"{where}[{i}][{j}]", v) for j, v in enumerate(row)])
+        rows.append([_number(path, f"{where}[{i}][{j}]", v, nonnegative=nonnegative) for j, v in enumerate(row)])
     return rows
 
 
@@ -113,7 +120,7 @@ def validate(data, path="<measurements>"):
     function = _field(path, data, "function", str)
     supplies = _field(path, data, "supplies", dict)
     for name, volts in supplies.items():
-        _number(path, f"supplies.{name}", volts)
+        _number(path, f"supplies.{name}", volts, positive=name in POWERED)
     thresholds = _field(path, data, "thresholds_pct", dict)
     for name in ("delay", "slew_low", "slew_high"):
         _number(path, f"thresholds_pct.{name}", _field(path, thresholds, name, (int, float), "thresholds_pct."))
@@ -134,7 +141,8 @@ def validate(data, path="<measurements>"):
             if _field(path, entry, name, str, f"arcs.{key}.") != value:
                 _err(path, f"arcs.{key}.{name}", f"{entry[name]!r}, the function gives {value!r}")
         for table in TABLES:
-            entry[table] = _table(path, f"arcs.{key}.{table}", _field(path, entry, table, list, f"arcs.{key}."))
+            entry[table] = _table(path, f"arcs.{key}.{table}", _field(path, entry, table, list, f"arcs.{key}."),
+                                  nonnegative=table in NONNEGATIVE)
     extra = sorted(set(measured) - {a.key() for a in expected})
     if extra:
         _err(path, "arcs", f"{extra} are no arcs of {output} = {function}")
@@ -166,7 +174,8 @@ def validate(data, path="<measurements>"):
         state = _field(path, entry, "state", dict, f"leakage[{i}].")
         if sorted(state) != sorted(inputs) or any(v not in (0, 1) or isinstance(v, bool) for v in state.values()):
             _err(path, f"leakage[{i}].state", f"{state} is not a 0/1 state of {inputs}")
-        _number(path, f"leakage[{i}].value", _field(path, entry, "value", (int, float), f"leakage[{i}]."))
+        _number(path, f"leakage[{i}].value", _field(path, entry, "value", (int, float), f"leakage[{i}]."),
+                nonnegative=True)
         seen.append(tuple(state[p] for p in inputs))
     wanted = [tuple(s[p] for p in inputs) for s in arcs_mod.states(inputs)]
     missing = [arcs_mod.when(dict(zip(inputs, s))) for s in wanted if s not in seen]
