@@ -4,6 +4,7 @@ formulas of its make_cases.py).  Each table, edge, arc and axis has its own
 numbers, so a swapped edge, a transposed table or swapped capacitances show.
 OpenSTA and Yosys reading the file are signoff's liberty check, not these."""
 
+import hashlib
 import json
 import math
 import re
@@ -33,7 +34,10 @@ TABLES = {  # Liberty table -> (group, measurement table)
 
 
 def write(tmp_path, char_dir=CASES, corner=TT, cells=CELLS):
-    return liberty.write_library(corner, cells, char_dir, tmp_path / "lib", CELLS_DIR, LIMITS)
+    # the cases were measured on no netlist: the netlist check is made by
+    # the tests under "the measured netlist" below
+    return liberty.write_library(corner, cells, char_dir, tmp_path / "lib", CELLS_DIR, LIMITS,
+                                 check_netlists=False)
 
 
 def edited_cases(tmp_path, cell, edit):
@@ -143,16 +147,75 @@ def test_failed_write_leaves_no_temporary_file(tmp_path, monkeypatch):
     assert list((tmp_path / "lib").iterdir()) == []
 
 
+def with_netlists(tmp_path, cells=CELLS):
+    """A project root under tmp_path with build/extracted/CELL.spice of each
+    case cell and a copy of the tt cases naming them (path and sha256)."""
+    root = tmp_path / "root"
+    (root / "build/extracted").mkdir(parents=True)
+    char = root / "build/char"
+    shutil.copytree(CASES / TT, char / TT)
+    for cell in cells:
+        netlist = root / "build/extracted" / f"{cell}.spice"
+        netlist.write_text(f"* made-up netlist of the test case {cell}\n.subckt {cell} A SLEEP VGND VNB VPB VPWR X\n.ends\n")
+        path = char / TT / f"{cell}.json"
+        data = json.loads(path.read_text())
+        data["netlist"] = {"path": f"build/extracted/{cell}.spice",
+                           "sha256": hashlib.sha256(netlist.read_bytes()).hexdigest()}
+        path.write_text(json.dumps(data, indent=1))
+    return root, char
+
+
 def test_cli_exit_status_and_message(tmp_path, capsys):
-    argv = ["--corner", "ss_100C_1v60", "--char", str(CASES), "--cells", str(CELLS_DIR),
-            "--limits", str(LIMITS), "--out", str(tmp_path), *CELLS]
+    root, char = with_netlists(tmp_path)
+    out = tmp_path / "lib"
+    out.mkdir()
+    argv = ["--corner", "ss_100C_1v60", "--char", str(char), "--cells", str(CELLS_DIR),
+            "--limits", str(LIMITS), "--out", str(out), "--root", str(root), *CELLS]
     assert liberty.main(argv) == 1
     err = capsys.readouterr().err
     assert "ndl__charlo_1 at corner ss_100C_1v60" in err and "no such measurement file" in err, err
-    assert list(tmp_path.iterdir()) == []
+    assert list(out.iterdir()) == []
     argv[1] = TT
     assert liberty.main(argv) == 0
-    assert (tmp_path / f"nodomainleak__{TT}.lib").is_file()
+    assert (out / f"nodomainleak__{TT}.lib").is_file()
+
+
+# -- the measured netlist -----------------------------------------------------
+
+def test_cli_checks_the_netlist_by_default(tmp_path, capsys, monkeypatch):
+    """make lib's command line, run from a folder without the cases'
+    netlists, refuses them (no option turns the check off)."""
+    monkeypatch.chdir(tmp_path)
+    argv = ["--corner", TT, "--char", str(CASES), "--cells", str(CELLS_DIR),
+            "--limits", str(LIMITS), "--out", str(tmp_path / "lib"), *CELLS]
+    assert liberty.main(argv) == 1, "make lib wrote a library from files whose netlist does not exist"
+    err = capsys.readouterr().err
+    for part in ("ndl__charlo_1 at corner tt_025C_1v80", str(CASES / TT / "ndl__charlo_1.json"),
+                 "netlist.path", "no such netlist"):
+        assert part in err, f"the refusal does not name {part!r}: {err}"
+    assert not (tmp_path / "lib").exists() or list((tmp_path / "lib").iterdir()) == []
+
+
+def test_missing_netlist_fails_by_default(tmp_path):
+    with pytest.raises(liberty.LibraryError, match="no such netlist") as e:
+        liberty.write_library(TT, CELLS, CASES, tmp_path / "lib", CELLS_DIR, LIMITS, root=tmp_path)
+    assert str(CASES / TT / "ndl__charlo_1.json") in str(e.value) and "netlist.path" in str(e.value)
+    assert not (tmp_path / "lib").exists() or list((tmp_path / "lib").iterdir()) == []
+
+
+def test_changed_netlist_fails(tmp_path):
+    root, char = with_netlists(tmp_path)
+    good = liberty.write_library(TT, CELLS, char, tmp_path / "lib", CELLS_DIR, LIMITS, root=root)
+    assert good.is_file()
+    netlist = root / "build/extracted/ndl__charhi_1.spice"
+    netlist.write_text(netlist.read_text().replace("A SLEEP", "A  SLEEP"))  # one byte more
+    with pytest.raises(liberty.LibraryError) as e:
+        liberty.write_library(TT, CELLS, char, tmp_path / "lib2", CELLS_DIR, LIMITS, root=root)
+    msg = str(e.value)
+    for part in ("ndl__charhi_1 at corner tt_025C_1v80", str(char / TT / "ndl__charhi_1.json"),
+                 "netlist.sha256", "measured on another netlist"):
+        assert part in msg, f"a measurement of a changed netlist was not refused naming {part!r}: {msg}"
+    assert not (tmp_path / "lib2").exists() or list((tmp_path / "lib2").iterdir()) == []
 
 
 # -- the mapping --------------------------------------------------------------

@@ -27,7 +27,8 @@ HAND = {
 @pytest.fixture(scope="module")
 def lib(tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
-    return liberty.write_library(TT, list(HAND), CASES, out, CELLS_DIR, LIMITS)
+    return liberty.write_library(TT, list(HAND), CASES, out, CELLS_DIR, LIMITS,
+                                 check_netlists=False)  # made-up cases: no netlist
 
 
 def table(cell):
@@ -74,7 +75,8 @@ def test_without_a_liberty_no_specify():
 
 
 def test_liberty_without_the_cell_fails(tmp_path):
-    only_hi = liberty.write_library(TT, ["ndl__charhi_1"], CASES, tmp_path, CELLS_DIR, LIMITS)
+    only_hi = liberty.write_library(TT, ["ndl__charhi_1"], CASES, tmp_path, CELLS_DIR, LIMITS,
+                                    check_netlists=False)  # made-up cases: no netlist
     with pytest.raises(LibertyError, match=f"{re.escape(str(only_hi))}: no cell ndl__charlo_1"):
         verilog.write(table("ndl__charlo_1"), lib=only_hi)
 

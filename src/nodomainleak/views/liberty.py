@@ -1,9 +1,9 @@
 """Liberty view of the library at one corner, from the measurement files.
 
-    python -m nodomainleak.views.liberty --corner CORNER [--char build/char] [--out build/lib] CELL...
+    python -m nodomainleak.views.liberty --corner CORNER [--char build/char] [--out build/lib] [--root .] CELL...
 
-reads build/char/CORNER/CELL.json (nodomainleak.char.measurements) and
-cells/CELL.toml, and writes build/lib/nodomainleak__CORNER.lib.  No
+reads build/char/CORNER/CELL.json (nodomainleak.char.measurements),
+cells/CELL.toml and the netlist each file names (for its sha256), and writes build/lib/nodomainleak__CORNER.lib.  No
 simulation: the characteriser's numbers go in as they are, in its units
 (ns, pF, pJ, nW), which are the library's; tables keep the measurement
 file's orientation, a row per input slew (index_1), a column per load
@@ -22,7 +22,10 @@ Rules of the mapping:
   edge, any arc, any slew) reaches 1.5 ns, linear in load between grid
   points, or the last grid load if none exceeds 1.5 ns there;
 - a cell whose inputs include SLEEP is an isolation cell: SLEEP is its
-  enable pin, every other input a data pin.
+  enable pin, every other input a data pin;
+- each file's netlist (netlist.path, relative to the project root) must
+  exist and have the file's netlist.sha256: a measurement file older than
+  its extracted netlist is refused, not written.
 
 `read` parses a Liberty file (this one's or the kit's) into groups, and
 `middle_delays` gives one arc's cell_rise and cell_fall at the middle grid
@@ -30,6 +33,7 @@ point for the Verilog model's specify block.
 """
 
 import argparse
+import hashlib
 import os
 import re
 import sys
@@ -129,9 +133,24 @@ def _check_cell(data, table, path, corner):
         refuse(f"no pg_type is known for the supplies {unknown}")
 
 
-def load_cell(cell, corner, char_dir="build/char", cells_dir="cells"):
+def check_netlist(data, path, cell, corner, root):
+    """The netlist the file was measured on is, byte for byte, the one at its
+    netlist.path under root now (sha256)."""
+    given = data["netlist"]
+    netlist = Path(root) / given["path"]
+    where = f"{cell} at corner {corner}: {path}: netlist.path {given['path']}"
+    if not netlist.is_file():
+        raise LibraryError(f"{where}: no such netlist ({netlist}); run make extract, then make char")
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
+    if digest != given["sha256"]:
+        raise LibraryError(f"{where}: the netlist's sha256 is {digest} now, the file's netlist.sha256 "
+                           f"{given['sha256']}: measured on another netlist; run make char")
+
+
+def load_cell(cell, corner, char_dir="build/char", cells_dir="cells", *, check_netlists=True, root="."):
     """The cell's size table and its measurement file at `corner` (a limits
-    [[corner]] table), both checked."""
+    [[corner]] table), both checked, and the file's netlist compared with
+    the one under root unless check_netlists is False (made-up files)."""
     name = corner["name"]
     try:
         table = sizetable.load(Path(cells_dir) / f"{cell}.toml")
@@ -144,6 +163,8 @@ def load_cell(cell, corner, char_dir="build/char", cells_dir="cells"):
         raise LibraryError(f"{cell} at corner {name}: {e}") from None
     _check_corner(data, corner, path, cell)
     _check_cell(data, table, path, name)
+    if check_netlists:
+        check_netlist(data, path, cell, name, root)
     return table, data
 
 
@@ -380,14 +401,17 @@ def _check_thresholds(cells, corner):
 
 
 def write_library(corner_name, cells, char_dir="build/char", out_dir="build/lib",
-                  cells_dir="cells", limits=LIMITS):
-    """Write out_dir/nodomainleak__CORNER.lib; on any error no file is left."""
+                  cells_dir="cells", limits=LIMITS, *, check_netlists=True, root="."):
+    """Write out_dir/nodomainleak__CORNER.lib; on any error no file is left.
+    root: the folder the files' netlist paths are relative to (the project
+    root, where make runs); check_netlists=False only for made-up files."""
     if not cells:
         raise LibraryError("no cell named")
     if len(set(cells)) != len(cells):
         raise LibraryError(f"a cell is named twice: {cells}")
     corner = corner_of(corner_name, limits)
-    loaded = [load_cell(c, corner, char_dir, cells_dir) for c in cells]
+    loaded = [load_cell(c, corner, char_dir, cells_dir, check_netlists=check_netlists, root=root)
+              for c in cells]
     _check_thresholds(loaded, corner)
     text = library_text(corner, loaded, char_dir)
     out = Path(out_dir)
@@ -565,10 +589,12 @@ def main(argv=None):
     ap.add_argument("--out", default="build/lib")
     ap.add_argument("--cells", default="cells", help="folder of the size tables")
     ap.add_argument("--limits", default=LIMITS)
+    ap.add_argument("--root", default=".", help="the folder the files' netlist paths are relative to")
     ap.add_argument("cell", nargs="+")
     args = ap.parse_args(argv)
     try:
-        path = write_library(args.corner, args.cell, args.char, args.out, args.cells, args.limits)
+        path = write_library(args.corner, args.cell, args.char, args.out, args.cells, args.limits,
+                             root=args.root)
     except (LibraryError, LibertyError, ValueError) as e:
         print(f"nodomainleak.views.liberty: {e}", file=sys.stderr)
         return 1

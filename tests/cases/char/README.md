@@ -18,4 +18,13 @@ There is no `ss_100C_1v60/` on purpose: a corner without files.
 | ndl__charlo_1 | 00: 0.25, 01: 1.5, 10: 3.25, 11: 11 | 4 | 0.324, 0.382 | 0.524, 0.582 |
 | ndl__charhi_1 | 00: 2, 01: 3, 10: 5, 11: 10 | 5 | 0.374, 0.432 | 0.574, 0.632 |
 
+Their netlist.path names no netlist, so the writer's tests pass
+`check_netlists=False`; the netlist check runs on copies that name a
+netlist written by the test (tests/test_liberty.py, "the measured netlist").
+
 Used by tests/test_liberty.py and tests/test_verilog_specify.py.
+
+`clamplo_a_x_ss_largest.sp` is a plain ngspice deck, not a measurement file:
+ndl__clamplo_1 A->X at ss_100C_1v60, slew 5 ns, load 0.363169 pF, the
+second simulation that tests/test_char_deck.py compares with the
+characteriser's deck at that point.
