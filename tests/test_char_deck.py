@@ -1,0 +1,204 @@
+"""The characteriser's deck by its numbers, and one table point against a
+second, plain simulation.
+
+The deck's numbers: each run's PULSE on the related pin ramps in slew / 0.6
+(the slew is 20-80% of a straight ramp), `alter CLOAD` is the load in pF
+times 1e-12, and the transient is long enough for both edges to settle at a
+step of 10 ps at most.  The grid is (slews, loads), as the kit's Liberty
+index_1 and index_2.
+
+The second simulation: ndl__clamplo_1 A->X at ss_100C_1v60, the largest slew
+(5 ns) and load (0.363169 pF), where a wrong ramp or load shows most (a ramp
+of the slew itself gives a cell_fall of 3.169 ns, not 3.679 ns).  The
+characteriser's own deck for that one run and the plain deck
+tests/cases/char/clamplo_a_x_ss_largest.sp both run on the schematic
+netlist cells/ndl__clamplo_1.spice, one ngspice run each; the four figures
+must agree within 2%.
+"""
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nodomainleak import sizetable
+from nodomainleak.char import arcs, deck, grid, ngspice, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "ndl__clamplo_1"
+SS = "ss_100C_1v60"
+PLAIN = ROOT / "tests/cases/char/clamplo_a_x_ss_largest.sp"
+KIT_CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MAX_STEP = 10e-12  # s, the deck's coarsest tran step
+MAX_POINTS = 20000  # tran points of one run
+
+
+def corner():
+    return simulate.corners(ROOT)[SS]
+
+
+def clamplo_deck(slews, loads):
+    """(runs, deck text) of every run of ndl__clamplo_1 at ss on a grid."""
+    t = sizetable.load(ROOT / "cells" / f"{CELL}.toml")
+    c = corner()
+    runs = simulate.plan(t, slews, loads)
+    text = deck.write(CELL, ROOT / "cells" / f"{CELL}.spice", {"inputs": t["pins"]["inputs"], "output": "X"},
+                      simulate.supplies(t, c["vdd"]), (c["process"], c["temp"]), runs,
+                      arcs.states(t["pins"]["inputs"]), c["vdd"])
+    return runs, text
+
+
+def transients(text):
+    """Per `tran` of a deck, in order: {"pulse": {pin: [v1 v2 td tr tf pw per]},
+    "cload": F, "step": s, "stop": s}."""
+    found, current = [], {"pulse": {}}
+    for line in text.splitlines():
+        pulse = re.fullmatch(r"alter @VIN_(\w+)\[pulse\] = \[(.*)\]", line)
+        if pulse:
+            current["pulse"][pulse[1]] = [float(v) for v in pulse[2].split()]
+        elif line.startswith("alter CLOAD "):
+            current["cload"] = float(line.split()[2])
+        elif line.startswith("tran "):
+            words = line.split()
+            current["step"], current["stop"] = float(words[1]), float(words[2])
+            found.append(current)
+            current = {"pulse": {}}
+    return found
+
+
+@pytest.fixture(scope="module")
+def ss_deck():
+    slews, loads = grid.grid(CELL, SS)
+    runs, text = clamplo_deck(slews, loads)
+    found = transients(text)
+    assert len(found) == len(runs), f"{len(found)} tran in the deck for {len(runs)} runs"
+    return runs, found
+
+
+# -- the deck's numbers ----------------------------------------------------------
+
+def test_deck_ramp_is_the_slew_over_0p6(ss_deck):
+    runs, found = ss_deck
+    wrong = []
+    for run, tran in zip(runs, found):
+        v1, v2, td, tr, tf, pw, per = tran["pulse"][run.pin]
+        want = run.slew_ns * 1e-9 / 0.6
+        if tr != pytest.approx(want, rel=1e-9) or tf != pytest.approx(want, rel=1e-9):
+            wrong.append(f"{run.name} {run.pin} at slew {run.slew_ns:.6g} ns: PULSE rise {tr:.6g} s, "
+                         f"fall {tf:.6g} s; slew / 0.6 is {want:.6g} s")
+        if (v1, v2) != (0.0, corner()["vdd"]) or td <= 0:
+            wrong.append(f"{run.name} {run.pin}: PULSE from {v1:g} V to {v2:g} V at {td:g} s")
+    assert not wrong, "the related pin's ramp is not slew / 0.6:\n" + "\n".join(wrong[:6])
+
+
+def test_deck_side_inputs_are_held(ss_deck):
+    runs, found = ss_deck
+    vdd = corner()["vdd"]
+    for run, tran in zip(runs, found):
+        for pin, bit in run.side.items():
+            v1, v2 = tran["pulse"][pin][:2]
+            assert v1 == v2 == (vdd if bit else 0.0), f"{run.name}: side input {pin} = {bit} is {v1} to {v2} V"
+
+
+def test_deck_load_is_pf(ss_deck):
+    runs, found = ss_deck
+    wrong = [f"{run.name} at load {run.load_pf:.6g} pF: alter CLOAD {tran['cload']:.6g} F, "
+             f"load_pf x 1e-12 is {run.load_pf * 1e-12:.6g} F"
+             for run, tran in zip(runs, found) if tran["cload"] != pytest.approx(run.load_pf * 1e-12, rel=1e-9)]
+    assert not wrong, "the load capacitor is not the load in pF:\n" + "\n".join(wrong[:6])
+
+
+def test_deck_transient_stop_and_step(ss_deck):
+    """Both edges inside the transient, each followed by at least the settling
+    time (deck.SETTLE_S + deck.SETTLE_OHM x load); a step of 10 ps at most
+    and no more than MAX_POINTS points."""
+    runs, found = ss_deck
+    wrong = []
+    for run, tran in zip(runs, found):
+        v1, v2, td, tr, tf, pw, per = tran["pulse"][run.pin]
+        settle = deck.SETTLE_S + deck.SETTLE_OHM * tran["cload"]
+        fall_end = td + tr + pw + tf
+        step, stop = tran["step"], tran["stop"]
+        if pw < settle or stop - fall_end < settle:
+            wrong.append(f"{run.name}: {pw:.4g} s after the rise and {stop - fall_end:.4g} s after the fall, "
+                         f"the settling time is {settle:.4g} s")
+        if not 0 < step <= MAX_STEP or stop / step > MAX_POINTS:
+            wrong.append(f"{run.name}: tran step {step:.4g} s to {stop:.4g} s")
+        if per <= stop:
+            wrong.append(f"{run.name}: the PULSE repeats at {per:g} s, within the transient")
+    assert not wrong, "\n".join(wrong[:6])
+
+
+def _kit_index(kit_lib, cell, related_pin, kind):
+    """index_1, index_2 and the template's variable_1 of the first `kind`
+    table of cell's timing from related_pin, read from the text."""
+    text = kit_lib.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start + 10)
+    body = text[start:end]
+    timing = body.index(f'related_pin : "{related_pin}";')
+    table = re.compile(kind + r' \("(\w+)"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);').search(body, timing)
+    template = table[1]
+    variable_1 = re.search(r'lu_table_template \("' + template + r'"\) \{\s*variable_1 : "(\w+)";', text)[1]
+    return [float(v) for v in table[2].split(",")], [float(v) for v in table[3].split(",")], variable_1
+
+
+def test_grid_is_slews_then_loads():
+    kit_lib = grid.kit_lib(SS)
+    index_1, index_2, variable_1 = _kit_index(kit_lib, KIT_CELL, "A", "cell_rise")
+    assert variable_1 == "input_net_transition", f"{kit_lib}: index_1 of cell_rise is {variable_1}"
+    first, second = grid.grid(CELL, SS)
+    assert (first[0], first[2], first[-1]) == (index_1[0], index_1[3], index_1[-1]) and first[-1] == 5.0, \
+        f"grid's first list {first} is not the kit's slews {index_1}"
+    assert (second[0], second[2], second[-1]) == pytest.approx((index_2[0], index_2[3], index_2[-1]), rel=1e-6) \
+        and second[-1] == pytest.approx(0.363169, rel=1e-6), \
+        f"grid's second list {second} is not the kit's loads {index_2}"
+
+
+# -- one table point against a second simulation -------------------------------
+
+@pytest.fixture(scope="module")
+def both(tmp_path_factory):
+    """{figure: (characteriser, plain deck)} in ns."""
+    c = corner()
+    t = sizetable.load(ROOT / "cells" / f"{CELL}.toml")
+    slews, loads = grid.grid(CELL, SS)
+    (run,) = [r for r in simulate.plan(t, slews, loads) if r.key == ("arc", "A->X", 4, 4)]
+    assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.363169, rel=1e-6)) and run.side == {"SLEEP": 0}
+    volts = simulate.supplies(t, c["vdd"])
+    text = deck.write(CELL, ROOT / "cells" / f"{CELL}.spice", {"inputs": t["pins"]["inputs"], "output": "X"},
+                      volts, (c["process"], c["temp"]), [run], [], c["vdd"])
+    figs = ngspice.run(text, tmp_path_factory.mktemp("char_point"), expect=simulate._expected([run], [], volts),
+                       name=f"{CELL}_{SS}_largest")
+    # the edges as simulate.assemble reads them: d1/t1 on the input's rise
+    edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
+    ours = {}
+    for k, edge in edges.items():
+        ours[f"cell_{edge}"] = figs[f"{run.name}_d{k}"] * 1e9
+        ours[f"{edge}_transition"] = figs[f"{run.name}_t{k}"] * 1e9
+    settled = (figs[f"{run.name}_v1"], figs[f"{run.name}_v2"])
+    assert abs(settled[0] - c["vdd"]) < 0.02 * c["vdd"] and abs(settled[1]) < 0.02 * c["vdd"], settled
+
+    plain_text = PLAIN.read_text()
+    lib = re.search(r'^\.lib "([^"]+)" (\w+)$', plain_text, flags=re.M)
+    models = lib[1].replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
+    assert (models, lib[2]) == (str(ngspice.MODELS), c["process"]), \
+        f"{PLAIN}: models {models} {lib[2]}, the characteriser's are {ngspice.MODELS} {c['process']}"
+    assert f".temp {c['temp']:g}\n" in plain_text and f"VPWR vpwr 0 {c['vdd']:g}\n" in plain_text, \
+        f"{PLAIN} is not at {SS}"
+    work = tmp_path_factory.mktemp("plain_point")
+    shutil.copy(ROOT / "cells" / f"{CELL}.spice", work)
+    plain = ngspice.run(plain_text, work, expect=FIGURES + ("x_high", "x_low"), name=PLAIN.stem)
+    assert abs(plain["x_high"] - c["vdd"]) < 0.02 * c["vdd"] and abs(plain["x_low"]) < 0.02 * c["vdd"], plain
+    return {f: (ours[f], plain[f] * 1e9) for f in FIGURES}
+
+
+@pytest.mark.parametrize("figure", FIGURES)
+def test_largest_point_equals_a_plain_simulation(both, figure):
+    ours, plain = both[figure]
+    assert ours == pytest.approx(plain, rel=0.02), \
+        f"{CELL} A->X {figure} at {SS}, slew 5 ns, load 0.363169 pF: characteriser {ours:.4f} ns, " \
+        f"plain deck {plain:.4f} ns"
