@@ -10,7 +10,7 @@ architecture section 6; the design review's rows R3, R5, R6 and R7 shaped it.
 |---|---|---|---|
 | extraction | `make extract` (`signoff extract signoff/nodomainleak.toml CELL`) | `build/extracted/CELL.spice` | the GDS and schematic |
 | simulation | `make char` (`python -m nodomainleak.char.simulate CELL ...`) | `build/char/CORNER/CELL.json`, the deck and log in `build/char/CORNER/CELL.run/` | the extracted netlist, the size table, the kit's Liberty (for the grid) |
-| Liberty | `make lib` (`python -m nodomainleak.views.liberty --corner CORNER CELL ...`) | `build/lib/nodomainleak__CORNER.lib` | the measurement files and size tables only |
+| Liberty | `make lib` (`python -m nodomainleak.views.liberty --corner CORNER CELL ...`) | `build/lib/nodomainleak__CORNER.lib` | the measurement files and size tables, and the extracted netlists' sha256 |
 | Verilog | `make verilog` (`python -m nodomainleak.views.verilog --lib build/lib/nodomainleak__tt_025C_1v80.lib CELL`) | `build/verilog/CELL.v` | the tt Liberty |
 | committed views | `make views` | `lib/`, `verilog/` (and `cells/*.spice`, `lef/`) | `build/` |
 
@@ -25,6 +25,12 @@ failed `meas`, an ngspice error, a figure not printed, or an output that has
 not settled within 2% of vdd of its rail at the end of a window stops the
 build with the cell, corner and ngspice's message; no measurement file is
 written for that cell and corner.
+
+`make lib` refuses a measurement file with a null or a string in a
+number's place, a negative delay, transition or leakage, or VPWR or VPB
+at 0 V (energies may be negative), naming the file and the field; and it
+refuses a file whose netlist (netlist.path, `build/extracted/CELL.spice`)
+is missing or no longer has the file's netlist.sha256.
 
 ## Grids
 

@@ -75,3 +75,20 @@ aadb1af, before the kit comparison bench's fault was added).
 | characteriser: the load's C V^2 kept in the rise energy | `char_energy_load_kept.patch` | `tests/test_char.py::test_energy_less_leakage_and_load` |
 | arcs: a negative unate output follows its input's edge | `arcs_negative_unate_edge_kept.patch` | `tests/test_char.py::test_nand3_arc_has_one_side_state_and_output_edges` |
 | iso_hold bench: clamphi's distance taken from VGND | `iso_hold_offrail_of_vpwr.patch` | signoff spec row `clamphi_a0_offrail` (`fails = "spec:clamphi_a0_offrail"`) |
+
+## Breaks of the characterisation and redraw review
+
+Planted patches: the named test passes in a copy of the project at the
+commit that added them and fails with the patch applied, printing the
+`says` text of its `[[fault]]` entry in `signoff/nodomainleak.toml`.  The
+other rows are measurement files edited by the test itself.
+
+| # | break | patch (tests/faults/) | test that fails |
+|---|---|---|---|
+| 1 | the deck ramps in the slew, not slew / 0.6 | `deck_ramp_not_over_0p6.patch` | `tests/test_char_deck.py::test_deck_ramp_is_the_slew_over_0p6` |
+| 2 | `alter CLOAD` in fF, not pF | `deck_load_in_ff.patch` | `tests/test_char_deck.py::test_deck_load_is_pf` |
+| 3 | leakage summed over VPWR alone | `leakage_vpb_dropped.patch` | `tests/test_char.py::test_leakage_sums_vpwr_and_vpb` |
+| 4 | null or a string in corner, thresholds, pin capacitance or leakage | none: an edited file | `tests/test_char.py::test_garbled_field_names_file_and_field` (16 cases) |
+| 5 | a delay or transition of -1e-6 ns, a leakage of -1e-9 nW | none: an edited file | `tests/test_char.py::test_negative_delay_or_transition_fails`, `test_negative_leakage_fails` |
+| 6 | VPWR or VPB at 0 V | none: an edited file | `tests/test_char.py::test_powered_supply_at_0v_fails` |
+| 7 | a measurement of a changed or missing netlist | none: an edited netlist | `tests/test_liberty.py::test_changed_netlist_fails`, `test_missing_netlist_fails_by_default`, `test_cli_checks_the_netlist_by_default` |
