@@ -302,7 +302,7 @@ def test_leakage_sums_vpwr_and_vpb(clamplo):
     got = {arcs.when(e["state"]): e["value"] for e in data["leakage"]}
     wrong = [f"{w}: {got[w]:.6g} nW, vdd x (I_vpwr + I_vpb) is {LEAK_NW[w]:.6g} nW "
              f"(vdd x I_vpwr alone {VDD * SUPPLY_PA[w][0] * 1e-3:.6g})"
-             for w in LEAK_NW if got[w] != pytest.approx(LEAK_NW[w], rel=1e-9)]
+             for w in LEAK_NW if got[w] != pytest.approx(LEAK_NW[w], rel=1e-9, abs=0)]
     assert not wrong, "leakage is not the sum over VPWR and VPB:\n" + "\n".join(wrong)
 
 

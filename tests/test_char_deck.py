@@ -34,6 +34,8 @@ KIT_CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MAX_STEP = 10e-12  # s, the deck's coarsest tran step
 MAX_POINTS = 20000  # tran points of one run
+# times and capacitances are 1e-15 to 1e-7 in s and F: compare them with
+# abs=0, as pytest.approx's default abs of 1e-12 would pass a load in fF
 
 
 def corner():
@@ -86,7 +88,7 @@ def test_deck_ramp_is_the_slew_over_0p6(ss_deck):
     for run, tran in zip(runs, found):
         v1, v2, td, tr, tf, pw, per = tran["pulse"][run.pin]
         want = run.slew_ns * 1e-9 / 0.6
-        if tr != pytest.approx(want, rel=1e-9) or tf != pytest.approx(want, rel=1e-9):
+        if tr != pytest.approx(want, rel=1e-9, abs=0) or tf != pytest.approx(want, rel=1e-9, abs=0):
             wrong.append(f"{run.name} {run.pin} at slew {run.slew_ns:.6g} ns: PULSE rise {tr:.6g} s, "
                          f"fall {tf:.6g} s; slew / 0.6 is {want:.6g} s")
         if (v1, v2) != (0.0, corner()["vdd"]) or td <= 0:
@@ -107,7 +109,7 @@ def test_deck_load_is_pf(ss_deck):
     runs, found = ss_deck
     wrong = [f"{run.name} at load {run.load_pf:.6g} pF: alter CLOAD {tran['cload']:.6g} F, "
              f"load_pf x 1e-12 is {run.load_pf * 1e-12:.6g} F"
-             for run, tran in zip(runs, found) if tran["cload"] != pytest.approx(run.load_pf * 1e-12, rel=1e-9)]
+             for run, tran in zip(runs, found) if tran["cload"] != pytest.approx(run.load_pf * 1e-12, rel=1e-9, abs=0)]
     assert not wrong, "the load capacitor is not the load in pF:\n" + "\n".join(wrong[:6])
 
 
