@@ -306,6 +306,24 @@ def test_leakage_sums_vpwr_and_vpb(clamplo):
     assert not wrong, "leakage is not the sum over VPWR and VPB:\n" + "\n".join(wrong)
 
 
+def test_energy_sums_vpwr_and_vpb(clamplo):
+    """VPB gives 2 fJ more on every rise window and 1 fJ on every fall
+    window: A->X's energies are 5 + 2 and 3 + 1 fJ (made_figures gives VPWR
+    5 and 3 fJ above the load's C V^2), by hand."""
+    t, runs, states, _ = clamplo
+    figs = made_figures(runs, states, leak_a=0.0)
+    for run in runs:
+        if run.out_first is not None:
+            edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
+            for k, edge in edges.items():
+                figs[f"{run.name}_q{k}_vpb"] = -(2e-15 if edge == "rise" else 1e-15) / VDD
+    data = assemble(t, runs, states, figs)
+    arc = data["arcs"]["A->X"]
+    rise, fall = arc["rise_energy"][2][3], arc["fall_energy"][2][3]
+    assert (rise, fall) == (pytest.approx(7e-3, rel=1e-9), pytest.approx(4e-3, rel=1e-9)), \
+        f"rise and fall energy {rise:.4g} and {fall:.4g} pJ, by hand 0.007 and 0.004 pJ: VPB's charge is not counted"
+
+
 # -- garbled fields and limits of the measurement file -------------------------
 
 def loaded(tmp_path, data):

@@ -131,10 +131,13 @@ def test_file_of_another_corner_fails(tmp_path, key, value):
     (lambda d: d.__setitem__("cell", "ndl__charhi_2"), "cell is 'ndl__charhi_2', not 'ndl__charhi_1'"),
     (lambda d: d.__setitem__("function", "A & SLEEP"), "function 'A & SLEEP' is not the size table's 'A | SLEEP'"),
     (lambda d: d["supplies"].__setitem__("VPWR", 1.7), "VPWR is 1.7 V, the corner's vdd 1.8 V"),
+    (lambda d: d["supplies"].__setitem__("VPB", 1.7), "VPB is 1.7 V, the corner's vdd 1.8 V"),
+    (lambda d: d["supplies"].__setitem__("VNB", 0.1), "VNB is 0.1 V, not 0 V"),
+    (lambda d: d["supplies"].__setitem__("VGND", -0.1), "VGND is -0.1 V, not 0 V"),
     (lambda d: d["supplies"].__setitem__("LOWVDD", 1.2), "supplies ['LOWVDD', 'VGND', 'VNB', 'VPB', 'VPWR'] "
                                                          "are not the size table's"),
     (lambda d: d["thresholds_pct"].__setitem__("slew_low", 10), "are not the library's 50% delay and 20-80% slew"),
-], ids=["cell", "function", "vpwr", "supplies", "thresholds"])
+], ids=["cell", "function", "vpwr", "vpb", "vnb", "vgnd", "supplies", "thresholds"])
 def test_file_of_another_cell_fails(tmp_path, edit, says):
     msg = refusal(tmp_path, char_dir=edited_cases(tmp_path, "ndl__charhi_1", edit))
     assert "ndl__charhi_1 at corner tt_025C_1v80" in msg and says in msg, msg

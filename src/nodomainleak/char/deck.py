@@ -59,8 +59,9 @@ def timing(run):
     ramp = run.slew_ns * 1e-9 / (THRESHOLDS["slew_high"] - THRESHOLDS["slew_low"])
     hold = SETTLE_S + SETTLE_OHM * run.load_pf * 1e-12 + ramp
     tstop = T0 + 2 * (ramp + hold)
-    # the input ramp in 40 steps at least; a long hold (a slow output at a
-    # large load) in 4000, up to 10 ps
+    # the largest step: ramp / 40 or hold / 4000, whichever is longer,
+    # within 0.2 to 10 ps; a long hold (a slow output at a large load) so
+    # leaves a short ramp fewer than 40 steps (1.8 at 0.01 ns, 0.363 pF)
     step = min(10e-12, max(0.2e-12, ramp / 40, hold / 4000))
     return ramp, hold, tstop, step
 

@@ -294,12 +294,20 @@ def cell_lines(table, data):
     return out
 
 
+# each supply's level at a corner: VPWR and its n-well bias VPB at vdd,
+# VGND and its p-well bias VNB at 0 V, as the kit's cells are characterised
+LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
+
+
 def _supplies(cells, corner):
     volts = {}
     for table, data in cells:
-        if data["supplies"].get("VPWR") != float(corner["vdd"]):
-            raise LibraryError(f"{table['name']} at corner {corner['name']}: VPWR is "
-                               f"{data['supplies'].get('VPWR')} V, the corner's vdd {corner['vdd']} V")
+        for name, level in LEVELS.items():
+            want = float(corner["vdd"]) if level == "vdd" else level
+            got = data["supplies"].get(name)
+            if got != want:
+                raise LibraryError(f"{table['name']} at corner {corner['name']}: {name} is {got} V, "
+                                   + (f"the corner's vdd {corner['vdd']} V" if level == "vdd" else f"not {want:g} V"))
         for name, v in data["supplies"].items():
             if name in volts and volts[name] != v:
                 raise LibraryError(f"{table['name']} at corner {corner['name']}: supply {name} is "

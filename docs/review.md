@@ -90,12 +90,13 @@ without a patch are garbled inputs that the test itself writes.
 | 1 | the deck ramps in the slew, not slew / 0.6 | `deck_ramp_not_over_0p6.patch` | `tests/test_char_deck.py::test_deck_ramp_is_the_slew_over_0p6` |
 | 2 | `alter CLOAD` in fF, not pF | `deck_load_in_ff.patch` | `tests/test_char_deck.py::test_deck_load_is_pf` |
 | 3 | leakage summed over VPWR alone | `leakage_vpb_dropped.patch` | `tests/test_char.py::test_leakage_sums_vpwr_and_vpb` |
-| 4 | null or a string in corner, thresholds, pin capacitance or leakage | none: an edited file | `tests/test_char.py::test_garbled_field_names_file_and_field` (16 cases) |
-| 5 | a delay or transition of -1e-6 ns, a leakage of -1e-9 nW | none: an edited file | `tests/test_char.py::test_negative_delay_or_transition_fails`, `test_negative_leakage_fails` |
-| 6 | VPWR or VPB at 0 V | none: an edited file | `tests/test_char.py::test_powered_supply_at_0v_fails` |
-| 7 | a measurement of a changed or missing netlist | none: an edited netlist | `tests/test_liberty.py::test_changed_netlist_fails`, `test_missing_netlist_fails_by_default`, `test_cli_checks_the_netlist_by_default` |
-| 8 | the n row's VGND contacts' li1 stops short of VGND's rail (`if rail and side == 'p':`): VGND's li1 in three pieces | `rowcell_n_rail_contacts_off_the_rail.patch` | `tests/test_rowcell.py::test_rail_li1_is_one_piece` (each real cell, VGND and VPWR; the helper: rects 5 nm apart are two pieces, abutting ones one) |
-| 9 | the kit comparison's summary counts every targeted figure as met | `kit_summary_every_target_met.patch` | `tests/test_kit_comparison.py::test_summary_counts_one_miss` (one figure of each kind just past its target: 31 of 32) |
-| 10 | the summary's worst pin column names the worst delay or transition | `kit_summary_pin_column_timing.patch` | `tests/test_kit_comparison.py::test_worst_pin_in_the_summary` (the worse of A and SLEEP, in either order) |
-| 11 | (new guard) a module of char/ imports views/ again: the circle char/arcs, views/verilog, views/liberty is back | `char_imports_views.patch` | `tests/test_imports.py::test_char_imports_nothing_from_views` (the import graph from the sources' import statements; `test_no_import_cycle` and a made-up cycle found in either order) |
-| 12 | (new guard) `make lib`'s read-back compares the indexes but not the values | `lib_read_back_values_unchecked.patch` | `tests/test_liberty.py::test_read_back_finds_a_changed_table_value` (one value of a written library changed in its seventh digit) |
+| 4 | an edge's energy summed over VPWR alone (the made-up figures gave VPB no charge) | `energy_vpb_dropped.patch` | `tests/test_char.py::test_energy_sums_vpwr_and_vpb` (VPB 2 fJ on a rise, 1 fJ on a fall, by hand) |
+| 5 | null or a string in corner, thresholds, pin capacitance or leakage | none: an edited file | `tests/test_char.py::test_garbled_field_names_file_and_field` (16 cases) |
+| 6 | a delay or transition of -1e-6 ns, a leakage of -1e-9 nW | none: an edited file | `tests/test_char.py::test_negative_delay_or_transition_fails`, `test_negative_leakage_fails` |
+| 7 | VPWR or VPB at 0 V | none: an edited file | `tests/test_char.py::test_powered_supply_at_0v_fails` |
+| 8 | a measurement of a changed or missing netlist | none: an edited netlist | `tests/test_liberty.py::test_changed_netlist_fails`, `test_missing_netlist_fails_by_default`, `test_cli_checks_the_netlist_by_default` |
+| 9 | the n row's VGND contacts' li1 stops short of VGND's rail (`if rail and side == 'p':`): VGND's li1 in three pieces | `rowcell_n_rail_contacts_off_the_rail.patch` | `tests/test_rowcell.py::test_rail_li1_is_one_piece` (each real cell, VGND and VPWR; the helper: rects 5 nm apart are two pieces, abutting ones one) |
+| 10 | the kit comparison's summary counts every targeted figure as met | `kit_summary_every_target_met.patch` | `tests/test_kit_comparison.py::test_summary_counts_one_miss` (one figure of each kind just past its target: 31 of 32) |
+| 11 | the summary's worst pin column names the worst delay or transition | `kit_summary_pin_column_timing.patch` | `tests/test_kit_comparison.py::test_worst_pin_in_the_summary` (the worse of A and SLEEP, in either order) |
+| 12 | (new guard) a module of char/ imports views/ again: the circle char/arcs, views/verilog, views/liberty is back | `char_imports_views.patch` | `tests/test_imports.py::test_char_imports_nothing_from_views` (the import graph from the sources' import statements; `test_no_import_cycle` and a made-up cycle found in either order) |
+| 13 | (new guard) `make lib`'s read-back compares the indexes but not the values | `lib_read_back_values_unchecked.patch` | `tests/test_liberty.py::test_read_back_finds_a_changed_table_value` (one value of a written library changed in its seventh digit) |
