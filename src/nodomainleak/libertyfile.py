@@ -13,7 +13,7 @@ Values come as liberty-parser gives them; `number` and `numbers` turn
 them into floats and refuse anything that is not a finite number.
 """
 
-import functools
+import hashlib
 import math
 import re
 from pathlib import Path
@@ -60,26 +60,21 @@ def _cut(text, path, cells):
     return text[:heads[0].start()] + "".join(found[c] for c in cells) + "}\n"
 
 
-@functools.lru_cache(maxsize=16)
-def _read(path, cells, mtime_ns, size):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such Liberty file") from None
-    if cells is not None:
-        text = _cut(text, path, cells)
-    return parse(text, path)
+_PARSED = {}  # (path, cells, sha256 of the text) -> library group
 
 
 def read(path, cells=None):
     """The library group of the file at path; with `cells`, a library of those
-    cells only (none: the header alone).  A file changed since its last read
-    is read again."""
+    cells only (none: the header alone).  The same text and cells are parsed
+    once per process; a file changed since is parsed again."""
     try:
-        st = Path(path).stat()
+        text = Path(path).read_text()
     except FileNotFoundError:
         raise LibertyError(f"{path}: no such Liberty file") from None
-    return _read(str(path), None if cells is None else tuple(cells), st.st_mtime_ns, st.st_size)
+    key = (str(path), None if cells is None else tuple(cells), hashlib.sha256(text.encode()).hexdigest())
+    if key not in _PARSED:
+        _PARSED[key] = parse(text if cells is None else _cut(text, path, key[1]), path)
+    return _PARSED[key]
 
 
 # -- values -------------------------------------------------------------------
