@@ -28,8 +28,9 @@ written for that cell and corner.
 
 `make lib` refuses a measurement file with a null or a string in a
 number's place, a negative delay, transition or leakage, or VPWR or VPB
-at 0 V (energies may be negative), naming the file and the field; and it
-refuses a file whose netlist (netlist.path, `build/extracted/CELL.spice`)
+at 0 V (energies may be negative), naming the file and the field; a file
+whose VPWR or VPB is not the corner's vdd, or whose VGND or VNB is not
+0 V; and a file whose netlist (netlist.path, `build/extracted/CELL.spice`)
 is missing or no longer has the file's netlist.sha256.
 
 ## Grids
