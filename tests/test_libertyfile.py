@@ -60,8 +60,8 @@ def test_kit_isolation_cell_middle_points():
     if not KIT_LIB.is_file():
         pytest.fail(f"{KIT_LIB}: the kit's Liberty is missing")
     lib = kitlib.library(KIT_LIB, [ISO0])
-    a = libertyfile.middle_delays(lib, KIT_LIB, ISO0, "A", "X")
-    sleep = libertyfile.middle_delays(lib, KIT_LIB, ISO0, "SLEEP", "X")
+    a = libertyfile.middle_delays(lib, KIT_LIB, ISO0, "A", "X", 2)
+    sleep = libertyfile.middle_delays(lib, KIT_LIB, ISO0, "SLEEP", "X", 2)
     assert a == {"rise": 0.1201182, "fall": 0.1580019, "slew": 0.0531329, "load": 0.00348554}
     assert (sleep["rise"], sleep["fall"]) == (0.1899007, 0.1746691)
 

@@ -23,7 +23,6 @@ from liberty.types import EscapedString
 
 _CELL_HEAD = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)', re.M)
 _UNIT_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-MIDDLE = 2  # index_1[2], index_2[2]: the middle of the project's 5 x 5 tables
 
 
 class LibertyError(ValueError):
@@ -158,7 +157,7 @@ def table(lib, path, cell_name, related_pin, pin, kind, group="timing"):
     return index_1, index_2, rows
 
 
-def middle_delays(lib, path, cell_name, related_pin, pin, point=MIDDLE):
+def middle_delays(lib, path, cell_name, related_pin, pin, point):
     """cell_rise and cell_fall of an arc at index_1[point], index_2[point]:
     {"rise", "fall", "slew", "load"}."""
     got = {}

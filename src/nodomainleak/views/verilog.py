@@ -18,6 +18,7 @@ from pathlib import Path
 
 from .. import libertyfile, logic
 from ..char import arcs as arcs_mod
+from ..char.grid import MIDDLE
 from . import liberty
 
 
@@ -26,11 +27,11 @@ def specify(table, lib):
     name = table["name"]
     ins, out = table["pins"]["inputs"], table["pins"]["outputs"][0]
     parsed = libertyfile.read(lib, [name])
-    delays = [(arc, libertyfile.middle_delays(parsed, lib, name, arc.related_pin, arc.pin))
+    delays = [(arc, libertyfile.middle_delays(parsed, lib, name, arc.related_pin, arc.pin, MIDDLE))
               for arc in arcs_mod.arcs(table["function"], ins, out)]
     points = sorted({(d["slew"], d["load"]) for _, d in delays})
     head = [f"// Specify delays: cell_rise and cell_fall of {lib}",
-            f"// at its middle grid point (index_1[{libertyfile.MIDDLE}], index_2[{libertyfile.MIDDLE}]):"]
+            f"// at its middle grid point (index_1[{MIDDLE}], index_2[{MIDDLE}]):"]
     if len(points) == 1:
         head.append(f"// input slew {liberty.num(points[0][0])} ns and load {liberty.num(points[0][1])} pF.")
     else:
