@@ -81,11 +81,15 @@ class Topology:
     inputs: list
     outputs: list
     devices: list  # (name, group, drain, gate, source)
-    plan: Plan
+    plan: object  # a Plan for the row-cell generator, or a shifter floorplan
     function: str
+    supplies: list = None  # default SUPPLIES
+    bulk: dict = field(default_factory=dict)  # device -> bulk net, where not VNB (nfet) or VPB (pfet)
+    domains: dict = field(default_factory=dict)  # input -> the supply its driver sits on, where not VPWR
 
 
 SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
+SHIFTER_SUPPLIES = SUPPLIES + ["LOWVDD"]
 
 # X = A | SLEEP: NOR2 whose pull-up stack SLEEP cuts (no crowbar when
 # SLEEP = 1 and A floats at mid-rail), then an inverter.  SLEEP's pull-up
@@ -184,7 +188,65 @@ INV_NAND2_INV = Topology(
     ),
 )
 
-TOPOLOGIES = {t.name: t for t in (NOR2_INV, INV_NAND2_INV)}
+# X = A, A on LOWVDD, X on VPWR: the low-to-high shifter (architecture
+# sections 1 and 2).  AB = !A on LOWVDD: its pull-up MP_I is the one device
+# in the LOWVDD island, bulk LOWVDD.  The DCVS core: MN_1 (A) pulls n1 and
+# MN_2 (AB) pulls n2 down; the cross-coupled pull-ups MP_1 (n2) and MP_2 (n1)
+# each sit under a series pull-up gated by the same input (MP_1S by A,
+# MP_2S by AB), which weakens the pull-up that its side's nfet fights while
+# the input switches (design review, second review's table: the plain core
+# leaves no margin under the lowvdd_min_hi row).  With A high at LOWVDD
+# level MP_1S is only partly off, but MP_1 above n1 is then off (n2 high),
+# so no static path from VPWR opens; the static bench holds that current.
+# X = !n1 through an output inverter of at least the kit's _1 drive.
+DCVS_CORE = [
+    ("MP_I", "in_p", "AB", "A", "LOWVDD"),
+    ("MN_I", "in_n", "AB", "A", "VGND"),
+    ("MN_2", "core_n", "n2", "AB", "VGND"),
+    ("MP_1S", "stack_p", "s1", "A", "VPWR"),
+    ("MP_1", "cross_p", "n1", "n2", "s1"),
+    ("MP_2S", "stack_p", "s2", "AB", "VPWR"),
+    ("MP_2", "cross_p", "n2", "n1", "s2"),
+    ("MN_X", "out_n", "X", "n1", "VGND"),
+    ("MP_X", "out_p", "X", "n1", "VPWR"),
+]
+
+DCVS_LS = Topology(
+    name="dcvs_ls",
+    inputs=["A"],
+    outputs=["X"],
+    function="A",
+    devices=DCVS_CORE + [("MN_1", "core_n", "n1", "A", "VGND")],
+    plan=None,
+    supplies=SHIFTER_SUPPLIES,
+    bulk={"MP_I": "LOWVDD"},
+    domains={"A": "LOWVDD"},
+)
+
+# X = A & EN, A on LOWVDD, EN and X on VPWR.  EN = 0 forces the core: ENB
+# = !EN turns MN_F on, which holds n2 at VGND, so MP_1 holds n1 at VPWR,
+# while MN_E, in series under MN_1, cuts n1's only pull-down.  The core's
+# state is then set whatever A and LOWVDD do (architecture section 1), and
+# X = !n1 = 0.  With EN = 1, MN_E is on and MN_F off: the shifter above.
+DCVS_LS_EN = Topology(
+    name="dcvs_ls_en",
+    inputs=["A", "EN"],
+    outputs=["X"],
+    function="A & EN",
+    devices=DCVS_CORE + [
+        ("MN_1", "core_n", "n1", "A", "m"),
+        ("MN_E", "en_n", "m", "EN", "VGND"),
+        ("MN_F", "force_n", "n2", "ENB", "VGND"),
+        ("MN_EN", "eninv_n", "ENB", "EN", "VGND"),
+        ("MP_EN", "eninv_p", "ENB", "EN", "VPWR"),
+    ],
+    plan=None,
+    supplies=SHIFTER_SUPPLIES,
+    bulk={"MP_I": "LOWVDD"},
+    domains={"A": "LOWVDD"},
+)
+
+TOPOLOGIES = {t.name: t for t in (NOR2_INV, INV_NAND2_INV, DCVS_LS, DCVS_LS_EN)}
 
 
 def get(name):

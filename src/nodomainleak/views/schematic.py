@@ -1,7 +1,10 @@
 """Schematic writer: the topology's netlist filled with the size table's W and L.
 
 Never read from the layout: LVS compares the two, so they come from apart.
-Port order as the kit's: inputs, then VGND VNB VPB VPWR, then outputs.
+Port order as the kit's: inputs, then the supplies sorted (LOWVDD VGND VNB
+VPB VPWR), then outputs.  A device's bulk is VNB (nfet) or VPB (pfet) unless
+its topology names another: the shifters' LOWVDD island pull-up sits in a
+well of LOWVDD.
 """
 
 from ..topologies import get as get_topology
@@ -28,7 +31,8 @@ def write(table):
     ]
     for dev, group, d, g, s in topo.devices:
         size = table["devices"][group]
-        lines.append(f"X{dev} {d} {g} {s} {BULK[size['type']]} {size['model']} "
+        bulk = topo.bulk.get(dev, BULK[size["type"]])
+        lines.append(f"X{dev} {d} {g} {s} {bulk} {size['model']} "
                      f"w={_um(size['w'])} l={_um(size['l'])}")
     lines += [".ends", ""]
     return "\n".join(lines)
