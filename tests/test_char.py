@@ -134,7 +134,7 @@ def clamplo():
     states = arcs.states(t["pins"]["inputs"])
     vdd_text = deck.write(t["name"], ROOT / "cells/ndl__clamplo_1.spice",
                           {"inputs": t["pins"]["inputs"], "output": "X"},
-                          simulate.supplies(t, VDD), ("tt", 25), runs, states, VDD)
+                          simulate.supplies(t, CORNER), ("tt", 25), runs, states, VDD)
     return t, runs, states, vdd_text
 
 
@@ -214,7 +214,7 @@ def test_missing_figure_fails(clamplo):
 
 def test_deck_names_every_expected_figure(clamplo):
     t, runs, states, text = clamplo
-    for name in simulate._expected(runs, states, simulate.supplies(t, VDD)):
+    for name in simulate._expected(runs, states, simulate.supplies(t, CORNER)):
         assert f" {name} " in text or f"print {name}" in text, name
 
 
@@ -224,7 +224,7 @@ def test_deck_ports_must_be_the_size_tables(tmp_path):
     t = table()
     with pytest.raises(ValueError, match="has ports"):
         deck.write(t["name"], netlist, {"inputs": ["A", "SLEEP"], "output": "X"},
-                   simulate.supplies(t, VDD), ("tt", 25), [], [], VDD)
+                   simulate.supplies(t, CORNER), ("tt", 25), [], [], VDD)
 
 
 def test_window_grows_with_load():

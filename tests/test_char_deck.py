@@ -48,7 +48,7 @@ def clamplo_deck(slews, loads):
     c = corner()
     runs = simulate.plan(t, slews, loads)
     text = deck.write(CELL, ROOT / "cells" / f"{CELL}.spice", {"inputs": t["pins"]["inputs"], "output": "X"},
-                      simulate.supplies(t, c["vdd"]), (c["process"], c["temp"]), runs,
+                      simulate.supplies(t, c), (c["process"], c["temp"]), runs,
                       arcs.states(t["pins"]["inputs"]), c["vdd"])
     return runs, text
 
@@ -168,7 +168,7 @@ def both(tmp_path_factory):
     slews, loads = grid.grid(CELL, SS)
     (run,) = [r for r in simulate.plan(t, slews, loads) if r.key == ("arc", "A->X", 4, 4)]
     assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.363169, rel=1e-6)) and run.side == {"SLEEP": 0}
-    volts = simulate.supplies(t, c["vdd"])
+    volts = simulate.supplies(t, c)
     text = deck.write(CELL, ROOT / "cells" / f"{CELL}.spice", {"inputs": t["pins"]["inputs"], "output": "X"},
                       volts, (c["process"], c["temp"]), [run], [], c["vdd"])
     figs = ngspice.run(text, tmp_path_factory.mktemp("char_point"), expect=simulate._expected([run], [], volts),

@@ -9,9 +9,16 @@ A run is one transient at one (slew, load) point: the related pin rises at
 T0 along a straight ramp of slew / 0.6 (the slew is 20-80%, as the kit's
 driver waveform), holds for the settling time, falls the same way and
 holds again; `alter` sets the sources and the load between runs.  The
-settling time grows with the load (SETTLE_S + SETTLE_OHM * load), and each
+settling time grows with the load (SETTLE_S, or SETTLE_SHIFTER_S for a
+level shifter, + SETTLE_OHM * load), and each
 run measures the output at the end of both halves, so a window too short
 for a point is an error (simulate.py), not a figure.
+
+Each input swings from 0 V to its own level: its driver's supply (a level
+shifter's A: LOWVDD), VPWR otherwise.  The related pin's delay threshold is
+50% of its own swing (A's is lowvdd / 2), the output's 50% of vdd, as the
+Liberty's thresholds and signoff's arcs check read a pin whose levels are
+not 0..vdd.
 
 Figures are printed as `r<run>_<what> = number` by `meas` and `print`, in
 lower case as ngspice prints every name.
@@ -25,6 +32,10 @@ from . import ngspice
 
 T0 = 0.05e-9  # s, input edge start: the operating point first
 SETTLE_S = 0.4e-9  # s, settling time at no load
+# a level shifter's: about 3x its slowest edge at the least load, A's fall
+# in ndl__lsbuflh_1 at ss_100C_1v60 (0.51 ns, 10 ps slew, 0.5 fF; the DCVS
+# core's nfet has only lowvdd = 1.08 V of gate drive)
+SETTLE_SHIFTER_S = 1.5e-9
 SETTLE_OHM = 100e3  # ohm: settling time per farad of load (about 6 tau of the weakest output: clamplo's X rise at ss, 17 kohm)
 THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}  # the kit's Liberty header
 
@@ -39,6 +50,7 @@ class Run:
     load_pf: float
     out_first: str = None  # output edge on the input's rise: 'rise', 'fall' or None (held)
     windows: tuple = field(default=())  # ((start, end), (start, end)) in s
+    settle_s: float = SETTLE_S  # settling time at no load
 
     @property
     def name(self):
@@ -57,7 +69,7 @@ def ports(netlist, cell):
 def timing(run):
     """(ramp, hold, tstop, step) in s for one run's point."""
     ramp = run.slew_ns * 1e-9 / (THRESHOLDS["slew_high"] - THRESHOLDS["slew_low"])
-    hold = SETTLE_S + SETTLE_OHM * run.load_pf * 1e-12 + ramp
+    hold = run.settle_s + SETTLE_OHM * run.load_pf * 1e-12 + ramp
     tstop = T0 + 2 * (ramp + hold)
     # the largest step: ramp / 40 or hold / 4000, whichever is longer,
     # within 0.2 to 10 ps; a long hold (a slow output at a large load) so
@@ -74,10 +86,15 @@ def _level(bit, vdd):
     return vdd if bit else 0.0
 
 
-def write(cell, netlist, pins, supplies, corner, runs, states, vdd):
+def write(cell, netlist, pins, supplies, corner, runs, states, vdd, levels=None):
     """Deck text.  pins: {"inputs": [...], "output": "X"}; supplies: {name:
     volts}; corner: (process, temp); runs: [Run]; states: [{pin: 0/1}] for
-    the leakage operating points, printed as s<k>_p_<supply>."""
+    the leakage operating points, printed as s<k>_p_<supply>; levels:
+    {input: volts of its 1} (default: vdd for every input)."""
+    levels = {p: vdd for p in pins["inputs"]} if levels is None else levels
+    missing = [p for p in pins["inputs"] if p not in levels]
+    if missing:
+        raise ValueError(f"{cell}: no level given for the inputs {missing}")
     order = ports(netlist, cell)
     known = set(pins["inputs"]) | {pins["output"]} | set(supplies)
     if set(order) != known:
@@ -101,18 +118,19 @@ def write(cell, netlist, pins, supplies, corner, runs, states, vdd):
         r = run.name
         for pin in pins["inputs"]:
             if pin == run.pin:
-                lines.append(f"alter @VIN_{pin}[pulse] = {_pulse(0.0, vdd, T0, ramp, hold)}")
+                lines.append(f"alter @VIN_{pin}[pulse] = {_pulse(0.0, levels[pin], T0, ramp, hold)}")
             else:
-                level = _level(run.side[pin], vdd)
+                level = _level(run.side[pin], levels[pin])
                 lines.append(f"alter @VIN_{pin}[pulse] = {_pulse(level, level)}")
         lines += [f"alter CLOAD {run.load_pf * 1e-12:.10g}",
                   f"tran {step:.4g} {tstop:.10g} 0 {step:.4g}"]
         half, lo, hi = (vdd * THRESHOLDS[k] for k in ("delay", "slew_low", "slew_high"))
+        in_half = levels[run.pin] * THRESHOLDS["delay"]  # 50% of the related pin's own swing
         vin = f"v(in_{run.pin})"
         if run.out_first is not None:
             second = "fall" if run.out_first == "rise" else "rise"
             for k, (in_edge, out_edge) in enumerate((("rise", run.out_first), ("fall", second)), 1):
-                lines.append(f"meas tran {r}_d{k} trig {vin} val={half:.10g} {in_edge}=1 "
+                lines.append(f"meas tran {r}_d{k} trig {vin} val={in_half:.10g} {in_edge}=1 "
                              f"targ {out} val={half:.10g} {out_edge}=1")
                 a, b = (lo, hi) if out_edge == "rise" else (hi, lo)
                 lines.append(f"meas tran {r}_t{k} trig {out} val={a:.10g} {out_edge}=1 "
@@ -126,7 +144,7 @@ def write(cell, netlist, pins, supplies, corner, runs, states, vdd):
             lines.append(f"meas tran {r}_v{k} find {out} at={end - step:.10g}")
     for k, state in enumerate(states):
         for pin in pins["inputs"]:
-            level = _level(state[pin], vdd)
+            level = _level(state[pin], levels[pin])
             lines.append(f"alter @VIN_{pin}[pulse] = {_pulse(level, level)}")
         lines.append("op")
         for name in supplies:

@@ -15,6 +15,9 @@ from . import kitlib
 NEAREST_KIT_CELL = {
     "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    # the kit's one low-to-high shifter of single output (double height, no enable)
+    "ndl__lsbuflh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
+    "ndl__lsbuflhen_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
 }
 POINTS = 5
 MIDDLE = POINTS // 2

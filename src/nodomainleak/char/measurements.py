@@ -5,8 +5,9 @@ nothing else, so a change to the Liberty writer reruns no simulation
 (design review R6).  `load` checks every field and fails with the file and
 the field named: a missing arc, table, state or corner and a value that is
 not a finite number are errors, never a zero.  So are a negative delay,
-transition or leakage and a VPWR or VPB at 0 V (the characteriser leaves a
-supply at 0 V out of the leakage and energy sums); energies may be negative.
+transition or leakage and a VPWR, VPB or LOWVDD at 0 V or below (the
+characteriser leaves a supply at 0 V out of the leakage and energy sums);
+energies may be negative.
 
 Units: ns, pF, pJ (energy of one edge), nW.  A table is a list of rows, one
 row per input slew (slew_ns, Liberty's index_1), one column per output load
@@ -18,7 +19,8 @@ row per input slew (slew_ns, Liberty's index_1), one column per output load
       "corner": {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": 1.8},
       "netlist": {"path": "build/extracted/ndl__clamplo_1.spice", "sha256": "..."},
       "inputs": ["A", "SLEEP"], "output": "X", "function": "A & !SLEEP",
-      "supplies": {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0},
+      "supplies": {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0},   # a shifter's: and "LOWVDD": 1.2
+      "input_levels": {"A": 1.8, "SLEEP": 1.8},    # volts of each input's 1 (a shifter's A: LOWVDD's)
       "thresholds_pct": {"delay": 50, "slew_low": 20, "slew_high": 80},
       "slew_ns": [5 numbers, rising], "load_pf": [5 numbers, rising],
       "arcs": {
@@ -30,6 +32,10 @@ row per input slew (slew_ns, Liberty's index_1), one column per output load
       "pin_capacitance": {"A": {"rise": c, "fall": c}, "SLEEP": {...}},
       "leakage": [{"state": {"A": 0, "SLEEP": 0}, "value": nW}, ... every state]
     }
+
+Delays run from the related pin at 50% of its own swing (0 V to its
+input_levels volts) to the output at 50% of vdd; pin capacitance is charge
+over the pin's own swing.
 
 Energy of an output edge (rise_energy, fall_energy): what the supplies give
 over the edge's window, less the leakage over that window and, on the edge
@@ -48,7 +54,7 @@ FORMAT = "nodomainleak-char-1"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 GRID_POINTS = 5
 NONNEGATIVE = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")  # tables; energies may be < 0
-POWERED = ("VPWR", "VPB")  # supplies that must be above 0 V
+POWERED = ("VPWR", "VPB", "LOWVDD")  # supplies that must be above 0 V where the cell has them
 _KINDS = {(int, float): "number", dict: "JSON object", list: "list", str: "string"}
 
 
@@ -121,6 +127,12 @@ def validate(data, path="<measurements>"):
     supplies = _field(path, data, "supplies", dict)
     for name, volts in supplies.items():
         _number(path, f"supplies.{name}", volts, positive=name in POWERED)
+    levels = _field(path, data, "input_levels", dict)
+    for pin in inputs:
+        _number(path, f"input_levels.{pin}", _field(path, levels, pin, (int, float), "input_levels."), positive=True)
+    stray = sorted(set(levels) - set(inputs))
+    if stray:
+        _err(path, "input_levels", f"{stray} are no inputs of {inputs}")
     thresholds = _field(path, data, "thresholds_pct", dict)
     for name in ("delay", "slew_low", "slew_high"):
         _number(path, f"thresholds_pct.{name}", _field(path, thresholds, name, (int, float), "thresholds_pct."))

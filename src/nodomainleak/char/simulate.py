@@ -11,18 +11,24 @@ a figure ngspice did not print or a window in which the output did not
 settle stops the build, naming cell, corner and ngspice's message; nothing
 is written for that cell and corner.
 
+Supplies: VPWR and VPB at the corner's vdd, VGND and VNB at 0 V, LOWVDD
+(the level shifters') at the corner's parameter lowvdd.  Each input swings
+from 0 V to the supply its driver sits on (topologies: Topology.domains;
+a shifter's A is on LOWVDD), VPWR otherwise.
+
 Definitions (the measurement file's docstring gives the units):
-- delay: related pin at 50% of vdd to the output at 50%; transition:
-  the output from 20% to 80% (rise) or 80% to 20% (fall);
-- energy of an edge: vdd times the charge the positive supplies give over
+- delay: related pin at 50% of its own swing (A of a shifter: lowvdd / 2)
+  to the output at 50% of vdd; transition: the output from 20% to 80%
+  (rise) or 80% to 20% (fall) of vdd;
+- energy of an edge: each supply's volts times the charge it gives over
   the edge's window (from the start of the input edge to the start of the
   next one, or the end), less the leakage power of the state the edge
   ends in times the window, less C_load vdd^2 when the output rises;
 - pin capacitance: the charge the input's source gives over the window of
-  its rising (falling) edge, over vdd, at the middle grid point, the
-  greatest over the arc's side states;
-- leakage: vdd times the positive supplies' current at the operating point
-  of each input state (`op`, gmin 1e-15), in nW.
+  its rising (falling) edge, over the input's own swing, at the middle
+  grid point, the greatest over the arc's side states;
+- leakage: the sum over the supplies above 0 V of volts times current at
+  the operating point of each input state (`op`, gmin 1e-15), in nW.
 Where an arc has several side states each is simulated and the table keeps
 the greatest value at each point (the slowest side state).
 
@@ -43,7 +49,7 @@ from pathlib import Path
 
 from . import arcs as arcs_mod
 from . import deck, grid, measurements, ngspice
-from .. import sizetable
+from .. import sizetable, topologies
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = "signoff/nodomainleak.limits.toml"
@@ -60,32 +66,63 @@ def corners(root=ROOT):
     return {c["name"]: c for c in data.get("corner", [])}
 
 
-def supplies(table, vdd):
-    """Volts of each supply pin (VPWR and VPB at vdd, grounds at 0)."""
+def supplies(table, corner):
+    """Volts of each supply pin at a limits [[corner]]: VPWR and VPB at its
+    vdd, the grounds at 0, LOWVDD at its params.lowvdd (architecture
+    section 5)."""
+    vdd = corner["vdd"]
     volts = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    if "LOWVDD" in table["pins"]["supplies"]:
+        lowvdd = corner.get("params", {}).get("lowvdd")
+        if isinstance(lowvdd, bool) or not isinstance(lowvdd, (int, float)) or not lowvdd > 0:
+            raise CharError(f"{table['name']}: corner {corner.get('name')} gives LOWVDD no level "
+                            f"(params.lowvdd is {lowvdd!r}, not a number above 0 V)")
+        volts["LOWVDD"] = float(lowvdd)
     unknown = [s for s in table["pins"]["supplies"] if s not in volts]
     if unknown:
         raise CharError(f"{table['name']}: no level known for supplies {unknown}")
     return {s: volts[s] for s in table["pins"]["supplies"]}
 
 
+def input_levels(table, volts):
+    """Volts of each input's 1: the supply its driver sits on, from the
+    topology's domains (a shifter's A: LOWVDD), else VPWR."""
+    domains = topologies.get(table["topology"]).domains
+    levels = {}
+    for pin in table["pins"]["inputs"]:
+        supply = domains.get(pin, "VPWR")
+        if supply not in volts:
+            raise CharError(f"{table['name']}: input {pin} is on {supply}, which is no supply of the cell")
+        levels[pin] = volts[supply]
+    return levels
+
+
+def settle_s(table):
+    """Settling time at no load of the cell's runs: a level shifter's (an
+    input on LOWVDD) is longer (deck.SETTLE_SHIFTER_S)."""
+    domains = topologies.get(table["topology"]).domains
+    shifter = any(domains.get(p) == "LOWVDD" for p in table["pins"]["inputs"])
+    return deck.SETTLE_SHIFTER_S if shifter else deck.SETTLE_S
+
+
 def plan(table, slews, loads):
     """The runs of one cell: every arc and side state over the grid, and
     every input's held states over the slews at the middle load."""
     inputs, output = table["pins"]["inputs"], table["pins"]["outputs"][0]
+    settle = settle_s(table)
     runs = []
     for arc in arcs_mod.arcs(table["function"], inputs, output):
         for side in arc.sides:
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
                     run = deck.Run(len(runs), arc.related_pin, dict(side), slew, load,
-                                   out_first=arcs_mod.output_edge(arc, side, "rise"))
+                                   out_first=arcs_mod.output_edge(arc, side, "rise"), settle_s=settle)
                     run.key = ("arc", arc.key(), i, j)
                     runs.append(run)
     for pin in inputs:
         for side in arcs_mod.held_states(table["function"], inputs, pin):
             for i, slew in enumerate(slews):
-                run = deck.Run(len(runs), pin, dict(side), slew, loads[grid.MIDDLE])
+                run = deck.Run(len(runs), pin, dict(side), slew, loads[grid.MIDDLE], settle_s=settle)
                 run.key = ("held", pin, i, None)
                 runs.append(run)
     return runs
@@ -117,7 +154,8 @@ def assemble(table, corner, netlist, slews, loads, runs, states, figures):
     """The measurement file's data from one deck's figures."""
     cell, vdd = table["name"], corner["vdd"]
     inputs, output = table["pins"]["inputs"], table["pins"]["outputs"][0]
-    volts = supplies(table, vdd)
+    volts = supplies(table, corner)
+    levels = input_levels(table, volts)
     powered = {s: v for s, v in volts.items() if v}
 
     def where(run):
@@ -172,7 +210,7 @@ def assemble(table, corner, netlist, slews, loads, runs, states, figures):
             if i == grid.MIDDLE and j == grid.MIDDLE:
                 for k, edge in ((1, "rise"), (2, "fall")):
                     charge = -figures[f"{run.name}_qin{k}"] if edge == "rise" else figures[f"{run.name}_qin{k}"]
-                    cap = charge / vdd * 1e12  # F -> pF
+                    cap = charge / levels[run.pin] * 1e12  # over the pin's own swing; F -> pF
                     if caps[run.pin][edge] is None or cap > caps[run.pin][edge]:
                         caps[run.pin][edge] = cap
         else:
@@ -192,6 +230,7 @@ def assemble(table, corner, netlist, slews, loads, runs, states, figures):
         "netlist": {"path": str(netlist), "sha256": digest},
         "inputs": inputs, "output": output, "function": table["function"],
         "supplies": volts,
+        "input_levels": levels,
         "thresholds_pct": {k: v * 100 for k, v in deck.THRESHOLDS.items()},
         "slew_ns": slews, "load_pf": loads,
         "arcs": arcs,
@@ -218,9 +257,10 @@ def characterise(cell, corner_name, root=ROOT):
     slews, loads = grid.grid(cell, corner_name)
     runs = plan(table, slews, loads)
     states = arcs_mod.states(table["pins"]["inputs"])
-    volts = supplies(table, vdd)
+    volts = supplies(table, corner)
     pins = {"inputs": table["pins"]["inputs"], "output": table["pins"]["outputs"][0]}
-    text = deck.write(cell, netlist, pins, volts, (corner["process"], corner["temp"]), runs, states, vdd)
+    text = deck.write(cell, netlist, pins, volts, (corner["process"], corner["temp"]), runs, states, vdd,
+                      levels=input_levels(table, volts))
     workdir = root / "build/char" / corner_name / f"{cell}.run"
     try:
         figures = ngspice.run(text, workdir, expect=_expected(runs, states, volts),

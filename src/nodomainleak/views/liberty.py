@@ -21,8 +21,19 @@ Rules of the mapping:
 - max_capacitance is the least load at which any output transition (either
   edge, any arc, any slew) reaches 1.5 ns, linear in load between grid
   points, or the last grid load if none exceeds 1.5 ns there;
-- a cell whose inputs include SLEEP is an isolation cell: SLEEP is its
-  enable pin, every other input a data pin;
+- a cell whose inputs include SLEEP or EN is an isolation cell: that pin
+  is its enable pin, every other input a data pin;
+- a cell with an input on LOWVDD (its topology's domains) is a level
+  shifter of type LH: that input is its data pin, with LOWVDD as its
+  related_power_pin and input_signal_level; EN is its enable pin; its
+  input and output voltage ranges are LOWVDD's and VPWR's over the
+  architecture's corners (section 5), and every locked corner must lie in
+  them;
+- an output's power_down_function is true where the output is not driven:
+  VPWR off or VGND on, and, for a shifter, LOWVDD off in every state of
+  the other inputs in which the output follows a LOWVDD input (none where
+  an enable holds it: the enable shifter's X while EN = 0);
+- LOWVDD's voltage_map is the corner's parameter lowvdd;
 - each file's netlist (netlist.path, relative to the project root) must
   exist and have the file's netlist.sha256: a measurement file older than
   its extracted netlist is refused, not written.
@@ -40,7 +51,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from .. import libertyfile, logic, sizetable
+from .. import libertyfile, logic, sizetable, topologies
 from ..char import arcs as arcs_mod
 from ..char import measurements
 from ..tech.row import CELL_H, SITE_W
@@ -50,14 +61,21 @@ MAX_TRANSITION = 1.5  # ns, the kit's default_max_transition
 DELAY_TEMPLATE = "del_1_5_5"
 POWER_OUT_TEMPLATE = "power_outputs_1"
 POWER_IN_TEMPLATE = "power_inputs_1"
-# pg_type and bias of each supply, as the kit's cells
+# pg_type and bias of each supply, as the kit's cells; LOWVDD as the kit
+# shifter's LOWLVPWR (its island's pull-up has its bulk on LOWVDD itself)
 PG_PINS = {
     "VPWR": ('pg_type : "primary_power";', 'related_bias_pin : "VPB";'),
     "VGND": ('pg_type : "primary_ground";', 'related_bias_pin : "VNB";'),
     "VPB": ('pg_type : "nwell";', 'physical_connection : "device_layer";'),
     "VNB": ('pg_type : "pwell";', 'physical_connection : "device_layer";'),
+    "LOWVDD": ('pg_type : "primary_power";',),
 }
-ENABLE_PIN = "SLEEP"  # an input of this name makes the cell an isolation cell
+ENABLE_PINS = ("SLEEP", "EN")  # an input of these names makes the cell an isolation cell
+LOW_SUPPLY = "LOWVDD"  # a data input on this supply makes the cell a low-to-high level shifter
+# Supply ranges of a shifter over the corners of architecture section 5
+# (ss_100C_1v60 to ff_n40C_1v95): LOWVDD 1.08 to 1.32 V, VPWR 1.60 to 1.95 V
+INPUT_VOLTAGE_RANGE = (1.08, 1.32)
+OUTPUT_VOLTAGE_RANGE = (1.60, 1.95)
 
 
 class LibraryError(ValueError):
@@ -231,34 +249,106 @@ def _table_1d(kind, template, index_1, values, pad):
             f"{pad}}}"]
 
 
+def power_down_function(function, inputs, output, low):
+    """Liberty's power_down_function of the output: true where it is not
+    driven.  VPWR off or VGND on, and LOWVDD off in the states of the other
+    inputs in which the output follows an input on LOWVDD (the whole
+    condition, as the kit's shifter, where there is no other input or it
+    follows in every state)."""
+    if not low:
+        return "(!VPWR+VGND)"
+    others = [p for p in inputs if p not in low]
+    follows = []
+    for side in arcs_mod.states(others):
+        values = {logic.value(function, {**side, **bits}) for bits in arcs_mod.states(low)}
+        if len(values) > 1:
+            follows.append(side)
+    if not follows:
+        raise LibraryError(f"{output} = {function} follows none of its LOWVDD inputs {low}")
+    if len(follows) == len(arcs_mod.states(others)):
+        return f"(!VPWR+!{LOW_SUPPLY}+VGND)"
+    whens = [arcs_mod.when(side) for side in follows]
+    held = whens[0] if len(whens) == 1 else "(" + "|".join(f"({w})" for w in whens) + ")"
+    return f"(!VPWR+VGND+(!{LOW_SUPPLY}&{held}))"
+
+
+def roles(table):
+    """The cell's part in a power-domain crossing as Liberty attributes, as
+    the file spells them (quotes gone): {"cell": {name: value}, "pins":
+    {pin: {name: value}}}, for every input and the output.  Complex
+    attributes (the voltage ranges) are tuples of floats."""
+    name = table["name"]
+    inputs, outputs = table["pins"]["inputs"], table["pins"]["outputs"]
+    if len(outputs) != 1:
+        raise LibraryError(f"{name}: one output expected, not {outputs}")
+    output = outputs[0]
+    domains = topologies.get(table["topology"]).domains
+    strange = sorted({d for p, d in domains.items() if p in inputs} - {LOW_SUPPLY, "VPWR"})
+    if strange:
+        raise LibraryError(f"{name}: inputs on {strange}: only {LOW_SUPPLY} and VPWR are known")
+    low = [p for p in inputs if domains.get(p) == LOW_SUPPLY]
+    if low and LOW_SUPPLY not in table["pins"]["supplies"]:
+        raise LibraryError(f"{name}: inputs {low} are on {LOW_SUPPLY}, which is no supply of the cell")
+    enables = [p for p in inputs if p in ENABLE_PINS]
+    if len(enables) > 1:
+        raise LibraryError(f"{name}: more than one enable pin: {enables}")
+    cell = {}
+    pins = {p: {"related_power_pin": LOW_SUPPLY if p in low else "VPWR", "related_ground_pin": "VGND"}
+            for p in inputs}
+    if enables:
+        cell["is_isolation_cell"] = "true"
+        for p in inputs:
+            pins[p]["isolation_cell_enable_pin" if p in enables else "isolation_cell_data_pin"] = "true"
+    if low:
+        cell.update({"is_level_shifter": "true", "level_shifter_type": "LH",
+                     "input_voltage_range": INPUT_VOLTAGE_RANGE, "output_voltage_range": OUTPUT_VOLTAGE_RANGE})
+        for p in low:
+            pins[p].update({"level_shifter_data_pin": "true", "input_signal_level": LOW_SUPPLY})
+        for p in enables:
+            pins[p]["level_shifter_enable_pin"] = "true"
+    pins[output] = {"related_power_pin": "VPWR", "related_ground_pin": "VGND",
+                    "power_down_function": power_down_function(table["function"], inputs, output, low)}
+    return {"cell": cell, "pins": pins}
+
+
+def _role_lines(attributes, pad):
+    out = []
+    for key, value in attributes.items():
+        if isinstance(value, tuple):
+            out.append(f"{pad}{key} ({', '.join(num(v) for v in value)});")
+        elif value == "true" or key == "level_shifter_type":
+            out.append(f"{pad}{key} : {value};")
+        else:
+            out.append(f'{pad}{key} : "{value}";')
+    return out
+
+
 def cell_lines(table, data):
     name = table["name"]
     inputs, output = data["inputs"], data["output"]
     slews, loads = data["slew_ns"], data["load_pf"]
-    isolation = ENABLE_PIN in inputs
+    role = roles(table)
     leak, mean = leakage_by_state(data)
     out = [f'    cell ("{name}") {{']
     for when, value in leak:
         out += ["        leakage_power () {", f'            when : "{when}";',
                 f"            value : {num(value)};", "        }"]
     out += [f"        area : {num(area(table))};", f"        cell_leakage_power : {num(mean)};"]
-    if isolation:
-        out.append("        is_isolation_cell : true;")
+    out += _role_lines(role["cell"], " " * 8)
     for pg in table["pins"]["supplies"]:
-        kind, extra = PG_PINS[pg]
-        out += [f'        pg_pin ("{pg}") {{', f"            {kind}", f"            {extra}",
-                f'            voltage_name : "{pg}";', "        }"]
+        out.append(f'        pg_pin ("{pg}") {{')
+        out += [f"            {line}" for line in PG_PINS[pg]]
+        out += [f'            voltage_name : "{pg}";', "        }"]
     for pin in inputs:
         caps = data["pin_capacitance"][pin]
         out += [f'        pin ("{pin}") {{', '            direction : "input";',
                 f"            capacitance : {num((caps['rise'] + caps['fall']) / 2)};",
                 f"            rise_capacitance : {num(caps['rise'])};",
-                f"            fall_capacitance : {num(caps['fall'])};",
-                '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
-                f"            max_transition : {num(MAX_TRANSITION)};"]
-        if isolation:
-            role = "enable" if pin == ENABLE_PIN else "data"
-            out.append(f"            isolation_cell_{role}_pin : true;")
+                f"            fall_capacitance : {num(caps['fall'])};"]
+        related = {k: v for k, v in role["pins"][pin].items() if k.startswith("related_")}
+        out += _role_lines(related, " " * 12)
+        out.append(f"            max_transition : {num(MAX_TRANSITION)};")
+        out += _role_lines({k: v for k, v in role["pins"][pin].items() if k not in related}, " " * 12)
         if pin in data["input_energy"]:
             when = held_when(data["function"], inputs, pin)
             if when is None:
@@ -271,10 +361,9 @@ def cell_lines(table, data):
             out.append("            }")
         out.append("        }")
     out += [f'        pin ("{output}") {{', '            direction : "output";',
-            f'            function : "{logic.liberty_expr(table["function"])}";',
-            '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
-            '            power_down_function : "(!VPWR+VGND)";',
-            f"            max_transition : {num(MAX_TRANSITION)};",
+            f'            function : "{logic.liberty_expr(table["function"])}";']
+    out += _role_lines(role["pins"][output], " " * 12)
+    out += [f"            max_transition : {num(MAX_TRANSITION)};",
             f"            max_capacitance : {num(max_capacitance(data))};"]
     arcs = arcs_mod.arcs(data["function"], inputs, output)
     for arc in arcs:
@@ -295,25 +384,62 @@ def cell_lines(table, data):
 
 
 # each supply's level at a corner: VPWR and its n-well bias VPB at vdd,
-# VGND and its p-well bias VNB at 0 V, as the kit's cells are characterised
-LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
+# VGND and its p-well bias VNB at 0 V, as the kit's cells are characterised;
+# a shifter's LOWVDD at the corner's parameter lowvdd (architecture section 5)
+LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0, "LOWVDD": "lowvdd"}
+ALWAYS = ("VPWR", "VPB", "VGND", "VNB")
+
+
+def supply_level(name, corner):
+    """Volts of supply `name` at a limits [[corner]]."""
+    level = LEVELS[name]
+    if level == "vdd":
+        return float(corner["vdd"])
+    if level == "lowvdd":
+        lowvdd = corner.get("params", {}).get("lowvdd")
+        if isinstance(lowvdd, bool) or not isinstance(lowvdd, (int, float)):
+            raise LibraryError(f"corner {corner['name']} of the limits file has no params.lowvdd for {name}")
+        return float(lowvdd)
+    return level
 
 
 def _supplies(cells, corner):
     volts = {}
     for table, data in cells:
-        for name, level in LEVELS.items():
-            want = float(corner["vdd"]) if level == "vdd" else level
+        for name in [*ALWAYS, *(s for s in data["supplies"] if s not in ALWAYS)]:
+            want = supply_level(name, corner)
             got = data["supplies"].get(name)
             if got != want:
+                level = LEVELS[name]
                 raise LibraryError(f"{table['name']} at corner {corner['name']}: {name} is {got} V, "
-                                   + (f"the corner's vdd {corner['vdd']} V" if level == "vdd" else f"not {want:g} V"))
+                                   + (f"the corner's vdd {corner['vdd']} V" if level == "vdd" else
+                                      f"the corner's lowvdd {num(want)} V" if level == "lowvdd" else
+                                      f"not {want:g} V"))
         for name, v in data["supplies"].items():
             if name in volts and volts[name] != v:
                 raise LibraryError(f"{table['name']} at corner {corner['name']}: supply {name} is "
                                    f"{num(v)} V, another cell's file has {num(volts[name])} V")
             volts[name] = v
     return volts
+
+
+def _check_levels(cells, corner):
+    """Each input was driven from 0 V to its related power pin's level, and
+    a shifter's supplies at this corner lie in its voltage ranges."""
+    for table, data in cells:
+        role = roles(table)
+        where = f"{table['name']} at corner {corner['name']}"
+        for pin in data["inputs"]:
+            supply = role["pins"][pin]["related_power_pin"]
+            if data["input_levels"][pin] != data["supplies"][supply]:
+                raise LibraryError(f"{where}: input {pin} swung to {num(data['input_levels'][pin])} V, "
+                                   f"its related power pin {supply} is at {num(data['supplies'][supply])} V")
+        for key, supply in (("input_voltage_range", LOW_SUPPLY), ("output_voltage_range", "VPWR")):
+            if key in role["cell"]:
+                low, high = role["cell"][key]
+                if not low <= data["supplies"][supply] <= high:
+                    raise LibraryError(f"{where}: {supply} at {num(data['supplies'][supply])} V is outside "
+                                       f"the {key} ({num(low)}, {num(high)})")
 
 
 def library_text(corner, cells, char_dir="build/char"):
@@ -404,6 +530,8 @@ def write_library(corner_name, cells, char_dir="build/char", out_dir="build/lib"
     loaded = [load_cell(c, corner, char_dir, cells_dir, check_netlists=check_netlists, root=root)
               for c in cells]
     _check_thresholds(loaded, corner)
+    _supplies(loaded, corner)  # each supply at the corner's level before the inputs' swings
+    _check_levels(loaded, corner)
     text = library_text(corner, loaded, char_dir)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -433,10 +561,70 @@ def _printed(values):
     return [float(num(v)) for v in values]
 
 
+CELL_ROLES = ("is_isolation_cell", "is_level_shifter", "level_shifter_type", "input_voltage_range",
+              "output_voltage_range")
+PIN_ROLES = ("related_power_pin", "related_ground_pin", "isolation_cell_enable_pin", "isolation_cell_data_pin",
+             "level_shifter_data_pin", "level_shifter_enable_pin", "input_signal_level", "power_down_function")
+
+
+def _attribute_text(values):
+    """A read attribute's values as roles() spells them: text, or a tuple
+    of floats for a complex attribute."""
+    out = []
+    for value in values:
+        if isinstance(value, list):
+            out.append(tuple(float(libertyfile.text_of(v)) for v in value))
+        else:
+            out.append(libertyfile.text_of(value))
+    return out
+
+
+def _roles_read_back(group, names, want, where):
+    """Each of `names` in the group is as `want` says, or absent where want
+    has none."""
+    wrong = []
+    for name in names:
+        got = _attribute_text(group.get_attributes(name))
+        expected = want.get(name)
+        if expected is None:
+            if got:
+                wrong.append(f"{where} has {name} {got[0]!r}, which it must not have")
+            continue
+        if isinstance(expected, tuple):
+            expected = tuple(float(num(v)) for v in expected)
+        if got != [expected]:
+            wrong.append(f"{where} {name}: {', '.join(map(repr, got)) or 'missing'}, not {expected!r}")
+    return wrong
+
+
+def _supplies_read_back(lib, path, table, data):
+    """pg_pins of the cell and the library's voltage_map of each of its supplies."""
+    name, wrong = table["name"], []
+    cell = libertyfile.cell(lib, path, name)
+    got = {libertyfile.text_of(g.args[0]): g for g in cell.get_groups("pg_pin")}
+    if sorted(got) != sorted(table["pins"]["supplies"]):
+        wrong.append(f"{name} pg_pins {sorted(got)}, not the supplies {sorted(table['pins']['supplies'])}")
+    volts = {}
+    for value in lib.get_attributes("voltage_map"):
+        volts[libertyfile.text_of(value[0])] = float(libertyfile.text_of(value[1]))
+    for supply in table["pins"]["supplies"]:
+        if supply in got:
+            kinds = _attribute_text(got[supply].get_attributes("pg_type"))
+            want = PG_PINS[supply][0].split('"')[1]
+            if kinds != [want]:
+                wrong.append(f"{name} pg_pin {supply} pg_type {kinds}, not {want!r}")
+        if volts.get(supply) != float(num(data["supplies"][supply])):
+            wrong.append(f"voltage_map {supply}: {volts.get(supply)}, the file of {name} has "
+                         f"{data['supplies'][supply]} V")
+    return wrong
+
+
 def read_back(path, cells):
     """Read a written library with liberty-parser and hold every arc table,
-    each state's leakage and the cell's mean leakage to the measurements
-    (cells: [(size table, measurement data)]); a difference is an error."""
+    each state's leakage, the cell's mean leakage, its pg_pins and
+    voltage_map, and its isolation and level-shifter attributes (roles) to
+    the measurements and size tables (cells: [(size table, measurement
+    data)]); a difference is an error."""
     lib = libertyfile.read(path)
     wrong = []
     for table, data in cells:
@@ -460,6 +648,15 @@ def read_back(path, cells):
                                  libertyfile.attribute(cell, "cell_leakage_power", path, f"cell {name}"))
         if got != float(num(mean)):
             wrong.append(f"{name} cell_leakage_power: {got}, not the states' mean {mean}")
+        role = roles(table)
+        wrong += _roles_read_back(cell, CELL_ROLES, role["cell"], f"cell {name}")
+        for pin, want in role["pins"].items():
+            groups = cell.get_groups("pin", pin)
+            if len(groups) != 1:
+                wrong.append(f"cell {name} has {len(groups)} pin groups {pin}, not one")
+                continue
+            wrong += _roles_read_back(groups[0], PIN_ROLES, want, f"{name} pin {pin}")
+        wrong += _supplies_read_back(lib, path, table, data)
     if wrong:
         raise LibraryError(f"{path}: read back by liberty-parser, it is not the measurements: " + "; ".join(wrong))
 

@@ -5,7 +5,8 @@
 Every number follows from the formulas below, so a test can name it by
 hand: a table's value at slew index i and load index j is
 BASE + ARC_STEP * k + CELL_STEP * c + SLEW_STEP * i + LOAD_STEP * j, with k
-the arc (0 for A, 1 for SLEEP) and c the cell (0 charlo, 1 charhi).  Each
+the arc (0 for A, 1 for SLEEP or EN) and c the cell (0 charlo, 1 charhi,
+2 charls, 3 charlsen).  The two shifters' A swings to LOWVDD (1.2 V).  Each
 table, edge, arc, cell and axis has its own step, so a swapped edge, arc or
 capacitance and a transposed table show as other numbers.
 """
@@ -26,8 +27,11 @@ TABLES = {
     "rise_energy": (0.004, 0.001, 0.0005, 0.0001, 0.0021),
     "fall_energy": (0.003, 0.001, 0.0005, 0.0002, -0.0011),
 }
+CLAMP_SUPPLIES = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0}
+SHIFTER_SUPPLIES = {**CLAMP_SUPPLIES, "LOWVDD": 1.2}
 CELLS = {
     "ndl__charlo_1": {
+        "inputs": ["A", "SLEEP"], "supplies": CLAMP_SUPPLIES, "levels": {"A": 1.8, "SLEEP": 1.8},
         "function": "A & !SLEEP",
         "senses": {"A": "positive_unate", "SLEEP": "negative_unate"},
         # pin: rise energy base, fall energy base; step 0.0001 per slew index
@@ -37,12 +41,31 @@ CELLS = {
         "leakage": {(1, 1): 11.0, (0, 0): 0.25, (1, 0): 3.25, (0, 1): 1.5},
     },
     "ndl__charhi_1": {
+        "inputs": ["A", "SLEEP"], "supplies": CLAMP_SUPPLIES, "levels": {"A": 1.8, "SLEEP": 1.8},
         "function": "A | SLEEP",
         "senses": {"A": "positive_unate", "SLEEP": "positive_unate"},
         "input_energy": {"A": (0.0013, 0.0033), "SLEEP": (0.0053, 0.0073)},
         "pin_capacitance": {"A": (0.00181, 0.00167), "SLEEP": (0.00172, 0.00139)},
         # mean 5
         "leakage": {(0, 1): 3.0, (1, 1): 10.0, (0, 0): 2.0, (1, 0): 5.0},
+    },
+    "ndl__charls_1": {
+        "inputs": ["A"], "supplies": SHIFTER_SUPPLIES, "levels": {"A": 1.2},
+        "function": "A",
+        "senses": {"A": "positive_unate"},
+        "input_energy": {},  # every edge of A moves X
+        "pin_capacitance": {"A": (0.00191, 0.00177)},
+        # (A,): nW; mean 1.5
+        "leakage": {(1,): 2.5, (0,): 0.5},
+    },
+    "ndl__charlsen_1": {
+        "inputs": ["A", "EN"], "supplies": SHIFTER_SUPPLIES, "levels": {"A": 1.2, "EN": 1.8},
+        "function": "A & EN",
+        "senses": {"A": "positive_unate", "EN": "positive_unate"},
+        "input_energy": {"A": (0.0017, 0.0037), "EN": (0.0057, 0.0077)},
+        "pin_capacitance": {"A": (0.00201, 0.00187), "EN": (0.00182, 0.00159)},
+        # (A, EN): nW; mean 6
+        "leakage": {(1, 0): 7.0, (0, 1): 4.0, (0, 0): 1.0, (1, 1): 12.0},
     },
 }
 
@@ -53,7 +76,7 @@ def r(x):
 
 def case(c, name, spec):
     arcs = {}
-    for k, pin in enumerate(("A", "SLEEP")):
+    for k, pin in enumerate(spec["inputs"]):
         entry = {"related_pin": pin, "pin": "X", "sense": spec["senses"][pin]}
         for table, (base, arc, cell, slew, load) in TABLES.items():
             entry[table] = [[r(base + arc * k + cell * c + slew * i + load * j) for j in range(5)]
@@ -65,8 +88,9 @@ def case(c, name, spec):
         "corner": CORNER,
         "netlist": {"path": "none: made-up test case written by tests/cases/char/make_cases.py",
                     "sha256": "none (made-up test case)"},
-        "inputs": ["A", "SLEEP"], "output": "X", "function": spec["function"],
-        "supplies": {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0},
+        "inputs": spec["inputs"], "output": "X", "function": spec["function"],
+        "supplies": spec["supplies"],
+        "input_levels": spec["levels"],
         "thresholds_pct": {"delay": 50, "slew_low": 20, "slew_high": 80},
         "slew_ns": SLEWS, "load_pf": LOADS,
         "arcs": arcs,
@@ -75,7 +99,7 @@ def case(c, name, spec):
                          for pin, (rise, fall) in spec["input_energy"].items()},
         "pin_capacitance": {pin: {"rise": rise, "fall": fall}
                             for pin, (rise, fall) in spec["pin_capacitance"].items()},
-        "leakage": [{"state": {"A": a, "SLEEP": s}, "value": v} for (a, s), v in spec["leakage"].items()],
+        "leakage": [{"state": dict(zip(spec["inputs"], bits)), "value": v} for bits, v in spec["leakage"].items()],
     }
 
 
