@@ -24,6 +24,7 @@ from pathlib import Path
 import pytest
 
 from nodomainleak import libertyfile, sizetable
+from nodomainleak.views import schematic
 from nodomainleak.char import arcs, deck, grid, kitlib, ngspice, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -160,19 +161,22 @@ def test_grid_is_slews_then_loads():
 
 # -- one table point against a second simulation -------------------------------
 
-@pytest.fixture(scope="module")
-def both(tmp_path_factory):
-    """{figure: (characteriser, plain deck)} in ns."""
-    c = corner()
-    t = sizetable.load(ROOT / "cells" / f"{CELL}.toml")
-    slews, loads = grid.grid(CELL, SS)
-    (run,) = [r for r in simulate.plan(t, slews, loads) if r.key == ("arc", "A->X", 4, 4)]
-    assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.363169, rel=1e-6)) and run.side == {"SLEEP": 0}
+def point_pair(tmp_path_factory, cell, corner_name, key, plain_path, netlist_text):
+    """{figure: (characteriser, plain deck)} in ns at one run of cell's plan
+    (key: ("arc", "A->X", slew index, load index)), both decks on the
+    netlist text given, written as NAME.spice in each run's folder."""
+    c = simulate.corners(ROOT)[corner_name]
+    t = sizetable.load(ROOT / "cells" / f"{cell}.toml")
+    slews, loads = grid.grid(cell, corner_name)
+    (run,) = [r for r in simulate.plan(t, slews, loads) if r.key == key]
     volts = simulate.supplies(t, c)
-    text = deck.write(CELL, ROOT / "cells" / f"{CELL}.spice", {"inputs": t["pins"]["inputs"], "output": "X"},
-                      volts, (c["process"], c["temp"]), [run], [], c["vdd"])
-    figs = ngspice.run(text, tmp_path_factory.mktemp("char_point"), expect=simulate._expected([run], [], volts),
-                       name=f"{CELL}_{SS}_largest")
+    ours_dir = tmp_path_factory.mktemp("char_point")
+    netlist = ours_dir / f"{cell}.spice"
+    netlist.write_text(netlist_text)
+    text = deck.write(cell, netlist, {"inputs": t["pins"]["inputs"], "output": "X"},
+                      volts, (c["process"], c["temp"]), [run], [], c["vdd"],
+                      levels=simulate.input_levels(t, volts))
+    figs = ngspice.run(text, ours_dir, expect=simulate._expected([run], [], volts), name=f"{cell}_{corner_name}_point")
     # the edges as simulate.assemble reads them: d1/t1 on the input's rise
     edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
     ours = {}
@@ -182,18 +186,29 @@ def both(tmp_path_factory):
     settled = (figs[f"{run.name}_v1"], figs[f"{run.name}_v2"])
     assert abs(settled[0] - c["vdd"]) < 0.02 * c["vdd"] and abs(settled[1]) < 0.02 * c["vdd"], settled
 
-    plain_text = PLAIN.read_text()
+    plain_text = plain_path.read_text()
     lib = re.search(r'^\.lib "([^"]+)" (\w+)$', plain_text, flags=re.M)
     models = lib[1].replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
     assert (models, lib[2]) == (str(ngspice.MODELS), c["process"]), \
-        f"{PLAIN}: models {models} {lib[2]}, the characteriser's are {ngspice.MODELS} {c['process']}"
+        f"{plain_path}: models {models} {lib[2]}, the characteriser's are {ngspice.MODELS} {c['process']}"
     assert f".temp {c['temp']:g}\n" in plain_text and f"VPWR vpwr 0 {c['vdd']:g}\n" in plain_text, \
-        f"{PLAIN} is not at {SS}"
+        f"{plain_path} is not at {corner_name}"
+    if "LOWVDD" in volts:
+        assert f"VLOWVDD lowvdd 0 {volts['LOWVDD']:g}\n" in plain_text, f"{plain_path}: LOWVDD is not {volts['LOWVDD']} V"
     work = tmp_path_factory.mktemp("plain_point")
-    shutil.copy(ROOT / "cells" / f"{CELL}.spice", work)
-    plain = ngspice.run(plain_text, work, expect=FIGURES + ("x_high", "x_low"), name=PLAIN.stem)
+    (work / f"{cell}.spice").write_text(netlist_text)
+    plain = ngspice.run(plain_text, work, expect=FIGURES + ("x_high", "x_low"), name=plain_path.stem)
     assert abs(plain["x_high"] - c["vdd"]) < 0.02 * c["vdd"] and abs(plain["x_low"]) < 0.02 * c["vdd"], plain
-    return {f: (ours[f], plain[f] * 1e9) for f in FIGURES}
+    return run, {f: (ours[f], plain[f] * 1e9) for f in FIGURES}
+
+
+@pytest.fixture(scope="module")
+def both(tmp_path_factory):
+    """ndl__clamplo_1 A->X at ss, the largest slew (5 ns) and load (0.363169 pF)."""
+    run, pair = point_pair(tmp_path_factory, CELL, SS, ("arc", "A->X", 4, 4), PLAIN,
+                           (ROOT / "cells" / f"{CELL}.spice").read_text())
+    assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.363169, rel=1e-6)) and run.side == {"SLEEP": 0}
+    return pair
 
 
 @pytest.mark.parametrize("figure", FIGURES)
@@ -201,4 +216,30 @@ def test_largest_point_equals_a_plain_simulation(both, figure):
     ours, plain = both[figure]
     assert ours == pytest.approx(plain, rel=0.02), \
         f"{CELL} A->X {figure} at {SS}, slew 5 ns, load 0.363169 pF: characteriser {ours:.4f} ns, " \
+        f"plain deck {plain:.4f} ns"
+
+
+# The level shifter: A swings 0 to lowvdd (1.08 V at ss) and its delay runs
+# from A at lowvdd / 2.  At the largest slew (a ramp of 8.33 ns) a trigger at
+# vdd / 2 would add 2.0 ns to both delays, and a ramp to vdd would move them
+# by about 1.6 ns; on the schematic, as signoff's arcs check would see the
+# cell until the layout exists.
+SHIFTER = "ndl__lsbuflh_1"
+SHIFTER_PLAIN = ROOT / "tests/cases/char/lsbuflh_a_x_ss_slowest.sp"
+
+
+@pytest.fixture(scope="module")
+def shifter_both(tmp_path_factory):
+    t = sizetable.load(ROOT / "cells" / f"{SHIFTER}.toml")
+    run, pair = point_pair(tmp_path_factory, SHIFTER, SS, ("arc", "A->X", 4, 2), SHIFTER_PLAIN,
+                           schematic.write(t))
+    assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.0116373, rel=1e-6)) and run.side == {}
+    return pair
+
+
+@pytest.mark.parametrize("figure", FIGURES)
+def test_shifter_point_equals_a_plain_simulation(shifter_both, figure):
+    ours, plain = shifter_both[figure]
+    assert ours == pytest.approx(plain, rel=0.02), \
+        f"{SHIFTER} A->X {figure} at {SS}, slew 5 ns, load 0.0116373 pF: characteriser {ours:.4f} ns, " \
         f"plain deck {plain:.4f} ns"
