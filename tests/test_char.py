@@ -389,3 +389,267 @@ def test_powered_supply_at_0v_fails(tmp_path, good, supply):
     with pytest.raises(measurements.MeasurementError) as e:
         measurements.load(path)
     assert str(path) in str(e.value) and f"supplies.{supply}: 0 is not positive" in str(e.value), str(e.value)
+
+
+# -- level shifters: LOWVDD, A's swing, arcs and side states -------------------
+
+LOWVDD = 1.2
+SHIFTER_CORNER = {**CORNER, "params": {"lowvdd": LOWVDD}}
+
+
+def shifter_table(name="ndl__lsbuflhen_1"):
+    return sizetable.load(ROOT / "cells" / f"{name}.toml")
+
+
+def shifter_figures(t, runs, states, charges, currents):
+    """Figures of every run of a shifter: on every window each supply gives
+    charges[edge][supply] coulombs (edge: the output's, or "held"), the
+    input's source 2 fC (rise) and 1.5 fC (fall); state k draws
+    currents[k][supply] amperes; the output settled at its rail."""
+    figs = {}
+    inputs = t["pins"]["inputs"]
+    for run in runs:
+        r = run.name
+        if run.out_first is not None:
+            edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
+        else:
+            edges = {1: "held", 2: "held"}
+        for k, edge in edges.items():
+            if edge != "held":
+                figs[f"{r}_d{k}"] = 1e-10 * (2.0 if edge == "rise" else 1.0)
+                figs[f"{r}_t{k}"] = 1e-10 * (3.0 if edge == "rise" else 0.5)
+            for supply, q in charges[edge].items():
+                load_q = run.load_pf * 1e-12 * VDD if (edge == "rise" and supply == "VPWR") else 0.0
+                figs[f"{r}_q{k}_{supply.lower()}"] = -(q + load_q)
+            state = {**run.side, run.pin: 1 if k == 1 else 0}
+            high = edge == "rise" or (edge == "held" and logic_value(t, state))
+            figs[f"{r}_v{k}"] = VDD if high else 0.0
+        figs[f"{r}_qin1"] = -2e-15
+        figs[f"{r}_qin2"] = 1.5e-15
+    for k, state in enumerate(states):
+        for supply, i in currents[k].items():
+            figs[f"s{k}_i_{supply.lower()}"] = -i
+        figs[f"s{k}_v"] = VDD if logic_value(t, state) else 0.0
+    assert set(inputs) == set(states[0])
+    return figs
+
+
+def logic_value(t, state):
+    from nodomainleak import logic
+    return logic.value(t["function"], state)
+
+
+def shifter_run(t, charges, currents):
+    runs, _ = shifter_deck(t)  # the deck sets each run's windows
+    states = arcs.states(t["pins"]["inputs"])
+    figs = shifter_figures(t, runs, states, charges, currents)
+    data = simulate.assemble(t, SHIFTER_CORNER, ROOT / "cells/ndl__clamplo_1.spice", SLEWS, LOADS, runs, states, figs)
+    return runs, data
+
+
+NO_CURRENT = {"VPWR": 0.0, "VPB": 0.0, "LOWVDD": 0.0}
+
+
+def test_shifter_supplies_and_levels():
+    t = shifter_table()
+    volts = simulate.supplies(t, SHIFTER_CORNER)
+    assert volts == {"VPWR": VDD, "VGND": 0.0, "VPB": VDD, "VNB": 0.0, "LOWVDD": LOWVDD}
+    assert simulate.input_levels(t, volts) == {"A": LOWVDD, "EN": VDD}
+    assert simulate.input_levels(table(), simulate.supplies(table(), CORNER)) == {"A": VDD, "SLEEP": VDD}
+
+
+@pytest.mark.parametrize("params", [{}, {"lowvdd": 0}, {"lowvdd": -1e-9}, {"lowvdd": "1.2"}],
+                         ids=["none", "zero", "negative", "string"])
+def test_shifter_supplies_need_a_lowvdd_above_0v(params):
+    with pytest.raises(simulate.CharError, match="LOWVDD no level"):
+        simulate.supplies(shifter_table(), {**CORNER, "params": params})
+
+
+def test_lowvdd_just_above_0v_is_a_level():
+    assert simulate.supplies(shifter_table(), {**CORNER, "params": {"lowvdd": 1e-9}})["LOWVDD"] == 1e-9
+
+
+def test_shifter_arcs_and_side_states():
+    """lsbuflhen: A->X with EN = 1, EN->X with A = 1 (its one side state,
+    and so its slowest), both positive unate; A's held state EN = 0, EN's
+    A = 0.  lsbuflh: A->X with no side input."""
+    t = shifter_table()
+    found = {a.key(): a for a in arcs.arcs(t["function"], t["pins"]["inputs"], "X")}
+    assert sorted(found) == ["A->X", "EN->X"]
+    assert found["A->X"].sense == "positive_unate" and found["A->X"].sides == ((("EN", 1),),)
+    assert found["EN->X"].sense == "positive_unate" and found["EN->X"].sides == ((("A", 1),),)
+    assert arcs.held_states(t["function"], t["pins"]["inputs"], "A") == [(("EN", 0),)]
+    assert arcs.held_states(t["function"], t["pins"]["inputs"], "EN") == [(("A", 0),)]
+    runs = simulate.plan(t, SLEWS, LOADS)
+    assert {(r.pin, tuple(r.side.items()), r.out_first) for r in runs if r.key[0] == "arc"} == \
+        {("A", (("EN", 1),), "rise"), ("EN", (("A", 1),), "rise")}
+    one = shifter_table("ndl__lsbuflh_1")
+    (a,) = arcs.arcs(one["function"], one["pins"]["inputs"], "X")
+    assert a.sides == ((),) and a.sense == "positive_unate"
+    assert all(r.settle_s == deck.SETTLE_SHIFTER_S for r in simulate.plan(one, SLEWS, LOADS))
+    assert all(r.settle_s == deck.SETTLE_S for r in simulate.plan(table(), SLEWS, LOADS))
+
+
+def shifter_deck(t):
+    runs = simulate.plan(t, SLEWS, LOADS)
+    volts = simulate.supplies(t, SHIFTER_CORNER)
+    text = deck.write(t["name"], _netlist(t), {"inputs": t["pins"]["inputs"], "output": "X"}, volts, ("tt", 25),
+                      runs, arcs.states(t["pins"]["inputs"]), VDD, levels=simulate.input_levels(t, volts))
+    return runs, text
+
+
+def _netlist(t, cache={}):
+    """The schematic netlist of a size table, written once to a temporary file."""
+    import tempfile
+    from nodomainleak.views import schematic
+    if t["name"] not in cache:
+        path = Path(tempfile.mkdtemp(prefix="char_netlist")) / f"{t['name']}.spice"
+        path.write_text(schematic.write(t))
+        cache[t["name"]] = path
+    return cache[t["name"]]
+
+
+def test_shifter_deck_swings_and_thresholds():
+    """A swings 0 to lowvdd (1.2 V) and triggers at 0.6 V; EN swings 0 to vdd
+    and triggers at 0.9 V; a held A is at 1.2 V, a held EN at 1.8 V; LOWVDD's
+    source is 1.2 V and its charge is measured on every window."""
+    t = shifter_table()
+    runs, text = shifter_deck(t)
+    assert "VLOWVDD LOWVDD 0 1.2\n" in text
+    blocks = text.split("\ntran ")
+    for run in runs:
+        block = blocks[run.index]
+        pulses = dict(re.findall(r"alter @VIN_(\w+)\[pulse\] = \[ (\S+ \S+)", block))
+        level = {"A": LOWVDD, "EN": VDD}
+        assert pulses[run.pin] == f"0 {level[run.pin]:g}", f"{run.name}: {run.pin} pulses {pulses[run.pin]}"
+        for pin, bit in run.side.items():
+            held = level[pin] if bit else 0
+            assert pulses[pin] == f"{held:g} {held:g}", f"{run.name}: side {pin} = {bit} is {pulses[pin]}"
+        after = blocks[run.index + 1]
+        for k in (1, 2):
+            assert f"meas tran {run.name}_q{k}_lowvdd integ i(VLOWVDD)" in after
+            if run.out_first is not None:
+                trig = re.search(rf"meas tran {run.name}_d{k} trig v\(in_{run.pin}\) val=(\S+) ", after)
+                assert trig and float(trig[1]) == level[run.pin] / 2, \
+                    f"{run.name}: {run.pin}'s delay threshold {trig and trig[1]} V, not half its swing"
+                targ = re.search(rf"meas tran {run.name}_d{k} .* targ v\(out\) val=(\S+) ", after)
+                assert float(targ[1]) == VDD / 2
+    states = re.findall(r"alter @VIN_A\[pulse\] = \[ (\S+) \S+ 0 1e-12[^\n]*\nalter @VIN_EN\[pulse\] = \[ (\S+) \S+ 0 1e-12[^\n]*\nop",
+                        text)
+    assert states == [("0", "0"), ("0", "1.8"), ("1.2", "0"), ("1.2", "1.8")], states
+
+
+def test_shifter_pin_capacitance_is_over_its_own_swing():
+    t = shifter_table()
+    charges = {e: {"VPWR": 1e-15, "VPB": 0.0, "LOWVDD": 0.0} for e in ("rise", "fall", "held")}
+    _, data = shifter_run(t, charges, [NO_CURRENT] * 4)
+    # 2 fC and 1.5 fC: over 1.2 V for A, over 1.8 V for EN
+    assert data["pin_capacitance"]["A"] == {"rise": pytest.approx(2e-3 / 1.2, rel=1e-9),
+                                            "fall": pytest.approx(1.5e-3 / 1.2, rel=1e-9)}
+    assert data["pin_capacitance"]["EN"] == {"rise": pytest.approx(2e-3 / 1.8, rel=1e-9),
+                                             "fall": pytest.approx(1.5e-3 / 1.8, rel=1e-9)}
+    assert data["input_levels"] == {"A": LOWVDD, "EN": VDD}
+    assert data["supplies"]["LOWVDD"] == LOWVDD
+
+
+# charges in C over a window; in both orders LOWVDD's and VPWR's are swapped
+ORDERS = {
+    "vpwr-more": {"VPWR": 3e-15, "VPB": 0.5e-15, "LOWVDD": 1e-15},
+    "lowvdd-more": {"VPWR": 1e-15, "VPB": 0.5e-15, "LOWVDD": 3e-15},
+}
+HAND_FJ = {  # 1.8 x VPWR + 1.8 x VPB + 1.2 x LOWVDD, fJ
+    "vpwr-more": 1.8 * 3 + 1.8 * 0.5 + 1.2 * 1,    # 7.5
+    "lowvdd-more": 1.8 * 1 + 1.8 * 0.5 + 1.2 * 3,  # 6.3
+}
+
+
+@pytest.mark.parametrize("order", list(ORDERS))
+def test_shifter_energy_counts_each_supply_once(order):
+    """Every window: the supplies give ORDERS[order] beyond the load (rise
+    windows: 1.3x that on the fall); no leakage.  The energy is each
+    supply's volts times its own charge, LOWVDD at 1.2 V, by hand."""
+    t = shifter_table()
+    q = ORDERS[order]
+    charges = {"rise": q, "fall": {s: 1.3 * v for s, v in q.items()}, "held": {s: 0.5 * v for s, v in q.items()}}
+    _, data = shifter_run(t, charges, [NO_CURRENT] * 4)
+    hand = HAND_FJ[order] * 1e-3  # pJ
+    wrong = []
+    for key in ("A->X", "EN->X"):
+        arc = data["arcs"][key]
+        for name, want in (("rise_energy", hand), ("fall_energy", 1.3 * hand)):
+            got = arc[name][3][1]
+            if got != pytest.approx(want, rel=1e-9, abs=0):
+                wrong.append(f"{key} {name}: {got:.6g} pJ, by hand {want:.6g} pJ")
+    for pin in ("A", "EN"):
+        got = data["input_energy"][pin]["rise"][2]
+        if got != pytest.approx(0.5 * hand, rel=1e-9, abs=0):
+            wrong.append(f"{pin} held rise energy {got:.6g} pJ, by hand {0.5 * hand:.6g} pJ")
+    assert not wrong, f"{order}: each supply's charge is not counted once at its own volts:\n" + "\n".join(wrong)
+
+
+@pytest.mark.parametrize("order", list(ORDERS))
+def test_shifter_leakage_counts_each_supply_once(order):
+    """State k draws (k + 1) x ORDERS[order] in pA: leakage (k + 1) x
+    HAND_FJ in pW, LOWVDD's current at 1.2 V."""
+    t = shifter_table()
+    charges = {e: {"VPWR": 0.0, "VPB": 0.0, "LOWVDD": 0.0} for e in ("rise", "fall", "held")}
+    currents = [{s: (k + 1) * v * 1e3 for s, v in ORDERS[order].items()} for k in range(4)]  # 1e-15 -> 1e-12 A
+    _, data = shifter_run(t, charges, currents)
+    got = [e["value"] for e in data["leakage"]]
+    want = [(k + 1) * HAND_FJ[order] * 1e-3 for k in range(4)]  # pW -> nW
+    assert got == pytest.approx(want, rel=1e-9, abs=0), \
+        f"{order}: leakage {got} nW, by hand {want} nW: a supply is not counted once at its own volts"
+
+
+def test_shifter_energy_takes_leakage_of_every_supply_off():
+    """With LOWVDD alone drawing 10 pA in every state and giving 10 pA x the
+    window on every window, the edge energies are 0 (the load's C V^2 is
+    taken off on the rise)."""
+    t = shifter_table()
+    runs = simulate.plan(t, SLEWS, LOADS)
+    states = arcs.states(t["pins"]["inputs"])
+    figs = shifter_figures(t, runs, states, {e: {"VPWR": 0.0, "VPB": 0.0, "LOWVDD": 0.0}
+                                             for e in ("rise", "fall", "held")},
+                           [{"VPWR": 0.0, "VPB": 0.0, "LOWVDD": 10e-12}] * 4)
+    deck.write(t["name"], _netlist(t), {"inputs": t["pins"]["inputs"], "output": "X"},
+               simulate.supplies(t, SHIFTER_CORNER), ("tt", 25), runs, states, VDD,
+               levels=simulate.input_levels(t, simulate.supplies(t, SHIFTER_CORNER)))  # sets the windows
+    for run in runs:
+        for k, (start, end) in enumerate(run.windows, 1):
+            figs[f"{run.name}_q{k}_lowvdd"] -= 10e-12 * (end - start)
+    data = simulate.assemble(t, SHIFTER_CORNER, ROOT / "cells/ndl__clamplo_1.spice", SLEWS, LOADS, runs, states, figs)
+    for key in ("A->X", "EN->X"):
+        for name in ("rise_energy", "fall_energy"):
+            assert data["arcs"][key][name][2][2] == pytest.approx(0, abs=1e-12), (key, name)
+
+
+@pytest.mark.parametrize("volts, ok", [(1e-9, True), (0, False), (-1e-9, False)], ids=["just-above", "zero", "below"])
+def test_measurement_lowvdd_must_be_above_0v(tmp_path, volts, ok):
+    t = shifter_table()
+    charges = {e: {"VPWR": 1e-15, "VPB": 0.0, "LOWVDD": 0.0} for e in ("rise", "fall", "held")}
+    _, data = shifter_run(t, charges, [NO_CURRENT] * 4)
+    data = json.loads(json.dumps(data))
+    data["supplies"]["LOWVDD"] = volts
+    path = loaded(tmp_path, data)
+    if ok:
+        measurements.load(path)
+    else:
+        with pytest.raises(measurements.MeasurementError, match=rf"supplies\.LOWVDD: {volts!r} is not positive"):
+            measurements.load(path)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda d: d.pop("input_levels"), "input_levels: missing"),
+    (lambda d: d["input_levels"].pop("EN"), r"input_levels\.EN: missing"),
+    (lambda d: d["input_levels"].__setitem__("A", 0), r"input_levels\.A: 0 is not positive"),
+    (lambda d: d["input_levels"].__setitem__("A", None), r"input_levels\.A: None is not a number"),
+    (lambda d: d["input_levels"].__setitem__("B", 1.8), r"input_levels: \['B'\] are no inputs"),
+], ids=["missing", "missing-pin", "zero", "null", "stray"])
+def test_garbled_input_levels_fail(tmp_path, damage, message):
+    t = shifter_table()
+    charges = {e: {"VPWR": 1e-15, "VPB": 0.0, "LOWVDD": 0.0} for e in ("rise", "fall", "held")}
+    _, data = shifter_run(t, charges, [NO_CURRENT] * 4)
+    data = json.loads(json.dumps(data))
+    damage(data)
+    with pytest.raises(measurements.MeasurementError, match=message):
+        measurements.load(loaded(tmp_path, data))
