@@ -42,18 +42,19 @@ extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 # every cell at every corner in one pool of ngspice runs, one process per
 # cell and corner (design review R6); the Liberty writer is apart, so a
 # change to it reruns no simulation
-$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(wildcard src/nodomainleak/char/*.py) src/nodomainleak/logic.py src/nodomainleak/libertyfile.py
+$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(wildcard src/nodomainleak/char/*.py) src/nodomainleak/logic.py src/nodomainleak/libertyfile.py src/nodomainleak/topologies.py
 	$(PY) -m nodomainleak.char.simulate $(CELLS)
 
 char: $(CHAR)
 
-build/lib/nodomainleak__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).json cells/$(c).toml) src/nodomainleak/views/liberty.py src/nodomainleak/libertyfile.py
+# a shifter's input domains (LOWVDD) come from its topology
+build/lib/nodomainleak__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).json cells/$(c).toml) src/nodomainleak/views/liberty.py src/nodomainleak/libertyfile.py src/nodomainleak/topologies.py
 	$(PY) -m nodomainleak.views.liberty --corner $* $(CELLS)
 
 lib: $(LIBS)
 
 # specify delays from the tt Liberty at its middle grid point
-build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainleak/views/verilog.py src/nodomainleak/libertyfile.py
+build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainleak/views/verilog.py src/nodomainleak/views/liberty.py src/nodomainleak/libertyfile.py
 	$(PY) -m nodomainleak.views.verilog --lib build/lib/nodomainleak__$(TT).lib $*
 
 verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)

@@ -538,3 +538,196 @@ def test_cli_fails_when_the_read_back_differs(tmp_path, capsys, monkeypatch):
     err = capsys.readouterr().err
     assert "read back by liberty-parser, it is not the measurements" in err, err
     assert "ndl__charlo_1 A->X cell_rise" in err, err
+
+
+# -- level shifters: LOWVDD, isolation and level-shifter attributes -------------
+
+ALL = CELLS + ["ndl__charls_1", "ndl__charlsen_1"]
+
+
+@pytest.fixture(scope="module")
+def written_all(tmp_path_factory):
+    path = liberty.write_library(TT, ALL, CASES, tmp_path_factory.mktemp("lib_all") / "lib", CELLS_DIR, LIMITS,
+                                 check_netlists=False)
+    return path, libertyfile.read(path), path.read_text()
+
+
+# by hand, per cell: the cell's attributes, then each pin's (values as the
+# file spells them, quotes gone); "-" marks an attribute the group must not have
+ROLE_CELL = {
+    "ndl__charlo_1": {"is_isolation_cell": "true", "is_level_shifter": "-", "level_shifter_type": "-",
+                      "input_voltage_range": "-", "output_voltage_range": "-"},
+    "ndl__charhi_1": {"is_isolation_cell": "true", "is_level_shifter": "-", "level_shifter_type": "-",
+                      "input_voltage_range": "-", "output_voltage_range": "-"},
+    "ndl__charls_1": {"is_isolation_cell": "-", "is_level_shifter": "true", "level_shifter_type": "LH",
+                      "input_voltage_range": ["1.08", "1.32"], "output_voltage_range": ["1.6", "1.95"]},
+    "ndl__charlsen_1": {"is_isolation_cell": "true", "is_level_shifter": "true", "level_shifter_type": "LH",
+                        "input_voltage_range": ["1.08", "1.32"], "output_voltage_range": ["1.6", "1.95"]},
+}
+P = ("related_power_pin", "related_ground_pin", "isolation_cell_enable_pin", "isolation_cell_data_pin",
+     "level_shifter_data_pin", "level_shifter_enable_pin", "input_signal_level", "power_down_function")
+
+
+def pin_row(*values):
+    return dict(zip(P, values))
+
+
+ROLE_PINS = {
+    "ndl__charlo_1": {
+        "A": pin_row("VPWR", "VGND", "-", "true", "-", "-", "-", "-"),
+        "SLEEP": pin_row("VPWR", "VGND", "true", "-", "-", "-", "-", "-"),
+        "X": pin_row("VPWR", "VGND", "-", "-", "-", "-", "-", "(!VPWR+VGND)"),
+    },
+    "ndl__charhi_1": {
+        "A": pin_row("VPWR", "VGND", "-", "true", "-", "-", "-", "-"),
+        "SLEEP": pin_row("VPWR", "VGND", "true", "-", "-", "-", "-", "-"),
+        "X": pin_row("VPWR", "VGND", "-", "-", "-", "-", "-", "(!VPWR+VGND)"),
+    },
+    "ndl__charls_1": {
+        "A": pin_row("LOWVDD", "VGND", "-", "-", "true", "-", "LOWVDD", "-"),
+        # LOWVDD off leaves X undriven in every state
+        "X": pin_row("VPWR", "VGND", "-", "-", "-", "-", "-", "(!VPWR+!LOWVDD+VGND)"),
+    },
+    "ndl__charlsen_1": {
+        "A": pin_row("LOWVDD", "VGND", "-", "true", "true", "-", "LOWVDD", "-"),
+        "EN": pin_row("VPWR", "VGND", "true", "-", "-", "true", "-", "-"),
+        # EN = 0 holds X at 0 with LOWVDD off; EN = 1 leaves it undriven
+        "X": pin_row("VPWR", "VGND", "-", "-", "-", "-", "-", "(!VPWR+VGND+(!LOWVDD&EN))"),
+    },
+}
+
+
+def _read(group, name):
+    values = group.get_attributes(name)
+    if not values:
+        return "-"
+    (value,) = values
+    return [libertyfile.text_of(v) for v in value] if isinstance(value, list) else libertyfile.text_of(value)
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_isolation_and_level_shifter_attributes(written_all, cell):
+    _, lib, _ = written_all
+    group = cell_group(lib, cell)
+    wrong = [f"{cell} {name}: {_read(group, name)!r}, by hand {want!r}"
+             for name, want in ROLE_CELL[cell].items() if _read(group, name) != want]
+    for pin, row in ROLE_PINS[cell].items():
+        (p,) = group.get_groups("pin", pin)
+        wrong += [f"{cell} pin {pin} {name}: {_read(p, name)!r}, by hand {want!r}"
+                  for name, want in row.items() if _read(p, name) != want]
+    assert not wrong, "\n".join(wrong)
+
+
+def test_lowvdd_pg_pin_and_voltage_map(written_all):
+    _, lib, _ = written_all
+    assert sorted(map(tuple, complex_attr(lib, "voltage_map"))) == \
+        [("LOWVDD", "1.2"), ("VGND", "0"), ("VNB", "0"), ("VPB", "1.8"), ("VPWR", "1.8")]
+    for cell in ALL:
+        pg = {libertyfile.text_of(g.args[0]): attrs(g) for g in cell_group(lib, cell).get_groups("pg_pin")}
+        kinds = {name: a["pg_type"] for name, a in pg.items()}
+        want = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        if cell in ("ndl__charls_1", "ndl__charlsen_1"):
+            want["LOWVDD"] = "primary_power"
+            assert pg["LOWVDD"] == {"pg_type": "primary_power", "voltage_name": "LOWVDD"}
+        assert kinds == want, f"{cell}: pg_types {kinds}"
+
+
+def test_shifter_library_is_read_back(written_all):
+    path, _, _ = written_all
+    corner = liberty.corner_of(TT, LIMITS)
+    liberty.read_back(path, [liberty.load_cell(c, corner, CASES, CELLS_DIR, check_netlists=False) for c in ALL])
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('input_signal_level : "LOWVDD";', 'input_signal_level : "VPWR";',
+     "ndl__charls_1 pin A input_signal_level: 'VPWR', not 'LOWVDD'"),
+    ("level_shifter_type : LH;", "level_shifter_type : HL;", "cell ndl__charls_1 level_shifter_type: 'HL', not 'LH'"),
+    ('power_down_function : "(!VPWR+VGND+(!LOWVDD&EN))";', 'power_down_function : "(!VPWR+!LOWVDD+VGND)";',
+     "ndl__charlsen_1 pin X power_down_function: '(!VPWR+!LOWVDD+VGND)', not '(!VPWR+VGND+(!LOWVDD&EN))'"),
+    ("input_voltage_range (1.08, 1.32);", "input_voltage_range (1.08, 1.33);",
+     "cell ndl__charls_1 input_voltage_range: (1.08, 1.33), not (1.08, 1.32)"),
+    ("level_shifter_enable_pin : true;", "", "ndl__charlsen_1 pin EN level_shifter_enable_pin: missing, not 'true'"),
+    ('related_power_pin : "LOWVDD";', 'related_power_pin : "VPWR";',
+     "ndl__charls_1 pin A related_power_pin: 'VPWR', not 'LOWVDD'"),
+    ('voltage_map ("LOWVDD", 1.2);', 'voltage_map ("LOWVDD", 1.8);', "voltage_map LOWVDD: 1.8, the file of ndl__charls_1"),
+    ('pg_pin ("LOWVDD") {\n            pg_type : "primary_power";', 'pg_pin ("LOWVDD") {\n            pg_type : "backup_power";',
+     "ndl__charls_1 pg_pin LOWVDD pg_type ['backup_power'], not 'primary_power'"),
+    ("        is_isolation_cell : true;\n        pg_pin", "        pg_pin",
+     "no such edit"),  # placeholder replaced below
+], ids=["signal-level", "type", "power-down", "range", "enable-pin", "related-power", "voltage-map", "pg-type",
+        "isolation-on-a-plain-shifter"])
+def test_read_back_finds_a_wrong_attribute(written_all, tmp_path, old, new, says):
+    """One attribute of the first shifter that has it, changed in a copy of
+    the written library: the read-back names it."""
+    path, _, text = written_all
+    if says == "no such edit":
+        # a plain shifter given is_isolation_cell, which only the enable shifter has
+        old = "        is_level_shifter : true;\n        level_shifter_type : LH;\n        input_voltage_range (1.08, 1.32);\n        output_voltage_range (1.6, 1.95);\n        pg_pin"
+        new = "        is_isolation_cell : true;\n" + old
+        says = "cell ndl__charls_1 has is_isolation_cell 'true', which it must not have"
+        start = text.index('cell ("ndl__charls_1")')
+        copy = tmp_path / "edited.lib"
+        copy.write_text(text[:start] + text[start:].replace(old, new, 1))
+    else:
+        copy = edited_copy(path, tmp_path, old, new)
+    corner = liberty.corner_of(TT, LIMITS)
+    cells = [liberty.load_cell(c, corner, CASES, CELLS_DIR, check_netlists=False) for c in ALL]
+    with pytest.raises(liberty.LibraryError) as e:
+        liberty.read_back(copy, cells)
+    assert says in str(e.value), str(e.value)
+
+
+def test_lowvdd_of_another_level_fails(tmp_path):
+    char = edited_cases(tmp_path, "ndl__charls_1", lambda d: d["supplies"].__setitem__("LOWVDD", 1.3))
+    with pytest.raises(liberty.LibraryError) as e:
+        write(tmp_path, char_dir=char, cells=ALL)
+    assert "ndl__charls_1 at corner tt_025C_1v80: LOWVDD is 1.3 V, the corner's lowvdd 1.2 V" in str(e.value), str(e.value)
+
+
+@pytest.mark.parametrize("cell, pin, volts, supply", [
+    ("ndl__charls_1", "A", 1.8, "LOWVDD"), ("ndl__charlsen_1", "EN", 1.2, "VPWR"), ("ndl__charlo_1", "A", 1.2, "VPWR")],
+    ids=["shifter-a-at-vdd", "enable-at-lowvdd", "clamp-at-lowvdd"])
+def test_input_swung_to_another_supply_fails(tmp_path, cell, pin, volts, supply):
+    char = edited_cases(tmp_path, cell, lambda d: d["input_levels"].__setitem__(pin, volts))
+    with pytest.raises(liberty.LibraryError) as e:
+        write(tmp_path, char_dir=char, cells=ALL)
+    assert f"{cell} at corner tt_025C_1v80: input {pin} swung to {volts:g} V, its related power pin {supply}" \
+        in str(e.value), str(e.value)
+
+
+def limits_with_lowvdd(tmp_path, lowvdd):
+    text = LIMITS.read_text().replace("params = {lowvdd = 1.20}", f"params = {{lowvdd = {lowvdd}}}")
+    assert f"lowvdd = {lowvdd}" in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("lowvdd, ok", [(1.32, True), (1.3201, False), (1.08, True), (1.0799, False)],
+                         ids=["top", "just-above", "bottom", "just-below"])
+def test_corner_lowvdd_must_lie_in_the_input_voltage_range(tmp_path, lowvdd, ok):
+    limits = limits_with_lowvdd(tmp_path, lowvdd)
+
+    def edit(d):
+        d["supplies"]["LOWVDD"] = lowvdd
+        d["input_levels"]["A"] = lowvdd
+    char = edited_cases(tmp_path, "ndl__charls_1", edit)
+    run = lambda: liberty.write_library(TT, ["ndl__charls_1"], char, tmp_path / "lib", CELLS_DIR, limits,  # noqa: E731
+                                        check_netlists=False)
+    if ok:
+        run()
+    else:
+        with pytest.raises(liberty.LibraryError, match=rf"LOWVDD at {lowvdd:g} V is outside the input_voltage_range"):
+            run()
+
+
+def test_power_down_function_forms():
+    f = liberty.power_down_function
+    assert f("A & !SLEEP", ["A", "SLEEP"], "X", []) == "(!VPWR+VGND)"
+    assert f("A", ["A"], "X", ["A"]) == "(!VPWR+!LOWVDD+VGND)"
+    assert f("A & EN", ["A", "EN"], "X", ["A"]) == "(!VPWR+VGND+(!LOWVDD&EN))"
+    assert f("EN & A", ["EN", "A"], "X", ["A"]) == "(!VPWR+VGND+(!LOWVDD&EN))"
+    assert f("A | SLEEP", ["A", "SLEEP"], "X", ["A"]) == "(!VPWR+VGND+(!LOWVDD&!SLEEP))"
+    assert f("A ^ B", ["A", "B"], "X", ["A"]) == "(!VPWR+!LOWVDD+VGND)"
+    with pytest.raises(liberty.LibraryError, match="follows none"):
+        f("B", ["A", "B"], "X", ["A"])

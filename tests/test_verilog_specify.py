@@ -21,6 +21,8 @@ TT = "tt_025C_1v80"
 HAND = {
     "ndl__charlo_1": {"A": (0.324, 0.382), "SLEEP": (0.524, 0.582)},
     "ndl__charhi_1": {"A": (0.374, 0.432), "SLEEP": (0.574, 0.632)},
+    "ndl__charls_1": {"A": (0.424, 0.482)},
+    "ndl__charlsen_1": {"A": (0.474, 0.532), "EN": (0.674, 0.732)},
 }
 
 
@@ -118,3 +120,17 @@ def test_cli_writes_each_cell(lib, tmp_path, capsys):
                          "--out", str(tmp_path / "none"), "ndl__charlo_1"]) == 1
     assert "ndl__charlo_1" in capsys.readouterr().err
     assert not (tmp_path / "none").exists()
+
+
+@pytest.mark.parametrize("cell, inputs, assign", [("ndl__charls_1", ["A"], "A"), ("ndl__charlsen_1", ["A", "EN"], "A & EN")])
+def test_shifter_ports_and_header(lib, cell, inputs, assign):
+    """LOWVDD is one more supply port under USE_POWER_PINS, sorted with the
+    others; the header names A as the input on LOWVDD."""
+    text = verilog.write(table(cell), lib=lib)
+    module = text[text.index(f"module {cell} ("):text.index(");")]
+    powered = module[module.index("`ifdef USE_POWER_PINS"):module.index("`endif")]
+    assert re.findall(r"input  wire (\w+)", powered) == ["LOWVDD", "VGND", "VNB", "VPB", "VPWR"]
+    assert re.findall(r"input  wire (\w+)", module[module.index("`endif"):]) == inputs
+    assert f"    assign X = {assign};" in text
+    assert "// Inputs on LOWVDD (level shifter): A; X on VPWR." in text
+    assert "Inputs on LOWVDD" not in verilog.write(table("ndl__charlo_1"), lib=lib)
