@@ -653,3 +653,13 @@ def test_garbled_input_levels_fail(tmp_path, damage, message):
     damage(data)
     with pytest.raises(measurements.MeasurementError, match=message):
         measurements.load(loaded(tmp_path, data))
+
+
+def test_shifter_grid_is_the_kit_shifters():
+    """Both shifters take the index of the kit's lpflow_lsbuf_lh_isowell_tap_1
+    A->X cell_rise (its tt Liberty: slews 0.01 .. 0.122474 .. 1.5 ns, loads
+    0.0005 .. 0.00800574 .. 0.128184 pF), ends and middle exact."""
+    for cell in ("ndl__lsbuflh_1", "ndl__lsbuflhen_1"):
+        slews, loads = grid.grid(cell, "tt_025C_1v80")
+        assert (slews[0], slews[2], slews[4]) == (0.01, 0.122474, 1.5), (cell, slews)
+        assert (loads[0], loads[2], loads[4]) == (0.0005, 0.00800574, 0.128184), (cell, loads)

@@ -15,7 +15,12 @@ from . import kitlib
 NEAREST_KIT_CELL = {
     "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
-    # the kit's one low-to-high shifter of single output (double height, no enable)
+}
+# The shifters' grids follow the kit's one low-to-high shifter of one output
+# (double height, no enable; architecture section 9).  They stand apart from
+# NEAREST_KIT_CELL, which the area report and the kit comparison also read,
+# until those have the shifters' drawn figures.
+SHIFTER_KIT_CELL = {
     "ndl__lsbuflh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
     "ndl__lsbuflhen_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
 }
@@ -39,10 +44,11 @@ def five(index):
 def grid(cell, corner):
     """(slews in ns, loads in pF) of cell at corner, from the index of the
     kit cell's A -> X cell_rise table (the library's ns and pF)."""
-    if cell not in NEAREST_KIT_CELL:
-        raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL")
+    kit_cell = NEAREST_KIT_CELL.get(cell) or SHIFTER_KIT_CELL.get(cell)
+    if kit_cell is None:
+        raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL or SHIFTER_KIT_CELL")
     try:
-        slews, loads, _ = kitlib.table(kitlib.path(corner), NEAREST_KIT_CELL[cell], "A", "X", "cell_rise")
+        slews, loads, _ = kitlib.table(kitlib.path(corner), kit_cell, "A", "X", "cell_rise")
     except kitlib.LibertyError as e:
         raise GridError(str(e)) from None
     return five(slews), five(loads)

@@ -14,6 +14,12 @@ architecture section 6; the design review's rows R3, R5, R6 and R7 shaped it.
 | Verilog | `make verilog` (`python -m nodomainleak.views.verilog --lib build/lib/nodomainleak__tt_025C_1v80.lib CELL`) | `build/verilog/CELL.v` | the tt Liberty |
 | committed views | `make views` | `lib/`, `verilog/` (and `cells/*.spice`, `lef/`) | `build/` |
 
+Supplies: VPWR and VPB at the corner's vdd, VGND and VNB at 0 V, and the
+level shifters' LOWVDD at the corner's parameter `lowvdd` (1.20 V at
+tt_025C_1v80, 1.08 V at ss_100C_1v60; architecture section 5), each from its
+own source.  Each input swings from 0 V to the supply its driver sits on:
+a shifter's A to LOWVDD (`Topology.domains`), every other input to VPWR.
+
 One ngspice 45 process per cell and corner, every sweep of the cell in one
 `.control` block (`alter` of the sources and the load, then `tran`, `meas`),
 so the models load once; a pool of as many workers as the cores the process
@@ -27,11 +33,18 @@ build with the cell, corner and ngspice's message; no measurement file is
 written for that cell and corner.
 
 `make lib` refuses a measurement file with a null or a string in a
-number's place, a negative delay, transition or leakage, or VPWR or VPB
-at 0 V (energies may be negative), naming the file and the field; a file
-whose VPWR or VPB is not the corner's vdd, or whose VGND or VNB is not
-0 V; and a file whose netlist (netlist.path, `build/extracted/CELL.spice`)
-is missing or no longer has the file's netlist.sha256.
+number's place, a negative delay, transition or leakage, or VPWR, VPB or
+LOWVDD at or below 0 V (energies may be negative), naming the file and the
+field; a file whose VPWR or VPB is not the corner's vdd, whose LOWVDD is
+not the corner's lowvdd, or whose VGND or VNB is not 0 V; a file whose
+input swung to another level than its related power pin's (A of a shifter:
+LOWVDD; every other input: VPWR); a shifter at a corner whose LOWVDD or
+VPWR lies outside its input or output voltage range; and a file whose
+netlist (netlist.path, `build/extracted/CELL.spice`) is missing or no
+longer has the file's netlist.sha256.  The read-back holds, besides every
+arc table and leakage figure, each cell's pg_pins and their pg_type, the
+voltage_map of its supplies, and the isolation and level-shifter attributes
+of the cell and its pins (below) to what the writer means to write.
 
 ## Grids
 
@@ -49,9 +62,13 @@ the kit's file); the values, as written by `make char` at commit aadb1af:
 | ndl__clamplo_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002596, 0.01348, 0.06996, 0.3632 |
 | ndl__clamphi_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.00213, 0.009078, 0.03868, 0.1648 |
 | ndl__clamphi_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002576, 0.01328, 0.06841, 0.3525 |
+| ndl__lsbuflh_1, ndl__lsbuflhen_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002001, 0.008006, 0.03203, 0.1282 |
+| ndl__lsbuflh_1, ndl__lsbuflhen_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002412, 0.01164, 0.05614, 0.2709 |
 
 Nearest kit cells: `lpflow_inputiso0p_1` for clamplo, `lpflow_inputiso1p_1`
-for clamphi.  The kit's ss tables reach 5 ns of input slew with a
+for clamphi, `lpflow_lsbuf_lh_isowell_tap_1` (the kit's one low-to-high
+shifter of one output; double height, no enable) for both shifters.  The
+shifters' rows were written by `make char` at commit dcaec11.  The kit's ss tables reach 5 ns of input slew with a
 `max_transition` of 1.5 ns on the pins; ours follow them.  The Liberty's
 `max_capacitance` is the largest load at which no output transition of the
 tables passes 1.5 ns (linear between grid loads).
@@ -60,15 +77,113 @@ tables passes 1.5 ns (linear between grid loads).
 
 | figure | definition |
 |---|---|
-| input edge | a straight ramp of slew / 0.6 from 0 to vdd (the slew is 20-80%, as the kit's `ramp` driver waveform) |
-| cell_rise, cell_fall | related pin at 50% of vdd to the output at 50% |
+| input edge | a straight ramp of slew / 0.6 from 0 to the input's own level (vdd; a shifter's A: lowvdd), the slew being 20-80% of that swing, as the kit's `ramp` driver waveform |
+| cell_rise, cell_fall | related pin at 50% of its own swing (a shifter's A: lowvdd / 2) to the output at 50% of vdd |
 | rise_transition, fall_transition | the output from 20% to 80% of vdd, or 80% to 20% |
-| window | one transient per grid point: the related pin rises at 0.05 ns, holds for 0.4 ns + 100 kohm x load + one ramp, falls, and holds as long again; the first half is the rising edge's window, the second the falling edge's |
-| rise_energy, fall_energy | vdd x the charge VPWR and VPB give over the window of the edge on which the output rises (falls), less the leakage power of the state the edge ends in x the window, less C_load x vdd^2 on the rising edge |
+| window | one transient per grid point: the related pin rises at 0.05 ns, holds for the settling time (0.4 ns; a shifter's 1.5 ns, about 3 times its slowest edge at the least load, A's fall in ndl__lsbuflh_1 at ss, 0.51 ns) + 100 kohm x load + one ramp, falls, and holds as long again; the first half is the rising edge's window, the second the falling edge's |
+| rise_energy, fall_energy | the sum over VPWR, VPB and LOWVDD of each supply's volts x the charge it gives over the window of the edge on which the output rises (falls), less the leakage power of the state the edge ends in x the window, less C_load x vdd^2 on the rising edge |
 | input internal_power | the same for an edge of an input in a side state where the output holds (`when` that state); no load term |
-| pin capacitance | the charge the input's source gives over its rising (falling) window at the middle grid point, over vdd; the greatest over the arc's side states |
-| leakage_power | vdd x the current of VPWR and VPB at the operating point (`op`) of each input state, in nW; `cell_leakage_power` is their mean |
+| pin capacitance | the charge the input's source gives over its rising (falling) window at the middle grid point, over the input's own swing (a shifter's A: lowvdd); the greatest over the arc's side states |
+| leakage_power | the sum over VPWR, VPB and LOWVDD of volts x current at the operating point (`op`) of each input state, LOWVDD on, in nW; `cell_leakage_power` is their mean |
 | arcs | one per input the output depends on, from the function; every side state in which the output follows the input is simulated and each table keeps the greatest value at each point (the slowest side state) |
+
+## Level shifters
+
+The Liberty marks each cell's part in a power-domain crossing (architecture
+section 6); `nodomainleak.views.liberty.roles` derives it from the size
+table's pins and its topology's domains, and the read-back holds it.
+
+| attribute | ndl__clamplo_1, ndl__clamphi_1 | ndl__lsbuflh_1 | ndl__lsbuflhen_1 |
+|---|---|---|---|
+| `is_isolation_cell` | true | - | true |
+| `is_level_shifter`, `level_shifter_type` | - | true, LH | true, LH |
+| `input_voltage_range`, `output_voltage_range` | - | (1.08, 1.32), (1.6, 1.95) | (1.08, 1.32), (1.6, 1.95) |
+| pg_pins (pg_type) | VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell) | the same and LOWVDD (primary_power) | as lsbuflh |
+| A | `isolation_cell_data_pin`, related_power_pin VPWR | `level_shifter_data_pin`, `input_signal_level` LOWVDD, related_power_pin LOWVDD | both of these |
+| SLEEP / EN | `isolation_cell_enable_pin` | - | EN: `isolation_cell_enable_pin`, `level_shifter_enable_pin` |
+| X `power_down_function` | (!VPWR+VGND) | (!VPWR+!LOWVDD+VGND) | (!VPWR+VGND+(!LOWVDD&EN)) |
+
+The voltage ranges are LOWVDD's and VPWR's over the corners of architecture
+section 5 (ss_100C_1v60 to ff_n40C_1v95); `make lib` refuses a corner whose
+lowvdd or vdd lies outside them.  The kit's shifter writes its ranges the
+same way, at cell level.  The power_down_function is true where X is not
+driven: with LOWVDD off, lsbuflh's X follows a floating core, while the
+enable shifter's X is held at 0 by EN = 0 (its core is forced) and is
+undriven only while EN = 1.  OpenSTA 3.1.0 (`read_liberty`,
+`report_lib_cell`) and Yosys (`read_liberty -lib`) read a library of the
+four made-up cases of tests/cases/char, EN inside the power_down_function
+included, with no warning.
+
+### Runs on stand-in netlists
+
+No layout of the shifters exists yet, so there is no `signoff extract`
+netlist: for these runs `build/extracted/NAME.spice` was a copy of the
+schematic `build/spice/NAME.spice` (`nodomainleak.views.schematic`, not
+committed).  Figures are schematic-level (no wiring capacitance) and will
+move when the extracted netlist replaces them.
+
+`taskset -c 0,1 .venv/bin/python -m nodomainleak.char.simulate --jobs 2
+ndl__lsbuflh_1 ndl__lsbuflhen_1` at commit dcaec11: ndl__lsbuflh_1 was
+characterised at both corners (about 50 s of CPU per corner; 10 transients,
+2 operating points).  **ndl__lsbuflhen_1 could not be**: at both corners
+every EN->X run with A = 1 failed its falling-edge `meas` (X does not
+cross 50% of vdd within the window).  With EN = 0 and A high, n1's only
+pull-down (MN_1 over MN_E) is cut and its only pull-up runs through MP_1S,
+whose gate is A at LOWVDD level (|Vgs| = 0.6 V at tt on an hvt pfet): the
+characteriser's own deck at the middle point with a 2 us window gives an
+EN->X fall of 356.4 ns at tt and 615.2 ns at ss (below).  The enable
+shifter's timing is open until its topology pulls n1 up while EN = 0
+(a trial below adds MP_EP, hvt pfet W 0.42, VPWR to n1, gate EN).
+
+Middle grid point (index 2, 2): the characteriser's deck (`deck.write`)
+for the two middle-point runs of each corner, the EN run's settling time
+raised to 2 us, on the schematic as the size tables draw it (a probe script,
+not kept; one ngspice run per corner):
+
+| cell | corner | point | A->X rise, fall ns | EN->X rise, fall ns |
+|---|---|---|---|---|
+| ndl__lsbuflh_1 | tt_025C_1v80 | 0.1225 ns, 8.006 fF | 0.185, 0.4205 | |
+| ndl__lsbuflh_1 | ss_100C_1v60 | 0.2236 ns, 11.64 fF | 0.3539, 0.7409 | |
+| ndl__lsbuflhen_1 | tt_025C_1v80 | 0.1225 ns, 8.006 fF | 0.2073, 0.4248 | 0.1719, 356.4 |
+| ndl__lsbuflhen_1 | ss_100C_1v60 | 0.2236 ns, 11.64 fF | 0.3967, 0.7487 | 0.3354, 615.2 |
+| ndl__lsbuflhen_1 + MP_EP (trial) | tt_025C_1v80 | 0.1225 ns, 8.006 fF | 0.2099, 0.4296 | 0.1776, 0.1970 |
+| ndl__lsbuflhen_1 + MP_EP (trial) | ss_100C_1v60 | 0.2236 ns, 11.64 fF | 0.4019, 0.7583 | 0.3461, 0.3615 |
+
+(lsbuflh's and the trial's rows are the measurement files' tables.)  A->X
+and EN->X differ by a factor 2.2 at tt and 2.1 at ss in the fall, which is
+what the planted A/EN swap (architecture section 11) must show.
+
+A second simulation: `tests/cases/char/lsbuflh_a_x_ss_slowest.sp`, a plain
+deck of ndl__lsbuflh_1 A->X at ss, slew 5 ns (an 8.33 ns ramp to 1.08 V),
+load 11.64 fF, against the characteriser's deck at that point on the same
+schematic (`pytest tests/test_char_deck.py`): cell_rise 2.2171 and 2.2171
+ns, cell_fall 3.0914 and 3.0914 ns, rise_transition 0.2425 and 0.2423 ns,
+fall_transition 0.1268 and 0.1265 ns.  A trigger at vdd / 2 in place of
+lowvdd / 2 would move both delays by 2.0 ns.
+
+### What signoff judged on the stand-ins
+
+`signoff validate signoff/nodomainleak.toml` reads the `[[cell]]` entries
+(`bias = {LOWVDD = "lowvdd"}`, `levels = {A = [0, "lowvdd"]}`).  With the
+library config's keys and the built views (a trial configuration under
+build/, not committed, signoff 1.6c), `signoff run ... --only
+logic,liberty,arcs`: `liberty` 48 of 48 for all four cells once the
+shifters' `lef` was left out (there is none yet); `logic` and `arcs` stop
+at "ndl__lsbuflh_1 has no layout: set it in [library] or its [[cell]]" for
+both shifters, with `layout = ""` and `extracted` set too.  So kind cells
+judges a shifter's models only once its layout exists.
+
+A kind `models` trial on the same stand-ins (`netlist =
+"build/extracted/{cell}.spice"`, the locked corners with their params,
+gmin 1e-15; the MP_EP trial netlist for lsbuflhen): `liberty` 22 of 22,
+`logic` 8 of 8 ("run with the configured levels", "bias", "netlist"),
+`arcs` 100 of 100.  Its items read A's swing as this characteriser does:
+ndl__lsbuflh_1 A->X rise at ss, slew 5 ns, 0.5 fF: table 1985 ps, ngspice
+1984 ps; energy from A at tt 21.6 fJ against 21.52 fJ; A's capacitance
+2.78 fF against 2.766 to 2.787 fF; every leakage state equal to the fourth
+digit.  With A and EN exchanged in the trial netlist (every gate, the
+Liberty unchanged), `arcs` failed 29 of 100, e.g. "delay/EN-X/fall: the
+table gives 297.3 ps ...; ngspice 609.5 ps (-51.2%)" at tt.
 
 ## What signoff's arcs check judged (first run)
 
