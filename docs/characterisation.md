@@ -183,7 +183,20 @@ ndl__lsbuflh_1 A->X rise at ss, slew 5 ns, 0.5 fF: table 1985 ps, ngspice
 2.78 fF against 2.766 to 2.787 fF; every leakage state equal to the fourth
 digit.  With A and EN exchanged in the trial netlist (every gate, the
 Liberty unchanged), `arcs` failed 29 of 100, e.g. "delay/EN-X/fall: the
-table gives 297.3 ps ...; ngspice 609.5 ps (-51.2%)" at tt.
+table gives 297.3 ps ...; ngspice 609.5 ps (-51.2%)" at tt.  With the
+enable shifter as the size table draws it (no MP_EP) and the trial's
+Liberty, `logic` failed 4 of 8: "after A=1 EN=0, then A=1 EN=1, then A=1
+EN=0: 1.800 V after 1.8 ns, and the model says 0" at tt (1.600 V after
+2.24 ns at ss), the same fault as above.
+
+`taskset -c 0,1 make -j2 -o build/extracted/ndl__lsbuflh_1.spice -o
+build/extracted/ndl__lsbuflhen_1.spice char lib verilog` at commit 4069fa5
+(the stand-ins kept as they were; lsbuflhen's the MP_EP trial): 145 s wall,
+235 s CPU for the eight cell-corner jobs; the clamps' cell groups in both
+Liberty files and their Verilog models are byte-equal to the committed
+views (the library gains LOWVDD's voltage_map and the shifters' header
+lines), and their measurement files equal those of the commit before this
+work but for the new `input_levels`.
 
 ## What signoff's arcs check judged (first run)
 
