@@ -24,7 +24,8 @@ the run (`same_run`), is an error.
     python -m nodomainleak.report.kitcompare --rows [--out signoff/kit_comparison.toml]
 
 --rows writes the bench's [[spec]] rows (ROWS_FILE, included by
-signoff/nodomainleak.toml), one for each figure the deck prints.
+signoff/nodomainleak.toml), one for each figure the deck prints, and after
+them the rows of the shifters' bench (report.shiftcompare).
 """
 
 import argparse
@@ -129,7 +130,10 @@ def rows_text():
         for f in figures_of(prefix):
             lines += ["", "[[spec]]", f'name = "{row_of(f.name)}"', f'figure = "{BENCH}.{f.name}"',
                       f'unit = "{f.unit}"', "stretch = true", f'about = "{names[prefix]} {f.words}"']
-    return "\n".join(lines) + "\n"
+    # the shifters' bench shares the file (one include); imported here, as
+    # shiftcompare imports this module
+    from . import shiftcompare
+    return "\n".join(lines + shiftcompare.rows_lines()) + "\n"
 
 
 # -- reading the run -----------------------------------------------------------
@@ -351,8 +355,9 @@ def write_rows(argv):
     ap.add_argument("--rows", action="store_true", required=True)
     ap.add_argument("--out", default=ROWS_FILE)
     a = ap.parse_args(argv)
+    from . import shiftcompare
     pathlib.Path(a.out).write_text(rows_text())
-    print(f"{a.out}: {len(ROWS)} rows")
+    print(f"{a.out}: {len(ROWS)} rows of {BENCH}, {len(shiftcompare.ROWS)} of {shiftcompare.BENCH}")
     return 0
 
 
