@@ -15,7 +15,7 @@ LIBS := $(foreach k,$(CORNERS),build/lib/nodomainleak__$(k).lib)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv cells views extract char lib verilog signoff reports test unit clean
+.PHONY: all venv cells views extract char lib verilog signoff reports reports-schematic test unit clean
 
 all: signoff
 
@@ -72,6 +72,15 @@ reports: signoff
 	$(PY) -m nodomainleak.report.area --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.refpoint --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.kitcompare --run build/signoff/nodomainleak
+	$(PY) -m nodomainleak.report.shiftcompare --run build/signoff/nodomainleak
+
+# the shifters beside the kit's while they have no layout: `signoff run`
+# measures neither bench then, so both run by `signoff sim --schematic`, each
+# in its own folder, and the report marks every figure schematic-only
+reports-schematic: $(VENV)/.installed
+	signoff sim $(CONFIG) shifter_kit_comparison --schematic
+	signoff sim $(CONFIG) lowvdd_min --schematic
+	$(PY) -m nodomainleak.report.shiftcompare --sim
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -488,7 +488,8 @@ def test_rows_are_the_benchs_figures():
     printed = [w for line in re.findall(r"^print (.*)$", BENCH.read_text(), re.M) for w in line.split()]
     assert len(printed) == len(set(printed)) == 128, f"{len(printed)} printed, {len(set(printed))} names"
     assert set(kitcompare.ROWS.values()) == set(printed)
-    rows = {s["name"]: s for s in tomllib.loads(ROWS_FILE.read_text())["spec"]}
+    rows = {s["name"]: s for s in tomllib.loads(ROWS_FILE.read_text())["spec"]
+            if s["figure"].startswith("kit_comparison.")}  # the shifters' bench shares the file
     assert set(rows) == set(kitcompare.ROWS)
     for row, figure in kitcompare.ROWS.items():
         assert rows[row]["figure"] == f"kit_comparison.{figure}", row
