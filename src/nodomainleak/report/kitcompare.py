@@ -25,7 +25,7 @@ the run (`same_run`), is an error.
 
 --rows writes the bench's [[spec]] rows (ROWS_FILE, included by
 signoff/nodomainleak.toml), one for each figure the deck prints, and after
-them the rows of the shifters' bench (report.shiftcompare).
+them the rows of the shifters' bench (report.shifterbench).
 """
 
 import argparse
@@ -34,7 +34,7 @@ import math
 import pathlib
 import sys
 
-from . import area, cli, refpoint, run
+from . import area, cli, refpoint, run, shifterbench
 from . import values as spec_values
 from .cli import ReportError
 
@@ -130,10 +130,8 @@ def rows_text():
         for f in figures_of(prefix):
             lines += ["", "[[spec]]", f'name = "{row_of(f.name)}"', f'figure = "{BENCH}.{f.name}"',
                       f'unit = "{f.unit}"', "stretch = true", f'about = "{names[prefix]} {f.words}"']
-    # the shifters' bench shares the file (one include); imported here, as
-    # shiftcompare imports this module
-    from . import shiftcompare
-    return "\n".join(lines + shiftcompare.rows_lines()) + "\n"
+    # the shifters' bench shares the file (one include)
+    return "\n".join(lines + shifterbench.rows_lines()) + "\n"
 
 
 # -- reading the run -----------------------------------------------------------
@@ -355,9 +353,8 @@ def write_rows(argv):
     ap.add_argument("--rows", action="store_true", required=True)
     ap.add_argument("--out", default=ROWS_FILE)
     a = ap.parse_args(argv)
-    from . import shiftcompare
     pathlib.Path(a.out).write_text(rows_text())
-    print(f"{a.out}: {len(ROWS)} rows of {BENCH}, {len(shiftcompare.ROWS)} of {shiftcompare.BENCH}")
+    print(f"{a.out}: {len(ROWS)} rows of {BENCH}, {len(shifterbench.ROWS)} of {shifterbench.BENCH}")
     return 0
 
 
