@@ -45,7 +45,8 @@ def decks(files):
 @pytest.fixture(scope="module")
 def island(readings, decks):
     space = decks["mr"].value("nwell.2a")[0]
-    return {k: r.value for k, r in kt.derive_island(readings, space).items()}
+    ndiff_space = kt.read_rule(decks, rules.RULES["ndiff_space_nwell"])[0]  # diff/tap.9
+    return {k: r.value for k, r in kt.derive_island(readings, space, ndiff_space).items()}
 
 
 # ------------------------------------------------------------ row template
@@ -80,7 +81,8 @@ ROW_FROM_KIT = {
 }
 
 ROW_FROM_ISLAND = {
-    "ISLAND_Y": lambda i: (i["island.y_bottom"], i["island.y_top"]),
+    # the bottom over a flipped kit cell's n+ (diff/tap.9), above nwell.2a's bound
+    "ISLAND_Y": lambda i: (i["island.y_bottom_kit_below"], i["island.y_top"]),
     "ISLAND_EDGE_MIN_X": lambda i: i["island.edge_min_x"],
     "ISLAND_VPWR_WELL_SPACE": lambda i: i["island.vpwr_well_space"],
 }
@@ -191,7 +193,7 @@ def test_script_drops_no_rule(capsys):
 
 
 def test_a_key_in_both_tables_fails():
-    rule = kt.STUDY_RULES["nwell_space"]
+    rule = rules.RULES["nwell_space"]
     with pytest.raises(kt.KitError, match="both .*: nwell_space"):
         kt.all_rules({"nwell_space": rule, "li_width": rule}, {"nwell_space": rule})
 

@@ -55,16 +55,12 @@ ALL_CELLS = (INV, ISO, TAP)  # cells every row edge is read from
 
 # Rules that only this study reads, in nm, as nodomainleak.tech.rules holds
 # the generators' (same fields, same sources).  The island rules (nwell.1,
-# nwell.2a, diff/tap.9) go back to nodomainleak.tech.rules with the shifter
-# generator that draws the island; tests/test_kit_template.py holds every
-# entry to its rule file or to inv_1.
+# nwell.2a, diff/tap.8, diff/tap.9) are in nodomainleak.tech.rules, read by
+# the shifter generator's island measures (nodomainleak.layout.island);
+# tests/test_kit_template.py holds every entry to its rule file or to inv_1.
 Rule = rules.Rule
 STUDY_RULES = {
     # wells and implants
-    "nwell_width": Rule(840, "nwell.1", "mr", "min. nwell width"),
-    "nwell_space": Rule(1270, "nwell.2a", "mr", "min. nwell spacing (merged if less)"),
-    "nwell_encl_pdiff": Rule(180, "diff/tap.8", "magic", "N-well overlap of P-diffusion"),
-    "ndiff_space_nwell": Rule(340, "diff/tap.9", "magic", "N-diffusion spacing to N-well"),
     "hvtp_width": Rule(380, "hvtp.1", "mr", "min. hvtp width"),
     "hvtp_space": Rule(380, "hvtp.2", "mr", "min. hvtp spacing"),
     "sdm_width": Rule(380, "nsdm.2/psdm.2", "mr", "min. nsdm/psdm width in periphery"),
@@ -778,7 +774,7 @@ def report(files):
     decks = read_decks(files)
     read, errors = read_rules(decks)
     try:
-        space = read_rule(decks, STUDY_RULES["nwell_space"])[0]
+        space = read_rule(decks, rules.RULES["nwell_space"])[0]
         derived = derive_island(kit, space, read["ndiff_space_nwell"][1] if "ndiff_space_nwell" in read else None)
     except KitError as exc:
         derived, errors = {}, errors + [f"island: {exc}"]

@@ -10,9 +10,9 @@ import pathlib
 import sys
 
 from . import sizetable
-from .layout import rowcell, lef, export_gds
+from .layout import rowcell, shifter, lef, export_gds
 from .views import schematic
-from .topologies import get as get_topology
+from .topologies import get as get_topology, ShifterPlan
 
 
 def gate_areas(table):
@@ -28,7 +28,9 @@ def gate_areas(table):
 def build(name, root="."):
     root = pathlib.Path(root)
     table = sizetable.load(root / "cells" / f"{name}.toml")
-    cell = rowcell.generate(table)
+    # a topology with the LOWVDD island has a shifter floorplan
+    generator = shifter if isinstance(get_topology(table["topology"]).plan, ShifterPlan) else rowcell
+    cell = generator.generate(table)
     out = root / "build"
     for sub in ("gds", "lef", "spice"):
         (out / sub).mkdir(parents=True, exist_ok=True)

@@ -76,6 +76,57 @@ class Plan:
 
 
 @dataclass
+class Strip:
+    """One diffusion strip of a shifter floorplan: its gates left to right
+    and the columns between and around them (Col or Node, one more than the
+    gates), drawn from its anchored edge: a pull-down strip and the island's
+    pull-up from their bottom edge, a pull-up strip of the VPWR well from its
+    top edge.  steps: x of each width step, left to right; rail: the net
+    whose contacts run to their rail."""
+    side: str  # "n" (nfet_01v8) or "p" (pfet_01v8_hvt)
+    edge: int  # y of the anchored edge
+    x0: int  # diffusion ends
+    x1: int
+    gates: list  # (device, left poly edge)
+    cols: list
+    steps: list = field(default_factory=list)
+    bottom: bool = True  # anchored at its bottom edge
+    rail: str = None
+
+
+@dataclass
+class Contact:
+    """A poly contact: licon lower left corner; poly 0.08 past it along x or y (licon.8a)."""
+    net: str
+    x: int
+    y: int
+    poly: str = "y"
+
+
+@dataclass
+class ShifterPlan:
+    """Floorplan of a level shifter with the LOWVDD island (architecture
+    section 2): the island's n-well and its n-tap, the x spans of the VPWR
+    well parts (y is the row template's), the diffusion strips, poly
+    contacts, and the poly, li1 and met1 that join them; mcons as (net,
+    (x, y)) centres; LOWVDD's met2 track x and the y of its mcon and via1
+    over the island; the x of the VPB pin on a VPWR well part."""
+    island: tuple
+    tap: tuple
+    wells: list
+    strips: list
+    pads: list
+    poly: list = field(default_factory=list)  # (net, ((x0, y0), (x1, y1)))
+    li: list = field(default_factory=list)
+    met1: list = field(default_factory=list)
+    mcons: list = field(default_factory=list)
+    lowvdd_x: int = None
+    lowvdd_mcon_y: int = None
+    lowvdd_via_y: int = None
+    vpb_x: int = None
+
+
+@dataclass
 class Topology:
     name: str
     inputs: list
@@ -211,13 +262,74 @@ DCVS_CORE = [
     ("MP_X", "out_p", "X", "n1", "VPWR"),
 ]
 
+# Seventeen sites, the island at the left (docs: Row template, LOWVDD
+# island): x 1.46 from the cell's left edge (a neighbour's well reaches 0.19
+# in, nwell.2a 1.27), y 0.14..1.25 in the pull-down band, MP_I (W along y)
+# beside its n-tap; the VPWR well starts 1.27 right of it and holds every
+# VPWR pull-up in two strips: VPWR | MP_1S | s1 | MP_1 | n1, then n2 | MP_2 |
+# s2 | MP_2S | VPWR | MP_X | X.  The pull-downs stand under them, MN_I next
+# to MN_1 (VGND shared).  A runs in poly from MN_1/MP_1S's straight gate
+# over MN_I to MP_I; A's pin sits right of the island on met1 tracks x 3.23,
+# y 0.85 and 1.19.  The cross-coupled gates reach their nets through poly
+# bars under the other node's li1; n1 and AB cross the cell on met1.
+DCVS_LS_PLAN = ShifterPlan(
+    island=((1460, 140), (3010, 1250)),
+    tap=((1640, 320), (1890, 1070)),
+    wells=[(4280, None)],  # to the cell's right edge, W + 0.19
+    strips=[
+        Strip("p", 320, 2160, 2830, [("MP_I", 2420)], [Col("LOWVDD", 2200, 2), Col("AB", 2620, 2)]),
+        Strip("n", 235, 3975, 5130, [("MN_I", 4235), ("MN_1", 4720)],
+              [Col("AB", 4015, 1), Col("VGND", 4500, 1), Col("n1", 4920, 1)], steps=[4470], rail="VGND"),
+        Strip("n", 235, 6260, 7670, [("MN_2", 6650), ("MN_X", 7260)],
+              [Col("n2", 6300, 1), Col("VGND", 6850, 1), Col("X", 7460, 2)], rail="VGND"),
+        Strip("p", 2485, 4460, 5490, [("MP_1S", 4720), ("MP_1", 5080)],
+              [Col("VPWR", 4500, 1), Node("s1"), Col("n1", 5280, 1)], bottom=False, rail="VPWR"),
+        # the step poly.7 past MP_X and poly.4 past MP_2S at once
+        Strip("p", 2485, 5910, 7670, [("MP_2", 6170), ("MP_2S", 6650), ("MP_X", 7260)],
+              [Col("n2", 5950, 1), Node("s2"), Col("VPWR", 6850, 1), Col("X", 7460, 2)], steps=[7010],
+              bottom=False, rail="VPWR"),
+    ],
+    pads=[Contact("A", 3300, 1125), Contact("n1", 5620, 1075, "x"), Contact("n2", 5710, 1555, "x"),
+          Contact("AB", 6640, 1075), Contact("n1", 7120, 1075)],
+    poly=[("A", ((4720, 105), (4870, 2615))),  # MN_1 and MP_1S
+          ("A", ((2420, 1145), (4870, 1295))),  # the bar over MN_I to MP_I, poly.4 above the island's diffusion
+          ("A", ((4235, 105), (4385, 1295))),
+          ("n2", ((5080, 1555), (5230, 2615))),  # MP_1 down to its bar under n1's li1
+          ("n2", ((5080, 1555), (5650, 1705))),
+          ("n1", ((6170, 1025), (6320, 2615))),  # MP_2 down to its bar under n2's li1
+          ("n1", ((5850, 1025), (6320, 1175))),
+          ("AB", ((6650, 105), (6800, 2615))),  # MN_2 and MP_2S
+          ("n1", ((7260, 105), (7410, 2615)))],  # MN_X and MP_X
+    li=[("LOWVDD", ((1600, 380), (2370, 950))),  # the tap's licons and MP_I's source
+        ("AB", ((2620, 300), (2790, 1645))),
+        ("AB", ((2620, 1475), (4185, 1645))),
+        ("AB", ((4015, 255), (4185, 1645))),
+        ("A", ((3145, 765), (3550, 1295))),
+        ("n1", ((4920, 255), (5090, 1245))),
+        ("n1", ((4920, 1075), (5870, 1245))),
+        ("n1", ((5280, 1075), (5450, 2465))),
+        ("n2", ((5630, 1555), (6470, 1725))),
+        ("n2", ((5950, 1555), (6120, 2465))),
+        ("n2", ((6300, 255), (6470, 1725))),
+        ("AB", ((6640, 995), (6810, 1645))),
+        ("n1", ((7120, 995), (7290, 1325))),
+        ("X", ((7460, 255), (7630, 2465)))],
+    met1=[("n1", ((5560, 1045), (7350, 1275))),
+          ("AB", ((3955, 1445), (6870, 1675)))],
+    mcons=[("n1", (5705, 1160)), ("n1", (7205, 1160)), ("AB", (4100, 1560)), ("AB", (6725, 1560))],
+    lowvdd_x=2070,
+    lowvdd_mcon_y=510,
+    lowvdd_via_y=850,
+    vpb_x=4830,
+)
+
 DCVS_LS = Topology(
     name="dcvs_ls",
     inputs=["A"],
     outputs=["X"],
     function="A",
     devices=DCVS_CORE + [("MN_1", "core_n", "n1", "A", "VGND")],
-    plan=None,
+    plan=DCVS_LS_PLAN,
     supplies=SHIFTER_SUPPLIES,
     bulk={"MP_I": "LOWVDD"},
     domains={"A": "LOWVDD"},

@@ -123,6 +123,39 @@ def tallest_piece(rects):
     return max(b[1][1] - b[0][1] for b in (q.bounding_box() for q in gdstk.boolean(_poly(rects), [], "or")))
 
 
+def npc_boxes(pads, licons, width, fail):
+    """npc over the poly contacts, the kit's enclosure round each; two closer
+    than npc.2 become one; none comes within licon.4 of a diffusion licon."""
+    e = NPC_ENCL
+    boxes = [((x0 - e, y0 - e), (x1 + e, y1 + e)) for (x0, y0), (x1, y1) in pads]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                if _gap(boxes[i], boxes[j]) < rule("npc_space"):
+                    a, b = boxes[i], boxes[j]
+                    boxes[i] = ((min(a[0][0], b[0][0]), min(a[0][1], b[0][1])),
+                                (max(a[1][0], b[1][0]), max(a[1][1], b[1][1])))
+                    del boxes[j]
+                    merged = True
+                    break
+            if merged:
+                break
+    # one that comes within npc.2 of a side edge runs to it, as the kit's
+    # cells' npc does: a neighbour's npc then meets it instead of facing it
+    space, W = rule("npc_space"), width
+    boxes = [((0 if x0 < space else x0, y0), (W if W - x1 < space else x1, y1)) for (x0, y0), (x1, y1) in boxes]
+    for b in boxes:
+        if min(b[1][0] - b[0][0], b[1][1] - b[0][1]) < rule("npc_width"):
+            fail(f"npc {b} is narrower than npc.1's {rule('npc_width')} nm")
+        for licon in licons:
+            if _gap(b, licon) < rule("licon_diff_space_npc"):
+                fail(f"npc {b} is under licon.4's {rule('licon_diff_space_npc')} nm from the "
+                     f"diffusion licon {licon}")
+    return boxes
+
+
 class RowCellGenerator:
     """Draws a cell from its size table and its topology's floorplan."""
 
@@ -391,35 +424,7 @@ class RowCellGenerator:
             self.cell.rect("li1", [list(xy[0]), list(xy[1])], net)
 
     def _npc(self, pads):
-        """npc over the poly contacts, the kit's enclosure round each; two closer
-        than npc.2 become one; none comes within licon.4 of a diffusion licon."""
-        e = NPC_ENCL
-        boxes = [((x0 - e, y0 - e), (x1 + e, y1 + e)) for (x0, y0), (x1, y1) in pads]
-        merged = True
-        while merged:
-            merged = False
-            for i in range(len(boxes)):
-                for j in range(i + 1, len(boxes)):
-                    if _gap(boxes[i], boxes[j]) < rule("npc_space"):
-                        a, b = boxes[i], boxes[j]
-                        boxes[i] = ((min(a[0][0], b[0][0]), min(a[0][1], b[0][1])),
-                                    (max(a[1][0], b[1][0]), max(a[1][1], b[1][1])))
-                        del boxes[j]
-                        merged = True
-                        break
-                if merged:
-                    break
-        # one that comes within npc.2 of a side edge runs to it, as the kit's
-        # cells' npc does: a neighbour's npc then meets it instead of facing it
-        space, W = rule("npc_space"), self.width
-        boxes = [((0 if x0 < space else x0, y0), (W if W - x1 < space else x1, y1)) for (x0, y0), (x1, y1) in boxes]
-        for b in boxes:
-            if min(b[1][0] - b[0][0], b[1][1] - b[0][1]) < rule("npc_width"):
-                self._fail(f"npc {b} is narrower than npc.1's {rule('npc_width')} nm")
-            for licon in self.licons:
-                if _gap(b, licon) < rule("licon_diff_space_npc"):
-                    self._fail(f"npc {b} is under licon.4's {rule('licon_diff_space_npc')} nm from the "
-                               f"diffusion licon {licon}")
+        for b in npc_boxes(pads, self.licons, self.width, self._fail):
             self.cell.rect("npc", [list(b[0]), list(b[1])])
 
     def _template_layers(self):

@@ -35,10 +35,11 @@ PIN_TRACK_X0 = 230  # li1 tracks x = 230 + 460k (make_tracks.tcl)
 PIN_TRACK_Y0 = 170  # li1 tracks y = 170 + 340k
 TRACK_PITCH_Y = 340
 
-# LOWVDD island, shifters only (architecture section 2); drawn by the
-# shifter generator of a later issue, listed here so one file holds the
-# template's every edge.
-ISLAND_Y = (-35, 1260)
+# LOWVDD island, shifters only (architecture section 2), drawn by
+# nodomainleak.layout.shifter and measured by nodomainleak.layout.island:
+# bottom diff/tap.9 (0.34) over a flipped kit cell's n+ at y -0.235 in the
+# row below, top nwell.2a (1.27) under the flipped row above's well at 2.53.
+ISLAND_Y = (105, 1260)
 ISLAND_EDGE_MIN_X = 1460  # from each cell edge: neighbour well reaches 190 in
 ISLAND_VPWR_WELL_SPACE = 1270  # nwell.2a against any VPWR well
 

@@ -29,6 +29,11 @@ def _r(value, name, source, text):
 
 
 RULES = {
+    # wells: the shifters' LOWVDD island (nodomainleak.layout.island)
+    "nwell_width": _r(840, "nwell.1", "mr", "min. nwell width"),
+    "nwell_space": _r(1270, "nwell.2a", "mr", "min. nwell spacing (merged if less)"),
+    "nwell_encl_pdiff": _r(180, "diff/tap.8", "magic", "N-well overlap of P-diffusion"),
+    "ndiff_space_nwell": _r(340, "diff/tap.9", "magic", "N-diffusion spacing to N-well"),
     # implants
     "sdm_encl_diff": _r(130, "nsdm/psdm enclosure", "kit", "implant enclosure of diffusion, as the kit's cells draw it"),
     "npc_width": _r(270, "npc.1", "mr", "min. npc width"),

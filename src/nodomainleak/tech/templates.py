@@ -89,33 +89,39 @@ _via1_generate = _generator("via1", lambda p: via1_elements(p.get("x", 0), p.get
 
 
 
-def ntap_elements(x0, x1, y0, y1, net):
+def ntap_elements(x0, x1, y0, y1, net, along="x"):
     """An n-tap strip from (x0, y0) to (x1, y1) with a row of licons, nsdm around it.
 
-    licons at licon pitch, 0.12 inside the tap's ends (licon.7) and 0.04
-    inside its long sides (licon.5a).  Drawn for the shifters' LOWVDD island
-    (a later issue); the clamps have no tap (the kit's tapvpwrvgnd_1 taps
-    the rows).
+    licons at licon pitch along x (or along y), 0.12 inside the tap's ends
+    (licon.7) and 0.04 inside its long sides (licon.5a).  The shifters'
+    LOWVDD island holds one, its licons along y; the clamps have no tap
+    (the kit's tapvpwrvgnd_1 taps the rows).
     """
     _check_grid(x0, x1, y0, y1)
+    if along not in ("x", "y"):
+        raise ValueError(f"a tap's licons run along x or y, not {along!r}")
     ex, ey = rule("tap_encl_licon_1dir"), rule("diff_encl_licon")
-    span = x1 - x0 - 2 * ex
-    if span < LICON or y1 - y0 < LICON + 2 * ey:
+    length, side = (x1 - x0, y1 - y0) if along == "x" else (y1 - y0, x1 - x0)
+    span = length - 2 * ex
+    if span < LICON or side < LICON + 2 * ey:
         raise ValueError(f"tap {x0}..{x1} x {y0}..{y1} nm holds no licon (licon.7, licon.5a)")
-    n = 1 + (span - LICON) // (LICON + rule("licon_space"))
+    pitch = LICON + rule("licon_space")
+    n = 1 + (span - LICON) // pitch
     els = {"tap": _rect([[x0, y0], [x1, y1]], "tap")}
     e = rule("sdm_encl_diff")
     els["nsdm"] = _rect([[x0 - e, y0 - e], [x1 + e, y1 + e]], "nsdm")
     h = HALF_LICON
-    cy = (y0 + y1) // 2 // 5 * 5
-    start = x0 + ex + h + (span - LICON - (n - 1) * (LICON + rule("licon_space"))) // 2 // 5 * 5
+    start0 = (x0 if along == "x" else y0) + ex + h + (span - LICON - (n - 1) * pitch) // 2 // 5 * 5
+    mid = ((y0 + y1) if along == "x" else (x0 + x1)) // 2 // 5 * 5
     for i in range(n):
-        cx = start + i * (LICON + rule("licon_space"))
+        c = start0 + i * pitch
+        cx, cy = (c, mid) if along == "x" else (mid, c)
         els[f"licon{i}"] = _rect([[cx - h, cy - h], [cx + h, cy + h]], "licon1", netname=net)
     return els
 
 
-_ntap_generate = _generator("ntap", lambda p: ntap_elements(p["x0"], p["x1"], p["y0"], p["y1"], p.get("net")))
+_ntap_generate = _generator("ntap", lambda p: ntap_elements(p["x0"], p["x1"], p["y0"], p["y1"], p.get("net"),
+                                                            p.get("along", "x")))
 
 
 
