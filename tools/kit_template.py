@@ -69,7 +69,6 @@ STUDY_RULES = {
     "diff_width": Rule(150, "difftap.1", "mr", "min. diff width"),
     # metal 1, via and metal 2
     "mcon_space": Rule(190, "ct.2", "mr", "min. mcon spacing"),
-    "m1_space": Rule(140, "m1.2", "mr", "min. m1 spacing"),
     "m1_area": Rule(83000, "m1.6", "mr", "min. m1 area (nm2)"),
     "via_space": Rule(170, "via.2", "mr", "min. via spacing"),
     "m2_space": Rule(140, "m2.2", "mr", "min. m2 spacing"),

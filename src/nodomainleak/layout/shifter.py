@@ -317,7 +317,7 @@ class ShifterGenerator(RowCellGenerator):
                [max(r[1][0] for r in pads), max(r[1][1] for r in pads)]]
         c.rect("met1", pad, LOWVDD)
         c.met1[LOWVDD] = [pad]
-        space = 140  # m1.2
+        space = rule("m1_space")  # m1.2
         if pad[0][1] - row.VGND_MET1[1] < space or row.VPWR_MET1[0] - pad[1][1] < space:
             self._fail(f"LOWVDD's met1 pad {pad} comes within m1.2's {space} nm of a rail")
 

@@ -64,6 +64,7 @@ RULES = {
     "li_encl_licon_2adj": _r(80, "li.5", "mr", "min. li enclosure of licon on one of 2 adjacent edges"),
     "mcon_size": _r(170, "mcon.1", "magic", "mcon width (exact)"),
     "m1_width": _r(140, "m1.1", "mr", "min. m1 width"),
+    "m1_space": _r(140, "m1.2", "mr", "min. m1 spacing"),
     "m1_encl_mcon": _r(30, "met1.4", "magic", "m1 enclosure of mcon"),
     "m1_encl_mcon_2adj": _r(60, "m1.5", "mr", "min. m1 enclosure of mcon on one of 2 adjacent edges"),
     "via_size": _r(150, "via.1a", "mr", "via width (exact)"),
