@@ -20,10 +20,10 @@ from nodomainleak import build, sizetable
 from nodomainleak.layout import export_gds
 
 ROOT = Path(__file__).parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1")
 CELL_H = 2720  # unithd row height, nm
 SITE_W = 460
-SIGNALS = ("A", "SLEEP", "X")
+SIGNALS = ("A", "SLEEP", "EN", "X")
 
 BOUNDARY = (236, 0)
 STANDARDC = (81, 4)  # areaid.standardc
@@ -76,6 +76,13 @@ def gds(request, built):
     return lib, cell, table
 
 
+def signals(table):
+    """The cell's signal pins, as its size table names them."""
+    nets = table["pins"]["inputs"] + table["pins"]["outputs"]
+    assert set(nets) <= set(SIGNALS), nets
+    return nets
+
+
 def labels(cell):
     return {l.text: l for l in cell.labels}
 
@@ -96,10 +103,10 @@ def test_outline_is_sites_by_row(gds, layer):
 
 
 def test_signal_labels_on_li1_pins(gds):
-    _, cell, _ = gds
+    _, cell, table = gds
     pins, drawn = rects_on(cell, LI1_PIN), rects_on(cell, LI1)
     found = labels(cell)
-    for net in SIGNALS:
+    for net in signals(table):
         lab = found[net]
         assert (lab.layer, lab.texttype) == LI1_LABEL, net
         at = (nm(lab.origin[0]), nm(lab.origin[1]))
@@ -109,8 +116,8 @@ def test_signal_labels_on_li1_pins(gds):
 
 
 def test_signal_labels_on_li1_tracks(gds):
-    _, cell, _ = gds
-    for net in SIGNALS:
+    _, cell, table = gds
+    for net in signals(table):
         x, y = (nm(v) for v in labels(cell)[net].origin)
         assert (x - 230) % 460 == 0, (net, x)  # li1 x tracks 0.23 + 0.46k
         assert (y - 170) % 340 == 0, (net, y)  # li1 y tracks 0.17 + 0.34k

@@ -14,7 +14,10 @@ No rectangle is compared here; these tests each fail on one break of the rest:
   the diff NOT poly regions holding them), and one hand calculation;
 - OBS holds li1, and every li1 shape of an inner net (no pin) lies under it;
 - VPB's port is on nwell, VNB's on pwell, VPWR's and VGND's on met1, with
-  USE POWER or GROUND.
+  USE POWER or GROUND;
+- a shifter's LOWVDD is an INOUT POWER pin whose port is its met2 stripe in
+  the GDS, VPB's port is its VPWR well parts (not the LOWVDD island), every
+  met1 shape that is no rail lies under OBS, and SYMMETRY is Y only.
 
 Both cells are built into tmp_path by nodomainleak.build, as `make cells` does.
 """
@@ -31,7 +34,7 @@ from nodomainleak.layout import lef
 from nodomainleak.layout.export_gds import flatten
 
 ROOT = Path(__file__).parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1")
 CASES = Path(__file__).parent / "cases" / "lef"
 
 DIFF, POLY, LICON = (65, 20), (66, 20), (66, 44)
@@ -247,3 +250,69 @@ def test_diff_area_refuses_a_net_on_no_diffusion(views):
     # n1 joins MP_S and MP_A in series: an inner node with no licon
     with pytest.raises(lef.LefError, match=r"no licon of n1 sits on source/drain diffusion"):
         lef.diff_area(views["ndl__clamphi_1"].cell, "n1")
+
+
+# -- the level shifters -------------------------------------------------------
+
+SHIFTERS = tuple(c for c in CELLS if c.startswith("ndl__lsbuf"))
+MET1, MET2_PIN, NWELL = (68, 20), (69, 16), (64, 20)
+
+
+def gds_rects(path, layer):
+    (cell,) = gdstk.read_gds(str(path)).top_level()
+    return sorted(tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+                  for p in cell.polygons if (p.layer, p.datatype) == layer)
+
+
+def symmetry(path):
+    found = re.findall(r"(?m)^  SYMMETRY (.*) ;$", path.read_text())
+    assert len(found) == 1, f"{path.name}: {len(found)} SYMMETRY lines"
+    return found[0].split()
+
+
+@pytest.fixture(scope="module", params=SHIFTERS)
+def shifter_view(request, built):
+    root, drawn = built
+    return View(root, request.param, drawn[request.param]), root
+
+
+def test_lowvdd_is_a_power_pin_on_its_met2_stripe(shifter_view):
+    v, _ = shifter_view
+    fields, layers = v.pins["LOWVDD"]
+    assert (fields.get("DIRECTION"), fields.get("USE")) == ("INOUT", "POWER"), f"{v.name}: LOWVDD is {fields}"
+    assert list(layers) == ["met2"], f"{v.name}: LOWVDD's port is on {list(layers)}, not met2"
+    assert sorted(layers["met2"]) == gds_rects(v.gds, MET2_PIN), \
+        f"{v.name}: LOWVDD's port {layers['met2']} is not the GDS's met2 pin shape"
+
+
+def test_vpb_is_the_vpwr_well_parts(shifter_view):
+    v, _ = shifter_view
+    _, layers = v.pins["VPB"]
+    wells = [r for r in gds_rects(v.gds, NWELL) if r[1] >= 1.305]  # the island lies under y 1.305
+    assert wells and sorted(layers["nwell"]) == wells, f"{v.name}: VPB {layers['nwell']}, VPWR wells {wells}"
+
+
+def test_obs_holds_every_inner_met1(shifter_view):
+    v, _ = shifter_view
+    obs = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in v.obs.get("met1", [])]
+    assert obs, f"{v.name}: OBS holds no met1 RECT"
+    rails = [(-0.24, 0.24), (2.48, 2.96)]
+    inner = [r for r in gds_rects(v.gds, MET1) if (r[1], r[3]) not in rails]
+    assert inner, f"{v.name}: no met1 but the rails"
+    for x0, y0, x1, y1 in inner:
+        bare = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), obs, "not")
+        assert not bare, f"{v.name}: met1 at {x0} {y0} {x1} {y1} lies outside OBS"
+
+
+def test_shifters_have_symmetry_y_only(built):
+    root, _ = built
+    for name in CELLS:
+        got = symmetry(root / "build" / "lef" / f"{name}.lef")
+        want = ["Y"] if name in SHIFTERS else ["X", "Y", "R90"]
+        assert got == want, f"{name}: SYMMETRY {' '.join(got)}, not {' '.join(want)}"
+
+
+def test_shifter_lef_names_its_island(shifter_view):
+    v, root = shifter_view
+    head = (root / "build" / "lef" / f"{v.name}.lef").read_text().split("VERSION")[0]
+    assert "LOWVDD island at the left side" in head and "sites at one side" in head, head

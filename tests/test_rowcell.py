@@ -21,6 +21,7 @@ ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
 LO = (ROOT / "cells" / "ndl__clamplo_1.toml").read_text()
 CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+SHIFTERS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1")  # drawn by nodomainleak.layout.shifter
 
 
 def device_block(text, group):
@@ -271,7 +272,9 @@ def real(request):
 
 
 def test_the_real_cells_are_every_size_table():
-    assert sorted(CELLS) == sorted(p.stem for p in (ROOT / "cells").glob("*.toml"))
+    """The row cells here and the level shifters of tests/test_shifter_layout.py
+    are every size table."""
+    assert sorted(CELLS + SHIFTERS) == sorted(p.stem for p in (ROOT / "cells").glob("*.toml"))
 
 
 @pytest.mark.parametrize("net", ["VGND", "VPWR"])

@@ -57,14 +57,14 @@ a command is given, `kt` stands for `.venv/bin/python tools/kit_template.py`.
 | VNB pin | label pwell 64/59, pin shape pwell 122/16 | kit | `kt \| grep pin.VNB` |
 | LOWVDD island: row above's well | y >= 2.530 = 2 x 2.720 - 2.910 (flipped about VPWR) | kit | `kt \| grep island.above` |
 | LOWVDD island: row below's well | y <= -1.305 (flipped about VGND) | kit | `kt \| grep island.below` |
-| LOWVDD island: bottom edge | y >= -0.035 = -1.305 + 1.270 | nwell.2a | `kt \| grep island.y_bottom` |
+| LOWVDD island: bottom edge, nwell.2a alone | y >= -0.035 = -1.305 + 1.270; the drawn bound is the diff/tap.9 one below | nwell.2a | `kt \| grep island.y_bottom` |
 | LOWVDD island: top edge | y <= 1.260 = 2.530 - 1.270 | nwell.2a | `kt \| grep island.y_top` |
 | LOWVDD island: side edges | x >= 1.460 = 0.190 + 1.270 from each cell side | nwell.2a | `kt \| grep island.edge` |
 | LOWVDD island: side corners | 1.271 = hypot(1.270, 1.305 - 1.260) >= 1.270 | nwell.2a | `kt \| grep island.side` |
 | LOWVDD island: own VPWR well | 0.045 above the island, so no VPWR well within 1.270 of the island's x range | nwell.2a | `kt \| grep island.own` |
 | LOWVDD island: width | >= 0.840 | nwell.1 | `kt \| grep nwell_width` |
 | LOWVDD island: n+ diffusion | >= 0.340 from the island | diff/tap.9 | `kt \| grep ndiff_space_nwell` |
-| LOWVDD island: bottom over a flipped kit cell | y >= 0.105 = -0.235 (its n+) + 0.340; above the -0.035 of nwell.2a | diff/tap.9 | `kt \| grep island.y_bottom_kit_below` |
+| LOWVDD island: bottom over a flipped kit cell | y >= 0.105 = -0.235 (its n+) + 0.340; above the -0.035 of nwell.2a, so `nodomainleak.tech.row.ISLAND_Y` is (0.105, 1.260) | diff/tap.9 | `kt \| grep island.y_bottom_kit_below` |
 | LOWVDD island: two flipped islands | 0.210 apart when each sits at 0.105: under nwell.2a's 1.270, so shifters cannot stand in both rows of a VGND pair at one x (second review, case 1; open in the pending list) | nwell.2a | `kt \| grep island.mirror_gap` |
 
 ## Design rules
@@ -81,11 +81,16 @@ areaid.standardc) have their own line, it is listed too.
 
 `nodomainleak.tech.rules` holds these and no other: each key is read by a
 `rule("KEY")` call in `nodomainleak.tech.templates`,
-`nodomainleak.tech.grids` or `nodomainleak.layout`, and `tests/test_kit_template.py` fails on a key that
+`nodomainleak.tech.grids` or `nodomainleak.layout` (the island rules and
+m1.2 by the shifter generator and its island measures), and `tests/test_kit_template.py` fails on a key that
 no such call names.
 
 | key | rule text | value (um) | rule | source |
 |---|---|---|---|---|
+| `nwell_width` | min. nwell width | 0.840 | nwell.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `nwell_space` | min. nwell spacing (merged if less) | 1.270 | nwell.2a | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `nwell_encl_pdiff` | N-well overlap of P-diffusion | 0.180 | diff/tap.8 | the kit's Magic technology file (sky130A.tech) |
+| `ndiff_space_nwell` | N-diffusion spacing to N-well | 0.340 | diff/tap.9 | the kit's Magic technology file (sky130A.tech) |
 | `sdm_encl_diff` | implant enclosure of diffusion, as the kit's cells draw it | 0.130 | nsdm/psdm enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
 | `npc_width` | min. npc width | 0.270 | npc.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `npc_space` | min. npc spacing | 0.270 | npc.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -112,6 +117,7 @@ no such call names.
 | `li_encl_licon_2adj` | min. li enclosure of licon on one of 2 adjacent edges | 0.080 | li.5 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `mcon_size` | mcon width (exact) | 0.170 (the KLayout deck's ct.1_a/ct.1_b also say 0.170) | mcon.1 | the kit's Magic technology file (sky130A.tech) |
 | `m1_width` | min. m1 width | 0.140 | m1.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
+| `m1_space` | min. m1 spacing | 0.140 | m1.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_encl_mcon` | m1 enclosure of mcon | 0.030 (the KLayout deck's m1.4 has no number) | met1.4 | the kit's Magic technology file (sky130A.tech) |
 | `m1_encl_mcon_2adj` | min. m1 enclosure of mcon on one of 2 adjacent edges | 0.060 | m1.5 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `via_size` | via width (exact) | 0.150 | via.1a | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -125,26 +131,76 @@ no such call names.
 
 The study's own table (`STUDY_RULES` in tools/kit_template.py) holds these:
 the study prints them, derives the template's edges and the LOWVDD island
-from some of them, and no generator reads them. The island rules (nwell.1,
-nwell.2a, diff/tap.9) move to `nodomainleak.tech.rules` with the shifter
-generator that draws the island.
+from some of them (and from the island rules of the table above), and no
+generator reads them.
 
 | key | rule text | value (um) | rule | source |
 |---|---|---|---|---|
-| `nwell_width` | min. nwell width | 0.840 | nwell.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `nwell_space` | min. nwell spacing (merged if less) | 1.270 | nwell.2a | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `nwell_encl_pdiff` | N-well overlap of P-diffusion | 0.180 | diff/tap.8 | the kit's Magic technology file (sky130A.tech) |
-| `ndiff_space_nwell` | N-diffusion spacing to N-well | 0.340 | diff/tap.9 | the kit's Magic technology file (sky130A.tech) |
 | `hvtp_width` | min. hvtp width | 0.380 | hvtp.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `hvtp_space` | min. hvtp spacing | 0.380 | hvtp.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `sdm_width` | min. nsdm/psdm width in periphery | 0.380 | nsdm.2/psdm.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `sdm_space` | min. nsdm/psdm spacing in periphery | 0.380 | nsdm.1/psdm.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `diff_width` | min. diff width | 0.150 | difftap.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `mcon_space` | min. mcon spacing | 0.190 | ct.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
-| `m1_space` | min. m1 spacing | 0.140 | m1.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m1_area` | min. m1 area (nm2) | 0.0830 um2 | m1.6 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `via_space` | min. via spacing | 0.170 | via.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `m2_space` | min. m2 spacing | 0.140 | m2.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
+
+## LOWVDD island
+
+The level shifters' LOWVDD island (architecture section 2) as drawn in
+ndl__lsbuflh_1 (topology dcvs_ls, floorplan `DCVS_LS_PLAN` in
+`nodomainleak.topologies`, drawn by `nodomainleak.layout.shifter`, measured
+by `nodomainleak.layout.island`, which refuses a floorplan past any row
+below). x from the cell's left edge, y from its bottom; W = 7.820 (17
+sites).
+
+| edge | as drawn | value (um) | least or most | rule |
+|---|---|---|---|---|
+| island n-well bottom | y 0.140 | 0.140 | >= 0.105 | diff/tap.9 against a flipped kit cell's n+ at y -0.235 |
+| island n-well top | y 1.250 | 1.250 | <= 1.260 | nwell.2a against the flipped row above's well at y 2.530 |
+| island n-well left edge | x 1.460 | 1.460 | >= 1.460 from the left side | nwell.2a against a neighbour's well 0.190 into the cell |
+| island n-well right edge | x 3.010 | W - 4.810 | >= 1.460 from the right side | nwell.2a |
+| island width, height | 1.550 x 1.110 | 1.550, 1.110 | >= 0.840 | nwell.1 |
+| VPWR well part | x 4.280 .. W + 0.190, y 1.305 .. 2.910 | 1.271 = hypot(1.270, 0.055) from the island | >= 1.270, corner to corner | nwell.2a |
+| n+ diffusion | nearest at x 3.975 (MN_I) | 0.965 from the island | >= 0.340 | diff/tap.9 |
+| MP_I diffusion | x 2.160 .. 2.830, y 0.320 .. 1.070 (W 0.75 along y) | 0.180 inside the island on three sides | >= 0.180 | diff/tap.8 |
+| n-tap | x 1.640 .. 1.890, y 0.320 .. 1.070, two licons along y | 0.180 inside the island; 0.270 from MP_I's diffusion | >= 0.270 to the diffusion | difftap.3; licon.7 (0.120 at its ends) |
+| hvtp, psdm round MP_I | x 2.030 .. 2.960, y 0.190 .. 1.200 | 0.130 round the diffusion | kit practice; psdm's bottom leaves nsdm 0.380 below it | nsdm.2 (0.380) |
+| nsdm | the pull-down band y -0.190 .. 1.015 but x 2.030 .. 2.960 above y 0.190; the tap's x 1.510 .. 2.030, y 0.190 .. 1.200 | | nsdm meets psdm | nsdm.1, nsdm.2 |
+| hvtp, psdm of the VPWR part | x 4.280 .. W, y as the row template | 1.070 from the island's hvtp | >= 0.380 | hvtp.2, psdm.1 |
+| LOWVDD met2 stripe | x 1.910 .. 2.230 (track x 2.070 = 0.230 + 4 x 0.460), y 0 .. 2.720 | over the island | on a met2 track | via1's met2 pad (m2.4, m2.5) |
+| LOWVDD met1 pad | x 1.910 .. 2.230, y 0.395 .. 0.980; mcon at (2.070, 0.510), via1 at (2.070, 0.850) | 0.155 above the VGND rail, 1.500 below the VPWR rail | >= 0.140 | m1.2 |
+
+Read from the built GDS with
+
+    .venv/bin/python -m nodomainleak.build ndl__lsbuflh_1
+    .venv/bin/python -c 'import gdstk; (c,) = gdstk.read_gds("build/gds/ndl__lsbuflh_1.gds").cells; [print(L, sorted(tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1])) for p in c.polygons if (p.layer, p.datatype) == L)) for L in ((64, 20), (65, 44), (78, 44), (94, 20), (69, 20), (65, 20), (68, 20))]'
+
+at commit b6e941c (nwell 64/20, tap 65/44, hvtp 78/44, psdm 94/20, met2
+69/20, diff 65/20, met1 68/20).
+
+### The island's side: at one side against centred
+
+Both laid out with the generator's numbers; only the one-side form was
+drawn. Widths in um, left to right:
+
+| form | parts | least width | sites |
+|---|---|---|---|
+| at one side (drawn) | 1.460 (edge to island) + 1.550 (island: 0.180 + tap 0.250 + 0.270 + MP_I 0.670 + 0.180) + 1.270 (nwell.2a) + 0.180 (diff/tap.8) + 1.030 (VPWR, MP_1S, MP_1, n1) + 0.270 (break, difftap.3) + 1.760 (n2, MP_2, MP_2S, VPWR, MP_X, X) + 0.135 (half difftap.3) | 7.655 | 17 (7.820; the break drawn 0.420 wide) |
+| centred (on paper) | 0.135 + 1.030 + 0.180 + 1.270 + 1.550 + 1.270 + 0.180 + 1.760 + 0.135 | 7.510 | 17 (7.820) |
+
+Both take 17 sites, so the narrower is neither; the drawn form keeps the
+island at one side: its VPWR pull-ups stand in one well part, so only A
+and AB cross from the island to them, where the centred form splits the
+cross-coupled pair and carries A, AB, n1 and n2 across the island. The
+architecture's estimate of 13 sites took the island as about 1.1 and the
+VPWR pull-ups as about 1.8: the island holds MP_I (0.670 with its two
+contacts) and its n-tap 0.270 apart (difftap.3), and the five VPWR
+pull-ups need two diffusion strips (four odd-degree nodes: X, VPWR, n1, n2),
+MP_X's width step (poly.7 and poly.4 past MP_2S) and room between the
+cross-coupled gates' poly contacts (poly.2). 17 sites are 21.27 um2, over
+the 17.5 um2 aimed at (half the kit's double-height 35.0 um2).
 
 ## prBoundary 235/4
 
