@@ -34,7 +34,7 @@ from nodomainleak.layout import lef
 from nodomainleak.layout.export_gds import flatten
 
 ROOT = Path(__file__).parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1", "ndl__lsbuflhen_1")
 CASES = Path(__file__).parent / "cases" / "lef"
 
 DIFF, POLY, LICON = (65, 20), (66, 20), (66, 44)
@@ -315,4 +315,5 @@ def test_shifters_have_symmetry_y_only(built):
 def test_shifter_lef_names_its_island(shifter_view):
     v, root = shifter_view
     head = (root / "build" / "lef" / f"{v.name}.lef").read_text().split("VERSION")[0]
-    assert "LOWVDD island at the left side" in head and "sites at one side" in head, head
+    sites = v.table["sites"]
+    assert "LOWVDD island at the left side" in head and f"{sites} sites;" in head, head

@@ -22,7 +22,7 @@ from nodomainleak.layout import island, rowcell, shifter
 
 ROOT = Path(__file__).parents[1]
 SHIFTERS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1")
-DRAWN = ("ndl__lsbuflh_1",)  # ndl__lsbuflhen_1 has no floorplan yet (see the xfail below)
+DRAWN = SHIFTERS
 
 NWELL, DIFF, TAP, NSDM, HVTP = (64, 20), (65, 20), (65, 44), (93, 44), (78, 44)
 MET1, VIA, MET2, MET2_PIN, MET2_LABEL = (68, 20), (68, 44), (69, 20), (69, 16), (69, 5)
@@ -298,10 +298,10 @@ def test_the_shifters_stand_in_unflipped_rows_only():
     assert cell.symmetry == "Y"
 
 
-@pytest.mark.xfail(reason="ndl__lsbuflhen_1 has no floorplan yet: topology dcvs_ls_en's plan is None "
-                          "(pending row unbuilt:cell:ndl__lsbuflhen_1)", strict=True)
-def test_the_enable_shifter_is_drawn():
-    shifter.generate(real_table("ndl__lsbuflhen_1"))
+@pytest.mark.parametrize("name", SHIFTERS)
+def test_each_shifter_is_drawn(name):
+    cell = shifter.generate(real_table(name))
+    assert cell.symmetry == "Y" and "LOWVDD" in cell.power
 
 
 def test_every_shifter_table_is_here():

@@ -340,6 +340,83 @@ DCVS_LS = Topology(
 # while MN_E, in series under MN_1, cuts n1's only pull-down.  The core's
 # state is then set whatever A and LOWVDD do (architecture section 1), and
 # X = !n1 = 0.  With EN = 1, MN_E is on and MN_F off: the shifter above.
+# Twenty-one sites: dcvs_ls's floorplan 0.02 further right past the island,
+# with MN_E under MN_1 (VGND shared with MN_I, m 0.5 long so that EN's and
+# A's poly contacts keep poly.2 between them), and the EN block right of X:
+# ENB | MP_EN | VPWR over ENB | MN_EN | VGND | MN_F | n2, EN's pin on met1
+# track x 8.67, y 1.53 and 1.87.  A reaches MN_I and MP_I in poly and
+# MN_1/MP_1S in li1 under AB's; AB, n1, n2 (to MN_F) and EN (to MN_E)
+# cross the cell on met1.
+DCVS_LS_EN_PLAN = ShifterPlan(
+    island=((1460, 140), (3010, 1250)),
+    tap=((1640, 320), (1890, 1070)),
+    wells=[(4300, None)],
+    strips=[
+        Strip("p", 320, 2160, 2830, [("MP_I", 2420)], [Col("LOWVDD", 2200, 2), Col("AB", 2620, 2)]),
+        Strip("n", 235, 3355, 5150, [("MN_I", 3615), ("MN_E", 4090), ("MN_1", 4740)],
+              [Col("AB", 3395, 1), Col("VGND", 3845, 1), Node("m"), Col("n1", 4940, 1)], steps=[3840],
+              rail="VGND"),
+        Strip("n", 235, 6280, 7690, [("MN_2", 6670), ("MN_X", 7280)],
+              [Col("n2", 6320, 1), Col("VGND", 6870, 1), Col("X", 7480, 2)], rail="VGND"),
+        Strip("n", 235, 7960, 9190, [("MN_EN", 8220), ("MN_F", 8780)],
+              [Col("ENB", 8000, 1), Col("VGND", 8420, 1), Col("n2", 8980, 1)], rail="VGND"),
+        Strip("p", 2485, 4480, 5510, [("MP_1S", 4740), ("MP_1", 5100)],
+              [Col("VPWR", 4520, 1), Node("s1"), Col("n1", 5300, 1)], bottom=False, rail="VPWR"),
+        Strip("p", 2485, 5930, 7690, [("MP_2", 6190), ("MP_2S", 6670), ("MP_X", 7280)],
+              [Col("n2", 5970, 1), Node("s2"), Col("VPWR", 6870, 1), Col("X", 7480, 2)], steps=[7030],
+              bottom=False, rail="VPWR"),
+        Strip("p", 2485, 7960, 8630, [("MP_EN", 8220)], [Col("ENB", 8000, 1), Col("VPWR", 8420, 1)],
+              bottom=False, rail="VPWR"),
+    ],
+    pads=[Contact("A", 3185, 1105), Contact("A", 4570, 1095), Contact("EN", 4080, 1095),
+          Contact("n1", 5640, 1075, "x"), Contact("n2", 5730, 1555, "x"), Contact("AB", 6660, 1075),
+          Contact("n1", 7140, 1075), Contact("EN", 8340, 1585), Contact("ENB", 8770, 1075)],
+    poly=[("A", ((4740, 105), (4890, 2615))),  # MN_1 and MP_1S
+          ("A", ((2420, 1145), (3765, 1295))),  # MP_I to MN_I, poly.4 above the island's diffusion
+          ("A", ((3615, 105), (3765, 1295))),
+          ("EN", ((4090, 105), (4240, 1100))),  # MN_E up to its contact
+          ("n2", ((5100, 1555), (5250, 2615))),
+          ("n2", ((5100, 1555), (5670, 1705))),
+          ("n1", ((6190, 1025), (6340, 2615))),
+          ("n1", ((5870, 1025), (6340, 1175))),
+          ("AB", ((6670, 105), (6820, 2615))),
+          ("n1", ((7280, 105), (7430, 2615))),
+          ("EN", ((8220, 105), (8370, 2615))),  # MN_EN and MP_EN
+          ("ENB", ((8780, 105), (8930, 1000)))],  # MN_F up to its contact
+    li=[("LOWVDD", ((1600, 380), (2370, 950))),
+        ("AB", ((2620, 300), (2790, 1615))),
+        ("AB", ((2620, 300), (3565, 585))),  # under A's pin to MN_I
+        ("AB", ((2620, 1445), (3890, 1615))),  # over A's pin to AB's mcon
+        ("A", ((3100, 755), (3550, 1275))),  # the pin; its contact poly.2 from MN_I's gate
+        ("A", ((3100, 755), (4740, 925))),
+        ("A", ((4570, 755), (4740, 1345))),
+        ("EN", ((4000, 1095), (4330, 1265))),
+        ("EN", ((4080, 1095), (4250, 1985))),
+        ("n1", ((4940, 255), (5110, 1245))),
+        ("n1", ((4940, 1075), (5890, 1245))),
+        ("n1", ((5300, 1075), (5470, 2465))),
+        ("n2", ((5650, 1555), (6490, 1725))),
+        ("n2", ((5970, 1555), (6140, 2465))),
+        ("n2", ((6320, 255), (6490, 1725))),
+        ("AB", ((6660, 995), (6830, 1645))),
+        ("n1", ((7140, 995), (7310, 1325))),
+        ("X", ((7480, 255), (7650, 2465))),
+        ("ENB", ((8000, 255), (8170, 2465))),
+        ("ENB", ((8000, 1075), (9020, 1245))),
+        ("EN", ((8340, 1445), (8760, 1985))),
+        ("n2", ((8980, 255), (9150, 755)))],
+    met1=[("n1", ((5580, 1045), (7370, 1275))),
+          ("AB", ((3660, 1415), (6890, 1645))),
+          ("n2", ((6260, 555), (9210, 785))),
+          ("EN", ((4020, 1785), (8570, 2015)))],
+    mcons=[("n1", (5725, 1160)), ("n1", (7225, 1160)), ("AB", (3805, 1530)), ("AB", (6745, 1530)),
+           ("n2", (6405, 670)), ("n2", (9065, 670)), ("EN", (4165, 1900)), ("EN", (8425, 1900))],
+    lowvdd_x=2070,
+    lowvdd_mcon_y=510,
+    lowvdd_via_y=850,
+    vpb_x=4830,
+)
+
 DCVS_LS_EN = Topology(
     name="dcvs_ls_en",
     inputs=["A", "EN"],
@@ -352,7 +429,7 @@ DCVS_LS_EN = Topology(
         ("MN_EN", "eninv_n", "ENB", "EN", "VGND"),
         ("MP_EN", "eninv_p", "ENB", "EN", "VPWR"),
     ],
-    plan=None,
+    plan=DCVS_LS_EN_PLAN,
     supplies=SHIFTER_SUPPLIES,
     bulk={"MP_I": "LOWVDD"},
     domains={"A": "LOWVDD"},

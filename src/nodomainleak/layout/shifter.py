@@ -386,8 +386,8 @@ class ShifterGenerator(RowCellGenerator):
         um = lambda v: f"{v / 1000:.3f}"
         side = "left" if x0 < self.width - x1 else "right"
         return [f"LOWVDD island at the {side} side: n-well x {um(x0)}..{um(x1)}, y {um(y0)}..{um(y1)};",
-                f"{self.width // row.SITE_W} sites at one side; a centred island needs as many or more",
-                "(docs: Row template, LOWVDD island).  Stand in unflipped rows only."]
+                f"{self.width // row.SITE_W} sites; the side against a centred island: Row template,",
+                "section LOWVDD island.  Stand in unflipped rows only."]
 
 
 def generate(table):

@@ -202,6 +202,27 @@ MP_X's width step (poly.7 and poly.4 past MP_2S) and room between the
 cross-coupled gates' poly contacts (poly.2). 17 sites are 21.27 um2, over
 the 17.5 um2 aimed at (half the kit's double-height 35.0 um2).
 
+### ndl__lsbuflhen_1
+
+The enable shifter (topology dcvs_ls_en, floorplan `DCVS_LS_EN_PLAN`) draws
+the same island, tap, implants and LOWVDD stripe, pad and vias at the same
+x and y as the table above; its VPWR well part starts at x 4.300 (1.290
+from the island), its nearest n+ diffusion at x 3.355 (0.345 from the
+island, diff/tap.9). It takes 21 sites (9.660): MN_E stands under MN_1 with
+m 0.500 long, so that EN's and A's poly contacts keep poly.2 apart, and the
+EN inverter with MN_F stands right of X (ENB | MP_EN | VPWR over ENB |
+MN_EN | VGND | MN_F | n2); EN reaches MN_E and n2 reaches MN_F on met1.
+
+| form | parts | least width | sites |
+|---|---|---|---|
+| at one side (drawn) | 1.460 + 1.550 + 1.290 + 0.180 + 1.030 (p1) + 0.420 + 1.760 (p2) + 0.270 + 1.230 (the EN block's pull-down strip) + 0.135 | 9.325 | 21 (9.660) |
+| centred (on paper, strip widths only) | 0.135 + 2.480 (p1 with 0.180 and 1.270 to the island; the pull-down strip of MN_I, MN_E and MN_1, 1.795, fits under it with 0.340) + 1.550 + 1.270 + 0.180 + 1.760 + 0.270 + 0.670 (p3) + 0.135 | 8.450 | 19 (8.740) |
+
+The centred form is two sites narrower on paper, but it was neither drawn
+nor routed: A, AB, n1, n2 and EN would all cross the island between the
+two VPWR well parts. It stays open (a pending row) rather than chosen on
+strip widths alone.
+
 ## prBoundary 235/4
 
 The architecture's row template (section 2) asks for prBoundary 235/4 and
