@@ -81,7 +81,9 @@ end
 
 * sw_K = 1 when instance K switched in the transient just run: X at or above
 * 0.9 VPWR over [12.1 ns, 22 ns] (A high) and at or below 0.1 VPWR over
-* [32.1 ns, 42 ns] (A low)
+* [32.1 ns, 42 ns] (A low).  The lowest and highest X over a window are
+* taken with vecmin and vecmax, the points outside the window pushed 100 V
+* out of reach (meas would print every step's value under the same name).
 
 * both ends of every bracket first: LOWVDD = VPWR must switch
 foreach k lh len kit lhh lenh kith
@@ -91,8 +93,8 @@ end
 tran 50p 42n
 set tp = $curplot
 foreach k lh len kit lhh lenh kith
-  meas tran xmin_$k min v(x_$k) from=12.1n to=22n
-  meas tran xmax_$k max v(x_$k) from=32.1n to=42n
+  let xmin_$k = vecmin(v(x_$k) + 100 * ((time lt 12.1n) + (time gt 22n)))
+  let xmax_$k = vecmax(v(x_$k) - 100 * ((time lt 32.1n) + (time gt 42n)))
 end
 setplot const
 foreach k lh len kit lhh lenh kith
@@ -110,8 +112,8 @@ end
 tran 50p 42n
 set tp = $curplot
 foreach k lh len kit lhh lenh kith
-  meas tran xmin_$k min v(x_$k) from=12.1n to=22n
-  meas tran xmax_$k max v(x_$k) from=32.1n to=42n
+  let xmin_$k = vecmin(v(x_$k) + 100 * ((time lt 12.1n) + (time gt 22n)))
+  let xmax_$k = vecmax(v(x_$k) - 100 * ((time lt 32.1n) + (time gt 42n)))
 end
 setplot const
 foreach k lh len kit lhh lenh kith
@@ -133,8 +135,8 @@ while width gt 0.01
   tran 50p 42n
   set tp = $curplot
   foreach k lh len kit lhh lenh kith
-    meas tran xmin_$k min v(x_$k) from=12.1n to=22n
-    meas tran xmax_$k max v(x_$k) from=32.1n to=42n
+    let xmin_$k = vecmin(v(x_$k) + 100 * ((time lt 12.1n) + (time gt 22n)))
+    let xmax_$k = vecmax(v(x_$k) - 100 * ((time lt 32.1n) + (time gt 42n)))
   end
   setplot const
   let width = 0
