@@ -302,7 +302,7 @@ def test_static_rows_hold_the_shifters_and_catch_the_swap(runs, corner):
 @pytest.mark.parametrize("corner", NAMES)
 def test_static_limit_over_the_devices_off_currents(runs, corner):
     """Every device of ndl__lsbuflhen_1 off at full vdd, each alone, summed:
-    the limit stands at least 5x over it (the configuration's reason: 6.8x at
+    the limit stands at least 5x over it (the configuration's reason: 6.7x at
     tt, 6.1x at ss)."""
     extra, names = off_devices("ndl__lsbuflhen_1")
     figures = runs("static", corner, extra=extra, names=names)
