@@ -249,7 +249,13 @@ INV_NAND2_INV = Topology(
 # leaves no margin under the lowvdd_min_hi row).  With A high at LOWVDD
 # level MP_1S is only partly off, but MP_1 above n1 is then off (n2 high),
 # so no static path from VPWR opens; the static bench holds that current.
-# X = !n1 through an output inverter of at least the kit's _1 drive.
+# X = n2 through two inverters: NB = !n2 at the kit's buffer sizes (hvt
+# pfet W 0.79, nfet W 0.65), then the output inverter of at least the kit's
+# _1 drive.  Driven by a core node itself, the output's fall followed n2's
+# slow rise through the series pull-ups: 2.1x the kit cell's X-fall
+# transition at 2 fF (the shifter comparison, schematics); the buffer
+# makes the edge the output inverter sees sharp (1.03x, tools: the
+# comparison bench on the schematic).
 DCVS_CORE = [
     ("MP_I", "in_p", "AB", "A", "LOWVDD"),
     ("MN_I", "in_n", "AB", "A", "VGND"),
@@ -258,8 +264,10 @@ DCVS_CORE = [
     ("MP_1", "cross_p", "n1", "n2", "s1"),
     ("MP_2S", "stack_p", "s2", "AB", "VPWR"),
     ("MP_2", "cross_p", "n2", "n1", "s2"),
-    ("MN_X", "out_n", "X", "n1", "VGND"),
-    ("MP_X", "out_p", "X", "n1", "VPWR"),
+    ("MN_B", "buf_n", "NB", "n2", "VGND"),
+    ("MP_B", "buf_p", "NB", "n2", "VPWR"),
+    ("MN_X", "out_n", "X", "NB", "VGND"),
+    ("MP_X", "out_p", "X", "NB", "VPWR"),
 ]
 
 # Seventeen sites, the island at the left (docs: Row template, LOWVDD
@@ -336,10 +344,13 @@ DCVS_LS = Topology(
 )
 
 # X = A & EN, A on LOWVDD, EN and X on VPWR.  EN = 0 forces the core: ENB
-# = !EN turns MN_F on, which holds n2 at VGND, so MP_1 holds n1 at VPWR,
-# while MN_E, in series under MN_1, cuts n1's only pull-down.  The core's
-# state is then set whatever A and LOWVDD do (architecture section 1), and
-# X = !n1 = 0.  With EN = 1, MN_E is on and MN_F off: the shifter above.
+# = !EN turns MN_F on, which holds n2 at VGND (so X = 0 through the
+# buffer at once), MP_EP pulls n1 to VPWR, and MN_E, in series under MN_1,
+# cuts n1's only pull-down.  The core's state is then set whatever A and
+# LOWVDD do (architecture section 1).  Without MP_EP, n1 rose only through
+# MP_1S, whose gate sits at A's LOWVDD level: 356 ns at tt with A high
+# (the characterisation and the powerseq bench, schematics).  With EN = 1,
+# MN_E is on, MN_F and MP_EP off: the shifter above.
 # Twenty-one sites: dcvs_ls's floorplan 0.02 further right past the island,
 # with MN_E under MN_1 (VGND shared with MN_I, m 0.5 long so that EN's and
 # A's poly contacts keep poly.2 between them), and the EN block right of X:
@@ -428,6 +439,7 @@ DCVS_LS_EN = Topology(
         ("MN_F", "force_n", "n2", "ENB", "VGND"),
         ("MN_EN", "eninv_n", "ENB", "EN", "VGND"),
         ("MP_EN", "eninv_p", "ENB", "EN", "VPWR"),
+        ("MP_EP", "enpull_p", "n1", "EN", "VPWR"),
     ],
     plan=DCVS_LS_EN_PLAN,
     supplies=SHIFTER_SUPPLIES,
