@@ -14,6 +14,9 @@ CHAR := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/char/$(k)/$(c).json))
 LIBS := $(foreach k,$(CORNERS),build/lib/nodomainleak__$(k).lib)
 
 export OMP_NUM_THREADS := 1
+# this tree's sources first: in a copy of the project (signoff's planted
+# faults) the venv's editable install still names the original tree
+export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all venv cells views extract char lib verilog signoff reports reports-schematic test unit clean
 
