@@ -6,11 +6,18 @@ edge y = 0.105 passes, one at y = 0.100 (0.335 from a flipped kit cell's n+,
 under difftap.9's 0.34) fails.
 """
 
+import pathlib
+import shutil
+
 import gdstk
 import pytest
 
+from nodomainleak import build
 from nodomainleak.layout import abutarray as ab
 from nodomainleak.tech import row
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SHIFTERS = ["ndl__lsbuflh_1", "ndl__lsbuflhen_1"]
 
 LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 <report-database><categories/><cells/>{items}</report-database>"""
@@ -68,20 +75,25 @@ def test_plan_places_shifters_only_unflipped_with_flipped_kit_rows_between():
                 assert "S" not in {c for c, _ in cells}
             else:
                 assert orients <= {"N", "FN"}
-                assert sum(c == "S" for c, _ in cells) == 6
-                names = [c for c, _ in cells]
-                # N|N, N|FN and FN|N abut, with no tap between
-                pairs = {(a, b) for (a, oa), (b, ob) in zip(cells, cells[1:]) if a == b == "S"
-                         for a, b in [(oa, ob)]}
-                assert ("N", "N") in pairs
-                assert any(names[i] == "S" and names[i + 1] == ab.KIT_NEIGHBOUR for i in range(len(names) - 1))
+                assert sum(c == "S" for c, _ in cells) == 7
+                # FN|N abut directly; N|N only with a tap between
+                pairs = [(oa, ob) for (a, oa), (b, ob) in zip(cells, cells[1:]) if a == b == "S"]
+                assert pairs == [("FN", "N")]
+                triples = [(a, b, c) for a, b, c in zip(cells, cells[1:], cells[2:])
+                           if a == ("S", "N") and c == ("S", "N")]
+                assert set(triples) == {(("S", "N"), (ab.TAP, "N"), ("S", "N"))}
+                # kit cells and clamps on both sides, N and FN
+                for o in ("N", "FN"):
+                    j = cells.index(("S", o))
+                    assert cells[j - 1][0] == ab.KIT_NEIGHBOUR and cells[j + 1][0] == ab.KIT_NEIGHBOUR
         # the flipped kit rows start KIT_OFFSETS[k] sites later
         first_kit = [sum(sites[c] for c, _ in cells[:[n for n, _ in cells].index(ab.KIT_NEIGHBOUR)])
                      for y, cells in block if y % 2]
         assert set(first_kit) == {1 + ab.KIT_OFFSETS[k]}
         # the upper shifter row starts one site after the lower one
-        starts = [[n for n, _ in cells].index("S") for y, cells in block if y in (0, 2)]
-        assert starts == [1, 2]
+        starts = [sum(sites[c] for c, _ in cells[:[n for n, _ in cells].index("S")])
+                  for y, cells in block if y in (0, 2)]
+        assert starts[1] == starts[0] + 1
 
 
 def test_pad_refuses_a_row_too_long():
@@ -114,11 +126,13 @@ def _fake_shifter(path, name, island_bottom_nm):
 
 @pytest.fixture(scope="module")
 def gds_dir(tmp_path_factory):
-    d = tmp_path_factory.mktemp("gds")
-    for clamp in ab.CLAMPS:
-        src = f"build/gds/{clamp}.gds"
-        lib = gdstk.read_gds(src)
-        lib.write_gds(str(d / f"{clamp}.gds"))
+    """This library's cells drawn afresh, and two made-up shifters."""
+    root = tmp_path_factory.mktemp("cells")
+    (root / "cells").mkdir()
+    for name in ab.CLAMPS + SHIFTERS:
+        shutil.copy(ROOT / "cells" / f"{name}.toml", root / "cells")
+        build.build(name, root=root)
+    d = root / "build" / "gds"
     _fake_shifter(d, "island_at_0p105", 105)
     _fake_shifter(d, "island_at_0p100", 100)
     return d
@@ -141,3 +155,10 @@ def test_island_5nm_too_low_fails_both_decks(gds_dir, tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(ab.AbutError, match="does not exist"):
         ab.build(["nothing_here"], tmp_path)
+
+
+def test_the_shifters_pass_both_decks_where_the_rows_are_tapped(gds_dir, tmp_path):
+    lib = ab.build(SHIFTERS, gds_dir)
+    lib.write_gds(str(tmp_path / "a.gds"))
+    assert ab.run_decks(tmp_path / "a.gds", tmp_path) == {"klayout": [], "magic": []}
+

@@ -13,8 +13,9 @@ what a placer may put there:
   LOWVDD island (difftap.9, nwell.2a);
 - a second shifter row two rows up (a row apart: the column of shifters in
   every second row), over the same kit row between them;
-- shifters beside each other (N|N, N|FN, FN|N) and beside kit cells and
-  this library's clamps in the same row;
+- shifters beside each other (FN|N directly, N|N with a kit tap between:
+  each part of the row's VPWR well that a shifter closes needs a tap) and
+  beside kit cells and this library's clamps in the same row, both ways;
 - sideways offsets: three blocks side by side, whose flipped kit rows start
   0, 1 and 2 sites further right, so each kit cell edge meets the island at
   another place, and whose upper shifter row starts 1 site later than the
@@ -83,15 +84,26 @@ def sites_of(cell):
 
 
 def units(shifters):
-    """The groups of a shifter row, each of cells that abut each other."""
+    """The groups of a shifter row, each of cells that abut each other.
+
+    A shifter splits the row's VPWR well (its island's band holds none), so
+    each well part must hold a tap (Magic's nwell.4): a kit tap stands at
+    each end of every group, and inside a group between a shifter's VPWR
+    side and the next shifter.  Two shifters abut directly only with their
+    cleared sides facing (FN | N); the placement rule is the LEF's comment
+    and the README's."""
     out = []
     for i, s in enumerate(shifters):
-        out += [[(s, "N"), (s, "N")], [(s, "FN"), (KIT_NEIGHBOUR, "N"), (s, "FN")],
-                [(s, "N"), (CLAMPS[i % len(CLAMPS)], "N")], [(CLAMPS[(i + 1) % len(CLAMPS)], "N"), (s, "FN")]]
+        clamp = CLAMPS[i % len(CLAMPS)]
+        out += [[(KIT_NEIGHBOUR, "N"), (s, "N"), (KIT_NEIGHBOUR, "N")],
+                [(KIT_NEIGHBOUR, "N"), (s, "FN"), (KIT_NEIGHBOUR, "N")],
+                [(s, "FN"), (s, "N")],
+                [(s, "N"), (TAP, "N"), (s, "N")],
+                [(clamp, "N"), (s, "N"), (clamp, "N")]]
     return out
 
 
-def plan(shifters, sites):
+def plan(shifters, sites, groups=None):
     """The rows of each block: [(y_row_index, [(cell, orient), ...])]; orient
     is N or FN in unflipped rows (even index) and FS in flipped ones.  A tap
     stands between groups of abutting cells and at most KIT_TAP_SITES apart
@@ -100,7 +112,7 @@ def plan(shifters, sites):
     blocks = []
     for k, offset in enumerate(KIT_OFFSETS):
         lower = [(TAP, "N")]
-        for u in units(shifters):
+        for u in (groups if groups is not None else units(shifters)):
             lower += u + [(TAP, "N")]
         upper = [(TAP, "N"), (FILLS[1], "N")] + lower[1:]
         width = max(sum(sites[c] for c, _ in r) for r in (lower, upper)) + 2 + max(KIT_OFFSETS)
@@ -137,8 +149,9 @@ def pad(cells, width, sites):
     return out + [(TAP, o)]
 
 
-def build(shifters, gds_dir):
-    """A gdstk library holding one flat cell TOP: the array of every block."""
+def build(shifters, gds_dir, groups=None):
+    """A gdstk library holding one flat cell TOP: the array of every block
+    (groups: the shifter rows' groups, default units(shifters))."""
     paths = kit_paths()
     kit = gdstk.read_gds(str(paths["gds"]))
     lib = gdstk.Library("abutarray", unit=1e-6, precision=1e-9)
@@ -156,7 +169,7 @@ def build(shifters, gds_dir):
     sites = {n: sites_of(cells[n]) for n in need}
     top = gdstk.Cell(TOP)
     x0 = 0.0
-    for block in plan(shifters, sites):
+    for block in plan(shifters, sites, groups):
         width = 0
         for y, cells_of_row in block:
             x = x0
