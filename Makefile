@@ -18,7 +18,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells views extract char lib verilog signoff reports reports-schematic test unit clean
+.PHONY: all venv cells views extract char lib verilog abutarray signoff reports reports-schematic test unit clean
 
 all: signoff
 
@@ -61,6 +61,12 @@ build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainle
 	$(PY) -m nodomainleak.views.verilog --lib build/lib/nodomainleak__$(TT).lib $*
 
 verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)
+
+# the shifters in the placements their LEF allows, through the kit's KLayout
+# and Magic decks (signoff's abutment flips them against it: signoff/pending)
+SHIFTERS := $(filter ndl__lsbuf%,$(CELLS))
+abutarray: $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(PY) -m nodomainleak.layout.abutarray $(SHIFTERS)
 
 # committed copies of the built views (design review R5)
 views: cells lib verilog
