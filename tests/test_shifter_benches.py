@@ -21,7 +21,7 @@ from the rows of signoff/nodomainleak.toml, never repeated here.
   off current (the reason the configuration states).
 - swing: the .op levels equal a transient's settled levels.
 - powerseq: the worst pick of the deck in every order of three made-up
-  values; the row itself is a listed miss (xfail) at both corners.
+  values; the row at both corners.
 - tools/lowvdd_min_sf.py: garbled or missing inputs fail, a failed
   simulation exits non-zero, the bracket and range checks at their edges.
 
@@ -302,8 +302,8 @@ def test_static_rows_hold_the_shifters_and_catch_the_swap(runs, corner):
 @pytest.mark.parametrize("corner", NAMES)
 def test_static_limit_over_the_devices_off_currents(runs, corner):
     """Every device of ndl__lsbuflhen_1 off at full vdd, each alone, summed:
-    the limit stands at least 5x over it (the configuration's reason: 6.7x at
-    tt, 6.1x at ss)."""
+    the limit stands at least 5x over it (the configuration's reason: 200 pA
+    against 20.7 pA at ss, 9.7x)."""
     extra, names = off_devices("ndl__lsbuflhen_1")
     figures = runs("static", corner, extra=extra, names=names)
     total = sum(figures[n] for n in names)
@@ -360,13 +360,11 @@ def test_powerseq_worst_pick_in_every_order(values, tmp_path):
     assert figures["en0_worst_offrail"] == pytest.approx(0.2), values
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "design: with A high, EN's fall takes X down only through MP_1S (gate A at LOWVDD level, "
-    "barely on) and MP_1: X crosses 0.1 vdd 392 ns (tt) and 674 ns (ss) after EN falls, not "
-    "within 10 ns; a VPWR pull-up on n1 gated by EN (hvt 0.42/0.15, scratch run) brings it to "
-    "0.24 ns and 0.34 ns; pending row nodomainleak:spec:powerseq_en0_offrail"))
 @pytest.mark.parametrize("corner", NAMES)
 def test_powerseq_holds_x_low_while_en_is_low(runs, corner):
+    """With A high, EN's fall once took X down only as n1 rose through MP_1S
+    (gate A at LOWVDD level): 392 ns (tt), 674 ns (ss).  MN_F now takes n2,
+    and so X through the buffer, down at once, and MP_EP pulls n1 up."""
     figures = runs("powerseq", corner)
     print(f"\n{corner} powerseq: worst X/vdd with EN = 0 {figures['en0_worst_offrail']:.3g}; EN fall to "
           f"X < 0.1 vdd {figures['en0_ahi_settle_ns']:.4g} ns (A high), "

@@ -47,6 +47,7 @@ import tomllib
 
 import pytest
 
+from nodomainleak import sizetable
 from nodomainleak.char import ngspice
 from nodomainleak.report import kitcompare, shiftcompare
 from nodomainleak.report.cli import ReportError
@@ -182,9 +183,14 @@ def test_timing_against_a_second_measurement(runs, corner, figure):
 
 
 def test_edges_part_by_more_than_the_tolerance(runs):
-    """A swapped edge could pass if rise and fall were close: they are not."""
-    _, _, figures, _ = runs(TT)
-    assert abs(figures["ls_a_fall_c8_ps"] / figures["ls_a_rise_c8_ps"] - 1) > 4 * TIMING_TOLERANCE
+    """A swapped edge could pass where rise and fall are close: for delays
+    and for transitions, at one corner at least they part by twice the
+    tolerance (with the buffer the delays are within 1.3% at tt, so the
+    swap shows at ss only)."""
+    for rise, fall in (("ls_a_rise_c8_ps", "ls_a_fall_c8_ps"), ("ls_a_rise_tr_c8_ps", "ls_a_fall_tr_c8_ps")):
+        parts = {c: abs(runs(c)[2][fall] / runs(c)[2][rise] - 1) for c in NAMES}
+        print(f"\n{rise} and {fall} part by {parts}", end="")
+        assert max(parts.values()) > 2 * TIMING_TOLERANCE, (rise, fall, parts)
 
 
 # -- energy per cycle, by hand --------------------------------------------------
@@ -587,8 +593,10 @@ def test_lowvdd_min_rows_without_values_fail(tmp_path):
 
 def test_areas_from_the_size_tables_and_the_kits_lef():
     got = shiftcompare.areas({"figures": {}}, tables_dir=ROOT / "cells")
-    assert got["ndl__lsbuflh_1"] == (pytest.approx(16 * 0.46 * 2.72), pytest.approx(6.44 * 5.44), "size table")
-    assert got["ndl__lsbuflhen_1"][0] == pytest.approx(20 * 0.46 * 2.72)
+    sites = {c: sizetable.load(ROOT / "cells" / f"{c}.toml")["sites"] for c in got}
+    assert got["ndl__lsbuflh_1"] == (pytest.approx(sites["ndl__lsbuflh_1"] * 0.46 * 2.72),
+                                     pytest.approx(6.44 * 5.44), "size table")
+    assert got["ndl__lsbuflhen_1"][0] == pytest.approx(sites["ndl__lsbuflhen_1"] * 0.46 * 2.72)
     drawn = shiftcompare.areas({"figures": {"ndl__lsbuflh_1.area_um2": 19.5}}, tables_dir=ROOT / "cells")
     assert drawn["ndl__lsbuflh_1"] == (19.5, pytest.approx(35.0336), "layout")
 
@@ -601,6 +609,19 @@ def test_bad_area_fails(bad):
 
 # -- the whole writer on a made-up run folder ------------------------------------------
 
+MADE_UP_SITES = {"ndl__lsbuflh_1": 16, "ndl__lsbuflhen_1": 20}
+
+
+def copy_tables(folder):
+    """The size tables, each with a made-up width (MADE_UP_SITES), so the
+    made-up runs' area rows do not follow the drawn cells."""
+    for c in OURS:
+        text = (ROOT / "cells" / f"{c}.toml").read_text()
+        text, n = re.subn(r"^sites = \d+$", f"sites = {MADE_UP_SITES[c]}", text, flags=re.M)
+        assert n == 1, f"{c}: no sites line"
+        (folder / f"{c}.toml").write_text(text)
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     """A project folder with the limits, a configuration with lowvdd_min rows, the size tables
@@ -608,8 +629,7 @@ def project(tmp_path, monkeypatch):
     r = tmp_path / "repo"
     write_config(r / "signoff/nodomainleak.toml")
     (r / "cells").mkdir()
-    for c in OURS:
-        shutil.copy(ROOT / "cells" / f"{c}.toml", r / "cells")
+    copy_tables(r / "cells")
     (r / "benches").mkdir()
     shutil.copy(BENCH, r / "benches")
     vals = made_up({("ls_a_fall_tr_c2_ps", TT): 21.0})
@@ -663,8 +683,8 @@ def sim_project(tmp_path, monkeypatch):
     config.write_text(config.read_text() + f'\n[[bench]]\nname = "{shiftcompare.BENCH}"\n'
                       f'deck = "{shiftcompare.DECK}"\n\n[[bench]]\nname = "lowvdd_min"\ndeck = "{LOW_DECK}"\n')
     (r / "cells").mkdir()
+    copy_tables(r / "cells")
     for c in OURS:
-        shutil.copy(ROOT / "cells" / f"{c}.toml", r / "cells")
         shutil.copy(ROOT / "cells" / f"{c}.spice", r / "cells")
     (r / "benches").mkdir()
     shutil.copy(BENCH, r / "benches")
