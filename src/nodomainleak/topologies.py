@@ -270,61 +270,76 @@ DCVS_CORE = [
     ("MP_X", "out_p", "X", "NB", "VPWR"),
 ]
 
-# Seventeen sites, the island at the left (docs: Row template, LOWVDD
+# Eighteen sites, the island at the left (docs: Row template, LOWVDD
 # island): x 1.46 from the cell's left edge (a neighbour's well reaches 0.19
 # in, nwell.2a 1.27), y 0.14..1.25 in the pull-down band, MP_I (W along y)
-# beside its n-tap; the VPWR well starts 1.27 right of it and holds every
-# VPWR pull-up in two strips: VPWR | MP_1S | s1 | MP_1 | n1, then n2 | MP_2 |
-# s2 | MP_2S | VPWR | MP_X | X.  The pull-downs stand under them, MN_I next
-# to MN_1 (VGND shared).  A runs in poly from MN_1/MP_1S's straight gate
-# over MN_I to MP_I; A's pin sits right of the island on met1 tracks x 3.23,
-# y 0.85 and 1.19.  The cross-coupled gates reach their nets through poly
-# bars under the other node's li1; n1 and AB cross the cell on met1.
+# beside its n-tap; the VPWR well starts 1.27 right of it.  The four core
+# pull-ups share one strip, all W 0.42 (no width step): n1 | MP_1 | s1 |
+# MP_1S | VPWR | MP_2S | s2 | MP_2 | n2; the buffer and the output stage
+# the second: NB | MP_B | VPWR | MP_X | X (one step, MP_B W 0.79 to MP_X W
+# 1.0).  The five pull-downs all end on VGND, so they need three strips:
+# MN_I alone, n1 | MN_1 | VGND | MN_2 | n2 under the core's straight gates
+# A and AB, and NB | MN_B | VGND | MN_X | X under the buffer and output.
+# The two pull-up strips alone take 7.685 of 17 sites' 7.685 room (the
+# cell's width less half difftap.3 each side), leaving none for the poly
+# contacts of MP_1, AB, MP_2, MN_B/MP_B and MN_X/MP_X, which poly.2 keeps
+# off their neighbours' gates: hence 18.  A runs in poly from MN_1/MP_1S's
+# straight gate over MN_I to MP_I, its pin right of the island on met1
+# tracks x 3.23, y 0.85 and 1.19; MP_1's gate reaches its contact left of
+# n1's li1 through a poly bar over A's; n2 reaches MN_B/MP_B's gate through
+# a poly bar under NB's li1; n1 is all li1, n2 (to MP_1) and AB (to its
+# gate) cross on met1.
 DCVS_LS_PLAN = ShifterPlan(
     island=((1460, 140), (3010, 1250)),
     tap=((1640, 320), (1890, 1070)),
     wells=[(4280, None)],  # to the cell's right edge, W + 0.19
     strips=[
         Strip("p", 320, 2160, 2830, [("MP_I", 2420)], [Col("LOWVDD", 2200, 2), Col("AB", 2620, 2)]),
-        Strip("n", 235, 3975, 5130, [("MN_I", 4235), ("MN_1", 4720)],
-              [Col("AB", 4015, 1), Col("VGND", 4500, 1), Col("n1", 4920, 1)], steps=[4470], rail="VGND"),
-        Strip("n", 235, 6260, 7670, [("MN_2", 6650), ("MN_X", 7260)],
-              [Col("n2", 6300, 1), Col("VGND", 6850, 1), Col("X", 7460, 2)], rail="VGND"),
-        Strip("p", 2485, 4460, 5490, [("MP_1S", 4720), ("MP_1", 5080)],
-              [Col("VPWR", 4500, 1), Node("s1"), Col("n1", 5280, 1)], bottom=False, rail="VPWR"),
-        # the step poly.7 past MP_X and poly.4 past MP_2S at once
-        Strip("p", 2485, 5910, 7670, [("MP_2", 6170), ("MP_2S", 6650), ("MP_X", 7260)],
-              [Col("n2", 5950, 1), Node("s2"), Col("VPWR", 6850, 1), Col("X", 7460, 2)], steps=[7010],
+        Strip("n", 235, 3840, 4510, [("MN_I", 4100)], [Col("AB", 3880, 1), Col("VGND", 4300, 1)], rail="VGND"),
+        Strip("n", 235, 4820, 5910, [("MN_1", 5080), ("MN_2", 5500)],
+              [Col("n1", 4860, 1), Col("VGND", 5280, 1), Col("n2", 5700, 1)], rail="VGND"),
+        Strip("n", 235, 6730, 8090, [("MN_B", 6990), ("MN_X", 7470)],
+              [Col("NB", 6770, 1), Col("VGND", 7215, 1), Col("X", 7880, 2)], rail="VGND"),
+        Strip("p", 2485, 4460, 6460, [("MP_1", 4720), ("MP_1S", 5080), ("MP_2S", 5500), ("MP_2", 5860)],
+              [Col("n1", 4500, 1), Node("s1"), Col("VPWR", 5280, 1), Node("s2"), Col("n2", 6250, 1)],
+              bottom=False, rail="VPWR"),
+        # the step poly.4 past MP_B and poly.7 before MP_X at once
+        Strip("p", 2485, 6730, 8090, [("MP_B", 6990), ("MP_X", 7470)],
+              [Col("NB", 6770, 1), Col("VPWR", 7215, 1), Col("X", 7880, 2)], steps=[7215],
               bottom=False, rail="VPWR"),
     ],
-    pads=[Contact("A", 3300, 1125), Contact("n1", 5620, 1075, "x"), Contact("n2", 5710, 1555, "x"),
-          Contact("AB", 6640, 1075), Contact("n1", 7120, 1075)],
-    poly=[("A", ((4720, 105), (4870, 2615))),  # MN_1 and MP_1S
-          ("A", ((2420, 1145), (4870, 1295))),  # the bar over MN_I to MP_I, poly.4 above the island's diffusion
-          ("A", ((4235, 105), (4385, 1295))),
-          ("n2", ((5080, 1555), (5230, 2615))),  # MP_1 down to its bar under n1's li1
-          ("n2", ((5080, 1555), (5650, 1705))),
-          ("n1", ((6170, 1025), (6320, 2615))),  # MP_2 down to its bar under n2's li1
-          ("n1", ((5850, 1025), (6320, 1175))),
-          ("AB", ((6650, 105), (6800, 2615))),  # MN_2 and MP_2S
-          ("n1", ((7260, 105), (7410, 2615)))],  # MN_X and MP_X
+    pads=[Contact("A", 3300, 1125), Contact("n2", 4160, 1585), Contact("AB", 5490, 1075),
+          Contact("n1", 5910, 1585), Contact("n2", 6250, 1045), Contact("NB", 7400, 1075)],
+    poly=[("A", ((5080, 105), (5230, 2615))),  # MN_1 and MP_1S
+          ("A", ((2420, 1145), (5230, 1295))),  # the bar over MN_I to MP_I, poly.4 above the island's diffusion
+          ("A", ((4100, 105), (4250, 1295))),
+          ("n2", ((4720, 1585), (4870, 2615))),  # MP_1 down to its bar, poly.2 over A's
+          ("n2", ((4110, 1585), (4870, 1735))),
+          ("AB", ((5500, 105), (5650, 2615))),  # MN_2 and MP_2S
+          ("n1", ((5860, 1505), (6010, 2615))),  # MP_2 down to its contact, poly.2 over AB's
+          ("n2", ((6990, 105), (7140, 2615))),  # MN_B and MP_B
+          ("n2", ((6200, 1045), (7140, 1195))),  # the bar from n2's contact under NB's li1
+          ("NB", ((7470, 105), (7620, 2615)))],  # MN_X and MP_X
     li=[("LOWVDD", ((1600, 380), (2370, 950))),  # the tap's licons and MP_I's source
-        ("AB", ((2620, 300), (2790, 1645))),
-        ("AB", ((2620, 1475), (4185, 1645))),
-        ("AB", ((4015, 255), (4185, 1645))),
+        ("AB", ((2620, 415), (4050, 585))),  # under A's pin to MN_I
+        ("AB", ((3880, 255), (4050, 755))),
+        ("AB", ((5490, 995), (5660, 1325))),
         ("A", ((3145, 765), (3550, 1295))),
-        ("n1", ((4920, 255), (5090, 1245))),
-        ("n1", ((4920, 1075), (5870, 1245))),
-        ("n1", ((5280, 1075), (5450, 2465))),
-        ("n2", ((5630, 1555), (6470, 1725))),
-        ("n2", ((5950, 1555), (6120, 2465))),
-        ("n2", ((6300, 255), (6470, 1725))),
-        ("AB", ((6640, 995), (6810, 1645))),
-        ("n1", ((7120, 995), (7290, 1325))),
-        ("X", ((7460, 255), (7630, 2465)))],
-    met1=[("n1", ((5560, 1045), (7350, 1275))),
-          ("AB", ((3955, 1445), (6870, 1675)))],
-    mcons=[("n1", (5705, 1160)), ("n1", (7205, 1160)), ("AB", (4100, 1560)), ("AB", (6725, 1560))],
+        ("n2", ((4160, 1505), (4330, 1835))),  # MP_1's contact
+        ("n1", ((4500, 1585), (4670, 2465))),
+        ("n1", ((4500, 1585), (6080, 1755))),
+        ("n1", ((4860, 255), (5030, 1755))),
+        ("n1", ((5910, 1505), (6080, 1835))),
+        ("n2", ((5700, 415), (6420, 585))),
+        ("n2", ((6250, 415), (6420, 2465))),
+        ("NB", ((6770, 255), (6940, 2465))),
+        ("NB", ((6770, 1075), (7570, 1245))),
+        ("NB", ((7400, 995), (7570, 1325))),
+        ("X", ((7880, 255), (8050, 2465)))],
+    met1=[("n2", ((4100, 1555), (6480, 1785))),
+          ("AB", ((3820, 555), (5690, 785))),
+          ("AB", ((5460, 555), (5690, 1275)))],
+    mcons=[("n2", (4245, 1670)), ("n2", (6335, 1670)), ("AB", (3965, 670)), ("AB", (5575, 1160))],
     lowvdd_x=2070,
     lowvdd_mcon_y=510,
     lowvdd_via_y=850,

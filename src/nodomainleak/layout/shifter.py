@@ -28,6 +28,64 @@ SDM_E = rule("sdm_encl_diff")  # implants and hvtp round a diffusion, as the kit
 LOWVDD = "LOWVDD"
 
 
+def _touch(a, b):
+    """True when two rects overlap or share an edge: drawn poly joins there."""
+    (ax0, ay0), (ax1, ay1) = a
+    (bx0, by0), (bx1, by1) = b
+    return ax0 <= bx1 and bx0 <= ax1 and ay0 <= by1 and by0 <= ay1
+
+
+def contact_poly(c):
+    """The poly pad of a floorplan's poly contact: 0.05 past its licon, 0.08 along c.poly (licon.8, licon.8a)."""
+    ex, ey = rule("poly_encl_licon"), rule("poly_encl_licon_1dir")
+    if c.poly == "x":
+        ex, ey = ey, ex
+    return ((c.x - ex, c.y - ey), (c.x + LICON + ex, c.y + LICON + ey))
+
+
+def device_problems(devices, plan, sizes):
+    """Every way the floorplan's strips differ from the topology's devices, as
+    text naming the device; empty when each device is drawn exactly once and
+    no other is.  devices: the topology's (name, group, drain, gate, source);
+    sizes: name -> (W, L) in nm.  A drawn device's drain and source are the
+    strip's columns on its two sides, its gate net the floorplan's poly and
+    poly contacts that touch its gate poly (poly.8 past the diffusion)."""
+    want = {d[0]: d for d in devices}
+    drawn = {}
+    out = []
+    for k, s in enumerate(plan.strips):
+        for i, (name, x) in enumerate(s.gates):
+            if name not in want:
+                out.append(f"strip {k} draws {name}, which the topology has not")
+                continue
+            if name in drawn:
+                out.append(f"{name} is drawn twice, in strips {drawn[name][0]} and {k}")
+                continue
+            drawn[name] = (k, s, i, x)
+    for name, (_, _, drain, gate, source) in want.items():
+        if name not in drawn:
+            out.append(f"{name} ({drain}, {gate}, {source}) is drawn in no strip")
+            continue
+        k, s, i, x = drawn[name]
+        if len(s.cols) != len(s.gates) + 1:
+            continue  # the strip itself fails on its columns
+        left, right = s.cols[i].net, s.cols[i + 1].net
+        if {drain, source} != {left, right}:
+            out.append(f"{name} is drawn between {left} and {right} in strip {k}, the topology's drain "
+                       f"and source are {drain} and {source}")
+        w, l = sizes[name]
+        cap = rule("poly_endcap")
+        y0, y1 = (s.edge, s.edge + w) if s.bottom else (s.edge - w, s.edge)
+        poly = ((x, y0 - cap), (x + l, y1 + cap))
+        nets = {net for net, xy in plan.poly if _touch(poly, xy)}
+        nets |= {c.net for c in plan.pads if _touch(poly, contact_poly(c))}
+        if not nets:
+            out.append(f"{name}'s gate touches none of the floorplan's poly or poly contacts")
+        elif nets != {gate}:
+            out.append(f"{name}'s gate is drawn on {', '.join(sorted(nets))}, the topology's is {gate}")
+    return out
+
+
 class ShifterGenerator(RowCellGenerator):
     """Draws a shifter from its size table and its topology's ShifterPlan."""
 
@@ -94,13 +152,6 @@ class ShifterGenerator(RowCellGenerator):
             if size["l"] < POLY_W:
                 self._fail(f"{name}: L {size['l']} nm is under poly.1a")
             devs.append((name, x, size["l"], size["w"]))
-        # nets: each device between the columns on its two sides
-        for i, (name, *_ ) in enumerate(devs):
-            _, _, drain, gate, source = self.dev[name]
-            left, right = s.cols[i], s.cols[i + 1]
-            if {drain, source} != {left.net, right.net}:
-                self._fail(f"{name} ({drain}, {source}) does not fit between {left.net} and {right.net} "
-                           f"of strip {k}")
         # licon.11 between each contact and its gates; poly.2 across an inner node
         for i, c in enumerate(s.cols):
             if not isinstance(c, Col):
@@ -361,8 +412,18 @@ class ShifterGenerator(RowCellGenerator):
                            f"of the cell height")
             c.label("li1", list(self._label_point(net, rects)), net)
 
+    def _check_devices(self):
+        sizes = {}
+        for name in self.dev:
+            size = self._size(name)
+            sizes[name] = (size["w"], size["l"])
+        bad = device_problems(self.topo.devices, self.plan, sizes)
+        if bad:
+            self._fail(f"floorplan against topology {self.topo.name}: " + "; ".join(bad))
+
     def draw(self):
         self._check_grid()
+        self._check_devices()
         regions = []
         for k, s in enumerate(self.plan.strips):
             regions.append(self._strip(k, s))
