@@ -366,13 +366,21 @@ DCVS_LS = Topology(
 # MP_1S, whose gate sits at A's LOWVDD level: 356 ns at tt with A high
 # (the characterisation and the powerseq bench, schematics).  With EN = 1,
 # MN_E is on, MN_F and MP_EP off: the shifter above.
-# Twenty-one sites: dcvs_ls's floorplan 0.02 further right past the island,
-# with MN_E under MN_1 (VGND shared with MN_I, m 0.5 long so that EN's and
-# A's poly contacts keep poly.2 between them), and the EN block right of X:
-# ENB | MP_EN | VPWR over ENB | MN_EN | VGND | MN_F | n2, EN's pin on met1
-# track x 8.67, y 1.53 and 1.87.  A reaches MN_I and MP_I in poly and
-# MN_1/MP_1S in li1 under AB's; AB, n1, n2 (to MN_F) and EN (to MN_E)
-# cross the cell on met1.
+# Twenty-three sites.  The core is drawn as in the seventeen-site form the
+# enable shifter had before the buffer: the island as dcvs_ls's, the VPWR
+# well 0.02 further right; MN_E under MN_1 (VGND shared with MN_I, m 0.5
+# long so that EN's and A's poly contacts keep poly.2 between them); the
+# pull-ups VPWR | MP_1S | s1 | MP_1 | n1, then n2 | MP_2 | s2 | MP_2S |
+# VPWR | MP_X | X over n2 | MN_2 | VGND | MN_X | X.  Right of X the EN
+# block: ENB | MP_EN | VPWR | MP_EP | n1 over ENB | MN_EN | VGND | MN_F |
+# n2 (MP_EP's gate reaches EN's contact through a poly bar above MN_F's),
+# then the buffer: NB | MP_B | VPWR over NB | MN_B | VGND.  The buffer and
+# MP_EP add 0.94 and 0.43 to the 9.19 the form before them used: 10.13,
+# over 22 sites' 9.985 room (the cell's width less half difftap.3 at the
+# right edge).  A reaches MN_I and MP_I in poly and MN_1/MP_1S in li1
+# under AB's; AB, n1 (to MP_EP), n2 (to MN_F and MN_B/MP_B), NB (from the
+# buffer to MN_X/MP_X) and EN (to MN_E) cross the cell on met1; EN's pin
+# on met1 track x 8.67, y 1.53 and 1.87.
 DCVS_LS_EN_PLAN = ShifterPlan(
     island=((1460, 140), (3010, 1250)),
     tap=((1640, 320), (1890, 1070)),
@@ -386,17 +394,21 @@ DCVS_LS_EN_PLAN = ShifterPlan(
               [Col("n2", 6320, 1), Col("VGND", 6870, 1), Col("X", 7480, 2)], rail="VGND"),
         Strip("n", 235, 7960, 9190, [("MN_EN", 8220), ("MN_F", 8780)],
               [Col("ENB", 8000, 1), Col("VGND", 8420, 1), Col("n2", 8980, 1)], rail="VGND"),
+        Strip("n", 235, 9460, 10130, [("MN_B", 9720)], [Col("NB", 9500, 1), Col("VGND", 9920, 1)], rail="VGND"),
         Strip("p", 2485, 4480, 5510, [("MP_1S", 4740), ("MP_1", 5100)],
               [Col("VPWR", 4520, 1), Node("s1"), Col("n1", 5300, 1)], bottom=False, rail="VPWR"),
         Strip("p", 2485, 5930, 7690, [("MP_2", 6190), ("MP_2S", 6670), ("MP_X", 7280)],
               [Col("n2", 5970, 1), Node("s2"), Col("VPWR", 6870, 1), Col("X", 7480, 2)], steps=[7030],
               bottom=False, rail="VPWR"),
-        Strip("p", 2485, 7960, 8630, [("MP_EN", 8220)], [Col("ENB", 8000, 1), Col("VPWR", 8420, 1)],
+        Strip("p", 2485, 7960, 9180, [("MP_EN", 8220), ("MP_EP", 8640)],
+              [Col("ENB", 8000, 1), Col("VPWR", 8420, 1), Col("n1", 8970, 1)], bottom=False, rail="VPWR"),
+        Strip("p", 2485, 9460, 10130, [("MP_B", 9720)], [Col("NB", 9500, 1), Col("VPWR", 9920, 1)],
               bottom=False, rail="VPWR"),
     ],
     pads=[Contact("A", 3185, 1105), Contact("A", 4570, 1095), Contact("EN", 4080, 1095),
           Contact("n1", 5640, 1075, "x"), Contact("n2", 5730, 1555, "x"), Contact("AB", 6660, 1075),
-          Contact("n1", 7140, 1075), Contact("EN", 8340, 1585), Contact("ENB", 8770, 1075)],
+          Contact("NB", 7140, 1075), Contact("EN", 8340, 1585), Contact("ENB", 8630, 845),
+          Contact("n2", 9840, 1075)],
     poly=[("A", ((4740, 105), (4890, 2615))),  # MN_1 and MP_1S
           ("A", ((2420, 1145), (3765, 1295))),  # MP_I to MN_I, poly.4 above the island's diffusion
           ("A", ((3615, 105), (3765, 1295))),
@@ -406,9 +418,12 @@ DCVS_LS_EN_PLAN = ShifterPlan(
           ("n1", ((6190, 1025), (6340, 2615))),
           ("n1", ((5870, 1025), (6340, 1175))),
           ("AB", ((6670, 105), (6820, 2615))),
-          ("n1", ((7280, 105), (7430, 2615))),
+          ("NB", ((7280, 105), (7430, 2615))),  # MN_X and MP_X
           ("EN", ((8220, 105), (8370, 2615))),  # MN_EN and MP_EN
-          ("ENB", ((8780, 105), (8930, 1000)))],  # MN_F up to its contact
+          ("EN", ((8640, 1555), (8790, 2615))),  # MP_EP down to its bar, poly.2 over MN_F's contact
+          ("EN", ((8500, 1555), (8790, 1835))),
+          ("ENB", ((8780, 105), (8930, 1000))),  # MN_F up to its contact
+          ("n2", ((9720, 105), (9870, 2615)))],  # MN_B and MP_B
     li=[("LOWVDD", ((1600, 380), (2370, 950))),
         ("AB", ((2620, 300), (2790, 1615))),
         ("AB", ((2620, 300), (3565, 585))),  # under A's pin to MN_I
@@ -425,18 +440,25 @@ DCVS_LS_EN_PLAN = ShifterPlan(
         ("n2", ((5970, 1555), (6140, 2465))),
         ("n2", ((6320, 255), (6490, 1725))),
         ("AB", ((6660, 995), (6830, 1645))),
-        ("n1", ((7140, 995), (7310, 1325))),
+        ("NB", ((7140, 995), (7310, 1615))),
         ("X", ((7480, 255), (7650, 2465))),
         ("ENB", ((8000, 255), (8170, 2465))),
-        ("ENB", ((8000, 1075), (9020, 1245))),
+        ("ENB", ((8000, 845), (8800, 1015))),
+        ("ENB", ((8630, 765), (8800, 1095))),  # li.5 round MN_F's contact
         ("EN", ((8340, 1445), (8760, 1985))),
-        ("n2", ((8980, 255), (9150, 755)))],
-    met1=[("n1", ((5580, 1045), (7370, 1275))),
+        ("n1", ((8970, 1075), (9140, 2465))),
+        ("NB", ((9500, 255), (9670, 2465))),
+        ("n2", ((9840, 995), (10010, 1325)))],
+    met1=[("n1", ((5580, 1045), (9200, 1275))),
           ("AB", ((3660, 1415), (6890, 1645))),
-          ("n2", ((6260, 555), (9210, 785))),
+          ("NB", ((7080, 1415), (9730, 1645))),
+          ("n2", ((6260, 555), (10070, 785))),
+          ("n2", ((9780, 555), (10070, 1275))),
           ("EN", ((4020, 1785), (8570, 2015)))],
-    mcons=[("n1", (5725, 1160)), ("n1", (7225, 1160)), ("AB", (3805, 1530)), ("AB", (6745, 1530)),
-           ("n2", (6405, 670)), ("n2", (9065, 670)), ("EN", (4165, 1900)), ("EN", (8425, 1900))],
+    mcons=[("n1", (5725, 1160)), ("n1", (9055, 1160)), ("AB", (3805, 1530)), ("AB", (6745, 1530)),
+           ("NB", (7225, 1530)), ("NB", (9585, 1530)),
+           ("n2", (6405, 670)), ("n2", (9065, 500)), ("n2", (9925, 1160)),
+           ("EN", (4165, 1900)), ("EN", (8425, 1900))],
     lowvdd_x=2070,
     lowvdd_mcon_y=510,
     lowvdd_via_y=850,
