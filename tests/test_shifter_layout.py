@@ -308,3 +308,106 @@ def test_every_shifter_table_is_here():
     tables = {p.stem for p in (ROOT / "cells").glob("*.toml")
               if sizetable.load(p)["topology"] in ("dcvs_ls", "dcvs_ls_en")}
     assert tables == set(SHIFTERS)
+
+
+# -- every topology device drawn once, none other ----------------------------------
+
+def ls_sizes():
+    table = real_table("ndl__lsbuflh_1")
+    return {d[0]: (table["devices"][d[1]]["w"], table["devices"][d[1]]["l"]) for d in topologies.DCVS_LS.devices}
+
+
+def strip_of(plan, device):
+    return next(k for k, s in enumerate(plan.strips) if any(n == device for n, _ in s.gates))
+
+
+def with_strip(plan, k, **changes):
+    strips = list(plan.strips)
+    strips[k] = dataclasses.replace(strips[k], **changes)
+    return dataclasses.replace(plan, strips=strips)
+
+
+@pytest.mark.parametrize("topo", [topologies.DCVS_LS, topologies.DCVS_LS_EN], ids=lambda t: t.name)
+def test_each_drawn_plan_draws_its_topologys_devices(topo):
+    table = real_table("ndl__lsbuflh_1" if topo is topologies.DCVS_LS else "ndl__lsbuflhen_1")
+    sizes = {d[0]: (table["devices"][d[1]]["w"], table["devices"][d[1]]["l"]) for d in topo.devices}
+    assert shifter.device_problems(topo.devices, topo.plan, sizes) == []
+    drawn = sorted(n for s in topo.plan.strips for n, _ in s.gates)
+    assert drawn == sorted(d[0] for d in topo.devices)
+
+
+def test_a_plan_missing_one_device_fails_naming_it():
+    plan = topologies.DCVS_LS_PLAN
+    k = strip_of(plan, "MN_B")  # NB | MN_B | VGND | MN_X | X without MN_B and NB
+    s = plan.strips[k]
+    bad = with_strip(plan, k, gates=[g for g in s.gates if g[0] != "MN_B"], cols=s.cols[1:])
+    out = shifter.device_problems(topologies.DCVS_LS.devices, bad, ls_sizes())
+    assert out == ["MN_B (NB, n2, VGND) is drawn in no strip"], out
+
+
+def test_a_plan_with_an_extra_device_fails_naming_it():
+    plan = topologies.DCVS_LS_PLAN
+    k = strip_of(plan, "MN_B")
+    s = plan.strips[k]
+    bad = with_strip(plan, k, gates=[("MN_Q", 6500)] + list(s.gates), cols=[topologies.Col("VGND", 6300)] + list(s.cols))
+    out = shifter.device_problems(topologies.DCVS_LS.devices, bad, ls_sizes())
+    assert out == [f"strip {k} draws MN_Q, which the topology has not"], out
+
+
+def test_a_device_drawn_twice_fails_naming_it():
+    plan = topologies.DCVS_LS_PLAN
+    k = strip_of(plan, "MN_I")
+    s = plan.strips[k]
+    bad = with_strip(plan, k, gates=[("MN_B", 4100)])
+    out = shifter.device_problems(topologies.DCVS_LS.devices, bad, ls_sizes())
+    assert "MN_I (AB, A, VGND) is drawn in no strip" in out
+    assert any(t.startswith("MN_B is drawn twice") for t in out), out
+
+
+def test_a_device_between_the_wrong_columns_fails_naming_it():
+    plan = topologies.DCVS_LS_PLAN
+    k = strip_of(plan, "MN_B")
+    s = plan.strips[k]
+    bad = with_strip(plan, k, cols=[topologies.Col("n2", s.cols[0].x)] + list(s.cols[1:]))
+    out = shifter.device_problems(topologies.DCVS_LS.devices, bad, ls_sizes())
+    assert out == [f"MN_B is drawn between n2 and VGND in strip {k}, the topology's drain and source are NB and VGND"], out
+
+
+def test_a_gate_on_another_net_fails_naming_the_device():
+    plan = topologies.DCVS_LS_PLAN
+    # the output stage's gate column drawn on n2 (its gate was n1 before the buffer)
+    poly = [("n2", xy) if net == "NB" else (net, xy) for net, xy in plan.poly]
+    out = shifter.device_problems(topologies.DCVS_LS.devices, dataclasses.replace(plan, poly=poly), ls_sizes())
+    # MN_X's poly also meets NB's contact (poly.8 past W 0.65 reaches y 1.015), MP_X's does not
+    assert out == ["MN_X's gate is drawn on NB, n2, the topology's is NB",
+                   "MP_X's gate is drawn on n2, the topology's is NB"], out
+
+
+def test_a_gate_that_touches_nothing_fails_naming_the_device():
+    plan = topologies.DCVS_LS_PLAN
+    poly = [(net, xy) for net, xy in plan.poly if net != "AB"]
+    pads = [c for c in plan.pads if c.net != "AB"]
+    out = shifter.device_problems(topologies.DCVS_LS.devices, dataclasses.replace(plan, poly=poly, pads=pads),
+                                  ls_sizes())
+    assert "MN_2's gate touches none of the floorplan's poly or poly contacts" in out
+    assert "MP_2S's gate touches none of the floorplan's poly or poly contacts" in out
+
+
+def test_a_gate_just_touching_its_poly_counts_and_one_just_apart_does_not():
+    plan = topologies.DCVS_LS_PLAN
+    # MP_I's gate poly reaches y 1200 (poly.8 past W 0.75 from 320); A's bar starts at 1145
+    for y0, ok in ((1200, True), (1205, False)):
+        poly = [(net, ((xy[0][0], y0), xy[1])) if xy == ((2420, 1145), (5230, 1295)) else (net, xy)
+                for net, xy in plan.poly]
+        out = shifter.device_problems(topologies.DCVS_LS.devices, dataclasses.replace(plan, poly=poly), ls_sizes())
+        assert (out == []) == ok, (y0, out)
+
+
+def test_the_generator_refuses_a_plan_missing_a_device(monkeypatch):
+    plan = topologies.DCVS_LS_PLAN
+    k = strip_of(plan, "MP_B")
+    s = plan.strips[k]
+    steps_gone = dict(gates=[g for g in s.gates if g[0] != "MP_B"], cols=s.cols[1:], steps=[])
+    with_plan(monkeypatch, strips=with_strip(plan, k, **steps_gone).strips)
+    with pytest.raises(rowcell.LayoutError, match=r"MP_B \(NB, n2, VPWR\) is drawn in no strip"):
+        shifter.generate(real_table("ndl__lsbuflh_1"))
