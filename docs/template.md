@@ -152,7 +152,7 @@ The level shifters' LOWVDD island (architecture section 2) as drawn in
 ndl__lsbuflh_1 (topology dcvs_ls, floorplan `DCVS_LS_PLAN` in
 `nodomainleak.topologies`, drawn by `nodomainleak.layout.shifter`, measured
 by `nodomainleak.layout.island`, which refuses a floorplan past any row
-below). x from the cell's left edge, y from its bottom; W = 7.820 (17
+below). x from the cell's left edge, y from its bottom; W = 8.280 (18
 sites).
 
 | edge | as drawn | value (um) | least or most | rule |
@@ -160,10 +160,10 @@ sites).
 | island n-well bottom | y 0.140 | 0.140 | >= 0.105 | diff/tap.9 against a flipped kit cell's n+ at y -0.235 |
 | island n-well top | y 1.250 | 1.250 | <= 1.260 | nwell.2a against the flipped row above's well at y 2.530 |
 | island n-well left edge | x 1.460 | 1.460 | >= 1.460 from the left side | nwell.2a against a neighbour's well 0.190 into the cell |
-| island n-well right edge | x 3.010 | W - 4.810 | >= 1.460 from the right side | nwell.2a |
+| island n-well right edge | x 3.010 | W - 5.270 | >= 1.460 from the right side | nwell.2a |
 | island width, height | 1.550 x 1.110 | 1.550, 1.110 | >= 0.840 | nwell.1 |
 | VPWR well part | x 4.280 .. W + 0.190, y 1.305 .. 2.910 | 1.271 = hypot(1.270, 0.055) from the island | >= 1.270, corner to corner | nwell.2a |
-| n+ diffusion | nearest at x 3.975 (MN_I) | 0.965 from the island | >= 0.340 | diff/tap.9 |
+| n+ diffusion | nearest at x 3.840 (MN_I) | 0.830 from the island | >= 0.340 | diff/tap.9 |
 | MP_I diffusion | x 2.160 .. 2.830, y 0.320 .. 1.070 (W 0.75 along y) | 0.180 inside the island on three sides | >= 0.180 | diff/tap.8 |
 | n-tap | x 1.640 .. 1.890, y 0.320 .. 1.070, two licons along y | 0.180 inside the island; 0.270 from MP_I's diffusion | >= 0.270 to the diffusion | difftap.3; licon.7 (0.120 at its ends) |
 | hvtp, psdm round MP_I | x 2.030 .. 2.960, y 0.190 .. 1.200 | 0.130 round the diffusion | kit practice; psdm's bottom leaves nsdm 0.380 below it | nsdm.2 (0.380) |
@@ -177,30 +177,38 @@ Read from the built GDS with
     .venv/bin/python -m nodomainleak.build ndl__lsbuflh_1
     .venv/bin/python -c 'import gdstk; (c,) = gdstk.read_gds("build/gds/ndl__lsbuflh_1.gds").cells; [print(L, sorted(tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1])) for p in c.polygons if (p.layer, p.datatype) == L)) for L in ((64, 20), (65, 44), (78, 44), (94, 20), (69, 20), (65, 20), (68, 20))]'
 
-at commit b6e941c (nwell 64/20, tap 65/44, hvtp 78/44, psdm 94/20, met2
+at commit 88812dc (nwell 64/20, tap 65/44, hvtp 78/44, psdm 94/20, met2
 69/20, diff 65/20, met1 68/20).
 
 ### The island's side: at one side against centred
 
-Both laid out with the generator's numbers; only the one-side form was
-drawn. Widths in um, left to right:
+Strip widths from the generator's numbers; only the one-side form was
+drawn. Widths in um, left to right, for ndl__lsbuflh_1 with the buffer
+MN_B/MP_B (topology dcvs_ls):
 
 | form | parts | least width | sites |
 |---|---|---|---|
-| at one side (drawn) | 1.460 (edge to island) + 1.550 (island: 0.180 + tap 0.250 + 0.270 + MP_I 0.670 + 0.180) + 1.270 (nwell.2a) + 0.180 (diff/tap.8) + 1.030 (VPWR, MP_1S, MP_1, n1) + 0.270 (break, difftap.3) + 1.760 (n2, MP_2, MP_2S, VPWR, MP_X, X) + 0.135 (half difftap.3) | 7.655 | 17 (7.820; the break drawn 0.420 wide) |
-| centred (on paper) | 0.135 + 1.030 + 0.180 + 1.270 + 1.550 + 1.270 + 0.180 + 1.760 + 0.135 | 7.510 | 17 (7.820) |
+| at one side (drawn) | 1.460 (edge to island) + 1.550 (island: 0.180 + tap 0.250 + 0.270 + MP_I 0.670 + 0.180) + 1.270 (nwell.2a) + 0.180 (diff/tap.8) + 1.810 (n1, MP_1, s1, MP_1S, VPWR, MP_2S, s2, MP_2, n2) + 0.270 (break, difftap.3) + 1.145 (NB, MP_B, the step 0.325 (poly.4 + poly.7), MP_X, X) + 0.135 (half difftap.3) | 7.820 | 17 on strips alone; 18 drawn (8.280) |
+| centred (on paper, strip widths only) | 0.135 + 1.810 + 0.180 + 1.270 + 1.550 + 1.270 + 0.180 + 1.145 + 0.135 | 7.675 | 17 (7.820) on strips alone |
 
-Both take 17 sites, so the narrower is neither; the drawn form keeps the
-island at one side: its VPWR pull-ups stand in one well part, so only A
-and AB cross from the island to them, where the centred form splits the
-cross-coupled pair and carries A, AB, n1 and n2 across the island. The
-architecture's estimate of 13 sites took the island as about 1.1 and the
-VPWR pull-ups as about 1.8: the island holds MP_I (0.670 with its two
-contacts) and its n-tap 0.270 apart (difftap.3), and the five VPWR
-pull-ups need two diffusion strips (four odd-degree nodes: X, VPWR, n1, n2),
-MP_X's width step (poly.7 and poly.4 past MP_2S) and room between the
-cross-coupled gates' poly contacts (poly.2). 17 sites are 21.27 um2, over
-the 17.5 um2 aimed at (half the kit's double-height 35.0 um2).
+The strips alone fill 17 sites to the nanometre, which leaves no room for
+the poly contacts: the core's four pull-ups stand at contacted or poly.2
+pitch (0.36 and 0.42 gate to gate), so the contacts of MP_1 (n2), AB,
+MP_2 (n1), MN_B/MP_B (n2) and MN_X/MP_X (NB) each need poly.2 (0.21) from
+a neighbour's gate, and the drawn form spends the 18th site on them: n2's
+top contact 0.24 from MP_2 (room for MP_2's contact and n1's li1), the
+break 0.27, n2's contact 0.31 left of the second strip (licon.14 to it),
+MP_X 0.33 past MP_B with NB's contact between their gates, and X's li1 on
+an li1 track for its label. The one-side form keeps all VPWR pull-ups in
+one well part, so only A and AB cross from the island to them; the
+centred form would split the core from the buffer and carry n2 and NB
+across the island. 18 sites are 22.52 um2, over the 17.5 um2 aimed at
+(half the kit's double-height 35.0 um2). The architecture's estimate of
+13 sites took the island as about 1.1 and the VPWR pull-ups as about
+1.8: the island holds MP_I (0.670 with its two contacts) and its n-tap
+0.270 apart (difftap.3), the pull-ups now number six in two strips (four
+odd-degree nodes: n1, n2, NB, X), and the five pull-downs, all ending on
+VGND, need three strips.
 
 ### ndl__lsbuflhen_1
 
@@ -208,20 +216,24 @@ The enable shifter (topology dcvs_ls_en, floorplan `DCVS_LS_EN_PLAN`) draws
 the same island, tap, implants and LOWVDD stripe, pad and vias at the same
 x and y as the table above; its VPWR well part starts at x 4.300 (1.290
 from the island), its nearest n+ diffusion at x 3.355 (0.345 from the
-island, diff/tap.9). It takes 21 sites (9.660): MN_E stands under MN_1 with
-m 0.500 long, so that EN's and A's poly contacts keep poly.2 apart, and the
-EN inverter with MN_F stands right of X (ENB | MP_EN | VPWR over ENB |
-MN_EN | VGND | MN_F | n2); EN reaches MN_E and n2 reaches MN_F on met1.
+island, diff/tap.9). It takes 23 sites (10.580): MN_E stands under MN_1
+with m 0.500 long, so that EN's and A's poly contacts keep poly.2 apart;
+the core's pull-ups stand VPWR | MP_1S | s1 | MP_1 | n1 and n2 | MP_2 | s2
+| MP_2S | VPWR | MP_X | X; right of X the EN block (ENB | MP_EN | VPWR |
+MP_EP | n1 over ENB | MN_EN | VGND | MN_F | n2; MP_EP's gate reaches EN's
+contact through a poly bar above MN_F's), then the buffer (NB | MP_B |
+VPWR over NB | MN_B | VGND). EN reaches MN_E, n1 MP_EP, n2 MN_F and
+MN_B/MP_B, and NB MN_X/MP_X on met1.
 
 | form | parts | least width | sites |
 |---|---|---|---|
-| at one side (drawn) | 1.460 + 1.550 + 1.290 + 0.180 + 1.030 (p1) + 0.420 + 1.760 (p2) + 0.270 + 1.230 (the EN block's pull-down strip) + 0.135 | 9.325 | 21 (9.660) |
-| centred (on paper, strip widths only) | 0.135 + 2.480 (p1 with 0.180 and 1.270 to the island; the pull-down strip of MN_I, MN_E and MN_1, 1.795, fits under it with 0.340) + 1.550 + 1.270 + 0.180 + 1.760 + 0.270 + 0.670 (p3) + 0.135 | 8.450 | 19 (8.740) |
+| at one side (drawn) | 1.460 + 1.550 + 1.290 + 0.180 + 1.030 (VPWR, MP_1S, s1, MP_1, n1) + 0.420 (break) + 1.760 (n2 .. X) + 0.270 + 1.230 (the EN block's pull-down strip; its pull-up strip 1.220, n1's contact 0.180 past MP_EP to keep li.3 from EN's pin) + 0.270 + 0.670 (the buffer) + 0.135 | 10.265 | 23 (10.580) |
+| centred | not worked out with the buffer and MP_EP | | |
 
-The centred form is two sites narrower on paper, but it was neither drawn
-nor routed: A, AB, n1, n2 and EN would all cross the island between the
-two VPWR well parts. It stays open (a pending row) rather than chosen on
-strip widths alone.
+A 22-site form (10.120) needs 0.145 less: the two breaks and the EN
+block's contacts are at their rules, and on paper the output stage
+could stand 0.060 further left (its contact's poly then 0.210 from AB's
+gate); the rest was not found, and no 22-site form was drawn. It stays open (a pending row), as does a centred form.
 
 ## prBoundary 235/4
 
@@ -324,6 +336,7 @@ rule's value and 5 nm past it.
 | npc | 0.270 wide; 0.090 from any diffusion licon | npc.1, licon.4 |
 | each input pin | an mcon place on two met1 tracks (a track crossing where a 0.17 square lies on the pin's li1) | ours: a router reaches it from two tracks |
 | each output pin | one piece of li1 over 0.7 of the cell height | ours, as the kit's outputs |
+| a shifter's devices (`nodomainleak.layout.shifter.device_problems`) | each topology device drawn once in the floorplan's strips, none other; its drain and source the columns on its two sides, its gate net the floorplan's poly and poly contacts that touch its gate poly | ours: the floorplan draws its topology |
 
 The two floorplans, both at the kit's sizes (output stage nfet W 0.65 and
 hvt pfet W 1.0, every other device W 0.42, L 0.15):
