@@ -380,7 +380,8 @@ DCVS_LS = Topology(
 # right edge).  A reaches MN_I and MP_I in poly and MN_1/MP_1S in li1
 # under AB's; AB, n1 (to MP_EP), n2 (to MN_F and MN_B/MP_B), NB (from the
 # buffer to MN_X/MP_X) and EN (to MN_E) cross the cell on met1; EN's pin
-# on met1 track x 8.67, y 1.53 and 1.87.
+# on met1 tracks x 4.25 (y 1.19, 1.87) and x 8.67 (y 1.87; 1.53 lies
+# under NB's met1).
 DCVS_LS_EN_PLAN = ShifterPlan(
     island=((1460, 140), (3010, 1250)),
     tap=((1640, 320), (1890, 1070)),
@@ -431,8 +432,9 @@ DCVS_LS_EN_PLAN = ShifterPlan(
         ("A", ((3100, 755), (3550, 1275))),  # the pin; its contact poly.2 from MN_I's gate
         ("A", ((3100, 755), (4740, 925))),
         ("A", ((4570, 755), (4740, 1345))),
-        ("EN", ((4000, 1095), (4330, 1265))),
-        ("EN", ((4080, 1095), (4250, 1985))),
+        ("EN", ((4000, 1095), (4335, 1265))),
+        # EN's pin also here, on met1 track x 4.25 (y 1.19 clear of met1; 1.87 on EN's own)
+        ("EN", ((4080, 1095), (4335, 1985))),
         ("n1", ((4940, 255), (5110, 1245))),
         ("n1", ((4940, 1075), (5890, 1245))),
         ("n1", ((5300, 1075), (5470, 2465))),
