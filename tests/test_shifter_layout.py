@@ -411,3 +411,16 @@ def test_the_generator_refuses_a_plan_missing_a_device(monkeypatch):
     with_plan(monkeypatch, strips=with_strip(plan, k, **steps_gone).strips)
     with pytest.raises(rowcell.LayoutError, match=r"MP_B \(NB, n2, VPWR\) is drawn in no strip"):
         shifter.generate(real_table("ndl__lsbuflh_1"))
+
+
+def test_a_garbled_strip_or_a_missing_size_fails_naming_the_device():
+    plan = topologies.DCVS_LS_PLAN
+    k = strip_of(plan, "MN_B")
+    s = plan.strips[k]
+    bad = with_strip(plan, k, cols=s.cols[:-1])
+    out = shifter.device_problems(topologies.DCVS_LS.devices, bad, ls_sizes())
+    assert out == [f"MN_B's nets can't be read: strip {k} has 2 columns for 2 gates",
+                   f"MN_X's nets can't be read: strip {k} has 2 columns for 2 gates"], out
+    sizes = {n: v for n, v in ls_sizes().items() if n != "MP_X"}
+    assert shifter.device_problems(topologies.DCVS_LS.devices, plan, sizes) == \
+        ["MP_X has no W and L in the size table"]

@@ -9,7 +9,9 @@ hvtp and psdm round its PMOS); the row template split round the island
 (VPWR well parts, their hvtp and psdm, nsdm with the island's p+ cut out);
 LOWVDD's met2 stripe with its via1, met1 pad and mcon; the pins.  The
 island is then measured against its rules (nodomainleak.layout.island)
-and a break is an error naming the rule.
+and a break is an error naming the rule.  Before any of it, every device
+of the topology must be drawn exactly once in the strips, with its drain,
+gate and source nets, and no other device (device_problems).
 
 All lengths are integer nm on the 5 nm grid, from the cell's lower left
 corner.
@@ -68,7 +70,12 @@ def device_problems(devices, plan, sizes):
             continue
         k, s, i, x = drawn[name]
         if len(s.cols) != len(s.gates) + 1:
-            continue  # the strip itself fails on its columns
+            out.append(f"{name}'s nets can't be read: strip {k} has {len(s.cols)} columns for "
+                       f"{len(s.gates)} gates")
+            continue
+        if name not in sizes:
+            out.append(f"{name} has no W and L in the size table")
+            continue
         left, right = s.cols[i].net, s.cols[i + 1].net
         if {drain, source} != {left, right}:
             out.append(f"{name} is drawn between {left} and {right} in strip {k}, the topology's drain "
