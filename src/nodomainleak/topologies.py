@@ -374,10 +374,10 @@ DCVS_LS = Topology(
 # VPWR | MP_X | X over n2 | MN_2 | VGND | MN_X | X.  Right of X the EN
 # block: ENB | MP_EN | VPWR | MP_EP | n1 over ENB | MN_EN | VGND | MN_F |
 # n2 (MP_EP's gate reaches EN's contact through a poly bar above MN_F's),
-# then the buffer: NB | MP_B | VPWR over NB | MN_B | VGND.  The buffer and
-# MP_EP add 0.94 and 0.43 to the 9.19 the form before them used: 10.13,
-# over 22 sites' 9.985 room (the cell's width less half difftap.3 at the
-# right edge).  A reaches MN_I and MP_I in poly and MN_1/MP_1S in li1
+# then the buffer: NB | MP_B | VPWR over NB | MN_B | VGND.  MP_EP fits
+# over MN_F's strip; the buffer adds 0.94 (0.67 and a difftap.3 break) to
+# the 9.19 the form before it used: 10.13, over 22 sites' 9.985 room (the
+# cell's width less half difftap.3 at the right edge).  A reaches MN_I and MP_I in poly and MN_1/MP_1S in li1
 # under AB's; AB, n1 (to MP_EP), n2 (to MN_F and MN_B/MP_B), NB (from the
 # buffer to MN_X/MP_X) and EN (to MN_E) cross the cell on met1; EN's pin
 # on met1 tracks x 4.25 (y 1.19, 1.87) and x 8.67 (y 1.87; 1.53 lies
