@@ -293,15 +293,32 @@ def test_vpb_is_the_vpwr_well_parts(shifter_view):
 
 
 def test_obs_holds_every_inner_met1(shifter_view):
+    """Every inner met1 lies under OBS or under its own signal's pin."""
     v, _ = shifter_view
     obs = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in v.obs.get("met1", [])]
     assert obs, f"{v.name}: OBS holds no met1 RECT"
+    signals = v.table["pins"]["inputs"] + v.table["pins"]["outputs"]
+    pins = [gdstk.rectangle((x0, y0), (x1, y1)) for net in signals
+            for x0, y0, x1, y1 in v.pins[net][1].get("met1", [])]
     rails = [(-0.24, 0.24), (2.48, 2.96)]
     inner = [r for r in gds_rects(v.gds, MET1) if (r[1], r[3]) not in rails]
     assert inner, f"{v.name}: no met1 but the rails"
     for x0, y0, x1, y1 in inner:
-        bare = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), obs, "not")
-        assert not bare, f"{v.name}: met1 at {x0} {y0} {x1} {y1} lies outside OBS"
+        bare = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), obs + pins, "not")
+        assert not bare, f"{v.name}: met1 at {x0} {y0} {x1} {y1} lies outside OBS and the pins"
+
+
+def test_a_signals_own_met1_is_its_pin_not_obs(built):
+    """EN crosses the enable shifter on met1: that met1 is EN's pin (so a
+    router reaches EN on it), and no OBS met1 covers it."""
+    root, drawn = built
+    v = View(root, "ndl__lsbuflhen_1", drawn["ndl__lsbuflhen_1"])
+    own = v.pins["EN"][1].get("met1", [])
+    assert own, f"EN's pin has no met1: {v.pins['EN'][1]}"
+    obs = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in v.obs.get("met1", [])]
+    for x0, y0, x1, y1 in own:
+        assert not gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), obs, "and"), \
+            f"OBS met1 covers EN's met1 {x0} {y0} {x1} {y1}"
 
 
 def test_shifters_have_symmetry_y_only(built):

@@ -1,9 +1,9 @@
 """LEF writer: the abstract of a drawn cell, from its drawn shapes.
 
-Pins carry every li1 shape of their net, the rails their met1, VPB the
-n-well (a shifter's VPWR well parts) and VNB the pwell pin square; a
-shifter's LOWVDD is a POWER pin on its met2 stripe.  Every other li1 and
-met1 shape is OBS.  A shifter has SYMMETRY Y only: it stands in unflipped
+Pins carry every li1 shape of their net (and a signal's own met1, where it
+crosses a shifter), the rails their met1, VPB the n-well (a shifter's VPWR
+well parts) and VNB the pwell pin square; a shifter's LOWVDD is a POWER pin
+on its met2 stripe.  Every other li1 and met1 shape is OBS.  A shifter has SYMMETRY Y only: it stands in unflipped
 rows (architecture section 2).  Each
 input pin gives ANTENNAGATEAREA (the gate area it drives, from the size
 table) and each output pin ANTENNADIFFAREA (the diffusion its licons
@@ -80,6 +80,10 @@ def write(cell, table, gate_area):
         if net in ins + outs:
             out.append("      LAYER li1 ;")
             out += [_rect(xy) for xy in cell.li[net]]
+            # a signal's own met1 (a shifter's EN crosses the cell on it) is
+            # part of its pin: as OBS it would cover the li1 under it
+            own = getattr(cell, "met1", {}).get(net, [])
+            out += (["      LAYER met1 ;"] + [_rect(xy) for xy in own] if own else [])
         elif net == "VGND":
             out += ["      LAYER met1 ;", _rect([[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]])]
         elif net == "VPWR":
@@ -94,7 +98,8 @@ def write(cell, table, gate_area):
         out += ["    END", f"  END {net}"]
     obs = [xy for net, rects in sorted(cell.li.items(), key=lambda kv: str(kv[0]))
            if net not in ins + outs for xy in rects]
-    met1 = [xy for net, rects in sorted(getattr(cell, "met1", {}).items()) for xy in rects]
+    met1 = [xy for net, rects in sorted(getattr(cell, "met1", {}).items(), key=lambda kv: str(kv[0]))
+            if net not in ins + outs for xy in rects]
     out += ["  OBS", "      LAYER li1 ;"] + [_rect(xy) for xy in obs]
     out += (["      LAYER met1 ;"] + [_rect(xy) for xy in met1] if met1 else [])
     out += ["  END", f"END {name}", "END LIBRARY", ""]
