@@ -18,7 +18,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells views extract char lib verilog abutarray signoff reports reports-schematic test unit clean
+.PHONY: all venv cells views extract char lib verilog abutarray signoff reports test unit clean
 
 all: signoff
 
@@ -83,14 +83,6 @@ reports: signoff
 	$(PY) -m nodomainleak.report.refpoint --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.kitcompare --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.shiftcompare --run build/signoff/nodomainleak
-
-# the shifters beside the kit's while they have no layout: `signoff run`
-# measures neither bench then, so both run by `signoff sim --schematic`, each
-# in its own folder, and the report marks every figure schematic-only
-reports-schematic: $(VENV)/.installed
-	signoff sim $(CONFIG) shifter_kit_comparison --schematic
-	signoff sim $(CONFIG) lowvdd_min --schematic
-	$(PY) -m nodomainleak.report.shiftcompare --sim
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -455,7 +455,9 @@ class ShifterGenerator(RowCellGenerator):
         side = "left" if x0 < self.width - x1 else "right"
         return [f"LOWVDD island at the {side} side: n-well x {um(x0)}..{um(x1)}, y {um(y0)}..{um(y1)};",
                 f"{self.width // row.SITE_W} sites; the side against a centred island: Row template,",
-                "section LOWVDD island.  Stand in unflipped rows only."]
+                "section LOWVDD island.  Stand in unflipped rows only.  The cell is",
+                "tapless and splits the row's VPWR well: place a kit tap between its",
+                f"VPWR side (the {'right' if side == 'left' else 'left'}) and the next shifter's island."]
 
 
 def generate(table):

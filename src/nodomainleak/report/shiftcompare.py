@@ -12,10 +12,10 @@ each stand beside sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, simulated
 by the same deck with LOWVDD (the kit's LOWLVPWR) at the corner's lowvdd.
 
 All the bench's rows must be of one netlist: `layout` (signoff's
-extraction) or, while a shifter has no layout, `schematic`; then the report
-says in its title and tables that every figure of the bench is of the
-schematics, and a run whose report.json has a drawn area (CELL.area_um2)
-of a shifter must give the layout's rows.  Our area is that figure when the
+extraction) or `schematic` (a cell without layout); then the report says in
+its title and tables that every figure of the bench is of the schematics,
+and a run whose report.json has a drawn area (CELL.area_um2) of a shifter
+must give the layout's rows.  Our area is that figure when the
 run has it, else the size table's sites times the unithd site (marked so);
 the kit's is the SIZE of its LEF macro.
 
@@ -37,15 +37,8 @@ the run that changed since (report.run), or a values file that is not of
 the run (values.same_run), is an error.
 
     python -m nodomainleak.report.shiftcompare [--run build/signoff/nodomainleak] [--out reports/shifter_comparison.md]
-    python -m nodomainleak.report.shiftcompare --sim [--out reports/shifter_comparison.md]
-
---sim reads, while the shifters have no layout, the folders of `signoff sim
-signoff/nodomainleak.toml BENCH --schematic` of both benches (SIM), which
-have no report.json: each is tied to the deck and schematics on disk by
-check_sim, and its figures are marked schematic-only.
 """
 
-import argparse
 import csv
 import math
 import pathlib
@@ -371,111 +364,8 @@ def text(run_dir, rev, config=CONFIG):
                   lowest, low_netlist, rev, corners)
 
 
-# -- schematic-only figures: the benches' `signoff sim --schematic` folders ---------
-#
-# While a shifter has no layout, `signoff run` leaves the bench's rows "not
-# measured" and writes no value; `signoff sim CONFIG BENCH --schematic`
-# does, each bench in a folder of its own (RUN.sim.BENCH) with no
-# report.json.  Those folders are tied to the files on disk instead: each
-# corner's run.sp holds the bench's deck lines in order, and each shifter's
-# devices in its cells.spice are those of cells/NAME.spice.
-
-SIM = cli.RUN + ".sim.{bench}"  # signoff sim's folder of one bench
-
-
-def deck_lines(path):
-    """The lines of a deck that signoff passes on: no title, comment or blank line, no .end."""
-    lines = pathlib.Path(path).read_text().splitlines()[1:]
-    return [l.strip() for l in lines if l.strip() and not l.startswith("*") and l.strip().lower() != ".end"]
-
-
-def holds_in_order(want, got):
-    """Every line of want stands in got, in the same order."""
-    it = iter(got)
-    return all(any(w == g for g in it) for w in want)
-
-
-def devices(text, cell):
-    """The device lines of cell's .subckt in a netlist text."""
-    block, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return block
-        elif inside and words and not line.startswith("*"):
-            block.append(" ".join(words))
-    raise ReportError(f"no .subckt {cell} in the simulated netlist")
-
-
-def bench_deck(bench, config=CONFIG):
-    """The deck path of a [[bench]] of the configuration."""
-    try:
-        benches = tomllib.loads(pathlib.Path(config).read_text()).get("bench", [])
-    except FileNotFoundError:
-        raise ReportError(f"{config}: no such configuration file") from None
-    for b in benches:
-        if b.get("name") == bench:
-            if "deck" not in b:
-                raise ReportError(f"{config}: [[bench]] {bench} has no deck to tie its sim folder to")
-            return b["deck"]
-    raise ReportError(f"{config}: no [[bench]] {bench}")
-
-
-def check_sim(sim_dir, bench, deck, corners, cells_dir="cells"):
-    """A bench's sim folder ran the deck and our schematics as they are on disk now."""
-    want = deck_lines(deck)
-    for corner in corners:
-        folder = pathlib.Path(sim_dir) / "spec" / bench / corner
-        try:
-            ran = [l.strip() for l in (folder / "run.sp").read_text().splitlines()]
-            cells_text = (folder / "cells.spice").read_text()
-        except FileNotFoundError as e:
-            raise ReportError(f"{folder}: no {pathlib.Path(e.filename).name}; run signoff sim again") from None
-        if not holds_in_order(want, ran):
-            raise ReportError(f"{folder}/run.sp does not hold {deck} as it is now; run signoff sim again")
-        for cell, _ in OURS:
-            ours = devices((pathlib.Path(cells_dir) / f"{cell}.spice").read_text(), cell)
-            if devices(cells_text, cell) != ours:
-                raise ReportError(f"{folder}/cells.spice: {cell}'s devices are not cells/{cell}.spice's; "
-                                  "run signoff sim again")
-
-
-def sim_values(bench, rows, corners, config):
-    """{(figure, corner): value} of a bench's sim folder, schematic rows only, tied to the files on disk."""
-    sim = pathlib.Path(SIM.format(bench=bench))
-    values_path = sim / spec_values.VALUES
-    netlist = netlist_of(values_path, rows)
-    if netlist != "schematic":
-        raise ReportError(f"{values_path}: rows of the netlist '{netlist}'; a sim folder is read for "
-                          "schematic figures only (signoff sim ... --schematic)")
-    values = read(values_path, corners, rows, netlist)
-    check_sim(sim, bench, bench_deck(bench, config), corners)
-    return values
-
-
-def sim_text(rev, config=CONFIG):
-    """The report of the two benches' `signoff sim --schematic` folders."""
-    corners = refpoint.locked_corners()
-    values = sim_values(BENCH, ROWS, corners, config)
-    lowest = sim_values(LOWVDD_MIN_BENCH, lowvdd_min_rows(config), corners, config)
-    source = [f"from the spec/values.csv of `signoff sim signoff/nodomainleak.toml {BENCH} --schematic`",
-              f"and of `signoff sim signoff/nodomainleak.toml {LOWVDD_MIN_BENCH} --schematic` (no sign-off",
-              "run: the shifters have no layout yet, so `signoff run` measures neither bench)"]
-    return render(values, "schematic", areas({"figures": {}}), lowest, "schematic", rev, corners, source)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if "--sim" in argv:
-        ap = argparse.ArgumentParser(prog="python -m nodomainleak.report.shiftcompare --sim",
-                                     description="the report of the benches' signoff sim --schematic folders")
-        ap.add_argument("--sim", action="store_true", required=True)
-        ap.add_argument("--out", default="reports/shifter_comparison.md")
-        a = ap.parse_args(argv)
-        return cli.main(["--out", a.out], "nodomainleak.report.shiftcompare", __doc__, a.out,
-                        lambda _run, rev: sim_text(rev), (sizetable.SizeTableError,))
     return cli.main(argv, "nodomainleak.report.shiftcompare", __doc__, "reports/shifter_comparison.md", text,
                     (sizetable.SizeTableError,))
 
