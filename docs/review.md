@@ -8,10 +8,10 @@ run that covers it now, or the issue that will.
 
 | # | finding | covered by | state |
 |---|---|---|---|
-| R1 | LOWVDD island only in the pull-down band, 1.46 from each side | `tests/test_kit_template.py` derives the island's edges from the kit's numbers (`island.*` rows); the second review's case 1 adds the bound over a flipped kit cell (y >= 0.105, `test_island_bottom_over_a_flipped_kit_cell`) | edges derived; the shifters that draw the island are a later issue |
+| R1 | LOWVDD island only in the pull-down band, 1.46 from each side | `tests/test_kit_template.py` derives the island's edges from the kit's numbers (`island.*` rows); the shifter generator draws the island (`nodomainleak.layout.shifter`) and measures it against nwell.1, nwell.2a corner to corner, diff/tap.8 and diff/tap.9 (`nodomainleak.layout.island`); `tests/test_shifter_layout.py` reads each edge back from both shifters' GDS; signoff `drc` on both shifters; the project's abutment array (`tests/test_abutarray.py`) puts flipped kit rows above and below them through the kit's KLayout and Magic decks | covered |
 | R2 | laygo2's GDS exporter does not work here | `nodomainleak.layout.export_gds` (gdstk); `tests/test_export.py`: box exactly W x 2.72, port labels on li1 67/5 over 67/16 pin shapes, unit and precision, a mirrored instance exported with its transform | covered |
 | R3 | ngspice's default gmin swamps leakage | `tests/test_leakage_reference.py`: an off nfet_01v8 W 0.65 at gmin 1e-15 within 30% of the kit's inv_1 `!A` leakage (2.25e-13 W against 1.96e-13 W), and 17.7x at gmin 1e-12; `[spice] options` in the locked limits | covered |
-| R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` and `en_a_swapped_static` come with `ndl__lsbuflhen_1` | later issue (shifters); listed in `signoff/pending` |
+| R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` (signoff `arcs` on `ndl__lsbuflhen_1`) and `en_a_swapped_static` (the `static` row), one patch `tests/faults/en_a_swapped.patch` swapping A and EN in the enable shifter's netlist, layout and committed schematic alike; X = A & EN is the same function either way round, so `logic` and `lvs` pass on the swapped cell | covered |
 | R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered: schematics, LEF, Verilog and Liberty (`[[rebuilt]]` `lib/*.lib` against `build/lib/*.lib`; signoff `rebuilt`, 8 items at commit aadb1af) |
 | R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.simulate` runs one ngspice process per cell and corner, every sweep in one `.control` block; `make char` (simulation) and `make lib` (writing, from `build/char/` alone) are apart; the writer's planted faults run the writer's tests on made-up measurement files (`tests/cases/char/`), no simulation | covered for the clamps; the leakage fault comes with the leakage study |
 | R7 | characterisation under-budgeted | 5 x 5 tables (`nodomainleak.char.grid`), transient windows sized per point (`nodomainleak.char.deck`), two Liberty corners; cost per cell and corner in `reports/ci_time.md` and [Characterisation, Cost](characterisation.md#cost) | covered for the clamps |
@@ -21,12 +21,12 @@ run that covers it now, or the issue that will.
 | R11 | unity-gain margins defined for inverting curves only | noise-margin tests on inverting, non-inverting and no-unity-point curves | later issue (leakage study) |
 | R12 | widths under 0.42 um; failed candidates | the row-cell generator refuses W under 0.42 um (`nodomainleak.layout.rowcell`, `tests/test_rowcell.py::test_generator_refuses[w-under-bin]`, 0.42 builds); infeasible candidates with the optimiser | generator covered; optimiser later |
 | R13 | odd L off the 0.005 grid | the size table refuses a length off the 0.005 grid (`nodomainleak.sizetable`); the floorplan gives each gate's left poly edge, the generator refuses any floorplan number off the grid and draws the right edge at +L (`tests/test_rowcell.py::test_a_floorplan_number_off_the_grid_is_refused`) | covered |
-| R14 | `lowvdd_min` also at VPWR 1.95 V | shifter benches; the second review's case 2 makes it a gating row | later issue (shifters); listed |
+| R14 | `lowvdd_min` also at VPWR 1.95 V | `benches/lowvdd_min.sp` prints each shifter's and the kit shifter's lowest switching LOWVDD at the corner's VPWR and at 1.95 V (stretch rows); `tests/test_shifter_benches.py` holds each figure to a separately written deck (switches 25 mV above, not 25 mV below) | covered |
 | R15 | shifter column clear of met4 via stacks | the proof block | later issue (block) |
 | R16 | `dont_touch` our cells in the block | the proof block | later issue (block) |
-| S1 | no LOWVDD island fits over both a flipped kit cell and a flipped shifter in the row below | [Second review of the plan, case 1](second-review.md#1-shifters-in-both-rows-of-a-vgnd-pair-at-one-x): the island's bottom over a flipped kit cell (y >= 0.105) and the 0.210 gap to a flipped island, `test_island_bottom_over_a_flipped_kit_cell` | later issue (shifters); pending rows `unbuilt:cell:ndl__lsbuflh_1`, `unbuilt:row:shifter_abutment` |
-| S2 | no gating row for low LOWVDD under high VPWR | [Second review of the plan, case 2](second-review.md#2-no-gating-row-for-low-lowvdd-under-high-vpwr) | later issue (shifters); pending row `unbuilt:row:lowvdd_min_gating` |
-| S3 | the static-current limit scales with the fault it should catch | [Second review of the plan, case 3](second-review.md#3-the-static-current-limit-scales-with-the-fault-it-should-catch) | later issue (shifters); pending row `unbuilt:row:static` |
+| S1 | no LOWVDD island fits over both a flipped kit cell and a flipped shifter in the row below | the island at 0.105 <= y <= 1.26 ([Second review of the plan, case 1](second-review.md#1-shifters-in-both-rows-of-a-vgnd-pair-at-one-x)); the shifters' LEF has `SYMMETRY Y` only; signoff's `abutment` places them flipped all the same (a `tool:` row in `signoff/pending`), and the project's own array of the allowed placements stands in: two shifter rows a row apart, flipped kit rows above and below, sideways offsets, through the kit's KLayout and Magic decks (`tests/test_abutarray.py`, `make abutarray`) | covered by the own array; signoff's item open as `tool:` |
+| S2 | no gating row for low LOWVDD under high VPWR | rows `lowvdd_min_hi_*` (at each locked corner with `at = {vdd = 1.95, temp = -40}`) and `lowvdd_min_sf_*` (a `command` bench, `tools/lowvdd_min_sf.py`, that simulates the kit's `sf` section at -40 C, 1.95 V), each at most 1.08 V | covered |
+| S3 | the static-current limit scales with the fault it should catch | row `static_*`: 200 pA at each corner, an absolute limit with its reason in the configuration; `tests/test_shifter_benches.py` holds the cells under it and a swapped enable shifter over it; fault `en_a_swapped_static` | covered |
 
 ## Breaks of the first landing's review
 
