@@ -16,8 +16,13 @@ grids of its own, writes its views from one size table per cell
 |---|---|---|---|---|---|
 | `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 8edf306) |
 | `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 8edf306) |
+| `ndl__lsbuflh_1` | X = A, A on LOWVDD | 18 | 22.522 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034, double height, no enable) | single height with the LOWVDD island; DRC/LVS clean, abutment by the project's own array (signoff's flips it against its LEF: `tool:` rows); Liberty (level shifter) and Verilog at both corners; output transition within 1.02x of the kit's shifter at three loads (drive met), X-rise delay 1.19x to 1.79x (a listed miss); lowest switching LOWVDD 0.806 V at tt (reports/shifter_comparison.md names the run) |
+| `ndl__lsbuflhen_1` | X = A & EN, A on LOWVDD, EN on VPWR | 23 | 28.778 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034) | drawn, checked and characterised as `ndl__lsbuflh_1`, and an isolation cell: EN = 0 forces the core and holds X at 0 whatever A and LOWVDD do (`shifter_iso_hold`, `powerseq` rows); output transition within 1.03x of the kit's shifter, X-rise delay 1.37x to 2.22x and leakage at tt (1.61x the mean) listed misses |
 
-Areas from `make reports` (reports/area.md names the run); rise/fall delay
+Areas from `make reports` (reports/area.md names the run); the shifters
+beside the kit's shifter, with the lowest LOWVDD that switches, in
+reports/shifter_comparison.md, and the study that chose their core in
+reports/shifter_study.md; rise/fall delay
 ratios at the kit's middle table point in reports/refpoint.md; delay and
 transition at 2 fF, the kit's middle load and 30 fF, input pin capacitance,
 energy per cycle and leakage per state beside the kit's cells, by one
@@ -36,7 +41,8 @@ is listed in `signoff/pending`.
     make lib      # Liberty from those measurements alone (build/lib/), in seconds, read back and held to them
     make verilog  # Verilog models with specify delays from the tt Liberty (build/verilog/)
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
-    make reports  # reports/area.md, refpoint.md and kit_comparison.md from the sign-off's run folder
+    make abutarray  # the shifters in every placement their LEF allows, through the kit's KLayout and Magic decks
+    make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
 gdstk, numpy, liberty-parser, and PyYAML and matplotlib, which laygo2
@@ -69,6 +75,31 @@ precision 1e-9, li1 pin shapes on 67/16 and labels on 67/5, templates and
 vias flattened.  laygo2 still holds the templates, grids, placement and the
 design; only the writing of GDS is the project's.
 
+## Level shifters
+
+`ndl__lsbuflh_1` and `ndl__lsbuflhen_1` take A from a LOWVDD domain (1.2 V
+at tt_025C_1v80, 1.08 V at ss_100C_1v60, the locked corners' `lowvdd`) into
+a row of VPWR: an input inverter on LOWVDD, whose pull-up sits in an n-well
+island of its own in the pull-down band, a DCVS core with input-gated series
+pull-ups, a buffer and the output inverter.  LOWVDD comes in on a met2 pin
+over the island, on a met2 track, never on the rails; a column of shifters
+shares one straight met2 strap.  Two placement rules follow from the
+island (architecture section 2; docs/template.md, LOWVDD island), and the
+LEF says both in its header:
+
+- a shifter stands in unflipped rows only (its LEF has `SYMMETRY Y`, no X),
+  so a column of shifters takes every second row;
+- the cell is tapless and splits the row's VPWR well: a kit tap
+  (`sky130_fd_sc_hd__tapvpwrvgnd_1`) stands between a shifter's VPWR side
+  and the next shifter's island, so that each part of the well holds one.
+
+signoff's `abutment` places the shifters flipped as well, against their
+LEF; the project's own array (`make abutarray`) places them as the rules
+allow and runs the kit's KLayout and Magic decks on it.  The Liberty marks
+both as level shifters (`is_level_shifter`, `level_shifter_type : LH`, A's
+`input_signal_level` and `related_power_pin` LOWVDD) and the enable shifter
+also as an isolation cell (EN its enable pin).
+
 ## Characterisation
 
 `make char` simulates each cell at each locked corner on the netlist that
@@ -88,7 +119,7 @@ Definitions and "What signoff's arcs check judged".
 ## Layout
 
     src/nodomainleak/tech/     layers, the rules the generators use with their names, row template, laygo2 templates and grids
-    src/nodomainleak/layout/   row-cell generator, gdstk exporter, LEF writer
+    src/nodomainleak/layout/   row-cell generator, shifter generator with the LOWVDD island, gdstk exporter, LEF writer, the shifters' abutment array
     src/nodomainleak/logic.py  cell functions: expressions, truth tables, their Verilog and Liberty spellings
     src/nodomainleak/libertyfile.py  every Liberty read, with liberty-parser (the kit's: only the cells needed)
     src/nodomainleak/views/    schematic, Verilog and Liberty writers, committed-view refresh
@@ -96,9 +127,9 @@ Definitions and "What signoff's arcs check judged".
     src/nodomainleak/report/   report writers
     cells/    size tables and generated schematics
     lef/ lib/ verilog/   committed views
-    benches/  plain ngspice decks that signoff runs: refpoint, iso_hold, kit_comparison
+    benches/  plain ngspice decks that signoff runs: refpoint, iso_hold, kit_comparison, and the shifters' static, shifter_iso_hold, swing, powerseq, lowvdd_min, lowvdd_min_hi and shifter_kit_comparison
     signoff/  sign-off configuration, the locked limits, pending list
-    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py)
+    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py); the shifter core study (tools/shifter_study.py); the sf command bench (tools/lowvdd_min_sf.py)
     docs/     row template, review table, second review, characterisation
     reports/  short reports
     tests/    unit tests, cases/, fixtures/, faults/
