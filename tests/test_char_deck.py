@@ -222,8 +222,7 @@ def test_largest_point_equals_a_plain_simulation(both, figure):
 # The level shifter: A swings 0 to lowvdd (1.08 V at ss) and its delay runs
 # from A at lowvdd / 2.  At the largest slew (a ramp of 8.33 ns) a trigger at
 # vdd / 2 would add 2.0 ns to both delays, and a ramp to vdd would move them
-# by about 1.6 ns; on the schematic, as signoff's arcs check would see the
-# cell until the layout exists.
+# by about 1.6 ns; on the schematic, so the two decks alone differ.
 SHIFTER = "ndl__lsbuflh_1"
 SHIFTER_PLAIN = ROOT / "tests/cases/char/lsbuflh_a_x_ss_slowest.sp"
 
