@@ -8,9 +8,11 @@ Each variant is a schematic (no layout) of the low-to-high shifter: the
 input inverter on LOWVDD (hvt pfet, nfet W 0.42), a DCVS core of two
 nfet_01v8 and two cross-coupled pfet_01v8_hvt (W 0.42, L 0.15), with or
 without the input-gated series pull-ups of topology dcvs_ls, and the output
-inverter (hvt pfet W 1.0, nfet W 0.65) into 5 fF.  The rows "size table"
-are the netlists that nodomainleak.views.schematic writes from
-cells/ndl__lsbuflh_1.toml and cells/ndl__lsbuflhen_1.toml (EN = VPWR).
+inverter (hvt pfet W 1.0, nfet W 0.65) on n1 into 5 fF, as when the core
+was chosen.  The rows "size table" are the netlists that
+nodomainleak.views.schematic writes from cells/ndl__lsbuflh_1.toml and
+cells/ndl__lsbuflhen_1.toml (EN = VPWR), whose output is n2 through a
+buffer and the output inverter.
 
 "Switches" is the definition of architecture section 7: after each edge of
 A (0 <-> LOWVDD, 20 ps ramps, 20 ns apart), X lies within 10% of its rail
