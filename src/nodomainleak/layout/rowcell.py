@@ -367,54 +367,65 @@ class RowCellGenerator:
     def _contact(self, side, col):
         """licons stacked from the rail side inside the diffusion, and their li1."""
         rail = col.net == ("VGND" if side == "n" else "VPWR")
-        region = self.diff[side]
-        wins = []
         if side == "n":
             y = row.NDIFF_BOTTOM + DIFF_LICON_1DIR if rail else max(row.NDIFF_BOTTOM + DIFF_LICON_1DIR, N_LICON_LOW)
             step = LICON_PITCH
         else:
             y = (row.PDIFF_TOP - DIFF_LICON_1DIR if rail else min(row.PDIFF_TOP - DIFF_LICON_1DIR, P_LICON_HIGH)) - LICON
             step = -LICON_PITCH
+        y0, y1 = self._licon_stack(col, y, step, self.diff[side], f"{side} contact")
+        if rail:
+            y0, y1 = (row.VGND_LI1[0], y1) if side == "n" else (y0, row.VPWR_LI1[1])
+        self.cell.rect("li1", [[col.x, y0], [col.x + LICON, y1]], col.net)
+
+    def _licon_stack(self, col, y, step, region, what):
+        """licons of a contact column from y on by step while each fits the
+        region: licon.5a all round, and licon.5c on both sides along x or
+        along y.  Draws them; returns the y span of their li1 (li.5)."""
         def fits(y, ex, ey):
             return inside(((col.x - ex, y - ey), (col.x + LICON + ex, y + LICON + ey)), region)
-        # licon.5a all round, and licon.5c on both sides along x or along y
+        wins = []
         while len(wins) < col.most and fits(y, DIFF_LICON, DIFF_LICON) and \
                 (fits(y, DIFF_LICON_1DIR, DIFF_LICON) or fits(y, DIFF_LICON, DIFF_LICON_1DIR)):
             wins.append(y)
             y += step
         if not wins:
-            self._fail(f"no licon of {side} contact {col.net} at x {col.x} fits its diffusion (licon.5a, licon.5c)")
+            self._fail(f"no licon of {what} {col.net} at x {col.x} fits its diffusion (licon.5a, licon.5c)")
         for y in wins:
             self.cell.rect("licon1", [[col.x, y], [col.x + LICON, y + LICON]], col.net)
             self.licons.append(((col.x, y), (col.x + LICON, y + LICON)))
-        y0, y1 = min(wins) - LI_E, max(wins) + LICON + LI_E
-        if rail:
-            y0, y1 = (row.VGND_LI1[0], y1) if side == "n" else (y0, row.VPWR_LI1[1])
-        self.cell.rect("li1", [[col.x, y0], [col.x + LICON, y1]], col.net)
+        return min(wins) - LI_E, max(wins) + LICON + LI_E
 
     # -- poly contacts -------------------------------------------------------
     def _pads(self):
         c, p = self.cell, self.plan
         pads = []
+        diffs = [("n", r) for r in self.diff["n"]] + [("p", r) for r in self.diff["p"]]
         for k, pad in enumerate(p.pads):
             if not 0 <= pad.gate < len(p.gates):
                 self._fail(f"pad {k} names gate {pad.gate}, which the floorplan has not")
             net = p.gates[pad.gate].net
-            licon = ((pad.x, pad.y), (pad.x + LICON, pad.y + LICON))
-            spaces = {"n": ("polylicon_space_diff", rule("polylicon_space_diff")),  # licon.14
-                      "p": ("polylicon_space_pdiff", rule("polylicon_space_pdiff"))}  # licon.9 + psdm.5a
-            for side, (key, space) in spaces.items():
-                for r in self.diff[side]:
-                    if _gap(licon, r) < space:
-                        self._fail(f"{net}'s poly contact at {licon[0]} is {_gap(licon, r):.0f} nm from the "
-                                   f"{side} diffusion {r}, under {RULES[key].name}'s {space}")
-            inst = self.templates["polycon"].generate(
-                name=f"PC{k}", params=dict(x=pad.x + HALF_LICON, y=pad.y + HALF_LICON, along=pad.poly))
-            c.dsn.append(inst)
+            licon = self._polycon(k, pad, net, diffs)
             ex, ey = (LI_E, 0) if pad.li == "x" else (0, LI_E)
             c.rect("li1", [[pad.x - ex, pad.y - ey], [pad.x + LICON + ex, pad.y + LICON + ey]], net)
             pads.append(licon)
         return pads
+
+    def _polycon(self, k, pad, net, diffs):
+        """The template polycon of the floorplan's poly contact k, after
+        checking its licon's space to each (side, rect) of diffs in turn;
+        returns the licon."""
+        licon = ((pad.x, pad.y), (pad.x + LICON, pad.y + LICON))
+        for side, r in diffs:
+            key = "polylicon_space_diff" if side == "n" else "polylicon_space_pdiff"  # licon.14, licon.9 + psdm.5a
+            space = rule(key)
+            if _gap(licon, r) < space:
+                self._fail(f"{net}'s poly contact at {licon[0]} is {_gap(licon, r):.0f} nm from the "
+                           f"{side} diffusion {r}, under {RULES[key].name}'s {space}")
+        inst = self.templates["polycon"].generate(
+            name=f"PC{k}", params=dict(x=pad.x + HALF_LICON, y=pad.y + HALF_LICON, along=pad.poly))
+        self.cell.dsn.append(inst)
+        return licon
 
     def _floorplan_wires(self):
         p = self.plan
@@ -430,6 +441,18 @@ class RowCellGenerator:
     def _template_layers(self):
         """Rails, wells, implants, boundary and marker of the row template."""
         c, W = self.cell, self.width
+        self._rails()
+        o = row.NWELL_X_OVERHANG
+        c.rect("nwell", [[-o, row.NWELL_Y[0]], [W + o, row.NWELL_Y[1]]], "VPB")
+        c.rect("hvtp", [[0, row.HVTP_Y[0]], [W, row.HVTP_Y[1]]])
+        c.rect("psdm", [[0, row.PSDM_Y[0]], [W, row.PSDM_Y[1]]])
+        c.rect("nsdm", [[0, row.NSDM_Y[0]], [W, row.NSDM_Y[1]]])
+        self._outline()
+
+    def _rails(self):
+        """The row template's VGND and VPWR rails on met1 and li1, an mcon
+        between them at each site."""
+        c, W = self.cell, self.width
         c.rect("met1", [[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]], "VGND")
         c.rect("met1", [[0, row.VPWR_MET1[0]], [W, row.VPWR_MET1[1]]], "VPWR")
         c.rect("li1", [[0, row.VGND_LI1[0]], [W, row.VGND_LI1[1]]], "VGND")
@@ -439,11 +462,10 @@ class RowCellGenerator:
             x = row.RAIL_MCON_X0 + k * row.SITE_W
             for y in (0, row.CELL_H):
                 c.rect("mcon", [[x - h, y - h], [x + h, y + h]])
-        o = row.NWELL_X_OVERHANG
-        c.rect("nwell", [[-o, row.NWELL_Y[0]], [W + o, row.NWELL_Y[1]]], "VPB")
-        c.rect("hvtp", [[0, row.HVTP_Y[0]], [W, row.HVTP_Y[1]]])
-        c.rect("psdm", [[0, row.PSDM_Y[0]], [W, row.PSDM_Y[1]]])
-        c.rect("nsdm", [[0, row.NSDM_Y[0]], [W, row.NSDM_Y[1]]])
+
+    def _outline(self):
+        """The standard-cell marker and the boundary over the whole cell."""
+        c, W = self.cell, self.width
         c.rect("areaid.standardc", [[0, 0], [W, row.CELL_H]])
         c.rect("prBoundary", [[0, 0], [W, row.CELL_H]], purpose="boundary")
         c.rect("boundary", [[0, 0], [W, row.CELL_H]])
@@ -459,8 +481,9 @@ class RowCellGenerator:
         c.label("met1", [x, 0], "VGND")
         c.label("met1", [x, row.CELL_H], "VPWR")
         h = rule("li_width") // 2
-        c.pin("nwell", [[x - h, row.VPWR_LI1[0]], [x + h, row.VPWR_LI1[1]]], "VPB")
-        c.label("nwell", [x, row.CELL_H], "VPB")
+        xb = self._vpb_x(h)
+        c.pin("nwell", [[xb - h, row.VPWR_LI1[0]], [xb + h, row.VPWR_LI1[1]]], "VPB")
+        c.label("nwell", [xb, row.CELL_H], "VPB")
         c.pin("pwell", [[x - h, row.VGND_LI1[0]], [x + h, row.VGND_LI1[1]]], "VNB")
         c.label("pwell", [x, 0], "VNB")
         for net in self.topo.inputs + self.topo.outputs:
@@ -479,6 +502,10 @@ class RowCellGenerator:
                 self._fail(f"output {net}'s li1 spans {span:.0f} nm in one piece, under {OUTPUT_SPAN:.0%} "
                            f"of the cell height")
             c.label("li1", list(self._label_point(net, rects)), net)
+
+    def _vpb_x(self, h):
+        """x of VPB's pin, h wide each side: on the rails' label track."""
+        return row.PIN_TRACK_X0
 
     def _label_point(self, net, rects):
         """The lowest, then leftmost, li1 track crossing on the pin."""

@@ -19,12 +19,11 @@ corner.
 
 from ..tech import row, grids
 from ..tech.rules import rule, on_grid
-from ..tech.templates import LICON, HALF_LICON, via1_elements
+from ..tech.templates import LICON, via1_elements
 from ..topologies import Col, Node, ShifterPlan
 from . import island
-from .rowcell import (RowCellGenerator, LayoutError, inside, access_points, tallest_piece, npc_boxes, _gap,
-                      LI_E, LICON_PITCH, GATE_LICON, DIFF_LICON, DIFF_LICON_1DIR, EDGE_DIFF, POLY_W, MCON,
-                      N_LICON_LOW, P_LICON_HIGH, OUTPUT_SPAN)
+from .rowcell import (RowCellGenerator, LayoutError, inside, npc_boxes, LICON_PITCH, GATE_LICON, DIFF_LICON,
+                      DIFF_LICON_1DIR, EDGE_DIFF, POLY_W, MCON, N_LICON_LOW, P_LICON_HIGH)
 
 SDM_E = rule("sdm_encl_diff")  # implants and hvtp round a diffusion, as the kit's cells draw them
 LOWVDD = "LOWVDD"
@@ -229,20 +228,7 @@ class ShifterGenerator(RowCellGenerator):
             top = s.edge - DIFF_LICON_1DIR
             y = (top if rail else min(top, P_LICON_HIGH)) - LICON
             step = -LICON_PITCH
-
-        def fits(y, ex, ey):
-            return inside(((col.x - ex, y - ey), (col.x + LICON + ex, y + LICON + ey)), region)
-        wins = []
-        while len(wins) < col.most and fits(y, DIFF_LICON, DIFF_LICON) and \
-                (fits(y, DIFF_LICON_1DIR, DIFF_LICON) or fits(y, DIFF_LICON, DIFF_LICON_1DIR)):
-            wins.append(y)
-            y += step
-        if not wins:
-            self._fail(f"no licon of contact {col.net} at x {col.x} fits its diffusion (licon.5a, licon.5c)")
-        for y in wins:
-            self.cell.rect("licon1", [[col.x, y], [col.x + LICON, y + LICON]], col.net)
-            self.licons.append(((col.x, y), (col.x + LICON, y + LICON)))
-        y0, y1 = min(wins) - LI_E, max(wins) + LICON + LI_E
+        y0, y1 = self._licon_stack(col, y, step, region, "contact")
         if rail:
             y0, y1 = (row.VGND_LI1[0], y1) if s.side == "n" else (y0, row.VPWR_LI1[1])
         self.cell.rect("li1", [[col.x, y0], [col.x + LICON, y1]], col.net)
@@ -250,18 +236,9 @@ class ShifterGenerator(RowCellGenerator):
     # -- poly contacts and wires ------------------------------------------------
     def _shifter_pads(self):
         pads = []
+        diffs = [(side, r) for side, r, _ in self.diffs]
         for k, pad in enumerate(self.plan.pads):
-            licon = ((pad.x, pad.y), (pad.x + LICON, pad.y + LICON))
-            for side, r, _ in self.diffs:
-                key = "polylicon_space_diff" if side == "n" else "polylicon_space_pdiff"
-                if _gap(licon, r) < rule(key):
-                    self._fail(f"{pad.net}'s poly contact at {licon[0]} is {_gap(licon, r):.0f} nm from the "
-                               f"{side} diffusion {r}, under {'licon.14' if side == 'n' else 'licon.9 + psdm.5a'}'s "
-                               f"{rule(key)}")
-            inst = self.templates["polycon"].generate(
-                name=f"PC{k}", params=dict(x=pad.x + HALF_LICON, y=pad.y + HALF_LICON, along=pad.poly))
-            self.cell.dsn.append(inst)
-            pads.append(licon)
+            pads.append(self._polycon(k, pad, pad.net, diffs))
         return pads
 
     def _wires(self):
@@ -317,15 +294,7 @@ class ShifterGenerator(RowCellGenerator):
         and psdm only over the well parts; nsdm over the pull-down band but
         the island's p+."""
         c, W, p = self.cell, self.width, self.plan
-        c.rect("met1", [[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]], "VGND")
-        c.rect("met1", [[0, row.VPWR_MET1[0]], [W, row.VPWR_MET1[1]]], "VPWR")
-        c.rect("li1", [[0, row.VGND_LI1[0]], [W, row.VGND_LI1[1]]], "VGND")
-        c.rect("li1", [[0, row.VPWR_LI1[0]], [W, row.VPWR_LI1[1]]], "VPWR")
-        h = MCON // 2
-        for k in range(W // row.SITE_W):
-            x = row.RAIL_MCON_X0 + k * row.SITE_W
-            for y in (0, row.CELL_H):
-                c.rect("mcon", [[x - h, y - h], [x + h, y + h]])
+        self._rails()
         o = row.NWELL_X_OVERHANG
         self.wells = []
         for x0, x1 in p.wells:
@@ -344,9 +313,7 @@ class ShifterGenerator(RowCellGenerator):
             self._fail(f"the island's psdm {self.island_implant} must lie above nsdm's bottom {n0} and reach its top {n1}")
         for xy in (((0, n0), (hx0, n1)), ((hx1, n0), (W, n1)), ((hx0, n0), (hx1, hy0))):
             c.rect("nsdm", [list(xy[0]), list(xy[1])])
-        c.rect("areaid.standardc", [[0, 0], [W, row.CELL_H]])
-        c.rect("prBoundary", [[0, 0], [W, row.CELL_H]], purpose="boundary")
-        c.rect("boundary", [[0, 0], [W, row.CELL_H]])
+        self._outline()
 
     def _lowvdd(self):
         """LOWVDD's met2 stripe over the full height on a met2 track over the
@@ -387,37 +354,12 @@ class ShifterGenerator(RowCellGenerator):
         if bad:
             self._fail("LOWVDD island: " + "; ".join(bad))
 
-    def _shifter_pins(self):
-        c, W = self.cell, self.width
-        c.pin("met1", [[0, row.VGND_MET1[0]], [W, row.VGND_MET1[1]]], "VGND")
-        c.pin("met1", [[0, row.VPWR_MET1[0]], [W, row.VPWR_MET1[1]]], "VPWR")
-        x = row.PIN_TRACK_X0
-        c.label("met1", [x, 0], "VGND")
-        c.label("met1", [x, row.CELL_H], "VPWR")
-        h = rule("li_width") // 2
-        xb = self.plan.vpb_x  # VPB on a VPWR well part: the island's well is LOWVDD's
+    def _vpb_x(self, h):
+        """VPB on a VPWR well part: the island's well is LOWVDD's."""
+        xb = self.plan.vpb_x
         if not any(w[0][0] <= xb - h and xb + h <= w[1][0] for w in self.wells):
             self._fail(f"VPB's pin at x {xb} lies on no VPWR well part")
-        c.pin("nwell", [[xb - h, row.VPWR_LI1[0]], [xb + h, row.VPWR_LI1[1]]], "VPB")
-        c.label("nwell", [xb, row.CELL_H], "VPB")
-        c.pin("pwell", [[x - h, row.VGND_LI1[0]], [x + h, row.VGND_LI1[1]]], "VNB")
-        c.label("pwell", [x, 0], "VNB")
-        for net in self.topo.inputs + self.topo.outputs:
-            rects = c.li.get(net, [])
-            if not rects:
-                self._fail(f"pin {net} has no li1")
-            for xy in rects:
-                c.pin("li1", xy, net)
-            points = access_points(rects)
-            tracks = sorted({y for _, y in points})
-            if net in self.topo.inputs and len(tracks) < 2:
-                self._fail(f"input {net} reaches {len(tracks)} met1 track(s) through an mcon place on a "
-                           f"track crossing ({points}), not two")
-            span = tallest_piece(rects)
-            if net in self.topo.outputs and span < OUTPUT_SPAN * row.CELL_H:
-                self._fail(f"output {net}'s li1 spans {span:.0f} nm in one piece, under {OUTPUT_SPAN:.0%} "
-                           f"of the cell height")
-            c.label("li1", list(self._label_point(net, rects)), net)
+        return xb
 
     def _check_devices(self):
         sizes = {}
@@ -444,7 +386,7 @@ class ShifterGenerator(RowCellGenerator):
         self._template_layers()
         self._lowvdd()
         self._measure_island(pdiffs)
-        self._shifter_pins()
+        self._pins()
         self.cell.notes = self._notes()
         return self.cell
 
