@@ -116,6 +116,23 @@ def subckt_ports(netlist_text, cell, source="netlist"):
     return ports
 
 
+# One transient at LOWVDD = the vector {at} and its sw (the deck's comment
+# before the first says what sw is): the deck runs it at VPWR, at the
+# bracket's bottom and at each bisection step.
+TRIAL = """alter vlow dc = $&{at}
+tran 50p 42n
+set tp = $curplot
+let xmin = vecmin(v(x) + 100 * ((time lt 12.1n) + (time gt 22n)))
+let xmax = vecmax(v(x) - 100 * ((time lt 32.1n) + (time gt 42n)))
+setplot const
+let sw = ({{$tp}}.xmin ge 0.9 * top) * ({{$tp}}.xmax le 0.1 * top)"""
+
+
+def trial(at, indent=""):
+    """TRIAL at the vector `at`, each line after `indent`."""
+    return "\n".join(indent + line for line in TRIAL.format(at=at).splitlines())
+
+
 CONTROL = """
 VPWR pwr 0 {{vdd}}
 VGND VGND 0 0
@@ -141,36 +158,18 @@ let hi = top
 * sw = 1 when the transient just run switched: X at or above 0.9 VPWR over
 * [12.1 ns, 22 ns] and at or below 0.1 VPWR over [32.1 ns, 42 ns]; vecmin
 * and vecmax over each window, the points outside it pushed 100 V away
-alter vlow dc = $&hi
-tran 50p 42n
-set tp = $curplot
-let xmin = vecmin(v(x) + 100 * ((time lt 12.1n) + (time gt 22n)))
-let xmax = vecmax(v(x) - 100 * ((time lt 32.1n) + (time gt 42n)))
-setplot const
-let sw = ({{$tp}}.xmin ge 0.9 * top) * ({{$tp}}.xmax le 0.1 * top)
+{trial_hi}
 if sw eq 0
   let void = {name}_does_not_switch_at_lowvdd_equal_to_vpwr
 end
-alter vlow dc = $&lo
-tran 50p 42n
-set tp = $curplot
-let xmin = vecmin(v(x) + 100 * ((time lt 12.1n) + (time gt 22n)))
-let xmax = vecmax(v(x) - 100 * ((time lt 32.1n) + (time gt 42n)))
-setplot const
-let sw = ({{$tp}}.xmin ge 0.9 * top) * ({{$tp}}.xmax le 0.1 * top)
+{trial_lo}
 if sw eq 1
   let void = {name}_switches_at_lowvdd_{low_name}
 end
 
 while hi - lo gt {resolution:g}
   let mid = (lo + hi) / 2
-  alter vlow dc = $&mid
-  tran 50p 42n
-  set tp = $curplot
-  let xmin = vecmin(v(x) + 100 * ((time lt 12.1n) + (time gt 22n)))
-  let xmax = vecmax(v(x) - 100 * ((time lt 32.1n) + (time gt 42n)))
-  setplot const
-  let sw = ({{$tp}}.xmin ge 0.9 * top) * ({{$tp}}.xmax le 0.1 * top)
+{trial_mid}
   if sw eq 1
     let hi = mid
   else
@@ -192,7 +191,8 @@ def deck(header_text, netlist_text, cell):
     ports = subckt_ports(netlist_text, cell)
     body = CONTROL.format(nets=" ".join(PORT_NETS[p] for p in ports), cell=cell, name=name,
                           low=LOW_START_V, low_name=f"{LOW_START_V:g}".replace(".", "v"),
-                          resolution=RESOLUTION_MV / 1000)
+                          resolution=RESOLUTION_MV / 1000,
+                          trial_hi=trial("hi"), trial_lo=trial("lo"), trial_mid=trial("mid", "  "))
     return "\n".join(header_lines(header_text) + [netlist_text.strip(), body])
 
 
