@@ -73,6 +73,7 @@ from nodomainleak.char import ngspice
 from nodomainleak.report import kitcompare
 from nodomainleak.report.cli import ReportError
 from nodomainleak import libertyfile
+import benchtools
 from benchtools import locked_corners, once_per_corner, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -340,32 +341,14 @@ CAP_F = 2e-15
 
 def bench_lines(pattern, count):
     """The bench's lines that match `pattern`, which must be `count` lines."""
-    found = [l for l in BENCH.read_text().splitlines() if re.search(pattern, l)]
-    assert len(found) == count, f"{BENCH}: {len(found)} lines match {pattern!r}, not {count}: {found}"
-    return found
+    return benchtools.bench_lines(BENCH, pattern, count)
 
 
 def capacitor_deck(vdd, cap_f):
     """The bench's pin capacitance lines of PIN, renamed `cap`, on a plain capacitor."""
     measure = [l.replace(PIN, "cap") for l in bench_lines(rf"^(meas tran|let) {PIN}_(qrise|qfall|pin_ff) ", 3)]
     assert f"i(vq_cap)" in measure[0], f"{BENCH}: the charge of {PIN} is not read from VQ_{PIN.upper()}"
-    return [
-        "* the kit_comparison bench's pin capacitance lines on a plain capacitor",
-        f".param vdd={vdd:g}",
-        *bench_lines(r"^\.param (slew|tr)=", 2),
-        *bench_lines(r"^VREF ", 1),
-        *bench_lines(r"^VIN ", 1),
-        "VQ_CAP in q_cap 0",
-        f"CCAP q_cap 0 {cap_f:g}",
-        ".control",
-        "op",
-        *bench_lines(r"^(let|set) vsup = ", 2),
-        *bench_lines(r"^tran ", 1),
-        *measure,
-        "print cap_pin_ff",
-        ".endc",
-        ".end",
-    ]
+    return benchtools.capacitor_deck(BENCH, measure, cap_f, "vdd", vdd, "VREF", "vsup")
 
 
 @pytest.mark.parametrize("corner", NAMES)

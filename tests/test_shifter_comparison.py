@@ -51,6 +51,7 @@ from nodomainleak import sizetable
 from nodomainleak.char import ngspice
 from nodomainleak.report import kitcompare, shiftcompare
 from nodomainleak.report.cli import ReportError
+import benchtools
 from benchtools import KIT_SPICE, LIMITS, once_per_corner, subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -232,32 +233,14 @@ def test_energy_per_cycle_by_hand(runs, corner):
 # -- pin capacitance: the deck's lines on a plain capacitor ----------------------
 
 def bench_lines(pattern, count):
-    found = [l for l in BENCH.read_text().splitlines() if re.search(pattern, l)]
-    assert len(found) == count, f"{BENCH}: {len(found)} lines match {pattern!r}, not {count}: {found}"
-    return found
+    return benchtools.bench_lines(BENCH, pattern, count)
 
 
 def capacitor_deck(lowvdd, cap_f):
     measure = [l.replace("ls_a_", "cap_").replace("vq_ls", "vq_cap")
                for l in bench_lines(r"^(meas tran|let) ls_a_(qrise|qfall|pin_ff) ", 3)]
     assert "i(vq_cap)" in measure[0], f"{BENCH}: the charge of ls's A is not read from VQ_LS"
-    return [
-        "* the shifter_kit_comparison bench's pin capacitance lines on a plain capacitor",
-        f".param lowvdd={lowvdd:g}",
-        *bench_lines(r"^\.param (slew|tr)=", 2),
-        *bench_lines(r"^VREFL ", 1),
-        *bench_lines(r"^VIN ", 1),
-        "VQ_CAP in q_cap 0",
-        f"CCAP q_cap 0 {cap_f:g}",
-        ".control",
-        "op",
-        *bench_lines(r"^(let|set) vlow = ", 2),
-        *bench_lines(r"^tran ", 1),
-        *measure,
-        "print cap_pin_ff",
-        ".endc",
-        ".end",
-    ]
+    return benchtools.capacitor_deck(BENCH, measure, cap_f, "lowvdd", lowvdd, "VREFL", "vlow")
 
 
 @pytest.mark.parametrize("corner", NAMES)

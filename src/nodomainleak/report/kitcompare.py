@@ -136,9 +136,10 @@ def rows_text():
 
 # -- reading the run -----------------------------------------------------------
 
-def read(values_path, corners, rows=ROWS):
-    """{(figure, corner): value} for every row at every corner."""
-    return {(rows[row], corner): v for (row, corner), v in spec_values.read(values_path, corners, rows).items()}
+def read(values_path, corners, rows=ROWS, netlist=spec_values.EXTRACTED):
+    """{(figure, corner): value} for every row at every corner, all of `netlist`."""
+    return {(rows[row], corner): v
+            for (row, corner), v in spec_values.read(values_path, corners, rows, netlist=netlist).items()}
 
 
 def same_run(report, vals, corners, rows=ROWS):
@@ -193,9 +194,9 @@ def meets(r, target):
 Judged = collections.namedtuple("Judged", "words unit ours kit ratio kind target met")
 
 
-def judge(words, unit, ours, kit, kind):
+def judge(words, unit, ours, kit, kind, targets=TARGETS):
     """One figure beside the kit's, against the target of its kind (met is None: no target)."""
-    target = TARGETS[kind]
+    target = targets[kind]
     r = ratio(ours, kit)
     return Judged(words, unit, ours, kit, r, kind, target, None if target is None else meets(r, target))
 
@@ -235,7 +236,7 @@ def all_judged(values, cell_areas, corners):
 
 # -- the report ----------------------------------------------------------------
 
-_FORMAT = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.3f}", "um2": "{:.3f}", "fF": "{:.3f}"}
+_FORMAT = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.3f}", "um2": "{:.3f}", "fF": "{:.3f}", "V": "{:.3f}"}
 
 
 def ratio_text(j):
@@ -265,10 +266,21 @@ def kit_name(cell):
     return area.KIT_CELL[cell].replace("sky130_fd_sc_hd__", "")
 
 
-def cell_table(cell, corner, judged):
-    return [f"### {cell} beside {kit_name(cell)}, {corner}", "",
+def cell_table(cell, corner, judged, kit_of=kit_name):
+    """kit_of: our cell -> the name of the kit cell it stands beside."""
+    return [f"### {cell} beside {kit_of(cell)}, {corner}", "",
             "| figure | unit | ours | kit's | ours/kit's | target | |", "|---|---|---|---|---|---|---|"] \
         + [_line(j) for j in judged]
+
+
+def corner_sections(judged, corners, cells, kit_of=kit_name):
+    """A section per corner with the table of each cell; kit_of as cell_table's."""
+    lines = []
+    for corner in corners:
+        lines += ["", f"## {corner}"]
+        for cell in cells:
+            lines += [""] + cell_table(cell, corner, judged[(corner, cell)], kit_of)
+    return lines
 
 
 def _worst_text(judged, kinds):
@@ -287,14 +299,14 @@ def summary(judged):
     return lines
 
 
-def misses(judged):
-    """Lines of every figure that misses its target."""
+def misses(judged, kit_of=kit_name):
+    """Lines of every figure that misses its target; kit_of as cell_table's."""
     f = _FORMAT
     out = []
     for (corner, cell), js in judged.items():
         for j in js:
             if j.met is False:
-                out.append(f"- {corner}, {cell} beside {kit_name(cell)}: {j.words}: "
+                out.append(f"- {corner}, {cell} beside {kit_of(cell)}: {j.words}: "
                            f"{f[j.unit].format(j.ours)} against {f[j.unit].format(j.kit)} {j.unit}, "
                            f"{ratio_text(j)}x (target ≤ {j.target:g}x)")
     return out
@@ -330,10 +342,7 @@ def render(values, cell_areas, rev, corners):
         "## Summary",
         "",
     ] + summary(judged)
-    for corner in corners:
-        lines += ["", f"## {corner}"]
-        for cell, _, _, _ in PAIRS:
-            lines += [""] + cell_table(cell, corner, judged[(corner, cell)])
+    lines += corner_sections(judged, corners, [cell for cell, _, _, _ in PAIRS])
     lines += ["", "## Misses", ""] + (misses(judged) or ["None."])
     return "\n".join(lines) + "\n"
 

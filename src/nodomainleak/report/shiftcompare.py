@@ -39,7 +39,6 @@ the run (values.same_run), is an error.
     python -m nodomainleak.report.shiftcompare [--run build/signoff/nodomainleak] [--out reports/shifter_comparison.md]
 """
 
-import csv
 import math
 import pathlib
 import sys
@@ -50,7 +49,7 @@ from ..tech import row as tech_row
 from . import area, cli, kitcompare, refpoint, run
 from . import values as spec_values
 from .cli import ReportError
-from .kitcompare import Judged, mean, meets, ratio, ratio_text, met_text, target_text, worst
+from .kitcompare import _worst_text, corner_sections, mean, ratio_text, value
 from .shifterbench import BENCH, DECK, KIT, KIT_CELL, MIDDLE_FF, OURS, ROWS, STATES, figures_of, kit_figure, kit_name
 
 CONFIG = "signoff/nodomainleak.toml"
@@ -76,13 +75,7 @@ HIGH_VPWR = "_1v95"
 # -- reading the run -----------------------------------------------------------
 
 def _records(values_path):
-    try:
-        with open(values_path, newline="") as f:
-            reader = csv.DictReader(f)
-            records = list(reader)
-            columns = reader.fieldnames or []
-    except FileNotFoundError:
-        raise ReportError(f"{values_path}: no spec values; run signoff first") from None
+    records, columns = spec_values.records(values_path)
     for column in ("row", "where", "value", "netlist"):
         if column not in columns:
             raise ReportError(f"{values_path}: no {column} column; run signoff again")
@@ -104,29 +97,9 @@ def netlist_of(values_path, rows):
 
 def read(values_path, corners, rows=ROWS, netlist=spec_values.EXTRACTED):
     """{(figure, corner): value} for every row of `rows` at every corner, all of
-    `netlist`: as values.read, which takes the extracted netlist's rows only."""
-    out = {}
-    for r in _records(values_path):
-        row, where = r["row"], r["where"]
-        if row not in rows:
-            continue
-        if r["netlist"] != netlist:
-            raise ReportError(f"{values_path}: {row} at {where} was simulated on the netlist "
-                              f"'{r['netlist']}', not {netlist}; run signoff again")
-        try:
-            v = float(r["value"])
-        except (TypeError, ValueError):
-            raise ReportError(f"{values_path}: {row} at {where}: '{r['value']}' is not a number") from None
-        if not math.isfinite(v) or v <= 0:
-            raise ReportError(f"{values_path}: {row} at {where}: {v} is not a positive figure")
-        if (rows[row], where) in out:
-            raise ReportError(f"{values_path}: {row} at {where} stands twice")
-        out[(rows[row], where)] = v
-    for row, figure in rows.items():
-        for corner in corners:
-            if (figure, corner) not in out:
-                raise ReportError(f"{values_path}: no value of {row} at {corner}")
-    return out
+    `netlist`: kitcompare.read, after the columns the bench's rows need."""
+    _records(values_path)
+    return kitcompare.read(values_path, corners, rows, netlist)
 
 
 def lowvdd_min_rows(config=CONFIG):
@@ -181,20 +154,11 @@ def areas(report, tables_dir="cells", report_path="report.json"):
     return out
 
 
-def value(values, figure, corner):
-    try:
-        return values[(figure, corner)]
-    except KeyError:
-        raise ReportError(f"no figure {figure} at {corner}") from None
-
-
 # -- judging -------------------------------------------------------------------
 
 def judge(words, unit, ours, kit, kind):
-    """One figure beside the kit's, against the target of its kind (met is None: no target)."""
-    target = TARGETS[kind]
-    r = ratio(ours, kit)
-    return Judged(words, unit, ours, kit, r, kind, target, None if target is None else meets(r, target))
+    """kitcompare.judge against this report's TARGETS."""
+    return kitcompare.judge(words, unit, ours, kit, kind, TARGETS)
 
 
 def judged_of(cell, prefix, corner, values, cell_areas):
@@ -222,18 +186,9 @@ def all_judged(values, cell_areas, corners):
 
 # -- the report ----------------------------------------------------------------
 
-_FORMAT = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.3f}", "um2": "{:.3f}", "fF": "{:.3f}", "V": "{:.3f}"}
-
-
-def _line(j):
-    f = _FORMAT[j.unit]
-    return (f"| {j.words} | {j.unit} | {f.format(j.ours)} | {f.format(j.kit)} | {ratio_text(j)} "
-            f"| {target_text(j)} | {met_text(j)} |")
-
-
-def _worst_text(judged, kinds):
-    w = worst(j for j in judged if j.kind in kinds)
-    return f"{w.words}: {ratio_text(w)} ({met_text(w)})"
+def _beside(cell):
+    """Each shifter stands beside the one kit shifter."""
+    return kit_name(KIT_CELL)
 
 
 def summary(judged):
@@ -245,19 +200,6 @@ def summary(judged):
                      f"| {_worst_text(js, ('leakage',))} | {_worst_text(js, ('delay',))} "
                      f"| {_worst_text(js, ('transition',))} |")
     return lines
-
-
-def misses(judged):
-    """Lines of every figure that misses its target."""
-    out = []
-    for (corner, cell), js in judged.items():
-        for j in js:
-            if j.met is False:
-                f = _FORMAT[j.unit]
-                out.append(f"- {corner}, {cell} beside {kit_name(KIT_CELL)}: {j.words}: "
-                           f"{f.format(j.ours)} against {f.format(j.kit)} {j.unit}, "
-                           f"{ratio_text(j)}x (target ≤ {j.target:g}x)")
-    return out
 
 
 def pending_rows(judged):
@@ -320,17 +262,12 @@ def render(values, netlist, cell_areas, lowest, lowest_netlist, rev, corners, so
         "## Summary",
         "",
     ] + summary(judged)
-    for corner in corners:
-        lines += ["", f"## {corner}"]
-        for cell, _ in OURS:
-            lines += ["", f"### {cell} beside {kit_name(KIT_CELL)}, {corner}", "",
-                      "| figure | unit | ours | kit's | ours/kit's | target | |", "|---|---|---|---|---|---|---|"]
-            lines += [_line(j) for j in judged[(corner, cell)]]
+    lines += corner_sections(judged, corners, [cell for cell, _ in OURS], _beside)
     lines += ["", "## Lowest LOWVDD that switches", "",
               f"The `{LOWVDD_MIN_BENCH}` bench's figures in the same run (netlist column",
               f"`{lowest_netlist}`), in V: at each corner's process and temperature, with",
               "VPWR at the corner's vdd and at 1.95 V.", ""] + lowvdd_table(lowest, corners)
-    lines += ["", "## Misses", ""] + (misses(judged) or ["None."])
+    lines += ["", "## Misses", ""] + (kitcompare.misses(judged, _beside) or ["None."])
     rows = pending_rows(judged)
     if rows:
         lines += ["", "Proposed signoff/pending rows:", ""] + rows

@@ -5,7 +5,8 @@ unit, netlist).  `read` takes the rows a report names at every corner it
 names and refuses a run folder that can't give them: no file, no netlist
 column, a row of any netlist but `layout` (the netlists of `signoff
 extract`), a value that is no positive finite number, a row given twice, or
-a row or corner missing.  `same_run` ties the file to the report.json of
+a row or corner missing; a report of another netlist's rows names it
+(`netlist`).  `same_run` ties the file to the report.json of
 its run: signoff does not hash values.csv, and `signoff sim` rewrites it
 alone, so each row's figure in report.json (spec.ROW) must be one of its
 values.
@@ -20,26 +21,32 @@ VALUES = "spec/values.csv"  # in the run folder
 EXTRACTED = "layout"  # signoff's netlist column for the netlists of `signoff extract`
 
 
-def read(values_path, corners, rows, kind="positive figure"):
-    """{(row, corner): value} for every row of `rows` at every corner."""
+def records(values_path):
+    """The lines of the values file as dicts, and its columns."""
     try:
         with open(values_path, newline="") as f:
             reader = csv.DictReader(f)
-            records = list(reader)
-            columns = reader.fieldnames or []
+            return list(reader), reader.fieldnames or []
     except FileNotFoundError:
         raise ReportError(f"{values_path}: no spec values; run signoff first") from None
+
+
+def read(values_path, corners, rows, kind="positive figure", netlist=EXTRACTED):
+    """{(row, corner): value} for every row of `rows` at every corner, each
+    of `netlist`."""
+    lines, columns = records(values_path)
     if "netlist" not in columns:
         raise ReportError(f"{values_path}: no netlist column, so the rows can't be told to be "
                           f"of the extracted netlists ({EXTRACTED}); run signoff again")
     out = {}
-    for r in records:
+    wanted = f"the extracted one ({EXTRACTED})" if netlist == EXTRACTED else netlist
+    for r in lines:
         row, where = r.get("row"), r.get("where")
         if row not in rows:
             continue
-        if r["netlist"] != EXTRACTED:
+        if r["netlist"] != netlist:
             raise ReportError(f"{values_path}: {row} at {where} was simulated on the netlist "
-                              f"'{r['netlist']}', not the extracted one ({EXTRACTED}); run signoff again")
+                              f"'{r['netlist']}', not {wanted}; run signoff again")
         try:
             v = float(r["value"])
         except (TypeError, ValueError):
