@@ -37,6 +37,9 @@ MCON = rule("mcon_size")
 # the lowest licon of a pull-down contact off the rail keeps its li1 li.3 clear of VGND's
 N_LICON_LOW = row.VGND_LI1[1] + LI_S + LI_E
 P_LICON_HIGH = row.VPWR_LI1[0] - LI_S - LI_E
+# a poly contact's licon from each row's diffusion
+POLYCON_SPACE = {"n": ("polylicon_space_diff", rule("polylicon_space_diff")),  # licon.14
+                 "p": ("polylicon_space_pdiff", rule("polylicon_space_pdiff"))}  # licon.9 + psdm.5a
 OUTPUT_SPAN = 0.7  # an output's li1 covers this share of the cell height at least, as the kit's
 
 
@@ -417,8 +420,7 @@ class RowCellGenerator:
         returns the licon."""
         licon = ((pad.x, pad.y), (pad.x + LICON, pad.y + LICON))
         for side, r in diffs:
-            key = "polylicon_space_diff" if side == "n" else "polylicon_space_pdiff"  # licon.14, licon.9 + psdm.5a
-            space = rule(key)
+            key, space = POLYCON_SPACE[side]
             if _gap(licon, r) < space:
                 self._fail(f"{net}'s poly contact at {licon[0]} is {_gap(licon, r):.0f} nm from the "
                            f"{side} diffusion {r}, under {RULES[key].name}'s {space}")
