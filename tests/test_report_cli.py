@@ -3,7 +3,9 @@ commit stamp, and a bad input that exits 1 and writes nothing.
 
 Fixtures: tests/fixtures/signoff_report.json is build/signoff/nodomainleak/
 report.json of a signoff run, trimmed to its version, name, verdict, area
-figures, lvs check (without items) and inputs; refpoint_values.csv is the
+figures, lvs check (without items) and inputs, with the two shifters' area
+figures and schematic inputs added from the run at commit 41bbe31 (the
+first with them drawn); refpoint_values.csv is the
 spec/values.csv of a signoff run.  Each test writes the files that the
 inputs list into tmp_path with made-up contents and hashes them there; no
 test reads the real build.  Git tests run in a repository made in tmp_path.

@@ -11,16 +11,12 @@ import math
 
 from . import kitlib
 
-# architecture section 9: each cell beside the kit's nearest cell
+# architecture section 9: each cell beside the kit's nearest cell; the
+# shifters beside the kit's one low-to-high shifter of one output (double
+# height, no enable)
 NEAREST_KIT_CELL = {
     "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
-}
-# The shifters' grids follow the kit's one low-to-high shifter of one output
-# (double height, no enable; architecture section 9).  They stand apart from
-# NEAREST_KIT_CELL, which the area report and the kit comparison also read,
-# until those have the shifters' drawn figures.
-SHIFTER_KIT_CELL = {
     "ndl__lsbuflh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
     "ndl__lsbuflhen_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
 }
@@ -44,9 +40,9 @@ def five(index):
 def grid(cell, corner):
     """(slews in ns, loads in pF) of cell at corner, from the index of the
     kit cell's A -> X cell_rise table (the library's ns and pF)."""
-    kit_cell = NEAREST_KIT_CELL.get(cell) or SHIFTER_KIT_CELL.get(cell)
+    kit_cell = NEAREST_KIT_CELL.get(cell)
     if kit_cell is None:
-        raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL or SHIFTER_KIT_CELL")
+        raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL")
     try:
         slews, loads, _ = kitlib.table(kitlib.path(corner), kit_cell, "A", "X", "cell_rise")
     except kitlib.LibertyError as e:
