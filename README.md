@@ -14,8 +14,8 @@ grids of its own, writes its views from one size table per cell
 
 | cell | function | sites | area um2 | kit's nearest (area um2) | state |
 |---|---|---|---|---|---|
-| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 8edf306) |
-| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 8edf306) |
+| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 05ab9b6) |
+| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 05ab9b6) |
 | `ndl__lsbuflh_1` | X = A, A on LOWVDD | 18 | 22.522 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034, double height, no enable) | single height with the LOWVDD island; DRC/LVS clean, abutment by the project's own array (signoff's flips it against its LEF: `tool:` rows); Liberty (level shifter) and Verilog at both corners; output transition within 1.02x of the kit's shifter at three loads (drive met), X-rise delay 1.19x to 1.79x (a listed miss); lowest switching LOWVDD 0.806 V at tt (reports/shifter_comparison.md names the run) |
 | `ndl__lsbuflhen_1` | X = A & EN, A on LOWVDD, EN on VPWR | 23 | 28.778 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034) | drawn, checked and characterised as `ndl__lsbuflh_1`, and an isolation cell: EN = 0 forces the core and holds X at 0 whatever A and LOWVDD do (`shifter_iso_hold`, `powerseq` rows); output transition within 1.03x of the kit's shifter, X-rise delay 1.37x to 2.22x and leakage at tt (1.61x the mean) listed misses |
 
