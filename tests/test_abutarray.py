@@ -6,17 +6,14 @@ edge y = 0.105 passes, one at y = 0.100 (0.335 from a flipped kit cell's n+,
 under difftap.9's 0.34) fails.
 """
 
-import pathlib
-import shutil
 
 import gdstk
 import pytest
 
-from nodomainleak import build
+import celltools
 from nodomainleak.layout import abutarray as ab
 from nodomainleak.tech import row
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHIFTERS = ["ndl__lsbuflh_1", "ndl__lsbuflhen_1"]
 
 LYRDB = """<?xml version="1.0" encoding="utf-8"?>
@@ -128,10 +125,7 @@ def _fake_shifter(path, name, island_bottom_nm):
 def gds_dir(tmp_path_factory):
     """This library's cells drawn afresh, and two made-up shifters."""
     root = tmp_path_factory.mktemp("cells")
-    (root / "cells").mkdir()
-    for name in ab.CLAMPS + SHIFTERS:
-        shutil.copy(ROOT / "cells" / f"{name}.toml", root / "cells")
-        build.build(name, root=root)
+    celltools.draw(root, ab.CLAMPS + SHIFTERS)
     d = root / "build" / "gds"
     _fake_shifter(d, "island_at_0p105", 105)
     _fake_shifter(d, "island_at_0p100", 100)

@@ -29,6 +29,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import celltools
 from nodomainleak import build, sizetable
 from nodomainleak.layout import lef
 from nodomainleak.layout.export_gds import flatten
@@ -111,12 +112,7 @@ def diff_area_from_gds(path, net):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("lef")
-    (root / "cells").mkdir()
-    drawn = {}
-    for name in CELLS:
-        shutil.copy(ROOT / "cells" / f"{name}.toml", root / "cells")
-        drawn[name] = build.build(name, root=root)
-    return root, drawn
+    return root, celltools.draw(root, CELLS)
 
 
 @pytest.fixture(scope="module")

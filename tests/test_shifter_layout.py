@@ -11,13 +11,13 @@ the island, LOWVDD's pin the met2 pin shape under the LOWVDD label.
 
 import dataclasses
 import math
-import shutil
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from nodomainleak import build, sizetable, topologies
+import celltools
+from nodomainleak import sizetable, topologies
 from nodomainleak.layout import island, rowcell, shifter
 
 ROOT = Path(__file__).parents[1]
@@ -159,11 +159,9 @@ def merged(cell, layer):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     root = tmp_path_factory.mktemp("shifters")
-    (root / "cells").mkdir()
+    celltools.draw(root, DRAWN)
     out = {}
     for name in DRAWN:
-        shutil.copy(ROOT / "cells" / f"{name}.toml", root / "cells")
-        build.build(name, root=root)
         (cell,) = gdstk.read_gds(str(root / "build" / "gds" / f"{name}.gds")).cells
         out[name] = (cell, sizetable.load(root / "cells" / f"{name}.toml"))
     return out
