@@ -18,7 +18,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells views extract char lib verilog abutarray signoff reports test unit clean
+.PHONY: all venv cells views extract char lib verilog abutarray block signoff reports test unit clean
 
 all: signoff
 
@@ -68,13 +68,30 @@ SHIFTERS := $(filter ndl__lsbuf%,$(CELLS))
 abutarray: $(foreach c,$(CELLS),build/gds/$(c).gds)
 	$(PY) -m nodomainleak.layout.abutarray $(SHIFTERS)
 
+# the routed proof block crossing16 (architecture section 10): ORFS on
+# sky130hd with the views just built, in a run folder of its own; the
+# files signoff's [routed] and block/sta.tcl read are copied beside it.
+# The sub-make gets no jobserver: the flow's steps run one after another.
+BLOCK_RESULTS := build/block/orfs/results/sky130hd/crossing16/base
+BLOCK_FILES := $(addprefix build/block/6_final.,odb gds v spef sdc)
+NPROC := $(shell nproc)
+$(BLOCK_FILES) &: $(wildcard block/*) $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef) $(LIBS)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make block: no OpenROAD-flow-scripts at FLOW_HOME='$(FLOW_HOME)'"; exit 1; }
+	rm -rf build/block && mkdir -p build/block/orfs
+	cd build/block/orfs && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/orfs NUM_CORES=$(NPROC) \
+	    > ../flow.log 2>&1 || { tail -n 40 ../flow.log; echo "make block: the flow failed; build/block/flow.log"; exit 1; }
+	for f in $(notdir $(BLOCK_FILES)); do cp $(BLOCK_RESULTS)/$$f build/block/$$f; done
+
+block: $(BLOCK_FILES)
+
 # committed copies of the built views (design review R5)
 views: cells lib verilog
 	$(PY) -m nodomainleak.views.refresh --corners $(CORNERS) -- $(CELLS)
 
 # only a last line SIGNOFF PASS is signed off; OPEN (every failure on
 # signoff/pending) lets the build go on, anything else stops it
-signoff: cells lib verilog
+signoff: cells lib verilog block
 	signoff run $(CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) '
 

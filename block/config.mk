@@ -15,6 +15,13 @@ export ADDITIONAL_LEFS = $(foreach c,$(NDL_CELLS),$(PROJECT_DIR)/build/lef/$(c).
 export ADDITIONAL_GDS = $(foreach c,$(NDL_CELLS),$(PROJECT_DIR)/build/gds/$(c).gds)
 export ADDITIONAL_LIBS = $(PROJECT_DIR)/build/lib/nodomainleak__tt_025C_1v80.lib
 
+# timed, and repaired for hold, at both locked corners: the kit's Liberty
+# and ours at tt_025C_1v80 and ss_100C_1v60 (synthesis reads LIB_FILES)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = tt ss
+export TT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib $(PROJECT_DIR)/build/lib/nodomainleak__tt_025C_1v80.lib
+export SS_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib $(PROJECT_DIR)/build/lib/nodomainleak__ss_100C_1v60.lib
+
 # never chosen by synthesis or the resizer: each instance is the Verilog's
 # (design review R16); the instances are also dont_touch (block/floorplan.tcl)
 export DONT_USE_CELLS += $(NDL_CELLS)
