@@ -18,7 +18,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells views extract char lib verilog abutarray signoff reports test unit clean
+.PHONY: all venv cells views extract char lib verilog abutarray signoff reports block-timing test unit clean
 
 all: signoff
 
@@ -83,6 +83,29 @@ reports: signoff
 	$(PY) -m nodomainleak.report.refpoint --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.kitcompare --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.shiftcompare --run build/signoff/nodomainleak
+
+# crossing16's static timing at every locked corner, the hand sum of its
+# paths and its picture, from ORFS's results in BLOCK_RUN (`make block`
+# puts 6_final.{odb,gds,v,spef,sdc} there); BLOCK_LIB_DIR=lib times the
+# committed Liberty instead of build/lib.  The report writer lists what the
+# block fails and then exits 1, after writing reports/block_timing.md.
+BLOCK_RUN ?= build/block
+BLOCK_LIB_DIR ?= build/lib
+BLOCK_STA := build/block/sta
+BLOCK_LIBS := $(foreach k,$(CORNERS),$(BLOCK_LIB_DIR)/nodomainleak__$(k).lib)
+KIT_LIBS := $(foreach k,$(CORNERS),$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(k).lib)
+block-timing: $(BLOCK_LIBS) $(VENV)/.installed
+	mkdir -p $(BLOCK_STA)
+	klayout -zz -r block/picture.py -rd gds=$(BLOCK_RUN)/6_final.gds -rd png=build/block/crossing16.png
+	cp build/block/crossing16.png reports/block_crossing16.png
+	sha256sum $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef block/crossing16.sdc $(BLOCK_LIBS) $(KIT_LIBS) \
+	  > $(BLOCK_STA)/inputs.sha256
+	for k in $(CORNERS); do \
+	  NDL_CORNER=$$k NDL_BLOCK_RUN=$(BLOCK_RUN) NDL_STA_OUT=$(BLOCK_STA) NDL_LIB_DIR=$(BLOCK_LIB_DIR) \
+	    sta -no_init -no_splash -exit block/sta.tcl > $(BLOCK_STA)/$$k.log 2>&1 \
+	    || { cat $(BLOCK_STA)/$$k.log; exit 1; }; \
+	done
+	$(PY) -m nodomainleak.report.blocktiming --sta $(BLOCK_STA)
 
 unit: $(VENV)/.installed
 	$(PY) -m pytest -q

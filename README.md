@@ -43,6 +43,7 @@ is listed in `signoff/pending`.
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
     make abutarray  # the shifters in every placement their LEF allows, through the kit's KLayout and Magic decks
     make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder
+    make block-timing  # the routed crossing16 in OpenSTA at both corners, a hand sum of its paths and its picture: reports/block_timing.md from ORFS's results in build/block/
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
 gdstk, numpy, liberty-parser, and PyYAML and matplotlib, which laygo2
