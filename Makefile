@@ -18,7 +18,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells views extract char lib verilog abutarray signoff reports test unit clean
+.PHONY: all venv cells pinaccess views extract char lib verilog abutarray signoff reports test unit clean
 
 all: signoff
 
@@ -35,6 +35,11 @@ build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.toml $(VENV)/.insta
 	$(PY) -m nodomainleak.build $*
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice)
+
+# every signal pin of each built LEF has room for an mcon whose met1 pad
+# keeps m1.2 from the cell's other met1: what a router needs to reach it
+pinaccess: cells
+	$(PY) -m nodomainleak.layout.pinaccess $(foreach c,$(CELLS),build/lef/$(c).lef)
 
 # the netlist signoff's arcs check simulates, and the one characterised
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice

@@ -20,8 +20,8 @@ module ndl__lsbuflhen_1 (
 );
     assign X = A & EN;
     specify
-        (A => X) = (0.5756486, 0.5452466);
-        (EN => X) = (0.5567749, 0.2795737);
+        (A => X) = (0.5558312, 0.5333592);
+        (EN => X) = (0.5391976, 0.2707466);
     endspecify
 endmodule
 `default_nettype wire

@@ -371,17 +371,22 @@ DCVS_LS = Topology(
 # well 0.02 further right; MN_E under MN_1 (VGND shared with MN_I, m 0.5
 # long so that EN's and A's poly contacts keep poly.2 between them); the
 # pull-ups VPWR | MP_1S | s1 | MP_1 | n1, then n2 | MP_2 | s2 | MP_2S |
-# VPWR | MP_X | X over n2 | MN_2 | VGND | MN_X | X.  Right of X the EN
-# block: ENB | MP_EN | VPWR | MP_EP | n1 over ENB | MN_EN | VGND | MN_F |
-# n2 (MP_EP's gate reaches EN's contact through a poly bar above MN_F's),
-# then the buffer: NB | MP_B | VPWR over NB | MN_B | VGND.  MP_EP fits
-# over MN_F's strip; the buffer adds 0.94 (0.67 and a difftap.3 break) to
-# the 9.19 the form before it used: 10.13, over 22 sites' 9.985 room (the
-# cell's width less half difftap.3 at the right edge).  A reaches MN_I and MP_I in poly and MN_1/MP_1S in li1
-# under AB's; AB, n1 (to MP_EP), n2 (to MN_F and MN_B/MP_B), NB (from the
-# buffer to MN_X/MP_X) and EN (to MN_E) cross the cell on met1; EN's pin
-# on met1 tracks x 4.25 (y 1.19, 1.87) and x 8.67 (y 1.87; 1.53 lies
-# under NB's met1).
+# VPWR over n2 | MN_2 | VGND.  Then the EN block: ENB | MP_EN | VPWR |
+# MP_EP | n1 over ENB | MN_EN | VGND | MN_F | n2, a difftap.3 break right
+# of the core (MP_EP's gate reaches EN's contact through a poly bar above
+# MN_F's).  At the right end the buffer and the output stage as dcvs_ls
+# draws them, 5 sites (2.3) further right: NB | MP_B | VPWR | MP_X | X over
+# NB | MN_B | VGND | MN_X | X, NB in li1 alone, so that no met1 crosses
+# X's li1 and a router drops an mcon anywhere on it.  n2 reaches MN_B/MP_B
+# as in dcvs_ls, through a poly bar under NB's li1 from a contact left of
+# NB's column: here in the gap after the EN block, licon.14 from both
+# strips' n diffusion, its li1 rising from MN_F's drain li.3 right of n1's
+# column.  A reaches MN_I and MP_I in poly and MN_1/MP_1S in li1 under
+# AB's; AB, n1 (to MP_EP), n2 (to MN_F) and EN (to MN_E) cross the cell on
+# met1, all ending left of the buffer; EN's pin on met1 tracks x 4.25 (y
+# 1.19, 1.87 on EN's own met1) and x 7.99 (y 1.53) in the EN block.  The
+# parts fill 10.525 of the 23 sites' 10.58 (docs: Row template, LOWVDD
+# island, ndl__lsbuflhen_1).
 DCVS_LS_EN_PLAN = ShifterPlan(
     island=((1460, 140), (3010, 1250)),
     tap=((1640, 320), (1890, 1070)),
@@ -391,25 +396,26 @@ DCVS_LS_EN_PLAN = ShifterPlan(
         Strip("n", 235, 3355, 5150, [("MN_I", 3615), ("MN_E", 4090), ("MN_1", 4740)],
               [Col("AB", 3395, 1), Col("VGND", 3845, 1), Node("m"), Col("n1", 4940, 1)], steps=[3840],
               rail="VGND"),
-        Strip("n", 235, 6280, 7690, [("MN_2", 6670), ("MN_X", 7280)],
-              [Col("n2", 6320, 1), Col("VGND", 6870, 1), Col("X", 7480, 2)], rail="VGND"),
-        Strip("n", 235, 7960, 9190, [("MN_EN", 8220), ("MN_F", 8780)],
-              [Col("ENB", 8000, 1), Col("VGND", 8420, 1), Col("n2", 8980, 1)], rail="VGND"),
-        Strip("n", 235, 9460, 10130, [("MN_B", 9720)], [Col("NB", 9500, 1), Col("VGND", 9920, 1)], rail="VGND"),
+        Strip("n", 235, 6280, 7080, [("MN_2", 6670)], [Col("n2", 6320, 1), Col("VGND", 6870, 1)], rail="VGND"),
+        Strip("n", 235, 7350, 8580, [("MN_EN", 7610), ("MN_F", 8170)],
+              [Col("ENB", 7390, 1), Col("VGND", 7810, 1), Col("n2", 8370, 1)], rail="VGND"),
+        Strip("n", 235, 9030, 10390, [("MN_B", 9290), ("MN_X", 9770)],
+              [Col("NB", 9070, 1), Col("VGND", 9515, 1), Col("X", 10180, 2)], rail="VGND"),
         Strip("p", 2485, 4480, 5510, [("MP_1S", 4740), ("MP_1", 5100)],
               [Col("VPWR", 4520, 1), Node("s1"), Col("n1", 5300, 1)], bottom=False, rail="VPWR"),
-        Strip("p", 2485, 5930, 7690, [("MP_2", 6190), ("MP_2S", 6670), ("MP_X", 7280)],
-              [Col("n2", 5970, 1), Node("s2"), Col("VPWR", 6870, 1), Col("X", 7480, 2)], steps=[7030],
-              bottom=False, rail="VPWR"),
-        Strip("p", 2485, 7960, 9180, [("MP_EN", 8220), ("MP_EP", 8640)],
-              [Col("ENB", 8000, 1), Col("VPWR", 8420, 1), Col("n1", 8970, 1)], bottom=False, rail="VPWR"),
-        Strip("p", 2485, 9460, 10130, [("MP_B", 9720)], [Col("NB", 9500, 1), Col("VPWR", 9920, 1)],
+        Strip("p", 2485, 5930, 7080, [("MP_2", 6190), ("MP_2S", 6670)],
+              [Col("n2", 5970, 1), Node("s2"), Col("VPWR", 6870, 1)], bottom=False, rail="VPWR"),
+        Strip("p", 2485, 7350, 8570, [("MP_EN", 7610), ("MP_EP", 8030)],
+              [Col("ENB", 7390, 1), Col("VPWR", 7810, 1), Col("n1", 8360, 1)], bottom=False, rail="VPWR"),
+        # the step poly.4 past MP_B and poly.7 before MP_X at once
+        Strip("p", 2485, 9030, 10390, [("MP_B", 9290), ("MP_X", 9770)],
+              [Col("NB", 9070, 1), Col("VPWR", 9515, 1), Col("X", 10180, 2)], steps=[9515],
               bottom=False, rail="VPWR"),
     ],
     pads=[Contact("A", 3185, 1105), Contact("A", 4570, 1095), Contact("EN", 4080, 1095),
           Contact("n1", 5640, 1075, "x"), Contact("n2", 5730, 1555, "x"), Contact("AB", 6660, 1075),
-          Contact("NB", 7140, 1075), Contact("EN", 8340, 1585), Contact("ENB", 8630, 845),
-          Contact("n2", 9840, 1075)],
+          Contact("EN", 7730, 1585), Contact("ENB", 8020, 845), Contact("n2", 8700, 1000),
+          Contact("NB", 9700, 1075)],
     poly=[("A", ((4740, 105), (4890, 2615))),  # MN_1 and MP_1S
           ("A", ((2420, 1145), (3765, 1295))),  # MP_I to MN_I, poly.4 above the island's diffusion
           ("A", ((3615, 105), (3765, 1295))),
@@ -419,12 +425,15 @@ DCVS_LS_EN_PLAN = ShifterPlan(
           ("n1", ((6190, 1025), (6340, 2615))),
           ("n1", ((5870, 1025), (6340, 1175))),
           ("AB", ((6670, 105), (6820, 2615))),
-          ("NB", ((7280, 105), (7430, 2615))),  # MN_X and MP_X
-          ("EN", ((8220, 105), (8370, 2615))),  # MN_EN and MP_EN
-          ("EN", ((8640, 1555), (8790, 2615))),  # MP_EP down to its bar, poly.2 over MN_F's contact
-          ("EN", ((8500, 1555), (8790, 1835))),
-          ("ENB", ((8780, 105), (8930, 1000))),  # MN_F up to its contact
-          ("n2", ((9720, 105), (9870, 2615)))],  # MN_B and MP_B
+          ("EN", ((7610, 105), (7760, 2615))),  # MN_EN and MP_EN
+          ("EN", ((8030, 1555), (8180, 2615))),  # MP_EP down to its bar, poly.2 over MN_F's contact
+          ("EN", ((7890, 1555), (8180, 1835))),
+          ("ENB", ((8170, 105), (8320, 1000))),  # MN_F up to its contact
+          ("n2", ((9290, 105), (9440, 2615))),  # MN_B and MP_B
+          # the bar from n2's contact under NB's li1, poly.4 above MN_B's diffusion
+          # and poly.2 left of NB's contact
+          ("n2", ((8650, 1000), (9440, 1150))),
+          ("NB", ((9770, 105), (9920, 2615)))],  # MN_X and MP_X
     li=[("LOWVDD", ((1600, 380), (2370, 950))),
         ("AB", ((2620, 300), (2790, 1615))),
         ("AB", ((2620, 300), (3565, 585))),  # under A's pin to MN_I
@@ -442,25 +451,24 @@ DCVS_LS_EN_PLAN = ShifterPlan(
         ("n2", ((5970, 1555), (6140, 2465))),
         ("n2", ((6320, 255), (6490, 1725))),
         ("AB", ((6660, 995), (6830, 1645))),
-        ("NB", ((7140, 995), (7310, 1615))),
-        ("X", ((7480, 255), (7650, 2465))),
-        ("ENB", ((8000, 255), (8170, 2465))),
-        ("ENB", ((8000, 845), (8800, 1015))),
-        ("ENB", ((8630, 765), (8800, 1095))),  # li.5 round MN_F's contact
-        ("EN", ((8340, 1445), (8760, 1985))),
-        ("n1", ((8970, 1075), (9140, 2465))),
-        ("NB", ((9500, 255), (9670, 2465))),
-        ("n2", ((9840, 995), (10010, 1325)))],
-    met1=[("n1", ((5580, 1045), (9200, 1275))),
+        ("ENB", ((7390, 255), (7560, 2465))),
+        ("ENB", ((7390, 845), (8190, 1015))),
+        ("ENB", ((8020, 765), (8190, 1095))),  # li.5 round MN_F's contact
+        ("EN", ((7730, 1445), (8150, 1985))),
+        ("n1", ((8360, 1075), (8530, 2465))),
+        ("n2", ((8370, 415), (8870, 585))),  # MN_F's drain to the rise, li.3 under ENB's
+        ("n2", ((8700, 415), (8870, 1250))),  # up to MN_B's contact, li.3 right of n1's
+        ("NB", ((9070, 255), (9240, 2465))),
+        ("NB", ((9070, 1075), (9870, 1245))),
+        ("NB", ((9700, 995), (9870, 1325))),
+        ("X", ((10180, 255), (10350, 2465)))],
+    met1=[("n1", ((5580, 1045), (8590, 1275))),
           ("AB", ((3660, 1415), (6890, 1645))),
-          ("NB", ((7080, 1415), (9730, 1645))),
-          ("n2", ((6260, 555), (10070, 785))),
-          ("n2", ((9780, 555), (10070, 1275))),
-          ("EN", ((4020, 1785), (8570, 2015)))],
-    mcons=[("n1", (5725, 1160)), ("n1", (9055, 1160)), ("AB", (3805, 1530)), ("AB", (6745, 1530)),
-           ("NB", (7225, 1530)), ("NB", (9585, 1530)),
-           ("n2", (6405, 670)), ("n2", (9065, 500)), ("n2", (9925, 1160)),
-           ("EN", (4165, 1900)), ("EN", (8425, 1900))],
+          ("n2", ((6260, 555), (8930, 785))),
+          ("EN", ((4020, 1785), (7960, 2015)))],
+    mcons=[("n1", (5725, 1160)), ("n1", (8445, 1160)), ("AB", (3805, 1530)), ("AB", (6745, 1530)),
+           ("n2", (6405, 670)), ("n2", (8785, 670)),
+           ("EN", (4165, 1900)), ("EN", (7815, 1900))],
     lowvdd_x=2070,
     lowvdd_mcon_y=510,
     lowvdd_via_y=850,

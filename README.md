@@ -40,6 +40,7 @@ is listed in `signoff/pending`.
     make char     # characterises every cell at every locked corner (build/char/CORNER/CELL.json)
     make lib      # Liberty from those measurements alone (build/lib/), in seconds, read back and held to them
     make verilog  # Verilog models with specify delays from the tt Liberty (build/verilog/)
+    make pinaccess  # each signal pin of each built LEF has room for an mcon and its met1 pad clear of other met1
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
     make abutarray  # the shifters in every placement their LEF allows, through the kit's KLayout and Magic decks
     make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder
@@ -119,7 +120,7 @@ Definitions and "What signoff's arcs check judged".
 ## Layout
 
     src/nodomainleak/tech/     layers, the rules the generators use with their names, row template, laygo2 templates and grids
-    src/nodomainleak/layout/   row-cell generator, shifter generator with the LOWVDD island, gdstk exporter, LEF writer, the shifters' abutment array
+    src/nodomainleak/layout/   row-cell generator, shifter generator with the LOWVDD island, gdstk exporter, LEF writer, pin access on the LEF, the shifters' abutment array
     src/nodomainleak/logic.py  cell functions: expressions, truth tables, their Verilog and Liberty spellings
     src/nodomainleak/libertyfile.py  every Liberty read, with liberty-parser (the kit's: only the cells needed)
     src/nodomainleak/views/    schematic, Verilog and Liberty writers, committed-view refresh

@@ -100,3 +100,17 @@ without a patch are garbled inputs that the test itself writes.
 | 11 | the summary's worst pin column names the worst delay or transition | `kit_summary_pin_column_timing.patch` | `tests/test_kit_comparison.py::test_worst_pin_in_the_summary` (the worse of A and SLEEP, in either order) |
 | 12 | (new guard) a module of char/ imports views/ again: the circle char/arcs, views/verilog, views/liberty is back | `char_imports_views.patch` | `tests/test_imports.py::test_char_imports_nothing_from_views` (the import graph from the sources' import statements; `test_no_import_cycle` and a made-up cycle found in either order) |
 | 13 | (new guard) `make lib`'s read-back compares the indexes but not the values | `lib_read_back_values_unchecked.patch` | `tests/test_liberty.py::test_read_back_finds_a_changed_table_value` (one value of a written library changed in its seventh digit) |
+
+## The pin access check
+
+The routed block stopped in global routing on the enable shifter's X
+(DRT-0073: X's li1 lay under four met1 wires of the cell).
+`nodomainleak.layout.pinaccess` (`make pinaccess`) reads each built LEF
+and asks of every signal pin an mcon on its li1 whose met1 pad keeps
+m1.2 from all other met1 (Row template, section Floorplans).
+
+| # | break | patch (tests/faults/) | test that fails |
+|---|---|---|---|
+| 1 | OBS met1 left out of the obstacles | `pinaccess_obs_ignored.patch` | `tests/test_pinaccess.py::test_the_crossed_enable_shifter_fails_on_x_alone` (the enable shifter's LEF before the move, kept as a fixture) |
+| 2 | a pad 0.135 from a met1 wall, or 0.095 by 0.095 off a corner; li1 0.165 wide | none: hand-written macros | `tests/test_pinaccess.py::test_a_pad_0p135_from_one_met1_fails` (each side), `test_spacing_is_taken_corner_to_corner`, `test_li1_0p17_wide_holds_an_mcon_and_0p165_does_not`; 0.140, 0.100 by 0.100 and 0.170 pass |
+| 3 | a missing LEF; an empty or non-LEF file, a RECT of three numbers, a letter in a number, an empty RECT, a RECT before any LAYER, a PIN left open, a truncated file, no signal pin, a signal pin without li1 | none: written by the test | `tests/test_pinaccess.py::test_a_missing_lef_fails_naming_it`, `test_a_garbled_lef_fails_naming_it` (10 cases) |

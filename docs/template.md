@@ -219,21 +219,25 @@ from the island), its nearest n+ diffusion at x 3.355 (0.345 from the
 island, diff/tap.9). It takes 23 sites (10.580): MN_E stands under MN_1
 with m 0.500 long, so that EN's and A's poly contacts keep poly.2 apart;
 the core's pull-ups stand VPWR | MP_1S | s1 | MP_1 | n1 and n2 | MP_2 | s2
-| MP_2S | VPWR | MP_X | X; right of X the EN block (ENB | MP_EN | VPWR |
+| MP_2S | VPWR over n2 | MN_2 | VGND; then the EN block (ENB | MP_EN | VPWR |
 MP_EP | n1 over ENB | MN_EN | VGND | MN_F | n2; MP_EP's gate reaches EN's
-contact through a poly bar above MN_F's), then the buffer (NB | MP_B |
-VPWR over NB | MN_B | VGND). EN reaches MN_E, n1 MP_EP, n2 MN_F and
-MN_B/MP_B, and NB MN_X/MP_X on met1.
+contact through a poly bar above MN_F's), n2's contact for the buffer, and
+at the right end the buffer and the output stage as ndl__lsbuflh_1 draws
+them (NB | MP_B | VPWR | MP_X | X over NB | MN_B | VGND | MN_X | X). EN
+reaches MN_E, n1 MP_EP and n2 MN_F on met1; NB is li1 alone, and no met1
+but the rails stands right of x 8.930, so X's li1 is free for a router's
+mcon (section Floorplans, the shifters' right part).
 
 | form | parts | least width | sites |
 |---|---|---|---|
-| at one side (drawn) | 1.460 + 1.550 + 1.290 + 0.180 + 1.030 (VPWR, MP_1S, s1, MP_1, n1) + 0.420 (break) + 1.760 (n2 .. X) + 0.270 + 1.230 (the EN block's pull-down strip; its pull-up strip 1.220, n1's contact 0.180 past MP_EP to keep li.3 from EN's pin) + 0.270 + 0.670 (the buffer) + 0.135 | 10.265 | 23 (10.580) |
+| at one side (drawn) | 1.460 + 1.550 + 1.290 + 0.180 + 1.030 (VPWR, MP_1S, s1, MP_1, n1) + 0.420 (break) + 1.150 (n2, MP_2, s2, MP_2S, VPWR) + 0.270 (break) + 1.230 (the EN block's pull-down strip; its pull-up strip 1.220, n1's contact 0.180 past MP_EP to keep li.3 from EN's pin) + 0.450 (the gap for n2's contact: licon.14 to both strips' n diffusion; li.3 on both sides of its li1 would allow 0.420) + 1.360 (the buffer and the output stage, as ndl__lsbuflh_1's) + 0.135 | 10.525 (10.495 with the gap at 0.420) | 23 (10.580) |
+| at one side, before the output stage moved (commit cabc13c) | 1.460 + 1.550 + 1.290 + 0.180 + 1.030 + 0.420 + 1.760 (n2 .. X: MP_X and MN_X in the core's second strips) + 0.270 + 1.230 (the EN block) + 0.270 + 0.670 (the buffer) + 0.135; X's li1 under four met1 wires (n2, n1, NB, EN), so no mcon and met1 pad fit on it (the routed block: DRT-0073) | 10.265 | 23 (10.580) |
 | centred | not worked out with the buffer and MP_EP | | |
 
-A 22-site form (10.120) needs 0.145 less: the two breaks and the EN
-block's contacts are at their rules, and on paper the output stage
-could stand 0.060 further left (its contact's poly then 0.210 from AB's
-gate); the rest was not found, and no 22-site form was drawn. It stays open (a pending row), as does a centred form.
+A 22-site form (10.120) needs 0.375 less than the drawn form's parts at
+their rules; where it would come from was not found (the earlier form,
+0.145 short, had X in the middle of the cell under met1). No 22-site form
+was drawn. It stays open (a pending row), as does a centred form.
 
 ## prBoundary 235/4
 
@@ -336,6 +340,7 @@ rule's value and 5 nm past it.
 | npc | 0.270 wide; 0.090 from any diffusion licon | npc.1, licon.4 |
 | each input pin | an mcon place on two met1 tracks (a track crossing where a 0.17 square lies on the pin's li1) | ours: a router reaches it from two tracks |
 | each output pin | one piece of li1 over 0.7 of the cell height | ours, as the kit's outputs |
+| each signal pin, in the built LEF (`nodomainleak.layout.pinaccess`, `make pinaccess`) | an mcon wholly on its li1 under a met1 pad 0.29 x 0.23 either way round (met1.4, m1.5, the kit's L1M1_PR), the pad 0.140 from every other met1 (rails, OBS, other pins), corner to corner | m1.2; ours: a router reaches the pin |
 | a shifter's devices (`nodomainleak.layout.shifter.device_problems`) | each topology device drawn once in the floorplan's strips, none other; its drain and source the columns on its two sides, its gate net the floorplan's poly and poly contacts that touch its gate poly | ours: the floorplan draws its topology |
 
 The two floorplans, both at the kit's sizes (output stage nfet W 0.65 and
@@ -361,6 +366,38 @@ inner node) + 0.475 (step) + 0.470 (edge) = 2.775 um, over the six sites'
 2.760. The NAND2's two gates jog, so that over the pull-down row they sit
 past the break and over the pull-up row at contacted pitch (the kit's cell
 does the same).
+
+### The shifters' right part: the output stage at the right end
+
+Both shifters end on the buffer and the output stage, X's li1 the last
+column, so that no met1 crosses it: the router's mcon and pad fit
+anywhere along it. The enable shifter had its output stage in the core's
+second strips, X at x 7.480 .. 7.650 under the met1 of n2, n1, NB and EN,
+and the routed block stopped on it (DRT-0073, no access point for X).
+Numbers from the floorplans `DCVS_LS_PLAN` and `DCVS_LS_EN_PLAN` (x from
+the cell's left edge), the enable shifter's right of x 5.930 (the island,
+MN_I, MN_E, MN_1, MP_1S and MP_1 as before):
+
+| | ndl__lsbuflh_1 (dcvs_ls) | ndl__lsbuflhen_1 (dcvs_ls_en) |
+|---|---|---|
+| sites | 18 (8.280) | 23 (10.580), as before |
+| gates, left edge over pull-down / pull-up | MN_B/MP_B (n2) 6.990; MN_X/MP_X (NB) 7.470 | MP_2 (n1) 6.190 (pull-up only); MN_2/MP_2S (AB) 6.670; MN_EN/MP_EN (EN) 7.610; MN_F (ENB) 8.170 / MP_EP (EN) 8.030; MN_B/MP_B (n2) 9.290; MN_X/MP_X (NB) 9.770 |
+| pull-down strips | NB, MN_B, VGND, MN_X, X: 6.730 .. 8.090 | n2, MN_2, VGND: 6.280 .. 7.080; ENB, MN_EN, VGND, MN_F, n2: 7.350 .. 8.580; NB, MN_B, VGND, MN_X, X: 9.030 .. 10.390 |
+| pull-up strips | NB, MP_B, VPWR, MP_X, X: 6.730 .. 8.090, step at 7.215 | n2, MP_2, s2, MP_2S, VPWR: 5.930 .. 7.080; ENB, MP_EN, VPWR, MP_EP, n1: 7.350 .. 8.570; NB, MP_B, VPWR, MP_X, X: 9.030 .. 10.390, step at 9.515 |
+| breaks | 0.270 before the buffer in the pull-up row (6.460 .. 6.730), 0.820 in the pull-down row | 0.270 (7.080 .. 7.350) and 0.450 (8.580 .. 9.030) on both rows |
+| poly contacts (licon lower left) | n2 6.250 1.045; NB 7.400 1.075 | AB 6.660 1.075; EN 7.730 1.585; ENB 8.020 0.845; n2 8.700 1.000; NB 9.700 1.075 |
+| n2 to MN_B/MP_B | poly bar y 1.045 .. 1.195 from its contact in n2's li1 column, under NB's li1, 0.210 from NB's contact poly | poly bar y 1.000 .. 1.150 from its contact in the gap, under NB's li1, 0.210 from NB's contact poly and 0.115 above MN_B's diffusion (poly.4); the contact's licon 0.197 from MN_B's diffusion and 0.365 from MN_F's (licon.14); its li1 rises from MN_F's drain at x 8.700 .. 8.870, 0.170 from n1's column (li.3) |
+| NB to MN_X/MP_X | li1 alone: its column x 6.770 .. 6.940, a bar y 1.075 .. 1.245 to its contact | the same, 2.300 (5 sites) to the right: column x 9.070 .. 9.240 |
+| met1 but the rails | none right of x 6.480 | right ends: EN 7.960 (y 1.785 .. 2.015), n1 8.590 (y 1.045 .. 1.275), n2 8.930 (y 0.555 .. 0.785) |
+| output X | li1 x 7.880 .. 8.050, y 0.255 .. 2.465 | li1 x 10.180 .. 10.350, y 0.255 .. 2.465 |
+| mcon places on X (`make pinaccess`) | 347, lowest at (7.965, 0.495) | 347, lowest at (10.265, 0.495); 0 before (X at 7.480) |
+| input pins' mcon places on li1 at met1 track crossings (the generator's check) | A at x 3.23, y 0.85 and 1.19 | A at x 3.23, y 0.85 and 1.19; EN at x 4.25, y 1.19, 1.53 (under AB's met1) and 1.87, and at x 7.99, y 1.53 and 1.87; EN's met1 is part of its pin |
+
+The mcon places are `.venv/bin/python -m nodomainleak.layout.pinaccess
+build/lef/*.lef` after `make cells` at this commit (every mcon centre on
+the 5 nm grid whose 0.29 x 0.23 pad, either way round, keeps m1.2 from
+the other met1); the 0 is the same command on the enable shifter's LEF
+before the move, kept as tests/fixtures/lsbuflhen_1_x_crossed_by_met1.lef.
 
 ### One site narrower (issue 10, item 6): tried on paper, not drawn
 
