@@ -394,7 +394,7 @@ MN_I, MN_E, MN_1, MP_1S and MP_1 as before):
 | input pins' mcon places on li1 at met1 track crossings (the generator's check) | A at x 3.23, y 0.85 and 1.19 | A at x 3.23, y 0.85 and 1.19; EN at x 4.25, y 1.19, 1.53 (under AB's met1) and 1.87, and at x 7.99, y 1.53 and 1.87; EN's met1 is part of its pin |
 
 The mcon places are `.venv/bin/python -m nodomainleak.layout.pinaccess
-build/lef/*.lef` after `make cells` at this commit (every mcon centre on
+build/lef/*.lef` after `make cells` at commit 305f9ab (every mcon centre on
 the 5 nm grid whose 0.29 x 0.23 pad, either way round, keeps m1.2 from
 the other met1); the 0 is the same command on the enable shifter's LEF
 before the move, kept as tests/fixtures/lsbuflhen_1_x_crossed_by_met1.lef.
