@@ -18,7 +18,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells pinaccess views extract char lib verilog abutarray signoff reports test unit clean
+.PHONY: all venv cells views extract char lib verilog abutarray signoff reports test unit clean
 
 all: signoff
 
@@ -38,6 +38,7 @@ cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(
 
 # every signal pin of each built LEF has room for an mcon whose met1 pad
 # keeps m1.2 from the cell's other met1: what a router needs to reach it
+.PHONY: pinaccess
 pinaccess: cells
 	$(PY) -m nodomainleak.layout.pinaccess $(foreach c,$(CELLS),build/lef/$(c).lef)
 
