@@ -36,6 +36,12 @@ build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.toml $(VENV)/.insta
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/spice/$(c).spice)
 
+# every signal pin of each built LEF has room for an mcon whose met1 pad
+# keeps m1.2 from the cell's other met1: what a router needs to reach it
+.PHONY: pinaccess
+pinaccess: cells
+	$(PY) -m nodomainleak.layout.pinaccess $(foreach c,$(CELLS),build/lef/$(c).lef)
+
 # the netlist signoff's arcs check simulates, and the one characterised
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract $(CONFIG) $*
