@@ -44,6 +44,7 @@ is listed in `signoff/pending`.
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
     make abutarray  # the shifters in every placement their LEF allows, through the kit's KLayout and Magic decks
     make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder
+    make block    # the routed proof block crossing16: ORFS on sky130hd with the views just built (build/block/)
     make block-timing  # the routed crossing16 in OpenSTA at both corners, a hand sum of its paths and its picture: reports/block_timing.md from ORFS's results in build/block/
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
@@ -66,6 +67,9 @@ the commit it was made at, with `-dirty` where the work tree differed.
   item stands in `signoff/pending` with its reason.
 - The SKY130 kit under `$PDK_ROOT` (`sky130A`), Magic, Netgen, KLayout and
   ngspice 45 (on PATH), Python 3.11 with venv, GNU make.
+- OpenROAD-flow-scripts under `$FLOW_HOME` (`make block` runs its Makefile
+  on its sky130hd platform, which it never edits), with OpenROAD, Yosys and
+  OpenSTA (`sta`, for `make block-timing`) on PATH.
 
 ## laygo2's GDS exporter is replaced
 
@@ -102,6 +106,47 @@ both as level shifters (`is_level_shifter`, `level_shifter_type : LH`, A's
 `input_signal_level` and `related_power_pin` LOWVDD) and the enable shifter
 also as an isolation cell (EN its enable pin).
 
+## Proof block
+
+`block/` holds crossing16 (architecture section 10): sixteen bits of a
+switchable domain pass through the library's row cells, four bits through
+each (`ndl__lsbuflh_1` and `ndl__lsbuflhen_1` take theirs at LOWVDD level),
+into the kit's `dfxtp_1` flip-flops; the always-on input `sleep` drives
+every SLEEP and, through a kit inverter, every EN.  `make block` runs
+OpenROAD-flow-scripts on sky130hd (`block/config.mk`) with the views just
+built, in `build/block/`, timed and repaired for hold at tt_025C_1v80 and
+ss_100C_1v60 with the kit's Liberty and ours.
+
+- The shifters stand in one column, fixed in unflipped rows, every second
+  row, before global placement (`block/floorplan.tcl`).
+- LOWVDD comes from a pin on the die's bottom edge on one met2 line over
+  the column's LOWVDD pins (`block/pdn.tcl`, the platform's PDN script
+  copied and extended).  Between the cells the line is strap pieces that end
+  on each shifter's edge, and inside a cell it is the cell's own met2 pin:
+  OpenROAD's detailed placer refuses a vertical met2 special wire over a
+  cell with a met1 signal pin (DPL-0010), whatever the wire's net.  The
+  line keeps 5.7 um from the grid's met4 stripes, so no VPWR/VGND via stack
+  lands on it (design review R15).  The planted fault
+  `lowvdd_column_under_stripe` moves the column under a stripe, and signoff's
+  `routed` LVS then finds LOWVDD shorted to VPWR; `lowvdd_strap_cut` leaves
+  seven shifters off LOWVDD, and its LVS says so.
+- The library's instances and the `din` nets are `dont_touch`, and the
+  library's cells are on the flow's DONT_USE list, so the resizer keeps
+  every cell as drawn and puts no always-on buffer before a clamp or
+  shifter (R16).
+- The block first stopped in global routing: `ndl__lsbuflhen_1`'s X had no
+  access point under four met1 wires.  The cell was redrawn with its output
+  stage at the right end.  `make pinaccess` (`nodomainleak.layout.pinaccess`)
+  now checks that every signal pin of every LEF has room for an mcon and its
+  met1 pad.
+
+signoff's `routed` check passes on it: every row cell is used as now drawn,
+Magic's and KLayout's DRC are clean and LVS matches.  reports/block_timing.md
+gives OpenSTA's setup and hold slack at both corners on the routed netlist
+with extracted parasitics, the worst path through each of our cells, each
+such path's arrival summed apart from OpenSTA from the Liberty tables, and a
+picture of the routed block with the LOWVDD line.
+
 ## Characterisation
 
 `make char` simulates each cell at each locked corner on the netlist that
@@ -133,5 +178,6 @@ Definitions and "What signoff's arcs check judged".
     signoff/  sign-off configuration, the locked limits, pending list
     tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py); the shifter core study (tools/shifter_study.py); the sf command bench (tools/lowvdd_min_sf.py)
     docs/     row template, review table, second review, characterisation
+    block/    the proof block crossing16: Verilog, SDC, ORFS configuration, floorplan and PDN steps, sta.tcl, picture.py
     reports/  short reports
     tests/    unit tests, cases/, fixtures/, faults/

@@ -22,8 +22,8 @@ run that covers it now, or the issue that will.
 | R12 | widths under 0.42 um; failed candidates | the row-cell generator refuses W under 0.42 um (`nodomainleak.layout.rowcell`, `tests/test_rowcell.py::test_generator_refuses[w-under-bin]`, 0.42 builds); infeasible candidates with the optimiser | generator covered; optimiser later |
 | R13 | odd L off the 0.005 grid | the size table refuses a length off the 0.005 grid (`nodomainleak.sizetable`); the floorplan gives each gate's left poly edge, the generator refuses any floorplan number off the grid and draws the right edge at +L (`tests/test_rowcell.py::test_a_floorplan_number_off_the_grid_is_refused`) | covered |
 | R14 | `lowvdd_min` also at VPWR 1.95 V | `benches/lowvdd_min.sp` prints each shifter's and the kit shifter's lowest switching LOWVDD at the corner's VPWR and at 1.95 V (stretch rows); `tests/test_shifter_benches.py` holds each figure to a separately written deck (switches 25 mV above, not 25 mV below) | covered |
-| R15 | shifter column clear of met4 via stacks | the proof block | later issue (block) |
-| R16 | `dont_touch` our cells in the block | the proof block | later issue (block) |
+| R15 | shifter column clear of met4 via stacks | `block/floorplan.tcl` puts the shifter column's LOWVDD line 5.7 um from the nearest met4 stripes of `block/pdn.tcl`; signoff `routed` (LVS of the routed crossing16); fault `lowvdd_column_under_stripe` moves the column under a stripe, and `routed` fails with LOWVDD shorted to VPWR; fault `lowvdd_strap_cut` leaves seven shifters off LOWVDD, and `routed` fails | covered |
+| R16 | `dont_touch` our cells in the block | `block/floorplan.tcl` sets `dont_touch` on every library instance and on the `din` nets; `block/config.mk` puts the library's cells on DONT_USE_CELLS; signoff `routed` checks that the block uses every row cell as drawn.  A stand-in run without the flag (commit cabc13c, `ndl__lsbuflh_1` in place of `ndl__lsbuflhen_1`) kept all 16 instances too: this block gives the resizer no reason to touch them, so no planted fault shows the flag at work | covered by the configuration; no fault can show it here |
 | S1 | no LOWVDD island fits over both a flipped kit cell and a flipped shifter in the row below | the island at 0.105 <= y <= 1.26 ([Second review of the plan, case 1](second-review.md#1-shifters-in-both-rows-of-a-vgnd-pair-at-one-x)); the shifters' LEF has `SYMMETRY Y` only; signoff's `abutment` places them flipped all the same (a `tool:` row in `signoff/pending`), and the project's own array of the allowed placements stands in: two shifter rows a row apart, flipped kit rows above and below, sideways offsets, through the kit's KLayout and Magic decks (`tests/test_abutarray.py`, `make abutarray`) | covered by the own array; signoff's item open as `tool:` |
 | S2 | no gating row for low LOWVDD under high VPWR | rows `lowvdd_min_hi_*` (at each locked corner with `at = {vdd = 1.95, temp = -40}`) and `lowvdd_min_sf_*` (a `command` bench, `tools/lowvdd_min_sf.py`, that simulates the kit's `sf` section at -40 C, 1.95 V), each at most 1.08 V | covered |
 | S3 | the static-current limit scales with the fault it should catch | row `static_*`: 200 pA at each corner, an absolute limit with its reason in the configuration; `tests/test_shifter_benches.py` holds the cells under it and a swapped enable shifter over it; fault `en_a_swapped_static` | covered |
@@ -114,3 +114,17 @@ m1.2 from all other met1 (Row template, section Floorplans).
 | 1 | OBS met1 left out of the obstacles | `pinaccess_obs_ignored.patch` | `tests/test_pinaccess.py::test_the_crossed_enable_shifter_fails_on_x_alone` (the enable shifter's LEF before the move, kept as a fixture) |
 | 2 | a pad 0.135 from a met1 wall, or 0.095 by 0.095 off a corner; li1 0.165 wide | none: hand-written macros | `tests/test_pinaccess.py::test_a_pad_0p135_from_one_met1_fails` (each side), `test_spacing_is_taken_corner_to_corner`, `test_li1_0p17_wide_holds_an_mcon_and_0p165_does_not`; 0.140, 0.100 by 0.100 and 0.170 pass |
 | 3 | a missing LEF; an empty or non-LEF file, a RECT of three numbers, a letter in a number, an empty RECT, a RECT before any LAYER, a PIN left open, a truncated file, no signal pin, a signal pin without li1 | none: written by the test | `tests/test_pinaccess.py::test_a_missing_lef_fails_naming_it`, `test_a_garbled_lef_fails_naming_it` (10 cases) |
+
+## The proof block
+
+crossing16 (`block/`, `make block`) is judged by signoff's `routed` check;
+its timing report (`make block-timing`, reports/block_timing.md) is the
+project's own.  Each patch's first lines say it is a deliberate test bug.
+
+| # | break | patch (tests/faults/) | test that fails, or check |
+|---|---|---|---|
+| 1 | the shifter column under a met4 stripe (design review R15) | `lowvdd_column_under_stripe.patch` | signoff `routed`: LVS finds the ports LOWVDD and VDD shorted |
+| 2 | the LOWVDD line cut after its first piece | `lowvdd_strap_cut.patch` | signoff `routed`: LVS finds seven shifters' LOWVDD pins off the block's LOWVDD |
+| 3 | a cell's delay doubled, or its rise and fall tables swapped, in the hand sum | none: the test edits the tables | `tests/test_block_timing.py::test_hand_sum_meets_sta_and_a_swapped_edge_or_doubled_delay_leaves_the_bound` |
+| 4 | the worst slack or path picked from unequal values, in both orders | none | `test_the_worst_corner_is_the_least_slack_in_either_order`, `test_the_worst_path_is_the_least_slack_in_either_order` |
+| 5 | a garbled or missing STA output, a missing corner, a negative slack, an input changed since STA ran | none: written by the test | `test_a_garbled_sta_output_fails`, `test_a_missing_corner_fails`, `test_a_negative_slack_is_a_failure`, `test_an_input_changed_since_sta_fails` |
