@@ -14,10 +14,10 @@ grids of its own, writes its views from one size table per cell
 
 | cell | function | sites | area um2 | kit's nearest (area um2) | state |
 |---|---|---|---|---|---|
-| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 05ab9b6) |
-| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 05ab9b6) |
+| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 18cbc6e) |
+| `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 18cbc6e) |
 | `ndl__lsbuflh_1` | X = A, A on LOWVDD | 18 | 22.522 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034, double height, no enable) | single height with the LOWVDD island; DRC/LVS clean, abutment by the project's own array (signoff's flips it against its LEF: `tool:` rows); Liberty (level shifter) and Verilog at both corners; output transition within 1.02x of the kit's shifter at three loads (drive met), X-rise delay 1.19x to 1.79x (a listed miss); lowest switching LOWVDD 0.806 V at tt (reports/shifter_comparison.md names the run) |
-| `ndl__lsbuflhen_1` | X = A & EN, A on LOWVDD, EN on VPWR | 23 | 28.778 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034) | drawn, checked and characterised as `ndl__lsbuflh_1`, and an isolation cell: EN = 0 forces the core and holds X at 0 whatever A and LOWVDD do (`shifter_iso_hold`, `powerseq` rows); output transition within 1.03x of the kit's shifter, X-rise delay 1.37x to 2.22x and leakage at tt (1.61x the mean) listed misses |
+| `ndl__lsbuflhen_1` | X = A & EN, A on LOWVDD, EN on VPWR | 23 | 28.778 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034) | drawn, checked and characterised as `ndl__lsbuflh_1`, and an isolation cell: EN = 0 forces the core and holds X at 0 whatever A and LOWVDD do (`shifter_iso_hold`, `powerseq` rows); output transition within 1.02x of the kit's shifter, X-rise delay 1.34x to 2.14x and leakage at tt (1.61x the mean) listed misses; output stage at the right end, so that a router reaches X (see Proof block) |
 
 Areas from `make reports` (reports/area.md names the run); the shifters
 beside the kit's shifter, with the lowest LOWVDD that switches, in
@@ -140,8 +140,16 @@ ss_100C_1v60 with the kit's Liberty and ours.
   now checks that every signal pin of every LEF has room for an mcon and its
   met1 pad.
 
-signoff's `routed` check passes on it: every row cell is used as now drawn,
-Magic's and KLayout's DRC are clean and LVS matches.  reports/block_timing.md
+signoff's `routed` check passes on it (`signoff run signoff/nodomainleak.toml`
+at commit 18cbc6e): every row cell is used as now drawn, Magic's and
+KLayout's DRC are clean, and LVS matches 620 devices in 349 instances.
+
+| corner | worst setup slack, ns | worst hold slack, ns |
+|---|---|---|
+| tt_025C_1v80 | 7.090 | 0.145 |
+| ss_100C_1v60 | 6.405 | 0.044 |
+
+(10 ns clock; `make block-timing` at commit 18cbc6e.)  reports/block_timing.md
 gives OpenSTA's setup and hold slack at both corners on the routed netlist
 with extracted parasitics, the worst path through each of our cells, each
 such path's arrival summed apart from OpenSTA from the Liberty tables, and a
