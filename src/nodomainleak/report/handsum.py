@@ -1,4 +1,4 @@
-"""A path's arrival summed by hand from the Liberty tables, beside OpenSTA's.
+"""A path's arrival summed from its cells' Liberty tables apart from OpenSTA (the hand sum), beside OpenSTA's.
 
 The sum of a path from an input port is its start (launch clock, clock
 network and input external delay, as STA reports them), the wire delays
