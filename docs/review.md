@@ -128,3 +128,6 @@ project's own.  Each patch's first lines say it is a deliberate test bug.
 | 3 | a cell's delay doubled, or its rise and fall tables swapped, in the hand sum | none: the test edits the tables | `tests/test_block_timing.py::test_hand_sum_meets_sta_and_a_swapped_edge_or_doubled_delay_leaves_the_bound` |
 | 4 | the worst slack or path picked from unequal values, in both orders | none | `test_the_worst_corner_is_the_least_slack_in_either_order`, `test_the_worst_path_is_the_least_slack_in_either_order` |
 | 5 | a garbled or missing STA output, a missing corner, a negative slack, an input changed since STA ran | none: written by the test | `test_a_garbled_sta_output_fails`, `test_a_missing_corner_fails`, `test_a_negative_slack_is_a_failure`, `test_an_input_changed_since_sta_fails` |
+
+`signoff run signoff/nodomainleak.toml` at commit 18cbc6e caught 40 of 40
+planted faults, the two block faults among them.

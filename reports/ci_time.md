@@ -1,5 +1,35 @@
 # CI time
 
+## At commit 18cbc6e: the routed block crossing16
+
+The block adds `make block` (ORFS from Verilog to `6_final.gds`), signoff's
+`routed` check (DRC in Magic and KLayout and LVS of the whole block), two
+planted faults that each run the block's flow again in their copy, and
+`make block-timing` (OpenSTA at both corners, the hand sum, the picture).
+
+| stage | command | 2 cores s |
+|---|---|---|
+| the block's flow, alone | `taskset -c 0,1 make block` | 77 |
+| the block's timing and picture | `taskset -c 0,1 make block-timing` | 6 |
+| signoff's `routed` check, in the whole run | | 28 |
+| signoff's `faults` check (40 faults, two of them rebuilding the block), in the whole run | | 255 |
+| unit tests (1068, 2 of them listed misses kept as xfail), pytest's own count | `make unit` | 374 |
+| whole CI | `taskset -c 0,1 bash .ci/run` | 930 |
+
+The whole CI ran once in a fresh clone with an empty HOME at commit
+18cbc6e, on cores 0 and 1 while a `signoff run` of the working tree used
+cores 2 to 7; its `routed`, `faults` and unit-test figures are that run's
+own (from its log).  `make block` and `make block-timing` then ran once
+each in that clone on cores 0 and 1, with nothing else running there.  The
+block's share of the 2-core CI is about 77 s for its flow, 28 s for
+`routed`, 6 s for its timing and two more flows inside `faults` (which
+runs beside the other checks): under 4 minutes of 930 s.  The whole CI
+took less than at 41bbe31 (1164 s), and the unit tests alone 374 s
+against 528 s; each figure is one run on a shared machine, and the cause
+of the difference was not studied.
+
+## At commit 41bbe31
+
 Measured on this machine (8 cores) at commit 41bbe31, in fresh clones with
 an empty HOME.  The plan's budget (architecture section 13) is 55 minutes
 on 2 cores; CI's limit is 60.
