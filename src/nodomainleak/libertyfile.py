@@ -124,9 +124,9 @@ def cell(lib, path, name):
     return found[0]
 
 
-def table(lib, path, cell_name, related_pin, pin, kind, group="timing"):
-    """(index_1, index_2, rows) of one 2-D table of the arc related_pin -> pin,
-    in its timing group (or internal_power)."""
+def arc_group(lib, path, cell_name, related_pin, pin, group="timing"):
+    """The one timing group (or internal_power group) of the arc
+    related_pin -> pin of a cell."""
     c = cell(lib, path, cell_name)
     pins = c.get_groups("pin", pin)
     if len(pins) != 1:
@@ -136,7 +136,13 @@ def table(lib, path, cell_name, related_pin, pin, kind, group="timing"):
     if len(arcs) != 1:
         raise LibertyError(f"{path}: cell {cell_name} has {len(arcs)} {group} groups of the arc "
                            f"{related_pin}->{pin}, not one")
-    tables = arcs[0].get_groups(kind)
+    return arcs[0]
+
+
+def table(lib, path, cell_name, related_pin, pin, kind, group="timing"):
+    """(index_1, index_2, rows) of one 2-D table of the arc related_pin -> pin,
+    in its timing group (or internal_power)."""
+    tables = arc_group(lib, path, cell_name, related_pin, pin, group).get_groups(kind)
     if len(tables) != 1:
         raise LibertyError(f"{path}: cell {cell_name} arc {related_pin}->{pin} has no {kind} table")
     where = f"cell {cell_name} arc {related_pin}->{pin} {kind}"

@@ -84,23 +84,16 @@ class Arc:
 def arc(lib, path, cell, related_pin, pin):
     """The combinational arc related_pin -> pin of a cell in a library group."""
     try:
-        pins = libertyfile.cell(lib, path, cell).get_groups("pin", pin)
-        if len(pins) != 1:
-            raise libertyfile.LibertyError(f"{path}: cell {cell} has no pin {pin}")
-        groups = [g for g in pins[0].get_groups("timing")
-                  if [libertyfile.text_of(v) for v in g.get_attributes("related_pin")] == [related_pin]]
-        if len(groups) != 1:
-            raise libertyfile.LibertyError(f"{path}: cell {cell} has {len(groups)} timing groups "
-                                           f"{related_pin}->{pin}, not one")
+        group = libertyfile.arc_group(lib, path, cell, related_pin, pin)
         where = f"cell {cell} arc {related_pin}->{pin}"
-        kind = libertyfile.text_of(libertyfile.attribute(groups[0], "timing_type", path, where)) \
-            if groups[0].get_attributes("timing_type") else "combinational"
+        kind = libertyfile.text_of(libertyfile.attribute(group, "timing_type", path, where)) \
+            if group.get_attributes("timing_type") else "combinational"
         if kind != "combinational":
             raise libertyfile.LibertyError(f"{path}: {where} is {kind}, not combinational")
-        sense = libertyfile.text_of(libertyfile.attribute(groups[0], "timing_sense", path, where))
+        sense = libertyfile.text_of(libertyfile.attribute(group, "timing_sense", path, where))
         tables = {}
         for name in ("cell_rise", "cell_fall"):
-            found = groups[0].get_groups(name)
+            found = group.get_groups(name)
             if len(found) != 1:
                 raise libertyfile.LibertyError(f"{path}: {where} has no {name} table")
             template = libertyfile.text_of(found[0].args[0]) if found[0].args else ""
