@@ -3,7 +3,9 @@
 # where it lies and never edited; the PDN script is the project's copy.
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(abspath $(BLOCK_DIR)/..)
-NDL_CELLS := ndl__clamplo_1 ndl__clamphi_1 ndl__lsbuflh_1 ndl__lsbuflhen_1
+# the library's cells in the block, the one list of them (floorplan.tcl and
+# pdn.tcl read it too)
+export NDL_CELLS := ndl__clamplo_1 ndl__clamphi_1 ndl__lsbuflh_1 ndl__lsbuflhen_1
 
 export DESIGN_NAME = crossing16
 export PLATFORM = sky130hd

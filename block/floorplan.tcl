@@ -13,8 +13,8 @@
 # in the cell) then lies 5 um and more from the nearest met4 stripes of
 # block/pdn.tcl (design review R15)
 set ndl_column_site 40
-set ndl_masters {ndl__lsbuflh_1 ndl__lsbuflhen_1 ndl__clamplo_1 ndl__clamphi_1}
-set ndl_shifters {ndl__lsbuflh_1 ndl__lsbuflhen_1}
+# the library's cells (block/config.mk); a shifter is one with a LOWVDD pin
+set ndl_masters $::env(NDL_CELLS)
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
@@ -32,10 +32,11 @@ set shifters {}
 set ours {}
 foreach inst [$block getInsts] {
   set master [[$inst getMaster] getName]
-  if { [lsearch -exact $ndl_masters $master] >= 0 } {
-    lappend ours $inst
+  if { [lsearch -exact $ndl_masters $master] < 0 } {
+    continue
   }
-  if { [lsearch -exact $ndl_shifters $master] >= 0 } {
+  lappend ours $inst
+  if { [[$inst getMaster] findMTerm LOWVDD] != "NULL" } {
     lappend shifters [list "$master [$inst getName]" $inst]
   }
 }

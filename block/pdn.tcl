@@ -6,7 +6,7 @@
 # joined with the flag lifted, and it is set again at the end.
 proc ndl_dont_touch { flag } {
   foreach inst [[ord::get_db_block] getInsts] {
-    if { [string match ndl__* [[$inst getMaster] getName]] } {
+    if { [lsearch -exact $::env(NDL_CELLS) [[$inst getMaster] getName]] >= 0 } {
       $inst setDoNotTouch $flag
     }
   }
