@@ -1,6 +1,7 @@
 # nodomainleak build: size tables -> views -> extraction -> sign-off.
 # `make` builds every cell and view and runs the sign-off; `make test` runs
-# the unit tests, then the sign-off.  Every writer writes under build/.
+# the unit tests beside that build, then the sign-off and the block's
+# timing.  Every writer writes under build/.
 
 PYTHON ?= python3
 VENV := .venv
@@ -10,6 +11,7 @@ CONFIG := signoff/nodomainleak.toml
 # the locked corners, by name (signoff/nodomainleak.limits.toml)
 CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/nodomainleak.limits.toml", "rb"))["corner"]))')
 TT := tt_025C_1v80
+NPROC := $(shell nproc)
 CHAR := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/char/$(k)/$(c).json))
 LIBS := $(foreach k,$(CORNERS),build/lib/nodomainleak__$(k).lib)
 
@@ -18,7 +20,7 @@ export OMP_NUM_THREADS := 1
 # faults) the venv's editable install still names the original tree
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells views extract char lib verilog abutarray block block-timing signoff reports test unit clean
+.PHONY: all venv cells views extract char lib verilog abutarray block built block-timing signoff reports test unit clean
 
 all: signoff
 
@@ -80,7 +82,6 @@ abutarray: $(foreach c,$(CELLS),build/gds/$(c).gds)
 # The sub-make gets no jobserver: the flow's steps run one after another.
 BLOCK_RESULTS := build/block/orfs/results/sky130hd/crossing16/base
 BLOCK_FILES := $(addprefix build/block/6_final.,odb gds v spef sdc)
-NPROC := $(shell nproc)
 $(BLOCK_FILES) &: $(wildcard block/*) $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef) $(LIBS)
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make block: no OpenROAD-flow-scripts at FLOW_HOME='$(FLOW_HOME)'"; exit 1; }
 	rm -rf build/block && mkdir -p build/block/orfs
@@ -95,9 +96,12 @@ block: $(BLOCK_FILES)
 views: cells lib verilog
 	$(PY) -m nodomainleak.views.refresh --corners $(CORNERS) -- $(CELLS)
 
+# every view signoff reads
+built: cells lib verilog block
+
 # only a last line SIGNOFF PASS is signed off; OPEN (every failure on
 # signoff/pending) lets the build go on, anything else stops it
-signoff: cells lib verilog block
+signoff: built
 	signoff run $(CONFIG) | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) '
 
@@ -130,10 +134,17 @@ block-timing: $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef $(BLOCK_RUN)/6_fi
 	done
 	$(PY) -m nodomainleak.report.blocktiming --sta $(BLOCK_STA)
 
+# one pytest worker a core, each in a run folder of its own (pytest-xdist's
+# basetemp per worker); a module's tests stay on one worker, so its
+# simulations shared by module fixtures run once
 unit: $(VENV)/.installed
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(NPROC) --dist loadscope
 
-test: unit signoff block-timing
+# the unit tests beside the build, each job's output printed whole when it
+# ends; then signoff on its own cores, then the block's timing
+test:
+	$(MAKE) -j$(NPROC) --output-sync=target unit built
+	$(MAKE) signoff block-timing
 
 clean:
 	rm -rf build

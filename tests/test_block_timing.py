@@ -171,10 +171,31 @@ def run_folder(tmp_path):
 
 def test_the_report_prints_its_figures_and_failures(tmp_path):
     report, fails = blocktiming.text(run_folder(tmp_path), "abc1234-dirty", tmp_path / "picture.png", (TT,))
-    assert "at commit abc1234-dirty" in report and "`/tmp/blk2/final`" in report
+    assert "at commit abc1234-dirty" in report and "`final (outside the project)`" in report
     assert f"| {TT} | 7.09537 | 0.11448 | 0 | 0 |" in report
     assert "FAIL: 1 failures.\n\n- ndl__lsbuflhen_1: no instance" in report
     assert fails == ["ndl__lsbuflhen_1: no instance in the netlist, so no path through it"]
+
+
+def test_the_report_names_no_absolute_path(tmp_path, monkeypatch):
+    """Inputs under $PDK_ROOT from it; STA's run folder, outside the project, by its name."""
+    run_folder(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "in"))
+    monkeypatch.chdir(tmp_path)
+    report, _ = blocktiming.text(".", "abc1234", tmp_path / "picture.png", (TT,))
+    assert f"| liberty | `$PDK_ROOT/sky130_fd_sc_hd__{TT}.lib` | {TT} |" in report
+    assert f"| liberty | `$PDK_ROOT/{LIB.name}` | {TT} |" in report
+    assert "ORFS results in `final (outside the project)`" in report
+    assert str(tmp_path) not in report and "`/" not in report
+
+
+def test_a_project_input_is_named_from_the_root(tmp_path, monkeypatch):
+    run_folder(tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.chdir(tmp_path)
+    report, _ = blocktiming.text(".", "abc1234", tmp_path / "picture.png", (TT,))
+    assert f"| spef | `in/6_final.spef` | {TT} |" in report
+    assert str(tmp_path) not in report
 
 
 def test_an_input_changed_since_sta_fails(tmp_path):

@@ -276,3 +276,37 @@ def test_area_garbled_report_exits_1(repo, monkeypatch, capsys):
     assert area.main(["--run", ".", "--out", "a.md"]) == 1
     assert not (repo / "a.md").exists()
     assert "report.json: not JSON" in capsys.readouterr().err
+
+
+# -- file names in a report -------------------------------------------------
+
+def test_a_kit_file_is_named_from_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit/pdk")
+    assert cli.shown("/nokit/pdk/sky130A/libs.ref/a.lib", "/nokit/project") == "$PDK_ROOT/sky130A/libs.ref/a.lib"
+
+
+def test_a_folder_beside_pdk_root_is_not_the_kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit/pdk")
+    assert cli.shown("/nokit/pdk2/a.lib", "/nokit/project") == "a.lib (outside the project)"
+
+
+def test_without_pdk_root_a_kit_file_is_outside(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli.shown("/nokit/pdk/a.lib", "/nokit/project") == "a.lib (outside the project)"
+
+
+def test_a_project_file_is_named_from_the_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit/pdk")
+    assert cli.shown("/nokit/project/build/lib/x.lib", "/nokit/project") == "build/lib/x.lib"
+    assert cli.shown("build/lib/x.lib", "/nokit/project") == "build/lib/x.lib"
+
+
+def test_a_file_elsewhere_is_named_without_its_folder(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit/pdk")
+    assert cli.shown("/tmp/blk2/final/6_final.v", "/nokit/project") == "6_final.v (outside the project)"
+
+
+def test_a_relative_path_out_of_the_project_fails():
+    with pytest.raises(ReportError, match="leaves the project"):
+        name = cli.shown("../elsewhere/x.lib", "/nokit/project")
+        pytest.fail(f"../elsewhere/x.lib was named {name!r}")

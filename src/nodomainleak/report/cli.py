@@ -6,6 +6,7 @@ read from there.
 """
 
 import argparse
+import os
 import pathlib
 import subprocess
 import sys
@@ -42,6 +43,22 @@ def commit(root="."):
     if _git(root, "status", "--porcelain", "--", f":(exclude){OWN_OUTPUTS}").strip():
         return rev + "-dirty"
     return rev
+
+
+def shown(path, root="."):
+    """A file as a report names it: `$PDK_ROOT/...` in the kit, its path from
+    root in the project, else its name and "(outside the project)".  No report
+    names an absolute path of the machine that made it."""
+    p = pathlib.PurePath(path)
+    if not p.is_absolute():
+        if ".." in p.parts:
+            raise ReportError(f"{path}: a relative path that leaves the project")
+        return p.as_posix()
+    for base, name in ((os.environ.get("PDK_ROOT"), "$PDK_ROOT"), (os.path.abspath(root), None)):
+        if base and p.is_relative_to(base):
+            rel = p.relative_to(base).as_posix()
+            return f"{name}/{rel}" if name else rel
+    return f"{p.name} (outside the project)"
 
 
 def main(argv, module, doc, default_out, make_text, errors=()):

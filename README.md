@@ -36,7 +36,8 @@ is listed in `signoff/pending`.
 ## Commands
 
     make          # builds every cell and view under build/, then runs the sign-off
-    make test     # unit tests, then the sign-off
+    make test     # unit tests (one pytest worker a core) beside the build, then the sign-off and make block-timing
+    make unit     # the unit tests alone, in parallel (pytest-xdist, a module's tests on one worker)
     make char     # characterises every cell at every locked corner (build/char/CORNER/CELL.json)
     make lib      # Liberty from those measurements alone (build/lib/), in seconds, read back and held to them
     make verilog  # Verilog models with specify delays from the tt Liberty (build/verilog/)
@@ -49,7 +50,7 @@ is listed in `signoff/pending`.
 
 `make` makes `.venv/` itself and installs what the package imports (laygo2,
 gdstk, numpy, liberty-parser, and PyYAML and matplotlib, which laygo2
-imports without declaring them).  Writers write only under `build/`; `make views` is the only
+imports without declaring them) and, for the tests, pytest and pytest-xdist.  Writers write only under `build/`; `make views` is the only
 command that refreshes the committed views, so the sign-off's `rebuilt` check
 compares each committed view with a fresh build.  A report refuses a run
 whose input files changed since (the hashes in its report.json) and names
