@@ -11,7 +11,9 @@ CONFIG := signoff/nodomainleak.toml
 # the locked corners, by name (signoff/nodomainleak.limits.toml)
 CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/nodomainleak.limits.toml", "rb"))["corner"]))')
 TT := tt_025C_1v80
-NPROC := $(shell nproc)
+# the cores this process may use; nproc alone reads OMP_NUM_THREADS (1
+# here, exported below) as the count, so unset it for the question
+NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CHAR := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/char/$(k)/$(c).json))
 LIBS := $(foreach k,$(CORNERS),build/lib/nodomainleak__$(k).lib)
 
