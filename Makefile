@@ -143,10 +143,13 @@ unit: $(VENV)/.installed
 	$(PY) -m pytest -q -n $(NPROC) --dist loadscope
 
 # the unit tests beside the build, each job's output printed whole when it
-# ends; then signoff on its own cores, then the block's timing
+# ends; then signoff on its own cores, then the block's timing; each
+# stage's time for reports/ci_time.md
 test:
-	$(MAKE) -j$(NPROC) --output-sync=target unit built
-	$(MAKE) signoff block-timing
+	@t=$$(date +%s); $(MAKE) -j$(NPROC) --output-sync=target unit built \
+	  && echo "make test: unit tests beside the build, $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) signoff && echo "make test: signoff, $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) block-timing && echo "make test: block timing, $$(( $$(date +%s) - t )) s"
 
 clean:
 	rm -rf build
