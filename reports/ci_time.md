@@ -1,6 +1,127 @@
 # CI time
 
-## At commit 18cbc6e: the routed block crossing16
+## At commit f565ec5: unit tests in parallel, beside the build
+
+`make test` now runs the unit tests with pytest-xdist, one worker a core
+(`-n $(NPROC) --dist loadscope`: a module's tests stay on one worker, so
+the simulations its module fixtures share run once), beside the build
+that signoff reads (`make -j$(NPROC) unit built`); then `signoff run`
+alone on the cores, then `make block-timing`.  It prints each stage's
+time.  Every `.ci/run` below ran in a fresh clone with an empty HOME,
+`HOME=$(mktemp -d) bash .ci/run`, timed by `/usr/bin/time`; one run each.
+
+| stage | 2 cores (`taskset -c 0,1`) s | all 8 cores s |
+|---|---|---|
+| venv, then the unit tests beside cells, extraction, characterisation, Liberty, Verilog and the block's flow | 326 | 165 |
+| of which pytest's own time (1076 passed, 2 xfailed) | 293 | 129 |
+| `signoff run` whole | 292 | 175 |
+| of which its `faults` check (40 faults; the two block faults each rebuild the block: 71 s on 2 cores) | 219 | 152 |
+| `make block-timing` | 6 | 5 |
+| whole `.ci/run` | 624 | 345 |
+
+The same verdict as before, `SIGNOFF OPEN` with only `abutment` open
+on its known rows, and the same tests: the 1068 that passed at ade789a,
+the two listed misses kept as xfail, and 8 new tests of the report file
+names (`tests/test_report_cli.py`, `tests/test_block_timing.py`).  The
+2-core run had the machine to itself; so did the 8-core one.
+
+Before against after, as run side by side on two core pairs of the
+machine (ade789a on cores 0 and 1, e4ac182, the same code as f565ec5 but
+for the stage times, on cores 2 and 3), and each alone on all 8 cores:
+
+| commit | 2 cores s | unit tests in it s | 8 cores s | unit tests in it s |
+|---|---|---|---|---|
+| ade789a: one pytest process, then the build, then signoff | 810 | 321 | 556 | 295 |
+| e4ac182 / f565ec5: pytest-xdist beside the build | 606 | 265 | 345 | 129 |
+
+So CI on 2 cores fell by 204 s (3.4 minutes), and on 8 cores by 211 s.
+Part of it is the block's flow: `nproc` reads OMP_NUM_THREADS, which CI
+exports as 1, so until e4ac182 `make block` gave ORFS `NUM_CORES=1`; the
+Makefile now counts the cores with it unset.
+
+The unit tests alone, with nothing built beside them (the 1068 tests of
+ade789a; the 2-core runs on separate core pairs, up to three at once):
+
+| run | cores | s |
+|---|---|---|
+| one process | 2 | 197 |
+| `-n 2 --dist load` | 2 | 144 |
+| `-n 2 --dist worksteal` | 2 | 171 |
+| `-n 2 --dist loadscope` | 2 | 103 |
+| `-n 8 --dist load` | 8 | 110 |
+| `-n 8 --dist loadscope` | 8 | 88 |
+
+`load` and `worksteal` spread a module's tests over the workers, and
+each worker then runs the module's fixtures (bench simulations, drawn
+cells) again; `loadscope` runs them once.  On 8 cores the longest module,
+`tests/test_shifter_benches.py` (71 s in one process), sets the time.
+
+### Cost per cell
+
+What one more cell costs, in seconds of one core, from these runs:
+
+| part | clamp | shifter | measured as |
+|---|---|---|---|
+| characterisation, both corners | 29 to 36 | 28, enable shifter 55 | `taskset -c N python -m nodomainleak.char.simulate CELL --corner K --jobs 1`, each cell and corner on a core of its own, four at once, at e4ac182 |
+| unit tests | 22 | 64 | the clamps' bench modules (kit comparison, refpoint, iso_hold: 44.5 s) and the shifters' (shifter benches, shifter comparison, abutment array: 127.9 s) in the one-process run above, each halved; the rest (19 s) does not grow with cells |
+| signoff's arcs, logic and drawn checks | 8 | 8 | `signoff run --only arcs` (12.6 s), `--only logic` (6.0 s), `--only drawn` (22.4 s, less `routed`'s 11), user and system time for four cells, each in a copy of the built 2-core clone of e4ac182 on a core pair of its own |
+| signoff's spec benches | about 15 | about 44 | `--only spec`, 116.4 s; split by the times of each bench's run folder, three quarters in the shifters' benches |
+| views and extraction | 3 | 3 | `make -j4 extract` at e4ac182, 11 s for four cells with the venv check |
+| in all | about 80 | about 160 | |
+
+On 2 cores that is about 40 s of CI a clamp and 80 s a shifter.
+signoff's `faults` check grows with the fault list, not with the cells:
+a few seconds a fault that reruns a test (two pytest runs in a copy of
+the project), 71 s of build on 2 cores a fault that rebuilds the block.
+Each ngspice process loads the kit's models first (11 s of one core,
+design review R6), so a cell characterised at one corner costs 13 to
+28 s, 11 s of it the load.
+
+### Projection
+
+A projection from the costs above, not a measurement; seconds of CI on
+2 cores, added to the 624 s of f565ec5.
+
+| release | what is added | s |
+|---|---|---|
+| this one (11 cells) | four more clamp-like cells (`clamplo_2`, `clamplo_4`, `clamphi_2`, `nand2slp_1`) at 40 s | 160 |
+| | three more shifters (`lsbuflh_2`, `lsbuflh_4`, `lsbuflhen_2`) at 80 s | 240 |
+| | leakage states at `tt_100C_1v80` and their independent check at the two Liberty corners: one ngspice process a cell and corner, about 13 s of one core each, 11 cells | 230 |
+| | about five more faults, three more shifters in the block | 60 |
+| | in all: about 22 minutes | 1,314 |
+| the next (about 50 cells) | 33 tuned variants (`_lk1` to `_lk3` of each): 18 clamp-like at 40 s, 15 shifter-like at 80 s | 1,920 |
+| | about three high-to-low shifters and three isolation latches | 420 |
+| | the leakage study of those 39 cells, at 20 s a cell as above | 780 |
+| | the `ff_n40C_1v95` corner: characterisation and leakage check of 50 cells, about 31 s of one core a cell | 775 |
+| | in all: about 87 minutes | 5,209 |
+
+The next release passes 55 minutes.  What grows is per cell: the unit
+tests' second simulations of the benches (64 s of one core a shifter),
+and the model loads of the characteriser and of the leakage check (11 s
+a process, one process a cell and corner: for 50 cells at three corners,
+twice, 3,300 s of one core spent loading models).  What the plan would
+cut, before that release is planned:
+
+1. The unit tests simulate a bench's or the characteriser's method once
+   per topology, not once per cell: a tuned variant is the same topology
+   with other sizes.  signoff's `spec` still measures every cell.  About
+   680 s (18 x 22 + 15 x 64 s of one core, halved).
+2. Characterisation and the leakage check run a cell's tuned variants in
+   the cell's own ngspice process at each corner, so that the models load
+   once for the four of them.  About 1,270 s (33 variants x 11 s x 7
+   processes: characterisation at three Liberty corners, the leakage
+   check at those three and at the study corner; halved).
+3. The optimiser's search stays out of CI: it writes the tuned size
+   tables, which are committed, and CI builds and checks the tuned cells.
+
+With 1 and 2 the projection is about 3,260 s, 54 minutes: at the budget,
+with no margin.  So the next release's cell count is set from the costs
+measured again once this release's seven cells have landed, and the
+tuned levels that do not fit are characterised outside CI until they do.
+
+## Earlier measurements
+
+### At commit 18cbc6e: the routed block crossing16
 
 The block adds `make block` (ORFS from Verilog to `6_final.gds`), signoff's
 `routed` check (DRC in Magic and KLayout and LVS of the whole block), two
@@ -28,7 +149,7 @@ took less than at 41bbe31 (1164 s), and the unit tests alone 374 s
 against 528 s; each figure is one run on a shared machine, and the cause
 of the difference was not studied.
 
-## At commit 41bbe31
+### At commit 41bbe31
 
 Measured on this machine (8 cores) at commit 41bbe31, in fresh clones with
 an empty HOME.  The plan's budget (architecture section 13) is 55 minutes
@@ -67,7 +188,7 @@ a shifter for both corners on 2 cores, against 30 s a clamp), and
 `signoff run` by 89 s (three more planted faults, of which the A/EN swap
 redraws and extracts the cell twice, and the shifters' benches).
 
-## Reading Liberty with liberty-parser
+### Reading Liberty with liberty-parser
 
 liberty-parser 0.0.29 reads every Liberty file (`nodomainleak.libertyfile`).
 Over the kit's whole tt Liberty (12.8 MB, 428 cells) it takes 16.1 s; cut to
@@ -81,8 +202,8 @@ verilog` above (0.5 and 0.6 s at commit 0fe414c).  Figures from one
 `libertyfile.read` and `char.grid.grid`), and `time .venv/bin/python -c
 "import liberty.parser"` at c85c5d7 while the 8-core CI started.
 
-The unit tests are almost half of CI: one pytest process, so a second
-core does not help them; their ngspice runs (each loads the kit's models)
+At 41bbe31 the unit tests were almost half of CI, in one pytest process,
+so a second core did not help them; their ngspice runs (each loads the kit's models)
 and the abutment array's KLayout and Magic runs are most of it.
 
 Cost per cell and corner, for planning the next release (design review R7):
@@ -98,4 +219,4 @@ cells at three loads, 16 operating points): 36 s at tt_025C_1v80 on its own,
 measured once while it was written.  A planted fault of a project test is two
 pytest runs in a copy of the project; the iso_hold fault is one simulation
 of its spec row; the shifters' layout faults redraw a cell (and the A/EN
-swap extracts it) in the copy.  The block is not in CI yet.
+swap extracts it) in the copy.  The block was not in CI yet.
