@@ -5,18 +5,19 @@
 * the same state (the goal: ours draws no more).  DC only (.op): a held clamp
 * is a static state, and an operating point keeps the bench's CI time small.
 *
-* Cells and prefixes: lo = ndl__clamplo_1 (X = A & !SLEEP, clamp rail VGND),
-* hi = ndl__clamphi_1 (X = A | SLEEP, clamp rail VPWR), kit0 =
-* sky130_fd_sc_hd__lpflow_inputiso0p_1 (X = A & !SLEEP), kit1 =
-* sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A | SLEEP).  States: a0 (A = 0),
+* Cells and prefixes: lo, lo2, lo4 = ndl__clamplo_1, _2, _4 (X = A & !SLEEP,
+* clamp rail VGND), hi = ndl__clamphi_1 (X = A | SLEEP, clamp rail VPWR),
+* bs1, bs2, bs4 = sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4 (X = A & !SLEEP),
+* kit1 = sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A | SLEEP).  States: a0 (A = 0),
 * amid (A = vdd/2: an input left floating by a domain powering down passes
 * mid-rail, where both of a gate's devices conduct), ahi (A = vdd).
 *
 * Printed, for each cell PREFIX and state S:
 *   PREFIX_S_offrail   distance of X from the clamp rail as a share of vdd:
-*                      V(X)/vdd for lo and kit0, (vdd - V(X))/vdd for hi and kit1
+*                      V(X)/vdd for a clamp-low, (vdd - V(X))/vdd for hi and kit1
 *   PREFIX_S_ivdd_pa   static current drawn from VPWR and VPB together, in pA
-*   lo|hi_S_ivdd_vs_kit  ours over the kit cell's in the same state
+*   OURS_S_ivdd_vs_kit ours over the kit cell's in the same state: lo over
+*                      bs1, lo2 over bs2, lo4 over bs4, hi over kit1
 *
 * One instance per cell and state, each with its own VPWR and VPB sources, so
 * a source's current is that one instance's.  VPB's current is counted with
@@ -47,6 +48,28 @@ VPWR_LO_AHI pwr_lo_ahi 0 {vdd}
 VPB_LO_AHI pb_lo_ahi 0 {vdd}
 XLO_AHI ahi sleep VGND VNB pb_lo_ahi pwr_lo_ahi x_lo_ahi ndl__clamplo_1
 
+* ndl__clamplo_2
+VPWR_LO2_A0 pwr_lo2_a0 0 {vdd}
+VPB_LO2_A0 pb_lo2_a0 0 {vdd}
+XLO2_A0 a0 sleep VGND VNB pb_lo2_a0 pwr_lo2_a0 x_lo2_a0 ndl__clamplo_2
+VPWR_LO2_AMID pwr_lo2_amid 0 {vdd}
+VPB_LO2_AMID pb_lo2_amid 0 {vdd}
+XLO2_AMID amid sleep VGND VNB pb_lo2_amid pwr_lo2_amid x_lo2_amid ndl__clamplo_2
+VPWR_LO2_AHI pwr_lo2_ahi 0 {vdd}
+VPB_LO2_AHI pb_lo2_ahi 0 {vdd}
+XLO2_AHI ahi sleep VGND VNB pb_lo2_ahi pwr_lo2_ahi x_lo2_ahi ndl__clamplo_2
+
+* ndl__clamplo_4
+VPWR_LO4_A0 pwr_lo4_a0 0 {vdd}
+VPB_LO4_A0 pb_lo4_a0 0 {vdd}
+XLO4_A0 a0 sleep VGND VNB pb_lo4_a0 pwr_lo4_a0 x_lo4_a0 ndl__clamplo_4
+VPWR_LO4_AMID pwr_lo4_amid 0 {vdd}
+VPB_LO4_AMID pb_lo4_amid 0 {vdd}
+XLO4_AMID amid sleep VGND VNB pb_lo4_amid pwr_lo4_amid x_lo4_amid ndl__clamplo_4
+VPWR_LO4_AHI pwr_lo4_ahi 0 {vdd}
+VPB_LO4_AHI pb_lo4_ahi 0 {vdd}
+XLO4_AHI ahi sleep VGND VNB pb_lo4_ahi pwr_lo4_ahi x_lo4_ahi ndl__clamplo_4
+
 * ndl__clamphi_1
 VPWR_HI_A0 pwr_hi_a0 0 {vdd}
 VPB_HI_A0 pb_hi_a0 0 {vdd}
@@ -58,16 +81,38 @@ VPWR_HI_AHI pwr_hi_ahi 0 {vdd}
 VPB_HI_AHI pb_hi_ahi 0 {vdd}
 XHI_AHI ahi sleep VGND VNB pb_hi_ahi pwr_hi_ahi x_hi_ahi ndl__clamphi_1
 
-* sky130_fd_sc_hd__lpflow_inputiso0p_1
-VPWR_KIT0_A0 pwr_kit0_a0 0 {vdd}
-VPB_KIT0_A0 pb_kit0_a0 0 {vdd}
-XKIT0_A0 a0 sleep VGND VNB pb_kit0_a0 pwr_kit0_a0 x_kit0_a0 sky130_fd_sc_hd__lpflow_inputiso0p_1
-VPWR_KIT0_AMID pwr_kit0_amid 0 {vdd}
-VPB_KIT0_AMID pb_kit0_amid 0 {vdd}
-XKIT0_AMID amid sleep VGND VNB pb_kit0_amid pwr_kit0_amid x_kit0_amid sky130_fd_sc_hd__lpflow_inputiso0p_1
-VPWR_KIT0_AHI pwr_kit0_ahi 0 {vdd}
-VPB_KIT0_AHI pb_kit0_ahi 0 {vdd}
-XKIT0_AHI ahi sleep VGND VNB pb_kit0_ahi pwr_kit0_ahi x_kit0_ahi sky130_fd_sc_hd__lpflow_inputiso0p_1
+* sky130_fd_sc_hd__lpflow_isobufsrc_1
+VPWR_BS1_A0 pwr_bs1_a0 0 {vdd}
+VPB_BS1_A0 pb_bs1_a0 0 {vdd}
+XBS1_A0 a0 sleep VGND VNB pb_bs1_a0 pwr_bs1_a0 x_bs1_a0 sky130_fd_sc_hd__lpflow_isobufsrc_1
+VPWR_BS1_AMID pwr_bs1_amid 0 {vdd}
+VPB_BS1_AMID pb_bs1_amid 0 {vdd}
+XBS1_AMID amid sleep VGND VNB pb_bs1_amid pwr_bs1_amid x_bs1_amid sky130_fd_sc_hd__lpflow_isobufsrc_1
+VPWR_BS1_AHI pwr_bs1_ahi 0 {vdd}
+VPB_BS1_AHI pb_bs1_ahi 0 {vdd}
+XBS1_AHI ahi sleep VGND VNB pb_bs1_ahi pwr_bs1_ahi x_bs1_ahi sky130_fd_sc_hd__lpflow_isobufsrc_1
+
+* sky130_fd_sc_hd__lpflow_isobufsrc_2
+VPWR_BS2_A0 pwr_bs2_a0 0 {vdd}
+VPB_BS2_A0 pb_bs2_a0 0 {vdd}
+XBS2_A0 a0 sleep VGND VNB pb_bs2_a0 pwr_bs2_a0 x_bs2_a0 sky130_fd_sc_hd__lpflow_isobufsrc_2
+VPWR_BS2_AMID pwr_bs2_amid 0 {vdd}
+VPB_BS2_AMID pb_bs2_amid 0 {vdd}
+XBS2_AMID amid sleep VGND VNB pb_bs2_amid pwr_bs2_amid x_bs2_amid sky130_fd_sc_hd__lpflow_isobufsrc_2
+VPWR_BS2_AHI pwr_bs2_ahi 0 {vdd}
+VPB_BS2_AHI pb_bs2_ahi 0 {vdd}
+XBS2_AHI ahi sleep VGND VNB pb_bs2_ahi pwr_bs2_ahi x_bs2_ahi sky130_fd_sc_hd__lpflow_isobufsrc_2
+
+* sky130_fd_sc_hd__lpflow_isobufsrc_4
+VPWR_BS4_A0 pwr_bs4_a0 0 {vdd}
+VPB_BS4_A0 pb_bs4_a0 0 {vdd}
+XBS4_A0 a0 sleep VGND VNB pb_bs4_a0 pwr_bs4_a0 x_bs4_a0 sky130_fd_sc_hd__lpflow_isobufsrc_4
+VPWR_BS4_AMID pwr_bs4_amid 0 {vdd}
+VPB_BS4_AMID pb_bs4_amid 0 {vdd}
+XBS4_AMID amid sleep VGND VNB pb_bs4_amid pwr_bs4_amid x_bs4_amid sky130_fd_sc_hd__lpflow_isobufsrc_4
+VPWR_BS4_AHI pwr_bs4_ahi 0 {vdd}
+VPB_BS4_AHI pb_bs4_ahi 0 {vdd}
+XBS4_AHI ahi sleep VGND VNB pb_bs4_ahi pwr_bs4_ahi x_bs4_ahi sky130_fd_sc_hd__lpflow_isobufsrc_4
 
 * sky130_fd_sc_hd__lpflow_inputiso1p_1
 VPWR_KIT1_A0 pwr_kit1_a0 0 {vdd}
@@ -86,13 +131,25 @@ op
 * .param vdd that signoff supplies is not a vector in .control)
 let vsup = v(sleep)
 
-* distance from the clamp rail: VGND for lo and kit0, VPWR for hi and kit1
+* distance from the clamp rail: VGND for the clamp-lows, VPWR for hi and kit1
 let lo_a0_offrail = v(x_lo_a0) / vsup
 let lo_amid_offrail = v(x_lo_amid) / vsup
 let lo_ahi_offrail = v(x_lo_ahi) / vsup
-let kit0_a0_offrail = v(x_kit0_a0) / vsup
-let kit0_amid_offrail = v(x_kit0_amid) / vsup
-let kit0_ahi_offrail = v(x_kit0_ahi) / vsup
+let lo2_a0_offrail = v(x_lo2_a0) / vsup
+let lo2_amid_offrail = v(x_lo2_amid) / vsup
+let lo2_ahi_offrail = v(x_lo2_ahi) / vsup
+let lo4_a0_offrail = v(x_lo4_a0) / vsup
+let lo4_amid_offrail = v(x_lo4_amid) / vsup
+let lo4_ahi_offrail = v(x_lo4_ahi) / vsup
+let bs1_a0_offrail = v(x_bs1_a0) / vsup
+let bs1_amid_offrail = v(x_bs1_amid) / vsup
+let bs1_ahi_offrail = v(x_bs1_ahi) / vsup
+let bs2_a0_offrail = v(x_bs2_a0) / vsup
+let bs2_amid_offrail = v(x_bs2_amid) / vsup
+let bs2_ahi_offrail = v(x_bs2_ahi) / vsup
+let bs4_a0_offrail = v(x_bs4_a0) / vsup
+let bs4_amid_offrail = v(x_bs4_amid) / vsup
+let bs4_ahi_offrail = v(x_bs4_ahi) / vsup
 let hi_a0_offrail = (vsup - v(x_hi_a0)) / vsup
 let hi_amid_offrail = (vsup - v(x_hi_amid)) / vsup
 let hi_ahi_offrail = (vsup - v(x_hi_ahi)) / vsup
@@ -105,34 +162,61 @@ let kit1_ahi_offrail = (vsup - v(x_kit1_ahi)) / vsup
 let lo_a0_ivdd_pa = -(i(vpwr_lo_a0) + i(vpb_lo_a0)) * 1e12
 let lo_amid_ivdd_pa = -(i(vpwr_lo_amid) + i(vpb_lo_amid)) * 1e12
 let lo_ahi_ivdd_pa = -(i(vpwr_lo_ahi) + i(vpb_lo_ahi)) * 1e12
+let lo2_a0_ivdd_pa = -(i(vpwr_lo2_a0) + i(vpb_lo2_a0)) * 1e12
+let lo2_amid_ivdd_pa = -(i(vpwr_lo2_amid) + i(vpb_lo2_amid)) * 1e12
+let lo2_ahi_ivdd_pa = -(i(vpwr_lo2_ahi) + i(vpb_lo2_ahi)) * 1e12
+let lo4_a0_ivdd_pa = -(i(vpwr_lo4_a0) + i(vpb_lo4_a0)) * 1e12
+let lo4_amid_ivdd_pa = -(i(vpwr_lo4_amid) + i(vpb_lo4_amid)) * 1e12
+let lo4_ahi_ivdd_pa = -(i(vpwr_lo4_ahi) + i(vpb_lo4_ahi)) * 1e12
+let bs1_a0_ivdd_pa = -(i(vpwr_bs1_a0) + i(vpb_bs1_a0)) * 1e12
+let bs1_amid_ivdd_pa = -(i(vpwr_bs1_amid) + i(vpb_bs1_amid)) * 1e12
+let bs1_ahi_ivdd_pa = -(i(vpwr_bs1_ahi) + i(vpb_bs1_ahi)) * 1e12
+let bs2_a0_ivdd_pa = -(i(vpwr_bs2_a0) + i(vpb_bs2_a0)) * 1e12
+let bs2_amid_ivdd_pa = -(i(vpwr_bs2_amid) + i(vpb_bs2_amid)) * 1e12
+let bs2_ahi_ivdd_pa = -(i(vpwr_bs2_ahi) + i(vpb_bs2_ahi)) * 1e12
+let bs4_a0_ivdd_pa = -(i(vpwr_bs4_a0) + i(vpb_bs4_a0)) * 1e12
+let bs4_amid_ivdd_pa = -(i(vpwr_bs4_amid) + i(vpb_bs4_amid)) * 1e12
+let bs4_ahi_ivdd_pa = -(i(vpwr_bs4_ahi) + i(vpb_bs4_ahi)) * 1e12
 let hi_a0_ivdd_pa = -(i(vpwr_hi_a0) + i(vpb_hi_a0)) * 1e12
 let hi_amid_ivdd_pa = -(i(vpwr_hi_amid) + i(vpb_hi_amid)) * 1e12
 let hi_ahi_ivdd_pa = -(i(vpwr_hi_ahi) + i(vpb_hi_ahi)) * 1e12
-let kit0_a0_ivdd_pa = -(i(vpwr_kit0_a0) + i(vpb_kit0_a0)) * 1e12
-let kit0_amid_ivdd_pa = -(i(vpwr_kit0_amid) + i(vpb_kit0_amid)) * 1e12
-let kit0_ahi_ivdd_pa = -(i(vpwr_kit0_ahi) + i(vpb_kit0_ahi)) * 1e12
 let kit1_a0_ivdd_pa = -(i(vpwr_kit1_a0) + i(vpb_kit1_a0)) * 1e12
 let kit1_amid_ivdd_pa = -(i(vpwr_kit1_amid) + i(vpb_kit1_amid)) * 1e12
 let kit1_ahi_ivdd_pa = -(i(vpwr_kit1_ahi) + i(vpb_kit1_ahi)) * 1e12
 
-* ours over the kit's nearest cell in the same state: lo against kit0, hi
-* against kit1
-let lo_a0_ivdd_vs_kit = lo_a0_ivdd_pa / kit0_a0_ivdd_pa
-let lo_amid_ivdd_vs_kit = lo_amid_ivdd_pa / kit0_amid_ivdd_pa
-let lo_ahi_ivdd_vs_kit = lo_ahi_ivdd_pa / kit0_ahi_ivdd_pa
+* ours over the kit's nearest cell in the same state
+let lo_a0_ivdd_vs_kit = lo_a0_ivdd_pa / bs1_a0_ivdd_pa
+let lo_amid_ivdd_vs_kit = lo_amid_ivdd_pa / bs1_amid_ivdd_pa
+let lo_ahi_ivdd_vs_kit = lo_ahi_ivdd_pa / bs1_ahi_ivdd_pa
+let lo2_a0_ivdd_vs_kit = lo2_a0_ivdd_pa / bs2_a0_ivdd_pa
+let lo2_amid_ivdd_vs_kit = lo2_amid_ivdd_pa / bs2_amid_ivdd_pa
+let lo2_ahi_ivdd_vs_kit = lo2_ahi_ivdd_pa / bs2_ahi_ivdd_pa
+let lo4_a0_ivdd_vs_kit = lo4_a0_ivdd_pa / bs4_a0_ivdd_pa
+let lo4_amid_ivdd_vs_kit = lo4_amid_ivdd_pa / bs4_amid_ivdd_pa
+let lo4_ahi_ivdd_vs_kit = lo4_ahi_ivdd_pa / bs4_ahi_ivdd_pa
 let hi_a0_ivdd_vs_kit = hi_a0_ivdd_pa / kit1_a0_ivdd_pa
 let hi_amid_ivdd_vs_kit = hi_amid_ivdd_pa / kit1_amid_ivdd_pa
 let hi_ahi_ivdd_vs_kit = hi_ahi_ivdd_pa / kit1_ahi_ivdd_pa
 
 print lo_a0_offrail lo_amid_offrail lo_ahi_offrail
+print lo2_a0_offrail lo2_amid_offrail lo2_ahi_offrail
+print lo4_a0_offrail lo4_amid_offrail lo4_ahi_offrail
 print hi_a0_offrail hi_amid_offrail hi_ahi_offrail
-print kit0_a0_offrail kit0_amid_offrail kit0_ahi_offrail
+print bs1_a0_offrail bs1_amid_offrail bs1_ahi_offrail
+print bs2_a0_offrail bs2_amid_offrail bs2_ahi_offrail
+print bs4_a0_offrail bs4_amid_offrail bs4_ahi_offrail
 print kit1_a0_offrail kit1_amid_offrail kit1_ahi_offrail
 print lo_a0_ivdd_pa lo_amid_ivdd_pa lo_ahi_ivdd_pa
+print lo2_a0_ivdd_pa lo2_amid_ivdd_pa lo2_ahi_ivdd_pa
+print lo4_a0_ivdd_pa lo4_amid_ivdd_pa lo4_ahi_ivdd_pa
 print hi_a0_ivdd_pa hi_amid_ivdd_pa hi_ahi_ivdd_pa
-print kit0_a0_ivdd_pa kit0_amid_ivdd_pa kit0_ahi_ivdd_pa
+print bs1_a0_ivdd_pa bs1_amid_ivdd_pa bs1_ahi_ivdd_pa
+print bs2_a0_ivdd_pa bs2_amid_ivdd_pa bs2_ahi_ivdd_pa
+print bs4_a0_ivdd_pa bs4_amid_ivdd_pa bs4_ahi_ivdd_pa
 print kit1_a0_ivdd_pa kit1_amid_ivdd_pa kit1_ahi_ivdd_pa
 print lo_a0_ivdd_vs_kit lo_amid_ivdd_vs_kit lo_ahi_ivdd_vs_kit
+print lo2_a0_ivdd_vs_kit lo2_amid_ivdd_vs_kit lo2_ahi_ivdd_vs_kit
+print lo4_a0_ivdd_vs_kit lo4_amid_ivdd_vs_kit lo4_ahi_ivdd_vs_kit
 print hi_a0_ivdd_vs_kit hi_amid_ivdd_vs_kit hi_ahi_ivdd_vs_kit
 .endc
 .end

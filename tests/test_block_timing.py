@@ -22,6 +22,8 @@ from nodomainleak.report.cli import ReportError
 FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures/block_sta"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 LIB = FIXTURES / f"nodomainleak__{TT}.lib"
+# the library's cells in the fixtures' run, before the clamp-lows _2 and _4
+FIXTURE_CELLS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1", "ndl__clamplo_1", "ndl__clamphi_1")
 
 
 def sta_text(corner):
@@ -32,7 +34,7 @@ def results(tmp_path, corner=TT, edit=None):
     text = sta_text(corner)
     f = tmp_path / f"{corner}.txt"
     f.write_text(edit(text) if edit else text)
-    return staresults.read(f, corner)
+    return staresults.read(f, corner, FIXTURE_CELLS)
 
 
 def fixture_arcs(cell, related_pin, pin):
@@ -141,7 +143,7 @@ def test_a_garbled_sta_output_fails(tmp_path, edit, message):
 def test_a_missing_corner_fails(tmp_path):
     (tmp_path / f"{TT}.txt").write_text(sta_text(TT))
     with pytest.raises(ReportError, match=f"no STA results for corner {SS}"):
-        blocktiming.read_all(tmp_path, (TT, SS))
+        blocktiming.read_all(tmp_path, (TT, SS), FIXTURE_CELLS)
         pytest.fail("a missing corner passed")
 
 
@@ -170,7 +172,8 @@ def run_folder(tmp_path):
 
 
 def test_the_report_prints_its_figures_and_failures(tmp_path):
-    report, fails = blocktiming.text(run_folder(tmp_path), "abc1234-dirty", tmp_path / "picture.png", (TT,))
+    report, fails = blocktiming.text(run_folder(tmp_path), "abc1234-dirty", tmp_path / "picture.png", (TT,),
+                                     FIXTURE_CELLS)
     assert "at commit abc1234-dirty" in report and "`final (outside the project)`" in report
     assert f"| {TT} | 7.09537 | 0.11448 | 0 | 0 |" in report
     assert "FAIL: 1 failures.\n\n- ndl__lsbuflhen_1: no instance" in report
@@ -182,7 +185,7 @@ def test_the_report_names_no_absolute_path(tmp_path, monkeypatch):
     run_folder(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "in"))
     monkeypatch.chdir(tmp_path)
-    report, _ = blocktiming.text(".", "abc1234", tmp_path / "picture.png", (TT,))
+    report, _ = blocktiming.text(".", "abc1234", tmp_path / "picture.png", (TT,), FIXTURE_CELLS)
     assert f"| liberty | `$PDK_ROOT/sky130_fd_sc_hd__{TT}.lib` | {TT} |" in report
     assert f"| liberty | `$PDK_ROOT/{LIB.name}` | {TT} |" in report
     assert "ORFS results in `final (outside the project)`" in report
@@ -193,7 +196,7 @@ def test_a_project_input_is_named_from_the_root(tmp_path, monkeypatch):
     run_folder(tmp_path)
     monkeypatch.delenv("PDK_ROOT", raising=False)
     monkeypatch.chdir(tmp_path)
-    report, _ = blocktiming.text(".", "abc1234", tmp_path / "picture.png", (TT,))
+    report, _ = blocktiming.text(".", "abc1234", tmp_path / "picture.png", (TT,), FIXTURE_CELLS)
     assert f"| spef | `in/6_final.spef` | {TT} |" in report
     assert str(tmp_path) not in report
 
@@ -202,5 +205,5 @@ def test_an_input_changed_since_sta_fails(tmp_path):
     run_folder(tmp_path)
     (tmp_path / "in/6_final.spef").write_text("edited after STA\n")
     with pytest.raises(ReportError, match=r"6_final\.spef: changed since STA read it"):
-        blocktiming.read_all(tmp_path, (TT,))
+        blocktiming.read_all(tmp_path, (TT,), FIXTURE_CELLS)
         pytest.fail("an input changed since STA passed")

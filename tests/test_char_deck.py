@@ -8,8 +8,10 @@ step of 10 ps at most.  The grid is (slews, loads), as the kit's Liberty
 index_1 and index_2.
 
 The second simulation: ndl__clamplo_1 A->X at ss_100C_1v60, the largest slew
-(5 ns) and load (0.363169 pF), where a wrong ramp or load shows most (a ramp
-of the slew itself gives a cell_fall of 3.169 ns, not 3.679 ns).  The
+(5 ns) and load (0.16862 pF, lpflow_isobufsrc_1's), where a wrong ramp or
+load shows most (on the schematic, a ramp of the slew itself gives a
+cell_fall of 1.929 ns, not 2.335 ns: the plain deck with its ramp cut to
+5 ns, run once with ngspice-45).  The
 characteriser's own deck for that one run and the plain deck
 tests/cases/char/clamplo_a_x_ss_largest.sp both run on the schematic
 netlist cells/ndl__clamplo_1.spice, one ngspice run each; the four figures
@@ -31,7 +33,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "ndl__clamplo_1"
 SS = "ss_100C_1v60"
 PLAIN = ROOT / "tests/cases/char/clamplo_a_x_ss_largest.sp"
-KIT_CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+KIT_CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MAX_STEP = 10e-12  # s, the deck's coarsest tran step
 MAX_POINTS = 20000  # tran points of one run
@@ -155,7 +157,7 @@ def test_grid_is_slews_then_loads():
     assert (first[0], first[2], first[-1]) == (index_1[0], index_1[3], index_1[-1]) and first[-1] == 5.0, \
         f"grid's first list {first} is not the kit's slews {index_1}"
     assert (second[0], second[2], second[-1]) == pytest.approx((index_2[0], index_2[3], index_2[-1]), rel=1e-6) \
-        and second[-1] == pytest.approx(0.363169, rel=1e-6), \
+        and second[-1] == pytest.approx(0.16862, rel=1e-6), \
         f"grid's second list {second} is not the kit's loads {index_2}"
 
 
@@ -204,10 +206,10 @@ def point_pair(tmp_path_factory, cell, corner_name, key, plain_path, netlist_tex
 
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
-    """ndl__clamplo_1 A->X at ss, the largest slew (5 ns) and load (0.363169 pF)."""
+    """ndl__clamplo_1 A->X at ss, the largest slew (5 ns) and load (0.16862 pF)."""
     run, pair = point_pair(tmp_path_factory, CELL, SS, ("arc", "A->X", 4, 4), PLAIN,
                            (ROOT / "cells" / f"{CELL}.spice").read_text())
-    assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.363169, rel=1e-6)) and run.side == {"SLEEP": 0}
+    assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.16862, rel=1e-6)) and run.side == {"SLEEP": 0}
     return pair
 
 
@@ -215,7 +217,7 @@ def both(tmp_path_factory):
 def test_largest_point_equals_a_plain_simulation(both, figure):
     ours, plain = both[figure]
     assert ours == pytest.approx(plain, rel=0.02), \
-        f"{CELL} A->X {figure} at {SS}, slew 5 ns, load 0.363169 pF: characteriser {ours:.4f} ns, " \
+        f"{CELL} A->X {figure} at {SS}, slew 5 ns, load 0.16862 pF: characteriser {ours:.4f} ns, " \
         f"plain deck {plain:.4f} ns"
 
 

@@ -20,7 +20,8 @@ from nodomainleak import build, sizetable
 from nodomainleak.layout import export_gds
 
 ROOT = Path(__file__).parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1", "ndl__lsbuflhen_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__lsbuflh_1",
+         "ndl__lsbuflhen_1")
 CELL_H = 2720  # unithd row height, nm
 SITE_W = 460
 SIGNALS = ("A", "SLEEP", "EN", "X")

@@ -3,7 +3,7 @@
 signoff runs benches/iso_hold.sp on the Magic-extracted netlists of our cells
 and of the kit's.  Here the same deck runs on the generated schematics of our
 cells (cells/*.spice) and on the kit's own spice netlists of
-sky130_fd_sc_hd__lpflow_inputiso0p_1 and _inputiso1p_1
+sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4 and _inputiso1p_1
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice),
 after `deck_header` of each locked corner of signoff/nodomainleak.limits.toml:
 one ngspice run per corner.  The deck reads no `.param lowvdd`, so none is
@@ -63,14 +63,16 @@ LIMITS = ROOT / "signoff/nodomainleak.limits.toml"
 BENCH = ROOT / "benches/iso_hold.sp"
 KIT_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-OURS = ("ndl__clamplo_1", "ndl__clamphi_1")
-KIT = ("sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1")
+OURS = ("ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__clamphi_1")
+KIT = ("sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+       "sky130_fd_sc_hd__lpflow_isobufsrc_4", "sky130_fd_sc_hd__lpflow_inputiso1p_1")
 STATES = ("a0", "amid", "ahi")
-PREFIXES = ("lo", "hi", "kit0", "kit1")
-OFFRAIL = [f"{p}_{s}_offrail" for p in ("lo", "hi") for s in STATES]
+PAIRS = (("lo", "bs1"), ("lo2", "bs2"), ("lo4", "bs4"), ("hi", "kit1"))  # ours, the kit cell beside it
+PREFIXES = tuple(p for pair in PAIRS for p in pair)
+OFFRAIL = [f"{p}_{s}_offrail" for p, _ in PAIRS for s in STATES]
 EXPECT = ([f"{p}_{s}_offrail" for p in PREFIXES for s in STATES]
           + [f"{p}_{s}_ivdd_pa" for p in PREFIXES for s in STATES]
-          + [f"{p}_{s}_ivdd_vs_kit" for p in ("lo", "hi") for s in STATES])
+          + [f"{p}_{s}_ivdd_vs_kit" for p, _ in PAIRS for s in STATES])
 HAND_CORNER = "tt_025C_1v80"
 FACTOR = 2.0
 
@@ -179,7 +181,7 @@ def test_offrail_of_our_cells_below_a_tenth(bench, figure):
 def test_ratios_are_ours_over_the_kits(bench):
     """Each ratio is ours over the kit's nearest cell in the same state."""
     corner, _, figures, _ = bench
-    for ours, kit in (("lo", "kit0"), ("hi", "kit1")):
+    for ours, kit in PAIRS:
         for s in STATES:
             assert figures[f"{ours}_{s}_ivdd_vs_kit"] == pytest.approx(
                 figures[f"{ours}_{s}_ivdd_pa"] / figures[f"{kit}_{s}_ivdd_pa"], rel=1e-6), (corner, ours, s)

@@ -35,7 +35,8 @@ from nodomainleak.layout import lef
 from nodomainleak.layout.export_gds import flatten
 
 ROOT = Path(__file__).parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1", "ndl__lsbuflhen_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__lsbuflh_1",
+         "ndl__lsbuflhen_1")
 CASES = Path(__file__).parent / "cases" / "lef"
 
 DIFF, POLY, LICON = (65, 20), (66, 20), (66, 44)
@@ -169,6 +170,14 @@ def test_antenna_gate_area_hand_calculation(case):
     got = lef_figure(case, "A", "ANTENNAGATEAREA")
     assert abs(got - want) < TOL, (f"{case.name}: PIN A has ANTENNAGATEAREA {got:.6f}, "
                                    f"the hand calculation {want:.6f} um2")
+
+
+def test_antenna_gate_area_counts_fingers(views):
+    # ndl__clamplo_2's SLEEP: MN_S in two fingers (W 0.65, L 0.15) and
+    # MP_S1, MP_S2 (W 1.0, L 0.15): 2 x 0.0975 + 2 x 0.15 = 0.495 um2; one
+    # finger counted would give 0.3975
+    got = lef_figure(views["ndl__clamplo_2"], "SLEEP", "ANTENNAGATEAREA")
+    assert abs(got - 0.495) < TOL, f"ndl__clamplo_2: PIN SLEEP has ANTENNAGATEAREA {got:.6f}, by hand 0.495"
 
 
 # -- ANTENNADIFFAREA --------------------------------------------------------

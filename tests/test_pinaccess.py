@@ -22,7 +22,8 @@ from nodomainleak import sizetable
 from nodomainleak.layout import pinaccess
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__lsbuflh_1", "ndl__lsbuflhen_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__lsbuflh_1",
+         "ndl__lsbuflhen_1")
 CROSSED = ROOT / "tests" / "fixtures" / "lsbuflhen_1_x_crossed_by_met1.lef"
 
 

@@ -38,7 +38,8 @@ def test_rows_take_area_from_report_and_kit_area_from_lef():
     """Our area is the report's figure as written; kit areas are the kit's LEF SIZEs."""
     figs = json.loads((CASES / "area_report.json").read_text())["figures"]
     got = {r[0]: r for r in area.rows(CASES / "area_report.json")}
-    for cell, kit_area in (("ndl__clamplo_1", 2.76 * 2.72), ("ndl__clamphi_1", 2.30 * 2.72),
+    for cell, kit_area in (("ndl__clamplo_1", 2.30 * 2.72), ("ndl__clamplo_2", 3.22 * 2.72),
+                           ("ndl__clamplo_4", 5.06 * 2.72), ("ndl__clamphi_1", 2.30 * 2.72),
                            ("ndl__lsbuflh_1", 6.44 * 5.44), ("ndl__lsbuflhen_1", 6.44 * 5.44)):
         assert got[cell][1] == figs[f"{cell}.area_um2"]
         assert got[cell][3] == pytest.approx(kit_area, rel=1e-9)
@@ -59,6 +60,17 @@ def test_our_devices_hand_sum_on_case_table():
     n, w = area.our_devices(sizetable.load(CASES / "area_report_sizetable/ndl__case_1.toml"))
     assert (n, w) == (8, pytest.approx(5.14, abs=1e-9)), \
         f"case table: devices, total W = {n}, {w}; the hand sum is 8, 5.14"
+
+
+def test_our_devices_count_fingers(tmp_path):
+    """The case table with out_n in three fingers: 8 + 2 = 10 devices and
+    5.14 + 2 x 0.6 = 6.34 um; one finger counted would give 8 and 5.14."""
+    text = (CASES / "area_report_sizetable/ndl__case_1.toml").read_text()
+    block = text[text.index("[devices.out_n]"):]
+    block = block[:block.index("fingers = 1") + len("fingers = 1")]
+    (tmp_path / "ndl__case_1.toml").write_text(text.replace(block, block.replace("fingers = 1", "fingers = 3")))
+    n, w = area.our_devices(sizetable.load(tmp_path / "ndl__case_1.toml"))
+    assert (n, w) == (10, pytest.approx(6.34, abs=1e-9)), f"devices, total W = {n}, {w}; by hand 10, 6.34"
 
 
 def test_render_prints_the_columns_and_the_run():
@@ -110,7 +122,7 @@ def test_garbled_area_fails():
 def test_missing_figure_fails(tmp_path):
     p = tmp_path / "r.json"
     p.write_text(json.dumps({"figures": {"ndl__clamplo_1.area_um2": 7.5}}))
-    with pytest.raises(area.ReportError, match="no figure ndl__clamphi_1.area_um2"):
+    with pytest.raises(area.ReportError, match="no figure ndl__clamplo_2.area_um2"):
         area.rows(p)
 
 

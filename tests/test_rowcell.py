@@ -4,6 +4,8 @@ Size-table cases are edits of a copy of cells/ndl__clamphi_1.toml in
 tmp_path; floorplan cases are copies of a topology's plan with one number
 moved, put in place of the real topology for the one test (monkeypatch).
 Each limit is tried at the rule's value and one 5 nm grid step past it.
+The six-site clamp-low (topology inv_nand2_inv) is drawn from its table in
+tests/cases/six_site/.
 """
 
 import dataclasses
@@ -19,8 +21,8 @@ from nodomainleak.topologies import Break
 
 ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
-LO = (ROOT / "cells" / "ndl__clamplo_1.toml").read_text()
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+SIX_SITE = ROOT / "tests" / "cases" / "six_site"
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4")
 SHIFTERS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1")  # drawn by nodomainleak.layout.shifter
 
 
@@ -48,6 +50,11 @@ def real_table(name):
     return sizetable.load(ROOT / "cells" / f"{name}.toml")
 
 
+def six_site_table():
+    """The six-site ndl__clamplo_1, topology inv_nand2_inv."""
+    return sizetable.load(SIX_SITE / "ndl__clamplo_1.toml")
+
+
 def with_plan(monkeypatch, topo, **changes):
     """Put a copy of topo whose plan has `changes` in place of topo."""
     plan = dataclasses.replace(topo.plan, **changes)
@@ -70,7 +77,8 @@ HI_PLAN, LO_PLAN = topologies.NOR2_INV.plan, topologies.INV_NAND2_INV.plan
     (with_size(HI, "inv_n", "w", 0.655), rowcell.LayoutError, r"W 655 nm is over the n row band's 650"),
     (with_size(HI, "inv_p", "w", 1.005), rowcell.LayoutError, r"W 1005 nm is over the p row band's 1000"),
     (with_size(HI, "nor_n", "l", 0.155), rowcell.LayoutError, r"licon\.11"),
-    (with_size(HI, "nor_n", "fingers", 2), rowcell.LayoutError, r"nor_n asks 2 fingers"),
+    (with_size(HI, "nor_n", "fingers", 2), rowcell.LayoutError,
+     r"MN_A of group nor_n has 2 finger\(s\) in the size table and 1 gate\(s\)"),
     (HI.replace('inputs = ["A", "SLEEP"]', 'inputs = ["SLEEP", "A"]'), rowcell.LayoutError, r"differ from topology"),
     (HI.replace('outputs = ["X"]', 'outputs = ["Y"]'), rowcell.LayoutError, r"differ from topology"),
     (HI.replace('topology = "nor2_inv"', 'topology = "nor3_inv"'), KeyError, r"no topology 'nor3_inv'"),
@@ -104,6 +112,11 @@ def test_a_step_between_equal_widths_is_refused(monkeypatch):
 
 # -- the floorplan: each spacing at its rule and 5 nm past it -------------------
 
+def table_of(cell):
+    """The table a FLOORPLAN_LIMITS case draws: "six_site" is the six-site clamp-low."""
+    return six_site_table() if cell == "six_site" else real_table(cell)
+
+
 def _hi_ncol(x):
     return dict(ncols=replaced(HI_PLAN.ncols, 1, x=x))
 
@@ -121,13 +134,13 @@ FLOORPLAN_LIMITS = [
      dict(steps={("p", 1): 1510}), r"poly\.7's 250 .* poly\.4's 75"),
     ("poly.4", topologies.NOR2_INV, "ndl__clamphi_1", dict(steps={("p", 1): 1280}),
      dict(steps={("p", 1): 1275}), r"poly\.7's 250 .* poly\.4's 75"),
-    ("difftap.3", topologies.INV_NAND2_INV, "ndl__clamplo_1", _lo_break_right(1115), _lo_break_right(1110),
+    ("difftap.3", topologies.INV_NAND2_INV, "six_site", _lo_break_right(1115), _lo_break_right(1110),
      r"leaves 265 nm of diffusion space, under difftap\.3's 270"),
-    ("poly.2", topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 2, xn=1695)),
+    ("poly.2", topologies.INV_NAND2_INV, "six_site", dict(gates=replaced(LO_PLAN.gates, 2, xn=1695)),
      dict(gates=replaced(LO_PLAN.gates, 2, xn=1690)), r"MN_B and MN_A are 205 nm apart, under poly\.2's 210"),
     ("edge", topologies.NOR2_INV, "ndl__clamphi_1", dict(ncols=replaced(HI_PLAN.ncols, 0, x=175)),
      dict(ncols=replaced(HI_PLAN.ncols, 0, x=170)), r"within difftap\.3/2 = 135 nm"),
-    ("jog-poly.4", topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 1, jog_y=730)),
+    ("jog-poly.4", topologies.INV_NAND2_INV, "six_site", dict(gates=replaced(LO_PLAN.gates, 1, jog_y=730)),
      dict(gates=replaced(LO_PLAN.gates, 1, jog_y=725)), r"jog bar .* under poly\.4's 75"),
     ("licon.14", topologies.NOR2_INV, "ndl__clamphi_1", dict(pads=replaced(HI_PLAN.pads, 2, y=1075)),
      dict(pads=replaced(HI_PLAN.pads, 2, y=1070)), r"185 nm from the n diffusion .* under licon\.14's 190"),
@@ -142,14 +155,14 @@ FLOORPLAN_LIMITS = [
                          ids=[c[0] for c in FLOORPLAN_LIMITS])
 def test_floorplan_limit(monkeypatch, topo, cell, at, past, match):
     with_plan(monkeypatch, topo, **at)
-    rowcell.generate(real_table(cell))
+    rowcell.generate(table_of(cell))
     with_plan(monkeypatch, topo, **past)
     with pytest.raises(rowcell.LayoutError, match=match):
-        rowcell.generate(real_table(cell))
+        rowcell.generate(table_of(cell))
 
 
 @pytest.mark.parametrize("topo, cell, changes", [
-    (topologies.INV_NAND2_INV, "ndl__clamplo_1", dict(gates=replaced(LO_PLAN.gates, 1, jog_y=807))),
+    (topologies.INV_NAND2_INV, "six_site", dict(gates=replaced(LO_PLAN.gates, 1, jog_y=807))),
     (topologies.NOR2_INV, "ndl__clamphi_1", dict(ncols=replaced(HI_PLAN.ncols, 1, x=896))),
     (topologies.NOR2_INV, "ndl__clamphi_1", dict(pads=replaced(HI_PLAN.pads, 0, x=257))),
     (topologies.NOR2_INV, "ndl__clamphi_1", dict(li=[("A", ((85, 765), (425, 1326)))] + HI_PLAN.li[1:])),
@@ -157,13 +170,13 @@ def test_floorplan_limit(monkeypatch, topo, cell, at, past, match):
 def test_a_floorplan_number_off_the_grid_is_refused(monkeypatch, topo, cell, changes):
     with_plan(monkeypatch, topo, **changes)
     with pytest.raises(rowcell.LayoutError, match=r"off the 5 nm grid \(x\.1b\)"):
-        rowcell.generate(real_table(cell))
+        rowcell.generate(table_of(cell))
 
 
 def test_a_jog_without_its_bar_is_refused(monkeypatch):
     with_plan(monkeypatch, topologies.INV_NAND2_INV, gates=replaced(LO_PLAN.gates, 1, jog_y=None))
     with pytest.raises(rowcell.LayoutError, match="gate SB jogs from x 1335 to 815 but has no jog_y"):
-        rowcell.generate(real_table("ndl__clamplo_1"))
+        rowcell.generate(six_site_table())
 
 
 def test_an_output_in_two_short_pieces_is_refused(monkeypatch):
@@ -300,3 +313,76 @@ def test_every_input_reaches_two_met1_tracks(real):
     for net in t["pins"]["inputs"]:
         tracks = {y for _, y in rowcell.access_points(cell.li[net])}
         assert len(tracks) >= 2, (net, tracks)
+
+
+# -- fingers, met1 and licons from the middle band ----------------------------
+
+LO2 = (ROOT / "cells" / "ndl__clamplo_2.toml").read_text()
+LO2_PLAN = topologies.INV_NOR2_X2.plan
+
+
+def test_the_six_site_clamp_low_still_draws():
+    cell = rowcell.generate(six_site_table())
+    assert set(cell.li) >= {"A", "SLEEP", "X", "SB", "Z"}
+
+
+@pytest.mark.parametrize("fingers, ok", [(2, True), (1, False), (3, False)], ids=["two", "one", "three"])
+def test_fingers_must_match_the_gates_drawn(tmp_path, fingers, ok):
+    """inv_nor2_x2 draws MN_S and MN_B in two gates each: the table's nor_n
+    fingers must be 2; one fewer or one more is refused."""
+    t = table(tmp_path, with_size(LO2, "nor_n", "fingers", fingers), name="ndl__clamplo_2")
+    if ok:
+        assert rowcell.generate(t).li["X"]
+        return
+    with pytest.raises(rowcell.LayoutError,
+                       match=rf"MN_S of group nor_n has {fingers} finger\(s\) in the size table and 2 gate\(s\)"):
+        rowcell.generate(t)
+
+
+def test_a_device_drawn_in_fewer_gates_than_its_fingers_is_refused(monkeypatch):
+    """The other way round: the plan drops one of MN_B's gates (it becomes MN_S's)."""
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, gates=replaced(LO2_PLAN.gates, 3, n="MN_S"))
+    with pytest.raises(rowcell.LayoutError, match=r"MN_S of group nor_n has 2 finger\(s\) .* and 3 gate\(s\)"):
+        rowcell.generate(real_table("ndl__clamplo_2"))
+
+
+def test_an_mcon_off_its_li1_is_refused(monkeypatch):
+    """SLEEP's mcon on its second pad at the pad's edge, then 5 nm past it."""
+    mcons = [("SLEEP", (1190, 1160)), ("SLEEP", (2630, 1160))]
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, mcons=mcons)
+    rowcell.generate(real_table("ndl__clamplo_2"))
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, mcons=[mcons[0], ("SLEEP", (2635, 1160))])
+    with pytest.raises(rowcell.LayoutError, match=r"mcon MC1 of SLEEP at \(2635, 1160\) does not lie on SLEEP's li1"):
+        rowcell.generate(real_table("ndl__clamplo_2"))
+
+
+def test_met1_by_a_rail_is_refused(monkeypatch):
+    """A met1 wire m1.2 (140 nm) above VGND's met1 (top 240) passes, 5 nm nearer does not."""
+    extra = ("SLEEP", ((1045, 380), (1275, 1275)))
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, met1=LO2_PLAN.met1 + [extra])
+    rowcell.generate(real_table("ndl__clamplo_2"))
+    extra = ("SLEEP", ((1045, 375), (1275, 1275)))
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, met1=LO2_PLAN.met1 + [extra])
+    with pytest.raises(rowcell.LayoutError, match=r"SLEEP's met1 .* within m1\.2's 140 nm of a rail"):
+        rowcell.generate(real_table("ndl__clamplo_2"))
+
+
+def test_met1_off_the_grid_is_refused(monkeypatch):
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, met1=[("SLEEP", ((1045, 1045), (2696, 1275)))])
+    with pytest.raises(rowcell.LayoutError, match=r"met1 SLEEP at 2696 nm is off the 5 nm grid"):
+        rowcell.generate(real_table("ndl__clamplo_2"))
+
+
+def test_licons_from_the_middle_band(monkeypatch):
+    """AB's pull-up contact of inv_nor2_x2 stacked from the middle band: its
+    licon sits licon.5c (60) above the bottom edge of MP_I's diffusion (2485
+    - 420 = 2065), against 2215 from the rail side; a rail's contact can't be."""
+    cols = replaced(LO2_PLAN.pcols, 0, inner=True)
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, pcols=cols)
+    cell = rowcell.generate(real_table("ndl__clamplo_2"))
+    licons = [xy.tolist() for layer, purpose, xy, n in export_gds.flatten(cell.dsn)
+              if layer == "licon1" and n == "AB" and xy.tolist()[0][0] == 410]
+    assert sorted(r[0][1] for r in licons) == [335, 2125]
+    with_plan(monkeypatch, topologies.INV_NOR2_X2, pcols=replaced(LO2_PLAN.pcols, 1, inner=True))
+    with pytest.raises(rowcell.LayoutError, match="p contact VPWR at x 900 is a rail's"):
+        rowcell.generate(real_table("ndl__clamplo_2"))

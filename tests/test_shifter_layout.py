@@ -291,6 +291,21 @@ def test_generator_refuses(monkeypatch, changes, match):
         shifter.generate(real_table("ndl__lsbuflh_1"))
 
 
+@pytest.mark.parametrize("fingers, ok", [(1, True), (2, False)], ids=["one", "two"])
+def test_a_shifter_draws_one_finger(tmp_path, fingers, ok):
+    """The strips draw one gate per device: a group of two fingers is refused."""
+    text = (ROOT / "cells" / "ndl__lsbuflh_1.toml").read_text()
+    block = text[text.index("[devices.out_n]"):]
+    block = block[:block.index("fingers = 1") + len("fingers = 1")]
+    (tmp_path / "ndl__lsbuflh_1.toml").write_text(text.replace(block, block.replace("fingers = 1", f"fingers = {fingers}")))
+    t = sizetable.load(tmp_path / "ndl__lsbuflh_1.toml")
+    if ok:
+        assert shifter.generate(t).li["X"]
+        return
+    with pytest.raises(rowcell.LayoutError, match="MN_X asks 2 fingers; the shifter's strips draw one gate"):
+        shifter.generate(t)
+
+
 def test_the_shifters_stand_in_unflipped_rows_only():
     cell = shifter.generate(real_table("ndl__lsbuflh_1"))
     assert cell.symmetry == "Y"

@@ -10,7 +10,7 @@ from nodomainleak.topologies import get as get_topology
 from nodomainleak.views import schematic, verilog
 
 ROOT = Path(__file__).parents[1]
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1")
+CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4")
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"}
 
 
@@ -29,15 +29,31 @@ def test_device_lines(table):
     text = schematic.write(table)
     lines = {l.split()[0]: l for l in text.splitlines() if l.startswith("X")}
     topo = get_topology(table["topology"])
-    assert sorted(lines) == sorted(f"X{d[0]}" for d in topo.devices)
-    for dev, group, drain, gate, source in topo.devices:
+    names = {}  # instance -> device: one per finger, NAME_1.. where a device has more than one
+    for dev, group, *_ in topo.devices:
+        f = table["devices"][group]["fingers"]
+        names.update({f"X{dev}": dev} if f == 1 else {f"X{dev}_{k + 1}": dev for k in range(f)})
+    assert sorted(lines) == sorted(names)
+    nets = {d[0]: d for d in topo.devices}
+    for inst, dev in names.items():
+        _, group, drain, gate, source = nets[dev]
         size = table["devices"][group]
-        words = lines[f"X{dev}"].split()
+        words = lines[inst].split()
         bulk = {"nfet": "VNB", "pfet": "VPB"}[size["type"]]
         assert words[1:6] == [drain, gate, source, bulk, MODELS[size["type"]]]
         params = dict(w.split("=") for w in words[6:])
         assert float(params["w"]) == pytest.approx(size["w"] / 1000, abs=1e-9)
         assert float(params["l"]) == pytest.approx(size["l"] / 1000, abs=1e-9)
+
+
+def test_fingers_of_clamplo_2_by_hand():
+    """ndl__clamplo_2: MN_S and MN_B two fingers each, four pull-ups of one:
+    2 + 4 + 4 = 10 transistors, as the kit's lpflow_isobufsrc_2; SLEEP's
+    gates are XMN_S_1, XMN_S_2, XMP_S1 and XMP_S2."""
+    text = schematic.write(sizetable.load(ROOT / "cells" / "ndl__clamplo_2.toml"))
+    lines = [l.split() for l in text.splitlines() if l.startswith("X")]
+    assert len(lines) == 10
+    assert sorted(w[0] for w in lines if w[2] == "SLEEP") == ["XMN_S_1", "XMN_S_2", "XMP_S1", "XMP_S2"]
 
 
 def test_schematic_header(table):

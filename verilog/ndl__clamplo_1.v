@@ -2,7 +2,7 @@
 // from cells/ndl__clamplo_1.toml (X = A & !SLEEP).
 // Specify delays: cell_rise and cell_fall of build/lib/nodomainleak__tt_025C_1v80.lib
 // at its middle grid point (index_1[2], index_2[2]):
-// input slew 0.122474 ns and load 0.00920279 pF.
+// input slew 0.122474 ns and load 0.00641901 pF.
 `timescale 1ns / 1ps
 `default_nettype none
 module ndl__clamplo_1 (
@@ -18,8 +18,8 @@ module ndl__clamplo_1 (
 );
     assign X = A & ~SLEEP;
     specify
-        (A => X) = (0.1879774, 0.2181567);
-        (SLEEP => X) = (0.2837747, 0.212713);
+        (A => X) = (0.2081202, 0.1893216);
+        (SLEEP => X) = (0.1980447, 0.07854808);
     endspecify
 endmodule
 `default_nettype wire

@@ -16,12 +16,12 @@ from .topologies import get as get_topology, ShifterPlan
 
 
 def gate_areas(table):
-    """um2 of gate each input drives (LEF ANTENNAGATEAREA)."""
+    """um2 of gate each input drives (LEF ANTENNAGATEAREA), every finger counted."""
     topo = get_topology(table["topology"])
     area = {}
     for _, group, _, g, _ in topo.devices:
         d = table["devices"][group]
-        area[g] = area.get(g, 0.0) + d["w"] * d["l"] * 1e-6
+        area[g] = area.get(g, 0.0) + d["w"] * d["l"] * d["fingers"] * 1e-6
     return area
 
 

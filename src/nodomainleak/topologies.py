@@ -16,8 +16,11 @@ rowcell), in nm from the cell's lower left corner:
   which poly (licon.8a) and li1 (li.5) reach 0.08 past the licon);
 - the poly and li1 rectangles that join pads to gates and nets to pins.
 
-The schematic writer and the generator both read these; the size table
-fills in W and L.  The generator checks every spacing that the floorplan
+A transistor of a group with f fingers stands in f gates of the plan, each
+between the same drain and source nets; one whose parallel twin has an
+inner node of its own is a transistor of its own.  The schematic writer
+and the generator both read these; the size table fills in W, L and the
+fingers.  The generator checks every spacing that the floorplan
 fixes against the rules by name, and signoff's DRC checks the drawn cell.
 """
 
@@ -42,6 +45,7 @@ class Col:
     net: str
     x: int  # licon left edge
     most: int = 4  # licons stacked from the rail side, at most
+    inner: bool = False  # stacked from the middle band instead, where li1 must pass above or below
 
 
 @dataclass
@@ -73,6 +77,8 @@ class Plan:
     li: list = field(default_factory=list)  # (net, ((x0, y0), (x1, y1)))
     poly: list = field(default_factory=list)  # (gate index, ((x0, y0), (x1, y1)))
     steps: dict = field(default_factory=dict)  # ("n" | "p", gap index) -> step x
+    met1: list = field(default_factory=list)  # (net, ((x0, y0), (x1, y1)))
+    mcons: list = field(default_factory=list)  # (net, (x, y)) centres
 
 
 @dataclass
@@ -238,6 +244,185 @@ INV_NAND2_INV = Topology(
             ("X", ((2460, 255), (2640, 2465)))],
     ),
 )
+
+# X = A & !SLEEP in five sites, as the kit's lpflow_isobufsrc_1: AB = !A,
+# then X = NOR2(AB, SLEEP).  SLEEP = 1 turns MN_S on and MP_S off, so X is
+# held at VGND with no path from VPWR whatever A does; the NOR2 is the
+# output stage, two series hvt pull-ups (SLEEP's at VPWR, so that in use n1
+# sits at VPWR and A's edge charges X alone) and two pull-downs.  Gates A,
+# SLEEP, AB left to right: AB | MN_I | VGND | MN_S | X | MN_B | VGND under
+# AB | MP_I | VPWR | MP_S | n1 | MP_B | X, a width step in each row after
+# the inverter's gate.  A's pad left of its inverter, its pin on met1 track
+# x 0.17 (y 0.85, 1.19); SLEEP's pin on track x 1.19 over its own gate
+# (y 0.85, 1.19), X's pull-down contact li.3 under it; AB rises left of
+# the pin tracks to a trunk at y 1.445..1.615 over the pull-up row, and
+# falls to its pad right of SLEEP's; X runs from its pull-down contact on
+# a bar at y 0.715..0.885 under AB's pad to the right edge and up.
+INV_NOR2 = Topology(
+    name="inv_nor2",
+    inputs=["A", "SLEEP"],
+    outputs=["X"],
+    function="A & !SLEEP",
+    devices=[
+        ("MN_I", "inv_n", "AB", "A", "VGND"),
+        ("MP_I", "inv_p", "AB", "A", "VPWR"),
+        ("MN_S", "nor_n", "X", "SLEEP", "VGND"),
+        ("MN_B", "nor_n", "X", "AB", "VGND"),
+        ("MP_S", "nor_p", "n1", "SLEEP", "VPWR"),
+        ("MP_B", "nor_p", "X", "AB", "n1"),
+    ],
+    plan=Plan(
+        gates=[Gate("A", "MN_I", "MP_I", 630),
+               Gate("SLEEP", "MN_S", "MP_S", 1185),
+               Gate("AB", "MN_B", "MP_B", 1605, 1545, jog_y=1075)],
+        # one licon where li1 must keep li.3 from a wire beside it
+        ncols=[Col("AB", 410, 1), Col("VGND", 900, 1), Col("X", 1385, 1), Col("VGND", 1805, 1)],
+        pcols=[Col("AB", 410, 1), Col("VPWR", 900, 2), Node("n1"), Col("X", 1745, 2)],
+        # the pull-up step 0.04 left of VPWR's lower licon (licon.5a), poly.4 past A's gate
+        steps={("p", 0): 855},
+        pads=[Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x")],
+        poly=[(0, ((155, 995), (630, 1325)))],  # A's pad to its gate
+        li=[("A", ((85, 765), (325, 1325))),
+            ("SLEEP", ((1105, 765), (1275, 1275))),
+            ("AB", ((410, 415), (665, 585))),  # from the pull-down contact to the rise
+            ("AB", ((495, 415), (665, 2465))),
+            ("AB", ((495, 1445), (1775, 1615))),  # the trunk
+            ("AB", ((1605, 1075), (1775, 1615))),  # down to its pad
+            ("X", ((1445, 415), (1615, 885))),  # up from the pull-down contact, li.3 right of SLEEP's pin
+            ("X", ((1445, 715), (2195, 885))),  # the bar under AB's pad
+            ("X", ((2025, 715), (2195, 2465))),
+            ("X", ((1745, 1795), (2195, 2465)))],
+    ),
+)
+
+
+# X = A & !SLEEP in seven sites, as the kit's lpflow_isobufsrc_2: inv_nor2
+# with a second NOR2 stack mirrored on the right.  Gates A, SLEEP, AB, AB,
+# SLEEP: AB | MN_I | VGND | MN_S | X | MN_B | VGND | MN_B | X | MN_S | VGND
+# (MN_S and MN_B two fingers each) under AB | MP_I | VPWR | MP_S1 | n1 |
+# MP_B1 | X | MP_B2 | n2 | MP_S2 | VPWR: each series stack keeps its own
+# uncontacted inner node.  The left part is inv_nor2's.  AB's two gates
+# join on a poly bar in the middle band; X rises from its bar at y
+# 0.715..0.885 right of AB's pad, over that bar, to its pull-up contact.  X
+# then parts the two SLEEP gates in li1, so SLEEP's second pad joins the
+# first on met1 (y 1.045..1.275), part of SLEEP's pin.
+INV_NOR2_X2 = Topology(
+    name="inv_nor2_x2",
+    inputs=["A", "SLEEP"],
+    outputs=["X"],
+    function="A & !SLEEP",
+    devices=[
+        ("MN_I", "inv_n", "AB", "A", "VGND"),
+        ("MP_I", "inv_p", "AB", "A", "VPWR"),
+        ("MN_S", "nor_n", "X", "SLEEP", "VGND"),
+        ("MN_B", "nor_n", "X", "AB", "VGND"),
+        ("MP_S1", "nor_p", "n1", "SLEEP", "VPWR"),
+        ("MP_B1", "nor_p", "X", "AB", "n1"),
+        ("MP_B2", "nor_p", "X", "AB", "n2"),
+        ("MP_S2", "nor_p", "n2", "SLEEP", "VPWR"),
+    ],
+    plan=Plan(
+        gates=[Gate("A", "MN_I", "MP_I", 630),
+               Gate("SLEEP", "MN_S", "MP_S1", 1185),
+               Gate("AB", "MN_B", "MP_B1", 1605),
+               Gate("AB", "MN_B", "MP_B2", 2025),
+               Gate("SLEEP", "MN_S", "MP_S2", 2445)],
+        ncols=[Col("AB", 410, 1), Col("VGND", 900, 1), Col("X", 1385, 1), Col("VGND", 1805, 1),
+               Col("X", 2225, 1), Col("VGND", 2645, 1)],
+        pcols=[Col("AB", 410, 1), Col("VPWR", 900, 2), Node("n1"), Col("X", 1805, 2), Node("n2"),
+               Col("VPWR", 2645, 2)],
+        steps={("p", 0): 855},
+        pads=[Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x"),
+              Pad(4, 2465, 1075, li="x")],
+        poly=[(0, ((155, 995), (630, 1325))),
+              (2, ((1605, 995), (2175, 1325)))],  # AB's two gates, as tall as its pad: no poly.2 notch
+        li=[("A", ((85, 765), (325, 1325))),
+            ("SLEEP", ((1105, 765), (1275, 1275))),
+            ("AB", ((410, 415), (665, 585))),
+            ("AB", ((495, 415), (665, 2465))),
+            ("AB", ((495, 1445), (1775, 1615))),
+            ("AB", ((1605, 1075), (1775, 1615))),
+            ("X", ((1445, 415), (1615, 885))),
+            ("X", ((1445, 715), (2395, 885))),
+            ("X", ((2225, 255), (2395, 885))),
+            ("X", ((2025, 715), (2195, 1965))),  # over AB's bar to the pull-up contact
+            ("X", ((1805, 1795), (2195, 1965)))],
+        met1=[("SLEEP", ((1045, 1045), (2695, 1275)))],
+        mcons=[("SLEEP", (1190, 1160)), ("SLEEP", (2550, 1160))],
+    ),
+)
+
+
+# X = A & !SLEEP in eleven sites, as the kit's lpflow_isobufsrc_4: inv_nor2_x2
+# and its mirror on the right, sharing the VPWR and VGND column between
+# the two SLEEP gates in the middle (MN_S and MN_B four fingers each, four
+# series stacks).  The inverter at the kit's _4 sizes, no width step.  AB
+# reaches its second gate pair on met1 (y 1.415..1.645) from its trunk, X
+# joins its four pull-down contacts on one bar and rises twice, and
+# SLEEP's met1 joins its three pads.
+INV_NOR2_X4 = Topology(
+    name="inv_nor2_x4",
+    inputs=["A", "SLEEP"],
+    outputs=["X"],
+    function="A & !SLEEP",
+    devices=[
+        ("MN_I", "inv_n", "AB", "A", "VGND"),
+        ("MP_I", "inv_p", "AB", "A", "VPWR"),
+        ("MN_S", "nor_n", "X", "SLEEP", "VGND"),
+        ("MN_B", "nor_n", "X", "AB", "VGND"),
+        ("MP_S1", "nor_p", "n1", "SLEEP", "VPWR"),
+        ("MP_B1", "nor_p", "X", "AB", "n1"),
+        ("MP_B2", "nor_p", "X", "AB", "n2"),
+        ("MP_S2", "nor_p", "n2", "SLEEP", "VPWR"),
+        ("MP_S3", "nor_p", "n3", "SLEEP", "VPWR"),
+        ("MP_B3", "nor_p", "X", "AB", "n3"),
+        ("MP_B4", "nor_p", "X", "AB", "n4"),
+        ("MP_S4", "nor_p", "n4", "SLEEP", "VPWR"),
+    ],
+    plan=Plan(
+        gates=[Gate("A", "MN_I", "MP_I", 630),
+               Gate("SLEEP", "MN_S", "MP_S1", 1185),
+               Gate("AB", "MN_B", "MP_B1", 1605),
+               Gate("AB", "MN_B", "MP_B2", 2025),
+               Gate("SLEEP", "MN_S", "MP_S2", 2445),
+               Gate("SLEEP", "MN_S", "MP_S3", 2865),
+               Gate("AB", "MN_B", "MP_B3", 3285),
+               Gate("AB", "MN_B", "MP_B4", 3705),
+               Gate("SLEEP", "MN_S", "MP_S4", 4125)],
+        ncols=[Col("AB", 410, 1), Col("VGND", 900, 1), Col("X", 1385, 1), Col("VGND", 1805, 1),
+               Col("X", 2225, 1), Col("VGND", 2645, 1), Col("X", 3065, 1), Col("VGND", 3485, 1),
+               Col("X", 3905, 1), Col("VGND", 4325, 1)],
+        pcols=[Col("AB", 410, 1), Col("VPWR", 900, 2), Node("n1"), Col("X", 1805, 2), Node("n2"),
+               Col("VPWR", 2645, 2), Node("n3"), Col("X", 3485, 2), Node("n4"), Col("VPWR", 4325, 2)],
+        pads=[Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x"),
+              Pad(4, 2650, 1075, li="x"), Pad(6, 3285, 1075, li="x"), Pad(8, 4145, 1075, li="x")],
+        poly=[(0, ((155, 995), (630, 1325))),
+              (2, ((1605, 995), (2175, 1325))),
+              (4, ((2445, 995), (3015, 1325))),
+              (6, ((3285, 995), (3855, 1325)))],
+        li=[("A", ((85, 765), (325, 1325))),
+            ("SLEEP", ((1105, 765), (1275, 1275))),
+            ("AB", ((410, 415), (665, 585))),
+            ("AB", ((495, 415), (665, 2465))),
+            ("AB", ((495, 1445), (1775, 1615))),
+            ("AB", ((1605, 1075), (1775, 1615))),
+            ("AB", ((3285, 1075), (3455, 1615))),  # up from the second pad to AB's met1
+            ("X", ((1445, 415), (1615, 885))),
+            ("X", ((1445, 715), (4075, 885))),
+            ("X", ((2225, 255), (2395, 885))),
+            ("X", ((3065, 255), (3235, 885))),
+            ("X", ((3905, 255), (4075, 885))),
+            ("X", ((2025, 715), (2195, 1965))),
+            ("X", ((1805, 1795), (2195, 1965))),
+            ("X", ((3705, 715), (3875, 1965))),
+            ("X", ((3485, 1795), (3875, 1965)))],
+        met1=[("SLEEP", ((1045, 1045), (4375, 1275))),
+              ("AB", ((1545, 1415), (3515, 1645)))],  # m1.2 over SLEEP's
+        mcons=[("SLEEP", (1190, 1160)), ("SLEEP", (2735, 1160)), ("SLEEP", (4230, 1160)),
+               ("AB", (1690, 1530)), ("AB", (3370, 1530))],
+    ),
+)
+
 
 # X = A, A on LOWVDD, X on VPWR: the low-to-high shifter (architecture
 # sections 1 and 2).  AB = !A on LOWVDD: its pull-up MP_I is the one device
@@ -494,7 +679,7 @@ DCVS_LS_EN = Topology(
     domains={"A": "LOWVDD"},
 )
 
-TOPOLOGIES = {t.name: t for t in (NOR2_INV, INV_NAND2_INV, DCVS_LS, DCVS_LS_EN)}
+TOPOLOGIES = {t.name: t for t in (NOR2_INV, INV_NAND2_INV, INV_NOR2, INV_NOR2_X2, INV_NOR2_X4, DCVS_LS, DCVS_LS_EN)}
 
 
 def get(name):

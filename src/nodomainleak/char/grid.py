@@ -12,10 +12,13 @@ import math
 from . import kitlib
 
 # architecture section 9: each cell beside the kit's nearest cell; the
-# shifters beside the kit's one low-to-high shifter of one output (double
-# height, no enable)
+# clamp-lows beside the kit's clamp-low of least area at their drive (the
+# form they take); the shifters beside the kit's one low-to-high shifter
+# of one output (double height, no enable)
 NEAREST_KIT_CELL = {
-    "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+    "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_isobufsrc_1",
+    "ndl__clamplo_2": "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+    "ndl__clamplo_4": "sky130_fd_sc_hd__lpflow_isobufsrc_4",
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
     "ndl__lsbuflh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
     "ndl__lsbuflhen_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",

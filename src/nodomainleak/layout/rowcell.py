@@ -22,7 +22,7 @@ import laygo2.object.physical as lph
 from ..tech import row, grids
 from ..tech.rules import rule, RULES, on_grid
 from ..tech.templates import load_templates, LICON, HALF_LICON
-from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Break
+from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Break, Plan
 
 LI_S = rule("li_space")
 LI_E = rule("li_encl_licon_2adj")
@@ -55,6 +55,7 @@ class Cell:
         self.width = width
         self.dsn = ldb.Design(name=name, libname="nodomainleak")
         self.li = {}  # net -> list of [[x0, y0], [x1, y1]]
+        self.met1 = {}  # net -> inner met1 rects (a pin's own met1, or OBS in the LEF)
         self._n = 0
 
     def rect(self, layer, xy, net=None, purpose="drawing"):
@@ -188,10 +189,17 @@ class RowCellGenerator:
         if set(t["devices"]) != groups:
             raise LayoutError(f"{name}: device groups {sorted(t['devices'])} differ from "
                               f"topology {topo.name}'s {sorted(groups)}")
-        for g, d in t["devices"].items():
-            if d["fingers"] != 1:
-                raise LayoutError(f"{name}: group {g} asks {d['fingers']} fingers; "
-                                  f"topology {topo.name} draws one finger per device")
+        if not isinstance(topo.plan, Plan):
+            return  # a shifter's strips: its generator checks them
+        drawn = {}
+        for g in topo.plan.gates:
+            for dev in (g.n, g.p):
+                drawn[dev] = drawn.get(dev, 0) + 1
+        for dev, group, *_ in topo.devices:
+            fingers = t["devices"][group]["fingers"]
+            if drawn.get(dev, 0) != fingers:
+                raise LayoutError(f"{name}: {dev} of group {group} has {fingers} finger(s) in the size "
+                                  f"table and {drawn.get(dev, 0)} gate(s) in topology {topo.name}'s floorplan")
 
     def _check_grid(self):
         """Every number of the floorplan on the 5 nm manufacturing grid (x.1b)."""
@@ -204,8 +212,9 @@ class RowCellGenerator:
                         nums.append((f"{side} contact", col.net, col.x))
         nums += [("step", str(k), v) for k, v in p.steps.items()]
         nums += [("pad", p.gates[pad.gate].net, v) for pad in p.pads for v in (pad.x, pad.y)]
-        nums += [(layer, str(who), v) for layer, items in (("li1", p.li), ("poly", p.poly))
+        nums += [(layer, str(who), v) for layer, items in (("li1", p.li), ("poly", p.poly), ("met1", p.met1))
                  for who, xy in items for pt in xy for v in pt]
+        nums += [("mcon", net, v) for net, xy in p.mcons for v in xy]
         for what, who, v in nums:
             if not on_grid(v):
                 self._fail(f"the floorplan's {what} {who} at {v} nm is off the 5 nm grid (x.1b)")
@@ -370,16 +379,30 @@ class RowCellGenerator:
     def _contact(self, side, col):
         """licons stacked from the rail side inside the diffusion, and their li1."""
         rail = col.net == ("VGND" if side == "n" else "VPWR")
+        if col.inner and rail:
+            self._fail(f"{side} contact {col.net} at x {col.x} is a rail's, which stacks from the rail")
         if side == "n":
             y = row.NDIFF_BOTTOM + DIFF_LICON_1DIR if rail else max(row.NDIFF_BOTTOM + DIFF_LICON_1DIR, N_LICON_LOW)
             step = LICON_PITCH
         else:
             y = (row.PDIFF_TOP - DIFF_LICON_1DIR if rail else min(row.PDIFF_TOP - DIFF_LICON_1DIR, P_LICON_HIGH)) - LICON
             step = -LICON_PITCH
+        if col.inner:
+            # from the diffusion's edge on the middle band (licon.5c)
+            lo, hi = self._col_diff_span(side, col)
+            y, step = (hi - DIFF_LICON_1DIR - LICON, -LICON_PITCH) if side == "n" else (lo + DIFF_LICON_1DIR, LICON_PITCH)
         y0, y1 = self._licon_stack(col, y, step, self.diff[side], f"{side} contact")
         if rail:
             y0, y1 = (row.VGND_LI1[0], y1) if side == "n" else (y0, row.VPWR_LI1[1])
         self.cell.rect("li1", [[col.x, y0], [col.x + LICON, y1]], col.net)
+
+    def _col_diff_span(self, side, col):
+        """y span of the row's diffusion under a contact column (the widest rect
+        it meets; the licons are then fitted to the whole diffusion)."""
+        spans = [(r[0][1], r[1][1]) for r in self.diff[side] if r[0][0] < col.x + LICON and col.x < r[1][0]]
+        if not spans:
+            self._fail(f"{side} contact {col.net} at x {col.x} lies on no diffusion")
+        return max(spans, key=lambda s: s[1] - s[0])
 
     def _licon_stack(self, col, y, step, region, what):
         """licons of a contact column from y on by step while each fits the
@@ -430,11 +453,30 @@ class RowCellGenerator:
         return licon
 
     def _floorplan_wires(self):
-        p = self.plan
+        p, c = self.plan, self.cell
         for gate, xy in p.poly:
-            self.cell.rect("poly", [list(xy[0]), list(xy[1])], p.gates[gate].net)
+            c.rect("poly", [list(xy[0]), list(xy[1])], p.gates[gate].net)
         for net, xy in p.li:
-            self.cell.rect("li1", [list(xy[0]), list(xy[1])], net)
+            c.rect("li1", [list(xy[0]), list(xy[1])], net)
+        for net, xy in p.met1:
+            c.rect("met1", [list(xy[0]), list(xy[1])], net)
+            c.met1.setdefault(net, []).append([list(xy[0]), list(xy[1])])
+        for k, (net, (x, y)) in enumerate(p.mcons):
+            self._mcon(net, x, y, f"MC{k}")
+        for net, rects in c.met1.items():
+            for r in rects:
+                for rail in (row.VGND_MET1, row.VPWR_MET1):
+                    if _gap(r, ((0, rail[0]), (self.width, rail[1]))) < rule("m1_space"):
+                        self._fail(f"{net}'s met1 {r} comes within m1.2's {rule('m1_space')} nm of a rail")
+
+    def _mcon(self, net, x, y, name):
+        """An mcon centred at (x, y) on the net's li1 (mcon.1), met1 round it (met1.4, m1.5)."""
+        h = MCON // 2
+        if not inside(((x - h, y - h), (x + h, y + h)), self.cell.li.get(net, [])):
+            self._fail(f"mcon {name} of {net} at ({x}, {y}) does not lie on {net}'s li1")
+        inst = self.templates["mcon"].generate(name=name, params=dict(x=x, y=y))
+        self.cell.dsn.append(inst)
+        self.cell.met1.setdefault(net, []).append(inst.native_elements["m1"].xy.tolist())
 
     def _npc(self, pads):
         for b in npc_boxes(pads, self.licons, self.width, self._fail):

@@ -365,6 +365,9 @@ class ShifterGenerator(RowCellGenerator):
         sizes = {}
         for name in self.dev:
             size = self._size(name)
+            if size["fingers"] != 1:
+                self._fail(f"{name} asks {size['fingers']} fingers; the shifter's strips draw one gate "
+                           f"per device")
             sizes[name] = (size["w"], size["l"])
         bad = device_problems(self.topo.devices, self.plan, sizes)
         if bad:

@@ -60,7 +60,7 @@ def kit_devices(cell, spice_path):
 
 
 def our_devices(table):
-    """(count, total width in um) of a size table's transistors, one per topology device."""
+    """(count, total width in um) of a size table's transistors: each finger of a topology device is one."""
     try:
         topo = get_topology(table["topology"])
     except KeyError as e:
@@ -69,7 +69,8 @@ def our_devices(table):
     for dev, group, *_ in topo.devices:
         if group not in table["devices"]:
             raise ReportError(f"{table['path']}: no device group {group} (of {dev} in topology {topo.name})")
-        widths.append(table["devices"][group]["w"] / 1000)  # nm -> um
+        size = table["devices"][group]
+        widths += [size["w"] / 1000] * size["fingers"]  # nm -> um
     return len(widths), sum(widths)
 
 

@@ -64,10 +64,10 @@ def check_inputs(results, manifest, manifest_path):
                                   f"{want[:12]}); run {COMMAND}")
 
 
-def read_all(sta_dir, corners):
+def read_all(sta_dir, corners, cells=staresults.NDL_CELLS):
     """{corner: CornerResults} for every corner, their input hashes checked."""
     sta_dir = pathlib.Path(sta_dir)
-    results = {k: staresults.read(sta_dir / f"{k}.txt", k) for k in corners}
+    results = {k: staresults.read(sta_dir / f"{k}.txt", k, cells) for k in corners}
     runs = {r.run for r in results.values()}
     if len(runs) != 1:
         raise ReportError(f"{sta_dir}: the corners' results are of different runs {sorted(runs)}")
@@ -213,7 +213,7 @@ def render(results, manifest, sums, fails, rev, sta_dir, picture):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     by_path = {(cell, corner): s for cell, corner, _, s, _ in sums}
-    for cell in staresults.NDL_CELLS:
+    for cell in next(iter(results.values())).cell_paths:
         for k, r in results.items():
             count, paths = r.cell_paths[cell]
             if not paths:
@@ -267,13 +267,14 @@ def render(results, manifest, sums, fails, rev, sta_dir, picture):
     return "\n".join(lines)
 
 
-def text(sta_dir, rev, picture=pathlib.Path(PICTURE), corners=None):
-    """(report text, failures) of block/sta.tcl's results in sta_dir."""
+def text(sta_dir, rev, picture=pathlib.Path(PICTURE), corners=None, cells=staresults.NDL_CELLS):
+    """(report text, failures) of block/sta.tcl's results in sta_dir, for a
+    block of the library's `cells`."""
     sta_dir = pathlib.Path(sta_dir)
     corners = corners or refpoint.locked_corners()
     if not pathlib.Path(picture).is_file():
         raise ReportError(f"{picture}: no picture of the block; run block/picture.py ({COMMAND})")
-    results = read_all(sta_dir, corners)
+    results = read_all(sta_dir, corners, cells)
     sums = hand_sums(results)
     fails = failures(results, sums)
     manifest = read_manifest(sta_dir / MANIFEST)

@@ -22,9 +22,15 @@ import re
 
 from .cli import ReportError
 
-NDL_CELLS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1", "ndl__clamplo_1", "ndl__clamphi_1")
-SECTIONS = ("units", "annotation", "check_setup", "worst_slack", "worst_path max", "worst_path min",
-            *(f"cell_path {c}" for c in NDL_CELLS), "end")
+NDL_CELLS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4",
+             "ndl__clamphi_1")
+def sections(cells=NDL_CELLS):
+    """The sections of block/sta.tcl's file, in order, for a block of `cells`."""
+    return ("units", "annotation", "check_setup", "worst_slack", "worst_path max", "worst_path min",
+            *(f"cell_path {c}" for c in cells), "end")
+
+
+SECTIONS = sections()
 UNITS = {"time": "1ns", "capacitance": "1pF"}  # what every figure below is read in
 COLUMNS = ("Cap", "Slew", "Delay", "Time")
 # report_checks rounds to 5 decimals: its slack may differ from required - arrival by 2 units
@@ -102,8 +108,9 @@ def _number(where, text):
     return v
 
 
-def _sections(path, lines):
-    """The header lines and {section: [(line number, text)]} in SECTIONS' order."""
+def _sections(path, lines, cells=NDL_CELLS):
+    """The header lines and {section: [(line number, text)]} in the order of sections(cells)."""
+    SECTIONS = sections(cells)
     header, found, current = [], {}, None
     for n, line in enumerate(lines, 1):
         if line.startswith("=== "):
@@ -320,15 +327,16 @@ def _paths(where, body):
     return [parse_path(where, c) for c in chunks]
 
 
-def read(path, corner):
-    """The CornerResults of block/sta.tcl's file for one corner."""
+def read(path, corner, cells=NDL_CELLS):
+    """The CornerResults of block/sta.tcl's file for one corner, of a block
+    of the library's `cells` (a cell_path section each)."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise ReportError(f"{path}: no STA results for corner {corner}; run block/sta.tcl "
                           "(make block-timing)") from None
-    header, found = _sections(path, lines)
+    header, found = _sections(path, lines, cells)
     head = _header(path, corner, header)
     _units(path, found["units"][1:])
     unannotated = _annotation(path, found["annotation"][1:])
@@ -344,7 +352,7 @@ def read(path, corner):
                               f"worst slack {worst[delay]}")
         worst_paths[delay] = got[0]
     cell_paths = {}
-    for cell in NDL_CELLS:
+    for cell in cells:
         n, name = found[f"cell_path {cell}"][0]
         count = name.split()[-1]
         if not count.isdigit():

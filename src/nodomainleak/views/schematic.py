@@ -2,7 +2,8 @@
 
 Never read from the layout: LVS compares the two, so they come from apart.
 Port order as the kit's: inputs, then the supplies sorted (LOWVDD VGND VNB
-VPB VPWR), then outputs.  A device's bulk is VNB (nfet) or VPB (pfet) unless
+VPB VPWR), then outputs.  A device of f fingers is f transistors between
+the same nets, as the layout draws it.  A device's bulk is VNB (nfet) or VPB (pfet) unless
 its topology names another: the shifters' LOWVDD island pull-up sits in a
 well of LOWVDD.
 """
@@ -14,6 +15,11 @@ BULK = {"nfet": "VNB", "pfet": "VPB"}
 
 def ports(table):
     return table["pins"]["inputs"] + sorted(table["pins"]["supplies"]) + table["pins"]["outputs"]
+
+
+def instances(dev, fingers):
+    """Instance names of a device's fingers: its own name for one, NAME_1.. for more."""
+    return [dev] if fingers == 1 else [f"{dev}_{k}" for k in range(1, fingers + 1)]
 
 
 def _um(nm):
@@ -32,7 +38,8 @@ def write(table):
     for dev, group, d, g, s in topo.devices:
         size = table["devices"][group]
         bulk = topo.bulk.get(dev, BULK[size["type"]])
-        lines.append(f"X{dev} {d} {g} {s} {bulk} {size['model']} "
-                     f"w={_um(size['w'])} l={_um(size['l'])}")
+        for name in instances(dev, size["fingers"]):
+            lines.append(f"X{name} {d} {g} {s} {bulk} {size['model']} "
+                         f"w={_um(size['w'])} l={_um(size['l'])}")
     lines += [".ends", ""]
     return "\n".join(lines)

@@ -2,8 +2,8 @@
 * A second measurement of one table point, written apart from the
 * characteriser's deck (nodomainleak.char.deck): one PWL source, one load
 * capacitor, trig/targ at fixed levels.  Slew 5 ns (20-80%, index_1[6] of
-* sky130_fd_sc_hd__lpflow_inputiso0p_1's cell_rise in the kit's ss Liberty)
-* is a straight 0-100% ramp of 5 / 0.6 = 8.333333 ns; load 0.363169 pF
+* sky130_fd_sc_hd__lpflow_isobufsrc_1's cell_rise in the kit's ss Liberty)
+* is a straight 0-100% ramp of 5 / 0.6 = 8.333333 ns; load 0.16862 pF
 * (its index_2[6]).  vdd 1.6 V: 50% = 0.8 V, 20% = 0.32 V, 80% = 1.28 V.
 * Run in a folder that holds a copy of cells/ndl__clamplo_1.spice
 * (tests/test_char_deck.py).  Models and options as ngspice.deck_header.
@@ -18,10 +18,11 @@ VGND vgnd 0 0
 VNB vnb 0 0
 VSLEEP sleep 0 0
 * A rises from 1 ns to 9.333333 ns, falls from 71 ns to 79.333333 ns; the
-* output settles in about 6 x 17 kohm x 0.363 pF = 37 ns after each edge
+* output settles in about 6 x 34 kohm (two pull-ups in series) x 0.169 pF
+* = 34 ns after each edge
 VA a 0 PWL(0 0 1n 0 9.333333n 1.6 71n 1.6 79.333333n 0)
 XDUT a sleep vgnd vnb vpb vpwr x ndl__clamplo_1
-CLOAD x 0 0.363169p
+CLOAD x 0 0.16862p
 
 .control
 tran 10p 150n 0 10p

@@ -110,10 +110,14 @@ also as an isolation cell (EN its enable pin).
 ## Proof block
 
 `block/` holds crossing16 (architecture section 10): sixteen bits of a
-switchable domain pass through the library's row cells, four bits through
-each (`ndl__lsbuflh_1` and `ndl__lsbuflhen_1` take theirs at LOWVDD level),
-into the kit's `dfxtp_1` flip-flops; the always-on input `sleep` drives
-every SLEEP and, through a kit inverter, every EN.  `make block` runs
+switchable domain pass through the library's row cells (four bits
+through each shifter and each clamp-high, the clamp-lows two bits through
+`ndl__clamplo_1` and one each through `_2` and `_4`; `ndl__lsbuflh_1` and
+`ndl__lsbuflhen_1` take theirs at LOWVDD level), into the kit's `dfxtp_1`
+flip-flops; the always-on input `sleep` drives every SLEEP and, through a
+kit inverter, every EN, after a kit `buf_1`: the clamp-lows' SLEEP -> X is
+one stage, and the resizer repairs the hold paths it starts only after a
+cell's pin, never at the port (RSZ-3009).  `make block` runs
 OpenROAD-flow-scripts on sky130hd (`block/config.mk`) with the views just
 built, in `build/block/`, timed and repaired for hold at tt_025C_1v80 and
 ss_100C_1v60 with the kit's Liberty and ours.

@@ -343,10 +343,55 @@ rule's value and 5 nm past it.
 | each signal pin, in the built LEF (`nodomainleak.layout.pinaccess`, `make pinaccess`) | an mcon wholly on its li1 under a met1 pad 0.29 x 0.23 either way round (met1.4, m1.5, the kit's L1M1_PR), the pad 0.140 from every other met1 (rails, OBS, other pins), corner to corner | m1.2; ours: a router reaches the pin |
 | a shifter's devices (`nodomainleak.layout.shifter.device_problems`) | each topology device drawn once in the floorplan's strips, none other; its drain and source the columns on its two sides, its gate net the floorplan's poly and poly contacts that touch its gate poly | ours: the floorplan draws its topology |
 
-The two floorplans, both at the kit's sizes (output stage nfet W 0.65 and
-hvt pfet W 1.0, every other device W 0.42, L 0.15):
+A device of a group with f fingers stands in f gates of the floorplan,
+each between the same drain and source nets (`MN_S` and `MN_B` of the
+clamp-lows _2 and _4); a series stack whose inner node is its own is drawn
+as devices of their own (`MP_S1`, `MP_B1`, ...). The generator refuses a
+table whose fingers differ from the gates drawn, either way; the
+schematic writes one transistor a finger (`XMN_S_1`, `XMN_S_2`), and the
+LEF's gate areas and reports/area.md count each. A floorplan may add met1
+wires and mcons (each mcon wholly on its net's li1, every met1 0.140 from
+the rails, m1.2) and stack a contact's licons from the middle band
+(`Col(..., inner=True)`, licon.5c from the diffusion's inner edge) where
+li1 must pass above or below it.
 
-| | ndl__clamphi_1 (nor2_inv) | ndl__clamplo_1 (inv_nand2_inv) |
+The clamp-lows, in the form of the kit's lpflow_isobufsrc cells (AB = !A,
+X = NOR2(AB, SLEEP); every SLEEP-side pull-up at VPWR, so that in use the
+stack's inner node sits at VPWR and A's edge charges X alone), at the
+kit's sizes (NOR2 nfets W 0.65, its hvt pfets W 1.0, the inverter W 0.42,
+at _4 nfet W 0.65 and hvt pfet W 1.0, L 0.15):
+
+| | ndl__clamplo_1 (inv_nor2) | ndl__clamplo_2 (inv_nor2_x2) | ndl__clamplo_4 (inv_nor2_x4) |
+|---|---|---|---|
+| sites | 5, as lpflow_isobufsrc_1 | 7, as lpflow_isobufsrc_2 | 11, as lpflow_isobufsrc_4 |
+| gates, left edge over pull-down / pull-up | A 0.630; SLEEP 1.185; AB 1.605 / 1.545 | A 0.630; SLEEP 1.185, AB 1.605, AB 2.025, SLEEP 2.445 | A 0.630; then SLEEP, AB, AB, SLEEP twice, from 1.185 at 0.420 pitch |
+| pull-down row | AB, VGND, X, VGND: one diffusion, step at 0.935 | AB, VGND, X, VGND, X, VGND | AB, VGND, then X and VGND in turn: nine contacts |
+| pull-up row | AB, VPWR, n1 (0.210), X; step at 0.855 | AB, VPWR, n1, X, n2, VPWR (n1, n2 0.270 long) | AB, VPWR, n1, X, n2, VPWR, n3, X, n4, VPWR |
+| jogs | AB's pull-up gate 0.060 left (bar y 1.075): n1 at 0.210, X's pull-up diffusion 0.260 | none | none |
+| poly contacts (licon lower left, y 1.075) | A 0.155; SLEEP 1.105; AB 1.605 | A; SLEEP 1.105, 2.465; AB 1.605 on a bar joining AB's gates | A; SLEEP 1.105, 2.650 (on a bar joining the middle two SLEEP gates), 4.145; AB 1.605, 3.285 on bars |
+| input pins on met1 tracks | A at x 0.17, y 0.85 and 1.19; SLEEP at x 1.19, y 0.85 and 1.19 | the same; SLEEP's met1 y 1.045 .. 1.275 over its two pads, part of its pin | the same; SLEEP's met1 over its three pads; AB's met1 y 1.415 .. 1.645 to its second pad (OBS) |
+| output X | li1 from its pull-down contact on a bar y 0.715 .. 0.885 to x 2.025 .. 2.195, up to its pull-up contact, y 0.255 .. 2.465 | a bar y 0.715 .. 0.885 over both pull-down contacts, rising right of AB's pad to its pull-up contact | one bar over the four pull-down contacts, rising at two places |
+
+Why met1 in _2 and _4: X's li1 joins its pull-down contacts, on both
+sides of the AB gates, to its pull-up contact between them, so it parts
+the two SLEEP gates; poly can't pass the AB gates, so SLEEP's second pad
+joins the first on met1. The kit's lpflow_isobufsrc_2 keeps SLEEP's gates
+side by side instead and shares the stacks' inner node, which its li1
+reaches round X's pull-up contact from above; there X's li1 spans only
+0.255 .. 2.125 (1.870), under the 0.7 of the cell height the generator
+asks of an output. signoff's drc, lvs, lef and original passed _4 on its
+first run, _2 after a poly.2 notch between AB's pad and bar was filled,
+and _1 after an li.3 notch in X was filled and AB's pull-up gate jogged
+(without the jog the larger n1 and X diffusions left the mean leakage at
+ss_100C_1v60 1.029x lpflow_isobufsrc_1's; `signoff sim ... kit_comparison`
+in a scratch copy with the kit cell swapped in, not kept).
+
+The six-site clamp-low, the library's ndl__clamplo_1 until the five-site
+form took its name (topology inv_nand2_inv, still drawn by the tests from
+tests/cases/six_site/), and the clamp-high, both at the kit's sizes (output
+stage nfet W 0.65 and hvt pfet W 1.0, every other device W 0.42, L 0.15):
+
+| | ndl__clamphi_1 (nor2_inv) | six-site clamp-low (inv_nand2_inv) |
 |---|---|---|
 | sites | 5, as lpflow_inputiso1p_1 | 6, as lpflow_inputiso0p_1 |
 | gates, left edge over pull-down / pull-up | A 0.695; SLEEP 1.140 / 1.055; Z 1.755 | SLEEP 0.395; SB 1.335 / 0.815; A 1.695 / 1.235; Z 2.170 |
@@ -357,7 +402,16 @@ hvt pfet W 1.0, every other device W 0.42, L 0.15):
 | input pins on met1 tracks | A at x 0.17, y 0.85 and 1.19; SLEEP at x 1.19, y 0.85 and 1.19 | SLEEP at x 0.17, y 0.85, 1.19 and 1.53; A at x 1.53, y 1.87 and 2.21 |
 | output X | li1 x 1.955 .. 2.125, y 0.255 .. 2.465 | li1 x 2.460 .. 2.640, y 0.255 .. 2.465 |
 
-Why jogs in ndl__clamplo_1: the kit's form (SLEEP's inverter, a NAND2,
+The six-site form beside lpflow_inputiso0p_1 on the kit-comparison bench
+(reports/kit_comparison.md at commit 18cbc6e, tt_025C_1v80, middle load
+9.2028 fF): area 7.507 um2 (1.000x), A -> X delay 188.0 ps rising and
+218.2 ps falling (0.99x), SLEEP -> X 283.7 and 212.7 ps, A pin 1.868 fF,
+SLEEP pin 1.834 fF, mean leakage 6.199 pW (1.00001x). It loads SLEEP
+less than the five-site form (about 2.4 fF; README, Cells): its SLEEP
+drives one W 0.42 inverter, where the five-site form's drives the output
+stage's W 0.65 nfet and W 1.0 pfet.
+
+Why jogs in the six-site clamp-low: the kit's form (SLEEP's inverter, a NAND2,
 an inverter) needs two pull-down islands, because three of its
 transistors have a source on VGND and the NAND2's stack ends on Z. With
 straight gates each gap takes the larger of its two rows' needs: 0.470
@@ -403,7 +457,7 @@ before the move, kept as tests/fixtures/lsbuflhen_1_x_crossed_by_met1.lef.
 
 | cell | sites tried | least width of the rows by the rules above | what does not fit |
 |---|---|---|---|
-| ndl__clamplo_1 | 5 (2.300) | 0.470 + 0.940 + 0.360 + 0.475 + 0.470 = 2.715 over the pull-down row alone | the break after SLEEP's inverter; any eight-transistor form whose output stage is one nfet and one pfet needs it (above), and the form without it (two NOR2s) has two pull-ups in series at the output, the drive miss this issue mends |
+| six-site clamp-low | 5 (2.300) | 0.470 + 0.940 + 0.360 + 0.475 + 0.470 = 2.715 over the pull-down row alone | the break after SLEEP's inverter; any eight-transistor form whose output stage is one nfet and one pfet needs it (above). The six-transistor form of lpflow_isobufsrc_1 (two pull-ups in series at the output) fits five sites and is now ndl__clamplo_1 (above): it was measured against lpflow_isobufsrc_1, whose drive it meets |
 | ndl__clamphi_1 | 4 (1.840) | 0.470 + 0.420 + 0.475 + 0.470 = 1.835 | the middle band: Z's pull-down contact sits between A's and SLEEP's gates (0.270 apart), so Z's li1 must rise there between A's pin li1 and SLEEP's pad li1, which need 0.17 + 0.17 + 0.17 + li1 on each side; the three poly contacts, each 0.27 wide, 0.21 apart (poly.2), fit one row of the middle band only with SLEEP's above or below it, where licon.14 (to the wide output diffusions) and Z's trunk leave no room |
 
 Both drawings stay at the kit's width; the figures were worked from the
