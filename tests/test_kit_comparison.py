@@ -70,7 +70,7 @@ import tomllib
 import pytest
 
 from nodomainleak.char import ngspice
-from nodomainleak.report import kitcompare
+from nodomainleak.report import kitcompare, kitdeck
 from nodomainleak.report.cli import ReportError
 from nodomainleak import libertyfile
 import benchtools
@@ -446,7 +446,19 @@ def test_leakage_sleep_a0_equals_iso_hold(runs, iso_hold_runs, corner, prefix):
         f"{corner} {prefix}_leak_a0s1_pw: bench {bench!r} pW, iso_hold {iso!r} pW"
 
 
-# -- the rows: generated, included, the deck's figures ---------------------------
+# -- the deck and the rows: generated, included, the deck's figures -------------
+
+def test_committed_deck_is_the_generators():
+    assert BENCH.read_text() == kitdeck.text(kitcompare.PAIRS), \
+        f"{kitdeck.DECK} differs from `{kitdeck.DECK_COMMAND}`'s output: run it again"
+
+
+def test_deck_command_writes_the_deck(tmp_path, capsys):
+    out = tmp_path / "deck.sp"
+    assert kitcompare.main(["--deck", "--out", str(out)]) == 0
+    assert out.read_text() == kitdeck.text(kitcompare.PAIRS)
+    assert f"{len(kitcompare.PREFIXES)} cells, {len(kitcompare.ROWS)} figures" in capsys.readouterr().out
+
 
 def test_committed_rows_are_the_generators():
     assert ROWS_FILE.read_text() == kitcompare.rows_text(), \
@@ -551,7 +563,7 @@ def scaled(values, prefix_ours, prefix_kit, names, factor, corner=TT):
 
 def table_line(text, cell, corner, words):
     """The line of `words` in the table of one cell and corner."""
-    table = text.split(f"### {cell} beside {kitcompare.kit_name(cell)}, {corner}\n", 1)[1].split("\n\n#", 1)[0]
+    table = text.split(f"### {cell} beside {kitcompare.kit_of(cell)}, {corner}\n", 1)[1].split("\n\n#", 1)[0]
     found = [l for l in table.splitlines() if l.startswith(f"| {words} |")]
     assert len(found) == 1, f"{cell}, {corner}: {len(found)} lines of {words!r}"
     return found[0]
@@ -563,7 +575,7 @@ def misses_of(values, areas=AREAS):
 
 
 def miss_line(words, corner=TT, cell="ndl__clamphi_1"):
-    return f"- {corner}, {cell} beside {kitcompare.kit_name(cell)}: {words}:"
+    return f"- {corner}, {cell} beside {kitcompare.kit_of(cell)}: {words}:"
 
 
 STATE_NAMES = ("leak_a0s0_pw", "leak_a0s1_pw", "leak_a1s0_pw", "leak_a1s1_pw")
@@ -660,8 +672,8 @@ TARGETED = 1 + 4 + 1 + 24 + 2
 def like_the_kit(values):
     """values with each of our figures equal to its kit cell's at every corner: every target met."""
     out = dict(values)
-    for _, ours, kit, _ in kitcompare.PAIRS:
-        for o, k in zip(kitcompare.figures_of(ours), kitcompare.figures_of(kit)):
+    for pair in kitcompare.PAIRS:
+        for o, k in zip(kitcompare.figures_of(pair.prefix), kitcompare.figures_of(pair.kit_prefix)):
             for corner in NAMES:
                 out[(o.name, corner)] = values[(k.name, corner)]
     return out
@@ -701,7 +713,7 @@ ONE_MISS = [
 def test_summary_counts_one_miss(cell, corner, factors, words):
     """Every figure like the kit's but one, scaled just past its target: that
     cell and corner meet one target fewer than they have; the others all."""
-    prefix, kit = next((o, k) for c, o, k, _ in kitcompare.PAIRS if c == cell)
+    prefix, kit = next((p.prefix, p.kit_prefix) for p in kitcompare.PAIRS if p.cell == cell and p.target)
     values = like_the_kit(fixture_values())
     for name, factor in factors.items():
         values = scaled(values, prefix, kit, [name], factor, corner)

@@ -22,8 +22,9 @@ the run (`same_run`), is an error.
 
     python -m nodomainleak.report.kitcompare [--run build/signoff/nodomainleak] [--out reports/kit_comparison.md]
     python -m nodomainleak.report.kitcompare --rows [--out signoff/kit_comparison.toml]
+    python -m nodomainleak.report.kitcompare --deck [--out benches/kit_comparison.sp]
 
---rows writes the bench's [[spec]] rows (ROWS_FILE, included by
+--deck writes the bench from PAIRS (report.kitdeck).  --rows writes the bench's [[spec]] rows (ROWS_FILE, included by
 signoff/nodomainleak.toml), one for each figure the deck prints, and after
 them the rows of the shifters' bench (report.shifterbench).
 """
@@ -34,7 +35,7 @@ import math
 import pathlib
 import sys
 
-from . import area, cli, refpoint, run, shifterbench
+from . import area, cli, kitdeck, refpoint, run, shifterbench
 from . import values as spec_values
 from .cli import ReportError
 
@@ -43,13 +44,13 @@ ROWS_FILE = "signoff/kit_comparison.toml"
 ROWS_COMMAND = "python -m nodomainleak.report.kitcompare --rows"
 BENCH = "kit_comparison"  # the [[bench]] name in signoff/nodomainleak.toml
 ROW_PREFIX = "kitcmp_"  # [[spec]] row kitcmp_FIGURE holds kit_comparison.FIGURE
-# (our cell, our bench prefix, the kit cell's bench prefix, the pair's middle
-# load in fF: the kit cell's middle index_2 at tt_025C_1v80); kit cells as report.area
+# the middle load in fF: the kit cell's middle index_2 at tt_025C_1v80
+Pair = kitdeck.Pair
 PAIRS = (
-    ("ndl__clamplo_1", "lo", "kit0", 9.2028),
-    ("ndl__clamphi_1", "hi", "kit1", 9.0776),
+    Pair("ndl__clamplo_1", "lo", "sky130_fd_sc_hd__lpflow_inputiso0p_1", "kit0", 9.2028, "low", True),
+    Pair("ndl__clamphi_1", "hi", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "kit1", 9.0776, "high", True),
 )
-MIDDLE_FF = {p: mid for _, ours, kit, mid in PAIRS for p in (ours, kit)}
+MIDDLE_FF = kitdeck.middle_ff(PAIRS)
 STATES = (  # the bench's state name, and its words
     ("a0s0", "A = 0, SLEEP = 0"),
     ("a0s1", "A = 0, SLEEP = 1"),
@@ -105,7 +106,7 @@ def row_of(figure):
     return ROW_PREFIX + figure
 
 
-PREFIXES = tuple(p for _, ours, kit, _ in PAIRS for p in (ours, kit))
+PREFIXES = tuple(c.prefix for c in kitdeck.cells_of(PAIRS))
 ROWS = {row_of(f.name): f.name for p in PREFIXES for f in figures_of(p)}
 
 
@@ -122,10 +123,7 @@ def rows_text():
         "# (python -m nodomainleak.report.kitcompare) reads them there and judges",
         "# them against the targets.",
     ]
-    names = {}
-    for cell, ours, kit, _ in PAIRS:
-        names[ours] = cell
-        names[kit] = area.KIT_CELL[cell].replace("sky130_fd_sc_hd__", "")
+    names = {c.prefix: kit_name(c.name) for c in kitdeck.cells_of(PAIRS)}
     for prefix in PREFIXES:
         for f in figures_of(prefix):
             lines += ["", "[[spec]]", f'name = "{row_of(f.name)}"', f'figure = "{BENCH}.{f.name}"',
@@ -154,12 +152,13 @@ def areas(report, report_path="report.json"):
         raise ReportError(f"{report_path}: no figures section (an object of name: number)")
     lef = area.kit_dir() / "lef/sky130_fd_sc_hd.lef"
     out = {}
-    for cell, _, _, _ in PAIRS:
+    for pair in PAIRS:
+        cell = pair.cell
         key = f"{cell}.area_um2"
         a = figures.get(key)
         if isinstance(a, bool) or not isinstance(a, (int, float)) or not math.isfinite(a) or a <= 0:
             raise ReportError(f"{report_path}: {key} = {a!r} is not an area")
-        w, h = area.kit_lef_size(area.KIT_CELL[cell], lef)
+        w, h = area.kit_lef_size(pair.kit_cell, lef)
         out[cell] = (float(a), w * h)
     return out
 
@@ -231,7 +230,7 @@ def judged_of(cell, ours, kit, corner, values, cell_areas):
 def all_judged(values, cell_areas, corners):
     """{(corner, cell): [Judged]} of every pair at every corner."""
     return {(corner, cell): judged_of(cell, ours, kit, corner, values, cell_areas)
-            for corner in corners for cell, ours, kit, _ in PAIRS}
+            for corner in corners for cell, ours, _, kit, *_ in PAIRS}
 
 
 # -- the report ----------------------------------------------------------------
@@ -263,17 +262,23 @@ def _line(j):
 
 
 def kit_name(cell):
-    return area.KIT_CELL[cell].replace("sky130_fd_sc_hd__", "")
+    """A cell's name without the kit's library prefix (ours stay as they are)."""
+    return cell.removeprefix("sky130_fd_sc_hd__")
 
 
-def cell_table(cell, corner, judged, kit_of=kit_name):
+def kit_of(cell):
+    """The kit cell that our cell is judged against."""
+    return kit_name(next(p.kit_cell for p in PAIRS if p.cell == cell and p.target))
+
+
+def cell_table(cell, corner, judged, kit_of=kit_of):
     """kit_of: our cell -> the name of the kit cell it stands beside."""
     return [f"### {cell} beside {kit_of(cell)}, {corner}", "",
             "| figure | unit | ours | kit's | ours/kit's | target | |", "|---|---|---|---|---|---|---|"] \
         + [_line(j) for j in judged]
 
 
-def corner_sections(judged, corners, cells, kit_of=kit_name):
+def corner_sections(judged, corners, cells, kit_of=kit_of):
     """A section per corner with the table of each cell; kit_of as cell_table's."""
     lines = []
     for corner in corners:
@@ -299,7 +304,7 @@ def summary(judged):
     return lines
 
 
-def misses(judged, kit_of=kit_name):
+def misses(judged, kit_of=kit_of):
     """Lines of every figure that misses its target; kit_of as cell_table's."""
     f = _FORMAT
     out = []
@@ -342,7 +347,7 @@ def render(values, cell_areas, rev, corners):
         "## Summary",
         "",
     ] + summary(judged)
-    lines += corner_sections(judged, corners, [cell for cell, _, _, _ in PAIRS])
+    lines += corner_sections(judged, corners, [p.cell for p in PAIRS])
     lines += ["", "## Misses", ""] + (misses(judged) or ["None."])
     return "\n".join(lines) + "\n"
 
@@ -367,10 +372,23 @@ def write_rows(argv):
     return 0
 
 
+def write_deck(argv):
+    ap = argparse.ArgumentParser(prog=kitdeck.DECK_COMMAND.removeprefix("python -m "),
+                                 description="write the kit_comparison bench from the list of pairs")
+    ap.add_argument("--deck", action="store_true", required=True)
+    ap.add_argument("--out", default=kitdeck.DECK)
+    a = ap.parse_args(argv)
+    pathlib.Path(a.out).write_text(kitdeck.text(PAIRS))
+    print(f"{a.out}: {len(PREFIXES)} cells, {len(ROWS)} figures")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if "--rows" in argv:
         return write_rows(argv)
+    if "--deck" in argv:
+        return write_deck(argv)
     return cli.main(argv, "nodomainleak.report.kitcompare", __doc__, "reports/kit_comparison.md", text)
 
 
