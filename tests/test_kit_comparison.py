@@ -2,13 +2,15 @@
 
 signoff runs benches/kit_comparison.sp on the Magic-extracted netlists of our
 cells and of the kit's.  Here the same deck runs on the generated schematics
-of our cells (cells/*.spice) and on the kit's own spice netlists of
-sky130_fd_sc_hd__lpflow_inputiso0p_1 and _inputiso1p_1
+of our cells (cells/*.spice) and on the kit's own spice netlists of the kit
+cells of kitcompare.PAIRS
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice),
 after `deck_header` of each locked corner of signoff/nodomainleak.limits.toml:
-one ngspice run per corner (about 37 s each), with this file's second
-measurement in the same run.  The deck reads no `.param lowvdd`, so none is
-added.
+one ngspice run per corner, with this file's second measurement in the same
+run.  The deck reads no `.param lowvdd`, so none is added.  A cell of the
+pairs that is not in the library yet (signoff/nodomainleak.toml [library]
+cells) has no schematic to run: the tests of these runs then stand as xfail
+on that alone (UNDRAWN).
 
 Second sources:
 - Delay at the middle load: the kit's inputiso1p_1 A -> X at tt_025C_1v80
@@ -25,6 +27,13 @@ Second sources:
   index_1 0.1224745 ns (288 ps rise, 354 ps fall), within 15%.  The two
   edges part by 23% only, so a swap is caught as paired: one edge of the
   swapped pair must miss.
+- The SLEEP arc's edges: the bench's sleep_rise and sleep_fall are X's
+  edges, so they stand beside the Liberty's cell_rise and cell_fall of
+  SLEEP -> X whichever way X goes as SLEEP rises (negative_unate for a
+  clamp-low, positive_unate for a clamp-high).  The kit's cells on the
+  extracted netlists (the fixture) and lpflow_isobufsrc_1 on the kit's
+  spice netlist, each edge within 15% of its own table, and the swapped
+  pair must miss.
 - Pin capacitance, by hand: the deck's own lines of kit1's A pin (its meas
   and let lines, its input source, .params and tran) applied to a plain
   2 fF capacitor must give 2 fF within 2%; and the kit cells' figures on
@@ -45,18 +54,28 @@ Second sources:
   1e-21 J.
 - Leakage: each cell's figure with SLEEP = 1 and A = 0 against the iso_hold
   bench's current from VPWR and VPB in the same state (run here on the same
-  netlists, one .op per corner) times vdd, within 10%.
+  netlists, one .op per corner) times vdd, within 10%, for the cells that
+  the iso_hold bench holds (lo, kit0, hi, kit1).
+- The report's kit Liberty column: the interpolation on made-up tables by
+  hand, a made-up Liberty file's figures by hand (units, arcs and edges),
+  and two printed figures of the kit's own files by hand.
 
 tests/fixtures/kit_comparison_values.csv is the kitcmp_ rows of the
 spec/values.csv of `signoff run signoff/nodomainleak.toml --only spec`
 (the extracted netlists of both corners) at commit ffc3e66, with the
-old (pre-redraw) clamps.  Only the kit cells' figures are pinned here: our
-cells' change when the lead redraws them.  The report writer's run folder is
-made here from it: report.json's figure of each row is its tt_025C_1v80
-value, the area figures those of tests/fixtures/signoff_report.json.
+old (pre-redraw) clamps and the deck of two pairs: lo beside kit0 and hi
+beside kit1, lo's and kit0's middle load then 9.2028 fF.  Only the kit
+cells' figures are pinned here: our cells' change when the lead redraws
+them.  The prefixes added since (bs1, lo2, bs2, lo4, bs4) have no run yet:
+the report writer's tests give each a copy of a fixture prefix's figures
+(STAND_INS), made up.  The report writer's run folder is made here from
+them: report.json's figure of each row is its tt_025C_1v80 value, the area
+figures those of tests/fixtures/signoff_report.json and, for
+ndl__clamplo_2 and _4, AREAS (made up).
 """
 
 import csv
+import functools
 import hashlib
 import json
 import math
@@ -69,10 +88,11 @@ import tomllib
 
 import pytest
 
-from nodomainleak.char import ngspice
+from nodomainleak.char import kitlib, ngspice
 from nodomainleak.report import kitcompare, kitdeck
 from nodomainleak.report.cli import ReportError
 from nodomainleak import libertyfile
+from nodomainleak.libertyfile import LibertyError
 import benchtools
 from benchtools import locked_corners, once_per_corner, subckt
 
@@ -87,9 +107,13 @@ ISO_HOLD = ROOT / "benches/iso_hold.sp"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 KIT_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
 KIT_LIB_TT = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-OURS = ("ndl__clamplo_1", "ndl__clamphi_1")
-KIT_CELLS = ("sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1")
-PREFIXES = ("lo", "kit0", "hi", "kit1")
+OURS = kitcompare.OURS
+KIT_CELLS = tuple(p.kit_cell for p in kitcompare.PAIRS)
+KIT0 = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+KIT1 = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+BS1 = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+PREFIXES = kitcompare.PREFIXES
+ISO_HOLD_CELLS = {"lo": "ndl__clamplo_1", "kit0": KIT0, "hi": "ndl__clamphi_1", "kit1": KIT1}
 EXPECT = [f.name for p in PREFIXES for f in kitcompare.figures_of(p)]
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
@@ -109,10 +133,33 @@ CORNERS = locked_corners()
 NAMES = tuple(c[0] for c in CORNERS)
 
 
-def cells():
+class MissingSchematic(AssertionError):
+    """A cell of the pairs has no schematic in cells/."""
+
+
+def cells(names=OURS + KIT_CELLS):
+    """The schematics of our cells and the kit's subckts among `names`."""
     kit_text = KIT_SPICE.read_text()
-    return ([(ROOT / "cells" / f"{c}.spice").read_text() for c in OURS]
-            + [subckt(kit_text, c, KIT_SPICE) for c in KIT_CELLS])
+    out = []
+    for c in dict.fromkeys(names):
+        if c.startswith("sky130_fd_sc_hd__"):
+            out.append(subckt(kit_text, c, KIT_SPICE))
+            continue
+        path = ROOT / "cells" / f"{c}.spice"
+        if not path.is_file():
+            raise MissingSchematic(f"{path.relative_to(ROOT)}: no schematic of {c}")
+        out.append(path.read_text())
+    return out
+
+
+LIBRARY = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+NOT_IN_LIBRARY = [c for c in OURS if c not in LIBRARY]
+# The runs need every cell of the pairs.  A cell not in the library yet
+# (being drawn on another branch) makes them xfail on its missing schematic
+# alone; once the library lists it, a missing schematic fails.
+UNDRAWN = pytest.mark.xfail(bool(NOT_IN_LIBRARY), strict=True, raises=MissingSchematic,
+                            reason=f"{', '.join(NOT_IN_LIBRARY)}: not in the library of "
+                                   "signoff/nodomainleak.toml yet, no schematic to run the deck on")
 
 
 def body(path):
@@ -161,8 +208,9 @@ def runs(tmp_path_factory):
 def iso_hold_runs(tmp_path_factory):
     """run(corner) -> figures of the iso_hold bench on the same netlists."""
     def simulate(process, temp, vdd, workdir):
-        deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells() + body(ISO_HOLD) + [".end", ""])
-        return ngspice.run(deck, workdir, expect=[f"{p}_a0_ivdd_pa" for p in PREFIXES], name="iso_hold")
+        deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells(ISO_HOLD_CELLS.values()) + body(ISO_HOLD)
+                         + [".end", ""])
+        return ngspice.run(deck, workdir, expect=[f"{p}_a0_ivdd_pa" for p in ISO_HOLD_CELLS], name="iso_hold")
     return once_per_corner(tmp_path_factory, "iso_hold", simulate)
 
 
@@ -172,18 +220,7 @@ def test_locked_corners_are_read():
 
 # -- delay: the kit's own Liberty -----------------------------------------------
 
-def interpolate(index_1, index_2, rows, x, y):
-    """A Liberty table's value at (x, y), bilinear between the index points around
-    it; a point outside the indices is an error (no extrapolation)."""
-    def around(index, v, name):
-        for k in range(len(index) - 1):
-            if index[k] <= v <= index[k + 1]:
-                return k, (v - index[k]) / (index[k + 1] - index[k])
-        raise ValueError(f"{name} {v} is outside the index {index[0]} .. {index[-1]}")
-    i, u = around(index_1, x, "index_1")
-    j, w = around(index_2, y, "index_2")
-    return ((1 - u) * (1 - w) * rows[i][j] + (1 - u) * w * rows[i][j + 1]
-            + u * (1 - w) * rows[i + 1][j] + u * w * rows[i + 1][j + 1])
+interpolate = kitcompare.bilinear
 
 
 def test_interpolation_of_a_case():
@@ -202,13 +239,72 @@ def test_interpolation_of_a_case():
         interpolate(index_1, index_2, rows, 0.05, 0.03)
 
 
+def test_interpolation_on_every_index_point():
+    index_1, index_2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+    rows = [[1.0, 7.0, 4.0], [9.0, 2.0, 8.0], [3.0, 6.0, 5.0]]
+    for i, x in enumerate(index_1):
+        for j, y in enumerate(index_2):
+            assert interpolate(index_1, index_2, rows, x, y) == rows[i][j], (x, y)
+
+
+def test_interpolation_between_four_points_by_hand():
+    """At (0.15, 0.025): u = (0.15 - 0.1) / (0.3 - 0.1) = 0.25 of the way along
+    index_1, w = (0.025 - 0.01) / (0.03 - 0.01) = 0.75 along index_2; the value
+    is (1-u)(1-w) 1 + (1-u) w 3 + u (1-w) 5 + u w 11
+    = 0.1875 + 1.6875 + 0.3125 + 2.0625 = 4.25."""
+    got = interpolate([0.1, 0.3], [0.01, 0.03], [[1.0, 3.0], [5.0, 11.0]], 0.15, 0.025)
+    assert got == pytest.approx(4.25, abs=1e-12)
+
+
+@pytest.mark.parametrize("values, want", [([1.0, 5.0, 2.0], (3.0, 3.5)), ([2.0, 5.0, 1.0], (3.5, 3.0))],
+                         ids=["up-down", "down-up"])
+def test_interpolation_takes_the_segment_around_the_point(values, want):
+    """Values rising then falling, and the mirror: the point 0.02 lies in the
+    first segment, 0.04 in the second; along either index."""
+    index, flat = [0.01, 0.03, 0.05], [0.1, 0.2]
+    rows = [values, values]
+    assert interpolate(flat, index, rows, 0.15, 0.02) == pytest.approx(want[0])
+    assert interpolate(flat, index, rows, 0.15, 0.04) == pytest.approx(want[1])
+    columns = [[v, v] for v in values]
+    assert interpolate(index, flat, columns, 0.02, 0.15) == pytest.approx(want[0])
+    assert interpolate(index, flat, columns, 0.04, 0.15) == pytest.approx(want[1])
+    assert interpolate(flat, index, rows, 0.15, 0.03) == 5.0
+
+
+@pytest.mark.parametrize("x, y, message", [
+    (0.1, 0.0009, "index_2 0.0009 is outside the index 0.001 .. 0.1"),
+    (0.1, 0.1 * (1 + 1e-9), "index_2 0.1 is outside the index 0.001 .. 0.1"),
+    (0.009, 0.01, "index_1 0.009 is outside the index 0.01 .. 1"),
+    (1.5, 0.01, "index_1 1.5 is outside the index 0.01 .. 1"),
+], ids=["below-load", "just-above-load", "below-slew", "above-slew"])
+def test_interpolation_refuses_a_point_outside(x, y, message):
+    """No extrapolation: every point of the bench lies inside the kit's indices
+    at both corners, so a point outside is a slip of unit or index."""
+    rows = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        interpolate([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], rows, x, y)
+
+
+@pytest.mark.parametrize("index_1, index_2, rows, message", [
+    ([0.1, 0.3], [0.01, 0.03, 0.05], [[1.0, 2.0, 3.0]], "is not 2 rows of 3"),
+    ([0.1, 0.3], [0.01, 0.03, 0.05], [[1.0, 2.0, 3.0], [4.0, 5.0]], "is not 2 rows of 3"),
+    ([0.1, 0.3], [0.01, 0.03, 0.05], [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]], "is not 2 rows of 3"),
+    ([0.3, 0.1], [0.01, 0.03], [[1.0, 2.0], [3.0, 4.0]], "is not an increasing index"),
+    ([0.1, 0.1], [0.01, 0.03], [[1.0, 2.0], [3.0, 4.0]], "is not an increasing index"),
+    ([0.1], [0.01, 0.03], [[1.0, 2.0]], "is not an increasing index"),
+], ids=["rows-short", "row-short", "transposed", "decreasing", "repeated", "one-point"])
+def test_interpolation_refuses_a_table_of_the_wrong_shape(index_1, index_2, rows, message):
+    with pytest.raises(LibertyError, match=message):
+        interpolate(index_1, index_2, rows, 0.2, 0.02)
+
+
 def kit_lib():
-    """The kit's tt Liberty, the two kit cells of the bench only (libertyfile
+    """The kit's tt Liberty, the kit cells of the bench only (libertyfile
     parses each file and cell set once per process)."""
-    return libertyfile.read(KIT_LIB_TT, KIT_CELLS)
+    return libertyfile.read(KIT_LIB_TT, list(dict.fromkeys(KIT_CELLS)))
 
 
-def kit_liberty_at(kind, load_pf, cell=KIT_CELLS[1], related_pin="A"):
+def kit_liberty_at(kind, load_pf, cell=KIT1, related_pin="A"):
     """The kit cell's related_pin -> X `kind` table at slew 0.1224745 ns and load_pf, in ps."""
     lib = kit_lib()
     unit = libertyfile.text_of(libertyfile.attribute(lib, "time_unit", KIT_LIB_TT, "the library"))
@@ -222,7 +318,7 @@ def kit_liberty_at(kind, load_pf, cell=KIT_CELLS[1], related_pin="A"):
 def kit_liberty_point(kind):
     """The kit's inputiso1p_1 A -> X `kind` table at its own point 0.1224745 ns, 0.0090776 pF, in ps."""
     lib = kit_lib()
-    _, index_2, _ = libertyfile.table(lib, KIT_LIB_TT, KIT_CELLS[1], "A", "X", kind)
+    _, index_2, _ = libertyfile.table(lib, KIT_LIB_TT, KIT1, "A", "X", kind)
     assert sum(math.isclose(c, KIT1_LOAD_PF, rel_tol=1e-4) for c in index_2) == 1, \
         f"{KIT_LIB_TT}: {kind} has no index_2 point at {KIT1_LOAD_PF} pF: {index_2}"
     return kit_liberty_at(kind, KIT1_LOAD_PF)
@@ -241,14 +337,15 @@ def delay_misses(figures, load, lib):
     misses = []
     for edge in ("rise", "fall"):
         bench = figures[f"kit1_a_{edge}_{load}_ps"]
-        print(f"\n{TT} {KIT_CELLS[1]} A->X cell_{edge} at {load}: bench {bench:.1f} ps, "
+        print(f"\n{TT} {KIT1} A->X cell_{edge} at {load}: bench {bench:.1f} ps, "
               f"kit Liberty {lib[edge]:.1f} ps")
         if not abs(bench / lib[edge] - 1) <= LIBERTY_TOLERANCE:
-            misses.append(f"{KIT_CELLS[1]} A->X cell_{edge}: bench kit1_a_{edge}_{load}_ps {bench:.1f} ps, "
+            misses.append(f"{KIT1} A->X cell_{edge}: bench kit1_a_{edge}_{load}_ps {bench:.1f} ps, "
                           f"kit Liberty {lib[edge]:.1f} ps: not within {LIBERTY_TOLERANCE:.0%}")
     return misses
 
 
+@UNDRAWN
 def test_kit_cell_a_arc_against_the_kits_liberty(runs):
     _, figures, _ = runs(TT)
     lib = {edge: kit_liberty_point(f"cell_{edge}") for edge in ("rise", "fall")}
@@ -259,7 +356,7 @@ def test_kit_cell_a_arc_against_the_kits_liberty(runs):
 
 
 def tt_figures_of_the_fixture(names):
-    values = kitcompare.read(VALUES, NAMES)
+    values = fixture_values()
     return {n: values[(n, TT)] for n in names}
 
 
@@ -280,6 +377,7 @@ def far_load_misses(figures):
     return delay_misses(figures, "c30", lib)
 
 
+@UNDRAWN
 def test_kit_cell_a_arc_at_30ff_against_the_kits_liberty(runs):
     """The delays at c30 (30 fF, between the kit's index_2 points 23.9 and 62.7 fF)
     against the kit's Liberty interpolated there, on the kit's spice netlist."""
@@ -291,6 +389,45 @@ def test_kit_cell_a_arc_at_30ff_against_the_kits_liberty(runs):
 def test_kit_cell_a_arc_at_30ff_on_extracted_netlists_against_the_kits_liberty():
     figures = tt_figures_of_the_fixture([f"kit1_a_{e}_c30_ps" for e in ("rise", "fall")])
     misses = far_load_misses(figures)
+    assert not misses, "; ".join(misses)
+
+
+# the SLEEP arc: (prefix, kit cell, the load of its c9 figures in pF); kit0's
+# c9 figures in the fixture stand at the old deck's 9.2028 fF
+SLEEP_ARCS_EXTRACTED = [("kit0", KIT0, 0.0092028), ("kit1", KIT1, KIT1_LOAD_PF)]
+
+
+def sleep_edge_misses(figures, prefix, cell, load_pf):
+    """The bench's SLEEP -> X delays at c9 against the Liberty's cell_rise and
+    cell_fall of X's edge; a swapped pair must miss."""
+    lib = {edge: kit_liberty_at(f"cell_{edge}", load_pf, cell, "SLEEP") for edge in ("rise", "fall")}
+    bench = {edge: figures[f"{prefix}_sleep_{edge}_c9_ps"] for edge in ("rise", "fall")}
+    swapped = [abs(bench[a] / lib[b] - 1) for a, b in (("rise", "fall"), ("fall", "rise"))]
+    assert max(swapped) > LIBERTY_TOLERANCE, f"{cell}: swapped edges would pass too: {bench}, {lib}"
+    misses = []
+    for edge in ("rise", "fall"):
+        print(f"\n{TT} {cell} SLEEP->X cell_{edge} at {load_pf * 1e3:g} fF: bench {bench[edge]:.1f} ps, "
+              f"kit Liberty {lib[edge]:.1f} ps")
+        if not abs(bench[edge] / lib[edge] - 1) <= LIBERTY_TOLERANCE:
+            misses.append(f"{cell} SLEEP->X cell_{edge}: bench {prefix}_sleep_{edge}_c9_ps {bench[edge]:.1f} ps, "
+                          f"kit Liberty {lib[edge]:.1f} ps: not within {LIBERTY_TOLERANCE:.0%}")
+    return misses
+
+
+@pytest.mark.parametrize("prefix, cell, load_pf", SLEEP_ARCS_EXTRACTED, ids=["kit0", "kit1"])
+def test_sleep_arc_edges_on_extracted_netlists_against_the_kits_liberty(prefix, cell, load_pf):
+    """X falls as SLEEP rises on lpflow_inputiso0p_1 and rises on _inputiso1p_1:
+    either way sleep_rise stands beside cell_rise and sleep_fall beside cell_fall."""
+    figures = tt_figures_of_the_fixture([f"{prefix}_sleep_{e}_c9_ps" for e in ("rise", "fall")])
+    misses = sleep_edge_misses(figures, prefix, cell, load_pf)
+    assert not misses, "; ".join(misses)
+
+
+@UNDRAWN
+def test_sleep_arc_edges_of_isobufsrc_against_the_kits_liberty(runs):
+    """lpflow_isobufsrc_1 (negative_unate SLEEP -> X) on the kit's spice netlist at its own middle point."""
+    _, figures, _ = runs(TT)
+    misses = sleep_edge_misses(figures, "bs1", BS1, kitcompare.MIDDLE_FF["bs1"] * 1e-3)
     assert not misses, "; ".join(misses)
 
 
@@ -309,9 +446,9 @@ def transition_misses(figures):
     misses = []
     for edge in ("rise", "fall"):
         bench = figures[f"kit1_a_{edge}_tr_c9_ps"]
-        print(f"\n{TT} {KIT_CELLS[1]} A->X {edge}_transition: bench {bench:.1f} ps, kit Liberty {lib[edge]:.1f} ps")
+        print(f"\n{TT} {KIT1} A->X {edge}_transition: bench {bench:.1f} ps, kit Liberty {lib[edge]:.1f} ps")
         if not abs(bench / lib[edge] - 1) <= LIBERTY_TOLERANCE:
-            misses.append(f"{KIT_CELLS[1]} A->X {edge}_transition: bench kit1_a_{edge}_tr_c9_ps {bench:.1f} ps, "
+            misses.append(f"{KIT1} A->X {edge}_transition: bench kit1_a_{edge}_tr_c9_ps {bench:.1f} ps, "
                           f"kit Liberty {lib[edge]:.1f} ps: not within {LIBERTY_TOLERANCE:.0%}")
     return misses
 
@@ -376,7 +513,7 @@ def kit_pin_capacitance_pf(cell, pin):
     return libertyfile.number(KIT_LIB_TT, f"{cell} pin {pin} capacitance", capacitance)
 
 
-@pytest.mark.parametrize("prefix, cell", [("kit0", KIT_CELLS[0]), ("kit1", KIT_CELLS[1])])
+@pytest.mark.parametrize("prefix, cell", [("kit0", KIT0), ("kit1", KIT1)])
 @pytest.mark.parametrize("arc, pin", [("a", "A"), ("sleep", "SLEEP")])
 def test_kit_pin_capacitance_on_extracted_netlists_against_the_kits_liberty(prefix, cell, arc, pin):
     bench = tt_figures_of_the_fixture([f"{prefix}_{arc}_pin_ff"])[f"{prefix}_{arc}_pin_ff"]
@@ -411,6 +548,7 @@ def hand_energy_fj(vdd, t, i, leak_low_pw, leak_high_pw, load_f):
     return (vdd * q - load_f * vdd ** 2 - leak) * 1e15
 
 
+@UNDRAWN
 @pytest.mark.parametrize("corner", NAMES)
 def test_energy_per_cycle_by_hand(runs, corner):
     vdd, figures, workdir = runs(corner)
@@ -435,8 +573,9 @@ def test_hand_energy_of_a_case():
 
 # -- leakage: the iso_hold bench's figure of the same state --------------------
 
+@UNDRAWN
 @pytest.mark.parametrize("corner", NAMES)
-@pytest.mark.parametrize("prefix", PREFIXES)
+@pytest.mark.parametrize("prefix", ISO_HOLD_CELLS)
 def test_leakage_sleep_a0_equals_iso_hold(runs, iso_hold_runs, corner, prefix):
     vdd, figures, _ = runs(corner)
     iso = iso_hold_runs(corner)[f"{prefix}_a0_ivdd_pa"] * vdd  # pA x V = pW
@@ -460,6 +599,85 @@ def test_deck_command_writes_the_deck(tmp_path, capsys):
     assert f"{len(kitcompare.PREFIXES)} cells, {len(kitcompare.ROWS)} figures" in capsys.readouterr().out
 
 
+def deck_instances():
+    """{instance: (its nets, its cell)} of the deck's X lines."""
+    out = {}
+    for line in BENCH.read_text().splitlines():
+        if line.startswith("X"):
+            name, *nets, cell = line.split()
+            assert name not in out, f"{BENCH}: {name} stands twice"
+            out[name] = (nets, cell)
+    return out
+
+
+def test_each_cell_stands_once_with_its_kit_cells_loads():
+    """ndl__clamplo_1 beside two kit cells: one set of instances, and the kit
+    cells of each of ours on its middle load."""
+    text = BENCH.read_text()
+    instances = deck_instances()
+    for ours, kits, ff in kitdeck.groups(kitcompare.PAIRS):
+        assert re.search(rf"^\.param {ours.load}={ff}f$", text, re.M), (ours.name, ff)
+        for c in [ours] + kits:
+            P = c.prefix.upper()
+            for arc in ("A", "S"):
+                assert instances[f"X{P}_{arc}_C9"][1] == c.name
+                assert re.search(rf"^CL_{P}_{arc}_C9 x_{c.prefix}_{arc.lower()}_c9 0 {{{ours.load}}}$", text, re.M), \
+                    f"{c.prefix}: its c9 load is not {ours.name}'s {ours.load}"
+    cells = [cell for _, cell in instances.values()]
+    assert cells.count("ndl__clamplo_1") == 6 + 4, "ndl__clamplo_1 does not stand once (6 transient, 4 leakage)"
+    assert len(instances) == 10 * len(kitcompare.PREFIXES)
+
+
+def test_deck_ports_in_the_subckt_order():
+    """A SLEEP VGND VNB VPB VPWR X; the SLEEP arc with A = 1 on a clamp-low, 0 on a clamp-high."""
+    instances = deck_instances()
+    for c in kitdeck.cells_of(kitcompare.PAIRS):
+        P, p = c.prefix.upper(), c.prefix
+        assert instances[f"X{P}_A_C9"][0] == [f"q_{p}_a", "l0", "VGND", "VNB", f"pb_{p}_a", f"pwr_{p}_a", f"x_{p}_a_c9"]
+        a = "l1" if c.clamp == "low" else "l0"
+        assert instances[f"X{P}_S_C30"][0] == [a, "in", "VGND", "VNB", "vsw", "vsw", f"x_{p}_s_c30"], c
+        assert instances[f"X{P}_A1S0"][0] == ["l1", "l0", "VGND", "VNB", f"pb_{p}_a1s0", f"pwr_{p}_a1s0",
+                                              f"x_{p}_a1s0"]
+    for cell in kitcompare.OURS:
+        if cell in LIBRARY:
+            ports = re.search(rf"^\.subckt {cell} (.*)$", (ROOT / "cells" / f"{cell}.spice").read_text(), re.M)
+            assert ports and ports.group(1).split() == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], cell
+    kit_text = KIT_SPICE.read_text()
+    for cell in KIT_CELLS:
+        ports = subckt(kit_text, cell, KIT_SPICE).splitlines()[0].split()[2:]
+        assert ports == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], (cell, ports)
+
+
+def test_middle_loads_are_the_kits_tt_middle_index_2():
+    for pair in kitcompare.PAIRS:
+        if pair.target:
+            _, index_2, _ = kitlib.table(KIT_LIB_TT, pair.kit_cell, "A", "X", "cell_rise")
+            assert pair.middle_ff == pytest.approx(index_2[len(index_2) // 2] * 1e3, rel=1e-5), pair
+        else:
+            assert pair.middle_ff is None, f"{pair.kit_cell}: a reference pair takes our cell's loads"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"middle_ff": 9.0}, "two middle loads"),
+    ({"kit_prefix": "hi"}, "prefix hi stands for two cells"),
+    ({"prefix": "lo2"}, "ndl__clamplo_1 stands in two pairs"),
+    ({"clamp": "high"}, "ndl__clamplo_1 stands in two pairs"),
+    ({"clamp": "mid"}, "neither low nor high"),
+], ids=["two-middles", "prefix-twice", "cell-two-prefixes", "cell-two-clamps", "clamp"])
+def test_a_list_of_pairs_that_makes_no_deck_fails(change, message):
+    pairs = list(kitcompare.PAIRS)
+    k = next(i for i, p in enumerate(pairs) if not p.target)
+    pairs[k] = pairs[k]._replace(**change)
+    with pytest.raises(kitdeck.DeckError, match=message):
+        kitdeck.text(pairs)
+
+
+def test_a_cell_without_middle_load_fails():
+    pairs = [p for p in kitcompare.PAIRS if p.cell != "ndl__clamplo_1" or not p.target]
+    with pytest.raises(kitdeck.DeckError, match="ndl__clamplo_1: no pair gives its middle load"):
+        kitdeck.text(pairs)
+
+
 def test_committed_rows_are_the_generators():
     assert ROWS_FILE.read_text() == kitcompare.rows_text(), \
         f"{kitcompare.ROWS_FILE} differs from `{kitcompare.ROWS_COMMAND}`'s output: run it again"
@@ -469,7 +687,7 @@ def test_rows_command_writes_the_rows(tmp_path, capsys):
     out = tmp_path / "rows.toml"
     assert kitcompare.main(["--rows", "--out", str(out)]) == 0
     assert out.read_text() == kitcompare.rows_text()
-    assert "128 rows" in capsys.readouterr().out
+    assert "288 rows" in capsys.readouterr().out
 
 
 def test_rows_file_is_included():
@@ -481,7 +699,7 @@ def test_rows_are_the_benchs_figures():
     """Every row is a figure the bench prints, once, and every one of the deck's
     printed figures has a row: limitless, stretch, in the generated file only."""
     printed = [w for line in re.findall(r"^print (.*)$", BENCH.read_text(), re.M) for w in line.split()]
-    assert len(printed) == len(set(printed)) == 128, f"{len(printed)} printed, {len(set(printed))} names"
+    assert len(printed) == len(set(printed)) == 9 * 32, f"{len(printed)} printed, {len(set(printed))} names"
     assert set(kitcompare.ROWS.values()) == set(printed)
     rows = {s["name"]: s for s in tomllib.loads(ROWS_FILE.read_text())["spec"]
             if s["figure"].startswith("kit_comparison.")}  # the shifters' bench shares the file
@@ -508,49 +726,125 @@ def test_figure_names_carry_the_load():
 KIT1_ENERGY_TT = 19.3760  # kit1_a_cycle_c9_fj at tt in the fixture (to the digits here)
 
 
+FIXTURE_PREFIXES = ("lo", "kit0", "hi", "kit1")  # the fixture's run
+STAND_INS = {"bs1": "kit0", "lo2": "lo", "bs2": "kit0", "lo4": "lo", "bs4": "kit0"}  # made up: copies
+
+
+def test_stand_ins_are_the_prefixes_the_fixture_lacks():
+    assert set(STAND_INS) == set(PREFIXES) - set(FIXTURE_PREFIXES), "a prefix with neither a run nor a stand-in"
+
+
+def values_text():
+    """The fixture's lines, and for each stand-in a copy of its fixture prefix's."""
+    lines = VALUES.read_text().splitlines(True)
+    out = list(lines)
+    for new, old in STAND_INS.items():
+        head = f"{kitcompare.ROW_PREFIX}{old}_"
+        out += [f"{kitcompare.ROW_PREFIX}{new}_{l[len(head):]}" for l in lines[1:] if l.startswith(head)]
+    return "".join(out)
+
+
+@pytest.fixture
+def values_file(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text(values_text())
+    return p
+
+
 def fixture_values():
-    return kitcompare.read(VALUES, NAMES)
+    """Every figure at every corner: the fixture's, and the stand-ins'."""
+    rows = {r: f for r, f in kitcompare.ROWS.items() if f.split("_", 1)[0] in FIXTURE_PREFIXES}
+    values = kitcompare.read(VALUES, NAMES, rows)
+    for new, old in STAND_INS.items():
+        for f in kitcompare.figures_of(new):
+            for corner in NAMES:
+                values[(f.name, corner)] = values[(old + f.name[len(new):], corner)]
+    return values
 
 
-def test_report_reads_every_row_and_corner():
-    values = fixture_values()
-    assert len(values) == 128 * 2
+@functools.cache
+def liberty_at():
+    """The kit cells' own Liberty at the bench's points, both corners."""
+    return kitcompare.kit_liberty(NAMES)
+
+
+def test_report_reads_every_row_and_corner(values_file):
+    values = kitcompare.read(values_file, NAMES)
+    assert len(values) == 9 * 32 * 2
+    assert values == fixture_values()
     assert values[("kit1_a_rise_c9_ps", TT)] == pytest.approx(162.81, abs=0.01)
     assert values[("kit1_a_cycle_c9_fj", TT)] == pytest.approx(KIT1_ENERGY_TT, abs=1e-4)
     assert values[("kit0_leak_a0s1_pw", SS)] == pytest.approx(8.163, abs=0.001)
 
 
-AREAS = {"ndl__clamplo_1": (7.5072, 7.5072), "ndl__clamphi_1": (6.256, 6.256)}
+BS2 = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+BS4 = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+KIT_AREAS = {BS1: 2.30 * 2.72, KIT0: 2.76 * 2.72, BS2: 3.22 * 2.72, BS4: 5.06 * 2.72, KIT1: 2.30 * 2.72}
+# ours made up as the kit cell's each is judged against (ndl__clamphi_1's is its own)
+AREAS = dict(KIT_AREAS, ndl__clamplo_1=KIT_AREAS[BS1], ndl__clamplo_2=KIT_AREAS[BS2], ndl__clamplo_4=KIT_AREAS[BS4],
+             ndl__clamphi_1=6.256)
+REF = next(p for p in kitcompare.PAIRS if not p.target)
+
+
+def render(values, areas=AREAS, rev="x", liberty=None):
+    return kitcompare.render(values, liberty_at() if liberty is None else liberty, areas, rev, NAMES)
 
 
 def test_report_table():
     values = fixture_values()
-    text = kitcompare.render(values, AREAS, "abc1234", NAMES)
+    lib = liberty_at()
+    text = render(values, rev="abc1234")
     assert "`signoff run signoff/nodomainleak.toml` at commit abc1234." in text
     for corner in NAMES:
-        assert f"### ndl__clamphi_1 beside lpflow_inputiso1p_1, {corner}" in text
-        assert f"### ndl__clamplo_1 beside lpflow_inputiso0p_1, {corner}" in text
-    # one line per judged figure: area, 4 states and their mean, 24 timing, 2 pins, 2 energies
-    assert text.count("| area | um2 | 7.507 | 7.507 | 1.000 | ≤ 1 | met |") == 2
-    assert text.count("| area | um2 | 6.256 | 6.256 | 1.000 | ≤ 1 | met |") == 2
-    assert len(re.findall(r"^\| leakage, A = \d, SLEEP = \d \| pW \|.* \| ≤ 1\.5 \|", text, re.M)) == 16
-    assert len(re.findall(r"^\| leakage, mean of the states \| pW \|.* \| ≤ 1 \|", text, re.M)) == 4
-    assert len(re.findall(r"^\| (A|SLEEP) -> X (delay|transition), X (rise|fall), [\d.]+ fF \| ps \|.* \| ≤ 1\.1 \|",
-                          text, re.M)) == 96
-    assert len(re.findall(r"^\| (A|SLEEP) pin capacitance \| fF \|.* \| ≤ 1\.2 \|", text, re.M)) == 8
-    assert len(re.findall(r"^\| (A|SLEEP) -> X energy per cycle, 9\.\d+ fF \| fJ \|.* \| none \| printed \|",
-                          text, re.M)) == 8
-    # the kit's column, and the ratio of whatever ours is
-    ours = values[("hi_a_fall_c30_ps", TT)]
-    kit = values[("kit1_a_fall_c30_ps", TT)]
-    assert f"| A -> X delay, X fall, 30 fF | ps | {ours:.1f} | {kit:.1f} | {ours / kit:.3f} |" in text
-    assert f"| SLEEP pin capacitance | fF | {values[('lo_sleep_pin_ff', SS)]:.3f} | 1.759 |" in text
-    assert "| A -> X delay, X rise, 2 fF |" in text and "| SLEEP -> X transition, X fall, 9.0776 fF |" in text
-    # the mean of our four states over the mean of the kit's four
-    ours = sum(values[(f"lo_leak_{s}_pw", TT)] for s in ("a0s0", "a0s1", "a1s0", "a1s1")) / 4
-    kit = sum(values[(f"kit0_leak_{s}_pw", TT)] for s in ("a0s0", "a0s1", "a1s0", "a1s1")) / 4
-    assert f"| leakage, mean of the states | pW | {ours:.3f} | {kit:.3f} | {ours / kit:.3f} | ≤ 1 |" in text
+        assert f"### ndl__clamplo_1 beside lpflow_isobufsrc_1, {corner}\n" in text
+        assert f"### ndl__clamplo_1 beside lpflow_inputiso0p_1, {corner}, for reference\n" in text
+        assert f"### ndl__clamplo_2 beside lpflow_isobufsrc_2, {corner}\n" in text
+        assert f"### ndl__clamplo_4 beside lpflow_isobufsrc_4, {corner}\n" in text
+        assert f"### ndl__clamphi_1 beside lpflow_inputiso1p_1, {corner}\n" in text
+    assert text.count("\n### ") == 5 * 2
+    # one line per figure: area, 4 states and their mean, 24 timing, 2 pins, 2 energies; 4 pairs
+    # judged and 1 for reference, at 2 corners
+    assert text.count("| area | um2 | 6.256 | 6.256 | — | 1.000 | ≤ 1 | met |") == 2 * 2
+    assert text.count("| area | um2 | 6.256 | 7.507 | — | 0.833 | none | printed |") == 2
+    assert text.count("| area | um2 | 8.758 | 8.758 | — | 1.000 | ≤ 1 | met |") == 2
+    for words, unit, judged, printed in [
+        (r"leakage, A = \d, SLEEP = \d", "pW", r"≤ 1\.5", 4),
+        (r"leakage, mean of the states", "pW", r"≤ 1", 1),
+        (r"(A|SLEEP) -> X (delay|transition), X (rise|fall), [\d.]+ fF", "ps", r"≤ 1\.1", 24),
+        (r"(A|SLEEP) pin capacitance", "fF", r"≤ 1\.2", 2),
+    ]:
+        line = rf"^\| {words} \| {unit} \| [\d.]+ \| [\d.]+ \| [\d.]+ \| [\d.]+ \| "
+        assert len(re.findall(line + rf"{judged} \| (met|\*\*miss\*\*) \|$", text, re.M)) == 8 * printed, words
+        assert len(re.findall(line + r"none \| printed \|$", text, re.M)) == 2 * printed, words
+    assert len(re.findall(r"^\| (A|SLEEP) -> X energy per cycle, [\d.]+ fF \| fJ \| [\d.]+ \| [\d.]+ \| — \| "
+                          r"[\d.]+ \| none \| printed \|$", text, re.M)) == 2 * 10
+    # the kit's columns, and the ratio of whatever ours is
+    ours, kit = values[("hi_a_fall_c30_ps", TT)], values[("kit1_a_fall_c30_ps", TT)]
+    at = lib[("kit1_a_fall_c30_ps", TT)]
+    assert f"| A -> X delay, X fall, 30 fF | ps | {ours:.1f} | {kit:.1f} | {at:.1f} | {ours / kit:.3f} |" in text
+    line = table_line(text, REF, SS, "SLEEP pin capacitance")
+    assert line.startswith(f"| SLEEP pin capacitance | fF | {values[('lo_sleep_pin_ff', SS)]:.3f} | 1.759 | 1.478 |"), line
+    for words in ("A -> X delay, X rise, 2 fF", "SLEEP -> X transition, X fall, 9.0776 fF",
+                  "SLEEP -> X delay, X fall, 6.41901 fF", "A -> X transition, X rise, 8.45081 fF",
+                  "A -> X energy per cycle, 11.2811 fF"):
+        assert f"| {words} |" in text, words
+    # the mean of our four states over the mean of the kit's four, and of its Liberty's four
+    states = ("a0s0", "a0s1", "a1s0", "a1s1")
+    ours = sum(values[(f"lo_leak_{s}_pw", TT)] for s in states) / 4
+    kit = sum(values[(f"bs1_leak_{s}_pw", TT)] for s in states) / 4
+    at = sum(lib[(f"bs1_leak_{s}_pw", TT)] for s in states) / 4
+    assert f"| leakage, mean of the states | pW | {ours:.3f} | {kit:.3f} | {at:.3f} | {ours / kit:.3f} | ≤ 1 |" in text
     assert "## Summary" in text and "## Misses" in text
+
+
+def test_report_words_follow_the_pairs():
+    text = render(fixture_values())
+    for line in ("| ndl__clamplo_1 | lpflow_isobufsrc_1 | lpflow_inputiso0p_1 | 6.41901 fF |",
+                 "| ndl__clamplo_2 | lpflow_isobufsrc_2 |  | 8.45081 fF |",
+                 "| ndl__clamplo_4 | lpflow_isobufsrc_4 |  | 11.2811 fF |",
+                 "| ndl__clamphi_1 | lpflow_inputiso1p_1 |  | 9.0776 fF |"):
+        assert line in text, line
+    assert "9.2028" not in text
 
 
 def scaled(values, prefix_ours, prefix_kit, names, factor, corner=TT):
@@ -562,15 +856,20 @@ def scaled(values, prefix_ours, prefix_kit, names, factor, corner=TT):
 
 
 def table_line(text, cell, corner, words):
-    """The line of `words` in the table of one cell and corner."""
-    table = text.split(f"### {cell} beside {kitcompare.kit_of(cell)}, {corner}\n", 1)[1].split("\n\n#", 1)[0]
+    """The line of `words` in the table of one pair (or our cell's judged pair) and corner."""
+    pair = cell if isinstance(cell, kitcompare.Pair) else kitcompare.judged_pair(cell)
+    table = text.split(kitcompare.pair_heading(pair, corner) + "\n", 1)[1].split("\n\n#", 1)[0]
     found = [l for l in table.splitlines() if l.startswith(f"| {words} |")]
-    assert len(found) == 1, f"{cell}, {corner}: {len(found)} lines of {words!r}"
+    assert len(found) == 1, f"{pair.cell} beside {pair.kit_cell}, {corner}: {len(found)} lines of {words!r}"
     return found[0]
 
 
+def columns(line):
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
 def misses_of(values, areas=AREAS):
-    text = kitcompare.render(values, areas, "abc1234", NAMES)
+    text = render(values, areas)
     return text.split("## Misses", 1)[1]
 
 
@@ -602,7 +901,7 @@ def test_energy_has_no_target():
 def test_timing_target_in_the_report(factor, missed):
     values = scaled(fixture_values(), "hi", "kit1", ["a_rise_c30_ps"], factor)
     words = "A -> X delay, X rise, 30 fF"
-    line = table_line(kitcompare.render(values, AREAS, "x", NAMES), "ndl__clamphi_1", TT, words)
+    line = table_line(render(values), "ndl__clamphi_1", TT, words)
     assert line.endswith("| ≤ 1.1 | **miss** |" if missed else "| ≤ 1.1 | met |"), line
     assert (miss_line(words) in misses_of(values)) == missed
     if missed:
@@ -634,7 +933,7 @@ def test_leakage_mean_target_in_the_report(excess, missed):
 @pytest.mark.parametrize("factor, missed", [(1.0, False), (1.0001, True)], ids=["at-1.0", "just-past"])
 def test_area_target_in_the_report(factor, missed):
     kit = 2.30 * 2.72
-    areas = dict(AREAS, ndl__clamphi_1=(factor * kit, kit))
+    areas = dict(AREAS, ndl__clamphi_1=factor * kit)
     assert (miss_line("area") in misses_of(fixture_values(), areas)) == missed
 
 
@@ -659,7 +958,7 @@ def test_worst_leakage_state_in_the_summary(order):
     for s, f in zip(STATE_NAMES, order):
         values = scaled(values, "hi", "kit1", [s], f)
     worst_state = "A = 0, SLEEP = 0" if order[0] == 2.0 else "A = 1, SLEEP = 1"
-    text = kitcompare.render(values, AREAS, "x", NAMES)
+    text = render(values)
     line = next(l for l in text.splitlines() if l.startswith(f"| ndl__clamphi_1 | {TT} |"))
     assert f"| leakage, {worst_state}: 2.000 (**miss**) |" in line, line
 
@@ -672,25 +971,31 @@ TARGETED = 1 + 4 + 1 + 24 + 2
 def like_the_kit(values):
     """values with each of our figures equal to its kit cell's at every corner: every target met."""
     out = dict(values)
-    for pair in kitcompare.PAIRS:
+    for pair in (p for p in kitcompare.PAIRS if p.target):
         for o, k in zip(kitcompare.figures_of(pair.prefix), kitcompare.figures_of(pair.kit_prefix)):
             for corner in NAMES:
                 out[(o.name, corner)] = values[(k.name, corner)]
     return out
 
 
-def summary_rows(text):
-    """{(cell, corner): {column heading: text}} of the summary table."""
-    lines = text.split("## Summary\n", 1)[1].split("\n## ", 1)[0].strip().splitlines()
-    cols = lambda line: [c.strip() for c in line.strip().strip("|").split("|")]
-    head = cols(lines[0])
+def summary_rows(text, reference=False):
+    """{(cell, corner): {column heading: text}} of the summary table (reference: the
+    second table, of the reference pairs, {(cell, beside, corner): ...})."""
+    tables = text.split("## Summary\n", 1)[1].split("\n## ", 1)[0].strip().split("\n\n")
+    lines = tables[2 if reference else 0].splitlines()
+    head = columns(lines[0])
+    if reference:
+        assert tables[1] == "For reference, printed without targets:", tables[1]
+        assert head == ["cell", "beside", "corner", "worst leakage state", "worst delay or transition",
+                        "worst pin"], head
+        return {tuple(r[:3]): dict(zip(head, r)) for r in map(columns, lines[2:])}
     assert head == ["cell", "corner", "met", "worst leakage state", "worst delay or transition", "worst pin"], head
-    return {tuple(r[:2]): dict(zip(head, r)) for r in map(cols, lines[2:])}
+    return {tuple(r[:2]): dict(zip(head, r)) for r in map(columns, lines[2:])}
 
 
 def test_summary_of_figures_like_the_kits():
-    rows = summary_rows(kitcompare.render(like_the_kit(fixture_values()), AREAS, "x", NAMES))
-    assert len(rows) == 2 * len(NAMES)
+    rows = summary_rows(render(like_the_kit(fixture_values())))
+    assert set(rows) == {(c, n) for c in OURS for n in NAMES}
     for key, row in rows.items():
         assert row["met"] == f"{TARGETED} of {TARGETED}", (key, row)
 
@@ -713,12 +1018,12 @@ ONE_MISS = [
 def test_summary_counts_one_miss(cell, corner, factors, words):
     """Every figure like the kit's but one, scaled just past its target: that
     cell and corner meet one target fewer than they have; the others all."""
-    prefix, kit = next((p.prefix, p.kit_prefix) for p in kitcompare.PAIRS if p.cell == cell and p.target)
+    prefix, kit = kitcompare.judged_pair(cell).prefix, kitcompare.judged_pair(cell).kit_prefix
     values = like_the_kit(fixture_values())
     for name, factor in factors.items():
         values = scaled(values, prefix, kit, [name], factor, corner)
-    areas = dict(AREAS, ndl__clamplo_1=(1.0001 * 7.5072, 7.5072)) if words == "area" else AREAS
-    text = kitcompare.render(values, areas, "x", NAMES)
+    areas = dict(AREAS, ndl__clamplo_1=1.0001 * AREAS[BS1]) if words == "area" else AREAS
+    text = render(values, areas)
     corners = NAMES if words == "area" else (corner,)  # the area is the same at every corner
     for c in corners:
         assert table_line(text, cell, c, words).endswith("| **miss** |"), table_line(text, cell, c, words)
@@ -737,7 +1042,7 @@ def test_worst_pin_in_the_summary(a, sleep):
     for name, factor in (("a_pin_ff", a), ("sleep_pin_ff", sleep), ("a_rise_c2_ps", 2.0), ("leak_a0s0_pw", 1.9)):
         values = scaled(values, "hi", "kit1", [name], factor)
     want = f"{'A' if a > sleep else 'SLEEP'} pin capacitance: 1.300 (**miss**)"
-    row = summary_rows(kitcompare.render(values, AREAS, "x", NAMES))[("ndl__clamphi_1", TT)]
+    row = summary_rows(render(values))[("ndl__clamphi_1", TT)]
     assert row["worst delay or transition"].startswith("A -> X delay, X rise, 2 fF: 2.000"), row
     assert row["worst pin"] == want, f"{TT} ndl__clamphi_1: the worst pin column reads {row['worst pin']!r}, not {want!r}"
 
@@ -746,7 +1051,226 @@ def test_a_missing_figure_fails():
     values = fixture_values()
     del values[("kit1_sleep_pin_ff", SS)]
     with pytest.raises(ReportError, match="no figure kit1_sleep_pin_ff at ss_100C_1v60"):
-        kitcompare.render(values, AREAS, "x", NAMES)
+        render(values)
+
+
+def test_a_missing_liberty_value_fails():
+    lib = dict(liberty_at())
+    del lib[("bs2_sleep_rise_tr_c30_ps", SS)]
+    with pytest.raises(ReportError, match="no Liberty value of bs2_sleep_rise_tr_c30_ps at ss_100C_1v60"):
+        render(fixture_values(), liberty=lib)
+
+
+def test_a_missing_area_fails():
+    areas = {c: a for c, a in AREAS.items() if c != BS4}
+    with pytest.raises(ReportError, match=f"no area of {BS4}"):
+        render(fixture_values(), areas)
+
+
+def test_a_reference_pair_never_misses():
+    """lpflow_inputiso0p_1's figures at a third of the fixture's: ndl__clamplo_1
+    beside it at 3x or more, printed with its ratio and no target; the misses
+    and the summary's counts are those of the values without the change."""
+    values = like_the_kit(fixture_values())
+    changed = {k: v / 3 if k[0].startswith("kit0_") else v for k, v in values.items()}
+    areas = dict(AREAS, **{KIT0: AREAS[KIT0] / 3})
+    text = render(changed, areas)
+    assert misses_of(values) == misses_of(changed, areas) and "None." in misses_of(changed, areas)
+    assert summary_rows(text) == summary_rows(render(values))
+    for corner in NAMES:
+        table = text.split(kitcompare.pair_heading(REF, corner) + "\n", 1)[1].split("\n\n#", 1)[0]
+        lines = table.splitlines()[3:]  # after the blank line, the head and its rule
+        assert len(lines) == TARGETED + 2
+        for line in lines:
+            assert line.endswith("| none | printed |") and float(columns(line)[5]) >= 2.0, line
+    rows = summary_rows(text, reference=True)
+    assert set(rows) == {("ndl__clamplo_1", "lpflow_inputiso0p_1", n) for n in NAMES}
+    assert all(r["worst pin"].endswith("(printed)") for r in rows.values()), rows
+
+
+# -- the kit's Liberty beside the bench ------------------------------------------
+
+def made_up_liberty(cell="made_up_iso", drop=None, values=None, template=("input_net_transition",
+                    "total_output_net_capacitance"), sleep_sense="negative_unate"):
+    """A Liberty of one clamp-low cell whose tables are planes: value = base +
+    0.5 slew + 10 load (ns, ns, pF), base 0.1 to 0.4 by table on A -> X and
+    0.05 more on SLEEP -> X, so that every table and arc gives another value.
+    drop: a table left out; values: the values text of every table."""
+    def table(kind, base):
+        if kind == drop:
+            return ""
+        rows = values or ", ".join('"' + ", ".join(f"{base + 0.5 * s + 10 * c:.6f}" for c in (0.001, 0.01, 0.05)) + '"'
+                                   for s in (0.1, 0.2))
+        return f"""
+            {kind} ("tpl") {{
+                index_1 ("0.1, 0.2");
+                index_2 ("0.001, 0.01, 0.05");
+                values ({rows});
+            }}"""
+
+    def timing(pin, sense, extra):
+        kinds = (("cell_rise", 0.1), ("cell_fall", 0.2), ("rise_transition", 0.3), ("fall_transition", 0.4))
+        return f"""
+        timing () {{
+            related_pin : "{pin}";
+            timing_sense : "{sense}";
+            timing_type : "combinational";{"".join(table(k, b + extra) for k, b in kinds)}
+        }}"""
+    return f"""library ("made_up") {{
+    time_unit : "1ns";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit(1.0000000000, "pf");
+    lu_table_template ("tpl") {{
+        variable_1 : "{template[0]}";
+        variable_2 : "{template[1]}";
+        index_1("1, 2");
+        index_2("1, 2, 3");
+    }}
+    cell ("{cell}") {{
+        leakage_power () {{ value : 0.004; when : "A&SLEEP"; }}
+        leakage_power () {{ value : 0.001; when : "!A&!SLEEP"; }}
+        leakage_power () {{ value : 0.003; when : "!SLEEP&A"; }}
+        leakage_power () {{ value : 0.002; when : "!A&SLEEP"; }}
+        pin ("A") {{ direction : "input"; capacitance : 0.0015; }}
+        pin ("SLEEP") {{ direction : "input"; capacitance : 0.0025; }}
+        pin ("X") {{
+            direction : "output";
+            function : "(A&!SLEEP)";{timing("A", "positive_unate", 0.0)}{timing("SLEEP", sleep_sense, 0.05)}
+        }}
+    }}
+}}
+"""
+
+
+def made_up_figures(tmp_path, **kw):
+    path = tmp_path / "made_up.lib"
+    path.write_text(made_up_liberty(**kw))
+    return kitcompare.liberty_figures(path, "made_up_iso", "bs1", "low")
+
+
+def test_made_up_liberty_by_hand(tmp_path):
+    """The planes at slew 0.1224745 ns: 0.5 x 0.1224745 = 0.06123725 ns; loads 2 fF, 6.41901 fF
+    (bs1's middle) and 30 fF, 10 x 0.002 = 0.02, 10 x 0.00641901 = 0.0641901, 10 x 0.03 = 0.3 ns.
+    SLEEP -> X cell_fall (base 0.2 + 0.05) at 2 fF: 0.25 + 0.06123725 + 0.02 = 0.33123725 ns, 331.23725 ps,
+    and its cell_rise (base 0.1 + 0.05) 0.23123725 ns;
+    A -> X rise_transition (base 0.3) at 30 fF: 0.3 + 0.06123725 + 0.3 = 0.66123725 ns;
+    A -> X cell_rise at 6.41901 fF: 0.1 + 0.06123725 + 0.0641901 = 0.22542735 ns.
+    Pins 0.0015 and 0.0025 pF: 1.5 and 2.5 fF.  Leakage 0.002 nW with A = 0, SLEEP = 1: 2 pW."""
+    got = made_up_figures(tmp_path)
+    assert got["bs1_sleep_fall_c2_ps"] == pytest.approx(331.23725, abs=1e-6)
+    assert got["bs1_sleep_rise_c2_ps"] == pytest.approx(231.23725, abs=1e-6)
+    assert got["bs1_a_rise_tr_c30_ps"] == pytest.approx(661.23725, abs=1e-6)
+    assert got["bs1_a_fall_tr_c30_ps"] == pytest.approx(761.23725, abs=1e-6)
+    assert got["bs1_a_rise_c9_ps"] == pytest.approx(225.42735, abs=1e-6)
+    assert (got["bs1_a_pin_ff"], got["bs1_sleep_pin_ff"]) == (pytest.approx(1.5), pytest.approx(2.5))
+    assert [got[f"bs1_leak_{s}_pw"] for s in ("a0s0", "a0s1", "a1s0", "a1s1")] == \
+        [pytest.approx(v) for v in (1.0, 2.0, 3.0, 4.0)]
+    assert len(got) == 24 + 2 + 4 and not any("cycle" in name for name in got)
+
+
+@pytest.mark.parametrize("kw, message", [
+    ({"drop": "rise_transition"}, "arc A->X has no rise_transition table"),
+    ({"values": '"1, 2, 3", "4, 5, 6", "7, 8, 9"'}, "values are not 2 rows of 3"),
+    ({"values": '"1, 2", "3, 4"'}, "values are not 2 rows of 3"),
+    ({"values": '"1, 2, x", "4, 5, 6"'}, "'x' is not a number"),
+    ({"template": ("total_output_net_capacitance", "input_net_transition")}, "has the variables"),
+    ({"sleep_sense": "positive_unate"}, "arc SLEEP->X is positive_unate, not negative_unate"),
+], ids=["missing-table", "rows-too-many", "transposed", "garbled", "template-swapped", "sense"])
+def test_made_up_liberty_that_fails(tmp_path, kw, message):
+    with pytest.raises(LibertyError, match=message):
+        made_up_figures(tmp_path, **kw)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit '1ps', not '1ns'"),
+    ('capacitive_load_unit(1.0000000000, "pf");', 'capacitive_load_unit(1.0000000000, "ff");', "not \\(1, pf\\)"),
+    ('capacitive_load_unit(1.0000000000, "pf");', 'capacitive_load_unit(1000.0, "ff");', "not \\(1, pf\\)"),
+    ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1nA";', "power unit '1nA' is not understood"),
+], ids=["time-unit", "load-unit", "load-unit-1000ff", "leakage-unit"])
+def test_made_up_liberty_of_other_units_fails(tmp_path, old, new, message):
+    path = tmp_path / "made_up.lib"
+    text = made_up_liberty()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match=message):
+        kitcompare.liberty_figures(path, "made_up_iso", "bs1", "low")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('leakage_power () { value : 0.002; when : "!A&SLEEP"; }', "", r"has 0 leakage_power groups of \{'A': 0, 'SLEEP': 1\}"),
+    ('when : "!A&SLEEP";', 'when : "!A&!SLEEP";', r"has 2 leakage_power groups of \{'A': 0, 'SLEEP': 0\}"),
+    ('when : "!A&SLEEP";', 'when : "!A|SLEEP";', r'when "!A\|SLEEP" is no conjunction of pins'),
+    ("value : 0.002;", "value : 0.00x2;", r"'0.00x2' is not a number"),
+], ids=["missing", "twice", "not-a-conjunction", "garbled"])
+def test_a_leakage_state_that_fails(tmp_path, old, new, message):
+    path = tmp_path / "made_up.lib"
+    text = made_up_liberty()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match=message):
+        kitcompare.liberty_figures(path, "made_up_iso", "bs1", "low")
+
+
+def test_a_missing_kit_liberty_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(ReportError, match="the kit has no Liberty for corner tt_025C_1v80"):
+        kitcompare.kit_liberty(NAMES)
+
+
+def liberty_column(text, pair_or_cell, corner, words):
+    return float(columns(table_line(text, pair_or_cell, corner, words))[4])
+
+
+def test_printed_liberty_figures_by_hand():
+    """Two figures of the printout against the kit's own files by hand.
+
+    tt_025C_1v80, lpflow_isobufsrc_1 SLEEP -> X, X falling (SLEEP rising: the
+    arc is negative_unate), cell_fall at 0.1224745 ns and 2 fF, between
+    index_1 0.122474 and 0.282311 ns and index_2 0.00117076 and 0.00274138 pF,
+    whose values are 0.0509465, 0.0604657 (row 0.122474) and 0.0671588,
+    0.0821356 ns (row 0.282311):
+        u = (0.1224745 - 0.122474) / (0.282311 - 0.122474) = 3.1e-6
+        w = (0.002 - 0.00117076) / (0.00274138 - 0.00117076) = 0.52797
+        near = 0.0509465 + w (0.0604657 - 0.0509465) = 0.0559724 ns
+        far = 0.0671588 + w (0.0821356 - 0.0671588) = 0.0750661 ns
+        near + u (far - near) = 0.0559725 ns: 56.0 ps
+    Its cell_rise there is 121.0 ps: a swapped edge, or a factor of 2, misses.
+
+    ss_100C_1v60, lpflow_inputiso1p_1 SLEEP -> X, X rising (positive_unate),
+    cell_rise at 0.1224745 ns and 30 fF, between index_1 0.0793701 and
+    0.223607 ns (the ss index) and index_2 0.0132757 and 0.0396053 pF, values
+    0.2746303, 0.539819 (row 0.0793701) and 0.3402659, 0.6053293 ns:
+        u = (0.1224745 - 0.0793701) / (0.223607 - 0.0793701) = 0.29885
+        w = (0.030 - 0.0132757) / (0.0396053 - 0.0132757) = 0.63519
+        near = 0.2746303 + w (0.539819 - 0.2746303) = 0.4430763 ns
+        far = 0.3402659 + w (0.6053293 - 0.3402659) = 0.5086317 ns
+        near + u (far - near) = 0.4626671 ns: 462.7 ps (its cell_fall 750.6 ps)."""
+    u = (0.1224745 - 0.122474) / (0.282311 - 0.122474)
+    w = (0.002 - 0.00117076) / (0.00274138 - 0.00117076)
+    near = 0.0509465 + w * (0.0604657 - 0.0509465)
+    far = 0.0671588 + w * (0.0821356 - 0.0671588)
+    tt_hand = (near + u * (far - near)) * 1e3
+    u = (0.1224745 - 0.0793701) / (0.223607 - 0.0793701)
+    w = (0.030 - 0.0132757) / (0.0396053 - 0.0132757)
+    near = 0.2746303 + w * (0.539819 - 0.2746303)
+    far = 0.3402659 + w * (0.6053293 - 0.3402659)
+    ss_hand = (near + u * (far - near)) * 1e3
+    assert tt_hand == pytest.approx(55.97, abs=0.01) and ss_hand == pytest.approx(462.67, abs=0.01)
+    text = render(fixture_values())
+    tt = liberty_column(text, "ndl__clamplo_1", TT, "SLEEP -> X delay, X fall, 2 fF")
+    ss = liberty_column(text, "ndl__clamphi_1", SS, "SLEEP -> X delay, X rise, 30 fF")
+    print(f"\nprinted {tt} and {ss} ps, by hand {tt_hand:.3f} and {ss_hand:.3f} ps")
+    assert abs(tt - tt_hand) <= 0.05, f"{TT} lpflow_isobufsrc_1 SLEEP->X cell_fall at 2 fF: printed {tt}, hand {tt_hand}"
+    assert abs(ss - ss_hand) <= 0.05, f"{SS} lpflow_inputiso1p_1 SLEEP->X cell_rise at 30 fF: printed {ss}, hand {ss_hand}"
+    # the other edge's table lies far off: a swap is caught
+    assert liberty_column(text, "ndl__clamplo_1", TT, "SLEEP -> X delay, X rise, 2 fF") == pytest.approx(121.0, abs=0.05)
+    assert liberty_column(text, "ndl__clamphi_1", SS, "SLEEP -> X delay, X fall, 30 fF") == pytest.approx(750.6, abs=0.05)
+
+
+def test_liberty_column_of_area_and_energy_is_empty():
+    text = render(fixture_values())
+    for words in ("area", "A -> X energy per cycle, 9.0776 fF", "SLEEP -> X energy per cycle, 9.0776 fF"):
+        assert columns(table_line(text, "ndl__clamphi_1", TT, words))[4] == "—", words
 
 
 @pytest.mark.parametrize("ours, kit, want", [(2.0, 1.0, 2.0), (1.0, 2.0, 0.5), (3.0, 3.0, 1.0)],
@@ -767,7 +1291,7 @@ def test_mean_of_nothing_fails():
 
 def edited(tmp_path, edit):
     p = tmp_path / "values.csv"
-    p.write_text(edit(VALUES.read_text()))
+    p.write_text(edit(values_text()))
     return p
 
 
@@ -790,15 +1314,15 @@ def test_missing_corner_fails(tmp_path):
         kitcompare.read(p, NAMES)
 
 
-def test_a_third_locked_corner_needs_its_values():
+def test_a_third_locked_corner_needs_its_values(values_file):
     with pytest.raises(ReportError, match="no value of kitcmp_lo_leak_a0s0_pw at ff_n40C_1v95"):
-        kitcompare.read(VALUES, NAMES + ("ff_n40C_1v95",))
+        kitcompare.read(values_file, NAMES + ("ff_n40C_1v95",))
 
 
 def test_rows_of_the_schematic_fail(tmp_path):
     """signoff sim --schematic writes netlist=schematic rows: not the extracted netlists."""
     p = edited(tmp_path, lambda t: t.replace(",layout\n", ",schematic\n"))
-    assert p.read_text().count(",schematic\n") == 256
+    assert p.read_text().count(",schematic\n") == 9 * 32 * 2
     with pytest.raises(ReportError, match="netlist 'schematic', not the extracted one"):
         values = kitcompare.read(p, NAMES)
         pytest.fail(f"rows of netlist=schematic were read as the extracted netlists' ({len(values)} values)")
@@ -836,19 +1360,21 @@ def test_row_standing_twice_fails(tmp_path):
 
 # -- values.csv against report.json; areas; the command line --------------------
 
-def report_of_values(values_path=VALUES):
+def report_of_values(values_path):
     """A report.json of the fixture's run: each row's tt value as its figure, the areas of
-    tests/fixtures/signoff_report.json, and made-up inputs."""
+    tests/fixtures/signoff_report.json and AREAS' of the cells it lacks, and made-up inputs."""
     with open(values_path, newline="") as f:
         figures = {f"spec.{r['row']}": float(r["value"]) for r in csv.DictReader(f) if r["where"] == TT}
     base = json.loads((FIXTURES / "signoff_report.json").read_text())
-    figures.update({k: v for k, v in base["figures"].items() if k.endswith(".area_um2")})
+    areas = {k: v for k, v in base["figures"].items() if k.endswith(".area_um2")}
+    figures.update(areas)
+    figures.update({f"{c}.area_um2": AREAS[c] for c in OURS if f"{c}.area_um2" not in areas})
     return {"version": base["version"], "name": base["name"], "figures": figures,
             "inputs": {"benches/kit_comparison.sp": None}}
 
 
-def test_values_of_the_reports_run_pass():
-    kitcompare.same_run(report_of_values(), fixture_values(), NAMES)
+def test_values_of_the_reports_run_pass(values_file):
+    kitcompare.same_run(report_of_values(values_file), fixture_values(), NAMES)
 
 
 ENERGY_ROW = "spec.kitcmp_kit1_a_cycle_c9_fj"
@@ -860,8 +1386,8 @@ ENERGY_ROW = "spec.kitcmp_kit1_a_cycle_c9_fj"
     ("just-past", f"is not of the run of report.json: its {ENERGY_ROW}"),
     (14.27, f"is not of the run of report.json: its {ENERGY_ROW}"),
 ], ids=["missing", "a-string", "just-past", "another-run"])
-def test_values_of_another_run_fail(figure, message):
-    report = report_of_values()
+def test_values_of_another_run_fail(values_file, figure, message):
+    report = report_of_values(values_file)
     tt = fixture_values()[("kit1_a_cycle_c9_fj", TT)]
     assert report["figures"][ENERGY_ROW] == tt == pytest.approx(KIT1_ENERGY_TT, abs=1e-4)
     if figure is None:
@@ -877,15 +1403,18 @@ def test_values_of_another_run_fail(figure, message):
         pytest.fail("values of another run were taken as the report's")
 
 
-def test_areas_are_the_runs_and_the_kits_lef():
-    got = kitcompare.areas(report_of_values())
-    assert got["ndl__clamplo_1"] == (7.5072, pytest.approx(2.76 * 2.72, rel=1e-9))
-    assert got["ndl__clamphi_1"] == (6.256, pytest.approx(2.30 * 2.72, rel=1e-9))
+def test_areas_are_the_runs_and_the_kits_lef(values_file):
+    got = kitcompare.areas(report_of_values(values_file))
+    assert got["ndl__clamplo_1"] == 7.5072 and got["ndl__clamphi_1"] == 6.256
+    assert got["ndl__clamplo_2"] == AREAS["ndl__clamplo_2"] and got["ndl__clamplo_4"] == AREAS["ndl__clamplo_4"]
+    for cell, want in KIT_AREAS.items():
+        assert got[cell] == pytest.approx(want, rel=1e-9), cell
+    assert set(got) == set(OURS) | set(KIT_CELLS)
 
 
 @pytest.mark.parametrize("area", [None, "7.5", 0, -1.0, math.nan], ids=["missing", "string", "zero", "negative", "nan"])
-def test_bad_area_fails(area):
-    report = report_of_values()
+def test_bad_area_fails(values_file, area):
+    report = report_of_values(values_file)
     if area is None:
         del report["figures"]["ndl__clamplo_1.area_um2"]
     else:
@@ -911,13 +1440,13 @@ def project(tmp_path, monkeypatch):
     shutil.copy(LIMITS, r / "signoff")
     shutil.copy(BENCH, r / "benches")
     (r / ".gitignore").write_text("/build/\n")
-    report = report_of_values()
-    report["inputs"] = {"benches/kit_comparison.sp": hashlib.sha256((r / "benches/kit_comparison.sp")
-                                                                     .read_bytes()).hexdigest()}
     run_dir = r / "build/signoff/nodomainleak"
     (run_dir / "spec").mkdir(parents=True)
+    (run_dir / "spec/values.csv").write_text(values_text())
+    report = report_of_values(run_dir / "spec/values.csv")
+    report["inputs"] = {"benches/kit_comparison.sp": hashlib.sha256((r / "benches/kit_comparison.sp")
+                                                                     .read_bytes()).hexdigest()}
     (run_dir / "report.json").write_text(json.dumps(report))
-    shutil.copy(VALUES, run_dir / "spec/values.csv")
     git(r, "init", "-q")
     git(r, "add", ".")
     git(r, "commit", "-q", "-m", "inputs")
@@ -930,7 +1459,10 @@ def test_good_run_writes_the_table(project):
     assert kitcompare.main(["--run", "build/signoff/nodomainleak", "--out", "reports/kit_comparison.md"]) == 0
     text = (project / "reports/kit_comparison.md").read_text()
     assert f"`signoff run signoff/nodomainleak.toml` at commit {rev}." in text
-    assert "| area | um2 | 7.507 | 7.507 | 1.000 | ≤ 1 | met |" in text
+    assert "| area | um2 | 7.507 | 6.256 | — | 1.200 | ≤ 1 | **miss** |" in text  # beside lpflow_isobufsrc_1
+    assert "| area | um2 | 7.507 | 7.507 | — | 1.000 | none | printed |" in text  # lpflow_inputiso0p_1
+    assert "| area | um2 | 6.256 | 6.256 | — | 1.000 | ≤ 1 | met |" in text
+    assert "| leakage, A = 0, SLEEP = 1 | pW |" in text
 
 
 def test_changed_input_exits_1_and_writes_nothing(project, capsys):
