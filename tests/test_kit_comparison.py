@@ -633,7 +633,8 @@ def test_deck_ports_in_the_subckt_order():
     instances = deck_instances()
     for c in kitdeck.cells_of(kitcompare.PAIRS):
         P, p = c.prefix.upper(), c.prefix
-        assert instances[f"X{P}_A_C9"][0] == [f"q_{p}_a", "l0", "VGND", "VNB", f"pb_{p}_a", f"pwr_{p}_a", f"x_{p}_a_c9"]
+        assert instances[f"X{P}_A_C9"][0] == [f"q_{p}_a", "l0", "VGND", "VNB", f"pb_{p}_a", f"pwr_{p}_a",
+                                              f"x_{p}_a_c9"]
         a = "l1" if c.clamp == "low" else "l0"
         assert instances[f"X{P}_S_C30"][0] == [a, "in", "VGND", "VNB", "vsw", "vsw", f"x_{p}_s_c30"], c
         assert instances[f"X{P}_A1S0"][0] == ["l1", "l0", "VGND", "VNB", f"pb_{p}_a1s0", f"pwr_{p}_a1s0",
@@ -823,7 +824,8 @@ def test_report_table():
     at = lib[("kit1_a_fall_c30_ps", TT)]
     assert f"| A -> X delay, X fall, 30 fF | ps | {ours:.1f} | {kit:.1f} | {at:.1f} | {ours / kit:.3f} |" in text
     line = table_line(text, REF, SS, "SLEEP pin capacitance")
-    assert line.startswith(f"| SLEEP pin capacitance | fF | {values[('lo_sleep_pin_ff', SS)]:.3f} | 1.759 | 1.478 |"), line
+    ours = values[("lo_sleep_pin_ff", SS)]
+    assert line.startswith(f"| SLEEP pin capacitance | fF | {ours:.3f} | 1.759 | 1.478 |"), line
     for words in ("A -> X delay, X rise, 2 fF", "SLEEP -> X transition, X fall, 9.0776 fF",
                   "SLEEP -> X delay, X fall, 6.41901 fF", "A -> X transition, X rise, 8.45081 fF",
                   "A -> X energy per cycle, 11.2811 fF"):
@@ -833,7 +835,8 @@ def test_report_table():
     ours = sum(values[(f"lo_leak_{s}_pw", TT)] for s in states) / 4
     kit = sum(values[(f"bs1_leak_{s}_pw", TT)] for s in states) / 4
     at = sum(lib[(f"bs1_leak_{s}_pw", TT)] for s in states) / 4
-    assert f"| leakage, mean of the states | pW | {ours:.3f} | {kit:.3f} | {at:.3f} | {ours / kit:.3f} | ≤ 1 |" in text
+    line = f"| leakage, mean of the states | pW | {ours:.3f} | {kit:.3f} | {at:.3f} | {ours / kit:.3f} | ≤ 1 |"
+    assert line in text
     assert "## Summary" in text and "## Misses" in text
 
 
@@ -1099,8 +1102,8 @@ def made_up_liberty(cell="made_up_iso", drop=None, values=None, template=("input
     def table(kind, base):
         if kind == drop:
             return ""
-        rows = values or ", ".join('"' + ", ".join(f"{base + 0.5 * s + 10 * c:.6f}" for c in (0.001, 0.01, 0.05)) + '"'
-                                   for s in (0.1, 0.2))
+        plane = [[base + 0.5 * s + 10 * c for c in (0.001, 0.01, 0.05)] for s in (0.1, 0.2)]
+        rows = values or ", ".join('"' + ", ".join(f"{v:.6f}" for v in row) + '"' for row in plane)
         return f"""
             {kind} ("tpl") {{
                 index_1 ("0.1, 0.2");
@@ -1197,7 +1200,8 @@ def test_made_up_liberty_of_other_units_fails(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('leakage_power () { value : 0.002; when : "!A&SLEEP"; }', "", r"has 0 leakage_power groups of \{'A': 0, 'SLEEP': 1\}"),
+    ('leakage_power () { value : 0.002; when : "!A&SLEEP"; }', "",
+     r"has 0 leakage_power groups of \{'A': 0, 'SLEEP': 1\}"),
     ('when : "!A&SLEEP";', 'when : "!A&!SLEEP";', r"has 2 leakage_power groups of \{'A': 0, 'SLEEP': 0\}"),
     ('when : "!A&SLEEP";', 'when : "!A|SLEEP";', r'when "!A\|SLEEP" is no conjunction of pins'),
     ("value : 0.002;", "value : 0.00x2;", r"'0.00x2' is not a number"),
@@ -1260,11 +1264,12 @@ def test_printed_liberty_figures_by_hand():
     tt = liberty_column(text, "ndl__clamplo_1", TT, "SLEEP -> X delay, X fall, 2 fF")
     ss = liberty_column(text, "ndl__clamphi_1", SS, "SLEEP -> X delay, X rise, 30 fF")
     print(f"\nprinted {tt} and {ss} ps, by hand {tt_hand:.3f} and {ss_hand:.3f} ps")
-    assert abs(tt - tt_hand) <= 0.05, f"{TT} lpflow_isobufsrc_1 SLEEP->X cell_fall at 2 fF: printed {tt}, hand {tt_hand}"
-    assert abs(ss - ss_hand) <= 0.05, f"{SS} lpflow_inputiso1p_1 SLEEP->X cell_rise at 30 fF: printed {ss}, hand {ss_hand}"
+    assert abs(tt - tt_hand) <= 0.05, f"{TT} lpflow_isobufsrc_1 SLEEP->X cell_fall at 2 fF: {tt}, by hand {tt_hand}"
+    assert abs(ss - ss_hand) <= 0.05, f"{SS} lpflow_inputiso1p_1 SLEEP->X cell_rise at 30 fF: {ss}, by hand {ss_hand}"
     # the other edge's table lies far off: a swap is caught
-    assert liberty_column(text, "ndl__clamplo_1", TT, "SLEEP -> X delay, X rise, 2 fF") == pytest.approx(121.0, abs=0.05)
-    assert liberty_column(text, "ndl__clamphi_1", SS, "SLEEP -> X delay, X fall, 30 fF") == pytest.approx(750.6, abs=0.05)
+    other_tt = liberty_column(text, "ndl__clamplo_1", TT, "SLEEP -> X delay, X rise, 2 fF")
+    other_ss = liberty_column(text, "ndl__clamphi_1", SS, "SLEEP -> X delay, X fall, 30 fF")
+    assert (other_tt, other_ss) == (pytest.approx(121.0, abs=0.05), pytest.approx(750.6, abs=0.05))
 
 
 def test_liberty_column_of_area_and_energy_is_empty():
