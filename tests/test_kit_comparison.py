@@ -55,7 +55,7 @@ Second sources:
 - Leakage: each cell's figure with SLEEP = 1 and A = 0 against the iso_hold
   bench's current from VPWR and VPB in the same state (run here on the same
   netlists, one .op per corner) times vdd, within 10%, for the cells that
-  the iso_hold bench holds (lo, kit0, hi, kit1).
+  the iso_hold bench holds (lo, lo2, lo4, hi, bs1, bs2, bs4, kit1).
 - The report's kit Liberty column: the interpolation on made-up tables by
   hand, a made-up Liberty file's figures by hand (units, arcs and edges),
   and two printed figures of the kit's own files by hand.
@@ -113,7 +113,10 @@ KIT0 = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 KIT1 = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 BS1 = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 PREFIXES = kitcompare.PREFIXES
-ISO_HOLD_CELLS = {"lo": "ndl__clamplo_1", "kit0": KIT0, "hi": "ndl__clamphi_1", "kit1": KIT1}
+# the cells of both benches, by prefix (the iso_hold bench holds no kit0)
+ISO_HOLD_CELLS = {"lo": "ndl__clamplo_1", "lo2": "ndl__clamplo_2", "lo4": "ndl__clamplo_4", "hi": "ndl__clamphi_1",
+                  "bs1": BS1, "bs2": "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+                  "bs4": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "kit1": KIT1}
 EXPECT = [f.name for p in PREFIXES for f in kitcompare.figures_of(p)]
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"

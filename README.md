@@ -14,7 +14,9 @@ grids of its own, writes its views from one size table per cell
 
 | cell | function | sites | area um2 | kit's nearest (area um2) | state |
 |---|---|---|---|---|---|
-| `ndl__clamplo_1` | X = A & !SLEEP | 6 | 7.507 | `lpflow_inputiso0p_1` (7.507) | drawn at the kit's sizes (inverter, NAND2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay, transition and pin capacitance within 1.02x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 18cbc6e) |
+| `ndl__clamplo_1` | X = A & !SLEEP | 5 | 6.256 | `lpflow_isobufsrc_1` (6.256) | drawn in the kit's lpflow_isobufsrc form at its sizes (inverter on A, NOR2 with SLEEP), DRC/LVS/abutment clean; Liberty (isolation cell) and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.009x, pin capacitance within 1.06x of lpflow_isobufsrc_1 at three loads and both corners; X rises up to 2.09x slower than lpflow_inputiso0p_1's (a listed miss; the six-site form of that cell is kept in docs/template.md) (reports/kit_comparison.md, run at commit 3f53df8) |
+| `ndl__clamplo_2` | X = A & !SLEEP | 7 | 8.758 | `lpflow_isobufsrc_2` (8.758) | the same form, NOR2 doubled (two fingers of each nfet, two pull-up stacks), SLEEP's two pads joined on met1; delay and transition within 1.03x, pin capacitance within 1.08x of lpflow_isobufsrc_2, mean leakage 0.89x at ss_100C_1v60 |
+| `ndl__clamplo_4` | X = A & !SLEEP | 11 | 13.763 | `lpflow_isobufsrc_4` (13.763) | the same form four times, AB and SLEEP each on met1 to their far pads; delay and transition within 1.031x, pin capacitance within 1.074x of lpflow_isobufsrc_4 |
 | `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 18cbc6e) |
 | `ndl__lsbuflh_1` | X = A, A on LOWVDD | 18 | 22.522 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034, double height, no enable) | single height with the LOWVDD island; DRC/LVS clean, abutment by the project's own array (signoff's flips it against its LEF: `tool:` rows); Liberty (level shifter) and Verilog at both corners; output transition within 1.02x of the kit's shifter at three loads (drive met), X-rise delay 1.19x to 1.79x (a listed miss); lowest switching LOWVDD 0.806 V at tt (reports/shifter_comparison.md names the run) |
 | `ndl__lsbuflhen_1` | X = A & EN, A on LOWVDD, EN on VPWR | 23 | 28.778 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034) | drawn, checked and characterised as `ndl__lsbuflh_1`, and an isolation cell: EN = 0 forces the core and holds X at 0 whatever A and LOWVDD do (`shifter_iso_hold`, `powerseq` rows); output transition within 1.02x of the kit's shifter, X-rise delay 1.34x to 2.14x and leakage at tt (1.61x the mean) listed misses; output stage at the right end, so that a router reaches X (see Proof block) |
@@ -26,7 +28,15 @@ reports/shifter_study.md; rise/fall delay
 ratios at the kit's middle table point in reports/refpoint.md; delay and
 transition at 2 fF, the kit's middle load and 30 fF, input pin capacitance,
 energy per cycle and leakage per state beside the kit's cells, by one
-bench, each against its target, in reports/kit_comparison.md.  How the
+bench, each against its target, with the kit's own Liberty values at the
+same points, in reports/kit_comparison.md.  SLEEP, the enable net that fans
+out to every clamp of a domain, is loaded less by the six-site clamp-low
+(1.83 fF, as lpflow_inputiso0p_1's 1.81) than by the five-site
+`ndl__clamplo_1` (2.40 fF, as lpflow_isobufsrc_1's 2.40; the kit's Liberty
+gives 1.56 and 2.37 fF): in the five-site form SLEEP drives the output
+stage's NOR2 devices, W 0.65 and 1.0, where the six-site form's drives one
+W 0.42 inverter (tt_025C_1v80, the bench of reports/kit_comparison.md at
+commits 18cbc6e and 3f53df8).  How the
 generator draws a cell from its topology's floorplan, and why the clamps
 are not one site narrower: docs/template.md, Floorplans.  Liberty in `lib/`
 (`nodomainleak__tt_025C_1v80.lib`, `nodomainleak__ss_100C_1v60.lib`),
