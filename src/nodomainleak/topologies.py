@@ -258,16 +258,28 @@ INV_NAND2_INV = Topology(
 # the pin tracks to a trunk at y 1.445..1.615 over the pull-up row, and
 # falls to its pad right of SLEEP's; X runs from its pull-down contact on
 # a bar at y 0.715..0.885 under AB's pad to the right edge and up.
+# the clamp-lows' left part: A's inverter and pad, SLEEP's first gate and
+# pin, AB's rise and trunk to its first pad (inv_nor2's numbers, nm)
+ISOBUF_INV = [("MN_I", "inv_n", "AB", "A", "VGND"), ("MP_I", "inv_p", "AB", "A", "VPWR")]
+ISOBUF_NOR_N = [("MN_S", "nor_n", "X", "SLEEP", "VGND"), ("MN_B", "nor_n", "X", "AB", "VGND")]
+ISOBUF_LEFT_LI = [
+    ("A", ((85, 765), (325, 1325))),
+    ("SLEEP", ((1105, 765), (1275, 1275))),
+    ("AB", ((410, 415), (665, 585))),  # from the pull-down contact to the rise
+    ("AB", ((495, 415), (665, 2465))),
+    ("AB", ((495, 1445), (1775, 1615))),  # the trunk
+    ("AB", ((1605, 1075), (1775, 1615))),  # down to its pad
+    ("X", ((1445, 415), (1615, 885))),  # up from the pull-down contact, li.3 right of SLEEP's pin
+]
+ISOBUF_LEFT_PADS = [Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x")]
+ISOBUF_A_POLY = (0, ((155, 995), (630, 1325)))  # A's pad to its gate
+
 INV_NOR2 = Topology(
     name="inv_nor2",
     inputs=["A", "SLEEP"],
     outputs=["X"],
     function="A & !SLEEP",
-    devices=[
-        ("MN_I", "inv_n", "AB", "A", "VGND"),
-        ("MP_I", "inv_p", "AB", "A", "VPWR"),
-        ("MN_S", "nor_n", "X", "SLEEP", "VGND"),
-        ("MN_B", "nor_n", "X", "AB", "VGND"),
+    devices=ISOBUF_INV + ISOBUF_NOR_N + [
         ("MP_S", "nor_p", "n1", "SLEEP", "VPWR"),
         ("MP_B", "nor_p", "X", "AB", "n1"),
     ],
@@ -280,15 +292,9 @@ INV_NOR2 = Topology(
         pcols=[Col("AB", 410, 1), Col("VPWR", 900, 2), Node("n1"), Col("X", 1745, 2)],
         # the pull-up step 0.04 left of VPWR's lower licon (licon.5a), poly.4 past A's gate
         steps={("p", 0): 855},
-        pads=[Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x")],
-        poly=[(0, ((155, 995), (630, 1325)))],  # A's pad to its gate
-        li=[("A", ((85, 765), (325, 1325))),
-            ("SLEEP", ((1105, 765), (1275, 1275))),
-            ("AB", ((410, 415), (665, 585))),  # from the pull-down contact to the rise
-            ("AB", ((495, 415), (665, 2465))),
-            ("AB", ((495, 1445), (1775, 1615))),  # the trunk
-            ("AB", ((1605, 1075), (1775, 1615))),  # down to its pad
-            ("X", ((1445, 415), (1615, 885))),  # up from the pull-down contact, li.3 right of SLEEP's pin
+        pads=ISOBUF_LEFT_PADS,
+        poly=[ISOBUF_A_POLY],
+        li=ISOBUF_LEFT_LI + [
             ("X", ((1445, 715), (2195, 885))),  # the bar under AB's pad
             ("X", ((2025, 715), (2195, 2465))),
             ("X", ((1745, 1795), (2195, 2465)))],
@@ -311,11 +317,7 @@ INV_NOR2_X2 = Topology(
     inputs=["A", "SLEEP"],
     outputs=["X"],
     function="A & !SLEEP",
-    devices=[
-        ("MN_I", "inv_n", "AB", "A", "VGND"),
-        ("MP_I", "inv_p", "AB", "A", "VPWR"),
-        ("MN_S", "nor_n", "X", "SLEEP", "VGND"),
-        ("MN_B", "nor_n", "X", "AB", "VGND"),
+    devices=ISOBUF_INV + ISOBUF_NOR_N + [
         ("MP_S1", "nor_p", "n1", "SLEEP", "VPWR"),
         ("MP_B1", "nor_p", "X", "AB", "n1"),
         ("MP_B2", "nor_p", "X", "AB", "n2"),
@@ -332,17 +334,10 @@ INV_NOR2_X2 = Topology(
         pcols=[Col("AB", 410, 1), Col("VPWR", 900, 2), Node("n1"), Col("X", 1805, 2), Node("n2"),
                Col("VPWR", 2645, 2)],
         steps={("p", 0): 855},
-        pads=[Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x"),
-              Pad(4, 2465, 1075, li="x")],
-        poly=[(0, ((155, 995), (630, 1325))),
+        pads=ISOBUF_LEFT_PADS + [Pad(4, 2465, 1075, li="x")],
+        poly=[ISOBUF_A_POLY,
               (2, ((1605, 995), (2175, 1325)))],  # AB's two gates, as tall as its pad: no poly.2 notch
-        li=[("A", ((85, 765), (325, 1325))),
-            ("SLEEP", ((1105, 765), (1275, 1275))),
-            ("AB", ((410, 415), (665, 585))),
-            ("AB", ((495, 415), (665, 2465))),
-            ("AB", ((495, 1445), (1775, 1615))),
-            ("AB", ((1605, 1075), (1775, 1615))),
-            ("X", ((1445, 415), (1615, 885))),
+        li=ISOBUF_LEFT_LI + [
             ("X", ((1445, 715), (2395, 885))),
             ("X", ((2225, 255), (2395, 885))),
             ("X", ((2025, 715), (2195, 1965))),  # over AB's bar to the pull-up contact
@@ -365,11 +360,7 @@ INV_NOR2_X4 = Topology(
     inputs=["A", "SLEEP"],
     outputs=["X"],
     function="A & !SLEEP",
-    devices=[
-        ("MN_I", "inv_n", "AB", "A", "VGND"),
-        ("MP_I", "inv_p", "AB", "A", "VPWR"),
-        ("MN_S", "nor_n", "X", "SLEEP", "VGND"),
-        ("MN_B", "nor_n", "X", "AB", "VGND"),
+    devices=ISOBUF_INV + ISOBUF_NOR_N + [
         ("MP_S1", "nor_p", "n1", "SLEEP", "VPWR"),
         ("MP_B1", "nor_p", "X", "AB", "n1"),
         ("MP_B2", "nor_p", "X", "AB", "n2"),
@@ -394,20 +385,14 @@ INV_NOR2_X4 = Topology(
                Col("X", 3905, 1), Col("VGND", 4325, 1)],
         pcols=[Col("AB", 410, 1), Col("VPWR", 900, 2), Node("n1"), Col("X", 1805, 2), Node("n2"),
                Col("VPWR", 2645, 2), Node("n3"), Col("X", 3485, 2), Node("n4"), Col("VPWR", 4325, 2)],
-        pads=[Pad(0, 155, 1075), Pad(1, 1105, 1075, li="x"), Pad(2, 1605, 1075, li="x"),
-              Pad(4, 2650, 1075, li="x"), Pad(6, 3285, 1075, li="x"), Pad(8, 4145, 1075, li="x")],
-        poly=[(0, ((155, 995), (630, 1325))),
+        pads=ISOBUF_LEFT_PADS + [Pad(4, 2650, 1075, li="x"), Pad(6, 3285, 1075, li="x"),
+                                 Pad(8, 4145, 1075, li="x")],
+        poly=[ISOBUF_A_POLY,
               (2, ((1605, 995), (2175, 1325))),
               (4, ((2445, 995), (3015, 1325))),
               (6, ((3285, 995), (3855, 1325)))],
-        li=[("A", ((85, 765), (325, 1325))),
-            ("SLEEP", ((1105, 765), (1275, 1275))),
-            ("AB", ((410, 415), (665, 585))),
-            ("AB", ((495, 415), (665, 2465))),
-            ("AB", ((495, 1445), (1775, 1615))),
-            ("AB", ((1605, 1075), (1775, 1615))),
+        li=ISOBUF_LEFT_LI + [
             ("AB", ((3285, 1075), (3455, 1615))),  # up from the second pad to AB's met1
-            ("X", ((1445, 415), (1615, 885))),
             ("X", ((1445, 715), (4075, 885))),
             ("X", ((2225, 255), (2395, 885))),
             ("X", ((3065, 255), (3235, 885))),
