@@ -5,7 +5,8 @@ Fixtures: tests/fixtures/signoff_report.json is build/signoff/nodomainleak/
 report.json of a signoff run, trimmed to its version, name, verdict, area
 figures, lvs check (without items) and inputs, with the two shifters' area
 figures and schematic inputs added from the run at commit 41bbe31 (the
-first with them drawn); refpoint_values.csv is the
+first with them drawn) and the clamp-lows _2 and _4's from the run at
+commit 3f53df8 (their hashes are rewritten by each test); refpoint_values.csv is the
 spec/values.csv of a signoff run.  Each test writes the files that the
 inputs list into tmp_path with made-up contents and hashes them there; no
 test reads the real build.  Git tests run in a repository made in tmp_path.
@@ -204,7 +205,7 @@ def test_good_run_writes_both_tables(project):
     assert f"`signoff run signoff/nodomainleak.toml` at commit {rev};" in text
     assert area.main(["--run", RUN, "--out", "reports/area.md"]) == 0
     text = (project / "reports/area.md").read_text()
-    assert "| ndl__clamplo_1 | 7.507 | lpflow_inputiso0p_1 |" in text  # the fixture's 7.5072
+    assert "| ndl__clamplo_1 | 7.507 | lpflow_isobufsrc_1 |" in text  # the fixture's 7.5072
     assert f"`signoff run signoff/nodomainleak.toml` at commit {rev};" in text
 
 
