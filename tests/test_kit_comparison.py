@@ -70,8 +70,8 @@ them.  The prefixes added since (bs1, lo2, bs2, lo4, bs4) have no run yet:
 the report writer's tests give each a copy of a fixture prefix's figures
 (STAND_INS), made up.  The report writer's run folder is made here from
 them: report.json's figure of each row is its tt_025C_1v80 value, the area
-figures those of tests/fixtures/signoff_report.json and, for
-ndl__clamplo_2 and _4, AREAS (made up).
+figures those of tests/fixtures/signoff_report.json (ndl__clamplo_2's and
+_4's taken there from the run at commit 3f53df8).
 """
 
 import csv
@@ -1414,7 +1414,8 @@ def test_values_of_another_run_fail(values_file, figure, message):
 def test_areas_are_the_runs_and_the_kits_lef(values_file):
     got = kitcompare.areas(report_of_values(values_file))
     assert got["ndl__clamplo_1"] == 7.5072 and got["ndl__clamphi_1"] == 6.256
-    assert got["ndl__clamplo_2"] == AREAS["ndl__clamplo_2"] and got["ndl__clamplo_4"] == AREAS["ndl__clamplo_4"]
+    # the fixture report's figures (tests/fixtures/signoff_report.json, the run at commit 3f53df8)
+    assert got["ndl__clamplo_2"] == 8.7584 and got["ndl__clamplo_4"] == 13.763
     for cell, want in KIT_AREAS.items():
         assert got[cell] == pytest.approx(want, rel=1e-9), cell
     assert set(got) == set(OURS) | set(KIT_CELLS)
