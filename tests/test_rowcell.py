@@ -22,7 +22,7 @@ from nodomainleak.topologies import Break
 ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
 SIX_SITE = ROOT / "tests" / "cases" / "six_site"
-CELLS = ("ndl__clamphi_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4")
+CELLS = ("ndl__clamphi_1", "ndl__clamphi_2", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4")
 SHIFTERS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1")  # drawn by nodomainleak.layout.shifter
 
 
@@ -68,6 +68,7 @@ def replaced(items, index, **changes):
 
 
 HI_PLAN, LO_PLAN = topologies.NOR2_INV.plan, topologies.INV_NAND2_INV.plan
+HI2_PLAN = topologies.NOR2_INV_X2.plan
 
 
 # -- the size table -----------------------------------------------------------
@@ -386,3 +387,33 @@ def test_licons_from_the_middle_band(monkeypatch):
     with_plan(monkeypatch, topologies.INV_NOR2_X2, pcols=replaced(LO2_PLAN.pcols, 1, inner=True))
     with pytest.raises(rowcell.LayoutError, match="p contact VPWR at x 900 is a rail's"):
         rowcell.generate(real_table("ndl__clamplo_2"))
+
+
+def _li1_of(cell, net, x0):
+    """li1 rects of net whose left edge is x0."""
+    return sorted(xy.tolist() for layer, purpose, xy, n in export_gds.flatten(cell.dsn)
+                  if layer == "li1" and purpose == "drawing" and n == net and xy.tolist()[0][0] == x0)
+
+
+def test_licons_enclosed_along_x():
+    """X's pull-up contact of nor2_inv_x2 at x 1520 with li1 along x: two
+    licons stacked from the rail side (2485 - 60 - 170 = 2255, then 2255 -
+    340 = 1915), li1 0.08 left and right of them (1440..1770) and none above
+    or below (1915..2425); the right VGND contact's li1 runs from the rail
+    to its licon's top (295 + 170 = 465), 1860..2190."""
+    cell = rowcell.generate(real_table("ndl__clamphi_2"))
+    licons = sorted(xy.tolist()[0] for layer, purpose, xy, n in export_gds.flatten(cell.dsn)
+                    if layer == "licon1" and n == "X" and xy.tolist()[0][1] > 1485)
+    assert licons == [[1520, 1915], [1520, 2255]]
+    assert [[1440, 1915], [1770, 2425]] in _li1_of(cell, "X", 1440)
+    assert [[1860, -85], [2190, 465]] in _li1_of(cell, "VGND", 1860)
+
+
+@pytest.mark.parametrize("changes, match", [
+    (dict(li="z"), r"has li 'z', not 'x' or 'y'"),
+    (dict(li="x", inner=True), r"stacks from the middle band with its li1 along x"),
+], ids=["unknown", "inner"])
+def test_licons_along_x_refused(monkeypatch, changes, match):
+    with_plan(monkeypatch, topologies.NOR2_INV_X2, pcols=replaced(HI2_PLAN.pcols, 3, **changes))
+    with pytest.raises(rowcell.LayoutError, match=match):
+        rowcell.generate(real_table("ndl__clamphi_2"))

@@ -46,6 +46,7 @@ class Col:
     x: int  # licon left edge
     most: int = 4  # licons stacked from the rail side, at most
     inner: bool = False  # stacked from the middle band instead, where li1 must pass above or below
+    li: str = "y"  # li.5 along y, or "x": li1 0.08 past the licons left and right, none above or below
 
 
 @dataclass
@@ -192,6 +193,48 @@ NOR2_INV = Topology(
             ("Z", ((475, 1495), (645, 2465))),  # down from the pull-up contact
             ("Z", ((1585, 995), (1755, 1665))),  # up from the output gate's pad
             ("X", ((1955, 255), (2125, 2465)))],
+    ),
+)
+
+# X = A | SLEEP in five sites at twice nor2_inv's drive, as the kit's or2_2:
+# the NOR2 at the left, then two output gates.  VGND | MN_A | Z | MN_S |
+# VGND | MN_X | X | MN_X | VGND under Z | MP_A | n1 | MP_S | VPWR | MP_X |
+# X | MP_X | VPWR, SLEEP's pull-up at VPWR as in nor2_inv; A's gate jogs
+# inside its pad.  Z rises between the two input pins to a trunk at y
+# 1.495..1.665 and falls to its pad on the poly bar between the output
+# gates; X goes round that pad on the right (y 0.655..2.005), so its
+# pull-up contact and the right VGND contact enclose their licons along x.
+NOR2_INV_X2 = Topology(
+    name="nor2_inv_x2",
+    inputs=["A", "SLEEP"],
+    outputs=["X"],
+    function="A | SLEEP",
+    devices=NOR2_INV.devices,
+    plan=Plan(
+        gates=[Gate("A", "MN_A", "MP_A", 395, 455, jog_y=1075),
+               Gate("SLEEP", "MN_S", "MP_S", 815),
+               Gate("Z", "MN_X", "MP_X", 1320),
+               Gate("Z", "MN_X", "MP_X", 1740)],
+        ncols=[Col("VGND", 175, 1), Col("Z", 595, 1), Col("VGND", 1095, 1), Col("X", 1520, 1),
+               Col("VGND", 1940, 1, li="x")],
+        # VGND's upper licon 0.04 inside the wide pull-up (licon.5a): the step at poly.4
+        pcols=[Col("Z", 235, 1), Node("n1"), Col("VPWR", 1100, 2), Col("X", 1520, 2, li="x"),
+               Col("VPWR", 1940, 1)],
+        steps={("p", 1): 1040},
+        pads=[Pad(0, 175, 1075), Pad(1, 865, 1075), Pad(2, 1445, 1075)],
+        poly=[(0, ((125, 995), (605, 1325))),  # A's pad to both parts of its gate
+              (2, ((1320, 995), (1890, 1325)))],  # the output gates' bar
+        li=[("A", ((85, 765), (345, 1325))),
+            ("SLEEP", ((865, 765), (1275, 1325))),
+            ("Z", ((515, 255), (765, 585))),
+            ("Z", ((515, 255), (685, 1665))),  # the rise between the pins
+            ("Z", ((235, 1495), (1615, 1665))),  # the trunk
+            ("Z", ((235, 1495), (405, 2465))),  # to the pull-up contact
+            ("Z", ((1445, 995), (1615, 1665))),  # down to its pad
+            ("X", ((1520, 255), (1690, 825))),
+            ("X", ((1520, 655), (2215, 825))),  # under Z's pad
+            ("X", ((1785, 655), (2215, 2005))),
+            ("X", ((1440, 1835), (2215, 2005)))],
     ),
 )
 
@@ -664,7 +707,7 @@ DCVS_LS_EN = Topology(
     domains={"A": "LOWVDD"},
 )
 
-TOPOLOGIES = {t.name: t for t in (NOR2_INV, INV_NAND2_INV, INV_NOR2, INV_NOR2_X2, INV_NOR2_X4, DCVS_LS, DCVS_LS_EN)}
+TOPOLOGIES = {t.name: t for t in (NOR2_INV, NOR2_INV_X2, INV_NAND2_INV, INV_NOR2, INV_NOR2_X2, INV_NOR2_X4, DCVS_LS, DCVS_LS_EN)}
 
 
 def get(name):

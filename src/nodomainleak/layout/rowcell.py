@@ -381,20 +381,30 @@ class RowCellGenerator:
         rail = col.net == ("VGND" if side == "n" else "VPWR")
         if col.inner and rail:
             self._fail(f"{side} contact {col.net} at x {col.x} is a rail's, which stacks from the rail")
+        if col.li not in ("x", "y"):
+            self._fail(f"{side} contact {col.net} at x {col.x} has li {col.li!r}, not 'x' or 'y'")
+        if col.inner and col.li == "x":
+            self._fail(f"{side} contact {col.net} at x {col.x} stacks from the middle band with its li1 "
+                       f"along x, which leaves its end licon no li.5 toward the band")
+        # li1 that encloses along x ends at the licons, li.3 clear of the rail's li1 from the rail side on
+        from_rail = rail or col.li == "x"
         if side == "n":
-            y = row.NDIFF_BOTTOM + DIFF_LICON_1DIR if rail else max(row.NDIFF_BOTTOM + DIFF_LICON_1DIR, N_LICON_LOW)
+            y = row.NDIFF_BOTTOM + DIFF_LICON_1DIR if from_rail else max(row.NDIFF_BOTTOM + DIFF_LICON_1DIR, N_LICON_LOW)
             step = LICON_PITCH
         else:
-            y = (row.PDIFF_TOP - DIFF_LICON_1DIR if rail else min(row.PDIFF_TOP - DIFF_LICON_1DIR, P_LICON_HIGH)) - LICON
+            y = (row.PDIFF_TOP - DIFF_LICON_1DIR if from_rail else min(row.PDIFF_TOP - DIFF_LICON_1DIR, P_LICON_HIGH)) - LICON
             step = -LICON_PITCH
         if col.inner:
             # from the diffusion's edge on the middle band (licon.5c)
             lo, hi = self._col_diff_span(side, col)
             y, step = (hi - DIFF_LICON_1DIR - LICON, -LICON_PITCH) if side == "n" else (lo + DIFF_LICON_1DIR, LICON_PITCH)
         y0, y1 = self._licon_stack(col, y, step, self.diff[side], f"{side} contact")
+        x0, x1 = col.x, col.x + LICON
+        if col.li == "x":
+            x0, x1, y0, y1 = x0 - LI_E, x1 + LI_E, y0 + LI_E, y1 - LI_E
         if rail:
             y0, y1 = (row.VGND_LI1[0], y1) if side == "n" else (y0, row.VPWR_LI1[1])
-        self.cell.rect("li1", [[col.x, y0], [col.x + LICON, y1]], col.net)
+        self.cell.rect("li1", [[x0, y0], [x1, y1]], col.net)
 
     def _col_diff_span(self, side, col):
         """y span of the row's diffusion under a contact column (the widest rect
