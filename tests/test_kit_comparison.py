@@ -631,25 +631,42 @@ def test_each_cell_stands_once_with_its_kit_cells_loads():
     assert len(instances) == 10 * len(kitcompare.PREFIXES)
 
 
+def _in_port_order(c, a, sleep):
+    """The two input nets in the subckt's order: A SLEEP, or a kit cell's pins for them sorted."""
+    return [a, sleep] if c.pins[0] < c.pins[1] else [sleep, a]
+
+
 def test_deck_ports_in_the_subckt_order():
-    """A SLEEP VGND VNB VPB VPWR X; the SLEEP arc with A = 1 on a clamp-low, 0 on a clamp-high."""
+    """A SLEEP VGND VNB VPB VPWR X (a kit cell's own two input pins for A and
+    SLEEP, in its order); the SLEEP arc with A = 1 on a clamp-low, 0 on a
+    clamp-high."""
     instances = deck_instances()
     for c in kitdeck.cells_of(kitcompare.PAIRS):
         P, p = c.prefix.upper(), c.prefix
-        assert instances[f"X{P}_A_C9"][0] == [f"q_{p}_a", "l0", "VGND", "VNB", f"pb_{p}_a", f"pwr_{p}_a",
-                                              f"x_{p}_a_c9"]
+        assert instances[f"X{P}_A_C9"][0] == _in_port_order(c, f"q_{p}_a", "l0") + [
+            "VGND", "VNB", f"pb_{p}_a", f"pwr_{p}_a", f"x_{p}_a_c9"]
         a = "l1" if c.clamp == "low" else "l0"
-        assert instances[f"X{P}_S_C30"][0] == [a, "in", "VGND", "VNB", "vsw", "vsw", f"x_{p}_s_c30"], c
-        assert instances[f"X{P}_A1S0"][0] == ["l1", "l0", "VGND", "VNB", f"pb_{p}_a1s0", f"pwr_{p}_a1s0",
-                                              f"x_{p}_a1s0"]
+        assert instances[f"X{P}_S_C30"][0] == _in_port_order(c, a, "in") + [
+            "VGND", "VNB", "vsw", "vsw", f"x_{p}_s_c30"], c
+        assert instances[f"X{P}_A1S0"][0] == _in_port_order(c, "l1", "l0") + [
+            "VGND", "VNB", f"pb_{p}_a1s0", f"pwr_{p}_a1s0", f"x_{p}_a1s0"]
     for cell in kitcompare.OURS:
         if cell in LIBRARY:
             ports = re.search(rf"^\.subckt {cell} (.*)$", (ROOT / "cells" / f"{cell}.spice").read_text(), re.M)
             assert ports and ports.group(1).split() == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], cell
     kit_text = KIT_SPICE.read_text()
-    for cell in KIT_CELLS:
-        ports = subckt(kit_text, cell, KIT_SPICE).splitlines()[0].split()[2:]
-        assert ports == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], (cell, ports)
+    for pair in kitcompare.PAIRS:
+        ports = subckt(kit_text, pair.kit_cell, KIT_SPICE).splitlines()[0].split()[2:]
+        assert ports == sorted(pair.kit_pins) + ["VGND", "VNB", "VPB", "VPWR", "X"], (pair.kit_cell, ports)
+
+
+def test_kit_pins_swapped_in_the_instance():
+    """or2_2's B stands for A and its A for SLEEP: its A arc drives B, the
+    second port."""
+    instances = deck_instances()
+    assert instances["XOR2_A_C2"] == (["l0", "in", "VGND", "VNB", "vsw", "vsw", "x_or2_a_c2"],
+                                      "sky130_fd_sc_hd__or2_2")
+    assert instances["XOR2_A1S0"][0][:2] == ["l0", "l1"]
 
 
 def test_middle_loads_are_the_kits_tt_middle_index_2():
@@ -667,7 +684,9 @@ def test_middle_loads_are_the_kits_tt_middle_index_2():
     ({"prefix": "lo2"}, "ndl__clamplo_1 stands in two pairs"),
     ({"clamp": "high"}, "ndl__clamplo_1 stands in two pairs"),
     ({"clamp": "mid"}, "neither low nor high"),
-], ids=["two-middles", "prefix-twice", "cell-two-prefixes", "cell-two-clamps", "clamp"])
+    ({"kit_pins": ("A", "A")}, r"kit_pins \('A', 'A'\) are not two pins"),
+    ({"kit_pins": ("A",)}, r"kit_pins \('A',\) are not two pins"),
+], ids=["two-middles", "prefix-twice", "cell-two-prefixes", "cell-two-clamps", "clamp", "pins-twice", "one-pin"])
 def test_a_list_of_pairs_that_makes_no_deck_fails(change, message):
     pairs = list(kitcompare.PAIRS)
     k = next(i for i, p in enumerate(pairs) if not p.target)

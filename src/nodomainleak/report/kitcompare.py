@@ -60,6 +60,9 @@ PAIRS = (
     Pair("ndl__clamplo_2", "lo2", "sky130_fd_sc_hd__lpflow_isobufsrc_2", "bs2", 8.45081, "low", True),
     Pair("ndl__clamplo_4", "lo4", "sky130_fd_sc_hd__lpflow_isobufsrc_4", "bs4", 11.2811, "low", True),
     Pair("ndl__clamphi_1", "hi", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "kit1", 9.0776, "high", True),
+    # or2_2's B sits in its NOR2's pull-up at Z as our A, its A at VPWR as our SLEEP
+    Pair("ndl__clamphi_2", "hi2", "sky130_fd_sc_hd__or2_2", "or2", 12.2349, "high", True, ("B", "A")),
+    Pair("ndl__clamphi_2", "hi2", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "kit1b", None, "high", False),
 )
 MIDDLE_FF = kitdeck.middle_ff(PAIRS)
 STATES = (  # the bench's state name, and its words
@@ -286,11 +289,12 @@ def _sense(lib, path, cell, pin):
     return libertyfile.text_of(libertyfile.attribute(group, "timing_sense", path, f"cell {cell} arc {pin}->X"))
 
 
-def liberty_figures(path, cell, prefix, clamp):
+def liberty_figures(path, cell, prefix, clamp, pins=("A", "SLEEP")):
     """{figure: value} of a kit cell's own Liberty at the bench's points, named
     as the bench's figures of `prefix` (energy has none): each arc's cell_EDGE
     and EDGE_transition by X's edge at SLEW_NS and each load, bilinear; the
-    pins' capacitance; each state's leakage_power."""
+    pins' capacitance; each state's leakage_power.  pins: the kit cell's
+    pins that stand for A and SLEEP."""
     lib = kitlib.library(path, [cell])
     time_unit = libertyfile.text_of(libertyfile.attribute(lib, "time_unit", path, "the library"))
     if time_unit != "1ns":
@@ -300,12 +304,14 @@ def liberty_figures(path, cell, prefix, clamp):
             or libertyfile.number(path, "capacitive_load_unit", unit[0][0]) != 1.0:
         raise LibertyError(f"{path}: capacitive_load_unit {unit}, not (1, pf)")
     want = {"A": "positive_unate", "SLEEP": SLEEP_SENSE[clamp]}
+    kit_pin = dict(zip(("A", "SLEEP"), pins))
     out = {}
-    for arc, _, pin in ARCS:
+    for arc, _, ours in ARCS:
+        pin = kit_pin[ours]
         sense = _sense(lib, path, cell, pin)
-        if sense != want[pin]:
-            raise LibertyError(f"{path}: cell {cell} arc {pin}->X is {sense}, not {want[pin]} "
-                               f"as a clamp-{clamp}'s")
+        if sense != want[ours]:
+            raise LibertyError(f"{path}: cell {cell} arc {pin}->X is {sense}, not {want[ours]} "
+                               f"as a clamp-{clamp}'s {ours}")
         for edge in EDGES:
             for kind, tr in ((f"cell_{edge}", ""), (f"{edge}_transition", "_tr")):
                 index_1, index_2, rows = _table(lib, path, cell, pin, kind)
@@ -318,7 +324,7 @@ def liberty_figures(path, cell, prefix, clamp):
                     out[f"{prefix}_{arc}_{edge}{tr}_{load}_ps"] = v * 1e3
         out[f"{prefix}_{arc}_pin_ff"] = _pin_ff(lib, path, cell, pin)
     for s, _ in STATES:  # aXsY: A = X, SLEEP = Y
-        out[f"{prefix}_leak_{s}_pw"] = _leakage_pw(lib, path, cell, {"A": int(s[1]), "SLEEP": int(s[3])})
+        out[f"{prefix}_leak_{s}_pw"] = _leakage_pw(lib, path, cell, {pins[0]: int(s[1]), pins[1]: int(s[3])})
     return out
 
 
@@ -329,7 +335,7 @@ def kit_liberty(corners, pairs=PAIRS, path_of=kitlib.path):
     for corner in corners:
         for p in pairs:
             try:
-                got = liberty_figures(path_of(corner), p.kit_cell, p.kit_prefix, p.clamp)
+                got = liberty_figures(path_of(corner), p.kit_cell, p.kit_prefix, p.clamp, p.kit_pins)
             except LibertyError as e:
                 raise ReportError(str(e)) from None
             out.update({(name, corner): v for name, v in got.items()})

@@ -17,9 +17,12 @@ STATES = ("a0s0", "a0s1", "a1s0", "a1s1")
 EDGES = ("rise", "fall")
 
 # target: ours/kit's judged against the targets (True) or printed beside for
-# reference (False); clamp: "low" (X = A & !SLEEP) or "high" (X = A | SLEEP)
-Pair = collections.namedtuple("Pair", "cell prefix kit_cell kit_prefix middle_ff clamp target")
-Cell = collections.namedtuple("Cell", "name prefix clamp load")  # load: the middle load's .param
+# reference (False); clamp: "low" (X = A & !SLEEP) or "high" (X = A | SLEEP);
+# kit_pins: the kit cell's pins that stand for our A and SLEEP
+Pair = collections.namedtuple("Pair", "cell prefix kit_cell kit_prefix middle_ff clamp target kit_pins",
+                              defaults=(("A", "SLEEP"),))
+# load: the middle load's .param; pins: the cell's pins for A and SLEEP
+Cell = collections.namedtuple("Cell", "name prefix clamp load pins", defaults=(("A", "SLEEP"),))
 
 
 class DeckError(ValueError):
@@ -46,6 +49,8 @@ def groups(pairs):
             raise DeckError(f"{p.cell} stands in two pairs as {ours[p.cell]} and {(p.prefix, p.clamp)}")
         if p.kit_prefix in seen:
             raise DeckError(f"prefix {p.kit_prefix} stands for two cells")
+        if len(p.kit_pins) != 2 or len(set(p.kit_pins)) != 2:
+            raise DeckError(f"{p.kit_cell}: kit_pins {p.kit_pins} are not two pins")
         seen.add(p.kit_prefix)
         kits[p.cell].append(p)
         if p.middle_ff is not None:
@@ -60,7 +65,8 @@ def groups(pairs):
         prefix, clamp = ours[cell]
         load = f"cl{k}"
         out.append((Cell(cell, prefix, clamp, load),
-                    [Cell(p.kit_cell, p.kit_prefix, clamp, load) for p in kits[cell]], middle[cell]))
+                    [Cell(p.kit_cell, p.kit_prefix, clamp, load, tuple(p.kit_pins)) for p in kits[cell]],
+                    middle[cell]))
     return out
 
 
@@ -106,7 +112,8 @@ def header(pairs):
         func = "X = A & !SLEEP" if ours.clamp == "low" else "X = A | SLEEP"
         out.append(f"*   {ours.prefix} = {ours.name} ({func})")
         for k in kits:
-            out.append(f"*     {k.prefix} = {k.name}")
+            pins = "" if k.pins == ("A", "SLEEP") else f" (its {k.pins[0]} as A, {k.pins[1]} as SLEEP)"
+            out.append(f"*     {k.prefix} = {k.name}{pins}")
     out += [
         "*",
         f"* Input slew: the middle index_1 of the kit cells' tt_025C_1v80 Liberty,",
@@ -205,8 +212,10 @@ def sources(pairs):
 
 
 def _instance(name, a, sleep, pwr, pb, x, cell):
-    """A cell's instance; its ports in the subckt's order A SLEEP VGND VNB VPB VPWR X."""
-    return f"{name} {a} {sleep} VGND VNB {pb} {pwr} {x} {cell}"
+    """A cell's instance; its ports in the subckt's order: the two inputs by
+    name (A SLEEP, or the kit cell's pins for them), VGND VNB VPB VPWR X."""
+    nets = dict(zip(cell.pins, (a, sleep)))
+    return f"{name} {' '.join(nets[p] for p in sorted(cell.pins))} VGND VNB {pb} {pwr} {x} {cell.name}"
 
 
 def transient_instances(pairs):
@@ -228,14 +237,14 @@ def transient_instances(pairs):
                 c9 = tuple(q if i == "in" else i for i in inputs)
                 x = f"x_{p}_{arc}"
                 out += [
-                    _instance(f"X{P}_{arc.upper()}_C2", *inputs, "vsw", "vsw", f"{x}_c2", c.name),
+                    _instance(f"X{P}_{arc.upper()}_C2", *inputs, "vsw", "vsw", f"{x}_c2", c),
                     f"CL_{P}_{arc.upper()}_C2 {x}_c2 0 {{c2}}",
                     f"VQ_{P}_{arc.upper()} in {q} 0",
                     f"VPWR_{P}_{arc.upper()} pwr_{p}_{arc} 0 {{vdd}}",
                     f"VPB_{P}_{arc.upper()} pb_{p}_{arc} 0 {{vdd}}",
-                    _instance(f"X{P}_{arc.upper()}_C9", *c9, f"pwr_{p}_{arc}", f"pb_{p}_{arc}", f"{x}_c9", c.name),
+                    _instance(f"X{P}_{arc.upper()}_C9", *c9, f"pwr_{p}_{arc}", f"pb_{p}_{arc}", f"{x}_c9", c),
                     f"CL_{P}_{arc.upper()}_C9 {x}_c9 0 {{{c.load}}}",
-                    _instance(f"X{P}_{arc.upper()}_C30", *inputs, "vsw", "vsw", f"{x}_c30", c.name),
+                    _instance(f"X{P}_{arc.upper()}_C30", *inputs, "vsw", "vsw", f"{x}_c30", c),
                     f"CL_{P}_{arc.upper()}_C30 {x}_c30 0 {{c30}}",
                 ]
             out.append("")
@@ -252,7 +261,7 @@ def leakage_instances(pairs):
             out += [
                 f"VPWR_{P}_{S} pwr_{p}_{s} 0 {{vdd}}",
                 f"VPB_{P}_{S} pb_{p}_{s} 0 {{vdd}}",
-                _instance(f"X{P}_{S}", f"l{s[1]}", f"l{s[3]}", f"pwr_{p}_{s}", f"pb_{p}_{s}", f"x_{p}_{s}", c.name),
+                _instance(f"X{P}_{S}", f"l{s[1]}", f"l{s[3]}", f"pwr_{p}_{s}", f"pb_{p}_{s}", f"x_{p}_{s}", c),
             ]
         out.append("")
     return out
