@@ -6,18 +6,22 @@
 * is a static state, and an operating point keeps the bench's CI time small.
 *
 * Cells and prefixes: lo, lo2, lo4 = ndl__clamplo_1, _2, _4 (X = A & !SLEEP,
-* clamp rail VGND), hi = ndl__clamphi_1 (X = A | SLEEP, clamp rail VPWR),
-* bs1, bs2, bs4 = sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4 (X = A & !SLEEP),
-* kit1 = sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A | SLEEP).  States: a0 (A = 0),
+* clamp rail VGND), hi, hi2 = ndl__clamphi_1, _2 (X = A | SLEEP, clamp rail
+* VPWR), bs1, bs2, bs4 = sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4
+* (X = A & !SLEEP), kit1 = sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A |
+* SLEEP), or2 = sky130_fd_sc_hd__or2_2 (X = A | B: its A, at VPWR in its
+* NOR2's pull-up as our SLEEP, takes SLEEP; its B takes A).  States: a0 (A = 0),
 * amid (A = vdd/2: an input left floating by a domain powering down passes
 * mid-rail, where both of a gate's devices conduct), ahi (A = vdd).
 *
 * Printed, for each cell PREFIX and state S:
 *   PREFIX_S_offrail   distance of X from the clamp rail as a share of vdd:
-*                      V(X)/vdd for a clamp-low, (vdd - V(X))/vdd for hi and kit1
+*                      V(X)/vdd for a clamp-low, (vdd - V(X))/vdd for hi, hi2,
+*                      kit1 and or2
 *   PREFIX_S_ivdd_pa   static current drawn from VPWR and VPB together, in pA
 *   OURS_S_ivdd_vs_kit ours over the kit cell's in the same state: lo over
-*                      bs1, lo2 over bs2, lo4 over bs4, hi over kit1
+*                      bs1, lo2 over bs2, lo4 over bs4, hi over kit1, hi2
+*                      over or2
 *
 * One instance per cell and state, each with its own VPWR and VPB sources, so
 * a source's current is that one instance's.  VPB's current is counted with
@@ -81,6 +85,17 @@ VPWR_HI_AHI pwr_hi_ahi 0 {vdd}
 VPB_HI_AHI pb_hi_ahi 0 {vdd}
 XHI_AHI ahi sleep VGND VNB pb_hi_ahi pwr_hi_ahi x_hi_ahi ndl__clamphi_1
 
+* ndl__clamphi_2
+VPWR_HI2_A0 pwr_hi2_a0 0 {vdd}
+VPB_HI2_A0 pb_hi2_a0 0 {vdd}
+XHI2_A0 a0 sleep VGND VNB pb_hi2_a0 pwr_hi2_a0 x_hi2_a0 ndl__clamphi_2
+VPWR_HI2_AMID pwr_hi2_amid 0 {vdd}
+VPB_HI2_AMID pb_hi2_amid 0 {vdd}
+XHI2_AMID amid sleep VGND VNB pb_hi2_amid pwr_hi2_amid x_hi2_amid ndl__clamphi_2
+VPWR_HI2_AHI pwr_hi2_ahi 0 {vdd}
+VPB_HI2_AHI pb_hi2_ahi 0 {vdd}
+XHI2_AHI ahi sleep VGND VNB pb_hi2_ahi pwr_hi2_ahi x_hi2_ahi ndl__clamphi_2
+
 * sky130_fd_sc_hd__lpflow_isobufsrc_1
 VPWR_BS1_A0 pwr_bs1_a0 0 {vdd}
 VPB_BS1_A0 pb_bs1_a0 0 {vdd}
@@ -125,13 +140,24 @@ VPWR_KIT1_AHI pwr_kit1_ahi 0 {vdd}
 VPB_KIT1_AHI pb_kit1_ahi 0 {vdd}
 XKIT1_AHI ahi sleep VGND VNB pb_kit1_ahi pwr_kit1_ahi x_kit1_ahi sky130_fd_sc_hd__lpflow_inputiso1p_1
 
+* sky130_fd_sc_hd__or2_2
+VPWR_OR2_A0 pwr_or2_a0 0 {vdd}
+VPB_OR2_A0 pb_or2_a0 0 {vdd}
+XOR2_A0 sleep a0 VGND VNB pb_or2_a0 pwr_or2_a0 x_or2_a0 sky130_fd_sc_hd__or2_2
+VPWR_OR2_AMID pwr_or2_amid 0 {vdd}
+VPB_OR2_AMID pb_or2_amid 0 {vdd}
+XOR2_AMID sleep amid VGND VNB pb_or2_amid pwr_or2_amid x_or2_amid sky130_fd_sc_hd__or2_2
+VPWR_OR2_AHI pwr_or2_ahi 0 {vdd}
+VPB_OR2_AHI pb_or2_ahi 0 {vdd}
+XOR2_AHI sleep ahi VGND VNB pb_or2_ahi pwr_or2_ahi x_or2_ahi sky130_fd_sc_hd__or2_2
+
 .control
 op
 * the supply level of this corner, read from the operating point (the
 * .param vdd that signoff supplies is not a vector in .control)
 let vsup = v(sleep)
 
-* distance from the clamp rail: VGND for the clamp-lows, VPWR for hi and kit1
+* distance from the clamp rail: VGND for the clamp-lows, VPWR for the clamp-highs
 let lo_a0_offrail = v(x_lo_a0) / vsup
 let lo_amid_offrail = v(x_lo_amid) / vsup
 let lo_ahi_offrail = v(x_lo_ahi) / vsup
@@ -156,6 +182,12 @@ let hi_ahi_offrail = (vsup - v(x_hi_ahi)) / vsup
 let kit1_a0_offrail = (vsup - v(x_kit1_a0)) / vsup
 let kit1_amid_offrail = (vsup - v(x_kit1_amid)) / vsup
 let kit1_ahi_offrail = (vsup - v(x_kit1_ahi)) / vsup
+let hi2_a0_offrail = (vsup - v(x_hi2_a0)) / vsup
+let hi2_amid_offrail = (vsup - v(x_hi2_amid)) / vsup
+let hi2_ahi_offrail = (vsup - v(x_hi2_ahi)) / vsup
+let or2_a0_offrail = (vsup - v(x_or2_a0)) / vsup
+let or2_amid_offrail = (vsup - v(x_or2_amid)) / vsup
+let or2_ahi_offrail = (vsup - v(x_or2_ahi)) / vsup
 
 * current drawn from VPWR and VPB (a source's current is positive into its
 * + node, so the current it delivers is minus that), in pA
@@ -183,6 +215,12 @@ let hi_ahi_ivdd_pa = -(i(vpwr_hi_ahi) + i(vpb_hi_ahi)) * 1e12
 let kit1_a0_ivdd_pa = -(i(vpwr_kit1_a0) + i(vpb_kit1_a0)) * 1e12
 let kit1_amid_ivdd_pa = -(i(vpwr_kit1_amid) + i(vpb_kit1_amid)) * 1e12
 let kit1_ahi_ivdd_pa = -(i(vpwr_kit1_ahi) + i(vpb_kit1_ahi)) * 1e12
+let hi2_a0_ivdd_pa = -(i(vpwr_hi2_a0) + i(vpb_hi2_a0)) * 1e12
+let hi2_amid_ivdd_pa = -(i(vpwr_hi2_amid) + i(vpb_hi2_amid)) * 1e12
+let hi2_ahi_ivdd_pa = -(i(vpwr_hi2_ahi) + i(vpb_hi2_ahi)) * 1e12
+let or2_a0_ivdd_pa = -(i(vpwr_or2_a0) + i(vpb_or2_a0)) * 1e12
+let or2_amid_ivdd_pa = -(i(vpwr_or2_amid) + i(vpb_or2_amid)) * 1e12
+let or2_ahi_ivdd_pa = -(i(vpwr_or2_ahi) + i(vpb_or2_ahi)) * 1e12
 
 * ours over the kit's nearest cell in the same state
 let lo_a0_ivdd_vs_kit = lo_a0_ivdd_pa / bs1_a0_ivdd_pa
@@ -197,6 +235,9 @@ let lo4_ahi_ivdd_vs_kit = lo4_ahi_ivdd_pa / bs4_ahi_ivdd_pa
 let hi_a0_ivdd_vs_kit = hi_a0_ivdd_pa / kit1_a0_ivdd_pa
 let hi_amid_ivdd_vs_kit = hi_amid_ivdd_pa / kit1_amid_ivdd_pa
 let hi_ahi_ivdd_vs_kit = hi_ahi_ivdd_pa / kit1_ahi_ivdd_pa
+let hi2_a0_ivdd_vs_kit = hi2_a0_ivdd_pa / or2_a0_ivdd_pa
+let hi2_amid_ivdd_vs_kit = hi2_amid_ivdd_pa / or2_amid_ivdd_pa
+let hi2_ahi_ivdd_vs_kit = hi2_ahi_ivdd_pa / or2_ahi_ivdd_pa
 
 print lo_a0_offrail lo_amid_offrail lo_ahi_offrail
 print lo2_a0_offrail lo2_amid_offrail lo2_ahi_offrail
@@ -206,6 +247,8 @@ print bs1_a0_offrail bs1_amid_offrail bs1_ahi_offrail
 print bs2_a0_offrail bs2_amid_offrail bs2_ahi_offrail
 print bs4_a0_offrail bs4_amid_offrail bs4_ahi_offrail
 print kit1_a0_offrail kit1_amid_offrail kit1_ahi_offrail
+print hi2_a0_offrail hi2_amid_offrail hi2_ahi_offrail
+print or2_a0_offrail or2_amid_offrail or2_ahi_offrail
 print lo_a0_ivdd_pa lo_amid_ivdd_pa lo_ahi_ivdd_pa
 print lo2_a0_ivdd_pa lo2_amid_ivdd_pa lo2_ahi_ivdd_pa
 print lo4_a0_ivdd_pa lo4_amid_ivdd_pa lo4_ahi_ivdd_pa
@@ -214,9 +257,12 @@ print bs1_a0_ivdd_pa bs1_amid_ivdd_pa bs1_ahi_ivdd_pa
 print bs2_a0_ivdd_pa bs2_amid_ivdd_pa bs2_ahi_ivdd_pa
 print bs4_a0_ivdd_pa bs4_amid_ivdd_pa bs4_ahi_ivdd_pa
 print kit1_a0_ivdd_pa kit1_amid_ivdd_pa kit1_ahi_ivdd_pa
+print hi2_a0_ivdd_pa hi2_amid_ivdd_pa hi2_ahi_ivdd_pa
+print or2_a0_ivdd_pa or2_amid_ivdd_pa or2_ahi_ivdd_pa
 print lo_a0_ivdd_vs_kit lo_amid_ivdd_vs_kit lo_ahi_ivdd_vs_kit
 print lo2_a0_ivdd_vs_kit lo2_amid_ivdd_vs_kit lo2_ahi_ivdd_vs_kit
 print lo4_a0_ivdd_vs_kit lo4_amid_ivdd_vs_kit lo4_ahi_ivdd_vs_kit
 print hi_a0_ivdd_vs_kit hi_amid_ivdd_vs_kit hi_ahi_ivdd_vs_kit
+print hi2_a0_ivdd_vs_kit hi2_amid_ivdd_vs_kit hi2_ahi_ivdd_vs_kit
 .endc
 .end

@@ -20,6 +20,7 @@ NEAREST_KIT_CELL = {
     "ndl__clamplo_2": "sky130_fd_sc_hd__lpflow_isobufsrc_2",
     "ndl__clamplo_4": "sky130_fd_sc_hd__lpflow_isobufsrc_4",
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    "ndl__clamphi_2": "sky130_fd_sc_hd__or2_2",
     "ndl__lsbuflh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
     "ndl__lsbuflhen_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
 }
