@@ -31,7 +31,11 @@ from pathlib import Path
 from . import ngspice
 
 T0 = 0.05e-9  # s, input edge start: the operating point first
-SETTLE_S = 0.4e-9  # s, settling time at no load
+# s, settling time at no load: over twice the slowest row-cell edge at the
+# least load, X's fall in ndl__clamphi_2 at ss_100C_1v60 (0.51 ns: Z rises
+# through two series hvt pull-ups at W 0.42 onto two output gates); 0.4 ns
+# left that run's output short of its rail, which failed the deck
+SETTLE_S = 1.2e-9
 # a level shifter's: about 3x its slowest edge at the least load, A's fall
 # in ndl__lsbuflh_1 at ss_100C_1v60 (0.51 ns, 10 ps slew, 0.5 fF; the DCVS
 # core's nfet has only lowvdd = 1.08 V of gate drive)
