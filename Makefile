@@ -121,6 +121,8 @@ reports: signoff
 BLOCK_RUN ?= build/block
 BLOCK_LIB_DIR ?= build/lib
 BLOCK_STA := build/block/sta
+# the library's cells in the block, as block/config.mk lists them
+BLOCK_CELLS := $(shell sed -n 's/^export NDL_CELLS := //p' block/config.mk)
 BLOCK_LIBS := $(foreach k,$(CORNERS),$(BLOCK_LIB_DIR)/nodomainleak__$(k).lib)
 KIT_LIBS := $(foreach k,$(CORNERS),$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(k).lib)
 block-timing: $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef $(BLOCK_RUN)/6_final.gds $(BLOCK_LIBS) $(VENV)/.installed
@@ -130,7 +132,7 @@ block-timing: $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef $(BLOCK_RUN)/6_fi
 	sha256sum $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef block/crossing16.sdc $(BLOCK_LIBS) $(KIT_LIBS) \
 	  > $(BLOCK_STA)/inputs.sha256
 	for k in $(CORNERS); do \
-	  NDL_CORNER=$$k NDL_BLOCK_RUN=$(BLOCK_RUN) NDL_STA_OUT=$(BLOCK_STA) NDL_LIB_DIR=$(BLOCK_LIB_DIR) \
+	  NDL_CORNER=$$k NDL_BLOCK_RUN=$(BLOCK_RUN) NDL_STA_OUT=$(BLOCK_STA) NDL_LIB_DIR=$(BLOCK_LIB_DIR) NDL_CELLS="$(BLOCK_CELLS)" \
 	    sta -no_init -no_splash -exit block/sta.tcl > $(BLOCK_STA)/$$k.log 2>&1 \
 	    || { cat $(BLOCK_STA)/$$k.log; exit 1; }; \
 	done

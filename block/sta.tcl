@@ -44,7 +44,7 @@ set ndl_out_dir [ndl_env NDL_STA_OUT build/block/sta]
 set ndl_lib_dir [ndl_env NDL_LIB_DIR build/lib]
 set ndl_sdc [ndl_env NDL_SDC block/crossing16.sdc]
 set ndl_kit_dir [ndl_env PDK_ROOT ""]/sky130A/libs.ref/sky130_fd_sc_hd/lib
-set ndl_cells {ndl__lsbuflh_1 ndl__lsbuflhen_1 ndl__clamplo_1 ndl__clamplo_2 ndl__clamplo_4 ndl__clamphi_1}
+set ndl_cells [ndl_env NDL_CELLS ""]
 # five decimals: 10 fs and 10 aF, well under the hand sum's bound
 set ndl_digits 5
 set ndl_fields {slew cap input_pin}

@@ -22,8 +22,20 @@ import re
 
 from .cli import ReportError
 
-NDL_CELLS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4",
-             "ndl__clamphi_1")
+CONFIG = pathlib.Path(__file__).resolve().parents[3] / "block/config.mk"
+
+
+def block_cells(config=CONFIG):
+    """The library's cells in the block: block/config.mk's one `export
+    NDL_CELLS := ...` line, which block/sta.tcl gets through make."""
+    found = [line.split(":=", 1)[1].split() for line in pathlib.Path(config).read_text().splitlines()
+             if line.startswith("export NDL_CELLS :=")]
+    if len(found) != 1 or not found[0]:
+        raise ReportError(f"{config}: {len(found)} lines 'export NDL_CELLS := ...' with cells, not one")
+    return tuple(found[0])
+
+
+NDL_CELLS = block_cells()
 def sections(cells=NDL_CELLS):
     """The sections of block/sta.tcl's file, in order, for a block of `cells`."""
     return ("units", "annotation", "check_setup", "worst_slack", "worst_path max", "worst_path min",
