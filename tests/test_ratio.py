@@ -1,0 +1,157 @@
+"""The rise/fall ratio report (nodomainleak.report.ratio) on small Liberty
+texts written here."""
+
+import pytest
+
+from benchtools import ROOT, locked_corners
+from nodomainleak.libertyfile import LibertyError
+from nodomainleak.report import ratio
+
+CORNERS = tuple(c[0] for c in locked_corners())
+
+
+def table(kind, rows, index_1="0.1", index_2="0.001, 0.01, 0.05"):
+    values = ", \\\n                        ".join(f'"{r}"' for r in rows)
+    return (f'                {kind} ("t") {{\n'
+            f'                    index_1("{index_1}");\n'
+            f'                    index_2("{index_2}");\n'
+            f'                    values({values});\n'
+            '                }\n')
+
+
+def timing(rise, fall, related="A", sense="positive_unate", fall_index_2="0.001, 0.01, 0.05"):
+    """A timing group; rise or fall None leaves its table out, sense None its timing_sense."""
+    lines = ["            timing () {\n", f'                related_pin : "{related}";\n']
+    if sense is not None:
+        lines.append(f'                timing_sense : "{sense}";\n')
+    if rise is not None:
+        lines.append(table("cell_rise", rise))
+    if fall is not None:
+        lines.append(table("cell_fall", fall, index_2=fall_index_2))
+    return "".join(lines) + "            }\n"
+
+
+def liberty(path, *timings):
+    path.write_text('library ("made") {\n    time_unit : "1ns";\n    cell ("c1") {\n'
+                    '        pin ("X") {\n            direction : "output";\n'
+                    + "".join(timings) + "        }\n    }\n}\n")
+    return path
+
+
+def one_arc(tmp_path, *timings):
+    arcs = ratio.read(liberty(tmp_path / "made.lib", *timings), "tt")
+    assert len(arcs) == len(timings)
+    return arcs[0]
+
+
+# -- by hand --------------------------------------------------------------------
+
+def test_hand_calculation(tmp_path):
+    """SLEEP -> X, negative_unate, slew 0.1 ns, loads 1, 10 and 50 fF:
+    cell_rise 0.05, 0.10, 0.30 over cell_fall 0.10, 0.10, 0.20 gives
+    0.5, 1.0 and 1.5.  Middle (10 fF): 1.0.  Outside 0.8..1.25: 0.5 and 1.5,
+    2 of 3.  Distances: 0.8 / 0.5 = 1.6 and 1.5 / 1.25 = 1.2, so the worst
+    is 0.5 at 1 fF although 1.5 lies as far from 1."""
+    arc = one_arc(tmp_path, timing(["0.05, 0.10, 0.30"], ["0.10, 0.10, 0.20"], "SLEEP", "negative_unate"))
+    assert (arc.cell, arc.related, arc.pin, arc.sense) == ("c1", "SLEEP", "X", "negative_unate")
+    assert ratio.middle(arc) == ratio.Point(pytest.approx(1.0), 0.1, 0.01)
+    assert ratio.least(arc) == ratio.Point(pytest.approx(0.5), 0.1, 0.001)
+    assert ratio.greatest(arc) == ratio.Point(pytest.approx(1.5), 0.1, 0.05)
+    assert ratio.outside(arc) == (2, 3)
+    assert ratio.worst(arc) == ratio.Point(pytest.approx(0.5), 0.1, 0.001)
+    assert ratio.key(arc) == "ratio:c1:SLEEP"
+
+
+@pytest.mark.parametrize("rise, worst, load", [
+    ("0.5, 1.0, 1.4", 0.5, 0.001),  # low, first
+    ("1.4, 1.0, 0.5", 0.5, 0.05),  # low, last
+    ("2.0, 1.0, 0.7", 2.0, 0.001),  # high, first
+    ("0.7, 1.0, 2.0", 2.0, 0.05),  # high, last
+    ("0.7, 1.0, 1.4", 0.7, 0.001),  # 1.143 from the band against 1.12: not the furthest from 1
+    ("1.4, 1.0, 0.72", 1.4, 0.001),  # 1.12 against 1.111
+], ids=["low-first", "low-last", "high-first", "high-last", "low-nearer-1", "high-nearer-1"])
+def test_worst_point(tmp_path, rise, worst, load):
+    arc = one_arc(tmp_path, timing([rise], ["1, 1, 1"]))
+    assert ratio.worst(arc) == ratio.Point(pytest.approx(worst), 0.1, load)
+
+
+@pytest.mark.parametrize("r, inside", [
+    (1.2499, True), (1.25, True), (1.2501, False),
+    (0.8001, True), (0.8, True), (0.7999, False),
+])
+def test_band_edges(tmp_path, r, inside):
+    arc = one_arc(tmp_path, timing([f"{r}, 1, 1"], ["1, 1, 1"]))
+    assert ratio.inside(r) is inside
+    assert ratio.outside(arc) == (0 if inside else 1, 3)
+    assert (arc in ratio.out_of_band([arc])) is not inside
+
+
+# -- refusals -------------------------------------------------------------------
+
+@pytest.mark.parametrize("group, message", [
+    (timing(["1, 1, 1"], None), "has no cell_fall table"),
+    (timing(None, ["1, 1, 1"]), "has no cell_rise table"),
+    (timing(["1, 1"], ["1, 1, 1"]), "values are not 1 rows of 3"),
+    (timing(["1, 1, 1", "1, 1, 1"], ["1, 1, 1"]), "values are not 1 rows of 3"),
+    (timing(["1, 1, 1"], ["1, 1, 1"], fall_index_2="0.001, 0.01, 0.06"), "different indexes"),
+    (timing(["1, 0.x1, 1"], ["1, 1, 1"]), "'0.x1' is not a number"),
+    (timing(["1, 1, 1"], ["1, 0, 1"]), r"cell_fall\[0\]\[1\] is 0, not a positive delay"),
+    (timing(["1, 1, -0.2"], ["1, 1, 1"]), r"cell_rise\[0\]\[2\] is -0.2, not a positive delay"),
+    (timing(["1, 1, 1"], ["1, 1, 1"], sense="non_unate"), "A->X is non_unate"),
+    (timing(["1, 1, 1"], ["1, 1, 1"], sense=None), "A->X has no timing_sense"),
+], ids=["no-cell-fall", "no-cell-rise", "short-row", "extra-row", "unequal-index", "garbled",
+        "zero", "negative", "non-unate", "no-sense"])
+def test_bad_arc_fails(tmp_path, group, message):
+    with pytest.raises(LibertyError, match=message):
+        ratio.read(liberty(tmp_path / "made.lib", group), "tt")
+        pytest.fail("a bad arc was read")
+
+
+def test_middle_of_an_even_table_fails(tmp_path):
+    arc = one_arc(tmp_path, timing(["1, 1, 1", "1, 1, 1"], ["1, 1, 1", "1, 1, 1"]).replace(
+        'index_1("0.1")', 'index_1("0.1, 0.2")'))
+    with pytest.raises(LibertyError, match="2 x 3 has no middle point"):
+        ratio.middle(arc)
+
+
+def test_command_fails_on_a_bad_liberty(tmp_path, monkeypatch):
+    """A bad file at one corner: exit 1, no report written."""
+    monkeypatch.chdir(ROOT)
+    liberty(tmp_path / f"nodomainleak__{CORNERS[0]}.lib", timing(["1, 1, 1"], ["1, 1, 1"], sense="non_unate"))
+    liberty(tmp_path / f"nodomainleak__{CORNERS[1]}.lib", timing(["1, 1, 1"], ["1, 1, 1"]))
+    out = tmp_path / "ratio.md"
+    assert ratio.main(["--lib", str(tmp_path), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no such Liberty file"):
+        ratio.read_all(CORNERS, tmp_path)
+
+
+# -- the pending list -----------------------------------------------------------
+
+def test_pending_disagreements_are_named(tmp_path):
+    arcs = ratio.read(liberty(tmp_path / "made.lib", timing(["2, 1, 1"], ["1, 1, 1"], "A"),
+                              timing(["1, 1, 1"], ["1, 1, 1"], "B")), "tt")
+    pending = tmp_path / "pending"
+    pending.write_text("unbuilt:cell:c9   not drawn\nratio:c1:B   stale\nratio:c2:A   no such cell\n")
+    assert ratio.pending_misses(arcs, pending) == [
+        f"ratio:c1:A: out of band in the Liberty, no row in {pending}",
+        f"ratio:c1:B: a row in {pending}, but in band at every point of every corner",
+        f"ratio:c2:A: a row in {pending}, but the Liberty has no such cell and related pin",
+    ]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ratio:c1:A\n", "ratio:c1:A has no reason"),
+    ("ratio:c1   two parts\n", "ratio:c1 is not ratio:CELL:PIN"),
+    ("ratio:c1:A   one\nratio:c1:A   two\n", "ratio:c1:A stands twice"),
+    (None, "no pending list"),
+], ids=["no-reason", "bad-key", "twice", "missing"])
+def test_bad_pending_list_fails(tmp_path, text, message):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    with pytest.raises(ratio.ReportError, match=message):
+        ratio.pending_rows(pending)
