@@ -1,5 +1,7 @@
 """The rise/fall ratio report (nodomainleak.report.ratio) on small Liberty
-texts written here."""
+texts written here and on the committed lib/ and signoff/pending."""
+
+import re
 
 import pytest
 
@@ -8,6 +10,7 @@ from nodomainleak.libertyfile import LibertyError
 from nodomainleak.report import ratio
 
 CORNERS = tuple(c[0] for c in locked_corners())
+PENDING = ROOT / "signoff/pending"
 
 
 def table(kind, rows, index_1="0.1", index_2="0.001, 0.01, 0.05"):
@@ -155,3 +158,29 @@ def test_bad_pending_list_fails(tmp_path, text, message):
         pending.write_text(text)
     with pytest.raises(ratio.ReportError, match=message):
         ratio.pending_rows(pending)
+
+
+# -- the committed files --------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def committed():
+    return ratio.read_all(CORNERS, ROOT / "lib")
+
+
+def test_every_cell_of_the_liberty_is_read(committed):
+    for corner in CORNERS:
+        text = ratio.library_path(corner, ROOT / "lib").read_text()
+        cells = re.findall(r'^\s*cell\s*\(\s*"([^"]+)"\s*\)', text, flags=re.M)
+        timings = re.findall(r'^\s*timing\s*\(\s*\)', text, flags=re.M)
+        assert cells and timings
+        assert sorted({a.cell for a in committed if a.corner == corner}) == sorted(cells)
+        assert len([a for a in committed if a.corner == corner]) == len(timings)
+
+
+def test_committed_arcs_are_unate(committed):
+    assert {a.sense for a in committed} <= set(ratio.SENSES)
+
+
+def test_pending_list_agrees_with_the_liberty(committed):
+    misses = ratio.pending_misses(committed, PENDING)
+    assert not misses, "\n".join(misses)
