@@ -1,16 +1,19 @@
 """The rise/fall ratio report (nodomainleak.report.ratio) on small Liberty
-texts written here and on the committed lib/ and signoff/pending."""
+texts written here and on the committed lib/, signoff/pending and
+reports/refpoint.md."""
 
 import re
 
 import pytest
 
-from benchtools import ROOT, locked_corners
+from benchtools import ROOT, bench_lines, locked_corners
+from nodomainleak import libertyfile
 from nodomainleak.libertyfile import LibertyError
-from nodomainleak.report import ratio
+from nodomainleak.report import kitcompare, ratio
 
 CORNERS = tuple(c[0] for c in locked_corners())
 PENDING = ROOT / "signoff/pending"
+REFPOINT = ROOT / "reports/refpoint.md"
 
 
 def table(kind, rows, index_1="0.1", index_2="0.001, 0.01, 0.05"):
@@ -184,3 +187,95 @@ def test_committed_arcs_are_unate(committed):
 def test_pending_list_agrees_with_the_liberty(committed):
     misses = ratio.pending_misses(committed, PENDING)
     assert not misses, "\n".join(misses)
+
+
+# -- the reference point: the Liberty against benches/refpoint.sp ---------------
+
+def reference_point():
+    """(slew ns 20-80%, load pF) of benches/refpoint.sp: its ramp's 0-100% time
+    and the one load capacitance of every instance."""
+    bench = ROOT / "benches/refpoint.sp"
+    tr = bench_lines(bench, r"^\.param tr=", 1)[0]
+    ramp_ns = float(re.fullmatch(r"\.param tr=([0-9.]+)n", tr.strip()).group(1))
+    loads = {re.fullmatch(r"C\w+ \w+ 0 ([0-9.]+)f", l.strip()).group(1)
+             for l in bench_lines(bench, r"^C\w+ ", 4)}
+    assert len(loads) == 1, f"{bench}: loads {loads}, not one"
+    return 0.6 * ramp_ns, float(loads.pop()) / 1e3
+
+
+def refpoint_figures():
+    """{(cell, pin, corner): ratio} of reports/refpoint.md's table."""
+    lines = REFPOINT.read_text().splitlines()
+    head = [l for l in lines if l.startswith("| cell | arc |")]
+    assert len(head) == 1, f"{REFPOINT}: no table head"
+    corners = [c.strip() for c in head[0].split("|")[3:-2]]
+    assert corners == list(CORNERS), f"{REFPOINT}: corners {corners}"
+    got = {}
+    for line in lines:
+        match = re.fullmatch(r"\| (\S+) \| (\w+) -> X \| (.*) \| (yes|no) \|", line)
+        if match:
+            for corner, v in zip(corners, match.group(3).split(" | ")):
+                got[(match.group(1), match.group(2), corner)] = float(v)
+    return got
+
+
+class OffGrid(AssertionError):
+    """The Liberty's grid holds no point at the reference point."""
+
+
+def grid_index(index, v, what):
+    found = [k for k, x in enumerate(index) if x == pytest.approx(v, rel=1e-3)]
+    if len(found) != 1:
+        raise OffGrid(f"{what} {v:g} is not a point of the index {index}")
+    return found[0]
+
+
+REF_CELLS = ("ndl__clamplo_1", "ndl__clamphi_1")
+# the grid follows the kit's nearest cell at each corner (the document
+# "Characterisation", section Grids): ndl__clamplo_1's is lpflow_isobufsrc_1's
+# (middle load 6.419 fF at tt), and at ss the kit's slews and loads differ
+OFF_GRID = {("ndl__clamplo_1", "tt_025C_1v80"), ("ndl__clamplo_1", "ss_100C_1v60"),
+            ("ndl__clamphi_1", "ss_100C_1v60")}
+OFF_GRID_MISS = ("listed miss (signoff/pending, refpoint:liberty_grid): the Liberty's grid has no point at "
+                 "benches/refpoint.sp's slew and load for this cell and corner")
+
+
+def _ref_cases():
+    for cell in REF_CELLS:
+        for pin in ("A", "SLEEP"):
+            for corner in CORNERS:
+                marks = [pytest.mark.xfail(strict=True, raises=OffGrid, reason=OFF_GRID_MISS)] \
+                    if (cell, corner) in OFF_GRID else []
+                yield pytest.param(cell, pin, corner, marks=marks, id=f"{cell}-{pin}-{corner}")
+
+
+def _arc(committed, cell, pin, corner):
+    found = [a for a in committed if (a.cell, a.related, a.pin, a.corner) == (cell, pin, "X", corner)]
+    assert len(found) == 1, f"{cell} {pin}->X at {corner}: {len(found)} arcs"
+    return found[0]
+
+
+@pytest.mark.parametrize("cell, pin, corner", list(_ref_cases()))
+def test_liberty_at_the_reference_point_agrees_with_refpoint(committed, cell, pin, corner):
+    """Within 5%: a swapped edge (the ratio inverted) or a factor 2 is caught."""
+    slew, load = reference_point()
+    arc = _arc(committed, cell, pin, corner)
+    i = grid_index(arc.index_1, slew, "slew")
+    j = grid_index(arc.index_2, load, "load")
+    figure = refpoint_figures()[(cell, pin, corner)]
+    assert arc.ratios[i][j] == pytest.approx(figure, rel=0.05), \
+        f"{cell} {pin}->X at {corner}: Liberty {arc.ratios[i][j]:.4g}, reports/refpoint.md {figure}"
+
+
+@pytest.mark.parametrize("cell, pin, corner", [(c, p, k) for c in REF_CELLS for p in ("A", "SLEEP") for k in CORNERS])
+def test_liberty_between_grid_points_agrees_with_refpoint(cell, pin, corner):
+    """Where the grid has no such point: cell_rise and cell_fall each bilinear
+    between the four grid points around it, then their ratio, within 5%."""
+    slew, load = reference_point()
+    path = ratio.library_path(corner, ROOT / "lib")
+    lib = libertyfile.read(path)
+    rise, fall = (kitcompare.bilinear(*libertyfile.table(lib, path, cell, pin, "X", kind), slew, load)
+                  for kind in ("cell_rise", "cell_fall"))
+    figure = refpoint_figures()[(cell, pin, corner)]
+    assert rise / fall == pytest.approx(figure, rel=0.05), \
+        f"{cell} {pin}->X at {corner}: Liberty {rise / fall:.4g} (bilinear), reports/refpoint.md {figure}"
