@@ -25,7 +25,8 @@ Areas from `make reports` (reports/area.md names the run); the shifters
 beside the kit's shifter, with the lowest LOWVDD that switches, in
 reports/shifter_comparison.md, and the study that chose their core in
 reports/shifter_study.md; rise/fall delay
-ratios at the kit's middle table point in reports/refpoint.md; delay and
+ratios at the kit's middle table point in reports/refpoint.md, and at every
+point of the committed Liberty's tables in reports/ratio.md; delay and
 transition at 2 fF, the kit's middle load and 30 fF, input pin capacitance,
 energy per cycle and leakage per state beside the kit's cells, by one
 bench, each against its target, with the kit's own Liberty values at the
@@ -54,7 +55,7 @@ is listed in `signoff/pending`.
     make pinaccess  # each signal pin of each built LEF has room for an mcon and its met1 pad clear of other met1
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
     make abutarray  # the shifters in every placement their LEF allows, through the kit's KLayout and Magic decks
-    make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder
+    make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder, ratio.md from lib/
     make block    # the routed proof block crossing16: ORFS on sky130hd with the views just built (build/block/)
     make block-timing  # the routed crossing16 in OpenSTA at both corners, a hand sum of its paths and its picture: reports/block_timing.md from ORFS's results in build/block/
 
