@@ -189,6 +189,16 @@ def test_pending_list_agrees_with_the_liberty(committed):
     assert not misses, "\n".join(misses)
 
 
+def test_committed_report_is_the_liberty_now(committed):
+    """reports/ratio.md below its header is what the writer makes of lib/ now."""
+    got = (ROOT / "reports/ratio.md").read_text()
+    sources = [(f"lib/nodomainleak__{c}.lib", "") for c in CORNERS]
+    made = ratio.render(committed, "x", sources, ratio.pending_misses(committed, PENDING))
+    cut = "| corner | cell |"
+    assert cut in got, "reports/ratio.md: no table"
+    assert got[got.index(cut):] == made[made.index(cut):], "reports/ratio.md is stale: run " + ratio.COMMAND
+
+
 # -- the reference point: the Liberty against benches/refpoint.sp ---------------
 
 def reference_point():
