@@ -238,6 +238,51 @@ NOR2_INV_X2 = Topology(
     ),
 )
 
+# Y = !(A & B) while SLEEP = 0, Y = 0 while SLEEP = 1: the sleep-forced
+# NAND2 in its forced-low form, Y = !((A & B) | SLEEP), the kit's a21oi_1
+# with SLEEP on B1 and A on A1 (reports/nand2slp_study.md).  Asleep, MN_S
+# holds Y at VGND and MP_S cuts the pull-up: one off hvt pfet leaks.  Four
+# sites: VGND | MN_S | Y | MN_A | m | MN_B | VGND under Y | MP_S | n1 |
+# MP_A | VPWR | MP_B | n1.  Y rises between the SLEEP and A pins, over
+# VGND's left contact (its li1 along x, so as low as its licon), to a bar
+# at y 1.495..1.665 over SLEEP's pin and up to its pull-up contact; n1's
+# two contacts enclose their licons along x and join on a bar at y
+# 1.835..2.005 under VPWR's contact.
+AOI21 = Topology(
+    name="aoi21",
+    inputs=["A", "B", "SLEEP"],
+    outputs=["Y"],
+    function="!A & !SLEEP | !B & !SLEEP",  # !((A & B) | SLEEP), as the kit spells a21oi
+    devices=[
+        ("MN_S", "aoi_n", "Y", "SLEEP", "VGND"),
+        ("MN_A", "aoi_n", "Y", "A", "m"),
+        ("MN_B", "aoi_n", "m", "B", "VGND"),
+        ("MP_S", "aoi_p", "Y", "SLEEP", "n1"),
+        ("MP_A", "aoi_p", "n1", "A", "VPWR"),
+        ("MP_B", "aoi_p", "n1", "B", "VPWR"),
+    ],
+    plan=Plan(
+        gates=[Gate("SLEEP", "MN_S", "MP_S", 415),
+               Gate("A", "MN_A", "MP_A", 845),
+               Gate("B", "MN_B", "MP_B", 1290)],
+        ncols=[Col("VGND", 190, 1, li="x"), Col("Y", 620, 1), Node("m"), Col("VGND", 1495, 1)],
+        pcols=[Col("Y", 190, 2), Col("n1", 620, 2, li="x"), Col("VPWR", 1050, 1), Col("n1", 1495, 3, li="x")],
+        pads=[Pad(0, 155, 1075), Pad(1, 860, 1075), Pad(2, 1490, 1075)],
+        poly=[(0, ((105, 995), (565, 1325))),  # SLEEP's pad to its gate
+              (2, ((1290, 995), (1710, 1325)))],  # B's
+        li=[("SLEEP", ((85, 765), (335, 1325))),
+            ("A", ((860, 995), (1275, 1325))),
+            ("A", ((1105, 765), (1275, 1325))),
+            ("B", ((1445, 765), (1755, 1325))),
+            ("Y", ((620, 255), (790, 805))),
+            ("Y", ((505, 635), (790, 805))),  # over VGND's left contact
+            ("Y", ((505, 635), (675, 1665))),  # the rise between the pins
+            ("Y", ((190, 1495), (675, 1665))),
+            ("Y", ((190, 1495), (360, 2465))),
+            ("n1", ((540, 1835), (1745, 2005)))],
+    ),
+)
+
 # X = A & !SLEEP, the kit's form: SB = !SLEEP, Z = NAND2(A, SB), X = !Z.
 # SLEEP = 1 cuts the NAND2's pull-down stack, so A at mid-rail leaves no
 # path from VPWR to VGND; the output stage is one pfet and one nfet.  Six
@@ -707,7 +752,7 @@ DCVS_LS_EN = Topology(
     domains={"A": "LOWVDD"},
 )
 
-TOPOLOGIES = {t.name: t for t in (NOR2_INV, NOR2_INV_X2, INV_NAND2_INV, INV_NOR2, INV_NOR2_X2, INV_NOR2_X4, DCVS_LS, DCVS_LS_EN)}
+TOPOLOGIES = {t.name: t for t in (NOR2_INV, NOR2_INV_X2, AOI21, INV_NAND2_INV, INV_NOR2, INV_NOR2_X2, INV_NOR2_X4, DCVS_LS, DCVS_LS_EN)}
 
 
 def get(name):

@@ -13,7 +13,8 @@ from . import kitlib
 
 # architecture section 9: each cell beside the kit's nearest cell; the
 # clamp-lows beside the kit's clamp-low of least area at their drive (the
-# form they take); the shifters beside the kit's one low-to-high shifter
+# form they take); the sleep-forced NAND2 beside the kit's NAND2 of its
+# drive; the shifters beside the kit's one low-to-high shifter
 # of one output (double height, no enable)
 NEAREST_KIT_CELL = {
     "ndl__clamplo_1": "sky130_fd_sc_hd__lpflow_isobufsrc_1",
@@ -21,9 +22,11 @@ NEAREST_KIT_CELL = {
     "ndl__clamplo_4": "sky130_fd_sc_hd__lpflow_isobufsrc_4",
     "ndl__clamphi_1": "sky130_fd_sc_hd__lpflow_inputiso1p_1",
     "ndl__clamphi_2": "sky130_fd_sc_hd__or2_2",
+    "ndl__nand2slp_1": "sky130_fd_sc_hd__nand2_1",
     "ndl__lsbuflh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
     "ndl__lsbuflhen_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
 }
+KIT_OUTPUT = {"sky130_fd_sc_hd__nand2_1": "Y"}  # the kit cell's output, where not X
 POINTS = 5
 MIDDLE = POINTS // 2
 
@@ -43,12 +46,13 @@ def five(index):
 
 def grid(cell, corner):
     """(slews in ns, loads in pF) of cell at corner, from the index of the
-    kit cell's A -> X cell_rise table (the library's ns and pF)."""
+    kit cell's A -> X (or A -> Y, KIT_OUTPUT) cell_rise table (the
+    library's ns and pF)."""
     kit_cell = NEAREST_KIT_CELL.get(cell)
     if kit_cell is None:
         raise GridError(f"{cell} has no nearest kit cell in NEAREST_KIT_CELL")
     try:
-        slews, loads, _ = kitlib.table(kitlib.path(corner), kit_cell, "A", "X", "cell_rise")
+        slews, loads, _ = kitlib.table(kitlib.path(corner), kit_cell, "A", KIT_OUTPUT.get(kit_cell, "X"), "cell_rise")
     except kitlib.LibertyError as e:
         raise GridError(str(e)) from None
     return five(slews), five(loads)
