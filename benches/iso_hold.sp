@@ -10,18 +10,21 @@
 * VPWR), bs1, bs2, bs4 = sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4
 * (X = A & !SLEEP), kit1 = sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A |
 * SLEEP), or2 = sky130_fd_sc_hd__or2_2 (X = A | B: its A, at VPWR in its
-* NOR2's pull-up as our SLEEP, takes SLEEP; its B takes A).  States: a0 (A = 0),
+* NOR2's pull-up as our SLEEP, takes SLEEP; its B takes A), nd =
+* ndl__nand2slp_1 (Y = !(A & B), forced to VGND while SLEEP = 1), a21 =
+* sky130_fd_sc_hd__a21oi_1 (its form: A1 takes A, A2 takes B, B1 takes SLEEP;
+* nd and a21 have A and B both at the state's level).  States: a0 (A = 0),
 * amid (A = vdd/2: an input left floating by a domain powering down passes
 * mid-rail, where both of a gate's devices conduct), ahi (A = vdd).
 *
 * Printed, for each cell PREFIX and state S:
 *   PREFIX_S_offrail   distance of X from the clamp rail as a share of vdd:
 *                      V(X)/vdd for a clamp-low, (vdd - V(X))/vdd for hi, hi2,
-*                      kit1 and or2
+*                      kit1 and or2, V(Y)/vdd for nd and a21
 *   PREFIX_S_ivdd_pa   static current drawn from VPWR and VPB together, in pA
 *   OURS_S_ivdd_vs_kit ours over the kit cell's in the same state: lo over
 *                      bs1, lo2 over bs2, lo4 over bs4, hi over kit1, hi2
-*                      over or2
+*                      over or2, nd over a21
 *
 * One instance per cell and state, each with its own VPWR and VPB sources, so
 * a source's current is that one instance's.  VPB's current is counted with
@@ -96,6 +99,17 @@ VPWR_HI2_AHI pwr_hi2_ahi 0 {vdd}
 VPB_HI2_AHI pb_hi2_ahi 0 {vdd}
 XHI2_AHI ahi sleep VGND VNB pb_hi2_ahi pwr_hi2_ahi x_hi2_ahi ndl__clamphi_2
 
+* ndl__nand2slp_1: A and B at the state's level
+VPWR_ND_A0 pwr_nd_a0 0 {vdd}
+VPB_ND_A0 pb_nd_a0 0 {vdd}
+XND_A0 a0 a0 sleep VGND VNB pb_nd_a0 pwr_nd_a0 y_nd_a0 ndl__nand2slp_1
+VPWR_ND_AMID pwr_nd_amid 0 {vdd}
+VPB_ND_AMID pb_nd_amid 0 {vdd}
+XND_AMID amid amid sleep VGND VNB pb_nd_amid pwr_nd_amid y_nd_amid ndl__nand2slp_1
+VPWR_ND_AHI pwr_nd_ahi 0 {vdd}
+VPB_ND_AHI pb_nd_ahi 0 {vdd}
+XND_AHI ahi ahi sleep VGND VNB pb_nd_ahi pwr_nd_ahi y_nd_ahi ndl__nand2slp_1
+
 * sky130_fd_sc_hd__lpflow_isobufsrc_1
 VPWR_BS1_A0 pwr_bs1_a0 0 {vdd}
 VPB_BS1_A0 pb_bs1_a0 0 {vdd}
@@ -151,13 +165,25 @@ VPWR_OR2_AHI pwr_or2_ahi 0 {vdd}
 VPB_OR2_AHI pb_or2_ahi 0 {vdd}
 XOR2_AHI sleep ahi VGND VNB pb_or2_ahi pwr_or2_ahi x_or2_ahi sky130_fd_sc_hd__or2_2
 
+* sky130_fd_sc_hd__a21oi_1: A and B at the state's level
+VPWR_A21_A0 pwr_a21_a0 0 {vdd}
+VPB_A21_A0 pb_a21_a0 0 {vdd}
+XA21_A0 a0 a0 sleep VGND VNB pb_a21_a0 pwr_a21_a0 y_a21_a0 sky130_fd_sc_hd__a21oi_1
+VPWR_A21_AMID pwr_a21_amid 0 {vdd}
+VPB_A21_AMID pb_a21_amid 0 {vdd}
+XA21_AMID amid amid sleep VGND VNB pb_a21_amid pwr_a21_amid y_a21_amid sky130_fd_sc_hd__a21oi_1
+VPWR_A21_AHI pwr_a21_ahi 0 {vdd}
+VPB_A21_AHI pb_a21_ahi 0 {vdd}
+XA21_AHI ahi ahi sleep VGND VNB pb_a21_ahi pwr_a21_ahi y_a21_ahi sky130_fd_sc_hd__a21oi_1
+
 .control
 op
 * the supply level of this corner, read from the operating point (the
 * .param vdd that signoff supplies is not a vector in .control)
 let vsup = v(sleep)
 
-* distance from the clamp rail: VGND for the clamp-lows, VPWR for the clamp-highs
+* distance from the clamp rail: VGND for the clamp-lows and nd, VPWR for the
+* clamp-highs
 let lo_a0_offrail = v(x_lo_a0) / vsup
 let lo_amid_offrail = v(x_lo_amid) / vsup
 let lo_ahi_offrail = v(x_lo_ahi) / vsup
@@ -176,6 +202,12 @@ let bs2_ahi_offrail = v(x_bs2_ahi) / vsup
 let bs4_a0_offrail = v(x_bs4_a0) / vsup
 let bs4_amid_offrail = v(x_bs4_amid) / vsup
 let bs4_ahi_offrail = v(x_bs4_ahi) / vsup
+let nd_a0_offrail = v(y_nd_a0) / vsup
+let nd_amid_offrail = v(y_nd_amid) / vsup
+let nd_ahi_offrail = v(y_nd_ahi) / vsup
+let a21_a0_offrail = v(y_a21_a0) / vsup
+let a21_amid_offrail = v(y_a21_amid) / vsup
+let a21_ahi_offrail = v(y_a21_ahi) / vsup
 let hi_a0_offrail = (vsup - v(x_hi_a0)) / vsup
 let hi_amid_offrail = (vsup - v(x_hi_amid)) / vsup
 let hi_ahi_offrail = (vsup - v(x_hi_ahi)) / vsup
@@ -221,6 +253,12 @@ let hi2_ahi_ivdd_pa = -(i(vpwr_hi2_ahi) + i(vpb_hi2_ahi)) * 1e12
 let or2_a0_ivdd_pa = -(i(vpwr_or2_a0) + i(vpb_or2_a0)) * 1e12
 let or2_amid_ivdd_pa = -(i(vpwr_or2_amid) + i(vpb_or2_amid)) * 1e12
 let or2_ahi_ivdd_pa = -(i(vpwr_or2_ahi) + i(vpb_or2_ahi)) * 1e12
+let nd_a0_ivdd_pa = -(i(vpwr_nd_a0) + i(vpb_nd_a0)) * 1e12
+let nd_amid_ivdd_pa = -(i(vpwr_nd_amid) + i(vpb_nd_amid)) * 1e12
+let nd_ahi_ivdd_pa = -(i(vpwr_nd_ahi) + i(vpb_nd_ahi)) * 1e12
+let a21_a0_ivdd_pa = -(i(vpwr_a21_a0) + i(vpb_a21_a0)) * 1e12
+let a21_amid_ivdd_pa = -(i(vpwr_a21_amid) + i(vpb_a21_amid)) * 1e12
+let a21_ahi_ivdd_pa = -(i(vpwr_a21_ahi) + i(vpb_a21_ahi)) * 1e12
 
 * ours over the kit's nearest cell in the same state
 let lo_a0_ivdd_vs_kit = lo_a0_ivdd_pa / bs1_a0_ivdd_pa
@@ -238,6 +276,9 @@ let hi_ahi_ivdd_vs_kit = hi_ahi_ivdd_pa / kit1_ahi_ivdd_pa
 let hi2_a0_ivdd_vs_kit = hi2_a0_ivdd_pa / or2_a0_ivdd_pa
 let hi2_amid_ivdd_vs_kit = hi2_amid_ivdd_pa / or2_amid_ivdd_pa
 let hi2_ahi_ivdd_vs_kit = hi2_ahi_ivdd_pa / or2_ahi_ivdd_pa
+let nd_a0_ivdd_vs_kit = nd_a0_ivdd_pa / a21_a0_ivdd_pa
+let nd_amid_ivdd_vs_kit = nd_amid_ivdd_pa / a21_amid_ivdd_pa
+let nd_ahi_ivdd_vs_kit = nd_ahi_ivdd_pa / a21_ahi_ivdd_pa
 
 print lo_a0_offrail lo_amid_offrail lo_ahi_offrail
 print lo2_a0_offrail lo2_amid_offrail lo2_ahi_offrail
@@ -249,6 +290,8 @@ print bs4_a0_offrail bs4_amid_offrail bs4_ahi_offrail
 print kit1_a0_offrail kit1_amid_offrail kit1_ahi_offrail
 print hi2_a0_offrail hi2_amid_offrail hi2_ahi_offrail
 print or2_a0_offrail or2_amid_offrail or2_ahi_offrail
+print nd_a0_offrail nd_amid_offrail nd_ahi_offrail
+print a21_a0_offrail a21_amid_offrail a21_ahi_offrail
 print lo_a0_ivdd_pa lo_amid_ivdd_pa lo_ahi_ivdd_pa
 print lo2_a0_ivdd_pa lo2_amid_ivdd_pa lo2_ahi_ivdd_pa
 print lo4_a0_ivdd_pa lo4_amid_ivdd_pa lo4_ahi_ivdd_pa
@@ -259,10 +302,13 @@ print bs4_a0_ivdd_pa bs4_amid_ivdd_pa bs4_ahi_ivdd_pa
 print kit1_a0_ivdd_pa kit1_amid_ivdd_pa kit1_ahi_ivdd_pa
 print hi2_a0_ivdd_pa hi2_amid_ivdd_pa hi2_ahi_ivdd_pa
 print or2_a0_ivdd_pa or2_amid_ivdd_pa or2_ahi_ivdd_pa
+print nd_a0_ivdd_pa nd_amid_ivdd_pa nd_ahi_ivdd_pa
+print a21_a0_ivdd_pa a21_amid_ivdd_pa a21_ahi_ivdd_pa
 print lo_a0_ivdd_vs_kit lo_amid_ivdd_vs_kit lo_ahi_ivdd_vs_kit
 print lo2_a0_ivdd_vs_kit lo2_amid_ivdd_vs_kit lo2_ahi_ivdd_vs_kit
 print lo4_a0_ivdd_vs_kit lo4_amid_ivdd_vs_kit lo4_ahi_ivdd_vs_kit
 print hi_a0_ivdd_vs_kit hi_amid_ivdd_vs_kit hi_ahi_ivdd_vs_kit
 print hi2_a0_ivdd_vs_kit hi2_amid_ivdd_vs_kit hi2_ahi_ivdd_vs_kit
+print nd_a0_ivdd_vs_kit nd_amid_ivdd_vs_kit nd_ahi_ivdd_vs_kit
 .endc
 .end

@@ -5,7 +5,7 @@ BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(abspath $(BLOCK_DIR)/..)
 # the library's cells in the block, the one list of them (floorplan.tcl and
 # pdn.tcl read it too)
-export NDL_CELLS := ndl__clamplo_1 ndl__clamplo_2 ndl__clamplo_4 ndl__clamphi_1 ndl__lsbuflh_1 ndl__lsbuflhen_1
+export NDL_CELLS := ndl__clamplo_1 ndl__clamplo_2 ndl__clamplo_4 ndl__clamphi_1 ndl__clamphi_2 ndl__nand2slp_1 ndl__lsbuflh_1 ndl__lsbuflhen_1
 
 export DESIGN_NAME = crossing16
 export PLATFORM = sky130hd

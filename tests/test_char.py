@@ -356,12 +356,26 @@ def test_garbled_field_names_file_and_field(tmp_path, good, field, value):
     assert str(path) in msg and f": {named}: " in msg, f"{field} = {value!r}: the error does not name the file and field: {msg}"
 
 
-@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
-def test_negative_delay_or_transition_fails(tmp_path, good, table):
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+def test_negative_transition_fails(tmp_path, good, table):
     good["arcs"]["A->X"][table][4][0] = 0.0
     measurements.load(loaded(tmp_path, good))
     good["arcs"]["A->X"][table][4][0] = -1e-6
     with pytest.raises(measurements.MeasurementError, match=rf"arcs\.A->X\.{table}\[4\]\[0\]: -1e-06 is negative"):
+        measurements.load(loaded(tmp_path, good))
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("row", [0, 4])
+def test_delay_below_half_the_input_ramp_fails(tmp_path, good, table, row):
+    """A delay may lead the input's 50% point by half its ramp (slew / 0.6 / 2)
+    at most: at the bound it is kept, 1 fs under it refused."""
+    least = -good["slew_ns"][row] / 0.6 / 2
+    good["arcs"]["A->X"][table][row][0] = least
+    assert measurements.load(loaded(tmp_path, good))["arcs"]["A->X"][table][row][0] == least
+    good["arcs"]["A->X"][table][row][0] = least - 1e-6
+    with pytest.raises(measurements.MeasurementError,
+                       match=rf"arcs\.A->X\.{table}\[{row}\]\[0\]: .* is below minus half the input ramp"):
         measurements.load(loaded(tmp_path, good))
 
 

@@ -3,7 +3,7 @@
 signoff runs benches/iso_hold.sp on the Magic-extracted netlists of our cells
 and of the kit's.  Here the same deck runs on the generated schematics of our
 cells (cells/*.spice) and on the kit's own spice netlists of
-sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4, _inputiso1p_1 and or2_2
+sky130_fd_sc_hd__lpflow_isobufsrc_1, _2, _4, _inputiso1p_1, or2_2 and a21oi_1
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice),
 after `deck_header` of each locked corner of signoff/nodomainleak.limits.toml:
 one ngspice run per corner.  The deck reads no `.param lowvdd`, so none is
@@ -63,12 +63,13 @@ LIMITS = ROOT / "signoff/nodomainleak.limits.toml"
 BENCH = ROOT / "benches/iso_hold.sp"
 KIT_SPICE = (pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-OURS = ("ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__clamphi_1", "ndl__clamphi_2")
+OURS = ("ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__clamphi_1", "ndl__clamphi_2",
+        "ndl__nand2slp_1")
 KIT = ("sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_isobufsrc_2",
        "sky130_fd_sc_hd__lpflow_isobufsrc_4", "sky130_fd_sc_hd__lpflow_inputiso1p_1",
-       "sky130_fd_sc_hd__or2_2")
+       "sky130_fd_sc_hd__or2_2", "sky130_fd_sc_hd__a21oi_1")
 STATES = ("a0", "amid", "ahi")
-PAIRS = (("lo", "bs1"), ("lo2", "bs2"), ("lo4", "bs4"), ("hi", "kit1"), ("hi2", "or2"))  # ours, the kit cell beside it
+PAIRS = (("lo", "bs1"), ("lo2", "bs2"), ("lo4", "bs4"), ("hi", "kit1"), ("hi2", "or2"), ("nd", "a21"))  # ours, the kit cell beside it
 PREFIXES = tuple(p for pair in PAIRS for p in pair)
 OFFRAIL = [f"{p}_{s}_offrail" for p, _ in PAIRS for s in STATES]
 EXPECT = ([f"{p}_{s}_offrail" for p in PREFIXES for s in STATES]

@@ -101,16 +101,34 @@ def test_band_edges(tmp_path, r, inside):
     (timing(["1, 1, 1", "1, 1, 1"], ["1, 1, 1"]), "values are not 1 rows of 3"),
     (timing(["1, 1, 1"], ["1, 1, 1"], fall_index_2="0.001, 0.01, 0.06"), "different indexes"),
     (timing(["1, 0.x1, 1"], ["1, 1, 1"]), "'0.x1' is not a number"),
-    (timing(["1, 1, 1"], ["1, 0, 1"]), r"cell_fall\[0\]\[1\] is 0, not a positive delay"),
-    (timing(["1, 1, -0.2"], ["1, 1, 1"]), r"cell_rise\[0\]\[2\] is -0.2, not a positive delay"),
     (timing(["1, 1, 1"], ["1, 1, 1"], sense="non_unate"), "A->X is non_unate"),
     (timing(["1, 1, 1"], ["1, 1, 1"], sense=None), "A->X has no timing_sense"),
 ], ids=["no-cell-fall", "no-cell-rise", "short-row", "extra-row", "unequal-index", "garbled",
-        "zero", "negative", "non-unate", "no-sense"])
+        "non-unate", "no-sense"])
 def test_bad_arc_fails(tmp_path, group, message):
     with pytest.raises(LibertyError, match=message):
         ratio.read(liberty(tmp_path / "made.lib", group), "tt")
         pytest.fail("a bad arc was read")
+
+
+@pytest.mark.parametrize("rise, fall, load", [
+    ("1, 1, 1", "1, 0, 1", 0.01), ("1, 1, -0.2", "1, 1, 1", 0.05), ("-0.1, 3, 1", "1, 1, 1", 0.001),
+], ids=["zero-fall", "negative-rise", "negative-first-beside-3"])
+def test_a_delay_not_positive_is_no_ratio_and_the_worst(tmp_path, rise, fall, load):
+    """A point whose rise or fall delay is 0 or negative has no ratio: it is
+    outside the band and the worst point, even beside a ratio of 3; least
+    and greatest read the other points."""
+    arc = one_arc(tmp_path, timing([rise], [fall]))
+    assert ratio.worst(arc) == ratio.Point(None, 0.1, load)
+    assert ratio.outside(arc)[0] >= 1 and arc in ratio.out_of_band([arc])
+    assert ratio.least(arc).ratio is not None and ratio.greatest(arc).ratio is not None
+    assert "no ratio, a delay <= 0" in ratio._at(ratio.worst(arc))
+
+
+def test_no_point_with_both_delays_positive_fails(tmp_path):
+    arc = one_arc(tmp_path, timing(["-1, 0, 1"], ["1, 1, 0"]))
+    with pytest.raises(LibertyError, match="no point with both delays positive"):
+        ratio.least(arc)
 
 
 def test_middle_of_an_even_table_fails(tmp_path):

@@ -19,7 +19,7 @@ module ndl__clamphi_1 (
     assign X = A | SLEEP;
     specify
         (A => X) = (0.1611309, 0.2942749);
-        (SLEEP => X) = (0.1664006, 0.3080078);
+        (SLEEP => X) = (0.1664006, 0.3082644);
     endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module ndl__clamplo_1 (
     assign X = A & ~SLEEP;
     specify
         (A => X) = (0.2081202, 0.1893216);
-        (SLEEP => X) = (0.1980447, 0.07854808);
+        (SLEEP => X) = (0.1982945, 0.07854808);
     endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module ndl__clamplo_2 (
     assign X = A & ~SLEEP;
     specify
         (A => X) = (0.1882866, 0.2276971);
-        (SLEEP => X) = (0.1616449, 0.06702113);
+        (SLEEP => X) = (0.1618803, 0.06702113);
     endspecify
 endmodule
 `default_nettype wire

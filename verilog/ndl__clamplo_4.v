@@ -19,7 +19,7 @@ module ndl__clamplo_4 (
     assign X = A & ~SLEEP;
     specify
         (A => X) = (0.1771466, 0.1946814);
-        (SLEEP => X) = (0.1407895, 0.05942493);
+        (SLEEP => X) = (0.1409912, 0.05942493);
     endspecify
 endmodule
 `default_nettype wire

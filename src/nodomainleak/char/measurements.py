@@ -4,10 +4,15 @@
 nothing else, so a change to the Liberty writer reruns no simulation
 (design review R6).  `load` checks every field and fails with the file and
 the field named: a missing arc, table, state or corner and a value that is
-not a finite number are errors, never a zero.  So are a negative delay,
-transition or leakage and a VPWR, VPB or LOWVDD at 0 V or below (the
-characteriser leaves a supply at 0 V out of the leakage and energy sums);
-energies may be negative.
+not a finite number are errors, never a zero.  So are a negative
+transition or leakage, a delay below minus half its row's input ramp (the
+ramp is slew / 0.6, 0 to 100%: an output can lead the input's 50% point
+by no more than the input takes to reach it), and a VPWR, VPB or LOWVDD
+at 0 V or below (the characteriser leaves a supply at 0 V out of the
+leakage and energy sums); energies may be negative.  A delay between that
+bound and 0 is kept: a slow input on a stage that switches below 50% of
+vdd moves the output first (the kit's a21oi_1 B1 -> Y fall at 1.5 ns, 0.5
+fF is 3 ps at tt_025C_1v80).
 
 Units: ns, pF, pJ (energy of one edge), nW.  A table is a list of rows, one
 row per input slew (slew_ns, Liberty's index_1), one column per output load
@@ -53,7 +58,8 @@ from . import arcs as arcs_mod
 FORMAT = "nodomainleak-char-1"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 GRID_POINTS = 5
-NONNEGATIVE = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")  # tables; energies may be < 0
+NONNEGATIVE = ("rise_transition", "fall_transition")  # tables; energies may be < 0
+DELAYS = ("cell_rise", "cell_fall")  # at least minus half the row's input ramp
 POWERED = ("VPWR", "VPB", "LOWVDD")  # supplies that must be above 0 V where the cell has them
 _KINDS = {(int, float): "number", dict: "JSON object", list: "list", str: "string"}
 
@@ -95,7 +101,9 @@ def _axis(path, data, name):
     return values
 
 
-def _table(path, where, table, nonnegative=False):
+def _table(path, where, table, nonnegative=False, slews=None):
+    """A table's rows; with slews (ns, one a row), each value at least minus
+    half its row's input ramp (slew / 0.6)."""
     if not isinstance(table, list) or len(table) != GRID_POINTS:
         _err(path, where, f"not {GRID_POINTS} rows")
     rows = []
@@ -103,6 +111,12 @@ def _table(path, where, table, nonnegative=False):
         if not isinstance(row, list) or len(row) != GRID_POINTS:
             _err(path, f"{where}[{i}]", f"not {GRID_POINTS} values")
         rows.append([_number(path, f"{where}[{i}][{j}]", v, nonnegative=nonnegative) for j, v in enumerate(row)])
+        if slews is not None:
+            least = -slews[i] / 0.6 / 2
+            for j, v in enumerate(rows[-1]):
+                if v < least:
+                    _err(path, f"{where}[{i}][{j}]", f"{v!r} is below minus half the input ramp of slew "
+                                                     f"{slews[i]:g} ns ({least:.6g} ns)")
     return rows
 
 
@@ -136,7 +150,7 @@ def validate(data, path="<measurements>"):
     thresholds = _field(path, data, "thresholds_pct", dict)
     for name in ("delay", "slew_low", "slew_high"):
         _number(path, f"thresholds_pct.{name}", _field(path, thresholds, name, (int, float), "thresholds_pct."))
-    _axis(path, data, "slew_ns")
+    slews = _axis(path, data, "slew_ns")
     _axis(path, data, "load_pf")
 
     try:
@@ -154,7 +168,7 @@ def validate(data, path="<measurements>"):
                 _err(path, f"arcs.{key}.{name}", f"{entry[name]!r}, the function gives {value!r}")
         for table in TABLES:
             entry[table] = _table(path, f"arcs.{key}.{table}", _field(path, entry, table, list, f"arcs.{key}."),
-                                  nonnegative=table in NONNEGATIVE)
+                                  nonnegative=table in NONNEGATIVE, slews=slews if table in DELAYS else None)
     extra = sorted(set(measured) - {a.key() for a in expected})
     if extra:
         _err(path, "arcs", f"{extra} are no arcs of {output} = {function}")

@@ -8,12 +8,15 @@ the ratio is cell_rise[i][j] / cell_fall[i][j]: a positive_unate arc pairs
 the output's rise with the input's rise, a negative_unate one with its
 fall, and both tables are read at the same point either way.  Band
 0.8..1.25 (architecture section 7, ratio row); a point's distance from it
-is max(r / 1.25, 0.8 / r), and the worst point is the furthest.
+is max(r / 1.25, 0.8 / r), and the worst point is the furthest.  Where
+either delay is 0 or negative (an output that crosses 50% before a slow
+input does) the point has no ratio: it counts as outside the band and as
+the worst point, and the report names it.
 
 A missing file, cell_rise or cell_fall table, a table of the wrong shape,
-cell_rise and cell_fall on different indexes, a delay that is not a
-positive number, an arc that is non_unate or has no timing_sense, a cell
-without timing arcs, is an error.  signoff/pending must hold a row
+cell_rise and cell_fall on different indexes, a delay that is no number,
+an arc that is non_unate or has no timing_sense, a cell without timing
+arcs, is an error.  signoff/pending must hold a row
 ratio:CELL:PIN (PIN the related pin) for each arc out of band at any point
 at either corner, and no ratio: row for any other (`pending_misses`); the
 report lists a disagreement and the command then exits 1.
@@ -39,7 +42,7 @@ SENSES = {"positive_unate": "rise", "negative_unate": "fall"}  # the input's edg
 COMMAND = "python -m nodomainleak.report.ratio"
 
 Arc = collections.namedtuple("Arc", "corner cell related pin sense index_1 index_2 ratios")
-Point = collections.namedtuple("Point", "ratio slew load")  # load in pF, as the Liberty
+Point = collections.namedtuple("Point", "ratio slew load")  # load in pF, as the Liberty; ratio None: a delay <= 0
 
 
 def library_path(corner, lib_dir=LIB_DIR):
@@ -82,19 +85,16 @@ def timing_arcs(lib, path):
 
 
 def ratio_table(lib, path, cell, related, pin):
-    """(index_1, index_2, rows of cell_rise / cell_fall) of one arc."""
+    """(index_1, index_2, rows of cell_rise / cell_fall) of one arc; None
+    where either delay is not positive."""
     rise_1, rise_2, rise = libertyfile.table(lib, path, cell, related, pin, "cell_rise")
     fall_1, fall_2, fall = libertyfile.table(lib, path, cell, related, pin, "cell_fall")
     where = f"{path}: cell {cell} arc {related}->{pin}"
     if rise_1 != fall_1 or rise_2 != fall_2:
         raise LibertyError(f"{where}: cell_rise and cell_fall have different indexes "
                            f"({rise_1} x {rise_2} against {fall_1} x {fall_2})")
-    for kind, rows in (("cell_rise", rise), ("cell_fall", fall)):
-        for i, row in enumerate(rows):
-            for j, v in enumerate(row):
-                if not v > 0:
-                    raise LibertyError(f"{where} {kind}[{i}][{j}] is {v:g}, not a positive delay")
-    return rise_1, rise_2, [[r / f for r, f in zip(rr, ff)] for rr, ff in zip(rise, fall)]
+    return rise_1, rise_2, [[r / f if r > 0 and f > 0 else None for r, f in zip(rr, ff)]
+                            for rr, ff in zip(rise, fall)]
 
 
 def read(path, corner):
@@ -114,12 +114,13 @@ def read_all(corners, lib_dir=LIB_DIR):
 # -- the figures ----------------------------------------------------------------
 
 def inside(r):
-    return BAND[0] <= r <= BAND[1]
+    return r is not None and BAND[0] <= r <= BAND[1]
 
 
 def distance(r):
-    """How far r lies from the band, as a factor: at most 1 inside it."""
-    return max(r / BAND[1], BAND[0] / r)
+    """How far r lies from the band, as a factor: at most 1 inside it; no
+    ratio (a delay <= 0) lies furthest."""
+    return float("inf") if r is None else max(r / BAND[1], BAND[0] / r)
 
 
 def points(arc):
@@ -136,12 +137,21 @@ def middle(arc):
     return Point(arc.ratios[i][j], arc.index_1[i], arc.index_2[j])
 
 
+def _defined(arc):
+    pts = [p for p in points(arc) if p.ratio is not None]
+    if not pts:
+        raise LibertyError(f"cell {arc.cell} arc {arc.related}->{arc.pin} at {arc.corner}: "
+                           "no point with both delays positive")
+    return pts
+
+
 def least(arc):
-    return min(points(arc), key=lambda p: p.ratio)
+    """The least ratio of the points with both delays positive."""
+    return min(_defined(arc), key=lambda p: p.ratio)
 
 
 def greatest(arc):
-    return max(points(arc), key=lambda p: p.ratio)
+    return max(_defined(arc), key=lambda p: p.ratio)
 
 
 def worst(arc):
@@ -203,7 +213,8 @@ def pending_misses(arcs, path=PENDING):
 # -- the report -----------------------------------------------------------------
 
 def _at(p):
-    return f"{p.ratio:.3f} ({p.slew:g}, {p.load * 1e3:.4g})"
+    r = "no ratio, a delay <= 0" if p.ratio is None else f"{p.ratio:.3f}"
+    return f"{r} ({p.slew:g}, {p.load * 1e3:.4g})"
 
 
 def _arc(arc):
