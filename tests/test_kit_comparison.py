@@ -55,23 +55,20 @@ Second sources:
 - Leakage: each cell's figure with SLEEP = 1 and A = 0 against the iso_hold
   bench's current from VPWR and VPB in the same state (run here on the same
   netlists, one .op per corner) times vdd, within 10%, for the cells that
-  the iso_hold bench holds (lo, lo2, lo4, hi, bs1, bs2, bs4, kit1).
+  the iso_hold bench holds (lo, lo2, lo4, hi, hi2, bs1, bs2, bs4, kit1, or2).
 - The report's kit Liberty column: the interpolation on made-up tables by
   hand, a made-up Liberty file's figures by hand (units, arcs and edges),
   and two printed figures of the kit's own files by hand.
 
 tests/fixtures/kit_comparison_values.csv is the kitcmp_ rows of the
-spec/values.csv of `signoff run signoff/nodomainleak.toml --only spec`
-(the extracted netlists of both corners) at commit ffc3e66, with the
-old (pre-redraw) clamps and the deck of two pairs: lo beside kit0 and hi
-beside kit1, lo's and kit0's middle load then 9.2028 fF.  Only the kit
-cells' figures are pinned here: our cells' change when the lead redraws
-them.  The prefixes added since (bs1, lo2, bs2, lo4, bs4) have no run yet:
-the report writer's tests give each a copy of a fixture prefix's figures
-(STAND_INS), made up.  The report writer's run folder is made here from
-them: report.json's figure of each row is its tt_025C_1v80 value, the area
-figures those of tests/fixtures/signoff_report.json (ndl__clamplo_2's and
-_4's taken there from the run at commit 3f53df8).
+spec/values.csv of `signoff run signoff/nodomainleak.toml` (the extracted
+netlists of both corners) on the tree of commit 70094af: every prefix of
+the deck.  Its kit cells' figures equal those of the earlier fixture (the
+run at commit ffc3e66, two pairs) to every digit kept.  The report
+writer's run folder is made here from it: report.json's figure of each
+row is its tt_025C_1v80 value, the area figures those of
+tests/fixtures/signoff_report.json (ndl__clamplo_2's and _4's taken there
+from the run at commit 3f53df8) and AREAS' for the cells it lacks.
 """
 
 import csv
@@ -115,8 +112,10 @@ BS1 = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 PREFIXES = kitcompare.PREFIXES
 # the cells of both benches, by prefix (the iso_hold bench holds no kit0)
 ISO_HOLD_CELLS = {"lo": "ndl__clamplo_1", "lo2": "ndl__clamplo_2", "lo4": "ndl__clamplo_4", "hi": "ndl__clamphi_1",
-                  "bs1": BS1, "bs2": "sky130_fd_sc_hd__lpflow_isobufsrc_2",
-                  "bs4": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "kit1": KIT1}
+                  "hi2": "ndl__clamphi_2", "bs1": BS1, "bs2": "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+                  "bs4": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "kit1": KIT1, "or2": "sky130_fd_sc_hd__or2_2"}
+# cells of the iso_hold bench alone, whose netlists its deck needs too
+ISO_HOLD_ONLY = {"nd": "ndl__nand2slp_1", "a21": "sky130_fd_sc_hd__a21oi_1"}
 EXPECT = [f.name for p in PREFIXES for f in kitcompare.figures_of(p)]
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
@@ -211,7 +210,7 @@ def runs(tmp_path_factory):
 def iso_hold_runs(tmp_path_factory):
     """run(corner) -> figures of the iso_hold bench on the same netlists."""
     def simulate(process, temp, vdd, workdir):
-        deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells(ISO_HOLD_CELLS.values()) + body(ISO_HOLD)
+        deck = "\n".join(ngspice.deck_header(process, temp, vdd) + cells([*ISO_HOLD_CELLS.values(), *ISO_HOLD_ONLY.values()]) + body(ISO_HOLD)
                          + [".end", ""])
         return ngspice.run(deck, workdir, expect=[f"{p}_a0_ivdd_pa" for p in ISO_HOLD_CELLS], name="iso_hold")
     return once_per_corner(tmp_path_factory, "iso_hold", simulate)
@@ -710,7 +709,7 @@ def test_rows_command_writes_the_rows(tmp_path, capsys):
     out = tmp_path / "rows.toml"
     assert kitcompare.main(["--rows", "--out", str(out)]) == 0
     assert out.read_text() == kitcompare.rows_text()
-    assert "288 rows" in capsys.readouterr().out
+    assert f"{len(kitcompare.ROWS)} rows" in capsys.readouterr().out
 
 
 def test_rows_file_is_included():
@@ -749,22 +748,14 @@ def test_figure_names_carry_the_load():
 KIT1_ENERGY_TT = 19.3760  # kit1_a_cycle_c9_fj at tt in the fixture (to the digits here)
 
 
-FIXTURE_PREFIXES = ("lo", "kit0", "hi", "kit1")  # the fixture's run
-STAND_INS = {"bs1": "kit0", "lo2": "lo", "bs2": "kit0", "lo4": "lo", "bs4": "kit0"}  # made up: copies
-
-
-def test_stand_ins_are_the_prefixes_the_fixture_lacks():
-    assert set(STAND_INS) == set(PREFIXES) - set(FIXTURE_PREFIXES), "a prefix with neither a run nor a stand-in"
+def test_the_fixture_holds_every_prefix():
+    prefixes = {l.split(",", 1)[0][len(kitcompare.ROW_PREFIX):].split("_", 1)[0]
+                for l in VALUES.read_text().splitlines()[1:]}
+    assert prefixes == set(PREFIXES), "the fixture's run and the deck's prefixes differ: run it again"
 
 
 def values_text():
-    """The fixture's lines, and for each stand-in a copy of its fixture prefix's."""
-    lines = VALUES.read_text().splitlines(True)
-    out = list(lines)
-    for new, old in STAND_INS.items():
-        head = f"{kitcompare.ROW_PREFIX}{old}_"
-        out += [f"{kitcompare.ROW_PREFIX}{new}_{l[len(head):]}" for l in lines[1:] if l.startswith(head)]
-    return "".join(out)
+    return VALUES.read_text()
 
 
 @pytest.fixture
@@ -775,14 +766,8 @@ def values_file(tmp_path):
 
 
 def fixture_values():
-    """Every figure at every corner: the fixture's, and the stand-ins'."""
-    rows = {r: f for r, f in kitcompare.ROWS.items() if f.split("_", 1)[0] in FIXTURE_PREFIXES}
-    values = kitcompare.read(VALUES, NAMES, rows)
-    for new, old in STAND_INS.items():
-        for f in kitcompare.figures_of(new):
-            for corner in NAMES:
-                values[(f.name, corner)] = values[(old + f.name[len(new):], corner)]
-    return values
+    """Every figure at every corner, the fixture's."""
+    return kitcompare.read(VALUES, NAMES)
 
 
 @functools.cache
@@ -793,7 +778,7 @@ def liberty_at():
 
 def test_report_reads_every_row_and_corner(values_file):
     values = kitcompare.read(values_file, NAMES)
-    assert len(values) == 9 * 32 * 2
+    assert len(values) == len(PREFIXES) * 32 * 2
     assert values == fixture_values()
     assert values[("kit1_a_rise_c9_ps", TT)] == pytest.approx(162.81, abs=0.01)
     assert values[("kit1_a_cycle_c9_fj", TT)] == pytest.approx(KIT1_ENERGY_TT, abs=1e-4)
@@ -802,10 +787,12 @@ def test_report_reads_every_row_and_corner(values_file):
 
 BS2 = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
 BS4 = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
-KIT_AREAS = {BS1: 2.30 * 2.72, KIT0: 2.76 * 2.72, BS2: 3.22 * 2.72, BS4: 5.06 * 2.72, KIT1: 2.30 * 2.72}
+OR2 = "sky130_fd_sc_hd__or2_2"
+KIT_AREAS = {BS1: 2.30 * 2.72, KIT0: 2.76 * 2.72, BS2: 3.22 * 2.72, BS4: 5.06 * 2.72, KIT1: 2.30 * 2.72,
+             OR2: 2.30 * 2.72}
 # ours made up as the kit cell's each is judged against (ndl__clamphi_1's is its own)
 AREAS = dict(KIT_AREAS, ndl__clamplo_1=KIT_AREAS[BS1], ndl__clamplo_2=KIT_AREAS[BS2], ndl__clamplo_4=KIT_AREAS[BS4],
-             ndl__clamphi_1=6.256)
+             ndl__clamphi_1=6.256, ndl__clamphi_2=KIT_AREAS[OR2])
 REF = next(p for p in kitcompare.PAIRS if not p.target)
 
 
