@@ -29,7 +29,8 @@ file that is not of the run (`same_run`), is an error.
 --deck writes the bench from PAIRS (report.kitdeck).  --rows writes the
 bench's [[spec]] rows (ROWS_FILE, included by signoff/nodomainleak.toml),
 one for each figure the deck prints, and after them the rows of the
-shifters' bench (report.shifterbench).
+shifters' bench (report.shifterbench) and of the sleep NAND2's
+(report.nandbench).
 """
 
 import argparse
@@ -38,7 +39,7 @@ import math
 import pathlib
 import sys
 
-from . import area, cli, kitdeck, refpoint, run, shifterbench
+from . import area, cli, kitdeck, nandbench, refpoint, run, shifterbench
 from . import values as spec_values
 from .. import libertyfile
 from ..char import kitlib
@@ -163,8 +164,8 @@ def rows_text():
         for f in figures_of(prefix):
             lines += ["", "[[spec]]", f'name = "{row_of(f.name)}"', f'figure = "{BENCH}.{f.name}"',
                       f'unit = "{f.unit}"', "stretch = true", f'about = "{names[prefix]} {f.words}"']
-    # the shifters' bench shares the file (one include)
-    return "\n".join(lines + shifterbench.rows_lines()) + "\n"
+    # the shifters' and the sleep NAND2's benches share the file (one include)
+    return "\n".join(lines + shifterbench.rows_lines() + nandbench.rows_lines()) + "\n"
 
 
 # -- reading the run -----------------------------------------------------------
@@ -624,7 +625,8 @@ def write_rows(argv):
     ap.add_argument("--out", default=ROWS_FILE)
     a = ap.parse_args(argv)
     pathlib.Path(a.out).write_text(rows_text())
-    print(f"{a.out}: {len(ROWS)} rows of {BENCH}, {len(shifterbench.ROWS)} of {shifterbench.BENCH}")
+    print(f"{a.out}: {len(ROWS)} rows of {BENCH}, {len(shifterbench.ROWS)} of {shifterbench.BENCH}, "
+          f"{len(nandbench.ROWS)} of {nandbench.BENCH}")
     return 0
 
 
