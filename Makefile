@@ -112,6 +112,7 @@ reports: signoff
 	$(PY) -m nodomainleak.report.refpoint --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.kitcompare --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.shiftcompare --run build/signoff/nodomainleak
+	$(PY) -m nodomainleak.report.nandcompare --run build/signoff/nodomainleak
 	$(PY) -m nodomainleak.report.ratio --lib lib
 
 # crossing16's static timing at every locked corner, the hand sum of its

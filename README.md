@@ -55,7 +55,7 @@ is listed in `signoff/pending`.
     make pinaccess  # each signal pin of each built LEF has room for an mcon and its met1 pad clear of other met1
     make views    # copies the views just built to their committed homes (cells/*.spice, lef/, lib/, verilog/)
     make abutarray  # the shifters in every placement their LEF allows, through the kit's KLayout and Magic decks
-    make reports  # reports/area.md, refpoint.md, kit_comparison.md and shifter_comparison.md from the sign-off's run folder, ratio.md from lib/
+    make reports  # reports/area.md, refpoint.md, kit_comparison.md, shifter_comparison.md and nand2slp_comparison.md from the sign-off's run folder, ratio.md from lib/
     make block    # the routed proof block crossing16: ORFS on sky130hd with the views just built (build/block/)
     make block-timing  # the routed crossing16 in OpenSTA at both corners, a hand sum of its paths and its picture: reports/block_timing.md from ORFS's results in build/block/
 
