@@ -256,6 +256,12 @@ def test_text_of_a_made_up_run(project):
     assert f"- {TT}: A -> Y delay, Y rise, 9.12787 fF: 12.0 against nand2_1's 10.0 ps, 1.200x" in text
 
 
+def test_partial_run_names_its_checks():
+    assert nandcompare.run_words({"checks": {"lvs": {}, "spec": {}}, "not_run": ["drc"]}) == \
+        "`signoff run signoff/nodomainleak.toml --only lvs,spec` (a partial run)"
+    assert nandcompare.run_words({"checks": {"lvs": {}}, "not_run": []}) == "`signoff run signoff/nodomainleak.toml`"
+
+
 def test_missing_values_file_fails(project):
     (project / RUN / "spec/values.csv").unlink()
     with pytest.raises(ReportError, match="no spec values"):
@@ -287,7 +293,7 @@ def test_schematic_rows_beside_a_drawn_cell_fail(project):
 
 
 def test_schematic_run_takes_the_size_tables_area():
-    cell_areas, source = nandcompare.areas({"figures": {}}, tables_dir=ROOT / "cells")
+    cell_areas, source = nandcompare.areas({"figures": {}}, "schematic", tables_dir=ROOT / "cells")
     assert source == "size table" and cell_areas["ndl__nand2slp_1"] == pytest.approx(4 * 0.46 * 2.72)
     assert cell_areas["sky130_fd_sc_hd__nand2_1"] == pytest.approx(1.38 * 2.72)
     assert cell_areas["sky130_fd_sc_hd__a21oi_1"] == pytest.approx(1.84 * 2.72)
@@ -296,4 +302,9 @@ def test_schematic_run_takes_the_size_tables_area():
 @pytest.mark.parametrize("bad", [0, -1.0, "5", True, math.nan])
 def test_bad_area_fails(bad):
     with pytest.raises(ReportError, match="is not an area"):
-        nandcompare.areas({"figures": {"ndl__nand2slp_1.area_um2": bad}})
+        nandcompare.areas({"figures": {"ndl__nand2slp_1.area_um2": bad}}, "layout")
+
+
+def test_layout_run_without_our_area_fails():
+    with pytest.raises(ReportError, match="no figure ndl__nand2slp_1.area_um2"):
+        nandcompare.areas({"figures": {}}, "layout")

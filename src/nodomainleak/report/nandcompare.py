@@ -7,8 +7,8 @@ are the values of its [[spec]] rows (nandcmp_FIGURE, no limit, written into
 kit_comparison.toml by `python -m nodomainleak.report.kitcompare --rows`)
 and of the goal's row (nandbench.GOAL_ROW, in signoff/nodomainleak.toml),
 all of one netlist, `layout` or `schematic`.  Our area is the run's
-CELL.area_um2, or with no layout the size table's sites times the unithd
-site (marked so); the kit cells' the SIZE of their LEF macros.
+CELL.area_um2, or in a schematic run the size table's sites times the
+unithd site (marked so); the kit cells' the SIZE of their LEF macros.
 
 Targets, ours/nand2_1's at most (TARGETS): each delay and transition of the
 A and B arcs 1.1 at every load and edge, A's and B's pin capacitance 1.2,
@@ -37,9 +37,9 @@ from ..tech import row as tech_row
 from . import area, cli, kitcompare, refpoint, run
 from . import values as spec_values
 from .cli import ReportError
-from .kitcompare import meets, ratio_text, value
+from .kitcompare import mean, meets, ratio_text, value
 from .nandbench import (AOI, AWAKE_MEAN, BENCH, DECK, GOAL, GOAL_FIGURE, GOAL_ROW, MIDDLE_FF, NAND, OURS, ROWS,
-                        SLEEP_MEAN, beside, cell_of, figures_of, kit_name, states_of)
+                        SLEEP_MEAN, asleep, beside, cell_of, figures_of, states_of)
 from .shiftcompare import netlist_of
 
 # The most ours/nand2_1's may be, by kind of figure; None: printed, no target.
@@ -69,10 +69,11 @@ def read(values_path, corners, netlist=spec_values.EXTRACTED):
     return kitcompare.read(values_path, corners, ALL_ROWS, netlist)
 
 
-def areas(report, tables_dir="cells", report_path="report.json"):
+def areas(report, netlist, tables_dir="cells", report_path="report.json"):
     """({cell: area um2}, source of ours): ours the run's CELL.area_um2
-    ('layout') or the size table's sites x the unithd site ('size table');
-    the kit cells' from their LEF SIZE."""
+    ('layout'), which a run of extracted rows must give, or in a schematic
+    run the size table's sites x the unithd site ('size table'); the kit
+    cells' from their LEF SIZE."""
     figures = report.get("figures")
     if not isinstance(figures, dict):
         raise ReportError(f"{report_path}: no figures section (an object of name: number)")
@@ -89,6 +90,8 @@ def areas(report, tables_dir="cells", report_path="report.json"):
             raise ReportError(f"{report_path}: {key} = {a!r} is not an area")
         out[ours] = float(a)
         return out, "layout"
+    if netlist == spec_values.EXTRACTED:
+        raise ReportError(f"{report_path}: no figure {key}, though the rows of {BENCH} are of its layout")
     table = sizetable.load(pathlib.Path(tables_dir) / f"{ours}.toml")
     out[ours] = tech_row.cell_width(table["sites"]) * tech_row.CELL_H * 1e-6
     return out, "size table"
@@ -103,10 +106,6 @@ def check_netlist(netlist, report, report_path="report.json"):
 
 
 # -- judging -------------------------------------------------------------------
-
-def mean(values):
-    return kitcompare.mean(values)
-
 
 def _line(words, unit, kind, ours, nand, aoi):
     target = TARGETS[kind] if nand is not None else None
@@ -130,11 +129,11 @@ def goal(values, corner):
     ratio held to the one of its states."""
     states = nand_states(values, corner)
     worst_state = max(states, key=lambda s: states[s])
-    asleep = mean(value(values, f"{OURS}_leak_{s}_pw", corner) for s, _ in states_of(OURS) if s.endswith("s1"))
-    _check_same(SLEEP_MEAN, value(values, SLEEP_MEAN, corner), asleep, corner)
-    r = asleep / states[worst_state]
+    sleep_mean = mean(value(values, f"{OURS}_leak_{s}_pw", corner) for s, _ in states_of(OURS) if asleep(s))
+    _check_same(SLEEP_MEAN, value(values, SLEEP_MEAN, corner), sleep_mean, corner)
+    r = sleep_mean / states[worst_state]
     _check_same(GOAL_FIGURE, value(values, GOAL_FIGURE, corner), r, corner)
-    return Goal(asleep, worst_state, states[worst_state], r, meets(r, GOAL))
+    return Goal(sleep_mean, worst_state, states[worst_state], r, meets(r, GOAL))
 
 
 def lines_of(corner, values, cell_areas):
@@ -144,13 +143,13 @@ def lines_of(corner, values, cell_areas):
     for f in figures_of(OURS):
         ours = value(values, f.name, corner)
         if f.name == AWAKE_MEAN:
-            awake = mean(value(values, f"{OURS}_leak_{s}_pw", corner) for s, _ in states_of(OURS) if s.endswith("s0"))
+            awake = mean(value(values, f"{OURS}_leak_{s}_pw", corner) for s, _ in states_of(OURS) if not asleep(s))
             _check_same(AWAKE_MEAN, ours, awake, corner)
             nand = mean(nand_states(values, corner).values())
-            aoi = mean(value(values, f"{AOI}_leak_{s}_pw", corner) for s, _ in states_of(AOI) if s.endswith("s0"))
+            aoi = mean(value(values, f"{AOI}_leak_{s}_pw", corner) for s, _ in states_of(AOI) if not asleep(s))
         elif f.name == SLEEP_MEAN:
             nand = None
-            aoi = mean(value(values, f"{AOI}_leak_{s}_pw", corner) for s, _ in states_of(AOI) if s.endswith("s1"))
+            aoi = mean(value(values, f"{AOI}_leak_{s}_pw", corner) for s, _ in states_of(AOI) if asleep(s))
         else:
             other = beside(f.name, NAND)
             nand = None if other is None else value(values, other, corner)
@@ -266,7 +265,15 @@ def pending_rows(lines, goals):
     return [f"    {key}  {'; '.join(reasons)}" for key, reasons in out.items()]
 
 
-def render(values, netlist, cell_areas, area_source, rev, corners):
+def run_words(report):
+    """The command of the run: a partial run names the checks it ran."""
+    checks = report.get("checks")
+    if report.get("not_run") and isinstance(checks, dict) and checks:
+        return f"`signoff run signoff/nodomainleak.toml --only {','.join(checks)}` (a partial run)"
+    return "`signoff run signoff/nodomainleak.toml`"
+
+
+def render(values, netlist, cell_areas, area_source, rev, corners, run_text="`signoff run signoff/nodomainleak.toml`"):
     lines = all_lines(values, cell_areas, corners)
     goals = {corner: goal(values, corner) for corner in corners}
     schematic = netlist != spec_values.EXTRACTED
@@ -276,8 +283,8 @@ def render(values, netlist, cell_areas, area_source, rev, corners):
         "# ndl__nand2slp_1 beside nand2_1 and a21oi_1" + (" (schematic-only figures)" if schematic else ""),
         "",
         "Generated by `python -m nodomainleak.report.nandcompare` from spec/values.csv and",
-        f"report.json of `signoff run signoff/nodomainleak.toml` at commit {rev}.  The figures",
-        f"are `{DECK}`'s, simulated by signoff on {of}",
+        f"report.json of {run_text} at commit {rev}.",
+        f"The figures are `{DECK}`'s, simulated by signoff on {of}",
         f"(netlist column `{netlist}`) of ndl__nand2slp_1, nand2_1 and a21oi_1, in one deck at",
         "each corner; a21oi_1's A1, A2 and B1 take our A, B and SLEEP.  Areas: the kit",
         f"cells' from the SIZE of their LEF macros, ours from {ours_area}.",
@@ -324,8 +331,8 @@ def text(run_dir, rev):
     check_netlist(netlist, report, report_path)
     values = read(values_path, corners, netlist)
     kitcompare.same_run(report, values, corners, ALL_ROWS)
-    cell_areas, source = areas(report, report_path=report_path)
-    return render(values, netlist, cell_areas, source, rev, corners)
+    cell_areas, source = areas(report, netlist, report_path=report_path)
+    return render(values, netlist, cell_areas, source, rev, corners, run_words(report))
 
 
 def main(argv=None):
