@@ -41,3 +41,25 @@ its nand3b_1 sleep states are 0.50 and 302 pA against a21oi_1's 1.24 and 450 pA,
 and its nand2_1 worst state is 1376 pA at 100 C where the simulation gives 14.3
 pA.  The study's choice follows the simulation; the report prints the kit's
 figures of every state beside.
+
+## Beside the kit
+
+`benches/nand2slp_kit_comparison.sp` on signoff's extractions of
+ndl__nand2slp_1, nand2_1 and a21oi_1; every figure and target in
+reports/nand2slp_comparison.md, made by `python -m
+nodomainleak.report.nandcompare` from `signoff run
+signoff/nodomainleak.toml --only lvs,spec` at commit e86aefe.
+
+| figure, ours / nand2_1 | tt_025C_1v80 | ss_100C_1v60 | target |
+|---|---|---|---|
+| SLEEP = 1 mean / nand2_1's worst state | 0.500 | 0.552 | 0.2 (goal) |
+| SLEEP = 0 mean | 0.214 | 1.823 | 1.0 |
+| worst SLEEP = 0 state | 10.848 (A B = 0 0) | 2.413 (A B = 1 1) | 1.5 |
+| delay and transition, Y rise | 1.541 to 2.017 | 1.690 to 2.107 | 1.1 |
+| delay and transition, Y fall | 1.037 to 1.231 | 1.036 to 1.207 | 1.1 |
+| A and B pin capacitance, worst | 0.997 | 0.997 | 1.2 |
+| area | 1.333 | 1.333 | printed |
+
+Ours is within 1.5% of a21oi_1 on every delay and transition and within
+0.1% in every leakage state.  The SLEEP arc is run with A = 1, B = 0, its
+slowest side state; with A = B = 1 Y stays at 0.
