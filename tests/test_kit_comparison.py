@@ -721,7 +721,7 @@ def test_rows_are_the_benchs_figures():
     """Every row is a figure the bench prints, once, and every one of the deck's
     printed figures has a row: limitless, stretch, in the generated file only."""
     printed = [w for line in re.findall(r"^print (.*)$", BENCH.read_text(), re.M) for w in line.split()]
-    assert len(printed) == len(set(printed)) == 9 * 32, f"{len(printed)} printed, {len(set(printed))} names"
+    assert len(printed) == len(set(printed)) == len(PREFIXES) * 32, f"{len(printed)} printed, {len(set(printed))} names"
     assert set(kitcompare.ROWS.values()) == set(printed)
     rows = {s["name"]: s for s in tomllib.loads(ROWS_FILE.read_text())["spec"]
             if s["figure"].startswith("kit_comparison.")}  # the shifters' bench shares the file
@@ -811,11 +811,14 @@ def test_report_table():
         assert f"### ndl__clamplo_2 beside lpflow_isobufsrc_2, {corner}\n" in text
         assert f"### ndl__clamplo_4 beside lpflow_isobufsrc_4, {corner}\n" in text
         assert f"### ndl__clamphi_1 beside lpflow_inputiso1p_1, {corner}\n" in text
-    assert text.count("\n### ") == 5 * 2
-    # one line per figure: area, 4 states and their mean, 24 timing, 2 pins, 2 energies; 4 pairs
-    # judged and 1 for reference, at 2 corners
-    assert text.count("| area | um2 | 6.256 | 6.256 | — | 1.000 | ≤ 1 | met |") == 2 * 2
+        assert f"### ndl__clamphi_2 beside or2_2, {corner}\n" in text
+        assert f"### ndl__clamphi_2 beside lpflow_inputiso1p_1, {corner}, for reference\n" in text
+    assert text.count("\n### ") == 7 * 2
+    # one line per figure: area, 4 states and their mean, 24 timing, 2 pins, 2 energies; 5 pairs
+    # judged and 2 for reference, at 2 corners
+    assert text.count("| area | um2 | 6.256 | 6.256 | — | 1.000 | ≤ 1 | met |") == 3 * 2
     assert text.count("| area | um2 | 6.256 | 7.507 | — | 0.833 | none | printed |") == 2
+    assert text.count("| area | um2 | 6.256 | 6.256 | — | 1.000 | none | printed |") == 2
     assert text.count("| area | um2 | 8.758 | 8.758 | — | 1.000 | ≤ 1 | met |") == 2
     for words, unit, judged, printed in [
         (r"leakage, A = \d, SLEEP = \d", "pW", r"≤ 1\.5", 4),
@@ -824,10 +827,10 @@ def test_report_table():
         (r"(A|SLEEP) pin capacitance", "fF", r"≤ 1\.2", 2),
     ]:
         line = rf"^\| {words} \| {unit} \| [\d.]+ \| [\d.]+ \| [\d.]+ \| [\d.]+ \| "
-        assert len(re.findall(line + rf"{judged} \| (met|\*\*miss\*\*) \|$", text, re.M)) == 8 * printed, words
-        assert len(re.findall(line + r"none \| printed \|$", text, re.M)) == 2 * printed, words
+        assert len(re.findall(line + rf"{judged} \| (met|\*\*miss\*\*) \|$", text, re.M)) == 10 * printed, words
+        assert len(re.findall(line + r"none \| printed \|$", text, re.M)) == 4 * printed, words
     assert len(re.findall(r"^\| (A|SLEEP) -> X energy per cycle, [\d.]+ fF \| fJ \| [\d.]+ \| [\d.]+ \| — \| "
-                          r"[\d.]+ \| none \| printed \|$", text, re.M)) == 2 * 10
+                          r"[\d.]+ \| none \| printed \|$", text, re.M)) == 2 * 14
     # the kit's columns, and the ratio of whatever ours is
     ours, kit = values[("hi_a_fall_c30_ps", TT)], values[("kit1_a_fall_c30_ps", TT)]
     at = lib[("kit1_a_fall_c30_ps", TT)]
@@ -1080,12 +1083,13 @@ def test_a_missing_area_fails():
 
 
 def test_a_reference_pair_never_misses():
-    """lpflow_inputiso0p_1's figures at a third of the fixture's: ndl__clamplo_1
-    beside it at 3x or more, printed with its ratio and no target; the misses
-    and the summary's counts are those of the values without the change."""
+    """lpflow_inputiso0p_1's figures at a tenth of the fixture's: ndl__clamplo_1
+    beside it at 2x or more (its least ratio in the fixture is 0.41, a leakage
+    state), printed with its ratio and no target; the misses and the
+    summary's counts are those of the values without the change."""
     values = like_the_kit(fixture_values())
-    changed = {k: v / 3 if k[0].startswith("kit0_") else v for k, v in values.items()}
-    areas = dict(AREAS, **{KIT0: AREAS[KIT0] / 3})
+    changed = {k: v / 10 if k[0].startswith("kit0_") else v for k, v in values.items()}
+    areas = dict(AREAS, **{KIT0: AREAS[KIT0] / 10})
     text = render(changed, areas)
     assert misses_of(values) == misses_of(changed, areas) and "None." in misses_of(changed, areas)
     assert summary_rows(text) == summary_rows(render(values))
@@ -1096,7 +1100,8 @@ def test_a_reference_pair_never_misses():
         for line in lines:
             assert line.endswith("| none | printed |") and float(columns(line)[5]) >= 2.0, line
     rows = summary_rows(text, reference=True)
-    assert set(rows) == {("ndl__clamplo_1", "lpflow_inputiso0p_1", n) for n in NAMES}
+    assert set(rows) == {(c, k, n) for c, k in (("ndl__clamplo_1", "lpflow_inputiso0p_1"),
+                                                ("ndl__clamphi_2", "lpflow_inputiso1p_1")) for n in NAMES}
     assert all(r["worst pin"].endswith("(printed)") for r in rows.values()), rows
 
 
@@ -1336,7 +1341,7 @@ def test_a_third_locked_corner_needs_its_values(values_file):
 def test_rows_of_the_schematic_fail(tmp_path):
     """signoff sim --schematic writes netlist=schematic rows: not the extracted netlists."""
     p = edited(tmp_path, lambda t: t.replace(",layout\n", ",schematic\n"))
-    assert p.read_text().count(",schematic\n") == 9 * 32 * 2
+    assert p.read_text().count(",schematic\n") == len(PREFIXES) * 32 * 2
     with pytest.raises(ReportError, match="netlist 'schematic', not the extracted one"):
         values = kitcompare.read(p, NAMES)
         pytest.fail(f"rows of netlist=schematic were read as the extracted netlists' ({len(values)} values)")

@@ -40,6 +40,7 @@ def test_rows_take_area_from_report_and_kit_area_from_lef():
     got = {r[0]: r for r in area.rows(CASES / "area_report.json")}
     for cell, kit_area in (("ndl__clamplo_1", 2.30 * 2.72), ("ndl__clamplo_2", 3.22 * 2.72),
                            ("ndl__clamplo_4", 5.06 * 2.72), ("ndl__clamphi_1", 2.30 * 2.72),
+                           ("ndl__clamphi_2", 2.30 * 2.72), ("ndl__nand2slp_1", 1.38 * 2.72),
                            ("ndl__lsbuflh_1", 6.44 * 5.44), ("ndl__lsbuflhen_1", 6.44 * 5.44)):
         assert got[cell][1] == figs[f"{cell}.area_um2"]
         assert got[cell][3] == pytest.approx(kit_area, rel=1e-9)

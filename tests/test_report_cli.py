@@ -5,8 +5,10 @@ Fixtures: tests/fixtures/signoff_report.json is build/signoff/nodomainleak/
 report.json of a signoff run, trimmed to its version, name, verdict, area
 figures, lvs check (without items) and inputs, with the two shifters' area
 figures and schematic inputs added from the run at commit 41bbe31 (the
-first with them drawn) and the clamp-lows _2 and _4's from the run at
-commit 3f53df8 (their hashes are rewritten by each test); refpoint_values.csv is the
+first with them drawn), the clamp-lows _2 and _4's from the run at
+commit 3f53df8, and ndl__clamphi_2's and ndl__nand2slp_1's from the run on
+the tree of commit 70094af (their hashes are rewritten by each test);
+refpoint_values.csv is the
 spec/values.csv of a signoff run.  Each test writes the files that the
 inputs list into tmp_path with made-up contents and hashes them there; no
 test reads the real build.  Git tests run in a repository made in tmp_path.

@@ -22,7 +22,7 @@ from nodomainleak.topologies import Break
 ROOT = Path(__file__).parents[1]
 HI = (ROOT / "cells" / "ndl__clamphi_1.toml").read_text()
 SIX_SITE = ROOT / "tests" / "cases" / "six_site"
-CELLS = ("ndl__clamphi_1", "ndl__clamphi_2", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4")
+CELLS = ("ndl__clamphi_1", "ndl__clamphi_2", "ndl__clamplo_1", "ndl__clamplo_2", "ndl__clamplo_4", "ndl__nand2slp_1")
 SHIFTERS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1")  # drawn by nodomainleak.layout.shifter
 
 
