@@ -18,6 +18,8 @@ grids of its own, writes its views from one size table per cell
 | `ndl__clamplo_2` | X = A & !SLEEP | 7 | 8.758 | `lpflow_isobufsrc_2` (8.758) | the same form, NOR2 doubled (two fingers of each nfet, two pull-up stacks), SLEEP's two pads joined on met1; delay and transition within 1.03x, pin capacitance within 1.08x of lpflow_isobufsrc_2, mean leakage 0.89x at ss_100C_1v60 |
 | `ndl__clamplo_4` | X = A & !SLEEP | 11 | 13.763 | `lpflow_isobufsrc_4` (13.763) | the same form four times, AB and SLEEP each on met1 to their far pads; delay and transition within 1.031x, pin capacitance within 1.074x of lpflow_isobufsrc_4 |
 | `ndl__clamphi_1` | X = A \| SLEEP | 5 | 6.256 | `lpflow_inputiso1p_1` (6.256) | drawn at the kit's sizes (NOR2, inverter), DRC/LVS/abutment clean; Liberty and Verilog at tt_025C_1v80 and ss_100C_1v60; delay and transition within 1.001x, pin capacitance within 1.06x of the kit's cell at three loads and both corners (reports/kit_comparison.md, run at commit 18cbc6e) |
+| `ndl__clamphi_2` | X = A \| SLEEP | 5 | 6.256 | `or2_2` (6.256; the kit has no lpflow_inputiso1p_2) | or2_2's form and sizes: NOR2 at W 0.42, two output fingers; X goes round Z's pad on the right, its pull-up contact and the right VGND contact enclosing their licons along x; delay and transition within 1.01x, pin capacitance within 1.08x of or2_2 at three loads and both corners, mean leakage 1.00002x (a listed miss at the fifth digit, the same devices); printed beside lpflow_inputiso1p_1 for reference (reports/kit_comparison.md) |
+| `ndl__nand2slp_1` | Y = !(A & B), Y = 0 while SLEEP = 1 | 4 | 5.005 | `nand2_1` (3.754); `a21oi_1` (5.005), its form | the forced-low form, Y = !((A & B) \| SLEEP), chosen over the forced-high NAND3 form by the lower mean sleep leakage over tt 25 C and 100 C (reports/nand2slp_study.md, docs/nand2slp.md); a21oi_1's sizes with SLEEP on its B1; offered as an isolation cell (SLEEP its enable pin, A and B data pins: Y holds VGND whatever A and B do, iso_hold rows); within 1.5% of a21oi_1 on every delay and transition, but Y rises 1.5x to 2.1x slower than nand2_1's through two series pull-ups, and the sleep states' mean leakage is 0.50x nand2_1's worst state against the goal 0.2x (listed misses; reports/nand2slp_comparison.md) |
 | `ndl__lsbuflh_1` | X = A, A on LOWVDD | 18 | 22.522 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034, double height, no enable) | single height with the LOWVDD island; DRC/LVS clean, abutment by the project's own array (signoff's flips it against its LEF: `tool:` rows); Liberty (level shifter) and Verilog at both corners; output transition within 1.02x of the kit's shifter at three loads (drive met), X-rise delay 1.19x to 1.79x (a listed miss); lowest switching LOWVDD 0.806 V at tt (reports/shifter_comparison.md names the run) |
 | `ndl__lsbuflhen_1` | X = A & EN, A on LOWVDD, EN on VPWR | 23 | 28.778 | `lpflow_lsbuf_lh_isowell_tap_1` (35.034) | drawn, checked and characterised as `ndl__lsbuflh_1`, and an isolation cell: EN = 0 forces the core and holds X at 0 whatever A and LOWVDD do (`shifter_iso_hold`, `powerseq` rows); output transition within 1.02x of the kit's shifter, X-rise delay 1.34x to 2.14x and leakage at tt (1.61x the mean) listed misses; output stage at the right end, so that a router reaches X (see Proof block) |
 
@@ -122,8 +124,10 @@ also as an isolation cell (EN its enable pin).
 
 `block/` holds crossing16 (architecture section 10): sixteen bits of a
 switchable domain pass through the library's row cells (four bits
-through each shifter and each clamp-high, the clamp-lows two bits through
-`ndl__clamplo_1` and one each through `_2` and `_4`; `ndl__lsbuflh_1` and
+through each shifter; the clamp-lows two bits through `ndl__clamplo_1` and
+one each through `_2` and `_4`; the clamp-highs two through
+`ndl__clamphi_1` and one through `_2`; the last bit through
+`ndl__nand2slp_1`, with the clamp-high `_2`'s input as its B; `ndl__lsbuflh_1` and
 `ndl__lsbuflhen_1` take theirs at LOWVDD level), into the kit's `dfxtp_1`
 flip-flops; the always-on input `sleep` drives every SLEEP and, through a
 kit inverter, every EN, after a kit `buf_1`: the clamp-lows' SLEEP -> X is
@@ -200,7 +204,7 @@ Definitions and "What signoff's arcs check judged".
     lef/ lib/ verilog/   committed views
     benches/  plain ngspice decks that signoff runs: refpoint, iso_hold, kit_comparison, and the shifters' static, shifter_iso_hold, swing, powerseq, lowvdd_min, lowvdd_min_hi and shifter_kit_comparison
     signoff/  sign-off configuration, the locked limits, pending list
-    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py); the shifter core study (tools/shifter_study.py); the sf command bench (tools/lowvdd_min_sf.py)
+    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py); the shifter core study (tools/shifter_study.py); the sleep-forced NAND2 study of its two forms (tools/nand2slp_study.py, reports/nand2slp_study.md); the sf command bench (tools/lowvdd_min_sf.py)
     docs/     row template, review table, second review, characterisation
     block/    the proof block crossing16: Verilog, SDC, ORFS configuration, floorplan and PDN steps, sta.tcl, picture.py
     reports/  short reports

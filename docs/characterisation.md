@@ -33,9 +33,15 @@ build with the cell, corner and ngspice's message; no measurement file is
 written for that cell and corner.
 
 `make lib` refuses a measurement file with a null or a string in a
-number's place, a negative delay, transition or leakage, or VPWR, VPB or
-LOWVDD at or below 0 V (energies may be negative), naming the file and the
-field; a file whose VPWR or VPB is not the corner's vdd, whose LOWVDD is
+number's place, a negative transition or leakage, a delay below minus half
+its row's input ramp (slew / 0.6 / 2: no output leads the input's 50% point
+by more than the input takes to reach it), or VPWR, VPB or LOWVDD at or
+below 0 V (energies may be negative), naming the file and the field.  A
+delay between that bound and 0 is kept: ndl__nand2slp_1's SLEEP -> Y fall
+at 1.5 ns and 0.5 fF is -11 ps at tt_025C_1v80 (`make char` on the tree of
+commit 70094af), Y's stage switching before SLEEP reaches 50% of vdd on
+the slow ramp; the kit's a21oi_1, the same form, gives 3 ps for its B1 ->
+Y fall at that point (its own Liberty).  It also refuses a file whose VPWR or VPB is not the corner's vdd, whose LOWVDD is
 not the corner's lowvdd, or whose VGND or VNB is not 0 V; a file whose
 input swung to another level than its related power pin's (A of a shifter:
 LOWVDD; every other input: VPWR); a shifter at a corner whose LOWVDD or
@@ -54,21 +60,31 @@ as the kit's Liberty files) and keeps that table's middle point, the kit
 comparison point, at its own middle; the two points between are geometric
 means.  `nodomainleak.char.grid`, which reads the kit cell's table with
 liberty-parser (`nodomainleak.libertyfile`, only that cell's group cut from
-the kit's file); the values, as written by `make char` at commit aadb1af:
+the kit's file); the values, as written by `make char` on the tree of
+commit 70094af:
 
 | cell | corner | slews, ns (20-80%) | loads, pF |
 |---|---|---|---|
-| ndl__clamplo_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002145, 0.009203, 0.03948, 0.1694 |
-| ndl__clamplo_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002596, 0.01348, 0.06996, 0.3632 |
+| ndl__clamplo_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.001792, 0.006419, 0.023, 0.08241 |
+| ndl__clamplo_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002143, 0.009182, 0.03935, 0.1686 |
+| ndl__clamplo_2 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002056, 0.008451, 0.03474, 0.1428 |
+| ndl__clamplo_2 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002471, 0.01221, 0.06036, 0.2983 |
+| ndl__clamplo_4 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002375, 0.01128, 0.05358, 0.2545 |
+| ndl__clamplo_4 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002858, 0.01634, 0.09342, 0.5341 |
 | ndl__clamphi_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.00213, 0.009078, 0.03868, 0.1648 |
 | ndl__clamphi_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002576, 0.01328, 0.06841, 0.3525 |
+| ndl__clamphi_2 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002473, 0.01223, 0.06052, 0.2994 |
+| ndl__clamphi_2 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002997, 0.01796, 0.1077, 0.6455 |
+| ndl__nand2slp_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002136, 0.009128, 0.039, 0.1666 |
+| ndl__nand2slp_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002514, 0.01264, 0.06357, 0.3197 |
 | ndl__lsbuflh_1, ndl__lsbuflhen_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002001, 0.008006, 0.03203, 0.1282 |
 | ndl__lsbuflh_1, ndl__lsbuflhen_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002412, 0.01164, 0.05614, 0.2709 |
 
-Nearest kit cells: `lpflow_inputiso0p_1` for clamplo, `lpflow_inputiso1p_1`
-for clamphi, `lpflow_lsbuf_lh_isowell_tap_1` (the kit's one low-to-high
-shifter of one output; double height, no enable) for both shifters.  The
-shifters' rows were written by `make char` at commit dcaec11.  The kit's ss tables reach 5 ns of input slew with a
+Nearest kit cells (`NEAREST_KIT_CELL`): `lpflow_isobufsrc_1`, `_2`, `_4` for
+the clamp-lows, `lpflow_inputiso1p_1` for ndl__clamphi_1, `or2_2` for
+ndl__clamphi_2, `nand2_1` (its A -> Y table) for ndl__nand2slp_1,
+`lpflow_lsbuf_lh_isowell_tap_1` (the kit's one low-to-high shifter of one
+output; double height, no enable) for both shifters.  The kit's ss tables reach 5 ns of input slew with a
 `max_transition` of 1.5 ns on the pins; ours follow them.  The Liberty's
 `max_capacitance` is the largest load at which no output transition of the
 tables passes 1.5 ns (linear between grid loads).
@@ -80,7 +96,7 @@ tables passes 1.5 ns (linear between grid loads).
 | input edge | a straight ramp of slew / 0.6 from 0 to the input's own level (vdd; a shifter's A: lowvdd), the slew being 20-80% of that swing, as the kit's `ramp` driver waveform |
 | cell_rise, cell_fall | related pin at 50% of its own swing (a shifter's A: lowvdd / 2) to the output at 50% of vdd |
 | rise_transition, fall_transition | the output from 20% to 80% of vdd, or 80% to 20% |
-| window | one transient per grid point: the related pin rises at 0.05 ns, holds for the settling time (0.4 ns; a shifter's 1.5 ns, about 3 times its slowest edge at the least load, A's fall in ndl__lsbuflh_1 at ss, 0.51 ns) + 100 kohm x load + one ramp, falls, and holds as long again; the first half is the rising edge's window, the second the falling edge's |
+| window | one transient per grid point: the related pin rises at 0.05 ns, holds for the settling time (1.2 ns, over twice the slowest row-cell edge at the least load, X's fall in ndl__clamphi_2 at ss, 0.51 ns; 0.4 ns left that run short of its rail; a shifter's 1.5 ns, about 3 times its slowest edge at the least load, A's fall in ndl__lsbuflh_1 at ss, 0.51 ns) + 100 kohm x load + one ramp, falls, and holds as long again; the first half is the rising edge's window, the second the falling edge's |
 | rise_energy, fall_energy | the sum over VPWR, VPB and LOWVDD of each supply's volts x the charge it gives over the window of the edge on which the output rises (falls), less the leakage power of the state the edge ends in x the window, less C_load x vdd^2 on the rising edge |
 | input internal_power | the same for an edge of an input in a side state where the output holds (`when` that state); no load term |
 | pin capacitance | the charge the input's source gives over its rising (falling) window at the middle grid point, over the input's own swing (a shifter's A: lowvdd); the greatest over the arc's side states |
