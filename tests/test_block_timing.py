@@ -207,3 +207,31 @@ def test_an_input_changed_since_sta_fails(tmp_path):
     with pytest.raises(ReportError, match=r"6_final\.spef: changed since STA read it"):
         blocktiming.read_all(tmp_path, (TT,), FIXTURE_CELLS)
         pytest.fail("an input changed since STA passed")
+
+
+# -- the block's cells, from block/config.mk --------------------------------------
+
+def test_block_cells_are_config_mk_s_list():
+    """Read apart from staresults: the words after `export NDL_CELLS :=`."""
+    line = next(l for l in pathlib.Path(staresults.CONFIG).read_text().splitlines()
+                if l.startswith("export NDL_CELLS :="))
+    assert staresults.NDL_CELLS == tuple(line.split(":=", 1)[1].split())
+    assert "ndl__nand2slp_1" in staresults.NDL_CELLS and "ndl__clamphi_2" in staresults.NDL_CELLS
+
+
+@pytest.mark.parametrize("text", [
+    "export DESIGN_NAME = crossing16\n",
+    "export NDL_CELLS := a b\nexport NDL_CELLS := c\n",
+    "export NDL_CELLS :=\n",
+    "export NDL_CELLS = a b\n",
+], ids=["missing", "twice", "empty", "other-assignment"])
+def test_a_config_without_one_cell_list_fails(tmp_path, text):
+    config = tmp_path / "config.mk"
+    config.write_text(text)
+    with pytest.raises(ReportError, match="lines 'export NDL_CELLS := ...' with cells, not one"):
+        staresults.block_cells(config)
+
+
+def test_a_missing_config_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        staresults.block_cells(tmp_path / "config.mk")
