@@ -48,7 +48,8 @@ figures of every state beside.
 ndl__nand2slp_1, nand2_1 and a21oi_1; every figure and target in
 reports/nand2slp_comparison.md, made by `python -m
 nodomainleak.report.nandcompare` from `signoff run
-signoff/nodomainleak.toml --only lvs,spec` at commit e86aefe.
+signoff/nodomainleak.toml --only lvs,spec` at commit e86aefe; the run of
+every check but the faults at commit 607cac1 gives the same figures.
 
 | figure, ours / nand2_1 | tt_025C_1v80 | ss_100C_1v60 | target |
 |---|---|---|---|
