@@ -1,5 +1,34 @@
 # CI time
 
+## At commit 85fa53e: eight cells
+
+With `ndl__clamphi_2`, `ndl__nand2slp_1`, their benches (kit comparison
+beside `or2_2`, the NAND2 bench beside `nand2_1` and `a21oi_1`, iso_hold
+rows), the ratio report and a settling time of 1.2 ns in every row cell's
+characterisation runs (0.4 ns before).  Two `.ci/run`s at once, each in a
+fresh clone with an empty HOME: one pinned to cores 0 and 1 (`taskset -c
+0,1`), one to cores 2 to 7 (`taskset -c 2-7`); other work of the session
+ran on cores 2 to 7 meanwhile.  Stage times as `make test` prints them;
+one run each.
+
+| stage | 2 cores s | 6 cores s |
+|---|---|---|
+| venv, then the unit tests beside cells, extraction, characterisation, Liberty, Verilog and the block's flow | 589 | 198 |
+| of which pytest's own time (1362 passed, 8 xfailed) | 563 | 171 |
+| `signoff run` whole | 438 | 349 |
+| of which its `faults` check (40 faults) | 260 | 239 |
+| `make block-timing` | 5 | 5 |
+| whole `make test` | 1032 | 552 |
+
+Both `SIGNOFF OPEN`, with only `abutment` open on its pending rows.  Against
+f565ec5 (624 s on 2 cores, four cells; below) the 2-core CI grew by
+408 s with two more cells; the projection below set 160 s for four
+clamp-like cells.  The growth is mostly the unit tests (326 to 589 s): the
+new modules (`tests/test_ratio.py`, `tests/test_nand2slp_study.py`,
+`tests/test_nand2slp_comparison.py`) and the iso_hold and kit comparison
+benches, whose second simulations now hold 12 and 14 cells.  Not studied
+further; 17 minutes of the 60 on 2 cores.
+
 ## At commit f565ec5: unit tests in parallel, beside the build
 
 `make test` now runs the unit tests with pytest-xdist, one worker a core
