@@ -22,12 +22,13 @@ one run each.
 
 Both `SIGNOFF OPEN`, with only `abutment` open on its pending rows.  Against
 f565ec5 (624 s on 2 cores, four cells; below) the 2-core CI grew by
-408 s with two more cells; the projection below set 160 s for four
-clamp-like cells.  The growth is mostly the unit tests (326 to 589 s): the
-new modules (`tests/test_ratio.py`, `tests/test_nand2slp_study.py`,
-`tests/test_nand2slp_comparison.py`) and the iso_hold and kit comparison
-benches, whose second simulations now hold 12 and 14 cells.  Not studied
-further; 17 minutes of the 60 on 2 cores.
+408 s with four more cells (`clamplo_2` and `_4` since, and these two),
+where the projection below set 160 s for them.  The growth is mostly the
+unit tests (326 to 589 s): the new modules (`tests/test_ratio.py`,
+`tests/test_nand2slp_study.py`, `tests/test_nand2slp_comparison.py`) and
+the iso_hold and kit comparison benches, whose second simulations now
+hold 12 cells each.  Not studied further; 17 minutes of the 60 on 2
+cores.
 
 ## At commit f565ec5: unit tests in parallel, beside the build
 
