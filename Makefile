@@ -142,8 +142,9 @@ block-timing: $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef $(BLOCK_RUN)/6_fi
 
 # one pytest worker a core, each in a run folder of its own (pytest-xdist's
 # basetemp per worker); a module's tests stay on one worker, so its
-# simulations shared by module fixtures run once
-unit: $(VENV)/.installed
+# simulations shared by module fixtures run once; the Liberty's tables are
+# re-simulated on the extracted netlists (tests/test_between_points.py)
+unit: $(VENV)/.installed extract
 	$(PY) -m pytest -q -n $(NPROC) --dist loadscope
 
 # the unit tests beside the build, each job's output printed whole when it

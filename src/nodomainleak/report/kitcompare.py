@@ -43,7 +43,7 @@ from . import area, cli, kitdeck, nandbench, refpoint, run, shifterbench
 from . import values as spec_values
 from .. import libertyfile
 from ..char import kitlib
-from ..libertyfile import LibertyError
+from ..libertyfile import LibertyError, bilinear
 from .cli import ReportError
 
 VALUES = spec_values.VALUES  # spec/values.csv in the run folder
@@ -212,28 +212,6 @@ def value(values, figure, corner):
 
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 SLEEP_SENSE = {"low": "negative_unate", "high": "positive_unate"}  # X falls / rises as SLEEP rises
-
-
-def _around(index, v, name):
-    """(k, t): v lies between index[k] and index[k + 1], a fraction t of the way."""
-    if len(index) < 2 or any(not b > a for a, b in zip(index, index[1:])):
-        raise LibertyError(f"{name} {index} is not an increasing index of two points or more")
-    if not index[0] <= v <= index[-1]:
-        raise LibertyError(f"{name} {v:g} is outside the index {index[0]:g} .. {index[-1]:g}")
-    k = min(sum(1 for x in index[1:-1] if x <= v), len(index) - 2)
-    return k, (v - index[k]) / (index[k + 1] - index[k])
-
-
-def bilinear(index_1, index_2, rows, x, y):
-    """A Liberty table's value at (x, y): bilinear between the four index points
-    around it.  A point outside either index is refused, not extrapolated."""
-    if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
-        raise LibertyError(f"a table of {len(rows)} rows of {[len(r) for r in rows]} values "
-                           f"is not {len(index_1)} rows of {len(index_2)}")
-    i, u = _around(index_1, x, "index_1")
-    j, w = _around(index_2, y, "index_2")
-    return ((1 - u) * (1 - w) * rows[i][j] + (1 - u) * w * rows[i][j + 1]
-            + u * (1 - w) * rows[i + 1][j] + u * w * rows[i + 1][j + 1])
 
 
 def _state(when, path, cell):
