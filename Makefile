@@ -53,9 +53,10 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 
 # every cell at every corner in one pool of ngspice runs, one process per
-# cell and corner (design review R6); the Liberty writer is apart, so a
-# change to it reruns no simulation
-$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(wildcard src/nodomainleak/char/*.py) src/nodomainleak/logic.py src/nodomainleak/libertyfile.py src/nodomainleak/topologies.py
+# cell and corner (design review R6); the Liberty writer and the tables'
+# re-simulation (char/resimulate.py) are apart, so a change to either
+# reruns no simulation
+$(CHAR) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c).toml) $(filter-out %/resimulate.py,$(wildcard src/nodomainleak/char/*.py)) src/nodomainleak/logic.py src/nodomainleak/libertyfile.py src/nodomainleak/topologies.py
 	$(PY) -m nodomainleak.char.simulate $(CELLS)
 
 char: $(CHAR)
@@ -66,7 +67,7 @@ build/lib/nodomainleak__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).json cells
 
 lib: $(LIBS)
 
-# specify delays from the tt Liberty at its middle grid point
+# specify delays from the tt Liberty at its kit comparison point
 build/verilog/%.v: cells/%.toml build/lib/nodomainleak__$(TT).lib src/nodomainleak/views/verilog.py src/nodomainleak/views/liberty.py src/nodomainleak/libertyfile.py
 	$(PY) -m nodomainleak.views.verilog --lib build/lib/nodomainleak__$(TT).lib $*
 

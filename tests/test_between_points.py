@@ -11,7 +11,7 @@ import pytest
 
 from nodomainleak import libertyfile
 from nodomainleak.char import resimulate
-from nodomainleak.char.resimulate import Point, ResimError, Run
+from nodomainleak.char.resimulate import Point, Reading, ResimError, Run
 
 ROOT = Path(__file__).resolve().parents[1]
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -43,17 +43,6 @@ ROWS = [
     Point("ndl__lsbuflhen_1", TT, "A", 1.5, 0.0005),
 ]
 
-# beyond 5% or 2 ps on the Liberty of commit 4a1a2a4 (signoff/pending,
-# liberty:between_points)
-MISSES = {
-    ("ndl__clamplo_1", TT, 0.2291162), ("ndl__clamplo_2", TT, 0.2291162), ("ndl__clamplo_4", TT, 0.2291162),
-    ("ndl__nand2slp_1", TT, 0.2291162), ("ndl__clamplo_2", TT, 0.06546858), ("ndl__clamplo_4", TT, 0.06546858),
-    ("ndl__clamplo_1", SS, 0.4862466), ("ndl__clamplo_2", SS, 0.4862466), ("ndl__clamplo_4", SS, 0.4862466),
-    ("ndl__nand2slp_1", SS, 0.4862466), ("ndl__clamplo_4", SS, 1.057372), ("ndl__clamplo_1", SS, 0.1028286),
-    ("ndl__lsbuflh_1", TT, 1.5), ("ndl__lsbuflhen_1", TT, 1.5),
-}
-MISS = "listed miss (signoff/pending, liberty:between_points)"
-
 _DONE = {}
 
 
@@ -73,14 +62,8 @@ def results(cell, corner, tmp_path_factory):
     return _DONE[key]
 
 
-def _rows():
-    for p in ROWS:
-        marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)] \
-            if (p.cell, p.corner, p.slew_ns) in MISSES else []
-        yield pytest.param(p, marks=marks, id=f"{p.cell}-{p.pin}-{p.corner}-{p.slew_ns:g}ns-{p.load_pf * 1e3:.4g}fF")
-
-
-@pytest.mark.parametrize("point", list(_rows()))
+@pytest.mark.parametrize("point", ROWS, ids=[f"{p.cell}-{p.pin}-{p.corner}-{p.slew_ns:g}ns-{p.load_pf * 1e3:.4g}fF"
+                                             for p in ROWS])
 def test_table_agrees_with_ngspice(point, tmp_path_factory):
     readings = results(point.cell, point.corner, tmp_path_factory)[point]
     assert sorted(r.figure for r in readings) == sorted(resimulate.FIGURES)
@@ -100,6 +83,11 @@ def test_table_agrees_with_ngspice(point, tmp_path_factory):
 ])
 def test_within_five_percent_or_two_ps(table, sim, ok):
     assert resimulate.within(table, sim) is ok
+
+
+def test_share_of_the_tolerance():
+    assert resimulate.share(Reading(POINT, "cell_rise", 1.05, 1.0)) == pytest.approx(1.0)
+    assert resimulate.share(Reading(POINT, "cell_rise", 0.011, 0.010)) == pytest.approx(0.5)
 
 
 def test_halving_that_moves_a_figure_one_percent_is_undecided():

@@ -20,8 +20,9 @@ from nodomainleak import sizetable
 from nodomainleak.char import arcs, deck, grid, measurements, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
-SLEWS = [0.01, 0.03, 0.1, 0.4, 1.5]
-LOADS = [0.0005, 0.002, 0.009, 0.04, 0.17]
+# the library grid's shape (char.grid): 15 slews, 9 loads
+SLEWS = [0.01, 0.015, 0.022, 0.033, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.1, 1.5]
+LOADS = [0.0005, 0.001, 0.002, 0.004, 0.009, 0.018, 0.04, 0.08, 0.17]
 VDD = 1.8
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": VDD}
 
@@ -65,16 +66,21 @@ def test_a_function_of_no_input_fails():
 
 # -- grids ---------------------------------------------------------------------
 
-def test_five_keeps_the_kit_middle_and_ends():
+def test_spread_keeps_the_kit_middle_and_ends():
+    """Four geometric steps of 0.122474 / 0.01 up to the middle, ten of
+    1.5 / 0.122474 above it: 15 slews, the middle at index 4."""
     kit = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
-    got = grid.five(kit)
-    assert got[0] == 0.01 and got[2] == 0.122474 and got[4] == 1.5
-    assert got[1] == pytest.approx(math.sqrt(0.01 * 0.122474))
+    got = grid.spread(kit, 10)
+    assert len(got) == 15 and (got[0], got[4], got[14]) == (0.01, 0.122474, 1.5)
+    assert got[2] == pytest.approx(math.sqrt(0.01 * 0.122474))
+    assert got[9] == pytest.approx(math.sqrt(0.122474 * 1.5))
+    assert all(b > a for a, b in zip(got, got[1:]))
+    assert grid.spread(kit, 4)[8] == 1.5 and len(grid.spread(kit, 4)) == 9
 
 
-def test_five_refuses_an_index_with_no_middle():
+def test_spread_refuses_an_index_with_no_middle():
     with pytest.raises(grid.GridError, match="no middle"):
-        grid.five([0.01, 0.1, 1.0, 1.5])
+        grid.spread([0.01, 0.1, 1.0, 1.5], 10)
 
 
 def test_unknown_cell_has_no_grid():
@@ -105,6 +111,7 @@ def made_figures(runs, states, leak_a=1e-12):
         r = run.name
         if run.out_first is not None:
             edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
+            figs[f"{r}_h"] = base * 0.5 / 20  # the fall's transition over 20 steps
             for k, edge in edges.items():
                 figs[f"{r}_d{k}"] = base * (2.0 if edge == "rise" else 1.0)
                 figs[f"{r}_t{k}"] = base * (3.0 if edge == "rise" else 0.5)
@@ -147,7 +154,7 @@ def test_tables_take_each_edge_and_axis(clamplo):
     data = assemble(t, runs, states, made_figures(runs, states))
     for key in ("A->X", "SLEEP->X"):
         arc = data["arcs"][key]
-        i, j = 4, 1  # slew 1.5, load 0.002: unequal along the two axes
+        i, j = 14, 2  # slew 1.5, load 0.002: unequal along the two axes
         base = 0.1 * (1 + SLEWS[i]) * (1 + 10 * LOADS[j])
         assert arc["cell_rise"][i][j] == pytest.approx(2 * base), key
         assert arc["cell_fall"][i][j] == pytest.approx(base), key
@@ -204,6 +211,23 @@ def test_unsettled_window_fails_just_past_the_limit(clamplo):
     assemble(t, runs, states, figs)
 
 
+def test_step_that_does_not_resolve_the_edge_fails_just_past_the_limit(clamplo):
+    """The fall's transition is 0.5 x base: a step of a tenth of it stands,
+    a step just longer fails."""
+    t, runs, states, _ = clamplo
+    figs = made_figures(runs, states)
+    run = next(r for r in runs if r.out_first is not None)
+    edge = min(figs[f"{run.name}_t1"], figs[f"{run.name}_t2"])
+    figs[f"{run.name}_h"] = edge / simulate.MIN_EDGE_STEPS
+    assemble(t, runs, states, figs)
+    figs[f"{run.name}_h"] = edge / simulate.MIN_EDGE_STEPS * 1.001
+    with pytest.raises(simulate.CharError, match="does not resolve the faster output edge"):
+        assemble(t, runs, states, figs)
+    del figs[f"{run.name}_h"]
+    with pytest.raises(KeyError):
+        assemble(t, runs, states, figs)
+
+
 def test_missing_figure_fails(clamplo):
     t, runs, states, _ = clamplo
     figs = made_figures(runs, states)
@@ -215,7 +239,7 @@ def test_missing_figure_fails(clamplo):
 def test_deck_names_every_expected_figure(clamplo):
     t, runs, states, text = clamplo
     for name in simulate._expected(runs, states, simulate.supplies(t, CORNER)):
-        assert f" {name} " in text or f"print {name}" in text, name
+        assert f" {name} " in text or f"print {name}" in text or f'echo "{name} = ' in text, name
 
 
 def test_deck_ports_must_be_the_size_tables(tmp_path):
@@ -426,6 +450,7 @@ def shifter_figures(t, runs, states, charges, currents):
         r = run.name
         if run.out_first is not None:
             edges = {1: run.out_first, 2: "fall" if run.out_first == "rise" else "rise"}
+            figs[f"{r}_h"] = 1e-10 * 0.5 / 20  # the fall's transition over 20 steps
         else:
             edges = {1: "held", 2: "held"}
         for k, edge in edges.items():
@@ -530,7 +555,7 @@ def test_shifter_deck_swings_and_thresholds():
     t = shifter_table()
     runs, text = shifter_deck(t)
     assert "VLOWVDD LOWVDD 0 1.2\n" in text
-    blocks = text.split("\ntran ")
+    blocks = re.split(r"\ntran (?=\d)", text)  # a run's first transient; a refined one names its step $rN_step
     for run in runs:
         block = blocks[run.index]
         pulses = dict(re.findall(r"alter @VIN_(\w+)\[pulse\] = \[ (\S+ \S+)", block))
@@ -675,5 +700,6 @@ def test_shifter_grid_is_the_kit_shifters():
     0.0005 .. 0.00800574 .. 0.128184 pF), ends and middle exact."""
     for cell in ("ndl__lsbuflh_1", "ndl__lsbuflhen_1"):
         slews, loads = grid.grid(cell, "tt_025C_1v80")
-        assert (slews[0], slews[2], slews[4]) == (0.01, 0.122474, 1.5), (cell, slews)
-        assert (loads[0], loads[2], loads[4]) == (0.0005, 0.00800574, 0.128184), (cell, loads)
+        assert (slews[0], slews[grid.MIDDLE], slews[-1]) == (0.01, 0.122474, 1.5), (cell, slews)
+        assert (loads[0], loads[grid.MIDDLE], loads[-1]) == (0.0005, 0.00800574, 0.128184), (cell, loads)
+        assert (len(slews), len(loads)) == (grid.SLEW_POINTS, grid.LOAD_POINTS) == (15, 9)

@@ -66,7 +66,7 @@ def transients(text):
             current["pulse"][pulse[1]] = [float(v) for v in pulse[2].split()]
         elif line.startswith("alter CLOAD "):
             current["cload"] = float(line.split()[2])
-        elif line.startswith("tran "):
+        elif line.startswith("tran ") and "$" not in line:  # a refined run's tran names its step
             words = line.split()
             current["step"], current["stop"] = float(words[1]), float(words[2])
             found.append(current)
@@ -154,9 +154,9 @@ def test_grid_is_slews_then_loads():
     index_1, index_2, variable_1 = _kit_index(kit_lib, KIT_CELL, "A", "cell_rise")
     assert variable_1 == "input_net_transition", f"{kit_lib}: index_1 of cell_rise is {variable_1}"
     first, second = grid.grid(CELL, SS)
-    assert (first[0], first[2], first[-1]) == (index_1[0], index_1[3], index_1[-1]) and first[-1] == 5.0, \
+    assert (first[0], first[grid.MIDDLE], first[-1]) == (index_1[0], index_1[3], index_1[-1]) and first[-1] == 5.0, \
         f"grid's first list {first} is not the kit's slews {index_1}"
-    assert (second[0], second[2], second[-1]) == pytest.approx((index_2[0], index_2[3], index_2[-1]), rel=1e-6) \
+    assert (second[0], second[grid.MIDDLE], second[-1]) == pytest.approx((index_2[0], index_2[3], index_2[-1]), rel=1e-6) \
         and second[-1] == pytest.approx(0.16862, rel=1e-6), \
         f"grid's second list {second} is not the kit's loads {index_2}"
 
@@ -207,7 +207,7 @@ def point_pair(tmp_path_factory, cell, corner_name, key, plain_path, netlist_tex
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
     """ndl__clamplo_1 A->X at ss, the largest slew (5 ns) and load (0.16862 pF)."""
-    run, pair = point_pair(tmp_path_factory, CELL, SS, ("arc", "A->X", 4, 4), PLAIN,
+    run, pair = point_pair(tmp_path_factory, CELL, SS, ("arc", "A->X", grid.SLEW_POINTS - 1, grid.LOAD_POINTS - 1), PLAIN,
                            (ROOT / "cells" / f"{CELL}.spice").read_text())
     assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.16862, rel=1e-6)) and run.side == {"SLEEP": 0}
     return pair
@@ -232,7 +232,7 @@ SHIFTER_PLAIN = ROOT / "tests/cases/char/lsbuflh_a_x_ss_slowest.sp"
 @pytest.fixture(scope="module")
 def shifter_both(tmp_path_factory):
     t = sizetable.load(ROOT / "cells" / f"{SHIFTER}.toml")
-    run, pair = point_pair(tmp_path_factory, SHIFTER, SS, ("arc", "A->X", 4, 2), SHIFTER_PLAIN,
+    run, pair = point_pair(tmp_path_factory, SHIFTER, SS, ("arc", "A->X", grid.SLEW_POINTS - 1, grid.MIDDLE), SHIFTER_PLAIN,
                            schematic.write(t))
     assert (run.slew_ns, run.load_pf) == (5.0, pytest.approx(0.0116373, rel=1e-6)) and run.side == {}
     return pair

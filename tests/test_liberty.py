@@ -245,6 +245,15 @@ def _which(got, data, arc, want_name):
     return "none of the measurement's tables"
 
 
+def _rows(lib, path, cell, related_pin, kind, group):
+    """index_1, index_2 and the value rows of a table as written, whatever
+    their shape (libertyfile.table refuses a shape its index does not give)."""
+    (t,) = libertyfile.arc_group(lib, path, cell, related_pin, "X", group).get_groups(kind)
+    lists = {n: t.get_attributes(n)[0] for n in ("index_1", "index_2", "values")}
+    index_1, index_2 = (libertyfile.numbers(path, n, lists[n][0]) for n in ("index_1", "index_2"))
+    return index_1, index_2, [libertyfile.numbers(path, "values", r) for r in lists["values"]]
+
+
 def test_arc_tables_are_the_measurements(written):
     path, lib, _ = written
     wrong = []
@@ -252,7 +261,7 @@ def test_arc_tables_are_the_measurements(written):
         data = case(cell)
         for key, entry in data["arcs"].items():
             for kind, (group, name) in TABLES.items():
-                index_1, index_2, rows = libertyfile.table(lib, path, cell, entry["related_pin"], "X", kind, group)
+                index_1, index_2, rows = _rows(lib, path, cell, entry["related_pin"], kind, group)
                 if index_1 != data["slew_ns"] or index_2 != data["load_pf"]:
                     wrong.append(f"{cell} {key} {kind}: index_1 {index_1}, index_2 {index_2}; "
                                  f"the slews are {data['slew_ns']}, the loads {data['load_pf']}")
@@ -268,8 +277,8 @@ def test_a_hand_number_of_each_table(written):
     path, lib, _ = written
     hand = {"cell_rise": 0.1 + 0.2 + 0.011 * 3 + 0.101 * 1,            # 0.434
             "cell_fall": 0.15 + 0.2 + 0.013 * 3 + 0.103 * 1,           # 0.492
-            "rise_transition": 0.02 + 0.2 + 0.007 * 3 + 0.251 * 1,     # 0.492
-            "fall_transition": 0.03 + 0.2 + 0.005 * 3 + 0.203 * 1,     # 0.448
+            "rise_transition": 0.02 + 0.2 + 0.007 * 3 + 0.121 * 1,     # 0.362
+            "fall_transition": 0.03 + 0.2 + 0.005 * 3 + 0.093 * 1,     # 0.338
             "rise_power": 0.004 + 0.001 + 0.0001 * 3 + 0.0021 * 1,     # 0.0074
             "fall_power": 0.003 + 0.001 + 0.0002 * 3 - 0.0011 * 1}     # 0.0035
     for kind, value in hand.items():
@@ -406,10 +415,10 @@ def test_numbers_have_seven_significant_digits():
 
 
 # -- max_capacitance ----------------------------------------------------------
-# loads 0.0005, 0.002, 0.00908, 0.03, 0.1 pF
+# loads 0.0005, 0.001, 0.002, 0.005, 0.00908, 0.015, 0.03, 0.06, 0.1 pF
 
 def with_rows(*rows):
-    """The charlo case with transition rows replaced: (arc, table, slew index, 5 values)."""
+    """The charlo case with transition rows replaced: (arc, table, slew index, 9 values)."""
     data = case("ndl__charlo_1")
     for arc, table, i, values in rows:
         data["arcs"][arc][table][i] = list(values)
@@ -417,42 +426,42 @@ def with_rows(*rows):
 
 
 def test_max_capacitance_just_past_the_limit():
-    data = with_rows(("A->X", "rise_transition", 2, [0.1, 0.5, 1.3, 1.5001, 1.6]))
-    # 0.00908 + (1.5 - 1.3) / (1.5001 - 1.3) x (0.03 - 0.00908)
-    assert liberty.max_capacitance(data) == pytest.approx(0.029989545, rel=1e-7)
+    data = with_rows(("A->X", "rise_transition", 2, [0.1, 0.2, 0.3, 0.4, 0.5, 1.3, 1.5001, 1.6, 1.7]))
+    # 0.015 + (1.5 - 1.3) / (1.5001 - 1.3) x (0.03 - 0.015)
+    assert liberty.max_capacitance(data) == pytest.approx(0.029992504, rel=1e-7)
 
 
 def test_max_capacitance_just_under_the_limit_is_the_last_load():
-    data = with_rows(("A->X", "fall_transition", 4, [0.1, 0.5, 1.3, 1.4999, 1.4999]),
-                     ("SLEEP->X", "rise_transition", 0, [0.1, 0.5, 1.3, 1.4, 1.5]))
+    data = with_rows(("A->X", "fall_transition", 4, [0.1, 0.2, 0.3, 0.4, 0.5, 1.3, 1.4, 1.4999, 1.4999]),
+                     ("SLEEP->X", "rise_transition", 0, [0.1, 0.2, 0.3, 0.4, 0.5, 1.3, 1.4, 1.45, 1.5]))
     assert liberty.max_capacitance(data) == 0.1
 
 
 def test_max_capacitance_takes_the_first_crossing():
-    data = with_rows(("SLEEP->X", "fall_transition", 1, [0.5, 1.7, 1.4, 1.3, 1.2]))
-    # 0.0005 + (1.5 - 0.5) / (1.7 - 0.5) x (0.002 - 0.0005)
-    assert liberty.max_capacitance(data) == pytest.approx(0.00175, rel=1e-9)
+    data = with_rows(("SLEEP->X", "fall_transition", 1, [0.5, 1.7, 1.4, 1.3, 1.2, 1.2, 1.2, 1.2, 1.2]))
+    # 0.0005 + (1.5 - 0.5) / (1.7 - 0.5) x (0.001 - 0.0005)
+    assert liberty.max_capacitance(data) == pytest.approx(0.000916667, rel=1e-6)
 
 
-FAR = [0.1, 0.5, 1.0, 1.4, 1.6]      # crosses at 0.03 + 0.5 x 0.07 = 0.065
-NEAR = [0.1, 0.5, 1.3, 1.7, 1.8]     # crosses at 0.00908 + 0.5 x 0.02092 = 0.01954
+FAR = [0.1, 0.2, 0.3, 0.4, 0.5, 0.8, 1.0, 1.4, 1.6]      # crosses at 0.06 + 0.5 x 0.04 = 0.08
+NEAR = [0.1, 0.2, 0.3, 0.4, 0.5, 1.3, 1.7, 1.8, 1.9]     # crosses at 0.015 + 0.5 x 0.015 = 0.0225
 
 
 @pytest.mark.parametrize("a, sleep", [(NEAR, FAR), (FAR, NEAR)], ids=["A-least", "SLEEP-least"])
 def test_max_capacitance_least_load_wins_in_either_order(a, sleep):
     data = with_rows(("A->X", "rise_transition", 3, a), ("SLEEP->X", "fall_transition", 1, sleep))
-    assert liberty.max_capacitance(data) == pytest.approx(0.01954, rel=1e-9)
+    assert liberty.max_capacitance(data) == pytest.approx(0.0225, rel=1e-9)
 
 
 def test_max_capacitance_least_of_both_edges():
     data = with_rows(("A->X", "fall_transition", 0, FAR), ("A->X", "rise_transition", 4, NEAR))
-    assert liberty.max_capacitance(data) == pytest.approx(0.01954, rel=1e-9)
+    assert liberty.max_capacitance(data) == pytest.approx(0.0225, rel=1e-9)
 
 
 def test_over_the_limit_at_the_first_load_fails(tmp_path):
-    data = with_rows(("SLEEP->X", "rise_transition", 4, [1.51, 1.6, 1.7, 1.8, 1.9]))
+    data = with_rows(("SLEEP->X", "rise_transition", 4, [1.51, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.3]))
     with pytest.raises(liberty.LibraryError, match=r"ndl__charlo_1 at corner tt_025C_1v80: SLEEP->X "
-                                                   r"rise_transition at slew 1.5 ns is 1.51 ns, over 1.5 ns "
+                                                   r"rise_transition at slew 0.1225 ns is 1.51 ns, over 1.5 ns "
                                                    r"already at the first load 0.0005 pF"):
         liberty.max_capacitance(data)
 
@@ -463,7 +472,7 @@ def test_max_capacitance_written(tmp_path):
     path = write(tmp_path, char_dir=edited_cases(tmp_path, "ndl__charhi_1", edit))
     lib = libertyfile.read(path)
     (x,) = cell_group(lib, "ndl__charhi_1").get_groups("pin", "X")
-    assert attrs(x)["max_capacitance"] == "0.01954"
+    assert attrs(x)["max_capacitance"] == "0.0225"
     (x,) = cell_group(lib, "ndl__charlo_1").get_groups("pin", "X")
     assert attrs(x)["max_capacitance"] == "0.1"
 
@@ -536,8 +545,8 @@ def test_cli_fails_when_the_read_back_differs(tmp_path, capsys, monkeypatch):
                         table(kind, template, i1, i2, [list(c) for c in zip(*rows)], pad))
     assert liberty.main(argv) == 1
     err = capsys.readouterr().err
-    assert "read back by liberty-parser, it is not the measurements" in err, err
-    assert "ndl__charlo_1 A->X cell_rise" in err, err
+    # the tables are 15 x 9: transposed, their shape is already wrong
+    assert "cell ndl__charlo_1 arc A->X cell_rise: values are not 15 rows of 9" in err, err
 
 
 # -- level shifters: LOWVDD, isolation and level-shifter attributes -------------

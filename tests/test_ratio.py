@@ -55,12 +55,12 @@ def one_arc(tmp_path, *timings):
 def test_hand_calculation(tmp_path):
     """SLEEP -> X, negative_unate, slew 0.1 ns, loads 1, 10 and 50 fF:
     cell_rise 0.05, 0.10, 0.30 over cell_fall 0.10, 0.10, 0.20 gives
-    0.5, 1.0 and 1.5.  Middle (10 fF): 1.0.  Outside 0.8..1.25: 0.5 and 1.5,
+    0.5, 1.0 and 1.5.  At index_1[0], index_2[1] (10 fF): 1.0.  Outside 0.8..1.25: 0.5 and 1.5,
     2 of 3.  Distances: 0.8 / 0.5 = 1.6 and 1.5 / 1.25 = 1.2, so the worst
     is 0.5 at 1 fF although 1.5 lies as far from 1."""
     arc = one_arc(tmp_path, timing(["0.05, 0.10, 0.30"], ["0.10, 0.10, 0.20"], "SLEEP", "negative_unate"))
     assert (arc.cell, arc.related, arc.pin, arc.sense) == ("c1", "SLEEP", "X", "negative_unate")
-    assert ratio.middle(arc) == ratio.Point(pytest.approx(1.0), 0.1, 0.01)
+    assert ratio.middle(arc, at=(0, 1)) == ratio.Point(pytest.approx(1.0), 0.1, 0.01)
     assert ratio.least(arc) == ratio.Point(pytest.approx(0.5), 0.1, 0.001)
     assert ratio.greatest(arc) == ratio.Point(pytest.approx(1.5), 0.1, 0.05)
     assert ratio.outside(arc) == (2, 3)
@@ -131,11 +131,13 @@ def test_no_point_with_both_delays_positive_fails(tmp_path):
         ratio.least(arc)
 
 
-def test_middle_of_an_even_table_fails(tmp_path):
+def test_table_without_the_kit_point_fails(tmp_path):
     arc = one_arc(tmp_path, timing(["1, 1, 1", "1, 1, 1"], ["1, 1, 1", "1, 1, 1"]).replace(
         'index_1("0.1")', 'index_1("0.1, 0.2")'))
-    with pytest.raises(LibertyError, match="2 x 3 has no middle point"):
+    with pytest.raises(LibertyError, match=r"2 x 3 has no point index_1\[4\], index_2\[4\]"):
         ratio.middle(arc)
+    with pytest.raises(LibertyError, match=r"2 x 3 has no point index_1\[2\], index_2\[0\]"):
+        ratio.middle(arc, at=(2, 0))
 
 
 def test_command_fails_on_a_bad_liberty(tmp_path, monkeypatch):

@@ -2,7 +2,7 @@
 // from cells/ndl__lsbuflh_1.toml (X = A).
 // Inputs on LOWVDD (level shifter): A; X on VPWR.
 // Specify delays: cell_rise and cell_fall of build/lib/nodomainleak__tt_025C_1v80.lib
-// at its middle grid point (index_1[2], index_2[2]):
+// at its kit comparison point (index_1[4], index_2[4]):
 // input slew 0.122474 ns and load 0.00800574 pF.
 `timescale 1ns / 1ps
 `default_nettype none
@@ -19,7 +19,7 @@ module ndl__lsbuflh_1 (
 );
     assign X = A;
     specify
-        (A => X) = (0.4756734, 0.4903295);
+        (A => X) = (0.4756195, 0.4903233);
     endspecify
 endmodule
 `default_nettype wire

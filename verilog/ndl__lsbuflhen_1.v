@@ -2,7 +2,7 @@
 // from cells/ndl__lsbuflhen_1.toml (X = A & EN).
 // Inputs on LOWVDD (level shifter): A; X on VPWR.
 // Specify delays: cell_rise and cell_fall of build/lib/nodomainleak__tt_025C_1v80.lib
-// at its middle grid point (index_1[2], index_2[2]):
+// at its kit comparison point (index_1[4], index_2[4]):
 // input slew 0.122474 ns and load 0.00800574 pF.
 `timescale 1ns / 1ps
 `default_nettype none
@@ -20,8 +20,8 @@ module ndl__lsbuflhen_1 (
 );
     assign X = A & EN;
     specify
-        (A => X) = (0.5558312, 0.5333592);
-        (EN => X) = (0.5391976, 0.2707466);
+        (A => X) = (0.5558046, 0.5333534);
+        (EN => X) = (0.5391301, 0.270697);
     endspecify
 endmodule
 `default_nettype wire

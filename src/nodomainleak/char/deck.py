@@ -12,7 +12,11 @@ holds again; `alter` sets the sources and the load between runs.  The
 settling time grows with the load (SETTLE_S, or SETTLE_SHIFTER_S for a
 level shifter, + SETTLE_OHM * load), and each
 run measures the output at the end of both halves, so a window too short
-for a point is an error (simulate.py), not a figure.
+for a point is an error (simulate.py), not a figure.  The transient's
+largest step follows the ramp and the hold (`timing`); where the faster
+output edge spans fewer than EDGE_STEPS of it, the run is repeated at
+that edge / EDGE_STEPS, and every figure of the run comes from the second
+transient; the step used is printed as r<run>_h.
 
 Each input swings from 0 V to its own level: its driver's supply (a level
 shifter's A: LOWVDD), VPWR otherwise.  The related pin's delay threshold is
@@ -42,6 +46,9 @@ SETTLE_S = 1.2e-9
 SETTLE_SHIFTER_S = 1.5e-9
 SETTLE_OHM = 100e3  # ohm: settling time per farad of load (about 6 tau of the weakest output: clamplo's X rise at ss, 17 kohm)
 THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}  # the kit's Liberty header
+# steps across the faster output edge (20-80%): `meas` reads a crossing
+# between two steps, and a 10 ps step made an 18 ps edge 19.9 ps
+EDGE_STEPS = 20
 
 
 @dataclass
@@ -80,6 +87,24 @@ def timing(run):
     # leaves a short ramp fewer than 40 steps (1.8 at 0.01 ns, 0.363 pF)
     step = min(10e-12, max(0.2e-12, ramp / 40, hold / 4000))
     return ramp, hold, tstop, step
+
+
+def _refine(r, out, edges, lo, hi, step, tstop):
+    """Control lines that run the transient again with a step of the
+    faster output edge / EDGE_STEPS where the first step is longer, and
+    print the step the figures come from as r<run>_h."""
+    lines = []
+    for k, (_, out_edge) in enumerate(edges, 1):
+        a, b = (lo, hi) if out_edge == "rise" else (hi, lo)
+        lines.append(f"meas tran {r}_e{k} trig {out} val={a:.10g} {out_edge}=1 "
+                     f"targ {out} val={b:.10g} {out_edge}=1")
+    lines += [f"let {r}_h = {r}_e1 / {EDGE_STEPS}",
+              f"if {r}_e2 / {EDGE_STEPS} < {r}_h", f"let {r}_h = {r}_e2 / {EDGE_STEPS}", "end",
+              f"if {r}_h > {step:.4g}", f"let {r}_h = {step:.4g}", "end",
+              f"set {r}_step = $&{r}_h",
+              f"if {r}_h < {step:.4g}", f"tran ${r}_step {tstop:.10g} 0 ${r}_step", "end",
+              f'echo "{r}_h = ${r}_step"']
+    return lines
 
 
 def _pulse(v1, v2, delay=0.0, ramp=1e-12, hold=1.0):
@@ -133,7 +158,9 @@ def write(cell, netlist, pins, supplies, corner, runs, states, vdd, levels=None)
         vin = f"v(in_{run.pin})"
         if run.out_first is not None:
             second = "fall" if run.out_first == "rise" else "rise"
-            for k, (in_edge, out_edge) in enumerate((("rise", run.out_first), ("fall", second)), 1):
+            edges = (("rise", run.out_first), ("fall", second))
+            lines += _refine(r, out, edges, lo, hi, step, tstop)
+            for k, (in_edge, out_edge) in enumerate(edges, 1):
                 lines.append(f"meas tran {r}_d{k} trig {vin} val={in_half:.10g} {in_edge}=1 "
                              f"targ {out} val={half:.10g} {out_edge}=1")
                 a, b = (lo, hi) if out_edge == "rise" else (hi, lo)

@@ -27,13 +27,13 @@ row per input slew (slew_ns, Liberty's index_1), one column per output load
       "supplies": {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0},   # a shifter's: and "LOWVDD": 1.2
       "input_levels": {"A": 1.8, "SLEEP": 1.8},    # volts of each input's 1 (a shifter's A: LOWVDD's)
       "thresholds_pct": {"delay": 50, "slew_low": 20, "slew_high": 80},
-      "slew_ns": [5 numbers, rising], "load_pf": [5 numbers, rising],
+      "slew_ns": [15 numbers, rising], "load_pf": [9 numbers, rising],   # char.grid
       "arcs": {
         "A->X": {"related_pin": "A", "pin": "X", "sense": "positive_unate",
                  "cell_rise": T, "cell_fall": T, "rise_transition": T,
                  "fall_transition": T, "rise_energy": T, "fall_energy": T}
       },
-      "input_energy": {"A": {"rise": [5], "fall": [5]}},   # one per slew
+      "input_energy": {"A": {"rise": [15], "fall": [15]}},   # one per slew
       "pin_capacitance": {"A": {"rise": c, "fall": c}, "SLEEP": {...}},
       "leakage": [{"state": {"A": 0, "SLEEP": 0}, "value": nW}, ... every state]
     }
@@ -54,10 +54,10 @@ import math
 from pathlib import Path
 
 from . import arcs as arcs_mod
+from .grid import LOAD_POINTS, SLEW_POINTS
 
 FORMAT = "nodomainleak-char-1"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
-GRID_POINTS = 5
 NONNEGATIVE = ("rise_transition", "fall_transition")  # tables; energies may be < 0
 DELAYS = ("cell_rise", "cell_fall")  # at least minus half the row's input ramp
 POWERED = ("VPWR", "VPB", "LOWVDD")  # supplies that must be above 0 V where the cell has them
@@ -91,10 +91,10 @@ def _field(path, data, name, kind, where=""):
     return value
 
 
-def _axis(path, data, name):
+def _axis(path, data, name, points):
     axis = _field(path, data, name, list)
-    if len(axis) != GRID_POINTS:
-        _err(path, name, f"{len(axis)} points, not {GRID_POINTS}")
+    if len(axis) != points:
+        _err(path, name, f"{len(axis)} points, not {points}")
     values = [_number(path, f"{name}[{i}]", v, positive=True) for i, v in enumerate(axis)]
     if any(b <= a for a, b in zip(values, values[1:])):
         _err(path, name, f"{values} does not rise")
@@ -104,12 +104,12 @@ def _axis(path, data, name):
 def _table(path, where, table, nonnegative=False, slews=None):
     """A table's rows; with slews (ns, one a row), each value at least minus
     half its row's input ramp (slew / 0.6)."""
-    if not isinstance(table, list) or len(table) != GRID_POINTS:
-        _err(path, where, f"not {GRID_POINTS} rows")
+    if not isinstance(table, list) or len(table) != SLEW_POINTS:
+        _err(path, where, f"not {SLEW_POINTS} rows")
     rows = []
     for i, row in enumerate(table):
-        if not isinstance(row, list) or len(row) != GRID_POINTS:
-            _err(path, f"{where}[{i}]", f"not {GRID_POINTS} values")
+        if not isinstance(row, list) or len(row) != LOAD_POINTS:
+            _err(path, f"{where}[{i}]", f"not {LOAD_POINTS} values")
         rows.append([_number(path, f"{where}[{i}][{j}]", v, nonnegative=nonnegative) for j, v in enumerate(row)])
         if slews is not None:
             least = -slews[i] / 0.6 / 2
@@ -150,8 +150,8 @@ def validate(data, path="<measurements>"):
     thresholds = _field(path, data, "thresholds_pct", dict)
     for name in ("delay", "slew_low", "slew_high"):
         _number(path, f"thresholds_pct.{name}", _field(path, thresholds, name, (int, float), "thresholds_pct."))
-    slews = _axis(path, data, "slew_ns")
-    _axis(path, data, "load_pf")
+    slews = _axis(path, data, "slew_ns", SLEW_POINTS)
+    _axis(path, data, "load_pf", LOAD_POINTS)
 
     try:
         expected = arcs_mod.arcs(function, inputs, output)
@@ -182,8 +182,8 @@ def validate(data, path="<measurements>"):
             pin_energy = _field(path, energy, pin, dict, "input_energy.")
             for edge in ("rise", "fall"):
                 values = _field(path, pin_energy, edge, list, f"input_energy.{pin}.")
-                if len(values) != GRID_POINTS:
-                    _err(path, f"input_energy.{pin}.{edge}", f"not {GRID_POINTS} values")
+                if len(values) != SLEW_POINTS:
+                    _err(path, f"input_energy.{pin}.{edge}", f"not {SLEW_POINTS} values")
                 pin_energy[edge] = [_number(path, f"input_energy.{pin}.{edge}[{i}]", v)
                                     for i, v in enumerate(values)]
 

@@ -4,9 +4,10 @@ between grid points as OpenSTA reads them (bilinear in the index values).
     python -m nodomainleak.char.resimulate [--lib-dir lib] [--jobs N] CELL ...
 
 The command re-simulates every timing table of each cell at each locked
-corner at the geometric middle of every four neighbouring grid points, and
-exits 1 if any reading misses; tests/test_between_points.py gives it
-points of its own.  A reading agrees within 5% or 2 ps of ngspice.
+corner at the geometric middle of every four neighbouring grid points,
+prints the misses (or else the reading nearest its tolerance) and exits 1
+if any reading misses; tests/test_between_points.py gives it points of its
+own.  A reading agrees within 5% or 2 ps of ngspice.
 
 The runs are this module's own deck, apart from the characteriser's: the
 netlist `signoff extract` wrote (build/extracted/CELL.spice), the related
@@ -87,6 +88,11 @@ class Reading:
 def within(table_ns, ngspice_ns):
     """The table agrees with ngspice within 5% or 2 ps."""
     return abs(table_ns - ngspice_ns) <= max(TOLERANCE * abs(ngspice_ns), TOLERANCE_NS)
+
+
+def share(reading):
+    """A reading's distance from ngspice as a share of its tolerance: above 1 misses."""
+    return abs(reading.error) / max(TOLERANCE * abs(reading.ngspice_ns), TOLERANCE_NS)
 
 
 def settled_figure(coarse, fine, what):
@@ -333,22 +339,23 @@ def main(argv=None):
     os.environ["OMP_NUM_THREADS"] = "1"
     jobs = [(c, k, p, args.lib_dir, args.root) for k in simulate.corners(args.root)
             for c in args.cells for p in related_pins(c, args.root)]
-    failed, total, misses = 0, 0, []
+    failed, found = 0, []
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for found, error in pool.map(_job, jobs):
+        for readings, error in pool.map(_job, jobs):
             if error:
                 failed += 1
                 print(f"nodomainleak.char.resimulate: {error}", file=sys.stderr)
                 continue
-            total += len(found)
-            misses += [r for r in found if not r.ok]
-    print("| point | figure | table ps | ngspice ps | error |")
-    print("|---|---|---|---|---|")
-    for r in sorted(misses, key=lambda r: -abs(r.error) / max(TOLERANCE * abs(r.ngspice_ns), TOLERANCE_NS)):
+            found += readings
+    found.sort(key=share, reverse=True)
+    misses = [r for r in found if not r.ok]
+    print("| point | figure | table ps | ngspice ps | error | share of the tolerance |")
+    print("|---|---|---|---|---|---|")
+    for r in misses or found[:1]:
         print(f"| {r.point} | {r.figure} | {r.table_ns * 1e3:.4g} | {r.ngspice_ns * 1e3:.4g} | "
-              f"{r.error / r.ngspice_ns:+.1%} |")
-    print(f"{total} readings, {len(misses)} beyond 5% or 2 ps, {failed} runs failed")
-    return 1 if failed or misses else 0
+              f"{r.error / r.ngspice_ns:+.1%} | {share(r):.2f} |")
+    print(f"{len(found)} readings, {len(misses)} beyond 5% or 2 ps, {failed} runs failed")
+    return 1 if failed or misses or not found else 0
 
 
 if __name__ == "__main__":

@@ -28,7 +28,10 @@ Definitions (the measurement file's docstring gives the units):
   its rising (falling) edge, over the input's own swing, at the middle
   grid point, the greatest over the arc's side states;
 - leakage: the sum over the supplies above 0 V of volts times current at
-  the operating point of each input state (`op`, gmin 1e-15), in nW.
+  the operating point of each input state (`op`, gmin 1e-15), in nW;
+- step: a run's figures come from a transient whose largest step spans
+  the faster output edge at least MIN_EDGE_STEPS times (deck.EDGE_STEPS
+  asked), else the run is an error.
 Where an arc has several side states each is simulated and the table keeps
 the greatest value at each point (the slowest side state).
 
@@ -54,6 +57,7 @@ from .. import sizetable, topologies
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = "signoff/nodomainleak.limits.toml"
 SETTLED = 0.02  # share of vdd: the output's distance from its rail at a window's end
+MIN_EDGE_STEPS = 10  # steps across the faster output edge (20-80%) of an arc's run, at least
 TIMEOUT_S = 1800
 
 
@@ -133,7 +137,7 @@ def _expected(runs, states, supply_volts):
     powered = [s for s, v in supply_volts.items() if v]
     for run in runs:
         if run.out_first is not None:
-            names += [f"{run.name}_{w}{k}" for w in ("d", "t") for k in (1, 2)]
+            names += [f"{run.name}_{w}{k}" for w in ("d", "t") for k in (1, 2)] + [f"{run.name}_h"]
         names += [f"{run.name}_{w}{k}" for w in ("qin", "v") for k in (1, 2)]
         names += [f"{run.name}_q{k}_{s.lower()}" for k in (1, 2) for s in powered]
     for k in range(len(states)):
@@ -142,7 +146,7 @@ def _expected(runs, states, supply_volts):
 
 
 def _empty():
-    return [[None] * grid.POINTS for _ in range(grid.POINTS)]
+    return [[None] * grid.LOAD_POINTS for _ in range(grid.SLEW_POINTS)]
 
 
 def _keep_greatest(table, i, j, value):
@@ -201,6 +205,10 @@ def assemble(table, corner, netlist, slews, loads, runs, states, figures):
                 energy -= run.load_pf * 1e-12 * vdd ** 2
             energies[k] = energy * 1e12  # J -> pJ
         if kind == "arc":
+            step, edge = figures[f"{run.name}_h"], min(figures[f"{run.name}_t1"], figures[f"{run.name}_t2"])
+            if not 0 < step <= edge / MIN_EDGE_STEPS:
+                raise CharError(f"{where(run)}: the step, {step * 1e12:.4g} ps, does not resolve the faster "
+                                f"output edge, {edge * 1e12:.4g} ps, in {MIN_EDGE_STEPS} steps")
             entry = arcs[key]
             for k in (1, 2):
                 edge = rails[k]
@@ -214,8 +222,8 @@ def assemble(table, corner, netlist, slews, loads, runs, states, figures):
                     if caps[run.pin][edge] is None or cap > caps[run.pin][edge]:
                         caps[run.pin][edge] = cap
         else:
-            pin_energy = input_energy.setdefault(key, {"rise": [None] * grid.POINTS,
-                                                       "fall": [None] * grid.POINTS})
+            pin_energy = input_energy.setdefault(key, {"rise": [None] * grid.SLEW_POINTS,
+                                                       "fall": [None] * grid.SLEW_POINTS})
             for k, edge in ((1, "rise"), (2, "fall")):
                 old = pin_energy[edge][i]
                 pin_energy[edge][i] = energies[k] if old is None else max(old, energies[k])

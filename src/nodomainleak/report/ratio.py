@@ -31,6 +31,7 @@ import sys
 
 from . import cli, refpoint
 from .. import libertyfile
+from ..char.grid import MIDDLE
 from ..libertyfile import LibertyError
 from .cli import ReportError
 
@@ -128,12 +129,13 @@ def points(arc):
     return [Point(r, s, c) for s, row in zip(arc.index_1, arc.ratios) for c, r in zip(arc.index_2, row)]
 
 
-def middle(arc):
-    n1, n2 = len(arc.index_1), len(arc.index_2)
-    if n1 % 2 == 0 or n2 % 2 == 0:
+def middle(arc, at=(MIDDLE, MIDDLE)):
+    """The point at index_1[i], index_2[j]: by default the kit comparison
+    point of the library's grids (nodomainleak.char.grid)."""
+    (i, j), n1, n2 = at, len(arc.index_1), len(arc.index_2)
+    if not (0 <= i < n1 and 0 <= j < n2):
         raise LibertyError(f"cell {arc.cell} arc {arc.related}->{arc.pin} at {arc.corner}: "
-                           f"a table of {n1} x {n2} has no middle point")
-    i, j = n1 // 2, n2 // 2
+                           f"a table of {n1} x {n2} has no point index_1[{i}], index_2[{j}]")
     return Point(arc.ratios[i][j], arc.index_1[i], arc.index_2[j])
 
 

@@ -54,11 +54,12 @@ from pathlib import Path
 from .. import libertyfile, logic, sizetable, topologies
 from ..char import arcs as arcs_mod
 from ..char import measurements
+from ..char.grid import LOAD_POINTS, SLEW_POINTS
 from ..tech.row import CELL_H, SITE_W
 
 LIMITS = "signoff/nodomainleak.limits.toml"
 MAX_TRANSITION = 1.5  # ns, the kit's default_max_transition
-DELAY_TEMPLATE = "del_1_5_5"
+DELAY_TEMPLATE = f"del_1_{SLEW_POINTS}_{LOAD_POINTS}"
 POWER_OUT_TEMPLATE = "power_outputs_1"
 POWER_IN_TEMPLATE = "power_inputs_1"
 # pg_type and bias of each supply, as the kit's cells; LOWVDD as the kit
@@ -451,7 +452,8 @@ def library_text(corner, cells, char_dir="build/char"):
     head += [f" *   {table['name']}: {data['netlist']['path']}  {data['netlist']['sha256']}"
              for table, data in cells]
     head += [" */"]
-    points = ", ".join(str(i) for i in range(1, measurements.GRID_POINTS + 1))
+    slew_points = ", ".join(str(i) for i in range(1, SLEW_POINTS + 1))
+    load_points = ", ".join(str(i) for i in range(1, LOAD_POINTS + 1))
     lines = head + [
         f'library ("nodomainleak__{name}") {{',
         '    technology ("cmos");',
@@ -494,14 +496,14 @@ def library_text(corner, cells, char_dir="build/char"):
         f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
         '        variable_1 : "input_net_transition";',
         '        variable_2 : "total_output_net_capacitance";',
-        f'        index_1("{points}");', f'        index_2("{points}");', "    }",
+        f'        index_1("{slew_points}");', f'        index_2("{load_points}");', "    }",
         f'    power_lut_template ("{POWER_OUT_TEMPLATE}") {{',
         '        variable_1 : "input_transition_time";',
         '        variable_2 : "total_output_net_capacitance";',
-        f'        index_1("{points}");', f'        index_2("{points}");', "    }",
+        f'        index_1("{slew_points}");', f'        index_2("{load_points}");', "    }",
         f'    power_lut_template ("{POWER_IN_TEMPLATE}") {{',
         '        variable_1 : "input_transition_time";',
-        f'        index_1("{points}");', "    }",
+        f'        index_1("{slew_points}");', "    }",
     ]
     for table, data in cells:
         lines += cell_lines(table, data)

@@ -5,8 +5,9 @@
 Power pins are ports under USE_POWER_PINS, as in the kit's models.  With a
 Liberty file (`write(table, lib=PATH)`), a specify block gives each arc
 `(PIN => X) = (rise, fall);`: that arc's cell_rise and cell_fall at the
-Liberty's middle grid point (index_1[2], index_2[2], the kit comparison
-point), read from the file; a missing cell, arc or table is an error.
+Liberty's kit comparison point (index_1[4], index_2[4], nodomainleak.char.
+grid's MIDDLE), read from the file; a missing cell, arc or table is an
+error.
 Without one, the model is functional only (nodomainleak.build's copy).
 The assign is the size table's function as nodomainleak.logic spells it
 for Verilog.  A level shifter's LOWVDD is one more supply port, sorted with
@@ -25,7 +26,7 @@ from . import liberty
 
 
 def specify(table, lib):
-    """Header lines and specify lines of the arcs' middle-point delays in lib."""
+    """Header lines and specify lines of the arcs' delays at the kit comparison point in lib."""
     name = table["name"]
     ins, out = table["pins"]["inputs"], table["pins"]["outputs"][0]
     parsed = libertyfile.read(lib, [name])
@@ -33,7 +34,7 @@ def specify(table, lib):
               for arc in arcs_mod.arcs(table["function"], ins, out)]
     points = sorted({(d["slew"], d["load"]) for _, d in delays})
     head = [f"// Specify delays: cell_rise and cell_fall of {lib}",
-            f"// at its middle grid point (index_1[{MIDDLE}], index_2[{MIDDLE}]):"]
+            f"// at its kit comparison point (index_1[{MIDDLE}], index_2[{MIDDLE}]):"]
     if len(points) == 1:
         head.append(f"// input slew {liberty.num(points[0][0])} ns and load {liberty.num(points[0][1])} pF.")
     else:

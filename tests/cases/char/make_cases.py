@@ -16,14 +16,15 @@ from pathlib import Path
 
 HERE = Path(__file__).parent
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "temp": 25, "vdd": 1.8}
-SLEWS = [0.01, 0.05, 0.1225, 0.5, 1.5]
-LOADS = [0.0005, 0.002, 0.00908, 0.03, 0.1]
+# the library's grid: 15 slews and 9 loads, the kit comparison point at index 4 of both
+SLEWS = [0.01, 0.02, 0.035, 0.07, 0.1225, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 0.9, 1.2, 1.5]
+LOADS = [0.0005, 0.001, 0.002, 0.005, 0.00908, 0.015, 0.03, 0.06, 0.1]
 # table: (BASE, ARC_STEP, CELL_STEP, SLEW_STEP, LOAD_STEP)
 TABLES = {
     "cell_rise": (0.1, 0.2, 0.05, 0.011, 0.101),
     "cell_fall": (0.15, 0.2, 0.05, 0.013, 0.103),
-    "rise_transition": (0.02, 0.2, 0.05, 0.007, 0.251),
-    "fall_transition": (0.03, 0.2, 0.05, 0.005, 0.203),
+    "rise_transition": (0.02, 0.2, 0.05, 0.007, 0.121),
+    "fall_transition": (0.03, 0.2, 0.05, 0.005, 0.093),
     "rise_energy": (0.004, 0.001, 0.0005, 0.0001, 0.0021),
     "fall_energy": (0.003, 0.001, 0.0005, 0.0002, -0.0011),
 }
@@ -79,8 +80,8 @@ def case(c, name, spec):
     for k, pin in enumerate(spec["inputs"]):
         entry = {"related_pin": pin, "pin": "X", "sense": spec["senses"][pin]}
         for table, (base, arc, cell, slew, load) in TABLES.items():
-            entry[table] = [[r(base + arc * k + cell * c + slew * i + load * j) for j in range(5)]
-                            for i in range(5)]
+            entry[table] = [[r(base + arc * k + cell * c + slew * i + load * j) for j in range(len(LOADS))]
+                            for i in range(len(SLEWS))]
         arcs[f"{pin}->X"] = entry
     return {
         "format": "nodomainleak-char-1",
@@ -94,8 +95,8 @@ def case(c, name, spec):
         "thresholds_pct": {"delay": 50, "slew_low": 20, "slew_high": 80},
         "slew_ns": SLEWS, "load_pf": LOADS,
         "arcs": arcs,
-        "input_energy": {pin: {"rise": [r(rise + 0.0001 * i) for i in range(5)],
-                               "fall": [r(fall + 0.0001 * i) for i in range(5)]}
+        "input_energy": {pin: {"rise": [r(rise + 0.0001 * i) for i in range(len(SLEWS))],
+                               "fall": [r(fall + 0.0001 * i) for i in range(len(SLEWS))]}
                          for pin, (rise, fall) in spec["input_energy"].items()},
         "pin_capacitance": {pin: {"rise": rise, "fall": fall}
                             for pin, (rise, fall) in spec["pin_capacitance"].items()},

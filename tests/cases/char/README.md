@@ -15,14 +15,17 @@ two level shifters with ndl__lsbuflh_1's and ndl__lsbuflhen_1's topologies,
 `ndl__charls_1` (X = A, A on LOWVDD, 16 sites) and `ndl__charlsen_1`
 (X = A & EN, 20 sites).  The shifters' files have LOWVDD at 1.2 V in
 `supplies` and A's `input_levels` at 1.2 V.
-There is no `ss_100C_1v60/` on purpose: a corner without files.
+There is no `ss_100C_1v60/` on purpose: a corner without files.  The
+grids have the library's shape, 15 slews by 9 loads, with slew 0.1225 ns
+and load 0.00908 pF at index 4 of each, where the library has its kit
+comparison point.
 
-| case | leakage by state (A, SLEEP) nW | mean | middle point A->X rise, fall ns | SLEEP->X rise, fall ns |
+| case | leakage by state (A, SLEEP) nW | mean | index 4, 4: A->X rise, fall ns | SLEEP->X rise, fall ns |
 |---|---|---|---|---|
-| ndl__charlo_1 | 00: 0.25, 01: 1.5, 10: 3.25, 11: 11 | 4 | 0.324, 0.382 | 0.524, 0.582 |
-| ndl__charhi_1 | 00: 2, 01: 3, 10: 5, 11: 10 | 5 | 0.374, 0.432 | 0.574, 0.632 |
-| ndl__charls_1 | 0: 0.5, 1: 2.5 | 1.5 | 0.424, 0.482 | |
-| ndl__charlsen_1 (A, EN) | 00: 1, 01: 4, 10: 7, 11: 12 | 6 | 0.474, 0.532 | EN->X: 0.674, 0.732 |
+| ndl__charlo_1 | 00: 0.25, 01: 1.5, 10: 3.25, 11: 11 | 4 | 0.548, 0.614 | 0.748, 0.814 |
+| ndl__charhi_1 | 00: 2, 01: 3, 10: 5, 11: 10 | 5 | 0.598, 0.664 | 0.798, 0.864 |
+| ndl__charls_1 | 0: 0.5, 1: 2.5 | 1.5 | 0.648, 0.714 | |
+| ndl__charlsen_1 (A, EN) | 00: 1, 01: 4, 10: 7, 11: 12 | 6 | 0.698, 0.764 | EN->X: 0.898, 0.964 |
 
 Their netlist.path names no netlist, so the writer's tests pass
 `check_netlists=False`; the netlist check runs on copies that name a
