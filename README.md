@@ -183,8 +183,13 @@ one ngspice process per cell and corner; `make lib` turns the measurements
 into Liberty in seconds, so a change to the writer reruns no simulation,
 then reads the file back with liberty-parser and refuses it unless every
 arc table and leakage figure is the measurement's.
-Tables are 5 x 5 over the kit's nearest cell's slew and load range at that
-corner, with the kit's middle point at the middle.  Delays at 50%, slews
+Tables are 15 slews x 9 loads over the kit's nearest cell's slew and load
+range at that corner, with the kit's middle point at index 4 of both and
+ten steps above it in slew, where the tables bend most; read bilinearly
+between grid points, as OpenSTA reads them, they agree with fresh ngspice
+runs within 5% or 2 ps (`tests/test_between_points.py`, and
+`python -m nodomainleak.char.resimulate` at every middle of four grid
+points).  Delays at 50%, slews
 20-80%, internal energy from the supplies less leakage and the load's
 C V^2, pin capacitance as charge over swing, leakage per input state by
 `op` at gmin 1e-15.  Grids, definitions and what the sign-off was seen to
@@ -204,7 +209,7 @@ Definitions and "What signoff's arcs check judged".
     lef/ lib/ verilog/   committed views
     benches/  plain ngspice decks that signoff runs: refpoint, iso_hold, kit_comparison, and the shifters' static, shifter_iso_hold, swing, powerseq, lowvdd_min, lowvdd_min_hi and shifter_kit_comparison
     signoff/  sign-off configuration, the locked limits, pending list
-    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py); the shifter core study (tools/shifter_study.py); the sleep-forced NAND2 study of its two forms (tools/nand2slp_study.py, reports/nand2slp_study.md); the sf command bench (tools/lowvdd_min_sf.py)
+    tools/    the template study: the row template and rules read from the kit's files (.venv/bin/python tools/kit_template.py); the shifter core study (tools/shifter_study.py); the sleep-forced NAND2 study of its two forms (tools/nand2slp_study.py, reports/nand2slp_study.md); the sf command bench (tools/lowvdd_min_sf.py); the characterisation grids' step counts (tools/grid_study.py, reports/grid_study.md)
     docs/     row template, review table, second review, characterisation
     block/    the proof block crossing16: Verilog, SDC, ORFS configuration, floorplan and PDN steps, sta.tcl, picture.py
     reports/  short reports

@@ -13,6 +13,7 @@ architecture section 6; the design review's rows R3, R5, R6 and R7 shaped it.
 | Liberty | `make lib` (`python -m nodomainleak.views.liberty --corner CORNER CELL ...`), then the file read back with liberty-parser: every arc table, leakage state and mean must be the measurement's | `build/lib/nodomainleak__CORNER.lib` | the measurement files and size tables, and the extracted netlists' sha256 |
 | Verilog | `make verilog` (`python -m nodomainleak.views.verilog --lib build/lib/nodomainleak__tt_025C_1v80.lib CELL`) | `build/verilog/CELL.v` | the tt Liberty |
 | committed views | `make views` | `lib/`, `verilog/` (and `cells/*.spice`, `lef/`) | `build/` |
+| tables between grid points | `make unit` (`tests/test_between_points.py`); `python -m nodomainleak.char.resimulate [--lib-dir lib] CELL ...` at every middle of four neighbouring grid points | the deck and log in `build/resimulate/CORNER/` (a test's: its own folder) | the committed Liberty (or `--lib-dir`), the extracted netlists, the size tables |
 
 Supplies: VPWR and VPB at the corner's vdd, VGND and VNB at 0 V, and the
 level shifters' LOWVDD at the corner's parameter `lowvdd` (1.20 V at
@@ -54,31 +55,41 @@ of the cell and its pins (below) to what the writer means to write.
 
 ## Grids
 
-5 x 5 per cell and corner.  Each grid spans the first and last index of the
-kit's nearest cell's delay table at the same corner (the corners are named
-as the kit's Liberty files) and keeps that table's middle point, the kit
-comparison point, at its own middle; the two points between are geometric
-means.  `nodomainleak.char.grid`, which reads the kit cell's table with
-liberty-parser (`nodomainleak.libertyfile`, only that cell's group cut from
-the kit's file); the values, as written by `make char` on the tree of
-commit 70094af:
+15 slews x 9 loads per cell and corner (`nodomainleak.char.grid`).  Each
+grid spans the first and last index of the kit's nearest cell's delay
+table at the same corner (the corners are named as the kit's Liberty
+files) and holds that table's middle point, the kit comparison point, at
+index 4 of both axes: four geometric steps from the first point up to it,
+then ten steps to the last slew and four to the last load.  The slews
+take more steps above the middle, where the tables bend most: a SLEEP
+arc's output falls while SLEEP still ramps, and a two-stage output's
+transition turns from flat to rising.  The step counts come from
+tools/grid_study.py (reports/grid_study.md).  The kit cell's index is read
+with liberty-parser (`nodomainleak.libertyfile`, only that cell's group
+cut from the kit's file).  The values, as `make char` wrote them on the
+tree of commit afc71dd; every cell has the same slews at a corner:
 
-| cell | corner | slews, ns (20-80%) | loads, pF |
-|---|---|---|---|
-| ndl__clamplo_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.001792, 0.006419, 0.023, 0.08241 |
-| ndl__clamplo_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002143, 0.009182, 0.03935, 0.1686 |
-| ndl__clamplo_2 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002056, 0.008451, 0.03474, 0.1428 |
-| ndl__clamplo_2 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002471, 0.01221, 0.06036, 0.2983 |
-| ndl__clamplo_4 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002375, 0.01128, 0.05358, 0.2545 |
-| ndl__clamplo_4 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002858, 0.01634, 0.09342, 0.5341 |
-| ndl__clamphi_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.00213, 0.009078, 0.03868, 0.1648 |
-| ndl__clamphi_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002576, 0.01328, 0.06841, 0.3525 |
-| ndl__clamphi_2 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002473, 0.01223, 0.06052, 0.2994 |
-| ndl__clamphi_2 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002997, 0.01796, 0.1077, 0.6455 |
-| ndl__nand2slp_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002136, 0.009128, 0.039, 0.1666 |
-| ndl__nand2slp_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002514, 0.01264, 0.06357, 0.3197 |
-| ndl__lsbuflh_1, ndl__lsbuflhen_1 | tt_025C_1v80 | 0.01, 0.035, 0.1225, 0.4286, 1.5 | 0.0005, 0.002001, 0.008006, 0.03203, 0.1282 |
-| ndl__lsbuflh_1, ndl__lsbuflhen_1 | ss_100C_1v60 | 0.01, 0.04729, 0.2236, 1.057, 5 | 0.0005, 0.002412, 0.01164, 0.05614, 0.2709 |
+| corner | slews, ns (20-80%) |
+|---|---|
+| tt_025C_1v80 | 0.01, 0.01871, 0.035, 0.06547, 0.1225, 0.1573, 0.2021, 0.2597, 0.3336, 0.4286, 0.5506, 0.7074, 0.9088, 1.168, 1.5 |
+| ss_100C_1v60 | 0.01, 0.02175, 0.04729, 0.1028, 0.2236, 0.3051, 0.4163, 0.568, 0.775, 1.057, 1.443, 1.968, 2.686, 3.665, 5 |
+
+| cell | corner | loads, pF |
+|---|---|---|
+| ndl__clamplo_1 | tt_025C_1v80 | 0.0005, 0.0009464, 0.001792, 0.003391, 0.006419, 0.01215, 0.023, 0.04354, 0.08241 |
+| ndl__clamplo_1 | ss_100C_1v60 | 0.0005, 0.001035, 0.002143, 0.004436, 0.009182, 0.01901, 0.03935, 0.08145, 0.1686 |
+| ndl__clamplo_2 | tt_025C_1v80 | 0.0005, 0.001014, 0.002056, 0.004168, 0.008451, 0.01713, 0.03474, 0.07044, 0.1428 |
+| ndl__clamplo_2 | ss_100C_1v60 | 0.0005, 0.001112, 0.002471, 0.005494, 0.01221, 0.02715, 0.06036, 0.1342, 0.2983 |
+| ndl__clamplo_4 | tt_025C_1v80 | 0.0005, 0.00109, 0.002375, 0.005176, 0.01128, 0.02459, 0.05358, 0.1168, 0.2545 |
+| ndl__clamplo_4 | ss_100C_1v60 | 0.0005, 0.001195, 0.002858, 0.006834, 0.01634, 0.03907, 0.09342, 0.2234, 0.5341 |
+| ndl__clamphi_1 | tt_025C_1v80 | 0.0005, 0.001032, 0.00213, 0.004398, 0.009078, 0.01874, 0.03868, 0.07984, 0.1648 |
+| ndl__clamphi_1 | ss_100C_1v60 | 0.0005, 0.001135, 0.002576, 0.005848, 0.01328, 0.03014, 0.06841, 0.1553, 0.3525 |
+| ndl__clamphi_2 | tt_025C_1v80 | 0.0005, 0.001112, 0.002473, 0.005501, 0.01223, 0.02721, 0.06052, 0.1346, 0.2994 |
+| ndl__clamphi_2 | ss_100C_1v60 | 0.0005, 0.001224, 0.002997, 0.007338, 0.01796, 0.04398, 0.1077, 0.2636, 0.6455 |
+| ndl__nand2slp_1 | tt_025C_1v80 | 0.0005, 0.001034, 0.002136, 0.004416, 0.009128, 0.01887, 0.039, 0.08062, 0.1666 |
+| ndl__nand2slp_1 | ss_100C_1v60 | 0.0005, 0.001121, 0.002514, 0.005638, 0.01264, 0.02835, 0.06357, 0.1426, 0.3197 |
+| ndl__lsbuflh_1, ndl__lsbuflhen_1 | tt_025C_1v80 | 0.0005, 0.001, 0.002001, 0.004002, 0.008006, 0.01601, 0.03203, 0.06408, 0.1282 |
+| ndl__lsbuflh_1, ndl__lsbuflhen_1 | ss_100C_1v60 | 0.0005, 0.001098, 0.002412, 0.005298, 0.01164, 0.02556, 0.05614, 0.1233, 0.2709 |
 
 Nearest kit cells (`NEAREST_KIT_CELL`): `lpflow_isobufsrc_1`, `_2`, `_4` for
 the clamp-lows, `lpflow_inputiso1p_1` for ndl__clamphi_1, `or2_2` for
@@ -97,9 +108,10 @@ tables passes 1.5 ns (linear between grid loads).
 | cell_rise, cell_fall | related pin at 50% of its own swing (a shifter's A: lowvdd / 2) to the output at 50% of vdd |
 | rise_transition, fall_transition | the output from 20% to 80% of vdd, or 80% to 20% |
 | window | one transient per grid point: the related pin rises at 0.05 ns, holds for the settling time (1.2 ns, over twice the slowest row-cell edge at the least load, X's fall in ndl__clamphi_2 at ss, 0.51 ns; 0.4 ns left that run short of its rail; a shifter's 1.5 ns, about 3 times its slowest edge at the least load, A's fall in ndl__lsbuflh_1 at ss, 0.51 ns) + 100 kohm x load + one ramp, falls, and holds as long again; the first half is the rising edge's window, the second the falling edge's |
+| step | the transient's largest step is ramp / 40 or hold / 4000, whichever is longer, within 0.2 to 10 ps; where the faster output edge (20-80%) spans fewer than 20 of it, the run is repeated with a step of that edge / 20, and all its figures come from the repeat; a run with fewer than 10 steps across the edge is refused |
 | rise_energy, fall_energy | the sum over VPWR, VPB and LOWVDD of each supply's volts x the charge it gives over the window of the edge on which the output rises (falls), less the leakage power of the state the edge ends in x the window, less C_load x vdd^2 on the rising edge |
 | input internal_power | the same for an edge of an input in a side state where the output holds (`when` that state); no load term |
-| pin capacitance | the charge the input's source gives over its rising (falling) window at the middle grid point, over the input's own swing (a shifter's A: lowvdd); the greatest over the arc's side states |
+| pin capacitance | the charge the input's source gives over its rising (falling) window at the kit comparison point (index 4 of both axes), over the input's own swing (a shifter's A: lowvdd); the greatest over the arc's side states |
 | leakage_power | the sum over VPWR, VPB and LOWVDD of volts x current at the operating point (`op`) of each input state, LOWVDD on, in nW; `cell_leakage_power` is their mean |
 | arcs | one per input the output depends on, from the function; every side state in which the output follows the input is simulated and each table keeps the greatest value at each point (the slowest side state) |
 

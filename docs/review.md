@@ -1,8 +1,9 @@
 # Review table
 
 One row for each finding of the design review of the architecture (R1 to
-R16) and for each case of its second review (S1 to S3), naming the test or
-run that covers it now, or the issue that will.
+R16), for each case of its second review (S1 to S3) and for a fault
+found by an issue (I and its number), naming the test or run that covers
+it now, or the issue that will.
 "Covered" rows name a test in `tests/` or a check of
 `signoff run signoff/nodomainleak.toml` that ran on this commit's cells.
 
@@ -14,7 +15,7 @@ run that covers it now, or the issue that will.
 | R4 | the A/EN swap is invisible to `logic` | faults `en_a_swapped_timing` (signoff `arcs` on `ndl__lsbuflhen_1`) and `en_a_swapped_static` (the `static` row), one patch `tests/faults/en_a_swapped.patch` swapping A and EN in the enable shifter's netlist, layout and committed schematic alike; X = A & EN is the same function either way round, so `logic` and `lvs` pass on the swapped cell | covered |
 | R5 | `[[rebuilt]]` would compare a view with itself | writers write under `build/`; only `make views` copies to `cells/*.spice`, `lef/`, `verilog/`; `[[rebuilt]]` pairs each committed view with its `build/` twin (signoff `rebuilt`, 6 items) | covered: schematics, LEF, Verilog and Liberty (`[[rebuilt]]` `lib/*.lib` against `build/lib/*.lib`; signoff `rebuilt`, 8 items at commit aadb1af) |
 | R6 | ngspice model loading and the leakage fault's rebuild cost CI time | `nodomainleak.char.simulate` runs one ngspice process per cell and corner, every sweep in one `.control` block; `make char` (simulation) and `make lib` (writing, from `build/char/` alone) are apart; the writer's planted faults run the writer's tests on made-up measurement files (`tests/cases/char/`), no simulation | covered for the clamps; the leakage fault comes with the leakage study |
-| R7 | characterisation under-budgeted | 5 x 5 tables (`nodomainleak.char.grid`), transient windows sized per point (`nodomainleak.char.deck`), two Liberty corners; cost per cell and corner in `reports/ci_time.md` and [Characterisation, Cost](characterisation.md#cost) | covered for the clamps |
+| R7 | characterisation under-budgeted | 15 x 9 tables (`nodomainleak.char.grid`; 5 x 5 missed ngspice between grid points, row I32), transient windows sized per point (`nodomainleak.char.deck`), two Liberty corners; cost per cell and corner in `reports/ci_time.md` and [Characterisation, Cost](characterisation.md#cost) | covered for the clamps |
 | R8 | rise/fall band over whole tables can't be met | `benches/refpoint.sp` (stretch rows in the sign-off configuration) measures every clamp arc at the kit's middle point on the extracted netlists, both corners; `tests/test_refpoint.py` holds it to a second measurement; the Liberty-based `ratio` row and its whole-table share come with the Liberty | reference point measured (reports/refpoint.md); clamplo's SLEEP arc out of band, listed |
 | R9 | 25% leakage target may be out of reach | the optimiser's one-device L sweep | later issue (leakage study) |
 | R10 | a transient is no independent leakage check | the `.op` second path and its two-device stack case | later issue (leakage study) |
@@ -27,6 +28,7 @@ run that covers it now, or the issue that will.
 | S1 | no LOWVDD island fits over both a flipped kit cell and a flipped shifter in the row below | the island at 0.105 <= y <= 1.26 ([Second review of the plan, case 1](second-review.md#1-shifters-in-both-rows-of-a-vgnd-pair-at-one-x)); the shifters' LEF has `SYMMETRY Y` only; signoff's `abutment` places them flipped all the same (a `tool:` row in `signoff/pending`), and the project's own array of the allowed placements stands in: two shifter rows a row apart, flipped kit rows above and below, sideways offsets, through the kit's KLayout and Magic decks (`tests/test_abutarray.py`, `make abutarray`) | covered by the own array; signoff's item open as `tool:` |
 | S2 | no gating row for low LOWVDD under high VPWR | rows `lowvdd_min_hi_*` (at each locked corner with `at = {vdd = 1.95, temp = -40}`) and `lowvdd_min_sf_*` (a `command` bench, `tools/lowvdd_min_sf.py`, that simulates the kit's `sf` section at -40 C, 1.95 V), each at most 1.08 V | covered |
 | S3 | the static-current limit scales with the fault it should catch | row `static_*`: 200 pA at each corner, an absolute limit with its reason in the configuration; `tests/test_shifter_benches.py` holds the cells under it and a swapped enable shifter over it; fault `en_a_swapped_static` | covered |
+| I32 | Liberty tables read between grid points missed ngspice by up to 13% | 15 x 9 grids, a step that resolves the output edge; `tests/test_between_points.py` and `nodomainleak.char.resimulate` re-simulate the committed tables | covered |
 
 ## Breaks of the first landing's review
 
