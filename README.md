@@ -166,10 +166,10 @@ KLayout's DRC are clean, and LVS matches 620 devices in 349 instances.
 
 | corner | worst setup slack, ns | worst hold slack, ns |
 |---|---|---|
-| tt_025C_1v80 | 7.090 | 0.145 |
-| ss_100C_1v60 | 6.405 | 0.044 |
+| tt_025C_1v80 | 6.701 | 0.160 |
+| ss_100C_1v60 | 5.664 | 0.040 |
 
-(10 ns clock; `make block-timing` at commit 18cbc6e.)  reports/block_timing.md
+(10 ns clock; `make block-timing` at commit c2c5b16.)  reports/block_timing.md
 gives OpenSTA's setup and hold slack at both corners on the routed netlist
 with extracted parasitics, the worst path through each of our cells, each
 such path's arrival summed apart from OpenSTA from the Liberty tables, and a
