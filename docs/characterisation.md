@@ -39,8 +39,8 @@ its row's input ramp (slew / 0.6 / 2: no output leads the input's 50% point
 by more than the input takes to reach it), or VPWR, VPB or LOWVDD at or
 below 0 V (energies may be negative), naming the file and the field.  A
 delay between that bound and 0 is kept: ndl__nand2slp_1's SLEEP -> Y fall
-at 1.5 ns and 0.5 fF is -11 ps at tt_025C_1v80 (`make char` on the tree of
-commit 70094af), Y's stage switching before SLEEP reaches 50% of vdd on
+at 1.5 ns and 0.5 fF is -10.85 ps at tt_025C_1v80 (lib/ as written at
+commit afc71dd), Y's stage switching before SLEEP reaches 50% of vdd on
 the slow ramp; the kit's a21oi_1, the same form, gives 3 ps for its B1 ->
 Y fall at that point (its own Liberty).  It also refuses a file whose VPWR or VPB is not the corner's vdd, whose LOWVDD is
 not the corner's lowvdd, or whose VGND or VNB is not 0 V; a file whose
