@@ -148,12 +148,14 @@ block-timing: $(BLOCK_RUN)/6_final.v $(BLOCK_RUN)/6_final.spef $(BLOCK_RUN)/6_fi
 unit: $(VENV)/.installed extract
 	$(PY) -m pytest -q -n $(NPROC) --dist loadscope
 
-# the unit tests beside the build, each job's output printed whole when it
-# ends; then signoff on its own cores, then the block's timing; each
-# stage's time for reports/ci_time.md
+# the build, then the unit tests, then signoff, each on all the cores, then
+# the block's timing; each stage's time for reports/ci_time.md.  The unit
+# tests run after the characterisation, not beside it: on two cores the
+# two together left a test's ngspice run past its 300 s time-out.
 test:
-	@t=$$(date +%s); $(MAKE) -j$(NPROC) --output-sync=target unit built \
-	  && echo "make test: unit tests beside the build, $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) -j$(NPROC) --output-sync=target built \
+	  && echo "make test: the build, $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) unit && echo "make test: unit tests, $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) signoff && echo "make test: signoff, $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) block-timing && echo "make test: block timing, $$(( $$(date +%s) - t )) s"
 

@@ -23,7 +23,10 @@ TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 # load still between grid loads); ndl__clamplo_1 SLEEP at ss at the
 # middle of the second and third slews and loads (its fall transition).
 # On the grid: the shifters' A -> X at tt, 1.5 ns and 0.5 fF, where the
-# output falls in 18 ps.
+# output falls in 18 ps.  And the reading of the 15 x 9 tables nearest its
+# tolerance at the middles of four grid points (nodomainleak.char.
+# resimulate's command at commit 1697354): ndl__nand2slp_1 SLEEP -> Y at
+# ss, between the two slowest slews and the two least loads.
 MIDDLE_LOADS = {  # pF, (tt, ss)
     "ndl__clamplo_1": (0.01215046, 0.01900779),
     "ndl__clamplo_2": (0.01713484, 0.02715124),
@@ -41,6 +44,7 @@ ROWS = [
     Point("ndl__clamplo_1", SS, "SLEEP", 0.1028286, 0.004435544),
     Point("ndl__lsbuflh_1", TT, "A", 1.5, 0.0005),
     Point("ndl__lsbuflhen_1", TT, "A", 1.5, 0.0005),
+    Point("ndl__nand2slp_1", SS, "SLEEP", 4.280513, 0.0007487368),
 ]
 
 _DONE = {}

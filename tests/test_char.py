@@ -212,8 +212,8 @@ def test_unsettled_window_fails_just_past_the_limit(clamplo):
 
 
 def test_step_that_does_not_resolve_the_edge_fails_just_past_the_limit(clamplo):
-    """The fall's transition is 0.5 x base: a step of a tenth of it stands,
-    a step just longer fails."""
+    """The fall's transition is 0.5 x base: a step of a fifth of it
+    (MIN_EDGE_STEPS) stands, a step just longer fails."""
     t, runs, states, _ = clamplo
     figs = made_figures(runs, states)
     run = next(r for r in runs if r.out_first is not None)
@@ -226,6 +226,18 @@ def test_step_that_does_not_resolve_the_edge_fails_just_past_the_limit(clamplo):
     del figs[f"{run.name}_h"]
     with pytest.raises(KeyError):
         assemble(t, runs, states, figs)
+
+
+@pytest.mark.parametrize("lines", [0, 40], ids=["no-netlist", "netlist"])
+def test_cost_of_a_job_is_transients_times_netlist_lines(tmp_path, lines):
+    """ndl__clamplo_1 at tt: 2 arcs x 15 x 9 points and 2 held inputs x 15
+    slews, 300 transients, times the netlist's lines (none: 0)."""
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/ndl__clamplo_1.toml").write_text((ROOT / "cells/ndl__clamplo_1.toml").read_text())
+    if lines:
+        (tmp_path / "build/extracted").mkdir(parents=True)
+        (tmp_path / "build/extracted/ndl__clamplo_1.spice").write_text("*\n" * lines)
+    assert simulate.cost_of("ndl__clamplo_1", "tt_025C_1v80", tmp_path) == 300 * lines
 
 
 def test_missing_figure_fails(clamplo):

@@ -18,8 +18,8 @@ module ndl__clamphi_1 (
 );
     assign X = A | SLEEP;
     specify
-        (A => X) = (0.1611191, 0.2942828);
-        (SLEEP => X) = (0.1663913, 0.3082643);
+        (A => X) = (0.1611309, 0.2942749);
+        (SLEEP => X) = (0.1664006, 0.3082644);
     endspecify
 endmodule
 `default_nettype wire

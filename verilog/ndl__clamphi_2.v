@@ -18,8 +18,8 @@ module ndl__clamphi_2 (
 );
     assign X = A | SLEEP;
     specify
-        (A => X) = (0.1575688, 0.3743105);
-        (SLEEP => X) = (0.1622146, 0.3897368);
+        (A => X) = (0.1575828, 0.3742998);
+        (SLEEP => X) = (0.1622274, 0.3897294);
     endspecify
 endmodule
 `default_nettype wire

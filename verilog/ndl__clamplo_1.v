@@ -18,8 +18,8 @@ module ndl__clamplo_1 (
 );
     assign X = A & ~SLEEP;
     specify
-        (A => X) = (0.2080997, 0.1893285);
-        (SLEEP => X) = (0.1982936, 0.07857842);
+        (A => X) = (0.2081185, 0.1893288);
+        (SLEEP => X) = (0.1982945, 0.07854808);
     endspecify
 endmodule
 `default_nettype wire

@@ -18,8 +18,8 @@ module ndl__clamplo_2 (
 );
     assign X = A & ~SLEEP;
     specify
-        (A => X) = (0.1882711, 0.2277106);
-        (SLEEP => X) = (0.1618756, 0.06704828);
+        (A => X) = (0.1882866, 0.2276971);
+        (SLEEP => X) = (0.1618797, 0.06702232);
     endspecify
 endmodule
 `default_nettype wire

@@ -18,8 +18,8 @@ module ndl__clamplo_4 (
 );
     assign X = A & ~SLEEP;
     specify
-        (A => X) = (0.1771436, 0.1947062);
-        (SLEEP => X) = (0.1409866, 0.05951062);
+        (A => X) = (0.1771444, 0.1946986);
+        (SLEEP => X) = (0.1409907, 0.05946237);
     endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module ndl__lsbuflh_1 (
 );
     assign X = A;
     specify
-        (A => X) = (0.4756195, 0.4903233);
+        (A => X) = (0.4756573, 0.4903293);
     endspecify
 endmodule
 `default_nettype wire

@@ -20,8 +20,8 @@ module ndl__lsbuflhen_1 (
 );
     assign X = A & EN;
     specify
-        (A => X) = (0.5558046, 0.5333534);
-        (EN => X) = (0.5391301, 0.270697);
+        (A => X) = (0.5558236, 0.5333559);
+        (EN => X) = (0.539178, 0.2707395);
     endspecify
 endmodule
 `default_nettype wire

@@ -19,9 +19,9 @@ module ndl__nand2slp_1 (
 );
     assign Y = ~A & ~SLEEP | ~B & ~SLEEP;
     specify
-        (A => Y) = (0.2473074, 0.1185771);
-        (B => Y) = (0.2672769, 0.1176518);
-        (SLEEP => Y) = (0.2473487, 0.08492773);
+        (A => Y) = (0.2473038, 0.1185733);
+        (B => Y) = (0.2672755, 0.11765);
+        (SLEEP => Y) = (0.2473375, 0.0849273);
     endspecify
 endmodule
 `default_nettype wire

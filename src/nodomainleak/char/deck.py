@@ -47,8 +47,10 @@ SETTLE_SHIFTER_S = 1.5e-9
 SETTLE_OHM = 100e3  # ohm: settling time per farad of load (about 6 tau of the weakest output: clamplo's X rise at ss, 17 kohm)
 THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}  # the kit's Liberty header
 # steps across the faster output edge (20-80%): `meas` reads a crossing
-# between two steps, and a 10 ps step made an 18 ps edge 19.9 ps
-EDGE_STEPS = 20
+# between two steps, and a 10 ps step made an 18 ps edge 19.9 ps; ten
+# read every edge of ndl__nand2slp_1 at ss within 0.5% of forty, and
+# twenty cost a quarter more CPU
+EDGE_STEPS = 10
 
 
 @dataclass

@@ -57,7 +57,9 @@ from .. import sizetable, topologies
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = "signoff/nodomainleak.limits.toml"
 SETTLED = 0.02  # share of vdd: the output's distance from its rail at a window's end
-MIN_EDGE_STEPS = 10  # steps across the faster output edge (20-80%) of an arc's run, at least
+# steps across the faster output edge (20-80%) of an arc's run, at least:
+# half deck.EDGE_STEPS, as the first transient's edge can be the longer
+MIN_EDGE_STEPS = 5
 TIMEOUT_S = 1800
 
 
@@ -281,6 +283,15 @@ def characterise(cell, corner_name, root=ROOT):
     return out
 
 
+def cost_of(cell, corner_name, root=ROOT):
+    """Transients of a cell at a corner times the lines of its netlist (0
+    for a cell without one, which then fails in its own job)."""
+    table = sizetable.load(Path(root) / "cells" / f"{cell}.toml")
+    netlist = Path(root) / "build/extracted" / f"{cell}.spice"
+    lines = len(netlist.read_text().splitlines()) if netlist.is_file() else 0
+    return len(plan(table, *grid.grid(cell, corner_name))) * lines
+
+
 def _job(args):
     cell, corner_name, root = args
     try:
@@ -299,6 +310,9 @@ def main(argv=None):
     os.environ["OMP_NUM_THREADS"] = "1"
     names = args.corner or list(corners(args.root))
     jobs = [(c, k, args.root) for k in names for c in args.cells]
+    # the longest jobs first (transients times netlist lines, roughly their
+    # CPU time), so that the last ones to end are short
+    jobs.sort(key=lambda job: -cost_of(job[0], job[1], args.root))
     failed = 0
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         for (cell, corner_name, _), (out, error) in zip(jobs, pool.map(_job, jobs)):

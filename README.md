@@ -49,7 +49,7 @@ is listed in `signoff/pending`.
 ## Commands
 
     make          # builds every cell and view under build/, then runs the sign-off
-    make test     # unit tests (one pytest worker a core) beside the build, then the sign-off and make block-timing
+    make test     # the build, then the unit tests (one pytest worker a core), the sign-off and make block-timing
     make unit     # the unit tests alone, in parallel (pytest-xdist, a module's tests on one worker)
     make char     # characterises every cell at every locked corner (build/char/CORNER/CELL.json)
     make lib      # Liberty from those measurements alone (build/lib/), in seconds, read back and held to them
