@@ -39,8 +39,8 @@ its row's input ramp (slew / 0.6 / 2: no output leads the input's 50% point
 by more than the input takes to reach it), or VPWR, VPB or LOWVDD at or
 below 0 V (energies may be negative), naming the file and the field.  A
 delay between that bound and 0 is kept: ndl__nand2slp_1's SLEEP -> Y fall
-at 1.5 ns and 0.5 fF is -10.85 ps at tt_025C_1v80 (lib/ as written at
-commit afc71dd), Y's stage switching before SLEEP reaches 50% of vdd on
+at 1.5 ns and 0.5 fF is -10.61 ps at tt_025C_1v80 (lib/ as written at
+commit a168285), Y's stage switching before SLEEP reaches 50% of vdd on
 the slow ramp; the kit's a21oi_1, the same form, gives 3 ps for its B1 ->
 Y fall at that point (its own Liberty).  It also refuses a file whose VPWR or VPB is not the corner's vdd, whose LOWVDD is
 not the corner's lowvdd, or whose VGND or VNB is not 0 V; a file whose
@@ -108,7 +108,7 @@ tables passes 1.5 ns (linear between grid loads).
 | cell_rise, cell_fall | related pin at 50% of its own swing (a shifter's A: lowvdd / 2) to the output at 50% of vdd |
 | rise_transition, fall_transition | the output from 20% to 80% of vdd, or 80% to 20% |
 | window | one transient per grid point: the related pin rises at 0.05 ns, holds for the settling time (1.2 ns, over twice the slowest row-cell edge at the least load, X's fall in ndl__clamphi_2 at ss, 0.51 ns; 0.4 ns left that run short of its rail; a shifter's 1.5 ns, about 3 times its slowest edge at the least load, A's fall in ndl__lsbuflh_1 at ss, 0.51 ns) + 100 kohm x load + one ramp, falls, and holds as long again; the first half is the rising edge's window, the second the falling edge's |
-| step | the transient's largest step is ramp / 40 or hold / 4000, whichever is longer, within 0.2 to 10 ps; where the faster output edge (20-80%) spans fewer than 20 of it, the run is repeated with a step of that edge / 20, and all its figures come from the repeat; a run with fewer than 10 steps across the edge is refused |
+| step | the transient's largest step is ramp / 40 or hold / 4000, whichever is longer, within 0.2 to 10 ps; where the faster output edge (20-80%) spans fewer than 10 of it, the run is repeated with a step of that edge / 10, and all its figures come from the repeat; a run with fewer than 5 steps across the edge is refused |
 | rise_energy, fall_energy | the sum over VPWR, VPB and LOWVDD of each supply's volts x the charge it gives over the window of the edge on which the output rises (falls), less the leakage power of the state the edge ends in x the window, less C_load x vdd^2 on the rising edge |
 | input internal_power | the same for an edge of an input in a side state where the output holds (`when` that state); no load term |
 | pin capacitance | the charge the input's source gives over its rising (falling) window at the kit comparison point (index 4 of both axes), over the input's own swing (a shifter's A: lowvdd); the greatest over the arc's side states |
@@ -298,8 +298,10 @@ fourth digit (e.g. clamplo `!A&SLEEP` at tt: 0.2677 pW both; clamphi
 
 ## Cost
 
-`taskset -c 0,1 .venv/bin/python -m nodomainleak.char.simulate
-ndl__clamplo_1 ndl__clamphi_1` at commit aadb1af: 61 s wall, 112 s CPU for
-the four cell-corner jobs (about 28 s CPU each: 60 transients and 4
-operating points).  Two runs gave byte-equal measurement files.
-reports/ci_time.md has the whole CI.
+`taskset -c 0,1 .venv/bin/python -m nodomainleak.char.simulate` of all eight
+cells at both corners at commit a168285: 23.9 minutes wall, 2658 s of CPU.
+Each cell and corner runs 135 points an arc and side state and 15 a held
+input; ndl__nand2slp_1, with five arcs and side states, runs 780
+transients at a corner.  That run and `make char` on six cores of the same
+tree wrote byte-equal measurement files.  reports/ci_time.md has the whole
+CI.
