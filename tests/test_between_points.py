@@ -23,10 +23,12 @@ TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 # load still between grid loads); ndl__clamplo_1 SLEEP at ss at the
 # middle of the second and third slews and loads (its fall transition).
 # On the grid: the shifters' A -> X at tt, 1.5 ns and 0.5 fF, where the
-# output falls in 18 ps.  And the reading of the 15 x 9 tables nearest its
-# tolerance at the middles of four grid points (nodomainleak.char.
-# resimulate's command at commit 1697354): ndl__nand2slp_1 SLEEP -> Y at
-# ss, between the two slowest slews and the two least loads.
+# output falls in 18 ps.  And the readings of the 15 x 9 tables nearest
+# their tolerance at the middles of four grid points (nodomainleak.char.
+# resimulate's command): ndl__nand2slp_1 SLEEP -> Y at ss between the two
+# slowest slews and the two least loads (lib/ at commit 1697354), and
+# ndl__clamplo_2 SLEEP -> X at ss between the fourth and fifth slews and
+# loads (lib/ at commit a168285).
 MIDDLE_LOADS = {  # pF, (tt, ss)
     "ndl__clamplo_1": (0.01215046, 0.01900779),
     "ndl__clamplo_2": (0.01713484, 0.02715124),
@@ -45,6 +47,7 @@ ROWS = [
     Point("ndl__lsbuflh_1", TT, "A", 1.5, 0.0005),
     Point("ndl__lsbuflhen_1", TT, "A", 1.5, 0.0005),
     Point("ndl__nand2slp_1", SS, "SLEEP", 4.280513, 0.0007487368),
+    Point("ndl__clamplo_2", SS, "SLEEP", 0.1516351, 0.01820991),
 ]
 
 _DONE = {}

@@ -100,6 +100,25 @@ output; double height, no enable) for both shifters.  The kit's ss tables reach 
 `max_capacitance` is the largest load at which no output transition of the
 tables passes 1.5 ns (linear between grid loads).
 
+### Between grid points
+
+OpenSTA reads a table between its index points bilinearly in slew and
+load.  `nodomainleak.char.resimulate` re-simulates the delay and
+transition tables of the committed Liberty with a deck of its own on the
+extracted netlists (the definitions below, every side state, the greatest
+kept), at a step of the table's faster edge / 40 and at half of it; a
+figure that moves 1% or more with the halving is undecided, an error.  A
+reading agrees within 5% or 2 ps of ngspice.  `tests/test_between_points.py`
+holds 25 points: every SLEEP arc at both corners at one to three
+points, most between grid slews, the shifters' A -> X at tt on the grid
+at 1.5 ns and 0.5 fF, and the readings of the command below nearest their
+tolerance.  The command reads every arc at the
+middle of every four neighbouring grid points:
+
+| Liberty | command | readings | beyond 5% or 2 ps | nearest its tolerance |
+|---|---|---|---|---|
+| lib/ at commit a168285 | `python -m nodomainleak.char.resimulate --lib-dir lib --jobs 6 CELL ...` (the eight cells), 29.5 minutes on six cores | 14336 | 0 | ndl__clamplo_2 SLEEP -> X fall_transition at ss_100C_1v60, 0.1516 ns, 18.21 fF: 85.60 against 82.89 ps, 0.65 of the tolerance |
+
 ## Definitions
 
 | figure | definition |
