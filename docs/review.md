@@ -73,7 +73,7 @@ aadb1af, before the kit comparison bench's fault was added).
 |---|---|---|
 | Liberty writer: cell_rise written from cell_fall | `lib_cell_rise_fall_swapped.patch` | `tests/test_liberty.py::test_arc_tables_are_the_measurements` |
 | Liberty writer: a table transposed | `lib_table_transposed.patch` | `tests/test_liberty.py::test_arc_tables_are_the_measurements` |
-| Verilog specify: rise and fall swapped | `verilog_specify_rise_fall_swapped.patch` | `tests/test_verilog_specify.py::test_specify_delays_are_the_middle_points` |
+| Verilog specify: rise and fall swapped | `verilog_specify_rise_fall_swapped.patch` | `tests/test_verilog_specify.py::test_specify_delays_are_the_kit_comparison_points` |
 | characteriser: the load's C V^2 kept in the rise energy | `char_energy_load_kept.patch` | `tests/test_char.py::test_energy_less_leakage_and_load` |
 | arcs: a negative unate output follows its input's edge | `arcs_negative_unate_edge_kept.patch` | `tests/test_char.py::test_nand3_arc_has_one_side_state_and_output_edges` |
 | iso_hold bench: clamphi's distance taken from VGND | `iso_hold_offrail_of_vpwr.patch` | signoff spec row `clamphi_a0_offrail` (`fails = "spec:clamphi_a0_offrail"`) |
