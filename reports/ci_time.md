@@ -1,5 +1,40 @@
 # CI time
 
+## At commit 093b17a: 15 x 9 tables
+
+Characterisation on 15 slews x 9 loads, each run repeated where its step
+does not resolve the output edge in ten steps, and the unit tests after
+the build rather than beside it; 42 faults.  Two `.ci/run`s, each in a
+fresh clone with an empty HOME, timed by `/usr/bin/time`: one pinned to
+cores 0 and 1 (`taskset -c 0,1`), one to cores 2 to 7 (`taskset -c
+2-7`), started together, so the 6-core run shared the machine with the
+2-core one for its whole length and the 2-core run had it to itself from
+its 32nd minute.  Stage times as `make test` prints them; one run each.
+
+| stage | 2 cores s | 6 cores s |
+|---|---|---|
+| venv, cells, extraction, characterisation, Liberty, Verilog and the block's flow | 1777 | 777 |
+| of which the characterisation (first job started to last ended) | 1556 | |
+| unit tests (1440 passed, 8 xfailed) | 588 | 408 |
+| `signoff run` whole | 1171 | 711 |
+| of which its `faults` check (42 faults) | 776 | 485 |
+| `make block-timing` | 17 | 14 |
+| whole `make test` | 3553 | 1910 |
+| whole `.ci/run` (wall) | 3554 | 1911 |
+
+Both `SIGNOFF OPEN`, with only `abutment` open on its pending rows.
+**On 2 cores CI takes 59 of its 60 minutes**: a later 2-core machine has
+no margin.  The characterisation's sixteen cell-corner jobs took 2996 s
+of ngspice time on the 2-core run (from 78 s, ndl__clamphi_1 at
+tt_025C_1v80, to 375 s, ndl__nand2slp_1 at ss_100C_1v60), about three
+fifths of the CPU that the build stage and the unit tests had on their
+two cores.  Of the first transients' least counts of time points (each
+window over its step limit), 46% lie in runs at the 10 ps limit (the long
+windows of slow inputs) and 30% in runs under 2 ps (ramp / 40 of the
+fastest inputs); the reruns at the output edge / 10 add 15% to that
+count.  A coarser first step, resolved by the reruns, is where CPU is to
+be won; not done here, as it moves every table.
+
 ## At commit 85fa53e: eight cells
 
 With `ndl__clamphi_2`, `ndl__nand2slp_1`, their benches (kit comparison
