@@ -120,6 +120,12 @@ both as level shifters (`is_level_shifter`, `level_shifter_type : LH`, A's
 `input_signal_level` and `related_power_pin` LOWVDD) and the enable shifter
 also as an isolation cell (EN its enable pin).
 
+The ss_100C_1v60 tables are not the slow end for the level shifters: with
+slow transistors at -40 C and LOWVDD at 1.08 V, their A -> X delay is
+several times longer, because the DCVS core's nfets have only LOWVDD as
+gate drive and their threshold rises with cold.  No cold Liberty ships, and
+the project has not characterised that point.
+
 ## Proof block
 
 `block/` holds crossing16 (architecture section 10): sixteen bits of a

@@ -153,7 +153,12 @@ table's pins and its topology's domains, and the read-back holds it.
 The voltage ranges are LOWVDD's and VPWR's over the corners of architecture
 section 5 (ss_100C_1v60 to ff_n40C_1v95); `make lib` refuses a corner whose
 lowvdd or vdd lies outside them.  The kit's shifter writes its ranges the
-same way, at cell level.  The power_down_function is true where X is not
+same way, at cell level.  The ss_100C_1v60 tables are not the slow end for the
+level shifters inside these ranges: with slow transistors at -40 C and
+LOWVDD at 1.08 V, their A -> X delay is several times longer, because the
+DCVS core's nfets have only LOWVDD as gate drive and their threshold rises
+with cold.  No cold Liberty ships, and the project has not characterised
+that point.  The power_down_function is true where X is not
 driven: with LOWVDD off, lsbuflh's X follows a floating core, while the
 enable shifter's X is held at 0 by EN = 0 (its core is forced) and is
 undriven only while EN = 1.  OpenSTA 3.1.0 (`read_liberty`,

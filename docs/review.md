@@ -29,6 +29,7 @@ it now, or the issue that will.
 | S2 | no gating row for low LOWVDD under high VPWR | rows `lowvdd_min_hi_*` (at each locked corner with `at = {vdd = 1.95, temp = -40}`) and `lowvdd_min_sf_*` (a `command` bench, `tools/lowvdd_min_sf.py`, that simulates the kit's `sf` section at -40 C, 1.95 V), each at most 1.08 V | covered |
 | S3 | the static-current limit scales with the fault it should catch | row `static_*`: 200 pA at each corner, an absolute limit with its reason in the configuration; `tests/test_shifter_benches.py` holds the cells under it and a swapped enable shifter over it; fault `en_a_swapped_static` | covered |
 | I32 | Liberty tables read between grid points missed ngspice by up to 13% | 15 x 9 grids, a step that resolves the output edge; `tests/test_between_points.py` and `nodomainleak.char.resimulate` re-simulate the committed tables | covered |
+| I33 | the shifters' slow end is ss at -40 C with LOWVDD 1.08 V, not ss_100C_1v60 | a sentence in the README's Level shifters and [Characterisation, Level shifters](characterisation.md#level-shifters); no cold Liberty ships | documented, not characterised |
 
 ## Breaks of the first landing's review
 
