@@ -268,6 +268,11 @@ def test_missing_gds_fails(files, tmp_path):
         kt.read_template(files._replace(gds=tmp_path / "nokit.gds"))
 
 
+def test_missing_lydrc_fails(files, tmp_path):
+    with pytest.raises(kt.KitError, match="missing"):
+        kt.read_decks(files._replace(lydrc=tmp_path / "nokit.lydrc"))
+
+
 def test_missing_cell_fails(files):
     with pytest.raises(kt.KitError, match="sky130_fd_sc_hd__nocell_1"):
         kt.read_cells(files.gds, [kt.INV, "sky130_fd_sc_hd__nocell_1"])
@@ -304,7 +309,8 @@ def test_garbled_magic_rule_fails():
         tech.value("licon.1")
 
 
-@pytest.mark.parametrize("source, name", [("mr", "nwell.99"), ("magic", "licon.99")])
+@pytest.mark.parametrize("source, name", [("mr", "nwell.99"), ("lydrc", "hvtp.99"), ("magic", "licon.99"),
+                                          ("mr", "hvtp.3")])
 def test_absent_rule_fails(source, name, decks):
     with pytest.raises(kt.KitError, match="not in"):
         kt.read_rule(decks, rules.Rule(0, name, source, "absent"))

@@ -24,7 +24,7 @@ ROOT = Path(__file__).parents[1]
 SHIFTERS = ("ndl__lsbuflh_1", "ndl__lsbuflhen_1")
 DRAWN = SHIFTERS
 
-NWELL, DIFF, TAP, NSDM, HVTP = (64, 20), (65, 20), (65, 44), (93, 44), (78, 44)
+NWELL, DIFF, TAP, NSDM, HVTP, POLY = (64, 20), (65, 20), (65, 44), (93, 44), (78, 44), (66, 20)
 MET1, VIA, MET2, MET2_PIN, MET2_LABEL = (68, 20), (68, 44), (69, 20), (69, 16), (69, 5)
 CELL_H, WELL_Y0 = 2720, 1305
 VGND_M1, VPWR_M1 = (-240, 240), (2480, 2960)
@@ -73,14 +73,23 @@ W = 7820
 ISLAND = ((1460, 140), (3010, 1250))
 WELL = ((4280, 1305), (8010, 2910))  # 1270 right of the island, 55 above it
 PDIFF = ((2160, 320), (2830, 1070))  # diff/tap.8: 180 inside on three sides
-HVTP_R = ((2030, 190), (2960, 1200))
+GATE = ((2420, 320), (2570, 1070))  # MP_I's gate, its diffusion's height
+HVTP_R = ((2030, 140), (2960, 1250))  # hvtp.3: 180 above and below the gate
 TAP_R = ((1640, 320), (1890, 1070))
 NDIFF = ((3350, 235), (4000, 885))  # diff/tap.9: 340 right of the island
 
 
+GATE_HVTP = ((2240, 140), (2750, 1250))  # hvtp.3 to the nm round GATE, not over all of PDIFF
+
+
+def gate_hvtp(x0=2240, y0=140, x1=2750, y1=1250):
+    """GATE_HVTP with one edge moved, over a diffusion that it covers."""
+    return dict(hvtps=[((x0, y0), (x1, y1))], pdiffs=[((2250, 320), (2740, 1070))])
+
+
 def measures(**changes):
-    args = dict(island=ISLAND, width=W, wells=[WELL], ndiffs=[NDIFF], pdiffs=[PDIFF], hvtps=[HVTP_R],
-                taps=[TAP_R])
+    args = dict(island=ISLAND, width=W, wells=[WELL], ndiffs=[NDIFF], pdiffs=[PDIFF], gates=[GATE],
+                hvtps=[HVTP_R], taps=[TAP_R])
     args.update(changes)
     return island.problems(**args)
 
@@ -97,7 +106,8 @@ def _shift(rect, dx=0, dy=0):
 def mirrored(dx):
     """The made-up island moved right by dx, the VPWR well on its left (an FN placement)."""
     return dict(island=_shift(ISLAND, dx), wells=[((-190, 1305), (1460 + dx - 1270, 2910))],
-                pdiffs=[_shift(PDIFF, dx)], hvtps=[_shift(HVTP_R, dx)], taps=[_shift(TAP_R, dx)])
+                pdiffs=[_shift(PDIFF, dx)], gates=[_shift(GATE, dx)], hvtps=[_shift(HVTP_R, dx)],
+                taps=[_shift(TAP_R, dx)])
 
 
 @pytest.mark.parametrize("at, past, match", [
@@ -106,17 +116,21 @@ def mirrored(dx):
      dict(island=((1460, 140), (3010, 1265)), wells=[_shift(WELL, dx=5)]), "island top.*nwell.2a"),
     (dict(island=((1460, 140), (3010, 1250))), dict(island=((1455, 140), (3010, 1250))), "side of.*nwell.2a"),
     (mirrored(3350), mirrored(3355), "side of.*nwell.2a"),
-    (dict(island=((1460, 140), (2300, 1250)), pdiffs=[((1640, 320), (2120, 1070))], hvtps=[((1600, 300), (2200, 1100))],
-          taps=[((1500, 320), (1600, 1070))]),
-     dict(island=((1460, 140), (2295, 1250)), pdiffs=[((1640, 320), (2115, 1070))], hvtps=[((1600, 300), (2200, 1100))],
-          taps=[((1500, 320), (1600, 1070))]), "nwell.1"),
+    (dict(island=((1460, 140), (2300, 1250)), pdiffs=[((1640, 320), (2120, 1070))], gates=[((1800, 320), (1950, 1070))],
+          hvtps=[((1600, 140), (2200, 1250))], taps=[((1500, 320), (1600, 1070))]),
+     dict(island=((1460, 140), (2295, 1250)), pdiffs=[((1640, 320), (2115, 1070))], gates=[((1800, 320), (1950, 1070))],
+          hvtps=[((1600, 140), (2200, 1250))], taps=[((1500, 320), (1600, 1070))]), "nwell.1"),
     (dict(wells=[WELL]), dict(wells=[_shift(WELL, dx=-5)]), "VPWR well.*nwell.2a"),
     (dict(ndiffs=[NDIFF]), dict(ndiffs=[_shift(NDIFF, dx=-5)]), "n\\+ diffusion.*diff/tap.9"),
     (dict(pdiffs=[PDIFF]), dict(pdiffs=[((2160, 315), (2830, 1070))]), "diff/tap.8"),
-    (dict(hvtps=[PDIFF]), dict(hvtps=[((2165, 320), (2830, 1070))]), "no hvtp"),
+    (dict(hvtps=[PDIFF, GATE_HVTP]), dict(hvtps=[((2165, 320), (2830, 1070)), GATE_HVTP]), "diffusion.*no hvtp"),
+    (gate_hvtp(), gate_hvtp(y0=145), "gate.*hvtp.3"),
+    (gate_hvtp(), gate_hvtp(y1=1245), "gate.*hvtp.3"),
+    (gate_hvtp(), gate_hvtp(x0=2245), "gate.*hvtp.3"),
+    (gate_hvtp(), gate_hvtp(x1=2745), "gate.*hvtp.3"),
     (dict(taps=[((1460, 140), (1890, 1070))]), dict(taps=[((1455, 320), (1890, 1070))]), "n-tap.*not inside"),
 ], ids=["bottom", "top", "left-side", "right-side", "nwell.1-width", "vpwr-well", "ndiff", "pdiff-enclosure",
-        "hvtp", "tap"])
+        "hvtp", "hvtp.3-below", "hvtp.3-above", "hvtp.3-left", "hvtp.3-right", "tap"])
 def test_island_limit(at, past, match):
     assert measures(**at) == []
     bad = measures(**past)
@@ -133,6 +147,7 @@ def test_a_vpwr_well_corner_to_corner():
 def test_missing_parts_fail():
     assert any("no VPWR well" in b for b in measures(wells=[]))
     assert any("no PMOS diffusion" in b for b in measures(pdiffs=[]))
+    assert any("no PMOS gate" in b for b in measures(gates=[]))
     assert any("no n-tap" in b for b in measures(taps=[]))
 
 
@@ -226,6 +241,21 @@ def test_hvtp_over_mp_i_and_the_tap_inside(gds):
     assert any(island.within(pdiffs[0], rect(h)) for h in boxes(cell, HVTP)), f"{name}: MP_I under no hvtp"
     taps = [rect(b) for b in boxes(cell, TAP)]
     assert taps and all(island.within(t, isl) for t in taps), f"{name}: taps {taps}"
+
+
+def test_hvtp_keeps_hvtp_3_round_mp_i_s_gate(gds):
+    """The gate is the diffusion in the island under poly; hvtp.3 is euclidian, and one rect 180 past each
+    side keeps it."""
+    name, cell, _ = gds
+    isl = rect(parts(cell)[0])
+    diff = [p for p in cell.polygons if (p.layer, p.datatype) == DIFF]
+    poly = [p for p in cell.polygons if (p.layer, p.datatype) == POLY]
+    gates = [rect(tuple(round(v * 1000) for v in (*g.bounding_box()[0], *g.bounding_box()[1])))
+             for g in gdstk.boolean(diff, poly, "and")]
+    gates = [g for g in gates if island.within(g, isl)]
+    assert len(gates) == 1, f"{name}: {len(gates)} gates in the island"
+    hvtps = [rect(b) for b in boxes(cell, HVTP)]
+    assert any(island.within(gates[0], h, 180) for h in hvtps), f"{name}: MP_I's gate {gates[0]} in {hvtps}"
 
 
 def test_lowvdd_met2_pin_full_height_on_a_track_over_the_island(gds):

@@ -5,8 +5,8 @@
 (from the project folder; the venv's python has the nodomainleak package
 installed, which `make venv` does) prints every number of the row template
 as the kit draws it (from the sky130_fd_sc_hd GDS, cell LEF and tech LEF),
-the LOWVDD island edges that follow from them, and the value of every "mr"
-and "magic" rule as the rule files state it: those of
+the LOWVDD island edges that follow from them, and the value of every "mr",
+"lydrc" and "magic" rule as the rule files state it: those of
 nodomainleak.tech.rules, which the generators use, and those of STUDY_RULES
 below, which only this study reads.  Lengths are printed in um (nm in
 --json).  Nothing has a default: a missing file, cell, layer or rule, or a
@@ -19,6 +19,9 @@ Rule files:
          `with_area(nil, 0.0561)`) must equal the message's.  Where NAME's own
          lines carry no number (via.1a: "should be rectangular"), the deck's
          lettered sub-checks NAME_a, NAME_b, ... give it.  All lines agree.
+  lydrc  $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc, the kit's
+         other KLayout deck, read as mr: for the rules sky130A_mr.drc has
+         not (hvtp.3, which the deck runs only with its FEOL group on).
   magic  $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, drc section: every
          statement whose message ends in "(NAME)".  Magic has one statement
          per device family; the one taken is the one whose every layer list
@@ -74,7 +77,7 @@ STUDY_RULES = {
     "m2_space": Rule(140, "m2.2", "mr", "min. m2 spacing"),
 }
 
-KitFiles = namedtuple("KitFiles", "gds lef techlef mr magic")
+KitFiles = namedtuple("KitFiles", "gds lef techlef mr lydrc magic")
 
 
 class KitError(Exception):
@@ -94,6 +97,7 @@ def kit_files(pdk_root=None):
         lef=lib / "lef" / "sky130_fd_sc_hd.lef",
         techlef=lib / "techlef" / "sky130_fd_sc_hd__nom.tlef",
         mr=tech / "klayout" / "drc" / "sky130A_mr.drc",
+        lydrc=tech / "klayout" / "drc" / "sky130A.lydrc",
         magic=tech / "magic" / "sky130A.tech",
     )
 
@@ -477,7 +481,7 @@ def _read_pins(out, cells):
 
 
 class MrDeck:
-    """Rule values of the kit's KLayout deck sky130A_mr.drc."""
+    """Rule values of a KLayout deck of the kit: sky130A_mr.drc, or sky130A.lydrc."""
 
     OUTPUT = re.compile(r'\.output\(\s*"([^"]+)"\s*,\s*"([^"]*)"\s*\)')
     MESSAGE = re.compile(r":\s*([0-9]*\.?[0-9]+)\s*(um²|um2|um)\s*$")
@@ -512,7 +516,7 @@ class MrDeck:
         return (int(round(value * 1e6)) if is_area else nm(value)), is_area
 
     def value(self, name):
-        """(value, 'sky130A_mr.drc:LINE') of a rule; nm, or nm2 for areas."""
+        """(value, 'DECK:LINE') of a rule; nm, or nm2 for areas."""
         if name not in self.lines:
             raise KitError(f"rule {name} not in {self.path}")
         subs = [f"{name}_{c}" for c in "abcdefgh" if f"{name}_{c}" in self.lines]
@@ -537,7 +541,7 @@ class MrDeck:
 MAGIC_STANDARD = {"nfet", "pfethvt", "ndiff", "pdiff", "nsd", "psd", "ndc", "pdc", "nsc", "psc",
                   "pc", "poly", "nwell", "pwell", "locali", "mcon", "metal1", "via1", "metal2"}
 MAGIC_STDCELL = (MAGIC_STANDARD - {"nfet", "pfethvt"}) | {"scnfet", "scpfethvt"}
-FILE_SOURCES = ("mr", "magic", "magic-sc")  # a rule read from a rule file (magic-sc: MAGIC_STDCELL's line)
+FILE_SOURCES = ("mr", "lydrc", "magic", "magic-sc")  # a rule read from a rule file (magic-sc: MAGIC_STDCELL's line)
 
 
 class MagicTech:
@@ -674,7 +678,7 @@ def read_rule(decks, rule):
 
 
 def read_decks(files):
-    return {"mr": MrDeck(files.mr), "magic": MagicTech(files.magic)}
+    return {"mr": MrDeck(files.mr), "lydrc": MrDeck(files.lydrc), "magic": MagicTech(files.magic)}
 
 
 def all_rules(generator_rules=None, study_rules=None):

@@ -6,7 +6,8 @@ y -0.235 in the row below) and 1.26 (nwell.2a under the flipped row above's
 well at 2.53), 1.46 from each cell side (a neighbour's well reaches 0.19 in),
 at least nwell.1 wide and high, nwell.2a from every VPWR well part measured
 corner to corner, diff/tap.9 from every n+ diffusion; its PMOS diffusion
-lies diff/tap.8 inside it and under hvtp, its tap inside it.
+lies diff/tap.8 inside it and under hvtp, hvtp.3 round each of its gates,
+its tap inside it.
 
 Rects are ((x0, y0), (x1, y1)) in nm with x0 < x1 and y0 < y1; any other
 shape is an error, never a distance.
@@ -21,6 +22,7 @@ NWELL_W = rule("nwell_width")  # nwell.1
 NWELL_SPACE = rule("nwell_space")  # nwell.2a, merged if less
 NDIFF_SPACE = rule("ndiff_space_nwell")  # diff/tap.9
 PDIFF_ENCL = rule("nwell_encl_pdiff")  # diff/tap.8
+HVTP_ENCL = rule("hvtp_encl_gate")  # hvtp.3
 
 
 def _check(rect):
@@ -58,12 +60,13 @@ def within(inner, outer, margin=0):
     return ox0 + margin <= ix0 and oy0 + margin <= iy0 and ix1 <= ox1 - margin and iy1 <= oy1 - margin
 
 
-def problems(island, width, wells, ndiffs, pdiffs, hvtps, taps):
+def problems(island, width, wells, ndiffs, pdiffs, gates, hvtps, taps):
     """Every rule the island breaks, as text naming the rule; empty when it keeps all.
 
     width: the cell's; wells: the VPWR n-well parts; ndiffs: every n+
-    diffusion of the cell; pdiffs: the island's PMOS diffusion; hvtps: the
-    hvtp rects; taps: the island's n-taps."""
+    diffusion of the cell; pdiffs: the island's PMOS diffusion; gates: its
+    PMOS gates (diffusion under gate poly); hvtps: the hvtp rects; taps: the
+    island's n-taps."""
     (x0, y0), (x1, y1) = _check(island)
     out = []
     bottom, top = row.ISLAND_Y
@@ -93,6 +96,11 @@ def problems(island, width, wells, ndiffs, pdiffs, hvtps, taps):
             out.append(f"PMOS diffusion {p} is not diff/tap.8's {PDIFF_ENCL} inside the island")
         if not any(within(p, h) for h in hvtps):
             out.append(f"PMOS diffusion {p} lies under no hvtp (hvtp.1, hvtp.2: a pfet_01v8_hvt)")
+    if not gates:
+        out.append("no PMOS gate in the island")
+    for g in gates:
+        if not any(within(g, h, HVTP_ENCL) for h in hvtps):
+            out.append(f"PMOS gate {g} lies in no hvtp with hvtp.3's {HVTP_ENCL} to spare on every side")
     if not taps:
         out.append("no n-tap in the island")
     for t in taps:

@@ -5,7 +5,7 @@ row-cell generator does (laygo2 design, the same templates, the same
 Cell): the diffusion strips, each spacing the plan fixes checked against
 its rule; gates, diffusion contacts and their li1; poly contacts and npc;
 the plan's poly, li1, mcons and met1; the LOWVDD island (n-well, n-tap,
-hvtp and psdm round its PMOS); the row template split round the island
+psdm round its PMOS, hvtp round its PMOS gates); the row template split round the island
 (VPWR well parts, their hvtp and psdm, nsdm with the island's p+ cut out);
 LOWVDD's met2 stripe with its via1, met1 pad and mcon; the pins.  The
 island is then measured against its rules (nodomainleak.layout.island)
@@ -25,7 +25,8 @@ from . import island
 from .rowcell import (RowCellGenerator, LayoutError, inside, npc_boxes, LICON_PITCH, GATE_LICON, DIFF_LICON,
                       DIFF_LICON_1DIR, EDGE_DIFF, POLY_W, MCON, N_LICON_LOW, P_LICON_HIGH)
 
-SDM_E = rule("sdm_encl_diff")  # implants and hvtp round a diffusion, as the kit's cells draw them
+SDM_E = rule("sdm_encl_diff")  # implants round a diffusion, as the kit's cells draw them
+HVTP_E = rule("hvtp_encl_gate")  # hvtp.3
 LOWVDD = "LOWVDD"
 
 
@@ -102,6 +103,7 @@ class ShifterGenerator(RowCellGenerator):
         if LOWVDD not in table["pins"]["supplies"]:
             raise LayoutError(f"{table['name']}: a shifter's supplies must hold LOWVDD")
         self.diffs = []  # (side, rect, strip index)
+        self.pgates = []  # (rect, strip index): PMOS gates, diffusion under gate poly
         self.cell.vpb = []  # VPWR well parts, the LEF's VPB port
         self.cell.met1 = {}  # net -> inner met1 rects (OBS in the LEF)
         self.cell.power = {}  # net -> (layer, rects): LOWVDD's met2 stripe
@@ -209,6 +211,8 @@ class ShifterGenerator(RowCellGenerator):
         for name, x, l, w in devs:
             y0, y1 = (s.edge, s.edge + w) if s.bottom else (s.edge - w, s.edge)
             self.cell.rect("poly", [[x, y0 - cap], [x + l, y1 + cap]], self.dev[name][3])
+            if s.side == "p":
+                self.pgates.append((((x, y0), (x + l, y1)), k))
         return out
 
     def _strip_contacts(self, s, region):
@@ -284,7 +288,14 @@ class ShifterGenerator(RowCellGenerator):
         y1 = max(r[1][1] for r in pdiffs) + SDM_E
         self.island_implant = ((x0, y0), (x1, y1))
         c.rect("psdm", [[x0, y0], [x1, y1]])
-        c.rect("hvtp", [[x0, y0], [x1, y1]])
+        # hvtp reaches hvtp.3 past each gate, which spans its diffusion's height: so further than psdm
+        self.island_gates = [g for g, k in self.pgates if self.plan.strips[k].bottom]
+        gx0 = min([x0] + [g[0][0] - HVTP_E for g in self.island_gates])
+        gy0 = min([y0] + [g[0][1] - HVTP_E for g in self.island_gates])
+        gx1 = max([x1] + [g[1][0] + HVTP_E for g in self.island_gates])
+        gy1 = max([y1] + [g[1][1] + HVTP_E for g in self.island_gates])
+        self.island_hvtp = ((gx0, gy0), (gx1, gy1))
+        c.rect("hvtp", [[gx0, gy0], [gx1, gy1]])
         # the tap's nsdm meets the island's psdm: no nsdm sliver between them (nsdm.1)
         c.rect("nsdm", [[tx0 - SDM_E, ty0 - SDM_E], [x0 if x0 > tx1 else tx1 + SDM_E, ty1 + SDM_E]])
         return pdiffs
@@ -348,9 +359,10 @@ class ShifterGenerator(RowCellGenerator):
 
     def _measure_island(self, pdiffs):
         ndiffs = [r for side, r, _ in self.diffs if side == "n"]
-        hvtps = [self.island_implant]
+        hvtps = [self.island_hvtp]
         tap = self.plan.tap
-        bad = island.problems(self.plan.island, self.width, self.wells, ndiffs, pdiffs, hvtps, [tap])
+        bad = island.problems(self.plan.island, self.width, self.wells, ndiffs, pdiffs, self.island_gates, hvtps,
+                              [tap])
         if bad:
             self._fail("LOWVDD island: " + "; ".join(bad))
 

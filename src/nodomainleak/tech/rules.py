@@ -8,12 +8,13 @@ rules that only the template study (tools/kit_template.py) reads are in its
 own table, STUDY_RULES.
 
 Values and names are those of the kit's KLayout deck sky130A_mr.drc where it
-has the rule ("mr"), else of the kit's Magic technology file sky130A.tech
+has the rule ("mr"), else of its other KLayout deck sky130A.lydrc ("lydrc"),
+else of the kit's Magic technology file sky130A.tech
 ("magic"; "magic-sc" for the line of the standard-cell device types that
 Magic takes inside areaid.standardc); the implant and npc enclosures, which
 neither file checks, are the kit cells' own practice ("kit"), read from
 sky130_fd_sc_hd__inv_1.
-tests/test_kit_template.py reads both files and the kit's cells, and fails
+tests/test_kit_template.py reads these files and the kit's cells, and fails
 on a number that differs from theirs.
 """
 
@@ -35,6 +36,7 @@ RULES = {
     "nwell_encl_pdiff": _r(180, "diff/tap.8", "magic", "N-well overlap of P-diffusion"),
     "ndiff_space_nwell": _r(340, "diff/tap.9", "magic", "N-diffusion spacing to N-well"),
     # implants
+    "hvtp_encl_gate": _r(180, "hvtp.3", "lydrc", "min. hvtp enclosure of pfet gate"),
     "sdm_encl_diff": _r(130, "nsdm/psdm enclosure", "kit", "implant enclosure of diffusion, as the kit's cells draw it"),
     "npc_width": _r(270, "npc.1", "mr", "min. npc width"),
     "npc_space": _r(270, "npc.2", "mr", "min. npc spacing"),
