@@ -9,7 +9,8 @@ has the package installed), the template study, which reads the kit's own files:
 `sky130_fd_sc_hd` GDS (cells `sky130_fd_sc_hd__inv_1`,
 `sky130_fd_sc_hd__lpflow_inputiso0p_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1`),
 its cell LEF and tech LEF (`sky130_fd_sc_hd__nom.tlef`), the kit's KLayout
-rule deck (sky130A_mr.drc) and the kit's Magic technology file
+rule deck (sky130A_mr.drc), its other KLayout deck (sky130A.lydrc) for the
+one rule the first has not, and the kit's Magic technology file
 (sky130A.tech). `tests/test_kit_template.py` re-reads them on every run and
 holds `nodomainleak.tech.row`, `nodomainleak.tech.rules` (the rules the
 generators use) and the study's own rule table to them. The contract
@@ -91,6 +92,7 @@ no such call names.
 | `nwell_space` | min. nwell spacing (merged if less) | 1.270 | nwell.2a | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `nwell_encl_pdiff` | N-well overlap of P-diffusion | 0.180 | diff/tap.8 | the kit's Magic technology file (sky130A.tech) |
 | `ndiff_space_nwell` | N-diffusion spacing to N-well | 0.340 | diff/tap.9 | the kit's Magic technology file (sky130A.tech) |
+| `hvtp_encl_gate` | min. hvtp enclosure of pfet gate | 0.180 | hvtp.3 | the kit's other KLayout deck (sky130A.lydrc), in its FEOL group; sky130A_mr.drc has no hvtp.3 |
 | `sdm_encl_diff` | implant enclosure of diffusion, as the kit's cells draw it | 0.130 | nsdm/psdm enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
 | `npc_width` | min. npc width | 0.270 | npc.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `npc_space` | min. npc spacing | 0.270 | npc.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -166,9 +168,10 @@ sites).
 | n+ diffusion | nearest at x 3.840 (MN_I) | 0.830 from the island | >= 0.340 | diff/tap.9 |
 | MP_I diffusion | x 2.160 .. 2.830, y 0.320 .. 1.070 (W 0.75 along y) | 0.180 inside the island on three sides | >= 0.180 | diff/tap.8 |
 | n-tap | x 1.640 .. 1.890, y 0.320 .. 1.070, two licons along y | 0.180 inside the island; 0.270 from MP_I's diffusion | >= 0.270 to the diffusion | difftap.3; licon.7 (0.120 at its ends) |
-| hvtp, psdm round MP_I | x 2.030 .. 2.960, y 0.190 .. 1.200 | 0.130 round the diffusion | kit practice; psdm's bottom leaves nsdm 0.380 below it | nsdm.2 (0.380) |
+| psdm round MP_I | x 2.030 .. 2.960, y 0.190 .. 1.200 | 0.130 round the diffusion | kit practice; psdm's bottom leaves nsdm 0.380 below it | nsdm.2 (0.380) |
+| hvtp round MP_I | x 2.030 .. 2.960, y 0.140 .. 1.250 (the island n-well's height) | 0.180 above and below MP_I's gate (x 2.420 .. 2.570, y 0.320 .. 1.070), 0.390 beside it | >= 0.180 | hvtp.3 |
 | nsdm | the pull-down band y -0.190 .. 1.015 but x 2.030 .. 2.960 above y 0.190; the tap's x 1.510 .. 2.030, y 0.190 .. 1.200 | | nsdm meets psdm | nsdm.1, nsdm.2 |
-| hvtp, psdm of the VPWR part | x 4.280 .. W, y as the row template | 1.070 from the island's hvtp | >= 0.380 | hvtp.2, psdm.1 |
+| hvtp, psdm of the VPWR part | x 4.280 .. W, y as the row template | 1.320 from the island's hvtp and psdm | >= 0.380 | hvtp.2, psdm.1 |
 | LOWVDD met2 stripe | x 1.910 .. 2.230 (track x 2.070 = 0.230 + 4 x 0.460), y 0 .. 2.720 | over the island | on a met2 track | via1's met2 pad (m2.4, m2.5) |
 | LOWVDD met1 pad | x 1.910 .. 2.230, y 0.395 .. 0.980; mcon at (2.070, 0.510), via1 at (2.070, 0.850) | 0.155 above the VGND rail, 1.500 below the VPWR rail | >= 0.140 | m1.2 |
 
@@ -178,7 +181,8 @@ Read from the built GDS with
     .venv/bin/python -c 'import gdstk; (c,) = gdstk.read_gds("build/gds/ndl__lsbuflh_1.gds").cells; [print(L, sorted(tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1])) for p in c.polygons if (p.layer, p.datatype) == L)) for L in ((64, 20), (65, 44), (78, 44), (94, 20), (69, 20), (65, 20), (68, 20))]'
 
 at commit 88812dc (nwell 64/20, tap 65/44, hvtp 78/44, psdm 94/20, met2
-69/20, diff 65/20, met1 68/20).
+69/20, diff 65/20, met1 68/20); the psdm, hvtp and VPWR part rows again at
+commit 8b071c8, with poly 66/20 for the gate.
 
 ### The island's side: at one side against centred
 
