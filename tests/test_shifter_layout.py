@@ -158,9 +158,13 @@ def test_garbled_island_fails():
 
 # -- the drawn shifters -----------------------------------------------------------
 
+def box(polygon):
+    """A polygon's bounding box in nm, (x0, y0, x1, y1)."""
+    return tuple(round(v * 1000) for v in (*polygon.bounding_box()[0], *polygon.bounding_box()[1]))
+
+
 def boxes(cell, layer):
-    return [tuple(round(v * 1000) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-            for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return [box(p) for p in cell.polygons if (p.layer, p.datatype) == layer]
 
 
 def rect(b):
@@ -250,8 +254,7 @@ def test_hvtp_keeps_hvtp_3_round_mp_i_s_gate(gds):
     isl = rect(parts(cell)[0])
     diff = [p for p in cell.polygons if (p.layer, p.datatype) == DIFF]
     poly = [p for p in cell.polygons if (p.layer, p.datatype) == POLY]
-    gates = [rect(tuple(round(v * 1000) for v in (*g.bounding_box()[0], *g.bounding_box()[1])))
-             for g in gdstk.boolean(diff, poly, "and")]
+    gates = [rect(box(g)) for g in gdstk.boolean(diff, poly, "and")]
     gates = [g for g in gates if island.within(g, isl)]
     assert len(gates) == 1, f"{name}: {len(gates)} gates in the island"
     hvtps = [rect(b) for b in boxes(cell, HVTP)]

@@ -5,9 +5,10 @@ row-cell generator does (laygo2 design, the same templates, the same
 Cell): the diffusion strips, each spacing the plan fixes checked against
 its rule; gates, diffusion contacts and their li1; poly contacts and npc;
 the plan's poly, li1, mcons and met1; the LOWVDD island (n-well, n-tap,
-psdm round its PMOS, hvtp round its PMOS gates); the row template split round the island
-(VPWR well parts, their hvtp and psdm, nsdm with the island's p+ cut out);
-LOWVDD's met2 stripe with its via1, met1 pad and mcon; the pins.  The
+psdm round its PMOS, hvtp round its PMOS gates); the row template split
+round the island (VPWR well parts, their hvtp and psdm, nsdm with the
+island's p+ cut out); LOWVDD's met2 stripe with its via1, met1 pad and
+mcon; the pins.  The
 island is then measured against its rules (nodomainleak.layout.island)
 and a break is an error naming the rule.  Before any of it, every device
 of the topology must be drawn exactly once in the strips, with its drain,
