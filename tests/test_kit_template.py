@@ -310,7 +310,7 @@ def test_garbled_magic_rule_fails():
 
 
 @pytest.mark.parametrize("source, name", [("mr", "nwell.99"), ("lydrc", "hvtp.99"), ("magic", "licon.99"),
-                                          ("mr", "hvtp.3")])
+                                          ("mr", "hvtp.3"), ("mr", "npc.4")])
 def test_absent_rule_fails(source, name, decks):
     with pytest.raises(kt.KitError, match="not in"):
         kt.read_rule(decks, rules.Rule(0, name, source, "absent"))

@@ -21,7 +21,8 @@ Rule files:
          lettered sub-checks NAME_a, NAME_b, ... give it.  All lines agree.
   lydrc  $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc, the kit's
          other KLayout deck, read as mr: for the rules sky130A_mr.drc has
-         not (hvtp.3, which the deck runs only with its FEOL group on).
+         not (hvtp.3 and npc.4, which the deck runs only with its FEOL group
+         on).
   magic  $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, drc section: every
          statement whose message ends in "(NAME)".  Magic has one statement
          per device family; the one taken is the one whose every layer list

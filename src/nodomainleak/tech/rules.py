@@ -41,6 +41,7 @@ RULES = {
     "npc_width": _r(270, "npc.1", "mr", "min. npc width"),
     "npc_space": _r(270, "npc.2", "mr", "min. npc spacing"),
     "npc_encl_polylicon": _r(100, "npc enclosure", "kit", "npc overlap of a poly contact, as the kit's inv_1 draws it"),
+    "npc_space_gate": _r(90, "npc.4", "lydrc", "min. npc spacing to gate"),
     "licon_diff_space_npc": _r(90, "licon.4", "mr", "licon on diff spacing to npc"),
     # diffusion and poly
     "diff_space": _r(270, "difftap.3", "mr", "min. difftap spacing"),
