@@ -1,10 +1,16 @@
-"""npc measures (nodomainleak.layout.npc) on made-up rects at each limit and 5 nm past it."""
+"""npc of the cells: the drawing and the measures of nodomainleak.layout.npc, in nm."""
 
 import re
+from pathlib import Path
 
+import gdstk
 import pytest
 
-from nodomainleak.layout import npc
+import celltools
+from nodomainleak import sizetable
+from nodomainleak.layout import npc, rowcell, shifter
+
+ROOT = Path(__file__).parents[1]
 
 PAD = ((1000, 1000), (1170, 1170))  # a poly licon
 BOX = ((900, 900), (1270, 1270))  # npc 100 round it
@@ -134,3 +140,95 @@ def test_lsbuflh_1_of_7589b11_is_refused():
     bad = npc.problems(**LSBUFLH_1_7589B11)
     assert bad == ["npc ((5390, 945), (6520, 1855)) is 60.0 from the gate ((5500, 235), (5650, 885)), "
                    "under npc.4's 90"]
+
+
+# -- the drawing ------------------------------------------------------------------
+
+def test_one_pad_gets_the_kit_enclosure():
+    assert npc.draw([PAD], [GATE], 5000) == [BOX]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pads_closer_than_npc_2_join_in_either_order(order):
+    far = ((1635, 1000), (1805, 1170))  # its box 265 right of BOX
+    assert npc.draw([PAD, far][::order], [GATE], 5000) == [((900, 900), (1905, 1270))]
+    apart = ((1640, 1000), (1810, 1170))
+    assert sorted(npc.draw([PAD, apart][::order], [GATE], 5000)) == [BOX, ((1540, 900), (1910, 1270))]
+
+
+@pytest.mark.parametrize("x, x0", [(365, 0), (370, 270)])
+def test_a_box_within_npc_2_of_a_side_runs_to_it(x, x0):
+    pad = ((x, 1000), (x + 170, 1170))
+    assert npc.draw([pad], [GATE], 5000) == [((x0, 900), (x + 270, 1270))]
+
+
+def test_lsbuflh_1_is_drawn_clear_of_the_gate():
+    """The gate's npc.4 square x 5.410..5.740 runs on to the box's left edge 0.020 beyond it."""
+    case = LSBUFLH_1_7589B11
+    drawn = npc.draw(case["pads"], case["gates"], 18 * 460)
+    assert [b for b in drawn if b[0][0] >= 5390 and b[1][0] <= 6520] == [((5390, 975), (6520, 1855)),
+                                                                         ((5740, 945), (6520, 975))]
+    assert npc.problems(drawn, case["pads"], case["gates"], []) == []
+
+
+def test_the_generator_refuses_the_npc_of_7589b11(monkeypatch):
+    """Without the cut, npc is drawn as commit 7589b11 drew it."""
+    monkeypatch.setattr(npc, "_cut", lambda piece, hole: [piece])
+    table = sizetable.load(ROOT / "cells" / "ndl__lsbuflh_1.toml")
+    with pytest.raises(rowcell.LayoutError, match=r"npc: npc \(\(5390, 945\), \(6520, 1855\)\) is 60\.0 from the gate "
+                                                  r"\(\(5500, 235\), \(5650, 885\)\), under npc\.4's 90"):
+        shifter.generate(table)
+
+
+@pytest.mark.parametrize("gx, pieces", [
+    (1260, [((900, 940), (1905, 1270)), ((900, 900), (1170, 940)), ((1500, 900), (1905, 940))]),
+    (1255, [((900, 940), (1905, 1270)), ((1495, 900), (1905, 940))]),
+])
+def test_a_cut_takes_a_sliver_under_npc_1(gx, pieces):
+    """A joined box over a gate at x gx whose npc.4 square reaches 0.040 into it: the npc left beside the
+    square, 0.270 wide for the gate at 1.260, goes with the cut at 0.265."""
+    pads = [PAD, ((1635, 1000), (1805, 1170))]
+    assert npc.draw(pads, [((gx, 300), (gx + 150, 850))], 5000) == pieces
+
+
+def test_gates_are_diffusion_under_poly():
+    diffs = [((0, 235), (1000, 885))]
+    polys = [((200, 105), (350, 1300)), ((200, 1150), (800, 1300)), ((2000, 0), (2150, 500))]
+    assert npc.gates(diffs, polys) == [((200, 235), (350, 885))]
+    assert npc.gates(diffs, polys[::-1]) == [((200, 235), (350, 885))]
+
+
+# -- the drawn cells -----------------------------------------------------------------
+
+CELLS = sorted(p.stem for p in (ROOT / "cells").glob("*.toml"))
+DIFF, TAP, POLY, LICON1, NPC = (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+
+
+def boxes(cell, layer):
+    return [((round(a * 1000), round(b * 1000)), (round(c * 1000), round(d * 1000)))
+            for p in cell.polygons if (p.layer, p.datatype) == layer
+            for (a, b), (c, d) in [p.bounding_box()]]
+
+
+def under(rect, others):
+    """True when rect lies inside the union of others."""
+    return not gdstk.boolean(gdstk.rectangle(*rect), [gdstk.rectangle(*o) for o in others], "not")
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    root = tmp_path_factory.mktemp("npc")
+    celltools.draw(root, CELLS)
+    return {name: gdstk.read_gds(str(root / "build" / "gds" / f"{name}.gds")).cells[0].flatten() for name in CELLS}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_drawn_npc_keeps_its_rules(drawn, name):
+    """Read back from the GDS: the gates are diffusion under poly, the poly licons those on poly, the
+    diffusion licons those on diff or tap."""
+    cell = drawn[name]
+    diff, poly, licons = boxes(cell, DIFF), boxes(cell, POLY), boxes(cell, LICON1)
+    pads = [c for c in licons if under(c, poly)]
+    others = [c for c in licons if under(c, diff + boxes(cell, TAP))]
+    assert pads and len(pads) + len(others) == len(licons), f"{name}: {licons}"
+    assert npc.problems(boxes(cell, NPC), pads, npc.gates(diff, poly), others) == []

@@ -5,7 +5,8 @@ out each diffusion row from the topology's floorplan (gate places, width
 steps, breaks) and the size table's W and L, checking every spacing the
 floorplan fixes against its rule; draw the gates, with their jogs; the
 diffusion contacts and their li1; the poly contacts (template polycon); the
-floorplan's poly and li1; npc; the row template (rails, wells, implants,
+floorplan's poly and li1; npc, measured against the gates and the diffusion
+licons (nodomainleak.layout.npc); the row template (rails, wells, implants,
 boundary); pins, whose access the generator measures on the met1 tracks.
 
 All lengths are integer nm on the 5 nm grid, from the cell's lower left
@@ -23,6 +24,7 @@ from ..tech import row, grids
 from ..tech.rules import rule, RULES, on_grid
 from ..tech.templates import load_templates, LICON, HALF_LICON
 from ..topologies import get as get_topology, check_function, SUPPLIES, Col, Break, Plan
+from . import npc
 
 LI_S = rule("li_space")
 LI_E = rule("li_encl_licon_2adj")
@@ -32,7 +34,6 @@ DIFF_LICON = rule("diff_encl_licon")  # licon.5a
 DIFF_LICON_1DIR = rule("diff_encl_licon_1dir")  # licon.5c
 EDGE_DIFF = rule("diff_space") // 2  # a neighbour's diffusion is as far from the shared edge
 POLY_W = rule("poly_width")
-NPC_ENCL = rule("npc_encl_polylicon")
 MCON = rule("mcon_size")
 # the lowest licon of a pull-down contact off the rail keeps its li1 li.3 clear of VGND's
 N_LICON_LOW = row.VGND_LI1[1] + LI_S + LI_E
@@ -56,6 +57,7 @@ class Cell:
         self.dsn = ldb.Design(name=name, libname="nodomainleak")
         self.li = {}  # net -> list of [[x0, y0], [x1, y1]]
         self.met1 = {}  # net -> inner met1 rects (a pin's own met1, or OBS in the LEF)
+        self.shapes = {}  # layer -> rects drawn here (not the templates')
         self._n = 0
 
     def rect(self, layer, xy, net=None, purpose="drawing"):
@@ -66,6 +68,8 @@ class Cell:
         r = lph.Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, purpose],
                      name=f"R{self._n}", netname=net)
         self.dsn.append(r)
+        if purpose == "drawing":
+            self.shapes.setdefault(layer, []).append(((x0, y0), (x1, y1)))
         if layer == "li1" and purpose == "drawing":
             self.li.setdefault(net, []).append([[x0, y0], [x1, y1]])
         return r
@@ -125,39 +129,6 @@ def access_points(rects):
 def tallest_piece(rects):
     """Height in nm of the tallest connected piece of a net's li1 rects."""
     return max(b[1][1] - b[0][1] for b in (q.bounding_box() for q in gdstk.boolean(_poly(rects), [], "or")))
-
-
-def npc_boxes(pads, licons, width, fail):
-    """npc over the poly contacts, the kit's enclosure round each; two closer
-    than npc.2 become one; none comes within licon.4 of a diffusion licon."""
-    e = NPC_ENCL
-    boxes = [((x0 - e, y0 - e), (x1 + e, y1 + e)) for (x0, y0), (x1, y1) in pads]
-    merged = True
-    while merged:
-        merged = False
-        for i in range(len(boxes)):
-            for j in range(i + 1, len(boxes)):
-                if _gap(boxes[i], boxes[j]) < rule("npc_space"):
-                    a, b = boxes[i], boxes[j]
-                    boxes[i] = ((min(a[0][0], b[0][0]), min(a[0][1], b[0][1])),
-                                (max(a[1][0], b[1][0]), max(a[1][1], b[1][1])))
-                    del boxes[j]
-                    merged = True
-                    break
-            if merged:
-                break
-    # one that comes within npc.2 of a side edge runs to it, as the kit's
-    # cells' npc does: a neighbour's npc then meets it instead of facing it
-    space, W = rule("npc_space"), width
-    boxes = [((0 if x0 < space else x0, y0), (W if W - x1 < space else x1, y1)) for (x0, y0), (x1, y1) in boxes]
-    for b in boxes:
-        if min(b[1][0] - b[0][0], b[1][1] - b[0][1]) < rule("npc_width"):
-            fail(f"npc {b} is narrower than npc.1's {rule('npc_width')} nm")
-        for licon in licons:
-            if _gap(b, licon) < rule("licon_diff_space_npc"):
-                fail(f"npc {b} is under licon.4's {rule('licon_diff_space_npc')} nm from the "
-                     f"diffusion licon {licon}")
-    return boxes
 
 
 class RowCellGenerator:
@@ -489,8 +460,15 @@ class RowCellGenerator:
         self.cell.met1.setdefault(net, []).append(inst.native_elements["m1"].xy.tolist())
 
     def _npc(self, pads):
-        for b in npc_boxes(pads, self.licons, self.width, self._fail):
-            self.cell.rect("npc", [list(b[0]), list(b[1])])
+        """npc over the poly contacts pads (their licons), measured before it is drawn."""
+        c = self.cell
+        gates = npc.gates(c.shapes.get("diff", []), c.shapes.get("poly", []))
+        boxes = npc.draw(pads, gates, self.width)
+        bad = npc.problems(boxes, pads, gates, self.licons)
+        if bad:
+            self._fail("npc: " + "; ".join(bad))
+        for b in boxes:
+            c.rect("npc", [list(b[0]), list(b[1])])
 
     def _template_layers(self):
         """Rails, wells, implants, boundary and marker of the row template."""

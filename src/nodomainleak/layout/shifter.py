@@ -1,18 +1,18 @@
 """Level-shifter generator: a row cell with the LOWVDD island (architecture section 2).
 
 Draws a topology's ShifterPlan with the size table's W and L, as the
-row-cell generator does (laygo2 design, the same templates, the same
-Cell): the diffusion strips, each spacing the plan fixes checked against
-its rule; gates, diffusion contacts and their li1; poly contacts and npc;
-the plan's poly, li1, mcons and met1; the LOWVDD island (n-well, n-tap,
-psdm round its PMOS, hvtp round its PMOS gates); the row template split
-round the island (VPWR well parts, their hvtp and psdm, nsdm with the
-island's p+ cut out); LOWVDD's met2 stripe with its via1, met1 pad and
-mcon; the pins.  The
-island is then measured against its rules (nodomainleak.layout.island)
-and a break is an error naming the rule.  Before any of it, every device
-of the topology must be drawn exactly once in the strips, with its drain,
-gate and source nets, and no other device (device_problems).
+row-cell generator does (laygo2 design, the same templates, the same Cell):
+the diffusion strips, each spacing the plan fixes checked against its rule;
+gates, diffusion contacts and their li1; poly contacts; the plan's poly,
+li1, mcons and met1; the LOWVDD island (n-well, n-tap, psdm round its PMOS,
+hvtp round its PMOS gates); npc, measured against the gates and every
+diffusion and tap licon; the row template split round the island (VPWR well
+parts, their hvtp and psdm, nsdm with the island's p+ cut out); LOWVDD's
+met2 stripe with its via1, met1 pad and mcon; the pins. The island is then
+measured against its rules (nodomainleak.layout.island) and a break is an
+error naming the rule. Before any of it, every device of the topology must
+be drawn exactly once in the strips, with its drain, gate and source nets,
+and no other device (device_problems).
 
 All lengths are integer nm on the 5 nm grid, from the cell's lower left
 corner.
@@ -23,7 +23,7 @@ from ..tech.rules import rule, on_grid
 from ..tech.templates import LICON, via1_elements
 from ..topologies import Col, Node, ShifterPlan
 from . import island
-from .rowcell import (RowCellGenerator, LayoutError, inside, npc_boxes, LICON_PITCH, GATE_LICON, DIFF_LICON,
+from .rowcell import (RowCellGenerator, LayoutError, inside, LICON_PITCH, GATE_LICON, DIFF_LICON,
                       DIFF_LICON_1DIR, EDGE_DIFF, POLY_W, MCON, N_LICON_LOW, P_LICON_HIGH)
 
 SDM_E = rule("sdm_encl_diff")  # implants round a diffusion, as the kit's cells draw them
@@ -396,9 +396,8 @@ class ShifterGenerator(RowCellGenerator):
             self._strip_contacts(s, region)
         pads = self._shifter_pads()
         self._wires()
-        for b in npc_boxes(pads, self.licons, self.width, self._fail):
-            self.cell.rect("npc", [list(b[0]), list(b[1])])
         pdiffs = self._island()
+        self._npc(pads)
         self._template_layers()
         self._lowvdd()
         self._measure_island(pdiffs)

@@ -10,7 +10,7 @@ has the package installed), the template study, which reads the kit's own files:
 `sky130_fd_sc_hd__lpflow_inputiso0p_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1`),
 its cell LEF and tech LEF (`sky130_fd_sc_hd__nom.tlef`), the kit's KLayout
 rule deck (sky130A_mr.drc), its other KLayout deck (sky130A.lydrc) for the
-one rule the first has not, and the kit's Magic technology file
+two rules the first has not, and the kit's Magic technology file
 (sky130A.tech). `tests/test_kit_template.py` re-reads them on every run and
 holds `nodomainleak.tech.row`, `nodomainleak.tech.rules` (the rules the
 generators use) and the study's own rule table to them. The contract
@@ -47,7 +47,7 @@ a command is given, `kt` stands for `.venv/bin/python tools/kit_template.py`.
 | lowest poly edge | y 0.105 (0.210 to the flipped row's poly) | kit; poly.2 | `kt \| grep poly.y` |
 | gate-contact pad | y 1.190 (pin A of inv_1) | kit | `kt \| grep pin.A` |
 | npc, kit's inv_1 | y 0.975 .. 1.345 around its poly licon 1.075 .. 1.245 | kit (enclosure 0.100) | `kt \| grep -E 'npc\|licon.poly'` |
-| npc, this library | 0.100 round each poly licon; two closer than 0.270 joined, one within 0.270 of a side run to it | kit npc enclosure; npc.2 | `kt \| grep -E 'npc'` |
+| npc, this library | 0.100 round each poly licon; two closer than 0.270 joined into their bounding box, one within 0.270 of a side run to it; the square 0.090 round every gate cut out, to the box's edge where less than 0.270 would be left beside it | kit npc enclosure; npc.2; npc.4; npc.1 | `kt \| grep -E 'npc'` |
 | li1 tracks | x 0.230 + 0.460 k, y 0.170 + 0.340 k | kit tech LEF (li1 PITCH, OFFSET) | `kt \| grep li1.tracks` |
 | met1 tracks | x, y 0.170 + 0.340 k | kit tech LEF | `kt \| grep met1.tracks` |
 | met2 tracks | x, y 0.230 + 0.460 k | kit tech LEF | `kt \| grep met2.tracks` |
@@ -97,6 +97,7 @@ no such call names.
 | `npc_width` | min. npc width | 0.270 | npc.1 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `npc_space` | min. npc spacing | 0.270 | npc.2 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `npc_encl_polylicon` | npc overlap of a poly contact, as the kit's inv_1 draws it | 0.100 | npc enclosure | the kit's cell sky130_fd_sc_hd__inv_1 |
+| `npc_space_gate` | min. npc spacing to gate | 0.090 | npc.4 | the kit's other KLayout deck (sky130A.lydrc), in its FEOL group; sky130A_mr.drc has no npc.4 |
 | `licon_diff_space_npc` | licon on diff spacing to npc | 0.090 | licon.4 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `diff_space` | min. difftap spacing | 0.270 | difftap.3 | the kit's KLayout rule deck (sky130A_mr.drc) |
 | `poly_width` | min. poly width | 0.150 | poly.1a | the kit's KLayout rule deck (sky130A_mr.drc) |
@@ -341,7 +342,7 @@ rule's value and 5 nm past it.
 | diffusion licons | 0.040 inside the diffusion, and 0.060 on both sides along x or along y | licon.5a, licon.5c |
 | a jogging gate | its bar 0.075 from every diffusion; 0.130 of straight poly past each transistor | poly.4, poly.8 |
 | poly contact to diffusion | 0.190, to p-diffusion 0.235 | licon.14, licon.9 + psdm.5a |
-| npc | 0.270 wide; 0.090 from any diffusion licon | npc.1, licon.4 |
+| npc (`nodomainleak.layout.npc`, tried by `tests/test_npc.py`) | 0.100 round each poly licon; 0.270 wide; 0.270 apart, notches too; 0.090 from any gate and from any diffusion licon | kit npc enclosure, npc.1, npc.2, npc.4, licon.4 |
 | each input pin | an mcon place on two met1 tracks (a track crossing where a 0.17 square lies on the pin's li1) | ours: a router reaches it from two tracks |
 | each output pin | one piece of li1 over 0.7 of the cell height | ours, as the kit's outputs |
 | each signal pin, in the built LEF (`nodomainleak.layout.pinaccess`, `make pinaccess`) | an mcon wholly on its li1 under a met1 pad 0.29 x 0.23 either way round (met1.4, m1.5, the kit's L1M1_PR), the pad 0.140 from every other met1 (rails, OBS, other pins), corner to corner | m1.2; ours: a router reaches the pin |
