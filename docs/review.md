@@ -31,6 +31,7 @@ it now, or the issue that will.
 | I32 | Liberty tables read between grid points missed ngspice by up to 13% | 15 x 9 grids, a step that resolves the output edge; `tests/test_between_points.py` and `nodomainleak.char.resimulate` re-simulate the committed tables | covered |
 | I33 | the shifters' slow end is ss at -40 C with LOWVDD 1.08 V, not ss_100C_1v60 | a sentence in the README's Level shifters and [Characterisation, Level shifters](characterisation.md#level-shifters); no cold Liberty ships | documented, not characterised |
 | I36 | the island's hvtp stood 0.13 round MP_I's gate, under hvtp.3's 0.18; signoff's decks have no hvtp.3 | hvtp drawn 0.18 past each island gate, less refused by `nodomainleak.layout.island` (`tests/test_shifter_layout.py`); sky130A.lydrc's hvtp.3 line, run outside the project on both shifters, signoff's abutment array and crossing16 at commit 8b071c8: no marker | covered by own measures |
+| I39 | ndl__lsbuflh_1's npc stood 0.060 from a gate, under npc.4's 0.090; signoff's decks lack npc.4 | npc.4 round each gate cut from npc, less refused (`tests/test_npc.py`); sky130A.lydrc, FEOL on, at a410173: no npc.4 in cells, arrays, crossing16 | covered by own measures |
 
 ## Breaks of the first landing's review
 
