@@ -53,6 +53,12 @@ def test_least_gap_picks_the_nearest_in_either_order():
     assert island.least_gap(R, [far, near]) == (50, near)
 
 
+def test_nearer_keeps_those_under_the_limit_in_their_order():
+    at, past, also = ((190, 0), (200, 100)), ((185, 0), (200, 100)), ((0, 150), (100, 200))
+    assert island.nearer(R, [at, past, also], 90) == [(85, past), (50, also)]
+    assert island.nearer(R, [also, past, at], 90) == [(50, also), (85, past)]
+
+
 @pytest.mark.parametrize("bad", [((0, 0), (0, 100)), ((100, 0), (0, 100)), ((0, 0),), "rect", None,
                                  ((0, 0), (100, "1"))],
                          ids=["zero-wide", "inverted", "one-point", "text", "none", "text-number"])

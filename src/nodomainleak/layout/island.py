@@ -53,6 +53,11 @@ def least_gap(rect, others):
     return min(((gap(rect, o), o) for o in others), key=lambda t: t[0])
 
 
+def nearer(rect, others, least):
+    """(distance, rect) of each of others under least from rect, in their order."""
+    return [(d, o) for d, o in ((gap(rect, o), o) for o in others) if d < least]
+
+
 def within(inner, outer, margin=0):
     """True when inner lies inside outer with margin to spare on every side."""
     (ix0, iy0), (ix1, iy1) = _check(inner)
@@ -81,14 +86,10 @@ def problems(island, width, wells, ndiffs, pdiffs, gates, hvtps, taps):
         out.append(f"island {x1 - x0} x {y1 - y0} under nwell.1's {NWELL_W}")
     if not wells:
         out.append("no VPWR well part to measure the island against")
-    for w in wells:
-        d = gap(island, w)
-        if d < NWELL_SPACE:
-            out.append(f"VPWR well {w} is {d:.1f} from the island, under nwell.2a's {NWELL_SPACE}")
-    for n in ndiffs:
-        d = gap(island, n)
-        if d < NDIFF_SPACE:
-            out.append(f"n+ diffusion {n} is {d:.1f} from the island, under diff/tap.9's {NDIFF_SPACE}")
+    for d, w in nearer(island, wells, NWELL_SPACE):
+        out.append(f"VPWR well {w} is {d:.1f} from the island, under nwell.2a's {NWELL_SPACE}")
+    for d, n in nearer(island, ndiffs, NDIFF_SPACE):
+        out.append(f"n+ diffusion {n} is {d:.1f} from the island, under diff/tap.9's {NDIFF_SPACE}")
     if not pdiffs:
         out.append("no PMOS diffusion in the island")
     for p in pdiffs:

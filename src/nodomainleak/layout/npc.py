@@ -8,7 +8,7 @@ rules hold for their union.
 import gdstk
 
 from ..tech.rules import rule
-from .island import gap, _check
+from .island import gap, nearer, _check
 
 ENCL = rule("npc_encl_polylicon")  # the kit cells' enclosure of a poly licon
 WIDTH = rule("npc_width")  # npc.1
@@ -132,14 +132,10 @@ def problems(npc, pads, gates, licons):
         if _left([need], region):
             out.append(f"poly licon {((x0, y0), (x1, y1))} is not {ENCL} inside npc")
     for r in npc:
-        for g in gates:
-            d = gap(r, g)
-            if d < GATE_SPACE:
-                out.append(f"npc {r} is {d:.1f} from the gate {g}, under npc.4's {GATE_SPACE}")
-        for c in licons:
-            d = gap(r, c)
-            if d < LICON_SPACE:
-                out.append(f"npc {r} is {d:.1f} from the diffusion licon {c}, under licon.4's {LICON_SPACE}")
+        for d, g in nearer(r, gates, GATE_SPACE):
+            out.append(f"npc {r} is {d:.1f} from the gate {g}, under npc.4's {GATE_SPACE}")
+        for d, c in nearer(r, licons, LICON_SPACE):
+            out.append(f"npc {r} is {d:.1f} from the diffusion licon {c}, under licon.4's {LICON_SPACE}")
     # npc.1: what an opening by half the width takes away is narrower
     h = WIDTH / 2 - SLACK
     opened = gdstk.offset(gdstk.offset(region, -h, join="miter"), h, join="miter")
